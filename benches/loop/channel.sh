@@ -1,0 +1,11 @@
+# fractional channel of the loop runs: N = 30 + 8192/65536 = 30.125, 3.765625 GHz at the output
+frac=8192
+int30=1
+ratio=30.125
+f_ref=125e6
+t_ref_ps=8000
+
+# oscillator band, pump current and sink trim
+band=31
+icp=14
+trim=8

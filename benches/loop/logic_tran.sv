@@ -1,0 +1,29 @@
+`timescale 1ps / 1ps
+
+// modulator as it runs in the whole transistor deck, with a log of every commanded ratio
+module logic_tran #(
+  parameter logic [15:0] FRAC  = 16'd8192,
+  parameter logic        INT30 = 1'b1,
+  parameter logic [11:0] GAIN  = 12'd1400
+) (
+  input  logic       fb,
+  input  logic       rst,
+  output logic [1:0] ratio_sel,
+  output logic [6:0] dtc_code
+);
+
+  integer log_file;
+
+  dpc_modulator modulator (
+    .fb(fb), .rst(rst), .int30(INT30), .frac(FRAC), .gain(GAIN),
+    .ratio_sel(ratio_sel), .dtc_code(dtc_code)
+  );
+
+  initial log_file = $fopen("modulator.log", "w");
+
+  always @(posedge fb) #1 begin
+    $fwrite(log_file, "%0t %0d %0d\n", $time, 28 + ratio_sel, dtc_code);
+    $fflush(log_file);
+  end
+
+endmodule

@@ -1,0 +1,56 @@
+refdiv4 bench: reference from a kit inverter driver, reset pulses, tog into a logic input
+
+.param vdd=1.2
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include ../circuits/refdiv4.sp
+
+.param period=8n edge=40p
+
+* driver equal to a small standard-cell buffer
+.subckt driver in out vdd vss
+xm1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm2 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 out mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+.ends
+
+vsupply vdd 0 {vdd}
+vref refsource 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+xdrvref refsource ref vdd 0 driver
+
+* reset at start, then again while tog is high
+vrst0 rst0 0 pulse({vdd} 0 10n {edge} {edge} 1 2)
+vrst1 rstsource rst0 pulse(0 {vdd} 120n {edge} {edge} 3n 1)
+xdrvrst rstsource rst vdd 0 driver
+
+xdut vdd 0 ref rst tog refdiv4
+
+* logic input
+xmload1 togload tog 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmload2 togload tog vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+.options method=trap
+.control
+tran 1p 140n 0 20p
+let half = 0.5*v(vdd)[0]
+
+* period from two rising edges after reset
+meas tran firstrise when v(tog)=$&half rise=1 td=10n > /dev/null
+meas tran secondrise when v(tog)=$&half rise=2 td=10n > /dev/null
+let togperiod = (secondrise - firstrise)*1e9
+echo "tog_period_ns = $&togperiod"
+
+* delay from the reference edge just before
+let window = firstrise - 8n
+meas tran refedge when v(ref)=$&half rise=1 td=$&window > /dev/null
+let togdelay = (firstrise - refedge)*1e12
+echo "tog_delay_ps = $&togdelay"
+
+* tog low at the end of both resets
+meas tran before find v(tog) at=9.5n > /dev/null
+meas tran tighigh find v(tog) at=119n > /dev/null
+meas tran cleared find v(tog) at=122n > /dev/null
+let resetok = (before lt half) & (tighigh gt half) & (cleared lt half)
+echo "reset_ok = $&resetok"
+.endc
+.end

@@ -1,0 +1,40 @@
+.subckt div2 vdd vss inp inn ip in qp qn
+
+* clock bias
+* the clock pairs have no tail device and mirror this reference, so the stack is two devices high
+xrref vdd ckbias vss rppd w=1u l=19u $ about 115 uA at typ
+xref ckbias ckbias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ sets the clock pair current
+xcbias ckbias vss cap_cmim w=12u l=12u
+
+* clock coupling
+xccp inp ckp cap_cmim w=7.3u l=7.3u $ 80 fF, well above the clock gate load
+xccn inn ckn cap_cmim w=7.3u l=7.3u
+xrckp ckp ckbias vss rppd w=0.5u l=19u $ 10 kOhm, corner far below the clock
+xrckn ckn ckbias vss rppd w=0.5u l=19u
+
+* latch i
+xtracki tracki ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u $ 4 times the reference
+xholdi holdi ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
+xdatapi in qn tracki vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u $ fully steered by the 0.58 V differential swing
+xdatani ip qp tracki vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xkeeppi in ip holdi vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u $ regenerative gain near 2
+xkeepni ip in holdi vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xloadip vdd ip vss rppd w=2u l=2.6u $ 370 Ohm
+xloadin vdd in vss rppd w=2u l=2.6u
+
+* latch q
+xtrackq trackq ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
+xholdq holdq ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
+xdatapq qn ip trackq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xdatanq qp in trackq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xkeeppq qn qp holdq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xkeepnq qp qn holdq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xloadqp vdd qp vss rppd w=2u l=2.6u
+xloadqn vdd qn vss rppd w=2u l=2.6u
+
+* wiring
+cwireip ip vss 5f $ estimated wire load
+cwirein in vss 5f $ estimated wire load
+cwireqp qp vss 5f $ estimated wire load
+cwireqn qn vss 5f $ estimated wire load
+.ends div2

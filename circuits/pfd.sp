@@ -1,0 +1,94 @@
+.subckt pfd vdd vss ref fb up upb dn dnb
+
+* input buffers
+xm1 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small load on the shared ref net
+xm2 refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ balanced edges
+xm3 refi refb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives two core gates
+xm4 refi refb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edges
+xm5 fbb fb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ same as ref side
+xm6 fbb fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ same as ref side
+xm7 fbi fbb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ same as ref side
+xm8 fbi fbb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ same as ref side
+
+* up flip-flop
+xm9 upa refi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ precharge of x, not speed critical
+xm10 upx rst upa vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ precharge of x
+xm11 upx rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ fast clear sets reset delay
+xm12 upy upx vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ fast release of up
+xm13 upy refi upc vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ stack of two, sized for a fast up edge
+xm14 upc upx vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ stack of two
+
+* dn flip-flop
+xm15 dna fbi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror of up side
+xm16 dnx rst dna vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror of up side
+xm17 dnx rst vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
+xm18 dny dnx vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ mirror of up side
+xm19 dny fbi dnc vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ mirror of up side
+xm20 dnc dnx vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ mirror of up side
+
+* state inverters
+xm21 upq upy vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives output paths and reset gate
+xm22 upq upy vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ balanced edges
+xm23 dnq dny vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
+xm24 dnq dny vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror of up side
+
+* reset and
+* the and gate is fed from its own inverters because its miller load on the state node
+* slowed whichever edge came second by 4 ps and bent the gain near zero phase
+xm25 upr upy vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives one gate only
+xm26 upr upy vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ balanced edges
+xm27 dnr dny vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror of up side
+xm28 dnr dny vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
+xm29 rsn upr rsm vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ stack of two
+xm30 rsm dnr vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ stack of two
+xm31 rsn upr vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ parallel pull-up
+xm32 rsn dnr vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ parallel pull-up
+
+* reset delay
+xm33 rs1 rsn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ sets the reset delay with the next stage
+xm34 rs1 rsn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ sets the reset delay with the next stage
+xm35 rs2 rs1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ sets the reset delay
+xm36 rs2 rs1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ sets the reset delay
+xm37 rst rs2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives four core gates
+xm38 rst rs2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives four core gates
+
+* up outputs
+xm39 upn upq vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ matched to the pass gate beside it
+xm40 upn upq vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ matched to the pass gate beside it
+xm41 upt vdd upq vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ always on, delay equal to one inverter
+xm42 upt vss upq vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ always on, delay equal to one inverter
+xm43 upt upn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak cross-coupled pair pulls the crossings together
+xm44 upt upn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ weak cross-coupled pair
+xm45 upn upt vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak cross-coupled pair
+xm46 upn upt vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ weak cross-coupled pair
+xm47 up upn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 10 fF pump gate load
+xm48 up upn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 10 fF pump gate load
+xm49 upb upt vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 10 fF pump gate load
+xm50 upb upt vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 10 fF pump gate load
+
+* dn outputs
+xm51 dnn dnq vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ mirror of up side
+xm52 dnn dnq vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ mirror of up side
+xm53 dnt vdd dnq vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ mirror of up side
+xm54 dnt vss dnq vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ mirror of up side
+xm55 dnt dnn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ mirror of up side
+xm56 dnt dnn vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ mirror of up side
+xm57 dnn dnt vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ mirror of up side
+xm58 dnn dnt vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ mirror of up side
+xm59 dn dnn vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
+xm60 dn dnn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror of up side
+xm61 dnb dnt vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
+xm62 dnb dnt vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror of up side
+
+* wiring
+cw1 refi vss 1f $ estimated wire load
+cw2 fbi vss 1f $ estimated wire load
+cw3 rst vss 2f $ estimated wire load
+cw4 upq vss 1f $ estimated wire load
+cw5 dnq vss 1f $ estimated wire load
+cw6 up vss 2f $ estimated wire load
+cw7 upb vss 2f $ estimated wire load
+cw8 dn vss 2f $ estimated wire load
+cw9 dnb vss 2f $ estimated wire load
+
+.ends pfd

@@ -1,0 +1,8 @@
+#include "measure.hpp"
+
+#include <iostream>
+
+int main(int argc, char** argv)
+{
+    return dpc::run(std::vector<std::string>(argv + 1, argv + argc), std::cout, std::cerr);
+}

@@ -1,0 +1,50 @@
+`timescale 1ps / 1ps
+
+module dpc_modulator (
+  input  logic        fb,
+  input  logic        rst,
+  input  logic        int30,
+  input  logic [15:0] frac,
+  input  logic [11:0] gain,
+  output logic [1:0]  ratio_sel,
+  output logic [6:0]  dtc_code
+);
+
+  logic [15:0] residue;
+  logic        carry;
+  logic [7:0]  requant_error;
+
+  // next residue and carry
+  logic [16:0] sum;
+  assign sum = {1'b0, residue} + {1'b0, frac};
+
+  // gain times residue, 8 fractional bits of a DTC step
+  // gain is in 1/16 steps per output period, so the product is shifted by 16 + 4 - 8
+  logic [27:0] product;
+  assign product = gain * sum[15:0];
+
+  logic [19:0] scaled;
+  assign scaled = 20'(product >> 12) + 20'(requant_error);
+
+  // first-order error feedback pushes the requantisation error out of band
+  logic [6:0] code_next;
+  assign code_next = (scaled[19:8] > 12'd127) ? 7'd127 : scaled[14:8];
+
+  always_ff @(posedge fb or posedge rst) begin
+    if (rst) begin
+      residue       <= '0;
+      carry         <= 1'b0;
+      requant_error <= '0;
+      dtc_code      <= '0;
+    end else begin
+      residue       <= sum[15:0];
+      carry         <= sum[16];
+      requant_error <= (scaled[19:8] > 12'd127) ? 8'd0 : scaled[7:0];
+      dtc_code      <= code_next;
+    end
+  end
+
+  // divide by int + carry, coded as N - 28 on P1 and P0
+  assign ratio_sel = int30 ? (2'd2 + {1'b0, carry}) : (2'd1 + {1'b0, carry});
+
+endmodule
