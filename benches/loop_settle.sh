@@ -7,6 +7,7 @@ run_ns=1600
 phase_step_ps=200
 
 # fits at the corner
+band=$(choose_band "$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { print n * f }')")
 fit_oscillator
 fit_divider
 lsb_ps=$(fit_dtc)
@@ -28,6 +29,9 @@ read -r vctrl_0 freq_table < <(awk -v target="$(awk -v n="$ratio" -v f="$f_ref" 
 
 # fb timing from the transistor MMD at the middle point
 read -r delay_ps high_cycles < fit_fb.txt
+
+# sink trim as the one-shot trim would leave it
+trim=$(fit_trim "$vctrl_0")
 
 build_logic logic_settle "$gain" -P"logic_settle.DELAY_PS=$delay_ps" -P"logic_settle.HIGH_CYCLES=$high_cycles" \
   "$root/circuits/behavioural/divider_behav.sv"
@@ -87,3 +91,11 @@ figure phase_error_ps "$(log_value phase_error_ps settle_phase.txt)"
 figure settle_start_error_ps "$(awk -F, 'NR == 2 { print $3 }' settle_trajectory.csv)"
 figure settle_vctrl_preset_v "$vctrl_0"
 figure settle_dtc_gain "$gain"
+figure settle_trim_code "$trim"
+figure settle_band_code "$band"
+
+# simulator throughput of the settling run
+points=$(awk '$1 == "Transient" && $2 == "timepoints" { print $4 }' settle.log | tail -1)
+seconds=$(awk '$1 == "Transient" && $2 == "analysis" { print $5 }' settle.log | tail -1)
+figure loop_settle_points "$points"
+figure loop_settle_cpu_min "$(awk -v s="$seconds" 'BEGIN { printf "%.2f", s / 60 }')"

@@ -3,10 +3,10 @@
 # cycles from lock after a 100 ps phase step
 source benches/loop/common.sh
 
-cycles=${LOOP_TRAN_CYCLES:-25}
+cycles=${LOOP_TRAN_CYCLES:-12}
 phase_step_ps=100
 restart_ns=4
-first_ref_ns=13
+first_ref_ns=6
 
 lsb_ps=$(fit_dtc)
 gain=$(awk -v lsb="$lsb_ps" -v t="$t_ref_ps" -v n="$ratio" 'BEGIN { printf "%d", 16 * t / n / lsb + 0.5 }')
@@ -14,6 +14,7 @@ gain=$(awk -v lsb="$lsb_ps" -v t="$t_ref_ps" -v n="$ratio" 'BEGIN { printf "%d",
 build_logic logic_tran "$gain"
 
 # starting vctrl and oscillator gain from the transistor oscillator at the corner
+band=$(choose_band "$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { print n * f }')")
 fit_oscillator
 target_hz=$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { printf "%.6e", n * f }')
 read -r vctrl_0 kvco_hz_per_v < <(awk -v target="$target_hz" '
@@ -26,6 +27,11 @@ read -r vctrl_0 kvco_hz_per_v < <(awk -v target="$target_hz" '
     if (vc == "") exit 1
     printf "%.5f %.6e\n", vc, k
   }' fit_osc.txt) || fail "the channel is outside the fitted band, see fit_osc.txt"
+
+# sink trim as the one-shot trim would leave it
+trim=$(fit_trim "$vctrl_0")
+figure trim_code "$trim"
+figure band_code "$band"
 
 # whole deck; $1 pump tri-state, $2 vctrl, $3 reference start, $4 stop time
 whole_deck() {
@@ -55,9 +61,10 @@ xload clk_out 0 cap_cmim w=11.5u l=11.5u
 xrefdiv4 vdd 0 ref 0 tog refdiv4
 xtog_load tog_b tog vddb 0 sg13g2_inv_1
 
-* modulator
+* modulator, reset while the MMD restarts
+vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd} ${restart_ns}n {vdd} $(awk -v r=$restart_ns 'BEGIN { print r + 0.05 }')n 0)
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-arst [restart_src fb] [rst_d fb_d] logic_in
+arst [rst_src fb] [rst_d fb_d] logic_in
 alogic [fb_d rst_d] [p1_d p0_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["logic_tran.vvp"]
 $(logic_drivers p1 p0 c6 c5 c4 c3 c2 c1 c0)
@@ -79,23 +86,27 @@ DECK
 
 half_vdd=$(awk "BEGIN { print $SIGNOFF_VDD / 2 }")
 
-# open-loop preset: three reference cycles with the pump in tri-state
+# open-loop preset: three reference cycles with the pump in tri-state; the first reference
+# edge falls near the first feedback edge after restart, so the two pair from the start
 preset_stop_ns=$(awk -v r=$first_ref_ns 'BEGIN { print r + 3 * 8 + 1 }')
 whole_deck 1 "$vctrl_0" "${first_ref_ns}n" "${preset_stop_ns}n" > preset.sp
 simulate preset.sp
-"$measure" freq waves.dat --clock clock --level 0 --from "${restart_ns}n" --to "${preset_stop_ns}n" > preset_freq.txt \
-  || fail "preset run: no output clock"
-"$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$half_vdd" --skip 1 > preset_phase.txt \
-  || fail "preset run: no feedback edges"
+"$measure" freq waves.dat --clock clock --level 0 --from "${restart_ns}n" --to "$((preset_stop_ns - 1))n" \
+  > preset_freq.txt || fail "preset run: no output clock"
+"$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$half_vdd" --trajectory preset_trajectory.csv \
+  > preset_phase.txt || fail "preset run: no feedback edges"
 preset_hz=$(log_value freq_hz preset_freq.txt)
-offset_ps=$(log_value phase_mean_ps preset_phase.txt)
+(( $(wc -l < modulator.log) >= 3 )) || fail "preset run: the MMD gave fewer than three feedback edges"
+read -r first_ref_s first_error_ps < <(awk -F, '$1 == "0" { print $2, $3 }' preset_trajectory.csv)
+[ -n "$first_error_ps" ] || fail "preset run: the first feedback edge has no reference edge"
 
-# cancel the deck's own frequency error; the feedback edges move by the same share of their
-# time since restart, so the reference is placed against the corrected edges
+# cancel the deck's own frequency error, and place the reference against the first feedback
+# edge as it moves with the corrected frequency
 read -r vctrl_1 error_ppm shifted_ref < <(awk -v f="$preset_hz" -v t="$target_hz" -v k="$kvco_hz_per_v" \
-  -v v="$vctrl_0" -v o="$offset_ps" -v s="$phase_step_ps" -v r="$first_ref_ns" -v rs="$restart_ns" 'BEGIN {
+  -v v="$vctrl_0" -v o="$first_error_ps" -v tr="$first_ref_s" -v s="$phase_step_ps" -v r="$first_ref_ns" \
+  -v rs="$restart_ns" 'BEGIN {
     e = (f - t) / t
-    shift = (r - rs) * 1000 * e
+    shift = (tr * 1e9 + o / 1000 - rs) * 1000 * e
     printf "%.5f %.1f %.4fn\n", v - (f - t) / k, e * 1e6, r + (o + shift - s) / 1000
   }')
 figure preset_freq_error_ppm "$error_ppm"
@@ -127,8 +138,8 @@ power_from=$(awk -v s=$settle_ns 'BEGIN { print s - 81 }')
 figure power_mw "$(log_value power_mw power.txt)"
 
 # simulator throughput of the whole deck
-points=$(awk '$1 == "tranpoints" { print $3 }' loop.log | tail -1)
-seconds=$(awk '$1 == "loop.sp:" { print $2 }' cpu_seconds.txt)
+points=$(awk '$1 == "Transient" && $2 == "timepoints" { print $4 }' loop.log | tail -1)
+seconds=$(awk '$1 == "Transient" && $2 == "analysis" { print $5 }' loop.log | tail -1)
 figure loop_tran_points "$points"
 figure loop_tran_cpu_min "$(awk -v s="$seconds" 'BEGIN { printf "%.2f", s / 60 }')"
 figure loop_tran_steps_per_s "$(awk -v p="$points" -v s="$seconds" 'BEGIN { printf "%.1f", p / s }')"

@@ -52,19 +52,19 @@ let half = 0.5*vdd
 let tperiod = 1/4.03e9
 
 * fb edges
-meas tran edge_rise2 when v(fb)=half rise=2
-meas tran edge_rise3 when v(fb)=half rise=3
-meas tran edge_rise4 when v(fb)=half rise=4
-meas tran edge_rise5 when v(fb)=half rise=5
-meas tran edge_rise6 when v(fb)=half rise=6
-meas tran edge_rise7 when v(fb)=half rise=7
-meas tran edge_rise8 when v(fb)=half rise=8
-meas tran edge_fall2 when v(fb)=half fall=2
-meas tran edge_fall3 when v(fb)=half fall=3
-meas tran edge_fall4 when v(fb)=half fall=4
-meas tran edge_fall5 when v(fb)=half fall=5
-meas tran edge_fall6 when v(fb)=half fall=6
-meas tran edge_fall7 when v(fb)=half fall=7
+meas tran edge_rise2 when v(fb)=half rise=2 > /dev/null
+meas tran edge_rise3 when v(fb)=half rise=3 > /dev/null
+meas tran edge_rise4 when v(fb)=half rise=4 > /dev/null
+meas tran edge_rise5 when v(fb)=half rise=5 > /dev/null
+meas tran edge_rise6 when v(fb)=half rise=6 > /dev/null
+meas tran edge_rise7 when v(fb)=half rise=7 > /dev/null
+meas tran edge_rise8 when v(fb)=half rise=8 > /dev/null
+meas tran edge_fall2 when v(fb)=half fall=2 > /dev/null
+meas tran edge_fall3 when v(fb)=half fall=3 > /dev/null
+meas tran edge_fall4 when v(fb)=half fall=4 > /dev/null
+meas tran edge_fall5 when v(fb)=half fall=5 > /dev/null
+meas tran edge_fall6 when v(fb)=half fall=6 > /dev/null
+meas tran edge_fall7 when v(fb)=half fall=7 > /dev/null
 
 * input cycles per division
 let count29a = floor((edge_rise3 - edge_rise2)/tperiod + 0.5)
@@ -98,12 +98,12 @@ let fb_low_ns = 1e9*minimum(low)
 * input clock edge to fb, through the output flip-flop clock
 * each step is shorter than one input period, so the edge before is the one that launched fb
 let window = edge_rise5 - tperiod
-meas tran edge_clock when v(xmmd.clock)=half rise=1 td=$&window
+meas tran edge_clock when v(xmmd.clock)=half rise=1 td=$&window > /dev/null
 let window = edge_clock - tperiod
-meas tran edge_input when v(ckp)=v(ckn) rise=1 td=$&window
+meas tran edge_input when v(ckp)=v(ckn) rise=1 td=$&window > /dev/null
 let t_clk_fb_ps = 1e12*(edge_rise5 - edge_input)
 
-meas tran supply avg i(vdut) from=edge_rise2 to=edge_rise8
+meas tran supply avg i(vdut) from=edge_rise2 to=edge_rise8 > /dev/null
 let i_mmd_ma = 1e3*supply
 
 echo "ratio_error = $&error29"

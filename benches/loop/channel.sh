@@ -5,7 +5,5 @@ ratio=30.125
 f_ref=125e6
 t_ref_ps=8000
 
-# oscillator band, pump current and sink trim
-band=31
+# pump current; the benches find the band and the sink trim at the corner
 icp=14
-trim=8

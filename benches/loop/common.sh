@@ -136,14 +136,12 @@ xbbpd_load bbpd_qb bbpd_q vddb 0 sg13g2_inv_1
 NET
 }
 
-# oscillator, coil and /2 at the loop band, with the next stages' inputs as load; writes
-# fit_osc.txt, one line of vctrl and /2 output frequency for each point
-fit_oscillator() {
-  local vc
-  : > fit_osc.txt
-  for vc in 0.45 0.6 0.75; do
-    cat > fit_osc_$vc.sp <<DECK
-oscillator and divide-by-2 at vctrl $vc
+# oscillator, coil and /2 at band $1 and vctrl $2, with the next stages' inputs as load;
+# prints the /2 output frequency
+oscillator_frequency() {
+  local band=$1 vc=$2 name=osc_$1_$2
+  cat > $name.sp <<DECK
+oscillator and divide-by-2, band $band, vctrl $vc
 $(deck_head)
 vsup vdd 0 {vdd}
 vctl vctrl 0 $vc
@@ -162,14 +160,35 @@ set wr_singlescale
 set wr_vecnames
 run
 let clock = v(ip) - v(in)
-wrdata fit_osc_$vc.dat clock
+wrdata $name.dat clock
 .endc
 .end
 DECK
-    simulate fit_osc_$vc.sp
-    "$measure" freq fit_osc_$vc.dat --clock clock --level 0 --from 6n --to 11.9n \
-      > fit_freq_$vc.txt || fail "no oscillation in fit_osc_$vc"
-    echo "$vc $(log_value freq_hz fit_freq_$vc.txt)" >> fit_osc.txt
+  simulate $name.sp
+  "$measure" freq $name.dat --clock clock --level 0 --from 6n --to 11.9n > $name.txt \
+    || fail "no oscillation in $name"
+  log_value freq_hz $name.txt
+}
+
+# the band a search would keep: the oscillator at two bands near the middle of the window
+# gives the step of a band, and the channel's band follows from it
+choose_band() {
+  local target=$1 upper lower
+  upper=$(oscillator_frequency 24 0.65)
+  lower=$(oscillator_frequency 40 0.65)
+  awk -v u="$upper" -v l="$lower" -v t="$target" 'BEGIN {
+    b = int(24 + (u - t) / ((u - l) / 16) + 0.5)
+    if (b < 0 || b > 63) exit 1
+    print b
+  }' || fail "no band reaches the channel at this corner"
+}
+
+# frequency table of the chosen band, fit_osc.txt: vctrl and /2 output frequency
+fit_oscillator() {
+  local vc
+  : > fit_osc.txt
+  for vc in 0.45 0.6 0.75; do
+    echo "$vc $(oscillator_frequency $band $vc)" >> fit_osc.txt
   done
 }
 
@@ -241,4 +260,43 @@ DECK
        { n++; x += $1; y += $2; xx += $1 * $1; xy += $1 * $2 }
        END { if (bad || n < 3) exit 1; printf "%.4f\n", (n * xy - x * y) / (n * xx - x * x) * 1e12 }' fit_dtc.txt \
     || fail "DTC fit failed, see fit_dtc.txt"
+}
+
+# sink-trim code that the one-shot trim would reach: the pump's net charge per cycle with ref
+# and fb edges in phase, through the transistor PFD, pump, amplifier and bias, is taken at two
+# codes and interpolated to zero. The output is held at the lock point by the bench's source.
+# Prints the code.
+fit_trim() {
+  local vc=$1 code
+  : > fit_trim.txt
+  for code in 4 12; do
+    cat > fit_trim_$code.sp <<DECK
+pump charge at zero phase, sink trim $code
+$(deck_head)
+vsup vdd 0 {vdd}
+vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
+xrefbuf ref refsrc vdd 0 sg13g2_buf_4
+xfbbuf fb_dtc refsrc vdd 0 sg13g2_buf_4
+xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
+xbias vdd 0 0 nbias pbias cp_bias
+xcp vdd 0 up upb dn dnb cpout idle nbias pbias$(rail_bits $icp 5)$(rail_bits $code 4) 0 cp
+xamp vdd 0 cpout idle idle cp_amp
+vhold cpout 0 $vc
+.tran 10p 41n 0 10p
+.measure tran charge integ i(vhold) from=17n to=41n
+.control
+run
+.endc
+.end
+DECK
+    simulate fit_trim_$code.sp
+    echo "$code $(log_value charge fit_trim_$code.log)" >> fit_trim.txt
+  done
+  awk 'NF != 2 || $2 !~ /^[0-9.eE+-]+$/ { bad = 1 } { c[NR] = $1; q[NR] = $2 }
+       END {
+         if (bad || NR != 2 || q[2] == q[1]) exit 1
+         t = c[1] - q[1] * (c[2] - c[1]) / (q[2] - q[1])
+         t = int(t + 0.5); if (t < 0) t = 0; if (t > 15) t = 15
+         print t
+       }' fit_trim.txt || fail "trim fit failed, see fit_trim.txt"
 }
