@@ -36,7 +36,7 @@ trim=$(fit_trim "$vctrl_0")
 build_logic logic_settle "$gain" -P"logic_settle.DELAY_PS=$delay_ps" -P"logic_settle.HIGH_CYCLES=$high_cycles" \
   "$root/circuits/behavioural/divider_behav.sv"
 
-# loop deck; $1 pump tri-state, $2 reference start, $3 stop time
+# loop deck; $1 end of the pump's tri-state in ns or never, $2 reference start, $3 stop time
 settle_deck() {
   cat <<DECK
 settling run
@@ -74,7 +74,7 @@ DECK
 
 # preset run with the pump in tri-state gives the feedback edge times
 first_ref=10n
-settle_deck 1 "$first_ref" 40n > preset.sp
+settle_deck never "$first_ref" 40n > preset.sp
 simulate preset.sp
 "$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$(awk "BEGIN{print $SIGNOFF_VDD/2}")" --skip 1 > preset_phase.txt \
   || fail "preset run gave no edges"
@@ -82,7 +82,8 @@ offset_ps=$(log_value phase_mean_ps preset_phase.txt)
 shifted_ref=$(awk -v t="$first_ref" -v o="$offset_ps" -v s="$phase_step_ps" 'BEGIN { sub(/n$/, "", t); printf "%.4fn", t + (o - s) / 1000 }')
 
 # closed loop from a 200 ps phase error
-settle_deck 0 "$shifted_ref" "${run_ns}n" > settle.sp
+release_ns=$(awk -v t="$shifted_ref" 'BEGIN { sub(/n$/, "", t); print t + 4 }')
+settle_deck "$release_ns" "$shifted_ref" "${run_ns}n" > settle.sp
 simulate settle.sp
 "$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$(awk "BEGIN{print $SIGNOFF_VDD/2}")" --last 20 \
   --trajectory settle_trajectory.csv > settle_phase.txt || fail "settling run gave no edges"

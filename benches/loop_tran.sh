@@ -33,7 +33,7 @@ trim=$(fit_trim "$vctrl_0")
 figure trim_code "$trim"
 figure band_code "$band"
 
-# whole deck; $1 pump tri-state, $2 vctrl, $3 reference start, $4 stop time
+# whole deck; $1 end of the pump's tri-state in ns or never, $2 vctrl, $3 reference start, $4 stop time
 whole_deck() {
   cat <<DECK
 whole transistor loop
@@ -89,7 +89,7 @@ half_vdd=$(awk "BEGIN { print $SIGNOFF_VDD / 2 }")
 # open-loop preset: three reference cycles with the pump in tri-state; the first reference
 # edge falls near the first feedback edge after restart, so the two pair from the start
 preset_stop_ns=$(awk -v r=$first_ref_ns 'BEGIN { print r + 3 * 8 + 1 }')
-whole_deck 1 "$vctrl_0" "${first_ref_ns}n" "${preset_stop_ns}n" > preset.sp
+whole_deck never "$vctrl_0" "${first_ref_ns}n" "${preset_stop_ns}n" > preset.sp
 simulate preset.sp
 "$measure" freq waves.dat --clock clock --level 0 --from "${restart_ns}n" --to "$((preset_stop_ns - 1))n" \
   > preset_freq.txt || fail "preset run: no output clock"
@@ -113,7 +113,10 @@ figure preset_freq_error_ppm "$error_ppm"
 
 # closed loop from the phase step
 settle_ns=$(awk -v r=$first_ref_ns -v c=$cycles 'BEGIN { print r + c * 8 + 1 }')
-whole_deck 0 "$vctrl_1" "$shifted_ref" "${settle_ns}n" > loop.sp
+# the pump leaves tri-state between the first and second feedback edges, so the first pump
+# action is on the second edge
+release_ns=$(awk -v t="$shifted_ref" 'BEGIN { sub(/n$/, "", t); print t + 4 }')
+whole_deck "$release_ns" "$vctrl_1" "$shifted_ref" "${settle_ns}n" > loop.sp
 simulate loop.sp
 cp modulator.log loop_modulator.log
 
@@ -124,7 +127,7 @@ sums=$(awk 'NR <= 10 { printf "%s%d", (NR > 1 ? "," : ""), $2 }' loop_modulator.
   || fail "count failed"
 figure count_error "$(log_value count_error count.txt)"
 
-"$measure" sign waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --vctrl "v(vctrl)" --level "$half_vdd" --kvco-sign -1 --skip 0 \
+"$measure" sign waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --vctrl "v(vctrl)" --level "$half_vdd" --kvco-sign -1 --skip 1 \
   > sign.txt || fail "sign failed"
 figure correction_sign "$(log_value correction_sign sign.txt)"
 figure vctrl_step_mv "$(log_value vctrl_step_mv sign.txt)"

@@ -119,16 +119,22 @@ logic_drivers() {
   for name in "$@"; do echo "xdrv_$name $name ${name}_raw vddb 0 sg13g2_buf_1"; done
 }
 
-# everything between the feedback edge and the control voltage, transistors
+# everything between the feedback edge and the control voltage, transistors. The pump stays
+# in tri-state until $1 ns (never, for the open-loop runs), as the sequencer closes the loop:
+# the PFD's state from the operating point is arbitrary until a ref and fb pair has reset it.
 pump_side() {
-  local hiz_port=0
-  [ "$1" -eq 1 ] && hiz_port=vdd
+  if [ "$1" = never ]; then
+    echo "vhiz hiz_src 0 {vdd}"
+  else
+    echo "vhiz hiz_src 0 pwl(0 {vdd} $1n {vdd} $(awk -v t="$1" 'BEGIN { print t + 0.05 }')n 0)"
+  fi
   cat <<NET
+xhiz hiz hiz_src vddb 0 sg13g2_buf_1
 xdtc vdd 0 fb c0 c1 c2 c3 c4 c5 c6 fb_dtc dtc
 cw_fb_dtc fb_dtc 0 10f $ estimated wire load
 xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
 xbias vdd 0 0 nbias pbias cp_bias
-xcp vdd 0 up upb dn dnb cpout idle nbias pbias$(rail_bits $icp 5)$(rail_bits $trim 4) $hiz_port cp
+xcp vdd 0 up upb dn dnb cpout idle nbias pbias$(rail_bits $icp 5)$(rail_bits $trim 4) hiz cp
 xamp vdd 0 cpout idle idle cp_amp
 xfilter vdd 0 cpout vctrl 0 filter
 xbbpd vdd 0 fb_dtc ref bbpd_q bbpd
