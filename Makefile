@@ -38,7 +38,7 @@ $(RTL_OUT)/logic_tran.vvp: benches/loop/logic_tran.sv $(rtl_sources)
 	@mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 
-$(RTL_OUT)/logic_settle.vvp: benches/loop/logic_settle.sv circuits/behavioural/divider_behav.sv $(rtl_sources)
+$(RTL_OUT)/logic_settle.vvp: benches/loop/logic_settle.sv benches/loop/logic_tran.sv circuits/behavioural/divider_behav.sv $(rtl_sources)
 	@mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 

@@ -34,7 +34,7 @@ read -r delay_ps high_cycles < fit_fb.txt
 trim=$(fit_trim "$vctrl_0")
 
 build_logic logic_settle "$gain" -P"logic_settle.DELAY_PS=$delay_ps" -P"logic_settle.HIGH_CYCLES=$high_cycles" \
-  "$root/circuits/behavioural/divider_behav.sv"
+  "$root/circuits/behavioural/divider_behav.sv" "$root/benches/loop/logic_tran.sv"
 
 # loop deck; $1 end of the pump's tri-state in ns or never, $2 reference start, $3 stop time
 settle_deck() {

@@ -76,31 +76,34 @@ Architecture review
      - frac_spur margin
      - Local code register in the DTC loaded on the falling edge of its output, fb held
        high for at least 3 ns (see R2-1).
-     - dtc bench, case dr8 (code stepped 0 to 127 about 50 ps after the input edge), at
-       typ, slow and fast in CI.
+     - dtc bench, case dr8 (code stepped 0 to 127 about 50 ps after the input edge), held
+       by the project row dtc_code_change (within 2 ps) at typ, slow and fast in CI.
    * - DR-9
      - bbpd_q changes 0.1 to 0.8 ns after fb and is captured by fb, a hold race that loses
        the wrap edge's decision.
      - LMS accuracy
      - BBPD decision retimed on the falling edge of ref inside the block, captured one fb
        cycle late and paired with the residue delayed alike.
-     - bbpd bench prints the retimed output timing (q_delay_ns) at every corner. The pairing
-       in dpc_lms has not run yet; the logic bench will check it.
+     - bbpd bench, project row bbpd_retime (the decision changes at least 4 ns after the
+       reference rises) at every corner in CI. The pairing in dpc_lms has not run yet; the
+       logic bench will check it.
    * - DR-10
      - An 80 ns whole-deck step shows only the proportional slope, and the plan's CPU total
        overran the CI aim.
      - Weak model check, CI time
      - One whole-deck bench a corner over 25 reference cycles, settling cut to 1.6 us,
        whole-deck runs first.
-     - loop_tran prints its time points, CPU minutes and steps a second; the figures and
-       the CI wall time are kept in the throughput note of the datasheet.
+     - loop_tran and loop_settle print their time points and CPU minutes, and the
+       throughput note keeps them with the CI wall time. 25 whole-deck cycles would take
+       about 65 minutes a corner, so loop_tran runs 12.
    * - DR-11
      - At 2.7 ps steps the trapezoidal rule runs the tank about 1300 ppm slow, so a vctrl
        preset from the oscillator bench drifts 49 ps over ten cycles.
      - lock_sign, model_agreement
      - vctrl preset from a three-cycle open-loop run of the same deck with the pump in
        tri-state.
-     - loop_tran prints the frequency error it cancelled (preset_freq_error_ppm).
+     - loop_tran prints the frequency error it cancelled (preset_freq_error_ppm, -347 ppm
+       at typ and -91 ppm at fast).
    * - DR-12
      - Twelve fb cycles without a toggle edge detect reference loss after 8 to 14 missing
        periods.
@@ -127,8 +130,8 @@ Second review
      - frac_spur
      - fb stays high for at least 3 ns. The flow must constrain the code outputs to settle
        before the earliest fall of the delayed fb, setup included.
-     - mmd bench prints fb_high_ns at every corner. The output constraint has not run yet;
-       the flow script will carry it.
+     - mmd bench, project row fb_high (at least 3 ns) at every corner in CI. The output
+       constraint has not run yet; the flow script will carry it.
    * - R2-2
      - An asynchronous reset of a running gate cuts the output high phase to about 50 ps.
      - Breaks the no-runt rule
@@ -142,16 +145,16 @@ Second review
        longer to settle, so the loop closes with the wrong pump current.
      - wake
      - The pump bias must settle within 0.5 us of unpark at every corner.
-     - cp bench prints bias_settle_us at every corner. The model's wake run will include the
-       measured turn-on once the model exists.
+     - cp bench, project row bias_settle (at most 0.5 us) at every corner in CI. The model's
+       wake run will include the measured turn-on once the model exists.
    * - R2-4
      - Four bits of 1 % sink trim cover only about 12 ps, so a sampler offset of tens of ps
        against the PFD leaves nearly every decision of one sign and LMS stalls unnoticed.
      - frac_spur
      - Sampler input delays matched to the PFD, its offset measured at every corner and
        fitted into the model, and calibration fails when trim ends without a sign reversal.
-     - bbpd bench prints the sampler offset at every corner. The model fit and the
-       calibration check belong to the model and dpc_lms, not built yet.
+     - bbpd bench, project row bbpd_offset (within 5 ps) at every corner in CI. The model
+       fit and the calibration check belong to the model and dpc_lms, not built yet.
    * - R2-5
      - Parking stops fb and freezes the watchdog count, so a wake that starts just after a
        toggle edge can count six cycles and raise ref_lost on a healthy reference.
