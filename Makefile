@@ -61,3 +61,5 @@ pending:
 
 clean:
 	rm -rf build
+
+-include mk/*.mk
