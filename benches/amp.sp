@@ -16,9 +16,9 @@ vin inp 0 dc 0.6 ac 1
 lbreak idle inn 1e6
 cbreak inn 0 1
 
-* the pump as load, both currents steered to idle
+* the pump at its highest code as load, both currents steered to idle
 xbias vdd 0 0 nbias pbias cp_bias
-xcp vdd 0 0 vdd 0 vdd ctrl idle nbias pbias 0 vdd vdd vdd 0 0 0 0 vdd 0 cp
+xcp vdd 0 0 vdd 0 vdd ctrl idle nbias pbias vdd vdd vdd vdd vdd 0 0 0 vdd 0 cp
 vctrl ctrl 0 dc 0.6
 
 .control

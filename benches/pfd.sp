@@ -1,7 +1,5 @@
 pfd bench: ref and fb from kit inverter drivers, 10 fF pump switch gate on every output
 
-.param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../circuits/pfd.sp
 
 .param period=8n edge=40p width=4n
@@ -77,6 +75,19 @@ foreach case zero late100 late20 late1 early100 early20 early1
     echo "dn_{$case}_ps = $&dnw"
   end
 
+  * both high at zero phase
+  if k = 1
+    let lastrise = uprise
+    if dnrise > uprise
+      let lastrise = dnrise
+    end
+    let firstfall = upfall
+    if dnfall < upfall
+      let firstfall = dnfall
+    end
+    let overlap = (firstfall - lastrise)*1e12
+  end
+
   * both high to both low, taken on the late cases
   if k = 2
     let lastfall = dnfall
@@ -97,6 +108,7 @@ if dnwidth[1] < minpulse
   let minpulse = dnwidth[1]
 end
 let maxskew = vecmax(skew)
+echo "overlap_ps = $&overlap"
 echo "reset_ps = $&reset"
 echo "min_pulse_ps = $&minpulse"
 echo "balance_ps = $&balance"

@@ -23,61 +23,80 @@ xi_trim3_p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p
 xi_trim3_n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ static bit, minimum size
 
 * switch drive, hiz wins
-xg_up_nor1 up_x hiz vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ series pair, drives 58 um of switch gate
-xg_up_nor2 up_on upb up_x vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ series pair, drives 58 um of switch gate
-xg_up_nor3 up_on upb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ matches the pull-up
-xg_up_nor4 up_on hiz vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ matches the pull-up
-xg_up_nand1 up_off up vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ edge rate near the nor
-xg_up_nand2 up_off hizb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ edge rate near the nor
-xg_up_nand3 up_off up up_y vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ series pair
-xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ series pair
+* Every switch gate has its own two-inverter buffer. Driven straight from the gates, the switch
+* gates rose to only about 1 V within the overlap at slow, and the sink conducted for less time than
+* the source at mid-window.
+xg_up_nor1 up_x hiz vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_up_nor2 up_on_a upb up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_up_nor3 up_on_a upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ light load on the pfd output
+xg_up_nor4 up_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
+xg_up_nand1 up_off_a up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light load on the pfd output
+xg_up_nand2 up_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
+xg_up_nand3 up_off_a up up_y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xb_up_on1_n up_on_b up_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
+xb_up_on1_p up_on_b up_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
+xb_up_on2_n up_on up_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
+xb_up_on2_p up_on up_on_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_up_off1_n up_off_b up_off_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
+xb_up_off1_p up_off_b up_off_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
+xb_up_off2_n up_off up_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
+xb_up_off2_p up_off up_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
 
-xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ series pair, drives 58 um of switch gate
-xg_dn_nor2 dn_on dnb dn_x vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ series pair, drives 58 um of switch gate
-xg_dn_nor3 dn_on dnb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ matches the pull-up
-xg_dn_nor4 dn_on hiz vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ matches the pull-up
-xg_dn_nand1 dn_off dn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ edge rate near the nor
-xg_dn_nand2 dn_off hizb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ edge rate near the nor
-xg_dn_nand3 dn_off dn dn_y vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ series pair
-xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ series pair
+xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_dn_nor2 dn_on_a dnb dn_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_dn_nor3 dn_on_a dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ light load on the pfd output
+xg_dn_nor4 dn_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
+xg_dn_nand1 dn_off_a dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light load on the pfd output
+xg_dn_nand2 dn_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
+xg_dn_nand3 dn_off_a dn dn_y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xb_dn_on1_n dn_on_b dn_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
+xb_dn_on1_p dn_on_b dn_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
+xb_dn_on2_n dn_on dn_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
+xb_dn_on2_p dn_on dn_on_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_dn_off1_n dn_off_b dn_off_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
+xb_dn_off1_p dn_off_b dn_off_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
+xb_dn_off2_n dn_off dn_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
+xb_dn_off2_p dn_off dn_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
 
 * drain switches
-xs_sink_out_n sink up_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=5.22p ad=5.22p ps=37.74u pd=37.74u $ 60 ohm at the 0.3 V end
-xs_sink_out_p sink up_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=11.6p ad=11.6p ps=82.9u pd=82.9u $ 80 ohm at the 0.9 V end
-xs_sink_idle_n sink up_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=5.22p ad=5.22p ps=37.74u pd=37.74u $ same as the output side
-xs_sink_idle_p sink up_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=11.6p ad=11.6p ps=82.9u pd=82.9u $ same as the output side
-xs_source_out_n source dn_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=5.22p ad=5.22p ps=37.74u pd=37.74u $ 60 ohm at the 0.3 V end
-xs_source_out_p source dn_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=11.6p ad=11.6p ps=82.9u pd=82.9u $ 80 ohm at the 0.9 V end
-xs_source_idle_n source dn_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=5.22p ad=5.22p ps=37.74u pd=37.74u $ same as the output side
-xs_source_idle_p source dn_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=11.6p ad=11.6p ps=82.9u pd=82.9u $ same as the output side
+xs_sink_out_n sink up_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ 60 ohm at the 0.3 V end
+xs_sink_out_p sink up_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ 80 ohm at the 0.9 V end
+xs_sink_idle_n sink up_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ same as the output side
+xs_sink_idle_p sink up_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ same as the output side
+xs_source_out_n source dn_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ 60 ohm at the 0.3 V end
+xs_source_out_p source dn_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ 80 ohm at the 0.9 V end
+xs_source_idle_n source dn_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ same as the output side
+xs_source_idle_p source dn_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ same as the output side
 
 * source dac
-xp_base_b p_base pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=15 as=32.625p ad=32.625p ps=233.7u pd=233.7u $ 15 units of 20 uA for the 300 uA base, long L against mismatch
-xp_base_t source pbias p_base vdd sg13_lv_pmos w=450u l=0.5u ng=15 as=130.5p ad=130.5p ps=908.7u pd=908.7u $ self-cascode top at 4x W keeps the current within 3 % down to 0.25 V
+xp_base_b p_base pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=15 as=22.125p ad=22.125p ps=125.9u pd=125.9u $ 15 units of 20 uA for the 300 uA base, long L against mismatch
+xp_base_t source pbias p_base vdd sg13_lv_pmos w=450u l=0.5u ng=15 as=88.5p ad=88.5p ps=485.9u pd=485.9u $ self-cascode top at 4x W keeps the current within 3 % down to 0.25 V
 xp_bit0_b p_bit0 pg0 vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.175p ad=2.175p ps=15.58u pd=15.58u $ 1 unit
 xp_bit0_t source pg0 p_bit0 vdd sg13_lv_pmos w=30u l=0.5u ng=1 as=8.7p ad=8.7p ps=60.58u pd=60.58u $ self-cascode top
-xp_bit1_b p_bit1 pg1 vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=4.35p ad=4.35p ps=31.16u pd=31.16u $ 2 units
-xp_bit1_t source pg1 p_bit1 vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=17.4p ad=17.4p ps=121.16u pd=121.16u $ self-cascode top
-xp_bit2_b p_bit2 pg2 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 as=8.7p ad=8.7p ps=62.32u pd=62.32u $ 4 units
-xp_bit2_t source pg2 p_bit2 vdd sg13_lv_pmos w=120u l=0.5u ng=4 as=34.8p ad=34.8p ps=242.32u pd=242.32u $ self-cascode top
-xp_bit3_b p_bit3 pg3 vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=17.4p ad=17.4p ps=124.64u pd=124.64u $ 8 units
-xp_bit3_t source pg3 p_bit3 vdd sg13_lv_pmos w=240u l=0.5u ng=8 as=69.6p ad=69.6p ps=484.64u pd=484.64u $ self-cascode top
-xp_bit4_b p_bit4 pg4 vdd vdd sg13_lv_pmos w=120u l=1u ng=16 as=34.8p ad=34.8p ps=249.28u pd=249.28u $ 16 units
-xp_bit4_t source pg4 p_bit4 vdd sg13_lv_pmos w=480u l=0.5u ng=16 as=139.2p ad=139.2p ps=969.28u pd=969.28u $ self-cascode top
+xp_bit1_b p_bit1 pg1 vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=4.35p ad=2.85p ps=31.16u pd=15.76u $ 2 units
+xp_bit1_t source pg1 p_bit1 vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=17.4p ad=11.4p ps=121.16u pd=60.76u $ self-cascode top
+xp_bit2_b p_bit2 pg2 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 as=7.2p ad=5.7p ps=46.92u pd=31.52u $ 4 units
+xp_bit2_t source pg2 p_bit2 vdd sg13_lv_pmos w=120u l=0.5u ng=4 as=28.8p ad=22.8p ps=181.92u pd=121.52u $ self-cascode top
+xp_bit3_b p_bit3 pg3 vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=12.9p ad=11.4p ps=78.44u pd=63.04u $ 8 units
+xp_bit3_t source pg3 p_bit3 vdd sg13_lv_pmos w=240u l=0.5u ng=8 as=51.6p ad=45.6p ps=303.44u pd=243.04u $ self-cascode top
+xp_bit4_b p_bit4 pg4 vdd vdd sg13_lv_pmos w=120u l=1u ng=16 as=24.3p ad=22.8p ps=141.48u pd=126.08u $ 16 units
+xp_bit4_t source pg4 p_bit4 vdd sg13_lv_pmos w=480u l=0.5u ng=16 as=97.2p ad=91.2p ps=546.48u pd=486.08u $ self-cascode top
 
 * sink dac
-xn_base_b n_base nbias vss vss sg13_lv_nmos w=40.95u l=1u ng=15 as=11.8755p ad=11.8755p ps=90.6u pd=90.6u $ 15 units at 0.91, trim code 8 adds the rest
-xn_base_t sink nbias n_base vss sg13_lv_nmos w=327.6u l=0.5u ng=15 as=95.004p ad=95.004p ps=663.9u pd=663.9u $ self-cascode top at 8x W
+xn_base_b n_base nbias vss vss sg13_lv_nmos w=40.95u l=1u ng=15 as=8.0535p ad=8.0535p ps=49.58u pd=49.58u $ 15 units at 0.91, trim code 8 adds the rest
+xn_base_t sink nbias n_base vss sg13_lv_nmos w=327.6u l=0.5u ng=15 as=64.428p ad=64.428p ps=355.34u pd=355.34u $ self-cascode top at 8x W
 xn_bit0_b n_bit0 ng0 vss vss sg13_lv_nmos w=2.73u l=1u ng=1 as=0.7917p ad=0.7917p ps=6.04u pd=6.04u $ 1 unit at 0.91
 xn_bit0_t sink ng0 n_bit0 vss sg13_lv_nmos w=21.84u l=0.5u ng=1 as=6.3336p ad=6.3336p ps=44.26u pd=44.26u $ self-cascode top
-xn_bit1_b n_bit1 ng1 vss vss sg13_lv_nmos w=5.46u l=1u ng=2 as=1.5834p ad=1.5834p ps=12.08u pd=12.08u $ 2 units at 0.91
-xn_bit1_t sink ng1 n_bit1 vss sg13_lv_nmos w=43.68u l=0.5u ng=2 as=12.6672p ad=12.6672p ps=88.52u pd=88.52u $ self-cascode top
-xn_bit2_b n_bit2 ng2 vss vss sg13_lv_nmos w=10.92u l=1u ng=4 as=3.1668p ad=3.1668p ps=24.16u pd=24.16u $ 4 units at 0.91
-xn_bit2_t sink ng2 n_bit2 vss sg13_lv_nmos w=87.36u l=0.5u ng=4 as=25.3344p ad=25.3344p ps=177.04u pd=177.04u $ self-cascode top
-xn_bit3_b n_bit3 ng3 vss vss sg13_lv_nmos w=21.84u l=1u ng=8 as=6.3336p ad=6.3336p ps=48.32u pd=48.32u $ 8 units at 0.91
-xn_bit3_t sink ng3 n_bit3 vss sg13_lv_nmos w=174.72u l=0.5u ng=8 as=50.6688p ad=50.6688p ps=354.08u pd=354.08u $ self-cascode top
-xn_bit4_b n_bit4 ng4 vss vss sg13_lv_nmos w=43.68u l=1u ng=16 as=12.6672p ad=12.6672p ps=96.64u pd=96.64u $ 16 units at 0.91
-xn_bit4_t sink ng4 n_bit4 vss sg13_lv_nmos w=349.44u l=0.5u ng=16 as=101.3376p ad=101.3376p ps=708.16u pd=708.16u $ self-cascode top
+xn_bit1_b n_bit1 ng1 vss vss sg13_lv_nmos w=5.46u l=1u ng=2 as=1.5834p ad=1.0374p ps=12.08u pd=6.22u $ 2 units at 0.91
+xn_bit1_t sink ng1 n_bit1 vss sg13_lv_nmos w=43.68u l=0.5u ng=2 as=12.6672p ad=8.2992p ps=88.52u pd=44.44u $ self-cascode top
+xn_bit2_b n_bit2 ng2 vss vss sg13_lv_nmos w=10.92u l=1u ng=4 as=2.6208p ad=2.0748p ps=18.3u pd=12.44u $ 4 units at 0.91
+xn_bit2_t sink ng2 n_bit2 vss sg13_lv_nmos w=87.36u l=0.5u ng=4 as=20.9664p ad=16.5984p ps=132.96u pd=88.88u $ self-cascode top
+xn_bit3_b n_bit3 ng3 vss vss sg13_lv_nmos w=21.84u l=1u ng=8 as=4.6956p ad=4.1496p ps=30.74u pd=24.88u $ 8 units at 0.91
+xn_bit3_t sink ng3 n_bit3 vss sg13_lv_nmos w=174.72u l=0.5u ng=8 as=37.5648p ad=33.1968p ps=221.84u pd=177.76u $ self-cascode top
+xn_bit4_b n_bit4 ng4 vss vss sg13_lv_nmos w=43.68u l=1u ng=16 as=8.8452p ad=8.2992p ps=55.62u pd=49.76u $ 16 units at 0.91
+xn_bit4_t sink ng4 n_bit4 vss sg13_lv_nmos w=349.44u l=0.5u ng=16 as=70.7616p ad=66.3936p ps=399.6u pd=355.52u $ self-cascode top
 
 * trim reference, a tenth of icp
 xp_rbase_b p_rbase pbias vdd vdd sg13_lv_pmos w=11.25u l=1u ng=1 as=3.2625p ad=3.2625p ps=23.08u pd=23.08u $ tenth of the base
@@ -92,18 +111,18 @@ xp_rbit3_b p_rbit3 pg3 vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.74p ad=1.74p ps=
 xp_rbit3_t trim_ref pg3 p_rbit3 vdd sg13_lv_pmos w=24u l=0.5u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u $ tenth of bit 3
 xp_rbit4_b p_rbit4 pg4 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u $ tenth of bit 4
 xp_rbit4_t trim_ref pg4 p_rbit4 vdd sg13_lv_pmos w=48u l=0.5u ng=1 as=13.92p ad=13.92p ps=96.58u pd=96.58u $ tenth of bit 4
-xn_tref_b n_tref trim_ref vss vss sg13_lv_nmos w=15u l=1u ng=5 as=4.35p ad=4.35p ps=32.9u pd=32.9u $ five sink units as the diode
-xn_tref_t trim_ref trim_ref n_tref vss sg13_lv_nmos w=120u l=0.5u ng=5 as=34.8p ad=34.8p ps=242.9u pd=242.9u $ self-cascode top
+xn_tref_b n_tref trim_ref vss vss sg13_lv_nmos w=15u l=1u ng=5 as=3.15p ad=3.15p ps=20.1u pd=20.1u $ five sink units as the diode
+xn_tref_t trim_ref trim_ref n_tref vss sg13_lv_nmos w=120u l=0.5u ng=5 as=25.2p ad=25.2p ps=146.1u pd=146.1u $ self-cascode top
 
 * sink trim
 xn_trim0_b n_trim0 tg0 vss vss sg13_lv_nmos w=1.62u l=1u ng=1 as=0.4698p ad=0.4698p ps=3.82u pd=3.82u $ 1 %% of icp, 8 %% over half a unit for the replica error
 xn_trim0_t sink tg0 n_trim0 vss sg13_lv_nmos w=12.96u l=0.5u ng=1 as=3.7584p ad=3.7584p ps=26.5u pd=26.5u $ self-cascode top
 xn_trim1_b n_trim1 tg1 vss vss sg13_lv_nmos w=3.24u l=1u ng=1 as=0.9396p ad=0.9396p ps=7.06u pd=7.06u $ 2 % of icp
 xn_trim1_t sink tg1 n_trim1 vss sg13_lv_nmos w=25.92u l=0.5u ng=1 as=7.5168p ad=7.5168p ps=52.42u pd=52.42u $ self-cascode top
-xn_trim2_b n_trim2 tg2 vss vss sg13_lv_nmos w=6.48u l=1u ng=2 as=1.8792p ad=1.8792p ps=14.12u pd=14.12u $ 4 % of icp
-xn_trim2_t sink tg2 n_trim2 vss sg13_lv_nmos w=51.84u l=0.5u ng=2 as=15.0336p ad=15.0336p ps=104.84u pd=104.84u $ self-cascode top
-xn_trim3_b n_trim3 tg3 vss vss sg13_lv_nmos w=12.96u l=1u ng=4 as=3.7584p ad=3.7584p ps=28.24u pd=28.24u $ 8 % of icp
-xn_trim3_t sink tg3 n_trim3 vss sg13_lv_nmos w=103.68u l=0.5u ng=4 as=30.0672p ad=30.0672p ps=209.68u pd=209.68u $ self-cascode top
+xn_trim2_b n_trim2 tg2 vss vss sg13_lv_nmos w=6.48u l=1u ng=2 as=1.8792p ad=1.2312p ps=14.12u pd=7.24u $ 4 % of icp
+xn_trim2_t sink tg2 n_trim2 vss sg13_lv_nmos w=51.84u l=0.5u ng=2 as=15.0336p ad=9.8496p ps=104.84u pd=52.6u $ self-cascode top
+xn_trim3_b n_trim3 tg3 vss vss sg13_lv_nmos w=12.96u l=1u ng=4 as=3.1104p ad=2.4624p ps=21.36u pd=14.48u $ 8 % of icp
+xn_trim3_t sink tg3 n_trim3 vss sg13_lv_nmos w=103.68u l=0.5u ng=4 as=24.8832p ad=19.6992p ps=157.44u pd=105.2u $ self-cascode top
 
 * dac gate switches
 xw_pg0_n pbias icp0 pg0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ no dc current, minimum size
@@ -150,8 +169,10 @@ xw_tg3_p trim_ref trim3b tg3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29
 xw_tg3_off tg3 trim3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the bit off
 
 * idle node
-* 2.5 pF compensates the error amplifier and absorbs the switching charge. Resize it only together with the amplifier.
-xc_idle idle vss cap_cmim w=41u l=41u
+* 2.1 pF compensates the error amplifier and absorbs the switching charge. The series resistor adds
+* the zero that keeps the phase margin with code 31 at fast. Resize both only together with the amplifier.
+xr_idle idle idle_c vss rppd w=4u l=3u $ 210 ohm, its zero restores the phase margin at fast
+xc_idle idle_c vss cap_cmim w=38u l=38u
 
 cw_out out vss 10f $ estimated wire load
 cw_idle idle vss 10f $ estimated wire load

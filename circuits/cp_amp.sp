@@ -2,7 +2,7 @@
 
 * constant-gm bias
 xm_nref nb_ref nb_ref vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 45 uA at typ
-xm_nbig pb_ref nb_ref rs vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ 4x the diode
+xm_nbig pb_ref nb_ref rs vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ 4x the diode
 xr_bias rs vss vss rppd w=1u l=8u $ 2.1 kohm sets gm, so gbw holds better over corners
 xm_pref pb_ref pb_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror, half the tail
 xm_pmir nb_ref pb_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror, 1:1
@@ -10,36 +10,36 @@ xm_start nb_ref vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.0435p ad=0.0435
 
 * tail and current switch
 * Above about 0.45 vdd the switch takes the whole tail into the nmos pair, so gm stays near flat across the window.
-xm_ptail ptail pb_ref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ 90 uA shared by both pairs
+xm_ptail ptail pb_ref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ 90 uA shared by both pairs
 xr_sw1 vdd vsw vss rppd w=0.5u l=110u $ 56 kohm
 xr_sw2 vsw vss vss rppd w=0.5u l=90u $ 46 kohm
-xm_sw steer vsw ptail vdd sg13_lv_pmos w=32u l=0.25u ng=8 as=9.28p ad=9.28p ps=68.64u pd=68.64u $ wide for low vsg, keeps the tail in saturation
-xm_steer steer steer vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ 1:1 with the nmos tail
-xm_ntail ntail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ short L for headroom at 0.5 V input
+xm_sw steer vsw ptail vdd sg13_lv_pmos w=32u l=0.25u ng=8 as=6.88p ad=6.08p ps=43.44u pd=35.04u $ wide for low vsg, keeps the tail in saturation
+xm_steer steer steer vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ 1:1 with the nmos tail
+xm_ntail ntail steer vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ short L for headroom at 0.5 V input
 
 * nmos pair
-xm_n1 na1 inp ntail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ moderate inversion at 45 uA
-xm_n2 na2 inn ntail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ moderate inversion at 45 uA
-xm_na1 na1 na_cm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u $ a fifth of the output device
-xm_na2 na2 na_cm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u $ a fifth of the output device
+xm_n1 na1 inp ntail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ moderate inversion at 45 uA
+xm_n2 na2 inn ntail vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ moderate inversion at 45 uA
+xm_na1 na1 na_cm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ a fifth of the output device
+xm_na2 na2 na_cm vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ a fifth of the output device
 xr_na1 na1 na_cm vss rppd w=1u l=58.2u $ 15 kohm common-mode feedback, lifts the weaker pmos output path
 xr_na2 na2 na_cm vss rppd w=1u l=58.2u $ 15 kohm
-xm_npo out na1 vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=17.4p ad=17.4p ps=126.96u pd=126.96u $ 5x, sources 920 uA with vsd of 0.3 V
-xm_npc nc na2 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u $ 1:1 copy
-xm_ncd nc nc vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ diode
-xm_nno out nc vss vss sg13_lv_nmos w=20u l=0.25u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ 5x, sinks 920 uA
+xm_npo out na1 vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=12.4p ad=11.4p ps=74.96u pd=64.56u $ 5x, sources 920 uA with vsd of 0.3 V
+xm_npc nc na2 vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ 1:1 copy
+xm_ncd nc nc vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=0.76p ps=9.16u pd=4.76u $ diode
+xm_nno out nc vss vss sg13_lv_nmos w=20u l=0.25u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ 5x, sinks 920 uA
 
 * pmos pair
-xm_p1 pa1 inp ptail vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ twice the nmos width for similar gm
-xm_p2 pa2 inn ptail vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.64p ad=4.64p ps=34.32u pd=34.32u $ twice the nmos width for similar gm
-xm_pa1 pa1 pa_cm vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ a fifth of the output device
-xm_pa2 pa2 pa_cm vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ a fifth of the output device
+xm_p1 pa1 inp ptail vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u $ twice the nmos width for similar gm
+xm_p2 pa2 inn ptail vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u $ twice the nmos width for similar gm
+xm_pa1 pa1 pa_cm vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=0.76p ps=9.16u pd=4.76u $ a fifth of the output device
+xm_pa2 pa2 pa_cm vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=0.76p ps=9.16u pd=4.76u $ a fifth of the output device
 xr_pa1 pa1 pa_cm vss rppd w=1u l=38.8u $ 10 kohm common-mode feedback for class-AB drive
 xr_pa2 pa2 pa_cm vss rppd w=1u l=38.8u $ 10 kohm
-xm_pno out pa1 vss vss sg13_lv_nmos w=20u l=0.25u ng=4 as=5.8p ad=5.8p ps=42.32u pd=42.32u $ 5x, sinks 920 uA
-xm_pnc pc pa2 vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ 1:1 copy
-xm_pcd pc pc vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=3.48p ad=3.48p ps=25.74u pd=25.74u $ diode
-xm_ppo out pc vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=17.4p ad=17.4p ps=126.96u pd=126.96u $ 5x, sources 920 uA
+xm_pno out pa1 vss vss sg13_lv_nmos w=20u l=0.25u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ 5x, sinks 920 uA
+xm_pnc pc pa2 vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=0.76p ps=9.16u pd=4.76u $ 1:1 copy
+xm_pcd pc pc vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ diode
+xm_ppo out pc vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=12.4p ad=11.4p ps=74.96u pd=64.56u $ 5x, sources 920 uA
 
 cw_out out vss 10f $ estimated wire load
 .ends cp_amp

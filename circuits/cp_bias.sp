@@ -17,20 +17,20 @@ xm_tbp tail_bias parkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p 
 
 * loop amplifier
 xm_tail tail tail_bias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 10 uA tail
-xm_in1 fold vref tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ pmos pair for the 0.2 V input, long L for offset
-xm_in2 gate vsense tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u $ pmos pair for the 0.2 V input, long L for offset
+xm_in1 fold vref tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ pmos pair for the 0.2 V input, long L for offset
+xm_in2 gate vsense tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ pmos pair for the 0.2 V input, long L for offset
 xm_ld1 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long L, so the diode sits near the gate voltage
 xm_ld2 gate fold vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long L for gain
 xc_comp gate vss cap_cmim w=14u l=14u
 xm_gpd gate park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ clamp, no dc current
 
 * reference current
-xm_force pbias gate vsense vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u $ 40 uA near weak inversion keeps the gate inside the amplifier swing
+xm_force pbias gate vsense vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ 40 uA near weak inversion keeps the gate inside the amplifier swing
 xr_b vsense vss vss rppd w=2u l=37.5u $ 4.85 kohm, 40 uA with the loop offset included
 
 * pbias diode
-xm_pb1 pb_mid pbias vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=4.35p ad=4.35p ps=31.16u pd=31.16u $ two pump source units at 20 uA
-xm_pb2 pbias pbias pb_mid vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=17.4p ad=17.4p ps=121.16u pd=121.16u $ self-cascode top, as in the pump
+xm_pb1 pb_mid pbias vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=4.35p ad=2.85p ps=31.16u pd=15.76u $ two pump source units at 20 uA
+xm_pb2 pbias pbias pb_mid vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=17.4p ad=11.4p ps=121.16u pd=60.76u $ self-cascode top, as in the pump
 
 * nbias diode
 xm_nm1 nm_mid pbias vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.175p ad=2.175p ps=15.58u pd=15.58u $ one pump source unit, 20 uA

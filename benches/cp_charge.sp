@@ -1,0 +1,92 @@
+cp_charge bench: net pump charge per reference cycle at zero phase error, through the transistor PFD
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/pfd.sp
+.include ../circuits/cp_bias.sp
+.include ../circuits/cp.sp
+.include ../circuits/cp_amp.sp
+.include ../circuits/filter.sp
+.param vdd=1.2
+* the shunt lets the operating point settle the PFD flip-flops
+.options method=trap rshunt=1e10
+
+vdd vdd 0 {vdd}
+
+* ref and fb edges from kit buffers
+* fb has its own source so that the gain probe can move it. Both sources are identical otherwise.
+vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
+vfbsrc fbsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
+xrefbuf ref refsrc vdd 0 sg13g2_buf_4
+xfbbuf fb fbsrc vdd 0 sg13g2_buf_4
+
+* pfd, pump at code 14, amplifier, bias and filter as connected in the loop
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xbias vdd 0 0 nbias pbias cp_bias
+xcp vdd 0 up upb dn dnb cpout idle nbias pbias 0 vdd vdd vdd 0 trim0 trim1 trim2 trim3 0 cp
+xamp vdd 0 cpout idle idle cp_amp
+xfilter vdd 0 cpout vctrl 0 filter
+
+* control voltage held at the lock point
+vhold vctrl 0 dc 0.6
+
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc {vdd}
+
+.control
+op
+let tmp = v(vdd)
+set vsup = "$&tmp"
+let tmp = $vsup/2
+set vmid = "$&tmp"
+let tmp = $vsup - 0.3
+set vhi = "$&tmp"
+
+* three cycles after two to settle
+set window = "from=12.5n to=36.5n"
+
+* charge at trim codes 0, 8 and 15 across the window
+foreach vo 0.3 $vmid $vhi
+  alter vhold dc = $vo
+  alter vtrim3 dc = 0
+  tran 5p 36.5n 0 10p
+  meas tran q integ i(vhold) $window > /dev/null
+  set q0 = "$&q"
+  alter vtrim3 dc = $vsup
+  tran 5p 36.5n 0 10p
+  meas tran q integ i(vhold) $window > /dev/null
+  set q8 = "$&q"
+  alter vtrim0 dc = $vsup
+  alter vtrim1 dc = $vsup
+  alter vtrim2 dc = $vsup
+  tran 5p 36.5n 0 10p
+  meas tran q integ i(vhold) $window > /dev/null
+  alter vtrim0 dc = 0
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 0
+  let charge = $q8*1e15/3
+  let reach = (q - $q0)*1e15/3
+  let ratio = abs(charge)/abs(reach/2)
+  let step = reach/15
+  echo "charge_fc = $&charge"
+  echo "reach_fc = $&reach"
+  echo "trim_step_fc = $&step"
+  echo "charge_ratio = $&ratio"
+end
+
+* gain from fb 1 ps late and 1 ps early at mid-window, trim code 8
+alter vhold dc = $vmid
+alter @vfbsrc[pulse] = [ 0 $vsup 1.001n 60p 60p 3.94n 8n ]
+tran 5p 36.5n 0 10p
+meas tran q integ i(vhold) $window > /dev/null
+set qlate = "$&q"
+alter @vfbsrc[pulse] = [ 0 $vsup 0.999n 60p 60p 3.94n 8n ]
+tran 5p 36.5n 0 10p
+meas tran q integ i(vhold) $window > /dev/null
+let gain = (q - $qlate)*1e15/3/2
+echo "gain_fc_per_ps = $&gain"
+.endc
+.end
