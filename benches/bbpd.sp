@@ -60,14 +60,18 @@ foreach case early5 late5 early1 late1 early05 late05
 end
 echo "resolution_ok = $&correct"
 
-* retimed output timing, q toggles every cycle here
+* retimed output timing from the two 5 ps cases, which decide at every corner
+* the 1 ps cases may decide either way at a crossing corner, so no measure rests on them
 meas tran clkedge when v(clk)=$&half rise=1 td=16.5n > /dev/null
-meas tran qfirst when v(q)=$&half cross=1 td=16.5n > /dev/null
-meas tran qsecond when v(q)=$&half cross=1 td=25n > /dev/null
-let qdelay = (qfirst - clkedge)*1e9
-let qvalid = (qsecond - qfirst)*1e9
+meas tran qfall when v(q)=$&half cross=1 td=16.5n > /dev/null
+let qdelay = (qfall - clkedge)*1e9
 echo "q_delay_ns = $&qdelay"
-echo "q_valid_ns = $&qvalid"
+meas tran qbefore find v(q) at=12n > /dev/null
+if qbefore lt half
+  meas tran qrise when v(q)=$&half cross=1 td=8.5n > /dev/null
+  let qvalid = (qfall - qrise)*1e9
+  echo "q_valid_ns = $&qvalid"
+end
 set threshold = "$&half"
 
 * decision threshold by bisection on the second cycle, since the first one starts from the

@@ -22,18 +22,20 @@ xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd
 * supplies
 vsupply vdd 0 pwl(0 {supply_start} {ramp} {vdd})
 vgate vdd_gate vdd 0
+vdivider vdd_divider vdd 0
 
 * oscillator, tank-like drive through half the tank resistance
 vclockp clock_source_p 0 sin(0.56 0.58 7.5g)
 vclockn clock_source_n 0 sin(0.56 -0.58 7.5g)
 rclockp clock_source_p clock_p 120
 rclockn clock_source_n clock_n 120
-xdivider vdd 0 clock_p clock_n ckp ckn qp qn div2
+xdivider vdd_divider 0 clock_p clock_n ckp ckn qp qn div2
 * mmd first cell on the q outputs
 cqp qp 0 20f
 cqn qn 0 20f
 
 * enable: 20 pulses, each 1/20 of a period later in the clock, then held high
+* the falling edges stand for the watchdog closing the gate on reference loss, which is asynchronous to the output clock
 ven_hold en_hold 0 {vdd*(1-sweep)}
 ven_pulses en_pulses en_hold pulse(0 {vdd*sweep} {en_start} {edge} {edge} {3*period} {en_step} 20)
 ven_steady en_drive en_pulses pwl(0 0 {steady_start} 0 {steady_start+edge} {vdd*sweep})
@@ -67,6 +69,9 @@ let period = (clock_last - clock_first)/10
 meas tran supply_current avg i(vgate) from=$&clock_first to=$&clock_last > /dev/null
 let gate_current = -supply_current*1e3
 echo "i_gate_ma = $&gate_current"
+meas tran divider_current avg i(vdivider) from=$&clock_first to=$&clock_last > /dev/null
+let divider_current_ma = -divider_current*1e3
+echo "i_div2_ma = $&divider_current_ma"
 
 let high = v(out) gt threshold
 let points = length(high)

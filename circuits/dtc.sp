@@ -1,33 +1,33 @@
 .subckt dtc vdd vss in c0 c1 c2 c3 c4 c5 c6 out
 
 * ramp driver
-xm1n ramp in vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ sets the ramp slope and so the LSB
-xm1p ramp in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ holds ramp near vdd while loads switch on
+xm1n ramp in vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ sets the ramp slope and so the LSB
+xm1p ramp in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds ramp near vdd while loads switch on
 
 * switched loads
 * bit k is 2^k fingers of one varactor and one driver, so the load and its driver bounce scale
 * exactly with the weight and the code-to-delay curve stays straight
 xv0 load0 ramp load0 vss sg13_lv_nmos w=0.5u l=0.75u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ one step, 0.5 x 0.75 um finger
-xv1 load1 ramp load1 vss sg13_lv_nmos w=1u l=0.75u ng=2 as=0.29p ad=0.145p ps=3.16u pd=1.58u $ 2 steps
-xv2 load2 ramp load2 vss sg13_lv_nmos w=2u l=0.75u ng=4 as=0.435p ad=0.29p ps=4.74u pd=3.16u $ 4 steps
-xv3 load3 ramp load3 vss sg13_lv_nmos w=4u l=0.75u ng=8 as=0.725p ad=0.58p ps=7.9u pd=6.32u $ 8 steps
-xv4 load4 ramp load4 vss sg13_lv_nmos w=8u l=0.75u ng=16 as=1.305p ad=1.16p ps=14.22u pd=12.64u $ 16 steps
-xv5 load5 ramp load5 vss sg13_lv_nmos w=16u l=0.75u ng=32 as=2.465p ad=2.32p ps=26.86u pd=25.28u $ 32 steps
-xv6 load6 ramp load6 vss sg13_lv_nmos w=32u l=0.75u ng=64 as=4.785p ad=4.64p ps=52.14u pd=50.56u $ 64 steps
+xv1 load1 ramp load1 vss sg13_lv_nmos w=1u l=0.75u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ 2 steps
+xv2 load2 ramp load2 vss sg13_lv_nmos w=2u l=0.75u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u $ 4 steps
+xv3 load3 ramp load3 vss sg13_lv_nmos w=4u l=0.75u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u $ 8 steps
+xv4 load4 ramp load4 vss sg13_lv_nmos w=8u l=0.75u ng=16 as=1.67p ad=1.52p ps=15.68u pd=14.08u $ 16 steps
+xv5 load5 ramp load5 vss sg13_lv_nmos w=16u l=0.75u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ 32 steps
+xv6 load6 ramp load6 vss sg13_lv_nmos w=32u l=0.75u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u $ 64 steps
 xd0n load0 bit0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ sinks the channel charge of one finger
 xd0p load0 bit0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ holds one finger off at vdd
-xd1n load1 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.174p ad=0.087p ps=2.36u pd=1.18u $ scaled with the bit
-xd1p load1 bit1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.174p ad=0.087p ps=2.36u pd=1.18u $ scaled with the bit
-xd2n load2 bit2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.261p ad=0.174p ps=3.54u pd=2.36u $ scaled with the bit
-xd2p load2 bit2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.261p ad=0.174p ps=3.54u pd=2.36u $ scaled with the bit
-xd3n load3 bit3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.435p ad=0.348p ps=5.9u pd=4.72u $ scaled with the bit
-xd3p load3 bit3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.435p ad=0.348p ps=5.9u pd=4.72u $ scaled with the bit
-xd4n load4 bit4 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=0.783p ad=0.696p ps=10.62u pd=9.44u $ scaled with the bit
-xd4p load4 bit4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=16 as=0.783p ad=0.696p ps=10.62u pd=9.44u $ scaled with the bit
-xd5n load5 bit5 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.479p ad=1.392p ps=20.06u pd=18.88u $ scaled with the bit
-xd5p load5 bit5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.479p ad=1.392p ps=20.06u pd=18.88u $ scaled with the bit
-xd6n load6 bit6 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=64 as=2.871p ad=2.784p ps=38.94u pd=37.76u $ scaled with the bit
-xd6p load6 bit6 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=64 as=2.871p ad=2.784p ps=38.94u pd=37.76u $ scaled with the bit
+xd1n load1 bit1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ scaled with the bit
+xd1p load1 bit1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u $ scaled with the bit
+xd2n load2 bit2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u $ scaled with the bit
+xd2p load2 bit2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u $ scaled with the bit
+xd3n load3 bit3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ scaled with the bit
+xd3p load3 bit3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u $ scaled with the bit
+xd4n load4 bit4 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u $ scaled with the bit
+xd4p load4 bit4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u $ scaled with the bit
+xd5n load5 bit5 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u $ scaled with the bit
+xd5p load5 bit5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u $ scaled with the bit
+xd6n load6 bit6 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u $ scaled with the bit
+xd6p load6 bit6 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=64 as=3.738p ad=3.648p ps=44.72u pd=43.52u $ scaled with the bit
 cramp ramp vss 5f $ estimated wire load
 
 * sharpener
