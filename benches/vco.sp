@@ -6,13 +6,12 @@ vco testbench, oscillator with coil and divide-by-2 load
 .include ../circuits/coil.sp
 .include ../circuits/div2.sp
 
-.param vdd=1.2
 .param band=32
 .options method=trap
 
 vcore vddcore 0 {vdd}
 vdiv vdddiv 0 {vdd}
-vctl vctrl 0 0.6
+vctl vctrl 0 {vdd/2}
 
 * band code
 vband0 band0 0 {vdd*(floor(band/1) - 2*floor(band/2))}
@@ -30,55 +29,130 @@ xosc vddcore 0 vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn 0 coil
 xdiv vdddiv 0 outp outn ip in qp qn div2
 
-* next-stage load of the divider outputs
-cloadip ip 0 20f
-cloadin in 0 20f
-cloadqp qp 0 20f
-cloadqn qn 0 20f
+* divide-by-2 loads as in the loop benches
+cloadip ip 0 25f
+cloadin in 0 25f
+cloadqp qp 0 15f
+cloadqn qn 0 15f
 
 * start-up kick of about 2 mV, since the simulator has no noise to start the tank
 ikick outn outp pulse(0 50u 0.3n 10p 10p 20p)
-.ic v(ip)=1.1 v(in)=0.8 v(qp)=1.1 v(qn)=0.8
+ikickfast outn outp pulse(0 0 20p 5p 5p 15p)
+itest outn outp dc 0 ac 1
+.ic v(ip)=0.8 v(in)=1.1 v(qp)=1.1 v(qn)=0.8
 
 .control
-foreach vc 0.6 0.3 0.9
-  alter vctl dc = $vc
-  tran 2p 10n 0 2p
-  meas tran tstart when v(outp)=v(outn) rise=1 td=6n
-  meas tran tstop when v(outp)=v(outn) rise=21 td=6n
-  let fnow = 20 / (tstop - tstart) / 1e9
-  set fvc = "$&fnow"
-  if $vc = 0.6
-    set f06 = "$&fnow"
-    meas tran icore avg i(vcore) from=8n to=10n
-    let i_core_ma = -icore * 1000
-    let vdiff = v(outp) - v(outn)
-    meas tran vdiffmax max vdiff from=8n to=10n
-    meas tran vdiffmin min vdiff from=8n to=10n
-    let amp_diff_v = (vdiffmax - vdiffmin) / 2
-    let threshold = 0.9 * amp_diff_v
-    meas tran tup when vdiff=$&threshold rise=1
-    let startup_ns = (tup - 0.2e-9) * 1e9
-    set icore_text = "$&i_core_ma"
-    set amp_text = "$&amp_diff_v"
-    set startup_text = "$&startup_ns"
-  end
-  if $vc = 0.3
-    set f03 = "$&fnow"
-  end
-  if $vc = 0.9
-    set f09 = "$&fnow"
-  end
+let supply = @vcore[dc]
+let mid = supply / 2
+
+* start-up after park, current and swing at mid-window
+tran 2p 10n 0 2p
+let vdiff = v(outp) - v(outn)
+meas tran icore avg i(vcore) from=8n to=10n
+let i_core_ma = -icore * 1000
+let p_core_mw = i_core_ma * supply
+meas tran vdiffmax max vdiff from=8n to=10n
+meas tran vdiffmin min vdiff from=8n to=10n
+let amp_diff_v = (vdiffmax - vdiffmin) / 2
+let threshold = 0.9 * amp_diff_v
+meas tran tup when vdiff=$&threshold rise=1
+let startup_ns = (tup - 0.2e-9) * 1e9
+set i_core_text = "$&i_core_ma"
+set p_core_text = "$&p_core_mw"
+set amp_text = "$&amp_diff_v"
+set startup_text = "$&startup_ns"
+destroy all
+
+* local gain from 13 points across the window
+* each run starts from the operating point with park low and a strong kick, because the varactor gates
+* take tens of nanoseconds to settle after park is released
+alter @vpark[pulse] = [ 0 0 0 50p 50p 1 2 ]
+alter @ikick[pulse] = [ 0 0 0.3n 10p 10p 20p ]
+alter @ikickfast[pulse] = [ 0 5m 20p 5p 5p 15p ]
+let step = (supply - 0.6) / 12
+let freqs = vector(13)
+let point = 0
+while point lt 13
+  let vc = 0.3 + point * step
+  alter vctl dc = $&vc
+  tran 2p 2.8n 0 2p
+  let vdiff = v(outp) - v(outn)
+  meas tran tfirst when vdiff=0 rise=1 td=1.5n
+  meas tran tlast when vdiff=0 rise=9 td=1.5n
+  let fnow = 8 / (tlast - tfirst) / 1e9
+  set fnow_text = "$&fnow"
   destroy all
+  let freqs[$&point] = $fnow_text
+  let point = point + 1
 end
 
-let kvco = ($f09 - $f03) / 0.6 * 1000
-echo "f_ghz_at_0p3 = $f03"
-echo "f_ghz_at_0p6 = $f06"
-echo "f_ghz_at_0p9 = $f09"
-echo "kvco_mhz_per_v = $&kvco"
-echo "i_core_ma = $icore_text"
+* start-up loop gain, pair transconductance over the loss left at resonance
+alter vctl dc = $&mid
+op
+let gm_pairs = (@n.xosc.xnmos1.nsg13_lv_nmos[gm] + @n.xosc.xpmos1.nsg13_lv_pmos[gm]) / 2
+set gm_text = "$&gm_pairs"
+ac lin 601 6g 9g
+let admittance = 1 / (v(outp) - v(outn))
+let susceptance = imag(admittance)
+let conductance = real(admittance)
+meas ac f_resonance when susceptance=0
+meas ac g_net find conductance at=f_resonance
+let loop_gain = $gm_text / (g_net + $gm_text)
+set loop_gain_text = "$&loop_gain"
+destroy all
+
+let gains = vector(12)
+let index = 0
+while index lt 12
+  let next = index + 1
+  let gains[$&index] = (freqs[$&next] - freqs[$&index]) / step * 1000
+  let index = index + 1
+end
+let kvco_mid = (gains[5] + gains[6]) / 2
+let kvco_flat = gains[0]
+let kvco_steep = gains[0]
+let near_flat = gains[4]
+let near_steep = gains[4]
+let index = 0
+while index lt 12
+  if abs(gains[$&index]) lt abs(kvco_flat)
+    let kvco_flat = gains[$&index]
+  end
+  if abs(gains[$&index]) gt abs(kvco_steep)
+    let kvco_steep = gains[$&index]
+  end
+  if index ge 4 and index le 7
+    if abs(gains[$&index]) lt abs(near_flat)
+      let near_flat = gains[$&index]
+    end
+    if abs(gains[$&index]) gt abs(near_steep)
+      let near_steep = gains[$&index]
+    end
+  end
+  let index = index + 1
+end
+let window_ratio = kvco_flat / kvco_mid
+let near_mid_spread = near_steep / near_flat
+let kvco_chord = (freqs[12] - freqs[0]) / (step * 12) * 1000
+
+let f_window_low = freqs[0]
+let f_window_mid = freqs[6]
+let f_window_high = freqs[12]
+echo "f_ghz_at_0p3 = $&f_window_low"
+echo "f_ghz_at_mid = $&f_window_mid"
+echo "f_ghz_at_window_high = $&f_window_high"
+echo "kvco_mhz_per_v = $&kvco_mid"
+echo "kvco_flat_mhz_per_v = $&kvco_flat"
+echo "kvco_steep_mhz_per_v = $&kvco_steep"
+echo "kvco_near_mid_flat_mhz_per_v = $&near_flat"
+echo "kvco_near_mid_steep_mhz_per_v = $&near_steep"
+echo "kvco_window_ratio = $&window_ratio"
+echo "kvco_near_mid_spread = $&near_mid_spread"
+echo "kvco_chord_mhz_per_v = $&kvco_chord"
+echo "i_core_ma = $i_core_text"
+echo "p_core_mw = $p_core_text"
 echo "amp_diff_v = $amp_text"
 echo "startup_ns = $startup_text"
+echo "startup_loop_gain = $loop_gain_text"
 .endc
 .end
