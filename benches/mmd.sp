@@ -1,57 +1,70 @@
-mmd testbench: 4.03 GHz CML clock, ratios 29, 30 and 31 in turn, fb into the DTC input inverter
+mmd testbench: ratios 29, 30 and 31 at 4.03 GHz, park with the clock running, highest dividing frequency
 
-.param vdd=1.2
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../circuits/div2.sp
 .include ../circuits/mmd_cml.sp
 .include ../circuits/mmd_tspc.sp
+.include ../circuits/mmd_retime.sp
 .include ../circuits/mmd.sp
 
-.param period={1/4.03g} amplitude=0.125 edge=50p
+.param frequency_ghz=4.03
+.param t30=25.7n t31=40.6n park_start=57n
 .options method=trap
 
 * logic driver, a small standard-cell buffer
 .subckt driver in out vdd vss
-xm1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xm2 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm3 out mid vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xm1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xm2 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm3 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends
 
 vsupply vdd 0 {vdd}
 vdut vdd vdd_mmd 0
 
-* input clock
-* 0.5 V differential around vdd - 0.25 V, through 370 ohm for the divide-by-2 load resistors
-vclockp clock_source_p 0 pulse({vdd-0.25-amplitude} {vdd-0.25+amplitude} 0 {edge} {edge} {period/2-edge} {period})
-vclockn clock_source_n 0 pulse({vdd-0.25+amplitude} {vdd-0.25-amplitude} 0 {edge} {edge} {period/2-edge} {period})
-rclockp clock_source_p ckp 370
-rclockn clock_source_n ckn 370
+* input clock from the divide-by-2, itself driven like the tank through half its resistance
+vtank_p tank_source_p 0 sin(0.56 0.58 {2e9*frequency_ghz})
+vtank_n tank_source_n 0 sin(0.56 -0.58 {2e9*frequency_ghz})
+rtank_p tank_source_p tank_p 120
+rtank_n tank_source_n tank_n 120
+xdivider vdd 0 tank_p tank_n ckp ckn qp qn div2
+.ic v(ckp)=1.2 v(ckn)=0.8 v(qp)=1.2 v(qn)=0.8
 
-* restart, then 29 until 1 ns after the fourth fb edge, 30 until 1 ns after the sixth, then 31
+* output gate on the same phase and the unused phase, as the divide-by-2 bench loads them
+cgate_p ckp 0 20f
+cgate_n ckn 0 20f
+cq_p qp 0 15f
+cq_n qn 0 15f
+
+* restart, then 29 until 1 ns after the fourth fb edge, 30 until 1 ns after the sixth, then 31,
+* then park with the clock still running
 vrestart restart_source 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-vp0 p0_source 0 pwl(0 {vdd} 26.6n {vdd} 26.65n 0 41.5n 0 41.55n {vdd})
-vp1 p1_source 0 pwl(0 0 26.6n 0 26.65n {vdd})
+vp0 p0_source 0 pwl(0 {vdd} {t30} {vdd} {t30+50p} 0 {t31} 0 {t31+50p} {vdd})
+vp1 p1_source 0 pwl(0 0 {t30} 0 {t30+50p} {vdd})
+vpark park_source 0 pwl(0 0 {park_start} 0 {park_start+50p} {vdd})
 xdriver0 p0_source p0 vdd 0 driver
 xdriver1 p1_source p1 vdd 0 driver
 xdriver2 vdd p2 vdd 0 driver
 xdriver3 vdd p3 vdd 0 driver
 xdriver4 restart_source restart vdd 0 driver
+xdriver5 park_source park vdd 0 driver
 
-xmmd vdd_mmd 0 ckp ckn p0 p1 p2 p3 restart fb mmd
+xmmd vdd_mmd 0 ckp ckn p0 p1 p2 p3 restart park fb mmd
 
 * DTC input inverter and 10 fF of wire
-xload1 fb_load fb 0 0 sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xload2 fb_load fb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xload1 fb_load fb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xload2 fb_load fb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 cwire fb 0 10f
 
 .control
-tran 4p 56.5n
-let half = 0.5*vdd
-let tperiod = 1/4.03e9
+tran 4p 76n
+let half = 0.5*v(vdd)[0]
+let tperiod = 1e-9/4.03
 
 * fb edges
+* each fall is taken after its own rise, because fb may start high before restart
 meas tran edge_rise2 when v(fb)=half rise=2 > /dev/null
 meas tran edge_rise3 when v(fb)=half rise=3 > /dev/null
 meas tran edge_rise4 when v(fb)=half rise=4 > /dev/null
@@ -59,12 +72,12 @@ meas tran edge_rise5 when v(fb)=half rise=5 > /dev/null
 meas tran edge_rise6 when v(fb)=half rise=6 > /dev/null
 meas tran edge_rise7 when v(fb)=half rise=7 > /dev/null
 meas tran edge_rise8 when v(fb)=half rise=8 > /dev/null
-meas tran edge_fall2 when v(fb)=half fall=2 > /dev/null
-meas tran edge_fall3 when v(fb)=half fall=3 > /dev/null
-meas tran edge_fall4 when v(fb)=half fall=4 > /dev/null
-meas tran edge_fall5 when v(fb)=half fall=5 > /dev/null
-meas tran edge_fall6 when v(fb)=half fall=6 > /dev/null
-meas tran edge_fall7 when v(fb)=half fall=7 > /dev/null
+meas tran edge_fall2 when v(fb)=half fall=1 td=$&edge_rise2 > /dev/null
+meas tran edge_fall3 when v(fb)=half fall=1 td=$&edge_rise3 > /dev/null
+meas tran edge_fall4 when v(fb)=half fall=1 td=$&edge_rise4 > /dev/null
+meas tran edge_fall5 when v(fb)=half fall=1 td=$&edge_rise5 > /dev/null
+meas tran edge_fall6 when v(fb)=half fall=1 td=$&edge_rise6 > /dev/null
+meas tran edge_fall7 when v(fb)=half fall=1 td=$&edge_rise7 > /dev/null
 
 * input cycles per division
 let count29a = floor((edge_rise3 - edge_rise2)/tperiod + 0.5)
@@ -95,16 +108,23 @@ let low[5] = edge_rise8 - edge_fall7
 let fb_high_ns = 1e9*minimum(high)
 let fb_low_ns = 1e9*minimum(low)
 
-* input clock edge to fb, through the output flip-flop clock
-* each step is shorter than one input period, so the edge before is the one that launched fb
+* input clock edge to fb, modulo one input period
 let window = edge_rise5 - tperiod
-meas tran edge_clock when v(xmmd.clock)=half rise=1 td=$&window > /dev/null
-let window = edge_clock - tperiod
 meas tran edge_input when v(ckp)=v(ckn) rise=1 td=$&window > /dev/null
 let t_clk_fb_ps = 1e12*(edge_rise5 - edge_input)
 
+* supply current, running and parked
 meas tran supply avg i(vdut) from=edge_rise2 to=edge_rise8 > /dev/null
+meas tran supply_park avg i(vdut) from=65n to=76n > /dev/null
 let i_mmd_ma = 1e3*supply
+let i_park_ua = 1e6*supply_park
+
+* fb edges in park, counted without a measure so that none can fail
+let parked = time gt 60e-9
+let fb_high_now = v(fb) gt half
+let points = length(time)
+let rising = (fb_high_now[1,points-1] gt fb_high_now[0,points-2])*parked[1,points-1]
+let park_edges = floor(mean(rising)*(points-1) + 0.5)
 
 echo "ratio_error = $&error29"
 echo "ratio_error = $&error30"
@@ -113,6 +133,47 @@ echo "fb_high_ns = $&fb_high_ns"
 echo "fb_low_ns = $&fb_low_ns"
 echo "t_clk_fb_ps = $&t_clk_fb_ps"
 echo "i_mmd_ma = $&i_mmd_ma"
+echo "park_edges = $&park_edges"
+echo "i_park_ua = $&i_park_ua"
+
+* highest dividing frequency
+* ratio 29 at each step up, skipping the first division after restart; the divider counts right
+* when fb repeats after exactly 29 input periods and rises twice in 58, which a miscount of one
+* period in either division breaks. Ratio 31 is not used, because its operating point fails at
+* the fast corner.
+let main_right = (error29 + error30 + error31) eq 0
+setplot const
+let threshold = tran1.half
+let f_max_ghz = 4.03*tran1.main_right
+let sample = 0
+let stop = 0
+alterparam t30=1u
+alterparam t31=2u
+alterparam park_start=3u
+foreach step 4.25 4.5 5.0
+  if f_max_ghz gt 4
+    alterparam frequency_ghz = $step
+    reset
+    let const.sample = 1e-9/$step/40
+    let const.stop = 4e-9 + 87*40*const.sample + 0.2e-9
+    tran $&const.sample $&const.stop
+    linearize v(fb)
+    let first = floor(4e-9/const.sample + 0.5) + 29*40
+    let span = 29*40
+    let repeat_error = maximum(abs(v(fb)[first,first+span-1] - v(fb)[first+span,first+2*span-1]))
+    let fb_level = v(fb) gt const.threshold
+    let edges = fb_level[first+1,first+2*span] gt fb_level[first,first+2*span-1]
+    let rises = floor(mean(edges)*2*span + 0.5)
+    if repeat_error lt 0.3 and rises eq 2
+      let const.f_max_ghz = $step
+    else
+      let const.f_max_ghz = -const.f_max_ghz
+    end
+  end
+end
+setplot const
+let f_max_ghz = abs(f_max_ghz)
+echo "f_max_ghz = $&f_max_ghz"
 .endc
 
 .end
