@@ -7,10 +7,10 @@ module dpc_modulator (
   input  logic [15:0] frac,
   input  logic [11:0] gain,
   output logic [1:0]  ratio_sel,
-  output logic [6:0]  dtc_code
+  output logic [6:0]  dtc_code,
+  output logic [15:0] residue
 );
 
-  logic [15:0] residue;
   logic        carry;
   logic [7:0]  requant_error;
 
