@@ -1,0 +1,56 @@
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
+VERILATOR_ROOT_DIR := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VERILATED := build/verilated
+# the kit of Verilator headers is not ours to clean up, so it is included as a system path
+VERILATOR_INCLUDES := -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+
+model_core := model/loop_params.cpp model/loop_linear.cpp model/loop_model.cpp model/loop_spur.cpp
+model_headers := model/loop_params.hpp model/loop_linear.hpp model/loop_model.hpp model/loop_spur.hpp
+model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/dpc_pump_table.sv
+dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
+modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a
+
+PUMP_TABLE_PARAMS ?= tests/cases/model/typ.params tests/cases/model/fast.params
+PUMP_TABLE_NOTE ?= the slow corner left out because its block fits stop at the divider
+COLDSTART_PARAMS ?= tests/cases/model/typ.params
+
+.PHONY: loop-model test-model pump-table coldstart
+
+loop-model: $(BIN)/dpc_model $(BIN)/pump_table_gen
+
+$(dpc_logic_lib): $(model_logic_rtl)
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -Wno-fatal -Mdir $(VERILATED)/dpc_logic --top-module dpc_logic \
+	  -CFLAGS "-std=c++17 -O2" $(model_logic_rtl) > $(VERILATED)/dpc_logic.log
+	@test -f $@
+
+$(modulator_lib): rtl/dpc_modulator.sv
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -Wno-fatal -Mdir $(VERILATED)/dpc_modulator --top-module dpc_modulator \
+	  -CFLAGS "-std=c++17 -O2" rtl/dpc_modulator.sv > $(VERILATED)/dpc_modulator.log
+	@test -f $@
+
+$(BIN)/dpc_model: model/model_main.cpp model/loop_logic.cpp $(model_core) $(model_headers) $(dpc_logic_lib)
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_logic $(VERILATOR_INCLUDES) -o $@ \
+	  model/model_main.cpp model/loop_logic.cpp $(model_core) $(dpc_logic_lib) $(VERILATED)/dpc_logic/libverilated.a -lpthread
+
+$(BIN)/test_model: model/test_model.cpp $(model_core) $(model_headers) $(modulator_lib)
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_modulator $(VERILATOR_INCLUDES) -o $@ \
+	  model/test_model.cpp $(model_core) $(modulator_lib) $(VERILATED)/dpc_modulator/libverilated.a -lpthread
+
+$(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp model/loop_params.hpp model/loop_linear.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp
+
+test-model: $(BIN)/test_model $(BIN)/dpc_model
+	$(BIN)/test_model tests/cases/model
+
+pump-table: $(BIN)/pump_table_gen
+	$(BIN)/pump_table_gen --note "$(PUMP_TABLE_NOTE)" $(PUMP_TABLE_PARAMS) > rtl/dpc_pump_table.sv.new
+	mv rtl/dpc_pump_table.sv.new rtl/dpc_pump_table.sv
+
+# cold start of the default channel at the typical corner
+coldstart: $(BIN)/dpc_model
+	$(BIN)/dpc_model coldstart --params $(COLDSTART_PARAMS)

@@ -1,0 +1,328 @@
+#include "loop_params.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace dpc {
+
+namespace {
+
+struct Key {
+    std::size_t count;
+    double scale;
+};
+
+// keys, value counts and scale to SI; fout_mhz rows (band, then one value per fout_vctrl_v point)
+// are read apart. Phase error is t(fb_dtc) - t(ref), and charges and currents count into vctrl.
+const std::map<std::string, Key> keys = {
+    {"f_ref_mhz", {1, 1e6}},
+    {"vdd_v", {1, 1}},
+    {"fout_vctrl_v", {0, 1}},
+    {"fb_delay_ps", {1, 1e-12}},
+    {"fb_high_ns", {1, 1e-9}},
+    {"dtc_delay_ps", {dtc_codes, 1e-12}},
+    {"pump_code", {1, 1}},
+    {"pump_vctrl_v", {3, 1}},
+    {"pump_up_ua", {3, 1e-6}},
+    {"pump_dn_ua", {3, 1e-6}},
+    {"pump_gain_fc_per_ps", {1, 1e-3}},
+    {"pfd_overlap_ps", {1, 1e-12}},
+    {"trim_code", {1, 1}},
+    {"zero_charge_fc", {3, 1e-15}},
+    {"trim_step_fc", {1, 1e-15}},
+    {"leak_lock_na", {1, 1e-9}},
+    {"leak_standby_na", {1, 1e-9}},
+    {"bias_on_us", {1, 1e-6}},
+    {"osc_start_ns", {1, 1e-9}},
+    {"filter_r_kohm", {1, 1e3}},
+    {"filter_c1_pf", {1, 1e-12}},
+    {"filter_c2_pf", {1, 1e-12}},
+    {"sampler_offset_ps", {1, 1e-12}},
+    {"loop_delay_ns", {1, 1e-9}},
+};
+
+double parse_value(const std::string& text, const std::string& where)
+{
+    errno = 0;
+    char* stop = nullptr;
+    double value = std::strtod(text.c_str(), &stop);
+    if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw ParamError(where + "'" + text + "' is not a number");
+    return value;
+}
+
+int parse_integer(double value, const std::string& where)
+{
+    if (value != std::floor(value) || std::fabs(value) > 1e6)
+        throw ParamError(where + "expected an integer, found " + std::to_string(value));
+    return static_cast<int>(value);
+}
+
+// piecewise linear, held at the ends
+double table(const std::array<double, 3>& x, const std::array<double, 3>& y, double at)
+{
+    if (at <= x[0])
+        return y[0];
+    if (at >= x[2])
+        return y[2];
+    std::size_t i = at < x[1] ? 0 : 1;
+    return y[i] + (y[i + 1] - y[i]) * (at - x[i]) / (x[i + 1] - x[i]);
+}
+
+// natural cubic spline through the band's points, straight beyond the ends
+struct Spline {
+    double value;
+    double slope;
+};
+
+Spline spline(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    std::size_t n = x.size();
+    if (n == 2) {
+        double slope = (y[1] - y[0]) / (x[1] - x[0]);
+        return {y[0] + slope * (at - x[0]), slope};
+    }
+
+    // second derivatives by the tridiagonal sweep
+    std::vector<double> m(n, 0.0), c(n, 0.0), d(n, 0.0);
+    for (std::size_t i = 1; i + 1 < n; ++i) {
+        double h0 = x[i] - x[i - 1], h1 = x[i + 1] - x[i];
+        double a = h0 / 6, b = (h0 + h1) / 3, e = h1 / 6;
+        double rhs = (y[i + 1] - y[i]) / h1 - (y[i] - y[i - 1]) / h0;
+        double denominator = b - a * c[i - 1];
+        c[i] = e / denominator;
+        d[i] = (rhs - a * d[i - 1]) / denominator;
+    }
+    for (std::size_t i = n - 2; i >= 1; --i)
+        m[i] = d[i] - c[i] * m[i + 1];
+
+    auto segment = [&](std::size_t i, double t) {
+        double h = x[i + 1] - x[i];
+        double a = (x[i + 1] - t) / h, b = (t - x[i]) / h;
+        double value = a * y[i] + b * y[i + 1] + ((a * a * a - a) * m[i] + (b * b * b - b) * m[i + 1]) * h * h / 6;
+        double slope = (y[i + 1] - y[i]) / h + ((1 - 3 * a * a) * m[i] + (3 * b * b - 1) * m[i + 1]) * h / 6;
+        return Spline{value, slope};
+    };
+
+    if (at <= x[0]) {
+        Spline end = segment(0, x[0]);
+        return {end.value + end.slope * (at - x[0]), end.slope};
+    }
+    if (at >= x[n - 1]) {
+        Spline end = segment(n - 2, x[n - 1]);
+        return {end.value + end.slope * (at - x[n - 1]), end.slope};
+    }
+    std::size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin() - 1;
+    return segment(i, at);
+}
+
+Spline band_point(const LoopParams& params, int band, double vctrl)
+{
+    auto above = params.fout.lower_bound(band);
+    if (above == params.fout.end() || (above->first != band && above == params.fout.begin()))
+        throw ParamError(params.path + ": band " + std::to_string(band) + " is outside the listed bands " +
+                         std::to_string(params.fout.begin()->first) + " to " +
+                         std::to_string(params.fout.rbegin()->first));
+    Spline high = spline(params.fout_vctrl, above->second, vctrl);
+    if (above->first == band)
+        return high;
+    auto below = std::prev(above);
+    Spline low = spline(params.fout_vctrl, below->second, vctrl);
+    double share = double(band - below->first) / double(above->first - below->first);
+    return {low.value + share * (high.value - low.value), low.slope + share * (high.slope - low.slope)};
+}
+
+}
+
+double pump_dac(int icp)
+{
+    return 300e-6 + 20e-6 * icp;
+}
+
+double LoopParams::frequency(int band, double vctrl) const
+{
+    return band_point(*this, band, vctrl).value;
+}
+
+double LoopParams::gain(int band, double vctrl) const
+{
+    return band_point(*this, band, vctrl).slope;
+}
+
+double LoopParams::pump_scale(int icp) const
+{
+    return pump_dac(icp) / pump_dac(pump_code);
+}
+
+// outside the measured points the sink loses its headroom towards 0 V and the source towards vdd
+double LoopParams::up_current(int icp, double vctrl) const
+{
+    double current = table(pump_vctrl, pump_up, vctrl);
+    if (vctrl < pump_vctrl[0])
+        current *= std::max(vctrl, 0.0) / pump_vctrl[0];
+    return current * pump_scale(icp);
+}
+
+double LoopParams::down_current(int icp, double vctrl) const
+{
+    double current = table(pump_vctrl, pump_dn, vctrl);
+    if (vctrl > pump_vctrl[2])
+        current *= std::max(vdd - vctrl, 0.0) / (vdd - pump_vctrl[2]);
+    return current * pump_scale(icp);
+}
+
+double LoopParams::charge_gain(int icp) const
+{
+    return pump_gain * pump_scale(icp);
+}
+
+double LoopParams::zero_phase_charge(int icp, int trim, double vctrl) const
+{
+    return (table(pump_vctrl, zero_charge, vctrl) + (trim - trim_code) * trim_step) * pump_scale(icp);
+}
+
+LoopParams load_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ParamError(path + ": cannot open the parameter file");
+
+    LoopParams params;
+    params.path = path;
+    std::map<std::string, std::vector<double>> values;
+    std::string line;
+    std::size_t number = 0;
+
+    while (std::getline(file, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        std::size_t hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream fields(line);
+        std::string name;
+        if (!(fields >> name))
+            continue;
+
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        if (words.empty())
+            throw ParamError(where + name + " has no value");
+
+        if (name == "corner") {
+            if (words.size() != 1 || !params.corner.empty())
+                throw ParamError(where + "corner takes one word, once");
+            params.corner = words[0];
+            continue;
+        }
+        if (name == "fout_mhz") {
+            int band = parse_integer(parse_value(words[0], where), where);
+            if (band < 0 || band >= band_count || params.fout.count(band))
+                throw ParamError(where + "band " + words[0] + " is out of range or listed twice");
+            std::vector<double> row;
+            for (std::size_t i = 1; i < words.size(); ++i)
+                row.push_back(parse_value(words[i], where) * 1e6);
+            params.fout[band] = row;
+            continue;
+        }
+
+        auto key = keys.find(name);
+        if (key == keys.end())
+            throw ParamError(where + "unknown name '" + name + "'");
+        std::vector<double>& list = values[name];
+        for (const std::string& word : words)
+            list.push_back(parse_value(word, where) * key->second.scale);
+        if (key->second.count == 1 && list.size() > 1)
+            throw ParamError(where + name + " takes one value, once");
+        if (key->second.count > 1 && list.size() > key->second.count)
+            throw ParamError(where + name + " has more than " + std::to_string(key->second.count) + " values");
+    }
+
+    // completeness
+    std::string where = path + ": ";
+    if (params.corner.empty())
+        throw ParamError(where + "missing corner");
+    for (const auto& [name, key] : keys) {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw ParamError(where + "missing " + name);
+        if (key.count > 0 && found->second.size() != key.count)
+            throw ParamError(where + name + " has " + std::to_string(found->second.size()) + " values, expected " +
+                             std::to_string(key.count));
+    }
+
+    auto one = [&](const char* name) { return values[name][0]; };
+    auto three = [&](const char* name) {
+        const std::vector<double>& v = values[name];
+        return std::array<double, 3>{v[0], v[1], v[2]};
+    };
+
+    params.f_ref = one("f_ref_mhz");
+    params.vdd = one("vdd_v");
+    params.fout_vctrl = values["fout_vctrl_v"];
+    params.fb_delay = one("fb_delay_ps");
+    params.fb_high = one("fb_high_ns");
+    std::copy(values["dtc_delay_ps"].begin(), values["dtc_delay_ps"].end(), params.dtc_delay.begin());
+    params.pump_code = parse_integer(one("pump_code"), where + "pump_code: ");
+    params.pump_vctrl = three("pump_vctrl_v");
+    params.pump_up = three("pump_up_ua");
+    params.pump_dn = three("pump_dn_ua");
+    params.pump_gain = one("pump_gain_fc_per_ps");
+    params.pfd_overlap = one("pfd_overlap_ps");
+    params.trim_code = parse_integer(one("trim_code"), where + "trim_code: ");
+    params.zero_charge = three("zero_charge_fc");
+    params.trim_step = one("trim_step_fc");
+    params.leak_lock = one("leak_lock_na");
+    params.leak_standby = one("leak_standby_na");
+    params.bias_on = one("bias_on_us");
+    params.osc_start = one("osc_start_ns");
+    params.r = one("filter_r_kohm");
+    params.c1 = one("filter_c1_pf");
+    params.c2 = one("filter_c2_pf");
+    params.sampler_offset = one("sampler_offset_ps");
+    params.loop_delay = one("loop_delay_ns");
+
+    // ranges
+    auto require = [&](bool ok, const std::string& text) {
+        if (!ok)
+            throw ParamError(where + text);
+    };
+    require(params.f_ref > 1e6 && params.f_ref < 1e9, "f_ref_mhz out of range");
+    require(params.vdd > 0.9 && params.vdd < 1.5, "vdd_v out of range");
+    require(params.fout_vctrl.size() >= 2, "fout_vctrl_v needs at least two points");
+    for (std::size_t i = 1; i < params.fout_vctrl.size(); ++i)
+        require(params.fout_vctrl[i] > params.fout_vctrl[i - 1], "fout_vctrl_v must rise");
+    require(params.fout.size() >= 2, "fout_mhz needs at least two bands");
+    for (const auto& [band, row] : params.fout) {
+        require(row.size() == params.fout_vctrl.size(),
+                "fout_mhz band " + std::to_string(band) + " has " + std::to_string(row.size()) + " values, expected " +
+                    std::to_string(params.fout_vctrl.size()));
+        for (double f : row)
+            require(f > 1e9 && f < 10e9, "fout_mhz band " + std::to_string(band) + " is not an output frequency");
+    }
+    for (int code = 1; code < dtc_codes; ++code)
+        require(params.dtc_delay[code] >= params.dtc_delay[code - 1], "dtc_delay_ps must not fall with the code");
+    require(params.pump_code >= 0 && params.pump_code < 32, "pump_code out of range");
+    require(params.trim_code >= 0 && params.trim_code < 16, "trim_code out of range");
+    require(params.pump_vctrl[0] < params.pump_vctrl[1] && params.pump_vctrl[1] < params.pump_vctrl[2],
+            "pump_vctrl_v must rise");
+    require(params.pump_vctrl[0] > 0 && params.pump_vctrl[2] < params.vdd, "pump_vctrl_v must lie inside the supply");
+    for (int i = 0; i < 3; ++i)
+        require(params.pump_up[i] > 0 && params.pump_dn[i] > 0, "pump currents must be positive");
+    require(params.pump_gain > 0, "pump_gain_fc_per_ps must be positive");
+    require(params.pfd_overlap >= 0 && params.pfd_overlap < 2e-9, "pfd_overlap_ps out of range");
+    require(params.fb_delay >= 0 && params.fb_delay < 4e-9, "fb_delay_ps out of range");
+    require(params.fb_high > 0, "fb_high_ns must be positive");
+    require(params.bias_on >= 0 && params.osc_start >= 0, "turn-on times must not be negative");
+    require(params.r > 0 && params.c1 > 0 && params.c2 > 0, "filter values must be positive");
+    require(params.loop_delay >= 0 && params.loop_delay < params.t_ref(), "loop_delay_ns out of range");
+    return params;
+}
+
+}

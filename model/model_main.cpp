@@ -1,0 +1,415 @@
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "loop_linear.hpp"
+#include "loop_model.hpp"
+#include "loop_params.hpp"
+#include "loop_spur.hpp"
+
+using namespace dpc;
+
+namespace {
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+const char* usage =
+    "usage:\n"
+    "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B] [--icp C] [--trajectory CSV]\n"
+    "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
+    "  dpc_model coldstart --params FILE [--int I] [--frac F] [--step-ps PS --cycles K [--trajectory CSV]]\n"
+    "  dpc_model figures --params FILE\n"
+    "the lock point is the band nearest the preset unless --band is given; --icp defaults to\n"
+    "the pump code of the parameter file\n";
+
+class Options {
+public:
+    Options(const std::vector<std::string>& args, const std::set<std::string>& known)
+    {
+        for (std::size_t i = 1; i < args.size(); i += 2) {
+            if (!known.count(args[i]))
+                throw UsageError("unknown argument '" + args[i] + "'");
+            if (i + 1 >= args.size())
+                throw UsageError("option " + args[i] + " needs a value");
+            if (values_.count(args[i]))
+                throw UsageError("option " + args[i] + " given twice");
+            values_[args[i]] = args[i + 1];
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("missing option " + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        errno = 0;
+        char* stop = nullptr;
+        double parsed = std::strtod(value.c_str(), &stop);
+        if (value.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(parsed))
+            throw UsageError("option " + name + ": '" + value + "' is not a number");
+        return parsed;
+    }
+
+    long integer(const std::string& name, long low, long high) const
+    {
+        double value = number(name);
+        if (value != std::floor(value) || value < low || value > high)
+            throw UsageError("option " + name + " must be an integer from " + std::to_string(low) + " to " +
+                             std::to_string(high));
+        return static_cast<long>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void figure(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+struct LockPoint {
+    int band;
+    int icp;
+    double ratio;
+    double vctrl;
+};
+
+LockPoint lock_point(const LoopParams& params, const Options& options)
+{
+    LockPoint point;
+    point.ratio = options.has("--ratio") ? options.number("--ratio") : 30.125;
+    if (point.ratio < 28 || point.ratio > 32)
+        throw UsageError("--ratio must lie between 28 and 32");
+    point.icp = options.has("--icp") ? options.integer("--icp", 0, 31) : params.pump_code;
+
+    double target = point.ratio * params.f_ref;
+    if (options.has("--band")) {
+        point.band = options.integer("--band", 0, band_count - 1);
+        if (!lock_vctrl(params, point.band, target, &point.vctrl))
+            throw ParamError("band " + std::to_string(point.band) + " does not reach " +
+                             std::to_string(target / 1e6) + " MHz");
+    } else {
+        point.band = band_nearest_preset(params, target, &point.vctrl);
+    }
+    return point;
+}
+
+void write_trajectory(const std::string& path, const std::vector<double>& errors)
+{
+    std::ofstream file(path);
+    file << "k,error_ps\n";
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        file << k << "," << errors[k] * 1e12 << "\n";
+    file.close();
+    if (!file)
+        throw ParamError("cannot write " + path);
+}
+
+void print_lock_point(const LoopParams& params, const LockPoint& point)
+{
+    figure("band", point.band);
+    figure("icp_code", point.icp);
+    figure("lock_vctrl_v", point.vctrl);
+    figure("kvco_mhz_per_v", params.gain(point.band, point.vctrl) / 1e6);
+}
+
+void run_step(const std::vector<std::string>& args)
+{
+    Options options(args, {"--params", "--step-ps", "--cycles", "--ratio", "--band", "--icp", "--trajectory"});
+    LoopParams params = load_params(options.text("--params"));
+    double step = options.number("--step-ps") * 1e-12;
+    int cycles = static_cast<int>(options.integer("--cycles", 1, 100000));
+    LockPoint point = lock_point(params, options);
+
+    print_lock_point(params, point);
+    LinearLoop loop = linear_loop(params, point.band, point.icp, point.ratio, point.vctrl);
+    std::vector<double> errors = step_response(loop, step, cycles);
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        figure("phase_error_ps_" + std::to_string(k), errors[k] * 1e12);
+    if (options.has("--trajectory"))
+        write_trajectory(options.text("--trajectory"), errors);
+}
+
+void run_linear(const std::vector<std::string>& args)
+{
+    Options options(args, {"--params", "--ratio", "--band", "--icp"});
+    LoopParams params = load_params(options.text("--params"));
+    LockPoint point = lock_point(params, options);
+
+    print_lock_point(params, point);
+    LoopFigures figures = loop_figures(linear_loop(params, point.band, point.icp, point.ratio, point.vctrl));
+    if (figures.unity_hz == 0)
+        throw ParamError("the loop gain never crosses unity below half the reference frequency");
+    figure("unity_gain_mhz", figures.unity_hz / 1e6);
+    figure("phase_margin_deg", figures.phase_margin_deg);
+    figure("bandwidth_mhz", figures.bandwidth_hz / 1e6);
+    figure("peaking_db", figures.peaking_db);
+}
+
+// cold start through the logic
+
+struct Channel {
+    int integer;
+    int fraction;
+    const char* label;
+
+    double ratio() const { return integer + fraction / 65536.0; }
+};
+
+const Channel default_channel{30, 8192, "30p125"};
+const Channel lowest_channel{29, 18351, "29p28"};
+const Channel middle_channel{30, 0, "30p00"};
+const Channel highest_channel{30, 47185, "30p72"};
+const Channel spur_channel{30, 1024, "30p016"};
+const Channel near_integer_channel{30, 64, "30p001"};
+
+constexpr double cold_start_limit = 400e-6;
+
+struct Locked {
+    std::unique_ptr<LoopModel> model;
+    double lock_time = 0;
+    double vctrl = 0;
+};
+
+Locked cold_start(const LoopParams& params, const Channel& channel)
+{
+    Locked result;
+    result.model = std::make_unique<LoopModel>(params, make_dpc_logic());
+    LoopModel& model = *result.model;
+    model.set_channel(channel.integer, channel.fraction);
+    model.run_cycles(8);
+    double start = model.time();
+    model.set_enable(true);
+
+    while (!model.outputs().ready && !model.outputs().cal_fail && model.time() - start < cold_start_limit)
+        model.run_cycles(8);
+    if (model.outputs().cal_fail)
+        throw ParamError("channel " + std::to_string(channel.ratio()) + ": calibration failed after " +
+                         std::to_string((model.time() - start) * 1e6) + " us, band " +
+                         std::to_string(model.outputs().band));
+    if (!model.outputs().ready)
+        throw ParamError("channel " + std::to_string(channel.ratio()) + ": not ready " +
+                         std::to_string(cold_start_limit * 1e6) + " us after enable");
+    result.lock_time = model.time() - start;
+
+    // lock point, as the mean over 256 reference periods
+    const int samples = 256;
+    for (int i = 0; i < samples; ++i) {
+        model.run_cycles(1);
+        result.vctrl += model.vctrl() / samples;
+    }
+    return result;
+}
+
+void print_channel(const LoopParams& params, const Channel& channel, const Locked& locked, bool labelled)
+{
+    const LogicOutputs& out = locked.model->outputs();
+    std::string suffix = labelled ? std::string("_") + channel.label : "";
+    figure("band" + suffix, out.band);
+    figure("icp_code" + suffix, out.icp);
+    figure("trim_code" + suffix, out.trim);
+    figure("lock_time_us" + suffix, locked.lock_time * 1e6);
+    figure("lock_vctrl_v" + suffix, locked.vctrl);
+    figure("kvco_mhz_per_v" + suffix, params.gain(out.band, locked.vctrl) / 1e6);
+}
+
+LoopFigures locked_figures(const LoopParams& params, const Channel& channel, const Locked& locked)
+{
+    const LogicOutputs& out = locked.model->outputs();
+    LoopFigures figures = loop_figures(linear_loop(params, out.band, out.icp, channel.ratio(), locked.vctrl));
+    if (figures.unity_hz == 0)
+        throw ParamError("channel " + std::to_string(channel.ratio()) +
+                         ": the loop gain never crosses unity below half the reference frequency");
+    return figures;
+}
+
+// standby of a locked loop, then the time from wake until every edge stays within 10 ps
+double wake_settle(LoopModel& model, double standby_time, double limit)
+{
+    const double threshold = 10e-12;
+    const int settled_edges = 100;
+
+    model.set_standby(true);
+    model.run(standby_time);
+    model.set_standby(false);
+    double wake = model.time();
+
+    double settled_from = wake;
+    int good = 0;
+    while (model.time() - wake < limit) {
+        model.run_cycles(1);
+        if (model.phase_error_valid() && std::fabs(model.phase_error()) <= threshold) {
+            ++good;
+            if (good >= settled_edges && model.outputs().ready)
+                return settled_from - wake;
+        } else {
+            good = 0;
+            settled_from = model.time();
+        }
+    }
+    std::cerr << "dpc_model: not settled within " << limit * 1e6 << " us of wake\n";
+    return limit;
+}
+
+struct SpurRecord {
+    double spur;
+    int trim_changes;
+};
+
+// spur at the channel's own offset from the integer, from the output phase at every ref edge
+SpurRecord fractional_spur(const LoopParams& params, const Channel& channel, long cycles)
+{
+    Locked locked = cold_start(params, channel);
+    LoopModel& model = *locked.model;
+    int trim = model.outputs().trim;
+    int changes = 0;
+
+    model.clear_edges();
+    model.record_edges(true);
+    for (long i = 0; i < cycles; ++i) {
+        model.run_cycles(1);
+        if (model.outputs().trim != trim) {
+            ++changes;
+            trim = model.outputs().trim;
+        }
+    }
+    double offset = channel.fraction / 65536.0;
+    offset = std::min(offset, 1 - offset);
+    std::vector<double> errors = output_time_error(model.edges(), channel.ratio(), params.t_ref());
+    if (errors.size() + 8 < static_cast<std::size_t>(cycles))
+        throw ParamError("spur record lost edges: " + std::to_string(errors.size()) + " of " + std::to_string(cycles));
+    double amplitude = tone_amplitude(errors, offset);
+    return {spur_dbc(amplitude, channel.ratio() / params.t_ref()), changes};
+}
+
+void run_coldstart(const std::vector<std::string>& args)
+{
+    Options options(args, {"--params", "--int", "--frac", "--step-ps", "--cycles", "--trajectory"});
+    LoopParams params = load_params(options.text("--params"));
+    Channel channel = default_channel;
+    if (options.has("--int"))
+        channel.integer = static_cast<int>(options.integer("--int", 0, 31));
+    if (options.has("--frac"))
+        channel.fraction = static_cast<int>(options.integer("--frac", 0, 65535));
+
+    Locked locked = cold_start(params, channel);
+    figure("ratio", channel.ratio());
+    print_channel(params, channel, locked, false);
+    LoopFigures figures = locked_figures(params, channel, locked);
+    figure("bandwidth_mhz", figures.bandwidth_hz / 1e6);
+    figure("phase_margin_deg", figures.phase_margin_deg);
+    figure("phase_error_ps", locked.model->phase_error() * 1e12);
+
+    // phase step on the locked loop, against the mean error of the 64 edges before it
+    if (options.has("--step-ps")) {
+        double step = options.number("--step-ps") * 1e-12;
+        int cycles = static_cast<int>(options.integer("--cycles", 1, 100000));
+        LoopModel& model = *locked.model;
+        model.clear_edges();
+        model.record_edges(true);
+        model.run_cycles(64);
+        double settled = 0;
+        for (const EdgeRecord& edge : model.edges())
+            settled += edge.error / model.edges().size();
+        model.clear_edges();
+        model.step_reference(-step);
+        model.run_cycles(cycles + 1);
+        if (model.edges().size() < static_cast<std::size_t>(cycles + 1))
+            throw ParamError("the step run paired only " + std::to_string(model.edges().size()) + " edges");
+        std::vector<double> errors;
+        for (int k = 0; k <= cycles; ++k) {
+            errors.push_back(model.edges()[k].error - settled);
+            figure("phase_error_ps_" + std::to_string(k), errors.back() * 1e12);
+        }
+        if (options.has("--trajectory"))
+            write_trajectory(options.text("--trajectory"), errors);
+    }
+}
+
+// the model bench; bandwidth_mhz, phase_margin_deg and wake_settle_us are printed once a
+// channel, so each is judged at every channel
+void run_figures(const std::vector<std::string>& args)
+{
+    Options options(args, {"--params"});
+    LoopParams params = load_params(options.text("--params"));
+
+    // every case runs even after one fails, so the bench log shows them all
+    std::vector<std::string> failures;
+    auto attempt = [&](const std::function<void()>& work) {
+        try {
+            work();
+        } catch (const ParamError& error) {
+            std::cerr << "dpc_model: " << error.what() << "\n";
+            failures.push_back(error.what());
+        }
+    };
+
+    for (const Channel& channel : {lowest_channel, middle_channel, highest_channel}) {
+        attempt([&] {
+            Locked locked = cold_start(params, channel);
+            print_channel(params, channel, locked, true);
+            LoopFigures figures = locked_figures(params, channel, locked);
+            figure("peaking_db_" + std::string(channel.label), figures.peaking_db);
+            figure("bandwidth_mhz", figures.bandwidth_hz / 1e6);
+            figure("phase_margin_deg", figures.phase_margin_deg);
+            figure("wake_settle_us", wake_settle(*locked.model, 100e-6, 20e-6) * 1e6);
+        });
+    }
+    attempt([&] {
+        SpurRecord spur = fractional_spur(params, spur_channel, 65536);
+        figure("frac_spur_dbc", spur.spur);
+        figure("trim_changes", spur.trim_changes);
+    });
+    attempt([&] { figure("frac_spur_near_dbc", fractional_spur(params, near_integer_channel, 8192).spur); });
+
+    if (!failures.empty())
+        throw ParamError(std::to_string(failures.size()) + " of 5 model cases failed, the first: " + failures.front());
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty())
+            throw UsageError("missing subcommand");
+        if (args[0] == "step")
+            run_step(args);
+        else if (args[0] == "linear")
+            run_linear(args);
+        else if (args[0] == "coldstart")
+            run_coldstart(args);
+        else if (args[0] == "figures")
+            run_figures(args);
+        else
+            throw UsageError("unknown subcommand '" + args[0] + "'");
+    } catch (const UsageError& error) {
+        std::cerr << "dpc_model: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "dpc_model: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,427 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include <verilated.h>
+
+#include "Vdpc_modulator.h"
+#include "loop_linear.hpp"
+#include "loop_model.hpp"
+#include "loop_params.hpp"
+#include "loop_spur.hpp"
+
+using namespace dpc;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    std::cout << (ok ? "pass " : "FAIL ") << name;
+    if (!ok && !detail.empty())
+        std::cout << ": " << detail;
+    std::cout << "\n";
+    ++(ok ? passed : failed);
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "%.9g, expected %.9g within %.3g", value, expected, tolerance);
+    check(name, std::fabs(value - expected) <= tolerance, detail);
+}
+
+void refused(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+        check(name, false, "accepted");
+    } catch (const std::exception& error) {
+        check(name, true);
+    }
+}
+
+// nominal loop of the frequency plan: 580 uA, 9.1 kOhm, 57 pF, 3.0 pF, -50 MHz/V, N = 30
+LinearLoop nominal_loop()
+{
+    LinearLoop loop;
+    loop.charge_gain = 580e-6;
+    loop.kvco = -50e6;
+    loop.ratio = 30;
+    loop.t_ref = 8e-9;
+    loop.delay = 1.5e-9;
+    loop.filter = {9.1e3, 57e-12, 3e-12};
+    return loop;
+}
+
+// filter
+
+void test_filter()
+{
+    Filter filter{10e3, 90e-12, 10e-12};
+    double current = 100e-6;
+    double tau = 90e-9;
+
+    // from rest, one time constant: v = (I t + C1 d) / (C1 + C2), d = I R C1 / (C1 + C2) (1 - 1/e)
+    FilterAdvance one = advance_filter(filter, {}, current, tau);
+    double across = current * 10e3 * 0.9 * (1 - std::exp(-1.0));
+    near("filter vctrl after one time constant", one.end.vctrl, (current * tau + 90e-12 * across) / 100e-12, 1e-12);
+    near("filter zero node after one time constant", one.end.zero, (current * tau - 10e-12 * across) / 100e-12, 1e-12);
+
+    // integral against a fine sum of exact steps
+    FilterState state;
+    double integral = 0;
+    const int steps = 20000;
+    for (int i = 0; i < steps; ++i) {
+        FilterAdvance part = advance_filter(filter, state, current, tau / steps);
+        integral += part.vctrl_integral;
+        state = part.end;
+    }
+    near("filter split into 20000 steps ends alike", state.vctrl, one.end.vctrl, 1e-12);
+    near("filter integral split alike", integral, one.vctrl_integral, 1e-18);
+    double analytic = (current * tau * tau / 2 + 90e-12 * current * 10e3 * 0.9 * (tau - tau * (1 - std::exp(-1.0)))) / 100e-12;
+    near("filter integral against the closed form", one.vctrl_integral, analytic, 1e-18);
+
+    // with no current the charge is shared and held
+    FilterAdvance later = advance_filter(filter, one.end, 0, 100 * tau);
+    near("filter shares its charge", later.end.vctrl, current * tau / 100e-12, 1e-9);
+    near("filter holds its charge", later.end.zero, later.end.vctrl, 1e-9);
+
+    FilterAdvance sunk = advance_filter(filter, {}, -current, tau);
+    near("filter sink current mirrors the source", sunk.end.vctrl, -one.end.vctrl, 1e-15);
+}
+
+// bandwidth and margin
+
+void test_loop_figures()
+{
+    // second-order type-II loop without pole or delay: L = K (1 + s tz) / s^2. With tz wc = sqrt(3)
+    // the margin is atan(sqrt(3)) = 60 deg and wc^2 = 2 K; -3 dB from the textbook closed loop
+    double wc = 2 * pi * 1e6;
+    LinearLoop ideal;
+    ideal.charge_gain = 1e-3;
+    ideal.kvco = -1e8;
+    ideal.ratio = 30;
+    ideal.t_ref = 1e-15;
+    ideal.delay = 0;
+    double c1 = ideal.charge_gain * 1e8 / (ideal.ratio * wc * wc / 2);
+    ideal.filter = {std::sqrt(3.0) / wc / c1, c1, c1 * 1e-9};
+    LoopFigures figures = loop_figures(ideal);
+    near("ideal loop unity gain (Hz)", figures.unity_hz, 1e6, 1e3);
+    near("ideal loop phase margin (deg)", figures.phase_margin_deg, 60, 0.05);
+
+    double wn = wc / std::sqrt(2.0);
+    double zeta = std::sqrt(3.0) / wc * wn / 2;
+    double a = 1 + 2 * zeta * zeta;
+    double w3db = wn * std::sqrt(a + std::sqrt(a * a + 1));
+    near("ideal loop -3 dB (Hz)", figures.bandwidth_hz, w3db / (2 * pi), 2e3);
+
+    // nominal loop
+    LoopFigures plan = loop_figures(nominal_loop());
+    near("nominal loop unity gain (MHz)", plan.unity_hz / 1e6, 1.33, 0.01);
+    near("nominal loop -3 dB (MHz)", plan.bandwidth_hz / 1e6, 2.09, 0.02);
+    near("nominal loop peaking (dB)", plan.peaking_db, 1.5, 0.05);
+    near("nominal loop phase margin (deg)", plan.phase_margin_deg, 62, 0.5);
+
+    // twice the pump current: the crossing moves up, past the zero, by close to a factor of 2
+    LinearLoop doubled = nominal_loop();
+    doubled.charge_gain *= 2;
+    LoopFigures twice = loop_figures(doubled);
+    check("doubled pump raises unity gain by 1.6 to 2.1", twice.unity_hz > 1.6 * plan.unity_hz && twice.unity_hz < 2.1 * plan.unity_hz);
+
+    // delay eats margin: 1.5 ns more at 1.33 MHz is 0.72 deg
+    LinearLoop delayed = nominal_loop();
+    delayed.delay += 1.5e-9;
+    near("1.5 ns more loop delay (deg lost)", plan.phase_margin_deg - loop_figures(delayed).phase_margin_deg, 0.72, 0.05);
+}
+
+// step predictor
+
+void test_step()
+{
+    // no delay, 100 ps: the 58 fC kick on C2 shares into C1 with tau = R C1 C2 / (C1 + C2), so
+    // over one period the mean vctrl integral is q (T / (C1 + C2) + (1 / C2 - 1 / (C1 + C2)) tau (1 - exp(-T / tau))).
+    // At 50 MHz/V and 3.765625 GHz that takes 1.78 ps off the first edge
+    LinearLoop loop = nominal_loop();
+    loop.delay = 0;
+    loop.ratio = 30.125;
+    std::vector<double> errors = step_response(loop, 100e-12, 12);
+    near("predictor edge 0 holds the step (ps)", errors[0] * 1e12, 100, 1e-9);
+    near("predictor edge 1 against the hand case (ps)", errors[1] * 1e12, 100 - 1.78, 0.02);
+
+    LinearLoop plan = nominal_loop();
+    plan.ratio = 30.125;
+    std::vector<double> plan_errors = step_response(plan, 100e-12, 12);
+    near("predictor edge 10 of the nominal loop (ps)", plan_errors[10] * 1e12, 55.4, 1.0);
+
+    std::vector<double> negative = step_response(plan, -100e-12, 12);
+    near("predictor is odd in the step", negative[10], -plan_errors[10], 1e-18);
+
+    LinearLoop reversed = plan;
+    reversed.kvco = -reversed.kvco;
+    check("reversed oscillator gain grows the error", step_response(reversed, 100e-12, 12)[10] > 150e-12);
+
+    LinearLoop dead = plan;
+    dead.charge_gain = 0;
+    near("dead pump holds the step (ps)", step_response(dead, 100e-12, 12)[10] * 1e12, 100, 1e-9);
+}
+
+// spur
+
+void test_spur()
+{
+    // 0.85 ps at 1/64 of the reference on a 3.75 GHz carrier is -40 dBc
+    const double carrier = 3.75e9;
+    std::vector<double> tone(64 * 32);
+    for (std::size_t k = 0; k < tone.size(); ++k)
+        tone[k] = 3e-12 + 1e-15 * k + 0.85e-12 * std::sin(2 * pi * k / 64 + 0.4);
+    double amplitude = tone_amplitude(tone, 1.0 / 64);
+    near("tone amplitude (ps)", amplitude * 1e12, 0.85, 1e-6);
+    near("spur of 0.85 ps (dBc)", spur_dbc(amplitude, carrier), -40.0, 0.02);
+
+    std::vector<double> louder(tone.size());
+    for (std::size_t k = 0; k < tone.size(); ++k)
+        louder[k] = 1.7e-12 * std::cos(2 * pi * k / 64);
+    near("spur of 1.7 ps (dBc)", spur_dbc(tone_amplitude(louder, 1.0 / 64), carrier), -40.0 + 20 * std::log10(2.0), 0.02);
+
+    std::vector<double> elsewhere(tone.size());
+    for (std::size_t k = 0; k < tone.size(); ++k)
+        elsewhere[k] = 1e-12 * std::sin(2 * pi * k / 16);
+    check("a tone at 1/16 does not read at 1/64", tone_amplitude(elsewhere, 1.0 / 64) < 1e-15);
+
+    refused("a record shorter than two periods is refused", [] { tone_amplitude(std::vector<double>(100, 0.0), 1.0 / 64); });
+    refused("a record with a gap is refused", [&] {
+        std::vector<double> broken = tone;
+        broken[7] = std::nan("");
+        tone_amplitude(broken, 1.0 / 64);
+    });
+
+    // output phase of a clock running 1 ppm fast reads as drift, not as a tone
+    std::vector<EdgeRecord> edges;
+    for (int k = 0; k < 640; ++k)
+        edges.push_back({k * 8e-9, 0, 30.015625 * k * (1 + 1e-6) + 1e-3 * std::sin(2 * pi * k / 64)});
+    std::vector<double> errors = output_time_error(edges, 30.015625, 8e-9);
+    near("output phase tone (ps)", tone_amplitude(errors, 1.0 / 64) * 1e12, 1e-3 / (30.015625 / 8e-9) * 1e12, 1e-4);
+}
+
+// parameter file
+
+void test_params(const std::string& cases)
+{
+    LoopParams typ = load_params(cases + "/typed_typ.params");
+    near("typed band 32 at 0.6 V (MHz)", typ.frequency(32, 0.6) / 1e6, 3762.0, 1e-6);
+    near("typed band 16 lies between 0 and 32 (MHz)", typ.frequency(16, 0.6) / 1e6, (4034.0 + 3762.0) / 2, 1e-6);
+    check("typed gain is negative at 0.75 V", typ.gain(32, 0.75) < -50e6);
+    near("typed DTC code 127 (ps)", typ.dtc_delay[127] * 1e12, 428, 1e-9);
+    near("typed pump code 24 against 14", typ.charge_gain(24) / typ.charge_gain(14), 780.0 / 580.0, 1e-12);
+    near("typed zero-phase charge two trim codes up (fC)", typ.zero_phase_charge(14, 10, 0.6) * 1e15, 4.7 - 3.8, 1e-9);
+    near("typed sink current at 0.15 V (uA)", typ.up_current(14, 0.15) * 1e6, 290, 1e-6);
+
+    refused("missing file", [&] { load_params(cases + "/no_such.params"); });
+    for (const char* name : {"empty", "missing_key", "garbled_number", "short_dtc", "unknown_key", "short_band"})
+        refused(std::string("parameter case ") + name, [&] { load_params(cases + "/" + name + ".params"); });
+    refused("a band outside the listed ones", [&] {
+        LoopParams two = typ;
+        two.fout.erase(0);
+        two.frequency(10, 0.6);
+    });
+}
+
+// pump table
+
+void test_pump_table(const std::string& cases)
+{
+    // the nominal loop at N = 30 wants 580 uA (code 14)
+    LoopParams straight = load_params(cases + "/straight.params");
+    PumpEntry nominal = pump_entry({straight}, 28);
+    check("straight band 28 takes code 14", nominal.code == 14, "code " + std::to_string(nominal.code));
+
+    // half the oscillator gain wants about twice the current (code 43 is out of reach, so 31)
+    LoopParams halved = straight;
+    for (auto& [band, row] : halved.fout)
+        row = {row[0], row[0] - (row[0] - row[1]) / 2};
+    for (int band : {28, 40})
+        check("halved gain takes a higher code at band " + std::to_string(band), pump_entry({halved}, band).code > 24);
+
+    // two corners either way round give one entry, centred between them
+    LoopParams strong = straight;
+    strong.pump_gain *= 1.5;
+    PumpEntry forward = pump_entry({straight, strong}, 28);
+    PumpEntry backward = pump_entry({strong, straight}, 28);
+    check("corner order does not change the entry", forward.code == backward.code && forward.low == backward.low);
+    near("spread is centred on the nominal loop", std::log(forward.low) + std::log(forward.high), 0, 0.08);
+}
+
+// event model with the modulator alone, codes tied as in the loop benches
+
+class ModulatorBench : public Logic {
+public:
+    int band = 0;
+    int icp = 14;
+    int trim = 8;
+    int fraction = 0;
+    int gain = 0;
+
+    // sampler decisions seen at fb rises, and ref rises between toggle edges
+    int early = 0;
+    int late = 0;
+    std::vector<int> toggle_spacing;
+
+    LogicOutputs evaluate(const LogicInputs& inputs) override
+    {
+        if (inputs.fb && !last_.fb)
+            ++(inputs.bbpd_q ? early : late);
+        if (inputs.ref_clk && !last_.ref_clk)
+            ++ref_rises_;
+        if (inputs.tog != last_.tog) {
+            toggle_spacing.push_back(ref_rises_);
+            ref_rises_ = 0;
+        }
+        last_ = inputs;
+
+        top_.fb = inputs.fb;
+        top_.rst = inputs.por;
+        top_.int30 = 1;
+        top_.frac = fraction;
+        top_.gain = gain;
+        top_.eval();
+
+        LogicOutputs outputs;
+        outputs.band = band;
+        outputs.icp = icp;
+        outputs.trim = trim;
+        outputs.ratio_sel = top_.ratio_sel;
+        outputs.dtc_code = top_.dtc_code;
+        outputs.park = false;
+        outputs.cp_hiz = inputs.por;
+        outputs.iso = false;
+        outputs.mmd_restart = inputs.por;
+        outputs.refdiv_rst = false;
+        return outputs;
+    }
+
+private:
+    LogicInputs last_;
+    int ref_rises_ = 0;
+    VerilatedContext context_;
+    Vdpc_modulator top_{&context_};
+};
+
+struct Trajectory {
+    std::vector<double> errors;
+    double settled = 0;
+    double vctrl = 0;
+    int early = 0;
+    int late = 0;
+    std::vector<int> toggle_spacing;
+};
+
+// settles from a phase near lock, then the trajectory after a 100 ps step; the sampler is
+// counted over the last 5 us before the step
+Trajectory event_step(const LoopParams& params, int fraction)
+{
+    Trajectory result;
+    double ratio = 30 + fraction / 65536.0;
+    int band = band_nearest_preset(params, ratio * params.f_ref, &result.vctrl);
+    auto bench = std::make_unique<ModulatorBench>();
+    bench->band = band;
+    bench->fraction = fraction;
+    bench->gain = static_cast<int>(16 * params.t_ref() / ratio / (params.dtc_delay[1] - params.dtc_delay[0]) + 0.5);
+    const ModulatorBench& watch = *bench;
+
+    LoopModel model(params, std::move(bench));
+    model.force_vctrl(result.vctrl);
+    model.run(40e-9);
+    model.step_reference(model.phase_error());
+    model.run(5e-6);
+    int early_before = watch.early, late_before = watch.late;
+    model.run(5e-6);
+    result.settled = model.phase_error();
+    result.early = watch.early - early_before;
+    result.late = watch.late - late_before;
+    result.toggle_spacing = watch.toggle_spacing;
+
+    model.record_edges(true);
+    model.step_reference(-100e-12);
+    model.run(13 * params.t_ref());
+    for (const EdgeRecord& edge : model.edges())
+        result.errors.push_back(edge.error - result.settled);
+    return result;
+}
+
+void test_event_model(const std::string& cases)
+{
+    LoopParams straight = load_params(cases + "/straight.params");
+    Trajectory integer = event_step(straight, 0);
+    near("event model settles on an integer channel (ps)", integer.settled * 1e12, 0, 0.05);
+
+    LinearLoop linear = linear_loop(straight, 26, 14, 30, integer.vctrl);
+    std::vector<double> predicted = step_response(linear, 100e-12, 12);
+    double worst = 0;
+    for (std::size_t k = 0; k < predicted.size() && k < integer.errors.size(); ++k)
+        worst = std::max(worst, std::fabs(integer.errors[k] - predicted[k]));
+    check("event model records 13 edges after the step", integer.errors.size() >= 13);
+    near("event model against the predictor, worst edge (ps)", worst * 1e12, 0, 0.5);
+
+    bool every_four = integer.toggle_spacing.size() > 100;
+    for (std::size_t i = 1; i < integer.toggle_spacing.size(); ++i)
+        every_four = every_four && integer.toggle_spacing[i] == 4;
+    check("tog changes every 4 reference periods", every_four);
+
+    // the DTC takes the sawtooth out of a fractional channel
+    Trajectory fractional = event_step(straight, 8192);
+    near("event model settles on 30.125 (ps)", fractional.settled * 1e12, 0, 3);
+    check("fractional step follows the predictor at edge 10",
+          fractional.errors.size() > 10 && std::fabs(fractional.errors[10] - predicted[10]) < 5e-12);
+
+    // charge into the filter with the oscillator falling in vctrl must push fb late
+    LoopParams charged = straight;
+    charged.zero_charge = {10e-15, 10e-15, 10e-15};
+    Trajectory late = event_step(charged, 0);
+    near("10 fC a cycle against 0.58 fC/ps (ps)", late.settled * 1e12, 10 / 0.58, 0.5);
+    check("late fb reads late at the sampler", late.late > 500 && late.early == 0,
+          std::to_string(late.early) + " early, " + std::to_string(late.late) + " late");
+
+    charged.zero_charge = {-10e-15, -10e-15, -10e-15};
+    Trajectory early = event_step(charged, 0);
+    near("-10 fC a cycle (ps)", early.settled * 1e12, -10 / 0.58, 0.5);
+    check("early fb reads early at the sampler", early.early > 500 && early.late == 0);
+
+    // an oscillator that rises in vctrl makes the loop run away
+    LoopParams rising = straight;
+    for (auto& [band, row] : rising.fout)
+        std::swap(row[0], row[1]);
+    check("rising oscillator gain does not lock", !(std::fabs(event_step(rising, 0).settled) < 10e-12));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: test_model CASES_DIR\n";
+        return 2;
+    }
+    std::string cases = argv[1];
+    try {
+        test_filter();
+        test_loop_figures();
+        test_step();
+        test_spur();
+        test_params(cases);
+        test_pump_table(cases);
+        test_event_model(cases);
+    } catch (const std::exception& error) {
+        check("no exception", false, error.what());
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
