@@ -1,0 +1,454 @@
+#include "fit.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace dpc::fit;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+int failures = 0;
+int checks = 0;
+std::string cases;
+std::string scratch;
+
+void check(bool ok, const std::string& what)
+{
+    ++checks;
+    if (!ok) {
+        ++failures;
+        std::cerr << "FAIL: " << what << "\n";
+    }
+}
+
+void near(double value, double expected, double tolerance, const std::string& what)
+{
+    bool ok = std::fabs(value - expected) <= tolerance;
+    check(ok, what + ": " + std::to_string(value) + " against " + std::to_string(expected));
+}
+
+void throws(const std::function<void()>& action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const FitError&) {
+        ++checks;
+        return;
+    }
+    check(false, what + " did not fail");
+}
+
+int command(const std::vector<std::string>& args, std::string* out = nullptr)
+{
+    std::ostringstream text, errors;
+    int status = run(args, text, errors);
+    if (out)
+        *out = text.str();
+    return status;
+}
+
+double figure_of(const std::string& text, const std::string& name)
+{
+    std::istringstream stream(text);
+    std::string key, equals;
+    double value;
+    while (stream >> key >> equals >> value)
+        if (key == name)
+            return value;
+    return NAN;
+}
+
+// columns of a waveform, sampled on one time axis
+void write_table(const std::string& path, const std::vector<std::string>& names,
+                 const std::vector<double>& time, const std::vector<std::function<double(double)>>& signals)
+{
+    std::ofstream file(path);
+    for (const std::string& name : names)
+        file << " " << name;
+    file << "\n";
+    char number[32];
+    for (double t : time) {
+        std::snprintf(number, sizeof number, " %.12e", t);
+        file << number;
+        for (const auto& signal : signals) {
+            std::snprintf(number, sizeof number, " %.12e", signal(t));
+            file << number;
+        }
+        file << "\n";
+    }
+}
+
+std::vector<double> axis(double from, double to, double step)
+{
+    std::vector<double> time;
+    for (long i = 0; from + i * step <= to + 1e-18; ++i)
+        time.push_back(from + i * step);
+    return time;
+}
+
+// a logic level that rises at each time of `rises` and falls `width` later, with 20 ps edges
+double pulses(double t, const std::vector<double>& rises, double width, double vdd)
+{
+    for (double rise : rises) {
+        if (t < rise - 10e-12)
+            break;
+        double fall = rise + width;
+        if (t < rise + 10e-12)
+            return vdd * (t - rise + 10e-12) / 20e-12;
+        if (t <= fall - 10e-12)
+            return vdd;
+        if (t < fall + 10e-12)
+            return vdd * (fall + 10e-12 - t) / 20e-12;
+    }
+    return 0.0;
+}
+
+void test_tables()
+{
+    for (const char* name : {"garbled.dat", "no_header.dat", "short_row.dat", "empty.dat", "backwards.dat",
+                             "missing.dat"})
+        throws([&] { read_table(cases + "/" + name); }, std::string("reading ") + name);
+    throws([&] { read_figures(cases + "/pump_dc_garbled.log"); }, "a garbled figure");
+    throws([&] { read_params(cases + "/missing.params"); }, "a missing parameter file");
+}
+
+void test_frequency()
+{
+    // a tank that the trapezoidal rule advanced at 2 ps steps
+    double f0 = 7.5e9, step = 2e-12, omega = 2 * pi * f0;
+    std::vector<double> time, tank, steps;
+    double phase = 0.1;
+    for (int i = 0; i < 2000; ++i) {
+        time.push_back(i * step);
+        tank.push_back(std::sin(phase));
+        phase += 2 * std::atan(0.5 * omega * step);
+    }
+    Frequency frequency = tank_frequency(time, tank, 0.2e-9, time.back());
+    near(frequency.hz / f0 - 1, 0, 5e-6, "step-corrected tank frequency");
+    near(1e6 * (1 - frequency.raw_hz / f0), 740, 20, "raw tank frequency runs slow by (wh)^2/12");
+    throws([&] { tank_frequency(time, std::vector<double>(time.size(), 0.3), 0, time.back()); }, "a tank at rest");
+}
+
+double lc_frequency(int band, double vctrl, double band_tuning = 0.0)
+{
+    double capacitance = 0.40e-12 + band * 2.5e-15 + 0.08e-12 * (1 + band_tuning * band) * (1 - vctrl) * (1 - vctrl);
+    return 1 / (2 * pi * std::sqrt(0.5e-9 * 1.8 * capacitance));
+}
+
+void test_bands()
+{
+    const double grid[] = {0.3, 0.45, 0.6, 0.75, 0.9};
+    std::vector<BandPoint> points;
+    for (int band = 0; band < 64; ++band)
+        points.push_back({band, 0.6, lc_frequency(band, 0.6)});
+    for (int band : {0, 21, 42, 63})
+        for (double vctrl : grid)
+            if (vctrl != 0.6)
+                points.push_back({band, vctrl, lc_frequency(band, vctrl)});
+
+    BandTable table = fit_bands(points, 0.6);
+    near(table.hz[10][0] / lc_frequency(10, 0.3) - 1, 0, 1e-6, "band 10 at the window end");
+    near(table.hz[50][4] / lc_frequency(50, 0.9) - 1, 0, 1e-6, "band 50 at the other end");
+    near(band_frequency(table, 33, 0.525) / (0.5 * (lc_frequency(33, 0.45) + lc_frequency(33, 0.6))) - 1, 0, 1e-9,
+         "band frequency between points");
+    check(table.hz[0][2] > table.hz[63][2], "a higher band code runs slower");
+
+    double measured = lc_frequency(32, 0.6) * (1 - 1e-3);
+    BandTable shifted = table;
+    shift_bands(shifted, 32, 0.6, measured);
+    near(band_frequency(shifted, 32, 0.6) / measured - 1, 0, 1e-9, "load shift lands on the measured band");
+    check(shifted.hz[0][0] < table.hz[0][0], "load shift slows every band");
+
+    std::vector<BandPoint> gap = points;
+    gap.erase(gap.begin() + 5);
+    throws([&] { fit_bands(gap, 0.6); }, "a band missing at the preset");
+    std::vector<BandPoint> no_end;
+    for (const BandPoint& point : points)
+        if (point.band != 63 || point.vctrl == 0.6)
+            no_end.push_back(point);
+    throws([&] { fit_bands(no_end, 0.6); }, "band 63 missing at the window ends");
+    throws([&] { fit_bands(points, 0.55); }, "a preset that was not run");
+
+    std::vector<BandPoint> uneven;
+    for (const BandPoint& point : points)
+        uneven.push_back({point.band, point.vctrl, lc_frequency(point.band, point.vctrl, 0.02)});
+    throws([&] { fit_bands(uneven, 0.6); }, "reference bands that tune too differently");
+}
+
+void test_chain()
+{
+    double vdd = 1.2, park = 0.2e-9, restart = 3e-9, f = 7.5e9, tau = 0.3e-9;
+    // the /2 output rises at (2n + 1/4) / f; fb rises 180 ps after the edge of n = 42
+    double fb_rise = (2 * 42 + 0.25) / f + 180e-12;
+    std::vector<double> time = axis(0, 16e-9, 1e-12);
+    auto tank = [&](double t) {
+        double envelope = t < park ? 0.0 : 1 - std::exp(-(t - park) / tau);
+        return envelope * std::sin(2 * pi * f * t);
+    };
+    // /2 output rises on every other tank rising crossing
+    auto clock = [&](double t) { return std::sin(pi * f * t - 0.25 * pi) >= 0 ? 0.3 : -0.3; };
+    std::string path = scratch + "/chain.dat";
+    write_table(path, {"time", "tank", "clock", "v(fb)"}, time,
+                {tank, clock, [&](double t) { return pulses(t, {fb_rise}, 4.2e-9, vdd); }});
+    Chain chain = fit_chain(read_table(path), vdd, park, restart);
+    near(chain.frequency.raw_hz / f - 1, 0, 2e-5, "chain tank frequency");
+    near(chain.fb_high_ns, 4.2, 0.002, "fb high time");
+    near(chain.fb_delay_ps, 180, 0.5, "fb delay after the /2 edge");
+    near(chain.start_ns, tau * std::log(10) * 1e9, 0.02, "oscillator start-up to 90 %");
+    check(chain.fb_high_periods == 16, "fb high time in /2 periods");
+
+    std::string silent = scratch + "/chain_silent.dat";
+    write_table(silent, {"time", "tank", "clock", "v(fb)"}, time, {tank, clock, [](double) { return 0.0; }});
+    throws([&] { fit_chain(read_table(silent), vdd, park, restart); }, "an MMD that never divides");
+}
+
+void test_dtc()
+{
+    double vdd = 1.2, period = 4e-9;
+    std::vector<double> inputs, outputs;
+    for (int k = 0; k < 131; ++k) {
+        inputs.push_back(1e-9 + k * period);
+        int code = k - 1;
+        outputs.push_back(inputs.back() + 250e-12 + 3.2e-12 * std::max(code, 0));
+    }
+    std::vector<double> time = axis(0, 1e-9 + 131 * period, 2e-12);
+    auto in = [&](double t) { return pulses(t, inputs, 2e-9, vdd); };
+    auto out = [&](double t) { return pulses(t, outputs, 2e-9, vdd); };
+    std::string path = scratch + "/dtc.dat";
+    write_table(path, {"time", "v(fb)", "v(fb_dtc)"}, time, {in, out});
+    std::vector<double> delays = fit_dtc(read_table(path), vdd, 1, 128);
+    near(delays.front() * 1e12, 250, 0.05, "DTC delay at code 0");
+    near((delays.back() - delays.front()) * 1e12, 127 * 3.2, 0.05, "DTC range");
+
+    std::string swapped = scratch + "/dtc_swapped.dat";
+    write_table(swapped, {"time", "v(fb_dtc)", "v(fb)"}, time, {in, out});
+    throws([&] { fit_dtc(read_table(swapped), vdd, 1, 128); }, "DTC input and output swapped");
+    throws([&] { fit_dtc(read_table(path), vdd, 10, 128); }, "more codes than edges");
+}
+
+// PFD and pump of a known current: up sinks from the reference edge, dn sources from the fb edge,
+// both reset 150 ps after the later one; a constant current adds a fixed charge a cycle
+std::string charge_file(const std::string& name, double unit_a, double offset_fc, double vdd)
+{
+    const double period = 8e-9, overlap = 150e-12;
+    const double offsets[] = {0, 0, 0, 0, 3e-12, -3e-12};
+    std::vector<double> refs, fbs, resets;
+    for (int k = 0; k < 6; ++k) {
+        refs.push_back(1e-9 + k * period);
+        fbs.push_back(refs.back() + offsets[k]);
+        resets.push_back(std::max(refs.back(), fbs.back()) + overlap);
+    }
+    // switched currents with 20 ps linear edges centred on the switching times
+    auto on = [](double t, double start, double stop) {
+        auto edge = [](double x) { return std::min(1.0, std::max(0.0, 0.5 + x / 20e-12)); };
+        return edge(t - start) - edge(t - stop);
+    };
+    auto current = [=](double t) {
+        double i = offset_fc * 1e-15 / period;
+        for (int k = 0; k < 6; ++k)
+            i += unit_a * (on(t, fbs[k], resets[k]) - on(t, refs[k], resets[k]));
+        return i;
+    };
+    std::vector<double> ups, dns;
+    for (int k = 0; k < 6; ++k) {
+        ups.push_back(refs[k] + 10e-12);
+        dns.push_back(fbs[k] + 10e-12);
+    }
+    std::string path = scratch + "/" + name;
+    write_table(path, {"time", "v(ref)", "v(fb_dtc)", "v(up)", "v(dn)", "current"}, axis(0, 49e-9, 0.5e-12),
+                {[&](double t) { return pulses(t, refs, 4e-9, vdd); }, [&](double t) { return pulses(t, fbs, 4e-9, vdd); },
+                 [&](double t) { return pulses(t, ups, overlap, vdd); }, [&](double t) { return pulses(t, dns, overlap, vdd); },
+                 current});
+    return path;
+}
+
+void test_pump()
+{
+    double vdd = 1.2, unit = 580e-6;
+    std::vector<ChargeRun> runs;
+    runs.push_back(charge_run(read_table(charge_file("q_03_8.dat", unit, 12, vdd)), vdd, 0.3, 8, 8e-9));
+    runs.push_back(charge_run(read_table(charge_file("q_06_8.dat", unit, 4, vdd)), vdd, 0.6, 8, 8e-9));
+    runs.push_back(charge_run(read_table(charge_file("q_09_8.dat", unit, -10, vdd)), vdd, 0.9, 8, 8e-9));
+    runs.push_back(charge_run(read_table(charge_file("q_06_4.dat", unit, 12, vdd)), vdd, 0.6, 4, 8e-9));
+    runs.push_back(charge_run(read_table(charge_file("q_06_12.dat", unit, -4, vdd)), vdd, 0.6, 12, 8e-9));
+    Pump pump = fit_pump(runs, 2, 2, 4, 5);
+    near(pump.gain_fc_per_ps, 0.58, 0.006, "pump gain");
+    near(pump.zero_charge_fc[0], 12, 0.05, "zero-phase charge at 0.3 V");
+    near(pump.zero_charge_fc[2], -10, 0.05, "zero-phase charge at 0.9 V");
+    near(pump.trim_step_fc, -2, 0.01, "trim step");
+    near(pump.overlap_ps, 150, 1, "overlap pulse");
+    check(pump.trim_code == 8, "base trim code");
+
+    // a pump wired the wrong way round gives a negative gain
+    std::vector<ChargeRun> reversed = runs;
+    reversed[1] = charge_run(read_table(charge_file("q_06_8r.dat", -unit, 4, vdd)), vdd, 0.6, 8, 8e-9);
+    near(fit_pump(reversed, 2, 2, 4, 5).gain_fc_per_ps, -0.58, 0.006, "reversed pump gain");
+
+    std::vector<ChargeRun> one_code(runs.begin(), runs.begin() + 3);
+    throws([&] { fit_pump(one_code, 2, 2, 4, 5); }, "a trim step from one code");
+
+    near(trim_null(pump.vctrl, pump.zero_charge_fc, 8, pump.trim_step_fc, 0.6, 16), 10, 0.05, "trim at mid-window");
+    throws([&] { trim_null({0.3, 0.6, 0.9}, {40, 4, -10}, 8, -2, 0.3, 16); }, "a trim fit that clamps");
+    throws([&] { trim_null({0.3, 0.6, 0.9}, {12, 4, -10}, 8, -2, 1.0, 16); }, "a trim outside the pump points");
+
+    // bias settling, the slower of two runs in either order
+    auto bias = [&](const std::string& name, double tau) {
+        std::string path = scratch + "/" + name;
+        write_table(path, {"time", "current"}, axis(0, 1.05e-6, 1e-9),
+                    {[=](double t) { return t < 50e-9 ? 0.0 : -580e-6 * (1 - std::exp(-(t - 50e-9) / tau)); }});
+        return path;
+    };
+    std::string fast = bias("bias_fast.dat", 40e-9), slow = bias("bias_slow.dat", 60e-9);
+    Table slow_table = read_table(slow);
+    near(settle_time(slow_table.column("time"), slow_table.column("current"), 50e-9, 0.01, 50e-9) * 1e9,
+         60 * std::log(100), 1.5, "bias settling to 1 %");
+    throws([&] { Table t = read_table(bias("bias_stuck.dat", 2e-6));
+                 settle_time(t.column("time"), t.column("current"), 50e-9, 0.01, 50e-9); }, "bias still moving");
+
+    std::string list = scratch + "/charge.txt";
+    std::ofstream(list) << "0.3 8 q_03_8.dat\n0.6 8 q_06_8.dat\n0.9 8 q_09_8.dat\n0.6 4 q_06_4.dat\n0.6 12 q_06_12.dat\n";
+    for (const auto& order : {std::vector<std::string>{fast, slow}, std::vector<std::string>{slow, fast}}) {
+        std::string out;
+        int status = command({"pump", list, "--vdd", "1.2", "--period", "8e-9", "--dc", cases + "/pump_dc.log",
+                              "--bias", order[0], "--bias", order[1], "--release", "50e-9", "--code", "14"}, &out);
+        check(status == 0, "pump command");
+        near(figure_of(out, "bias_on_us"), 0.060 * std::log(100), 0.002, "slower bias run in either order");
+        near(figure_of(out, "pump_up_mid_ua"), 580.53, 0.01, "sink current less the idle leakage");
+        near(figure_of(out, "leak_standby_na"), -0.781, 0.001, "standby leakage");
+    }
+    check(command({"pump", list, "--vdd", "1.2", "--period", "8e-9", "--dc", cases + "/pump_dc_missing.log",
+                   "--bias", fast, "--release", "50e-9", "--code", "14"}) == 1, "pump currents with a line missing");
+}
+
+void test_filter()
+{
+    auto admittance = [&](const std::string& name, double r, double c1, double c2) {
+        std::string path = scratch + "/" + name;
+        std::ofstream file(path);
+        file << " frequency admittance admittance\n";
+        for (int i = 0; i <= 60; ++i) {
+            double f = 1e3 * std::pow(10, i / 10.0), w = 2 * pi * f, x = w * r * c1;
+            char row[128];
+            std::snprintf(row, sizeof row, " %.10e %.10e %.10e\n", f, w * c1 * x / (1 + x * x),
+                          w * (c2 + c1 / (1 + x * x)));
+            file << row;
+        }
+        return path;
+    };
+    Filter filter = fit_filter(read_table(admittance("filter.dat", 9.1e3, 57e-12, 3e-12)), 1e4, 3e7);
+    near(filter.r_ohm, 9.1e3, 1, "filter R");
+    near(filter.c1_f * 1e12, 57, 0.01, "filter C1");
+    near(filter.c2_f * 1e12, 3, 0.001, "filter C2");
+    check(filter.residual < 1e-6, "filter residual");
+    throws([&] { fit_filter(read_table(admittance("cap.dat", 9.1e3, 0, 3e-12)), 1e4, 3e7); }, "a bare capacitor");
+}
+
+void test_sampler()
+{
+    double vdd = 1.2;
+    auto sampler_file = [&](const std::string& name, double threshold, double hysteresis, bool reversed) {
+        std::vector<double> offsets = {-20, -20};
+        for (int x = -10; x <= 10; ++x)
+            offsets.push_back(0.5 * x);
+        for (int x = 10; x >= -10; --x)
+            offsets.push_back(0.5 * x);
+        std::vector<double> refs, fbs, highs;
+        bool previous = true;
+        for (std::size_t k = 0; k < offsets.size(); ++k) {
+            refs.push_back(1e-9 + k * 8e-9);
+            fbs.push_back(refs.back() + offsets[k] * 1e-12);
+            double level = threshold + (previous ? 0.5 : -0.5) * hysteresis;
+            bool early = offsets[k] < level;
+            previous = early;
+            if (early != reversed)
+                highs.push_back(refs.back() + 4.2e-9);
+        }
+        std::string path = scratch + "/" + name;
+        write_table(path, {"time", "v(ref)", "v(fb_dtc)", "v(bbpd_q)"}, axis(0, 1e-9 + offsets.size() * 8e-9, 5e-12),
+                    {[&](double t) { return pulses(t, refs, 4e-9, vdd); }, [&](double t) { return pulses(t, fbs, 4e-9, vdd); },
+                     [&](double t) { return pulses(t, highs, 7.9e-9, vdd); }});
+        return path;
+    };
+    Sampler sampler = fit_sampler(read_table(sampler_file("sampler.dat", 1.3, 1.0, false)), vdd, 2, 2, 6e-9);
+    near(sampler.offset_ps, 1.3, 0.26, "sampler threshold");
+    near(sampler.hysteresis_ps, 1.0, 0.26, "sampler hysteresis");
+    throws([&] { fit_sampler(read_table(sampler_file("sampler_far.dat", 7.0, 0, false)), vdd, 2, 2, 6e-9); },
+           "a threshold outside the sweep");
+    throws([&] { fit_sampler(read_table(sampler_file("sampler_reversed.dat", 1.3, 0, true)), vdd, 2, 2, 6e-9); },
+           "a sampler of reversed sense");
+}
+
+void test_commands()
+{
+    std::string out;
+    check(command({"trim", cases + "/typ.params", "--vctrl", "0.6"}, &out) == 0 && figure_of(out, "trim_code") == 10,
+          "trim command at mid-window");
+    check(command({"trim", cases + "/clamp.params", "--vctrl", "0.3"}) == 1, "trim command that clamps");
+    check(command({"trim", cases + "/short_list.params", "--vctrl", "0.6"}) == 1, "trim with a short list");
+    check(command({"window", "--vdd", "1.14", "--points", "3"}, &out) == 0 && out == "0.3 0.57 0.84\n",
+          "control window at 1.14 V");
+    check(command({"preset", "--target-hz", "7.5e9", "--point", "0.9:7.45e9", "--point", "0.3:7.6e9", "--point",
+                   "0.6:7.55e9"}, &out) == 0, "preset command");
+    near(figure_of(out, "preset_vctrl_v"), 0.75, 1e-6, "preset between the points that bracket the target");
+    near(figure_of(out, "kvco_hz_per_v"), -0.1e9 / 0.3, 1e3, "oscillator gain at the preset");
+    check(command({"preset", "--target-hz", "7.7e9", "--point", "0.3:7.6e9", "--point", "0.9:7.45e9"}) == 1,
+          "a preset the oscillator cannot reach");
+
+    std::string dtc_params = scratch + "/dtc.params";
+    {
+        std::ofstream file(dtc_params);
+        file << "f_ref_mhz 125\ndtc_delay_ps";
+        for (int code = 0; code < 128; ++code)
+            file << " " << 250 + 3.2 * code;
+        file << "\n";
+    }
+    check(command({"dtc-gain", dtc_params, "--ratio", "30.125"}, &out) == 0 && figure_of(out, "dtc_gain") == 1328,
+          "modulator gain for a 3.2 ps step");
+    check(command({"dtc-gain", cases + "/typ.params", "--ratio", "30.125"}) == 1, "a gain without a DTC table");
+
+    check(command({"bands"}) == 2, "a command without its input");
+    check(command({"nothing"}) == 2, "an unknown command");
+    check(command({"filter", cases + "/missing.dat"}) == 1, "a missing input");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::cerr << "usage: test_fit CASES\n";
+        return 2;
+    }
+    cases = argv[1];
+    char folder[] = "/tmp/test_fit.XXXXXX";
+    if (!mkdtemp(folder)) {
+        std::cerr << "test_fit: no scratch folder\n";
+        return 2;
+    }
+    scratch = folder;
+
+    test_tables();
+    test_frequency();
+    test_bands();
+    test_chain();
+    test_dtc();
+    test_pump();
+    test_filter();
+    test_sampler();
+    test_commands();
+
+    std::string clean = "rm -rf '" + scratch + "'";
+    if (std::system(clean.c_str()) != 0)
+        std::cerr << "test_fit: scratch folder " << scratch << " left behind\n";
+    std::cout << checks - failures << " of " << checks << " fit checks passed\n";
+    return failures ? 1 : 0;
+}
