@@ -2,8 +2,8 @@
 
 * clock bias
 * the clock pairs have no tail device and mirror this reference, so the stack is two devices high
-xrref vdd ckbias vss rppd w=1u l=19u $ about 115 uA at typ
-xref ckbias ckbias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=9.16u pd=9.16u $ sets the clock pair current
+xrref vdd ckbias vss rppd w=1u l=8u $ about 240 uA at typ, for the latch current at slow under the MMD and gate loads
+xref ckbias ckbias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ sets the clock pair current
 xcbias ckbias vss cap_cmim w=12u l=12u
 
 * clock coupling
@@ -13,22 +13,22 @@ xrckp ckp ckbias vss rppd w=0.5u l=19u $ 10 kOhm, corner far below the clock
 xrckn ckn ckbias vss rppd w=0.5u l=19u
 
 * latch i
-xtracki tracki ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u $ 4 times the reference
-xholdi holdi ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
-xdatapi in qn tracki vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u $ fully steered by the 0.58 V differential swing
-xdatani ip qp tracki vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
-xkeeppi in ip holdi vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u $ regenerative gain near 2
-xkeepni ip in holdi vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xtracki tracki ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 4 times the reference
+xholdi holdi ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xdatapi in qn tracki vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ as wide as the clock device, for gain into the MMD and gate loads
+xdatani ip qp tracki vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xkeeppi in ip holdi vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ matches the data pair
+xkeepni ip in holdi vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xloadip vdd ip vss rppd w=2u l=2.6u $ 370 Ohm
 xloadin vdd in vss rppd w=2u l=2.6u
 
 * latch q
-xtrackq trackq ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
-xholdq holdq ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=36.64u pd=36.64u
-xdatapq qn ip trackq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
-xdatanq qp in trackq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
-xkeeppq qn qp holdq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
-xkeepnq qp qn holdq vss sg13_lv_nmos w=12u l=0.13u ng=6 as=3.48p ad=3.48p ps=27.48u pd=27.48u
+xtrackq trackq ckn vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xholdq holdq ckp vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xdatapq qn ip trackq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xdatanq qp in trackq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xkeeppq qn qp holdq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xkeepnq qp qn holdq vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 xloadqp vdd qp vss rppd w=2u l=2.6u
 xloadqn vdd qn vss rppd w=2u l=2.6u
 
