@@ -7,9 +7,9 @@ RTL_OUT  := build/rtl
 
 rtl_sources := rtl/dpc_modulator.sv
 
-.PHONY: all setup model rtl lint test typ signoff pending clean
+.PHONY: all setup model rtl lint test typ lock signoff pending clean
 
-all: model rtl
+all: model rtl bands logic-bench
 
 # distribution packages; ngspice, Icarus Verilog, Verilator, signoff and the kit come with the
 # machine image and are checked here
@@ -38,18 +38,20 @@ $(RTL_OUT)/logic_tran.vvp: benches/loop/logic_tran.sv $(rtl_sources)
 	@mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 
-$(RTL_OUT)/logic_settle.vvp: benches/loop/logic_settle.sv benches/loop/logic_tran.sv circuits/behavioural/divider_behav.sv $(rtl_sources)
+$(RTL_OUT)/logic_settle.vvp: benches/loop/logic_settle.sv benches/loop/logic_tran.sv $(rtl_sources)
 	@mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 
-lint:
-	verilator --lint-only -Wall $(rtl_sources)
+lint: logic-lint
 
-test: model rtl lint
+test: model rtl lint test-bands test-model logic-icarus
 	$(BIN)/test_measure tests/cases/measure
 
-# the typical-corner lock, one bench after the other
-typ: model rtl
+# main job: the model's cold start on the default channel at the typical corner
+typ: coldstart
+
+# the typical-corner lock on transistors, one bench after the other
+lock: all
 	signoff sim $(CONFIG) loop_settle --corner typ
 	signoff sim $(CONFIG) loop_tran --corner typ
 

@@ -2,101 +2,96 @@
 # settling run: behavioural oscillator and dividers fitted at the corner, every other block
 # of the loop on transistors, started from preset codes and vctrl with a 200 ps phase error
 source benches/loop/common.sh
+source "$root/benches/loop/fits.sh"
 
-run_ns=1600
 phase_step_ps=200
+restart_ns=2
+first_ref_ns=10
+longest_cycles=200
 
-# fits at the corner
-band=$(choose_band "$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { print n * f }')")
-fit_oscillator
-fit_divider
-lsb_ps=$(fit_dtc)
-gain=$(awk -v lsb="$lsb_ps" -v t="$t_ref_ps" -v n="$ratio" 'BEGIN { printf "%d", 16 * t / n / lsb + 0.5 }')
-(( gain > 0 && gain < 4096 )) || fail "DTC gain $gain out of range"
+# fits at the corner; the behavioural oscillator follows the chain's frequency with the
+# trapezoidal error removed, since its own phase is exact
+corner_fits
+lock_codes
+band_chains
+"$fit" preset --target-hz "$f_osc" $(chain_points chain_freq_hz) > preset.txt \
+  || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
+vctrl_0=$(log_value preset_vctrl_v preset.txt)
+measure_into osc_model.txt osc-model osc_fit $(chain_points chain_freq_hz) --divide 2
+build_logic logic_settle "$gain"
+mmd_states "$(log_value fb_high_periods chain_1.txt)" > mmd_divider.states
+delay_ps=$(log_value fb_delay_ps chain_1.txt)
 
-# /2 output frequency table, and the vctrl of the channel
-read -r vctrl_0 freq_table < <(awk -v target="$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { print n * f }')" '
-  { v[NR] = $1; f[NR] = $2 }
-  END {
-    for (i = 1; i < NR; i++)
-      if ((f[i] - target) * (f[i + 1] - target) <= 0)
-        vc = v[i] + (target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
-    if (vc == "") exit 1
-    table = "cntl_array=["; for (i = 1; i <= NR; i++) table = table " " v[i]
-    table = table " ] freq_array=["; for (i = 1; i <= NR; i++) table = table " " f[i]
-    printf "%.5f %s ]\n", vc, table
-  }' fit_osc.txt) || fail "the channel is outside the fitted band, see fit_osc.txt"
-
-# fb timing from the transistor MMD at the middle point
-read -r delay_ps high_cycles < fit_fb.txt
-
-# sink trim as the one-shot trim would leave it
-trim=$(fit_trim "$vctrl_0")
-
-build_logic logic_settle "$gain" -P"logic_settle.DELAY_PS=$delay_ps" -P"logic_settle.HIGH_CYCLES=$high_cycles" \
-  "$root/circuits/behavioural/divider_behav.sv" "$root/benches/loop/logic_tran.sv"
-
-# loop deck; $1 end of the pump's tri-state in ns or never, $2 reference start, $3 stop time
+# loop deck; $1 end of the pump's tri-state in ns or never, $2 reference start, $3 stop time.
+# The stand-ins are defined inside a wrapper of the top level, so that they shadow the
+# transistor oscillator, divide-by-2, MMD and gate there while the fits use the cells.
 settle_deck() {
+  local ports
+  ports=$(ip_ports)
   cat <<DECK
 settling run
 $(deck_head)
-.include $root/circuits/behavioural/osc_behav.sp
-.model osc_fit d_osc $freq_table duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
+.subckt datapathclock_settling $ports
+.include $root/circuits/behavioural/vco.sp
+.include $root/circuits/behavioural/mmd.sp
+.include $root/circuits/behavioural/gate.sp
+.include $root/circuits/datapathclock.sp
+xip $ports datapathclock
+.ends datapathclock_settling
+$(cat osc_model.txt)
+.model mmd_divider d_state(clk_delay=${delay_ps}p reset_delay=10p state_file="mmd_divider.states" reset_state=31)
+
 $(supplies)
 $(reference "$2")
+$(ip_instance xdpc datapathclock_settling)
+xfb_load fb_b fb vddb 0 sg13g2_inv_1
+xbbpd_load bbpd_qb bbpd_q vddb 0 sg13g2_inv_1
+xtog_load tog_b tog vddb 0 sg13g2_inv_1
+$(control_sources "$restart_ns" "$1")
 
-* logic, behavioural dividers and their retimed output
-vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0)
-.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-arst [rst_src] [rst_d] logic_in
-xosc vctrl clock osc_behav
-alogic [clock rst_d] [fb_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic_model
+* logic and the settling detector
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+ain [rst_src fb ref xdpc.xip.fb_dtc] [rst_d fb_d ref_d fb_dtc_d] logic_in
+alogic [fb_d rst_d ref_d fb_dtc_d] [p1_d p0_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d settled_d] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["logic_settle.vvp"]
-.model fb_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-afb [fb_d] [fb_raw] fb_out
-xfb_drive fb fb_raw vddb 0 sg13g2_buf_2
-$(logic_drivers c6 c5 c4 c3 c2 c1 c0)
+$(logic_drivers p1 p0 c6 c5 c4 c3 c2 c1 c0)
+.model flag_out dac_bridge(out_low=0 out_high=1)
+aflag [settled_d] [settled] flag_out
 
-$(pump_side "$1")
-.ic v(vctrl)=$vctrl_0 v(xfilter.zero)=$vctrl_0 v(cpout)=$vctrl_0 v(idle)=$vctrl_0
+.ic v(xdpc.xip.vctrl)=$vctrl_0 v(xdpc.xip.cpout)=$vctrl_0 v(xdpc.xip.idle)=$vctrl_0 $(zero_ic xdpc.xip "$vctrl_0")
 .tran 10p $3 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(xdpc.xip.fb_dtc) v(xdpc.xip.vctrl) v(settled)
+stop when v(settled) > 0.5
 run
 rusage totiter traniter tranpoints trantime
-wrdata waves.dat v(ref) v(fb_dtc) v(vctrl)
+wrdata waves.dat v(ref) v(xdpc.xip.fb_dtc) v(xdpc.xip.vctrl)
 .endc
 .end
 DECK
 }
 
-# preset run with the pump in tri-state gives the feedback edge times
-first_ref=10n
-settle_deck never "$first_ref" 40n > preset.sp
+# open-loop run with the pump in tri-state gives the feedback edge times
+settle_deck never "${first_ref_ns}n" 28n > preset.sp
 simulate preset.sp
-"$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$(awk "BEGIN{print $SIGNOFF_VDD/2}")" --skip 1 > preset_phase.txt \
-  || fail "preset run gave no edges"
-offset_ps=$(log_value phase_mean_ps preset_phase.txt)
-shifted_ref=$(awk -v t="$first_ref" -v o="$offset_ps" -v s="$phase_step_ps" 'BEGIN { sub(/n$/, "", t); printf "%.4fn", t + (o - s) / 1000 }')
+measure_into preset_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.xip.fb_dtc)" --supply "$SIGNOFF_VDD" --skip 1
+measure_into schedule.txt schedule --first-ref "${first_ref_ns}n" --offset-ps "$(log_value phase_mean_ps preset_phase.txt)" \
+  --step-ps "$phase_step_ps" --cycles "$longest_cycles"
 
-# closed loop from a 200 ps phase error
-release_ns=$(awk -v t="$shifted_ref" 'BEGIN { sub(/n$/, "", t); print t + 4 }')
-settle_deck "$release_ns" "$shifted_ref" "${run_ns}n" > settle.sp
+# closed loop from a 200 ps phase error, ended by the detector once it has seen the loop settle
+settle_deck "$(log_value release_ns schedule.txt)" "$(log_value ref_start_ns schedule.txt)n" \
+  "$(log_value stop_ns schedule.txt)n" > settle.sp
 simulate settle.sp
-"$measure" phase waves.dat --ref "v(ref)" --fb "v(fb_dtc)" --level "$(awk "BEGIN{print $SIGNOFF_VDD/2}")" --last 20 \
-  --trajectory settle_trajectory.csv > settle_phase.txt || fail "settling run gave no edges"
+measure_into settle_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.xip.fb_dtc)" --supply "$SIGNOFF_VDD" \
+  --last 20 --trajectory settle_trajectory.csv
 
 figure phase_error_ps "$(log_value phase_error_ps settle_phase.txt)"
-figure settle_start_error_ps "$(awk -F, 'NR == 2 { print $3 }' settle_trajectory.csv)"
+figure settle_start_error_ps "$(log_value phase_first_ps settle_phase.txt)"
+figure settle_cycles "$(log_value phase_edges settle_phase.txt)"
 figure settle_vctrl_preset_v "$vctrl_0"
 figure settle_dtc_gain "$gain"
 figure settle_trim_code "$trim"
 figure settle_band_code "$band"
-
-# simulator throughput of the settling run
-points=$(awk '$1 == "Transient" && $2 == "timepoints" { print $4 }' settle.log | tail -1)
-seconds=$(awk '$1 == "Transient" && $2 == "analysis" { print $5 }' settle.log | tail -1)
-figure loop_settle_points "$points"
-figure loop_settle_cpu_min "$(awk -v s="$seconds" 'BEGIN { printf "%.2f", s / 60 }')"
+throughput loop_settle settle.log

@@ -23,11 +23,18 @@ struct UsageError : MeasureError {
 
 const char* usage =
     "usage:\n"
-    "  dpc_measure phase FILE --ref COL --fb COL --level V [--skip N] [--last N] [--trajectory OUT]\n"
-    "  dpc_measure count FILE --clock COL --fb COL --level V --sums LIST --start K [--ratios]\n"
+    "  dpc_measure phase FILE --ref COL --fb COL --level V [--skip N] [--from T] [--last N] [--trajectory OUT]\n"
+    "  dpc_measure count FILE --clock COL --ref COL --fb COL --level V --log FILE --from T [--cycles N]\n"
+    "  dpc_measure step FILE --ref COL --fb COL --level V --from T --model FILE --step-ps S\n"
+    "                  [--cycles N] [--trajectory OUT]\n"
     "  dpc_measure power FILE --current COL --vdd V --from T0 --to T1\n"
-    "  dpc_measure sign FILE --ref COL --fb COL --vctrl COL --level V --kvco-sign S [--skip N]\n"
     "  dpc_measure freq FILE --clock COL --level V --from T0 --to T1\n"
+    "  dpc_measure osc-model NAME --point VCTRL:HZ --point VCTRL:HZ [...] [--divide K]\n"
+    "  dpc_measure retune --measured-hz F --target-hz F --kvco HZ_PER_V --vctrl V [--limit-ppm E]\n"
+    "  dpc_measure schedule --first-ref T [--step-edge T] --offset-ps O --step-ps S --cycles N\n"
+    "                      [--period T] [--drift-ppm E --since T]\n"
+    "  dpc_measure rusage LOG\n"
+    "--supply V sets the crossing level to V/2 in place of --level\n"
     "edges are numbered from 0 in time order, times are in seconds\n"
     "and numbers may carry a SPICE scale suffix (1n, 2.5u)\n";
 
@@ -94,17 +101,8 @@ std::size_t count_option(const std::string& name, const std::string& text)
     return static_cast<std::size_t>(value);
 }
 
-std::vector<long> list_option(const std::string& name, const std::string& text)
-{
-    std::vector<long> values;
-    std::stringstream stream(text);
-    std::string item;
-    while (std::getline(stream, item, ','))
-        values.push_back(integer_option(name, item));
-    if (values.empty() || text.back() == ',')
-        throw UsageError("option " + name + ": '" + text + "' is not a list of integers");
-    return values;
-}
+struct Options;
+double crossing_level(const Options& options);
 
 struct Options {
     std::map<std::string, std::string> values;
@@ -142,6 +140,16 @@ Options parse_options(const std::vector<std::string>& args, std::size_t first,
     return options;
 }
 
+// crossings at --level, or at half of --supply
+double crossing_level(const Options& options)
+{
+    if (options.has("--level") == options.has("--supply"))
+        throw UsageError("give exactly one of --level and --supply");
+    if (options.has("--level"))
+        return number_option("--level", options.get("--level"));
+    return number_option("--supply", options.get("--supply")) / 2;
+}
+
 std::string format_number(double value)
 {
     char text[64];
@@ -172,10 +180,24 @@ void check_window(const std::vector<double>& time, double from, double to)
 
 // subcommands
 
+void write_trajectory(const std::string& path, const std::vector<PairedEdge>& paired)
+{
+    std::ofstream trajectory(path);
+    trajectory << "k,t_ref_s,error_ps\n";
+    for (const PairedEdge& edge : paired) {
+        char row[96];
+        std::snprintf(row, sizeof row, "%zu,%.12e,%.6f\n", edge.index, edge.t_ref, edge.error * 1e12);
+        trajectory << row;
+    }
+    trajectory.close();
+    if (!trajectory)
+        throw MeasureError("cannot write trajectory " + path);
+}
+
 void measure_phase(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--skip", "--last", "--trajectory"}, {});
-    double level = number_option("--level", options.get("--level"));
+    Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--supply", "--skip", "--from", "--last", "--trajectory"}, {});
+    double level = crossing_level(options);
     std::size_t skip = options.has("--skip") ? count_option("--skip", options.get("--skip")) : 0;
 
     Waveform wave = read_waveform(args[1]);
@@ -183,6 +205,13 @@ void measure_phase(const std::vector<std::string>& args, std::ostringstream& fig
     std::vector<double> ref = rising_crossings(time, column(wave, options.get("--ref")), level);
     std::vector<double> fb = rising_crossings(time, column(wave, options.get("--fb")), level);
     std::vector<PairedEdge> paired = pair_edges(ref, fb, skip, time.front(), time.back());
+    if (options.has("--from")) {
+        double from = number_option("--from", options.get("--from"));
+        paired.erase(paired.begin(), std::find_if(paired.begin(), paired.end(),
+                                                  [from](const PairedEdge& edge) { return edge.t_ref >= from; }));
+        if (paired.empty())
+            throw MeasureError("no paired edge after " + format_number(from) + " s");
+    }
 
     std::size_t last = paired.size();
     if (options.has("--last")) {
@@ -202,59 +231,41 @@ void measure_phase(const std::vector<std::string>& args, std::ostringstream& fig
     }
     double mean = sum / static_cast<double>(last);
 
-    if (options.has("--trajectory")) {
-        const std::string& path = options.get("--trajectory");
-        std::ofstream trajectory(path);
-        trajectory << "k,t_ref_s,error_ps\n";
-        for (const PairedEdge& edge : paired) {
-            char row[96];
-            std::snprintf(row, sizeof row, "%zu,%.12e,%.6f\n", edge.index, edge.t_ref, edge.error * 1e12);
-            trajectory << row;
-        }
-        trajectory.close();
-        if (!trajectory)
-            throw MeasureError("cannot write trajectory " + path);
-    }
+    if (options.has("--trajectory"))
+        write_trajectory(options.get("--trajectory"), paired);
 
     figure(figures, "phase_error_ps", worst * 1e12);
     figure(figures, "phase_mean_ps", mean * 1e12);
+    figure(figures, "phase_first_ps", paired.front().error * 1e12);
+    figure(figures, "phase_first_ref_s", paired.front().t_ref);
+    figure(figures, "phase_edges", static_cast<long>(paired.size()));
 }
 
-void measure_count(const std::vector<std::string>& args, std::ostringstream& figures, std::ostream& err)
+void measure_count(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--clock", "--fb", "--level", "--sums", "--start"}, {"--ratios"});
-    double level = number_option("--level", options.get("--level"));
-    std::size_t start = count_option("--start", options.get("--start"));
-    bool ratios = options.has("--ratios");
-    std::vector<long> expected;
-    if (!ratios || options.has("--sums"))
-        expected = list_option("--sums", options.get("--sums"));
+    Options options = parse_options(args, 2, {"--clock", "--ref", "--fb", "--level", "--supply", "--log", "--from", "--cycles"}, {});
+    double level = crossing_level(options);
+    double from = number_option("--from", options.get("--from"));
+    std::size_t cycles = options.has("--cycles") ? count_option("--cycles", options.get("--cycles")) : 10;
+    if (cycles == 0)
+        throw UsageError("--cycles must be at least 1");
+    std::vector<RatioEntry> log = read_ratio_log(options.get("--log"));
 
     Waveform wave = read_waveform(args[1]);
     const std::vector<double>& time = column(wave, "time");
     std::vector<double> clock = rising_crossings(time, column(wave, options.get("--clock")), level);
+    std::vector<double> ref = rising_crossings(time, column(wave, options.get("--ref")), level);
     std::vector<double> fb = rising_crossings(time, column(wave, options.get("--fb")), level);
 
-    // without --sums the debug listing runs to the last fb edge
-    std::size_t intervals = expected.size();
-    if (intervals == 0)
-        intervals = fb.size() > start + 1 ? fb.size() - start - 1 : 1;
-    std::vector<long> counts = interval_counts(clock, fb, start, intervals);
-
-    if (ratios) {
-        for (std::size_t j = 0; j < counts.size(); ++j) {
-            err << "interval " << start + j << ": " << counts[j];
-            if (!expected.empty())
-                err << " (expected " << expected[j] << ")";
-            err << "\n";
-        }
-        return;
-    }
-
-    long counted = std::accumulate(counts.begin(), counts.end(), 0L);
-    long sum = std::accumulate(expected.begin(), expected.end(), 0L);
-    figure(figures, "count_error", std::labs(counted - sum));
-    figure(figures, "count_cycles", counted);
+    CountResult result = count_cycles(clock, ref, fb, log, from, cycles);
+    figure(figures, "count_error", std::max(result.ref_error, result.fb_error));
+    figure(figures, "count_ref_error", result.ref_error);
+    figure(figures, "count_fb_error", result.fb_error);
+    figure(figures, "count_ref_cycles", result.ref_cycles);
+    figure(figures, "count_ref_expected", result.ref_expected);
+    figure(figures, "count_commanded_sum", result.commanded_sum);
+    figure(figures, "count_drift_cycles", result.drift_cycles);
+    figure(figures, "count_fb_intervals", static_cast<long>(result.fb_intervals));
 }
 
 void measure_power(const std::vector<std::string>& args, std::ostringstream& figures)
@@ -274,42 +285,55 @@ void measure_power(const std::vector<std::string>& args, std::ostringstream& fig
     figure(figures, "power_mw", power * 1e3);
 }
 
-void measure_sign(const std::vector<std::string>& args, std::ostringstream& figures)
+void measure_step(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--ref", "--fb", "--vctrl", "--level", "--kvco-sign", "--skip"}, {});
-    double level = number_option("--level", options.get("--level"));
-    long kvco_sign = integer_option("--kvco-sign", options.get("--kvco-sign"));
-    if (kvco_sign != 1 && kvco_sign != -1)
-        throw UsageError("--kvco-sign must be 1 or -1");
-    std::size_t skip = options.has("--skip") ? count_option("--skip", options.get("--skip")) : 0;
+    Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--supply", "--from", "--model", "--step-ps",
+                                              "--cycles", "--trajectory"}, {});
+    double level = crossing_level(options);
+    double from = number_option("--from", options.get("--from"));
+    double step = number_option("--step-ps", options.get("--step-ps"));
+    std::size_t cycles = options.has("--cycles") ? count_option("--cycles", options.get("--cycles")) : 10;
+    std::vector<double> model = read_trajectory(options.get("--model"));
 
     Waveform wave = read_waveform(args[1]);
     const std::vector<double>& time = column(wave, "time");
-    const std::vector<double>& vctrl = column(wave, options.get("--vctrl"));
     std::vector<double> ref = rising_crossings(time, column(wave, options.get("--ref")), level);
     std::vector<double> fb = rising_crossings(time, column(wave, options.get("--fb")), level);
-    std::vector<PairedEdge> paired = pair_edges(ref, fb, skip, time.front(), time.back());
+    std::vector<PairedEdge> paired = pair_edges(ref, fb, 0, time.front(), time.back());
 
-    const PairedEdge& first = paired.front();
-    if (ref.size() < 2 || ref[ref.size() - 2] < first.t_ref)
-        throw MeasureError("no full reference period after the first paired edge at " +
-                           format_number(first.t_ref) + " s");
-    double period_start = ref[ref.size() - 2];
-    double period_end = ref.back();
+    // every reference edge from the step on must have its feedback edge
+    std::vector<PairedEdge> after;
+    for (const PairedEdge& edge : paired) {
+        if (edge.t_ref < from)
+            continue;
+        if (!after.empty() && edge.index != after.back().index + 1)
+            throw MeasureError("reference edge " + std::to_string(after.back().index + 1) + " has no feedback edge");
+        after.push_back(edge);
+    }
+    if (after.empty())
+        throw MeasureError("no paired edge after " + format_number(from) + " s");
+    if (options.has("--trajectory"))
+        write_trajectory(options.get("--trajectory"), after);
 
-    double step = mean_over(time, vctrl, period_start, period_end) - interpolate(time, vctrl, first.t_ref);
-    int error_sign = (first.error > 0) - (first.error < 0);
-    int step_sign = (step > 0) - (step < 0);
-    bool corrects = step_sign == error_sign * kvco_sign && std::fabs(step) > 0.1e-3;
+    std::vector<double> measured;
+    for (const PairedEdge& edge : after)
+        measured.push_back(edge.error * 1e12);
+    StepResult result = judge_step(measured, model, step, cycles);
 
-    figures << "correction_sign = " << (corrects ? "+1" : "-1") << "\n";
-    figure(figures, "vctrl_step_mv", step * 1e3);
+    figures << "correction_sign = " << (result.sign > 0 ? "+1" : "-1") << "\n";
+    figure(figures, "model_error_pct", result.model_error_pct);
+    figure(figures, "phase_step_ps", result.step_ps);
+    figure(figures, "phase_after_ps", result.after_ps);
+    figure(figures, "model_after_ps", result.predicted_after_ps);
+    figure(figures, "correction_ps", result.correction_ps);
+    figure(figures, "model_correction_ps", result.predicted_correction_ps);
+    figure(figures, "model_edges", static_cast<long>(result.edges));
 }
 
 void measure_freq(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--clock", "--level", "--from", "--to"}, {});
-    double level = number_option("--level", options.get("--level"));
+    Options options = parse_options(args, 2, {"--clock", "--level", "--supply", "--from", "--to"}, {});
+    double level = crossing_level(options);
     double from = number_option("--from", options.get("--from"));
     double to = number_option("--to", options.get("--to"));
 
@@ -327,6 +351,144 @@ void measure_freq(const std::vector<std::string>& args, std::ostringstream& figu
 
     double span = *(last - 1) - *first;
     figure(figures, "freq_hz", static_cast<double>(cycles) / span);
+}
+
+// d_osc model of the behavioural oscillator from "vctrl:hz" points, frequencies divided by --divide
+void measure_osc_model(const std::vector<std::string>& args, std::ostringstream& figures)
+{
+    if (args.size() < 2 || args[1].rfind("--", 0) == 0)
+        throw UsageError("osc-model needs a model name");
+    std::vector<std::pair<double, double>> points;
+    double divide = 1.0;
+    for (std::size_t i = 2; i < args.size(); i += 2) {
+        if (i + 1 >= args.size())
+            throw UsageError("option " + args[i] + " needs a value");
+        if (args[i] == "--divide") {
+            divide = number_option("--divide", args[i + 1]);
+        } else if (args[i] == "--point") {
+            const std::string& text = args[i + 1];
+            std::size_t colon = text.find(':');
+            if (colon == std::string::npos)
+                throw UsageError("option --point: '" + text + "' is not VCTRL:HZ");
+            points.push_back({number_option("--point", text.substr(0, colon)), number_option("--point", text.substr(colon + 1))});
+        } else {
+            throw UsageError("unknown argument '" + args[i] + "'");
+        }
+    }
+    if (points.size() < 2)
+        throw UsageError("osc-model needs at least two points");
+    if (!(divide > 0))
+        throw UsageError("--divide must be positive");
+    std::sort(points.begin(), points.end());
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (!(points[i].second > 0))
+            throw MeasureError("frequency " + format_number(points[i].second) + " Hz is not positive");
+        if (i > 0 && points[i].first == points[i - 1].first)
+            throw MeasureError("vctrl " + format_number(points[i].first) + " V is given twice");
+    }
+
+    figures << ".model " << args[1] << " d_osc cntl_array=[";
+    for (const auto& point : points)
+        figures << " " << format_number(point.first);
+    figures << " ] freq_array=[";
+    for (const auto& point : points)
+        figures << " " << format_number(point.second / divide);
+    figures << " ] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13\n";
+}
+
+// vctrl correction, applied only beyond --limit-ppm
+void measure_retune(const std::vector<std::string>& args, std::ostringstream& figures)
+{
+    Options options = parse_options(args, 1, {"--measured-hz", "--target-hz", "--kvco", "--vctrl", "--limit-ppm"}, {});
+    double measured = number_option("--measured-hz", options.get("--measured-hz"));
+    double target = number_option("--target-hz", options.get("--target-hz"));
+    double kvco = number_option("--kvco", options.get("--kvco"));
+    double vctrl = number_option("--vctrl", options.get("--vctrl"));
+    double limit = options.has("--limit-ppm") ? number_option("--limit-ppm", options.get("--limit-ppm")) : 0.0;
+    if (target <= 0 || measured <= 0)
+        throw UsageError("frequencies must be positive");
+    if (kvco == 0)
+        throw UsageError("--kvco must not be 0");
+    if (limit < 0)
+        throw UsageError("--limit-ppm must not be negative");
+
+    double error_ppm = (measured - target) / target * 1e6;
+    bool retuned = std::fabs(error_ppm) > limit;
+    figure(figures, "vctrl_v", retuned ? vctrl - (measured - target) / kvco : vctrl);
+    figure(figures, "freq_error_ppm", error_ppm);
+    figure(figures, "drift_ppm", retuned ? error_ppm : 0.0);
+    figure(figures, "retuned", static_cast<long>(retuned));
+}
+
+// times of a loop run. The reference is moved so that the feedback edge paired with the
+// reference edge at --step-edge meets it --step-ps late, and the pump leaves tri-state half a
+// period after that edge.
+void measure_schedule(const std::vector<std::string>& args, std::ostringstream& figures)
+{
+    Options options = parse_options(args, 1, {"--first-ref", "--step-edge", "--offset-ps", "--step-ps", "--cycles",
+                                              "--period", "--drift-ppm", "--since"}, {});
+    double first_ref = number_option("--first-ref", options.get("--first-ref"));
+    double step_edge = options.has("--step-edge") ? number_option("--step-edge", options.get("--step-edge")) : first_ref;
+    double offset = number_option("--offset-ps", options.get("--offset-ps")) * 1e-12;
+    double step = number_option("--step-ps", options.get("--step-ps")) * 1e-12;
+    std::size_t cycles = count_option("--cycles", options.get("--cycles"));
+    double period = options.has("--period") ? number_option("--period", options.get("--period")) : 8e-9;
+    if (options.has("--drift-ppm") != options.has("--since"))
+        throw UsageError("--drift-ppm and --since go together");
+    if (cycles == 0 || period <= 0)
+        throw UsageError("--cycles and --period must be positive");
+    if (step_edge < first_ref)
+        throw UsageError("--step-edge lies before --first-ref");
+
+    // a retuned oscillator moves the feedback edge by the drift since the divider started
+    double shift = offset - step;
+    if (options.has("--drift-ppm")) {
+        double since = number_option("--since", options.get("--since"));
+        double drift = number_option("--drift-ppm", options.get("--drift-ppm")) * 1e-6;
+        shift += (step_edge + offset - since) * drift;
+    }
+    double start = first_ref + shift;
+    double edge = step_edge + shift;
+    if (start <= 0)
+        throw MeasureError("the reference would start at " + format_number(start) + " s");
+    double stop = edge + static_cast<double>(cycles) * period + period / 8;
+
+    figure(figures, "ref_start_ns", start * 1e9);
+    figure(figures, "release_ns", (edge + period / 2) * 1e9);
+    figure(figures, "stop_ns", stop * 1e9);
+    figure(figures, "power_from_ns", (stop - period / 8 - 10 * period) * 1e9);
+    figure(figures, "power_to_ns", (stop - period / 8) * 1e9);
+}
+
+// ngspice rusage report
+void measure_rusage(const std::vector<std::string>& args, std::ostringstream& figures)
+{
+    if (args.size() != 2)
+        throw UsageError("rusage takes one log file");
+    std::ifstream file(args[1]);
+    if (!file)
+        throw MeasureError("cannot open " + args[1]);
+
+    double points = -1;
+    double seconds = -1;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string first, second, third;
+        words >> first >> second;
+        if (first != "Transient")
+            continue;
+        double value = 0.0;
+        if (second == "timepoints" && words >> third && third == "=" && words >> value)
+            points = value;
+        else if (second == "analysis" && words >> third && third == "time" && words >> third && third == "=" && words >> value)
+            seconds = value;
+    }
+    if (points <= 0 || seconds <= 0)
+        throw MeasureError(args[1] + ": no transient time points or analysis time");
+    figure(figures, "points", points);
+    figure(figures, "cpu_min", seconds / 60);
+    figure(figures, "points_per_s", points / seconds);
 }
 
 }
@@ -480,21 +642,247 @@ std::vector<PairedEdge> pair_edges(const std::vector<double>& ref, const std::ve
     return paired;
 }
 
-std::vector<long> interval_counts(const std::vector<double>& clock, const std::vector<double>& fb,
-                                  std::size_t start, std::size_t intervals)
-{
-    if (fb.size() < start + intervals + 1)
-        throw MeasureError("only " + std::to_string(fb.size()) + " fb rising edges, need " +
-                           std::to_string(start + intervals + 1));
+// modulator log and cycle counts
 
-    // clock edges in (fb[j], fb[j + 1]]
-    auto at_or_before = [&clock](double t) {
-        return static_cast<long>(std::upper_bound(clock.begin(), clock.end(), t) - clock.begin());
+std::vector<RatioEntry> read_ratio_log(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+
+    std::vector<RatioEntry> log;
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::vector<long> values;
+        std::string word;
+        while (words >> word) {
+            char* stop = nullptr;
+            errno = 0;
+            long value = std::strtol(word.c_str(), &stop, 10);
+            if (*stop != '\0' || errno == ERANGE)
+                throw MeasureError(location(path, number) + "'" + word + "' is not an integer");
+            values.push_back(value);
+        }
+        if (values.empty())
+            continue;
+        if (values.size() != 4)
+            throw MeasureError(location(path, number) + "expected time, ratio, DTC code and residue");
+        if (values[1] < 28 || values[1] > 31 || values[3] < 0 || values[3] > 65535)
+            throw MeasureError(location(path, number) + "ratio or residue out of range");
+        RatioEntry entry{static_cast<double>(values[0]) * 1e-12, values[1], values[2],
+                         static_cast<double>(values[3]) / 65536.0};
+        if (!log.empty() && entry.time <= log.back().time)
+            throw MeasureError(location(path, number) + "time does not rise");
+        log.push_back(entry);
+    }
+    if (log.empty())
+        throw MeasureError(path + ": no entries");
+    return log;
+}
+
+namespace {
+
+std::size_t nearest(const std::vector<double>& edges, double t)
+{
+    auto later = std::lower_bound(edges.begin(), edges.end(), t);
+    if (later == edges.end())
+        return edges.size() - 1;
+    if (later != edges.begin() && t - *(later - 1) < *later - t)
+        --later;
+    return static_cast<std::size_t>(later - edges.begin());
+}
+
+long edges_in(const std::vector<double>& edges, double from, double to)
+{
+    return static_cast<long>(std::upper_bound(edges.begin(), edges.end(), to) -
+                             std::upper_bound(edges.begin(), edges.end(), from));
+}
+
+// fraction of the output cycle elapsed at time t
+double clock_phase(const std::vector<double>& clock, double t)
+{
+    auto next = std::upper_bound(clock.begin(), clock.end(), t);
+    if (next == clock.begin() || next == clock.end())
+        throw MeasureError("no output clock edge on both sides of " + format_number(t) + " s");
+    return (t - *(next - 1)) / (*next - *(next - 1));
+}
+
+}
+
+CountResult count_cycles(const std::vector<double>& clock, const std::vector<double>& ref,
+                         const std::vector<double>& fb, const std::vector<RatioEntry>& log,
+                         double from, std::size_t cycles)
+{
+    if (clock.size() < 2 || fb.size() < 2)
+        throw MeasureError("fewer than 2 output clock or fb rising edges");
+
+    // a log entry follows its fb edge by the logic's input delay
+    const double match = 2e-9;
+    std::vector<long> entry(fb.size(), -1);
+    for (std::size_t i = 0; i < log.size(); ++i) {
+        std::size_t j = nearest(fb, log[i].time);
+        if (std::fabs(fb[j] - log[i].time) < match)
+            entry[j] = static_cast<long>(i);
+    }
+
+    auto first = std::lower_bound(ref.begin(), ref.end(), from);
+    if (first == ref.end() || static_cast<std::size_t>(ref.end() - first) <= cycles)
+        throw MeasureError("fewer than " + std::to_string(cycles + 1) + " ref rising edges after " + format_number(from) + " s");
+    std::size_t k = static_cast<std::size_t>(first - ref.begin());
+    std::size_t j = nearest(fb, ref[k]);
+    if (j == 0 || j + cycles >= fb.size())
+        throw MeasureError("the fb edges do not span " + std::to_string(cycles) + " cycles from ref edge " + std::to_string(k));
+    for (std::size_t i = j - 1; i < j + cycles; ++i)
+        if (entry[i] < 0)
+            throw MeasureError("fb edge " + std::to_string(i) + " at " + format_number(fb[i]) + " s has no log entry");
+
+    CountResult result{};
+
+    // every fb interval holds exactly its commanded ratio
+    result.fb_error = 0;
+    for (std::size_t i = j; i + 1 < fb.size() && entry[i] >= 0; ++i) {
+        long counted = edges_in(clock, fb[i], fb[i + 1]);
+        result.fb_error = std::max(result.fb_error, std::labs(counted - log[static_cast<std::size_t>(entry[i])].ratio));
+        ++result.fb_intervals;
+    }
+
+    // over the reference window the count may differ from the commanded sum only by what the
+    // accumulator residues and the clock phases at the two ends account for
+    result.commanded_sum = 0;
+    for (std::size_t i = j; i < j + cycles; ++i)
+        result.commanded_sum += log[static_cast<std::size_t>(entry[i])].ratio;
+    double commanded = static_cast<double>(result.commanded_sum) +
+                       log[static_cast<std::size_t>(entry[j + cycles - 1])].residue -
+                       log[static_cast<std::size_t>(entry[j - 1])].residue;
+    double start = ref[k];
+    double end = ref[k + cycles];
+    double phase_start = clock_phase(clock, start);
+    double phase_end = clock_phase(clock, end);
+
+    result.ref_cycles = edges_in(clock, start, end);
+    result.ref_expected = std::lround(commanded + phase_start - phase_end);
+    result.drift_cycles = static_cast<double>(result.ref_cycles) + phase_end - phase_start - commanded;
+    result.ref_error = std::labs(result.ref_cycles - result.ref_expected);
+    return result;
+}
+
+// phase step against the model
+
+// a trajectory is either "k,...,error_ps" rows under a header, or the model's
+// "phase_error_ps_K = value" figures
+std::vector<double> read_trajectory(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(file, line);)
+        lines.push_back(line);
+
+    auto split = [](const std::string& line) {
+        std::vector<std::string> fields;
+        std::string field;
+        for (char c : line) {
+            if (c == ',' || c == ' ' || c == '\t' || c == '\r') {
+                if (!field.empty())
+                    fields.push_back(field);
+                field.clear();
+            } else {
+                field += c;
+            }
+        }
+        if (!field.empty())
+            fields.push_back(field);
+        return fields;
     };
-    std::vector<long> counts;
-    for (std::size_t j = start; j < start + intervals; ++j)
-        counts.push_back(at_or_before(fb[j + 1]) - at_or_before(fb[j]));
-    return counts;
+    auto number = [&path](const std::string& text, std::size_t line) {
+        double value = 0.0;
+        const char* end = nullptr;
+        if (!parse_number(text.c_str(), &end, &value))
+            throw MeasureError(location(path, line) + "cannot read a number");
+        return value;
+    };
+
+    std::vector<double> errors;
+    const std::string prefix = "phase_error_ps_";
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        std::vector<std::string> fields = split(lines[i]);
+        if (fields.size() != 3 || fields[0].rfind(prefix, 0) != 0 || fields[1] != "=")
+            continue;
+        std::string index = fields[0].substr(prefix.size());
+        if (index != std::to_string(errors.size()))
+            throw MeasureError(location(path, i + 1) + "edge " + index + " out of order, expected " +
+                               std::to_string(errors.size()));
+        errors.push_back(number(fields[2], i + 1));
+    }
+    if (!errors.empty())
+        return errors;
+
+    std::size_t row = 0;
+    std::vector<std::string> names;
+    for (; row < lines.size() && names.empty(); ++row)
+        if (lines[row].rfind('#', 0) != 0)
+            names = split(lines[row]);
+    auto k_column = std::find(names.begin(), names.end(), "k");
+    auto error_column = std::find(names.begin(), names.end(), "error_ps");
+    if (k_column == names.end() || error_column == names.end())
+        throw MeasureError(path + ": no header with columns k and error_ps, and no phase_error_ps_K figures");
+    std::size_t k_index = static_cast<std::size_t>(k_column - names.begin());
+    std::size_t error_index = static_cast<std::size_t>(error_column - names.begin());
+
+    for (; row < lines.size(); ++row) {
+        if (lines[row].rfind('#', 0) == 0)
+            continue;
+        std::vector<std::string> fields = split(lines[row]);
+        if (fields.empty())
+            continue;
+        if (fields.size() != names.size())
+            throw MeasureError(location(path, row + 1) + std::to_string(fields.size()) + " fields, expected " +
+                               std::to_string(names.size()));
+        double k = number(fields[k_index], row + 1);
+        if (k != static_cast<double>(errors.size()))
+            throw MeasureError(location(path, row + 1) + "edge " + fields[k_index] + " out of order, expected " +
+                               std::to_string(errors.size()));
+        errors.push_back(number(fields[error_index], row + 1));
+    }
+    if (errors.empty())
+        throw MeasureError(path + ": no trajectory rows");
+    return errors;
+}
+
+StepResult judge_step(const std::vector<double>& measured_ps, const std::vector<double>& model_ps,
+                      double nominal_step_ps, std::size_t cycles)
+{
+    if (cycles == 0)
+        throw MeasureError("the step needs at least one cycle");
+    if (measured_ps.size() <= cycles || model_ps.size() <= cycles)
+        throw MeasureError("the trajectories hold " + std::to_string(measured_ps.size()) + " and " +
+                           std::to_string(model_ps.size()) + " edges, need " + std::to_string(cycles + 1));
+    if (!(std::fabs(nominal_step_ps) > 0))
+        throw MeasureError("the nominal step must not be 0");
+    if (measured_ps.front() * nominal_step_ps <= 0 || model_ps.front() * nominal_step_ps <= 0)
+        throw MeasureError("the first edge of a trajectory does not carry the step's sign");
+
+    StepResult result{};
+    double sign = nominal_step_ps > 0 ? 1.0 : -1.0;
+    result.step_ps = measured_ps.front();
+    result.after_ps = measured_ps[cycles];
+    result.predicted_after_ps = model_ps[cycles];
+    result.correction_ps = sign * (measured_ps.front() - measured_ps[cycles]);
+    result.predicted_correction_ps = sign * (model_ps.front() - model_ps[cycles]);
+    if (!(result.predicted_correction_ps > 0))
+        throw MeasureError("the model predicts no correction of the step");
+    result.sign = result.correction_ps >= 0.5 * result.predicted_correction_ps ? 1 : -1;
+
+    result.edges = std::min(measured_ps.size(), model_ps.size());
+    double worst = 0.0;
+    for (std::size_t i = 0; i < result.edges; ++i)
+        worst = std::max(worst, std::fabs(measured_ps[i] - model_ps[i]));
+    result.model_error_pct = worst / std::fabs(nominal_step_ps) * 100;
+    return result;
 }
 
 // command line
@@ -503,19 +891,30 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
 {
     std::ostringstream figures;
     try {
-        if (args.size() < 2)
-            throw UsageError("missing subcommand or file");
+        if (args.empty())
+            throw UsageError("missing subcommand");
         const std::string& command = args[0];
+        static const std::set<std::string> with_file = {"phase", "count", "step", "power", "freq"};
+        if (with_file.count(command) && (args.size() < 2 || args[1].rfind("--", 0) == 0))
+            throw UsageError(command + " needs a file");
         if (command == "phase")
             measure_phase(args, figures);
         else if (command == "count")
-            measure_count(args, figures, err);
+            measure_count(args, figures);
         else if (command == "power")
             measure_power(args, figures);
-        else if (command == "sign")
-            measure_sign(args, figures);
+        else if (command == "step")
+            measure_step(args, figures);
         else if (command == "freq")
             measure_freq(args, figures);
+        else if (command == "osc-model")
+            measure_osc_model(args, figures);
+        else if (command == "retune")
+            measure_retune(args, figures);
+        else if (command == "schedule")
+            measure_schedule(args, figures);
+        else if (command == "rusage")
+            measure_rusage(args, figures);
         else
             throw UsageError("unknown subcommand '" + command + "'");
     } catch (const UsageError& error) {

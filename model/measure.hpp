@@ -24,6 +24,35 @@ struct PairedEdge {
     double error;
 };
 
+// one line of the modulator log, written right after each fb rising edge
+struct RatioEntry {
+    double time;
+    long ratio;
+    long code;
+    double residue;
+};
+
+struct CountResult {
+    long ref_cycles;
+    long ref_expected;
+    long commanded_sum;
+    double drift_cycles;
+    long ref_error;
+    long fb_error;
+    std::size_t fb_intervals;
+};
+
+struct StepResult {
+    double step_ps;
+    double after_ps;
+    double predicted_after_ps;
+    double correction_ps;
+    double predicted_correction_ps;
+    int sign;
+    double model_error_pct;
+    std::size_t edges;
+};
+
 Waveform read_waveform(const std::string& path);
 const std::vector<double>& column(const Waveform& wave, const std::string& name);
 
@@ -35,8 +64,15 @@ double mean_over(const std::vector<double>& time, const std::vector<double>& val
 
 std::vector<PairedEdge> pair_edges(const std::vector<double>& ref, const std::vector<double>& fb,
                                    std::size_t skip, double record_start, double record_end);
-std::vector<long> interval_counts(const std::vector<double>& clock, const std::vector<double>& fb,
-                                  std::size_t start, std::size_t intervals);
+
+std::vector<RatioEntry> read_ratio_log(const std::string& path);
+CountResult count_cycles(const std::vector<double>& clock, const std::vector<double>& ref,
+                         const std::vector<double>& fb, const std::vector<RatioEntry>& log,
+                         double from, std::size_t cycles);
+
+std::vector<double> read_trajectory(const std::string& path);
+StepResult judge_step(const std::vector<double>& measured_ps, const std::vector<double>& model_ps,
+                      double nominal_step_ps, std::size_t cycles);
 
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

@@ -26,12 +26,12 @@ struct UsageError : std::runtime_error {
 
 const char* usage =
     "usage:\n"
-    "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B] [--icp C] [--trajectory CSV]\n"
+    "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B [--vctrl V]] [--icp C] [--trajectory CSV]\n"
     "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
     "  dpc_model coldstart --params FILE [--int I] [--frac F] [--step-ps PS --cycles K [--trajectory CSV]]\n"
     "  dpc_model figures --params FILE\n"
-    "the lock point is the band nearest the preset unless --band is given; --icp defaults to\n"
-    "the pump code of the parameter file\n";
+    "the lock point is the band nearest the preset unless --band is given, and that band's lock\n"
+    "vctrl unless --vctrl is given; --icp defaults to the pump code of the parameter file\n";
 
 class Options {
 public:
@@ -103,7 +103,17 @@ LockPoint lock_point(const LoopParams& params, const Options& options)
     point.icp = options.has("--icp") ? options.integer("--icp", 0, 31) : params.pump_code;
 
     double target = point.ratio * params.f_ref;
-    if (options.has("--band")) {
+    if (options.has("--vctrl") && !options.has("--band"))
+        throw UsageError("--vctrl needs --band");
+
+    // a deck whose frequency differs from the fit locks elsewhere on the same band, and its
+    // step is compared with the loop at the deck's own control voltage
+    if (options.has("--vctrl")) {
+        point.band = options.integer("--band", 0, band_count - 1);
+        point.vctrl = options.number("--vctrl");
+        if (point.vctrl < 0 || point.vctrl > params.vdd)
+            throw UsageError("--vctrl must lie between 0 and the supply");
+    } else if (options.has("--band")) {
         point.band = options.integer("--band", 0, band_count - 1);
         if (!lock_vctrl(params, point.band, target, &point.vctrl))
             throw ParamError("band " + std::to_string(point.band) + " does not reach " +
@@ -135,7 +145,7 @@ void print_lock_point(const LoopParams& params, const LockPoint& point)
 
 void run_step(const std::vector<std::string>& args)
 {
-    Options options(args, {"--params", "--step-ps", "--cycles", "--ratio", "--band", "--icp", "--trajectory"});
+    Options options(args, {"--params", "--step-ps", "--cycles", "--ratio", "--band", "--vctrl", "--icp", "--trajectory"});
     LoopParams params = load_params(options.text("--params"));
     double step = options.number("--step-ps") * 1e-12;
     int cycles = static_cast<int>(options.integer("--cycles", 1, 100000));

@@ -160,6 +160,8 @@ void test_phase(const std::string& directory)
     Result result = measure(phase_args(late_file, {}));
     check_figure("phase worst edge late", result, "phase_error_ps", 80, tolerance);
     check_figure("phase worst edge late", result, "phase_mean_ps", mean_late, tolerance);
+    check_figure("phase worst edge late", result, "phase_edges", ref_edges, 0);
+    check_figure("phase worst edge late", result, "phase_first_ps", 37, tolerance);
 
     result = measure(phase_args(phase_file(directory + "/phase_early.txt", 1, 6, -80e-12, 1.2, stop), {}));
     check_figure("phase worst edge early", result, "phase_error_ps", 80, tolerance);
@@ -178,6 +180,13 @@ void test_phase(const std::string& directory)
     result = measure(phase_args(late_file, {"--skip", "7"}));
     check_figure("phase skip past worst", result, "phase_error_ps", 37, tolerance);
     check_figure("phase skip past worst", result, "phase_mean_ps", 37, tolerance);
+
+    result = measure(phase_args(late_file, {"--from", "50n"}));
+    check_figure("phase from edge 7", result, "phase_first_ps", 37, tolerance);
+    check_figure("phase from edge 7", result, "phase_edges", 5, 0);
+    result = measure(phase_args(late_file, {"--from", "48n"}));
+    check_figure("phase from edge 6", result, "phase_first_ps", 80, tolerance);
+    check_failure("phase from beyond the record", measure(phase_args(late_file, {"--from", "200n"})), "no paired edge after");
 
     result = measure(phase_args(late_file, {"--last", "5"}));
     check_figure("phase last 5 edges", result, "phase_error_ps", 37, tolerance);
@@ -211,54 +220,144 @@ void test_phase(const std::string& directory)
               rows[7].rfind("6,", 0) == 0 && std::fabs(std::stod(rows[7].substr(rows[7].rfind(',') + 1)) - 80) < tolerance;
     check("phase trajectory", ok, std::to_string(rows.size()) + " rows, " + describe(result));
 
+    result = measure({"phase", late_file, "--ref", "v(xloop.ref)", "--fb", "v(xloop.fb)", "--supply", "1.2"});
+    check_figure("phase level from the supply", result, "phase_error_ps", 80, tolerance);
+    check_failure("phase level and supply both", measure(phase_args(late_file, {"--supply", "1.2"})), "exactly one of");
+
     check_failure("phase last beyond paired edges", measure(phase_args(late_file, {"--last", "13"})), "paired edges");
     check_failure("phase skip every edge", measure(phase_args(late_file, {"--skip", "12"})), "to skip");
 }
 
 // count
 
+// a loop whose divider follows the first-order accumulator; the reference runs at exactly
+// 8 ns, the output clock at speed times the locked rate
+struct Loop {
+    std::vector<double> clock;
+    std::vector<double> ref;
+    std::vector<double> fb;
+    std::vector<std::string> log;
+};
+
+Loop make_loop(long integer, long fraction, double speed, double delay, int slip_at, int slip, int edges,
+               double log_delay = 1e-12)
+{
+    const double ratio = integer + fraction / 65536.0;
+    const double period = ref_period / ratio / speed;
+    Loop loop;
+    for (int n = 0; n < (edges + 2) * 32; ++n)
+        loop.clock.push_back(0.5e-9 + n * period);
+
+    long residue = 12345;
+    long count = 2;
+    for (int j = 0; j < edges; ++j) {
+        loop.fb.push_back(loop.clock[static_cast<std::size_t>(count)] + delay);
+        long sum = residue + fraction;
+        long carry = sum >> 16;
+        residue = sum & 0xffff;
+        long divide = integer + carry;
+        char line[64];
+        std::snprintf(line, sizeof line, "%ld %ld 17 %ld", std::lround((loop.fb.back() + log_delay) * 1e12), divide, residue);
+        loop.log.push_back(line);
+        count += divide + (j == slip_at ? slip : 0);
+    }
+    for (int k = 0; k < edges; ++k)
+        loop.ref.push_back(loop.fb.front() + 150e-12 + k * ref_period);
+    return loop;
+}
+
+std::string write_loop(const std::string& stem, const Loop& loop, const std::vector<double>& ref_shift)
+{
+    std::vector<double> ref = loop.ref;
+    for (std::size_t k = 0; k < ref.size() && k < ref_shift.size(); ++k)
+        ref[k] += ref_shift[k];
+    std::vector<double> time = grid(loop.ref.back() + 4e-9, 2e-12);
+    const double period = loop.clock[1] - loop.clock[0];
+    write_wave(stem + ".txt", {"time", "v(clk_out)", "v(ref)", "v(fb)"},
+               {time, pulses(time, loop.clock, period / 2, 20e-12, 1.2), pulses(time, ref, ref_period / 2, 40e-12, 1.2),
+                pulses(time, loop.fb, 3e-9, 40e-12, 1.2)});
+    std::ofstream log(stem + ".log");
+    for (const std::string& line : loop.log)
+        log << line << "\n";
+    return stem;
+}
+
+std::vector<std::string> count_args(const std::string& stem, const std::string& from, const std::string& log = "")
+{
+    return {"count", stem + ".txt", "--clock", "v(clk_out)", "--ref", "v(ref)", "--fb", "v(fb)", "--level", "0.6",
+            "--log", log.empty() ? stem + ".log" : log, "--from", from};
+}
+
 void test_count(const std::string& directory)
 {
-    const double period = 1 / 3.75e9;
-    std::vector<double> clock;
-    for (int n = 0; n < 100; ++n)
-        clock.push_back(0.5e-9 + n * period);
-    std::vector<double> fb;
-    for (int n : {2, 31, 62, 92})
-        fb.push_back(clock[n] + 45e-12);
+    const int edges = 14;
 
-    std::vector<double> time = grid(27.5e-9, 2e-12);
-    std::string path = directory + "/count.txt";
-    write_wave(path, {"time", "v(xloop.ck)", "v(xloop.fb)"},
-               {time, pulses(time, clock, period / 2, 30e-12, 1.2), pulses(time, fb, 10 * period, 30e-12, 1.2)});
+    // a locked loop at N = 29.28 with 200 ps of fixed delay reads 0 from every start edge
+    std::string locked = write_loop(directory + "/count_locked", make_loop(29, 18350, 1.0, 200e-12, -1, 0, edges), {});
+    for (int k = 1; k < 4; ++k) {
+        std::string from = std::to_string(k * 8 - 6) + "n";
+        Result result = measure(count_args(locked, from));
+        check_figure("count locked at 29.28 from ref edge " + std::to_string(k), result, "count_error", 0, 0);
+        check_figure("count locked at 29.28 from ref edge " + std::to_string(k), result, "count_drift_cycles", 0, 0.01);
+    }
+    Result result = measure(count_args(locked, "2n"));
+    check_figure("count locked at 29.28", result, "count_ref_expected", figure(result, "count_ref_cycles"), 0);
+    check_figure("count locked at 29.28", result, "count_fb_intervals", edges - 2, 0);
 
-    auto args = [&path](const std::string& sums, const std::string& start) {
-        return std::vector<std::string>{"count", path, "--clock", "v(xloop.ck)", "--fb", "v(xloop.fb)",
-                                        "--level", "0.6", "--sums", sums, "--start", start};
-    };
+    // the phase step correcting 46 ps over the window still counts right
+    std::vector<double> correcting;
+    for (int k = 0; k < edges; ++k)
+        correcting.push_back(4.6e-12 * k);
+    std::string stepped = write_loop(directory + "/count_step", make_loop(30, 8192, 1.0, 250e-12, -1, 0, edges), correcting);
+    result = measure(count_args(stepped, "2n"));
+    check_figure("count loop correcting a step", result, "count_error", 0, 0);
+    check_figure("count loop correcting a step", result, "count_drift_cycles", 46e-12 * 30.125 / 8e-9, 0.01);
 
-    Result result = measure(args("29,31,30", "0"));
-    check_figure("count exact sums", result, "count_error", 0, 0);
-    check_figure("count exact sums", result, "count_cycles", 90, 0);
+    // an oscillator 0.5 % off keeps fb and clock consistent but not the reference
+    std::string fast = write_loop(directory + "/count_fast", make_loop(30, 8192, 1.005, 250e-12, -1, 0, edges), {});
+    result = measure(count_args(fast, "2n"));
+    check_figure("count oscillator 0.5 % fast", result, "count_drift_cycles", 301.25 * 0.005, 0.02);
+    check_figure("count oscillator 0.5 % fast", result, "count_fb_error", 0, 0);
+    check("count oscillator 0.5 % fast fails", figure(result, "count_error") >= 1, describe(result));
+    std::string slow = write_loop(directory + "/count_slow", make_loop(30, 8192, 0.995, 250e-12, -1, 0, edges), {});
+    result = measure(count_args(slow, "2n"));
+    check_figure("count oscillator 0.5 % slow", result, "count_drift_cycles", -301.25 * 0.005, 0.02);
+    check("count oscillator 0.5 % slow fails", figure(result, "count_error") >= 1, describe(result));
 
-    check_figure("count one over", measure(args("29,31,31", "0")), "count_error", 1, 0);
-    check_figure("count one under", measure(args("29,31,29", "0")), "count_error", 1, 0);
+    // a divider that swallows one extra cycle, early and late in the window
+    std::string early = write_loop(directory + "/count_skip_early", make_loop(30, 8192, 1.0, 250e-12, 1, 1, edges), {});
+    result = measure(count_args(early, "2n"));
+    check_figure("count divider skips a cycle early", result, "count_fb_error", 1, 0);
+    check_figure("count divider skips a cycle early", result, "count_error", 1, 0);
+    std::string late = write_loop(directory + "/count_skip_late", make_loop(30, 8192, 1.0, 250e-12, 9, -2, edges), {});
+    result = measure(count_args(late, "2n"));
+    check_figure("count divider short by two late", result, "count_fb_error", 2, 0);
+    check_figure("count divider short by two late", result, "count_error", 2, 0);
 
-    result = measure(args("31,30", "1"));
-    check_figure("count from fb edge 1", result, "count_error", 0, 0);
-    check_figure("count from fb edge 1", result, "count_cycles", 61, 0);
+    // the worse of the two checks, in both orders
+    check_figure("count worse is the reference check", measure(count_args(fast, "2n")), "count_error",
+                 figure(measure(count_args(fast, "2n")), "count_ref_error"), 0);
+    check("count worse is the fb check", figure(measure(count_args(early, "2n")), "count_ref_error") == 0,
+          describe(measure(count_args(early, "2n"))));
 
-    std::vector<std::string> ratios = args("29,31,30", "0");
-    ratios.push_back("--ratios");
-    result = measure(ratios);
-    bool ok = result.status == 0 && result.out.empty() &&
-              result.err.find("interval 0: 29 (expected 29)") != std::string::npos &&
-              result.err.find("interval 1: 31 (expected 31)") != std::string::npos &&
-              result.err.find("interval 2: 30 (expected 30)") != std::string::npos;
-    check("count ratios listing", ok, describe(result));
+    // the logic's input delay between an fb edge and its log entry
+    std::string lagging = write_loop(directory + "/count_lag", make_loop(30, 8192, 1.0, 250e-12, -1, 0, edges, 1.5e-9), {});
+    check_figure("count log 1.5 ns after fb", measure(count_args(lagging, "2n")), "count_error", 0, 0);
+    std::string late_log = write_loop(directory + "/count_late_log", make_loop(30, 8192, 1.0, 250e-12, -1, 0, edges, 3e-9), {});
+    check_failure("count log 3 ns after fb", measure(count_args(late_log, "2n")), "has no log entry");
 
-    check_failure("count past last fb edge", measure(args("31,30,29", "1")), "fb rising edges");
-    check_failure("count garbled list", measure(args("29,3l,30", "0")), "not an integer");
+    // missing or broken logs
+    check_failure("count log missing", measure(count_args(locked, "2n", directory + "/absent.log")), "cannot open");
+    std::string gapped = directory + "/count_gap.log";
+    {
+        Loop loop = make_loop(29, 18350, 1.0, 200e-12, -1, 0, edges);
+        std::ofstream log(gapped);
+        for (std::size_t i = 0; i < loop.log.size(); ++i)
+            if (i != 5)
+                log << loop.log[i] << "\n";
+    }
+    check_failure("count log without an edge", measure(count_args(locked, "2n", gapped)), "has no log entry");
+    check_failure("count window past the record", measure(count_args(locked, "90n")), "ref rising edges after");
 }
 
 // power
@@ -286,54 +385,182 @@ void test_power(const std::string& directory)
     check_failure("power window reversed", measure(args("i(vvdd)", "0.5e-6", "0.2e-6")), "is empty");
 }
 
-// sign
+// step
 
-std::string sign_file(const std::string& path, double error, double step)
+// measured at typ on the first closed loop, reference edges 0 to 12 after a 100 ps step
+const std::vector<double> typ_trajectory = {98.8, 97.3, 100.0, 94.5, 94.9, 87.5, 79.5, 77.8, 68.7, 63.8, 55.3, 53.7, 45.2};
+const std::vector<double> model_trajectory = {100, 99.0, 96.6, 93.0, 88.4, 83.0, 77.1, 71.0, 64.9, 59.1, 53.7, 48.8, 44.5};
+
+std::string step_file(const std::string& path, const std::vector<double>& errors_ps)
 {
     std::vector<double> ref;
     std::vector<double> fb;
-    for (int k = 0; k < 6; ++k) {
+    for (std::size_t k = 0; k < errors_ps.size() + 2; ++k) {
         ref.push_back(first_edge + k * ref_period);
+        double error = k < 2 ? 0.0 : errors_ps[k - 2] * 1e-12;
         fb.push_back(ref.back() + error);
     }
-    std::vector<double> time = grid(45e-9, 2e-12);
-    std::vector<double> vctrl;
-    for (double t : time)
-        vctrl.push_back(0.6 + step * std::clamp((t - 1.5e-9) / 18.5e-9, 0.0, 1.0));
-    write_wave(path, {"time", "ref", "fb", "v(vctrl)"},
-               {time, pulses(time, ref, ref_period / 2, 40e-12, 1.2), pulses(time, fb, ref_period / 2, 40e-12, 1.2), vctrl});
+    std::vector<double> time = grid(ref.back() + 2e-9, 2e-12);
+    write_wave(path, {"time", "v(ref)", "v(fb_dtc)"},
+               {time, pulses(time, ref, ref_period / 2, 40e-12, 1.2), pulses(time, fb, ref_period / 2, 40e-12, 1.2)});
     return path;
 }
 
-std::vector<std::string> sign_args(const std::string& path, const std::string& kvco_sign)
+std::string model_file(const std::string& path, const std::vector<double>& errors_ps)
 {
-    return {"sign", path, "--ref", "ref", "--fb", "fb", "--vctrl", "v(vctrl)", "--level", "0.6", "--kvco-sign", kvco_sign};
+    std::ofstream file(path);
+    file << "# linear loop after a phase step\nk,t_s,error_ps\n";
+    for (std::size_t k = 0; k < errors_ps.size(); ++k)
+        file << k << "," << k * 8e-9 << "," << errors_ps[k] << "\n";
+    return path;
 }
 
-void test_sign(const std::string& directory)
+std::vector<double> scaled(std::vector<double> values, double factor)
 {
-    std::string early_rise = sign_file(directory + "/sign_early_rise.txt", -50e-12, 50e-3);
-    std::string early_fall = sign_file(directory + "/sign_early_fall.txt", -50e-12, -50e-3);
-    std::string late_fall = sign_file(directory + "/sign_late_fall.txt", 50e-12, -50e-3);
-    std::string late_rise = sign_file(directory + "/sign_late_rise.txt", 50e-12, 50e-3);
-    std::string early_tiny = sign_file(directory + "/sign_early_tiny.txt", -50e-12, 0.05e-3);
+    for (double& value : values)
+        value *= factor;
+    return values;
+}
 
-    Result result = measure(sign_args(early_rise, "-1"));
-    check_figure("sign early fb, vctrl rises", result, "correction_sign", 1, 0);
-    check_figure("sign early fb, vctrl rises", result, "vctrl_step_mv", 50, 1e-3);
+std::vector<std::string> step_args(const std::string& wave, const std::string& model, const std::string& step = "100")
+{
+    return {"step", wave, "--ref", "v(ref)", "--fb", "v(fb_dtc)", "--level", "0.6", "--from", "16n",
+            "--model", model, "--step-ps", step};
+}
 
-    result = measure(sign_args(early_fall, "-1"));
-    check_figure("sign early fb, vctrl falls", result, "correction_sign", -1, 0);
-    check_figure("sign early fb, vctrl falls", result, "vctrl_step_mv", -50, 1e-3);
+void test_step(const std::string& directory)
+{
+    std::string model = model_file(directory + "/model.csv", model_trajectory);
 
-    check_figure("sign late fb, vctrl falls", measure(sign_args(late_fall, "-1")), "correction_sign", 1, 0);
-    check_figure("sign late fb, vctrl rises", measure(sign_args(late_rise, "-1")), "correction_sign", -1, 0);
-    check_figure("sign positive gain flips", measure(sign_args(early_rise, "1")), "correction_sign", -1, 0);
-    check_figure("sign step below 0.1 mV", measure(sign_args(early_tiny, "-1")), "correction_sign", -1, 0);
+    Result result = measure(step_args(step_file(directory + "/step_correct.txt", typ_trajectory), model));
+    check_figure("step correct loop", result, "correction_sign", 1, 0);
+    check_figure("step correct loop", result, "phase_after_ps", 55.3, 0.3);
+    check_figure("step correct loop", result, "model_correction_ps", 46.3, 0.01);
+    check_figure("step correct loop", result, "model_error_pct", 6.8, 0.3);
 
-    std::vector<std::string> skip_all = sign_args(early_rise, "-1");
-    skip_all.insert(skip_all.end(), {"--skip", "5"});
-    check_failure("sign no period after first edge", measure(skip_all), "no full reference period");
+    std::vector<double> dead(typ_trajectory.size(), 100.0);
+    dead[3] = 98.0;
+    dead[10] = 101.5;
+    result = measure(step_args(step_file(directory + "/step_dead.txt", dead), model));
+    check_figure("step dead pump", result, "correction_sign", -1, 0);
+    check_figure("step dead pump", result, "correction_ps", -1.5, 0.3);
+
+    std::vector<double> reversed;
+    for (double value : model_trajectory)
+        reversed.push_back(200 - value);
+    result = measure(step_args(step_file(directory + "/step_reversed.txt", reversed), model));
+    check_figure("step reversed pump", result, "correction_sign", -1, 0);
+    check_figure("step reversed pump", result, "phase_after_ps", 146.3, 0.3);
+
+    // a loop at a third of the predicted correction is too weak, at two thirds it passes
+    std::vector<double> weak;
+    std::vector<double> fair;
+    for (double value : model_trajectory) {
+        weak.push_back(100 - (100 - value) / 3);
+        fair.push_back(100 - (100 - value) * 2 / 3);
+    }
+    check_figure("step third of the correction", measure(step_args(step_file(directory + "/step_weak.txt", weak), model)),
+                 "correction_sign", -1, 0);
+    check_figure("step two thirds of the correction", measure(step_args(step_file(directory + "/step_fair.txt", fair), model)),
+                 "correction_sign", 1, 0);
+
+    // a negative step, and a loop that pushes it further
+    std::string negative_model = model_file(directory + "/model_negative.csv", scaled(model_trajectory, -1));
+    check_figure("step negative, corrected", measure(step_args(step_file(directory + "/step_negative.txt", scaled(typ_trajectory, -1)),
+                                                                negative_model, "-100")), "correction_sign", 1, 0);
+    check_figure("step negative, reversed", measure(step_args(step_file(directory + "/step_negative_reversed.txt", scaled(reversed, -1)),
+                                                               negative_model, "-100")), "correction_sign", -1, 0);
+
+    // model agreement picks the worst edge, whichever side is larger
+    std::vector<double> above = model_trajectory;
+    above[4] += 8;
+    above[9] -= 15;
+    std::vector<double> below = model_trajectory;
+    below[4] -= 15;
+    below[9] += 8;
+    std::string exact = step_file(directory + "/step_exact.txt", model_trajectory);
+    check_figure("step model agreement, worst late", measure(step_args(exact, model_file(directory + "/model_above.csv", above))),
+                 "model_error_pct", 15, 0.3);
+    check_figure("step model agreement, worst early", measure(step_args(exact, model_file(directory + "/model_below.csv", below))),
+                 "model_error_pct", 15, 0.3);
+    check_figure("step model agreement, 200 ps step", measure(step_args(exact, model_file(directory + "/model_above2.csv", above), "50")),
+                 "model_error_pct", 30, 0.6);
+
+    // the model's own output
+    std::string figures = directory + "/model_figures.txt";
+    {
+        std::ofstream file(figures);
+        file << "band = 32\nicp_code = 14\nlock_vctrl_v = 0.61\nkvco_mhz_per_v = -48.2\n";
+        for (std::size_t k = 0; k < model_trajectory.size(); ++k)
+            file << "phase_error_ps_" << k << " = " << model_trajectory[k] << "\n";
+    }
+    result = measure(step_args(step_file(directory + "/step_correct2.txt", typ_trajectory), figures));
+    check_figure("step against model figures", result, "model_error_pct", 6.8, 0.3);
+    check_figure("step against model figures", result, "model_after_ps", 53.7, 1e-9);
+
+    // broken model files
+    std::vector<double> short_model(model_trajectory.begin(), model_trajectory.begin() + 8);
+    check_failure("step model too short", measure(step_args(exact, model_file(directory + "/model_short.csv", short_model))),
+                  "need 11");
+    check_failure("step model flat", measure(step_args(exact, model_file(directory + "/model_flat.csv", dead))),
+                  "predicts no correction");
+    check_failure("step model missing", measure(step_args(exact, directory + "/absent.csv")), "cannot open");
+    check_failure("step step of wrong sign", measure(step_args(exact, model, "-100")), "step's sign");
+}
+
+// small arithmetic
+
+void test_arithmetic()
+{
+    Result result = measure({"osc-model", "osc_fit", "--point", "0.9:7.40e9", "--point", "0.3:7.62e9", "--point", "0.6:7.53e9",
+                             "--divide", "2"});
+    bool ok = result.status == 0 &&
+              result.out == ".model osc_fit d_osc cntl_array=[ 0.3 0.6 0.9 ] freq_array=[ 3.81e+09 3.765e+09 3.7e+09 ] "
+                            "duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13\n";
+    check("osc-model halves and sorts", ok, describe(result));
+    check_failure("osc-model one point", measure({"osc-model", "osc_fit", "--point", "0.3:7.62e9"}), "at least two points");
+    check_failure("osc-model vctrl twice", measure({"osc-model", "osc_fit", "--point", "0.3:7.62e9", "--point", "0.3:7.6e9"}),
+                  "given twice");
+    check_failure("osc-model garbled point", measure({"osc-model", "osc_fit", "--point", "0.3:7,62e9", "--point", "0.6:7.5e9"}),
+                  "not a number");
+
+    result = measure({"retune", "--measured-hz", "3.766e9", "--target-hz", "3.765625e9", "--kvco", "-5e7", "--vctrl", "0.6"});
+    check_figure("retune fast deck", result, "vctrl_v", 0.6075, 1e-9);
+    check_figure("retune fast deck", result, "freq_error_ppm", 99.585, 0.01);
+    check_figure("retune fast deck", result, "drift_ppm", 99.585, 0.01);
+    result = measure({"retune", "--measured-hz", "3.765e9", "--target-hz", "3.765625e9", "--kvco", "-5e7", "--vctrl", "0.6"});
+    check_figure("retune slow deck", result, "vctrl_v", 0.5875, 1e-9);
+    check_figure("retune slow deck", result, "drift_ppm", -165.975, 0.01);
+    result = measure({"retune", "--measured-hz", "3.766e9", "--target-hz", "3.765625e9", "--kvco", "-5e7", "--vctrl", "0.6",
+                      "--limit-ppm", "150"});
+    check_figure("retune within the limit", result, "vctrl_v", 0.6, 1e-12);
+    check_figure("retune within the limit", result, "drift_ppm", 0, 0);
+    check_figure("retune within the limit", result, "freq_error_ppm", 99.585, 0.01);
+    result = measure({"retune", "--measured-hz", "3.766e9", "--target-hz", "3.765625e9", "--kvco", "-5e7", "--vctrl", "0.6",
+                      "--limit-ppm", "50"});
+    check_figure("retune beyond the limit", result, "vctrl_v", 0.6075, 1e-9);
+    check_failure("retune zero gain", measure({"retune", "--measured-hz", "3.766e9", "--target-hz", "3.765625e9", "--kvco", "0",
+                                               "--vctrl", "0.6"}), "must not be 0");
+
+    result = measure({"schedule", "--first-ref", "6n", "--offset-ps", "300", "--step-ps", "100", "--cycles", "12"});
+    check_figure("schedule", result, "ref_start_ns", 6.2, 1e-9);
+    check_figure("schedule", result, "release_ns", 10.2, 1e-9);
+    check_figure("schedule", result, "stop_ns", 103.2, 1e-9);
+    check_figure("schedule", result, "power_from_ns", 22.2, 1e-9);
+    result = measure({"schedule", "--first-ref", "6n", "--offset-ps", "300", "--step-ps", "100", "--cycles", "12",
+                      "--drift-ppm", "-347", "--since", "4n"});
+    check_figure("schedule with drift", result, "ref_start_ns", 6.2 - 2.3 * 347e-6, 1e-9);
+    result = measure({"schedule", "--first-ref", "14n", "--step-edge", "22.05n", "--offset-ps", "300", "--step-ps", "100",
+                      "--cycles", "12"});
+    check_figure("schedule step on a later edge", result, "ref_start_ns", 14.2, 1e-9);
+    check_figure("schedule step on a later edge", result, "release_ns", 26.25, 1e-9);
+    check_figure("schedule step on a later edge", result, "stop_ns", 119.25, 1e-9);
+    check_failure("schedule step edge before the first", measure({"schedule", "--first-ref", "14n", "--step-edge", "6n",
+                                                                  "--offset-ps", "300", "--step-ps", "100", "--cycles", "12"}),
+                  "lies before");
+    check_failure("schedule drift alone", measure({"schedule", "--first-ref", "6n", "--offset-ps", "300", "--step-ps", "100",
+                                                   "--cycles", "12", "--drift-ppm", "-347"}), "go together");
+
 }
 
 // freq
@@ -398,12 +625,40 @@ void test_failures(const std::string& cases)
     if (present("garbled.txt")) {
         std::string path = cases + "/garbled.txt";
         const std::vector<std::vector<std::string>> commands = {
-            {"count", path, "--clock", "ref", "--fb", "fb", "--level", "0.6", "--sums", "1", "--start", "0"},
+            {"count", path, "--clock", "ref", "--ref", "ref", "--fb", "fb", "--level", "0.6", "--log", cases + "/modulator.log",
+             "--from", "0"},
             {"power", path, "--current", "fb", "--vdd", "1.2", "--from", "0", "--to", "1e-8"},
-            {"sign", path, "--ref", "ref", "--fb", "fb", "--vctrl", "fb", "--level", "0.6", "--kvco-sign", "-1"},
+            {"step", path, "--ref", "ref", "--fb", "fb", "--level", "0.6", "--from", "0", "--model", cases + "/model_step.csv",
+             "--step-ps", "100"},
             {"freq", path, "--clock", "ref", "--level", "0.6", "--from", "0", "--to", "1e-8"}};
         for (const std::vector<std::string>& command : commands)
             check_failure("garbled input in " + command[0], measure(command), "cannot read a number");
+    }
+
+    // ngspice run statistics and the modulator log
+    if (present("rusage.log")) {
+        Result result = measure({"rusage", cases + "/rusage.log"});
+        check_figure("rusage of a loop run", result, "points", 42886, 0);
+        check_figure("rusage of a loop run", result, "cpu_min", 31.3, 0.01);
+        check_figure("rusage of a loop run", result, "points_per_s", 42886 / 1878.0, 0.01);
+    }
+    check_failure("rusage without a transient", measure({"rusage", cases + "/good.txt"}), "no transient");
+    for (const Case& bad : {Case{"modulator_garbled.log", "is not an integer"}, Case{"modulator_short.log", "expected time, ratio"},
+                            Case{"modulator_ratio.log", "out of range"}}) {
+        if (!present(bad.file))
+            continue;
+        check_failure(std::string("bad log ") + bad.file,
+                      measure({"count", cases + "/good.txt", "--clock", "ref", "--ref", "ref", "--fb", "fb", "--level", "0.6",
+                               "--log", cases + "/" + bad.file, "--from", "0"}), bad.reason);
+    }
+    for (const Case& bad : {Case{"model_garbled.csv", "cannot read a number"}, Case{"model_no_header.csv", "no header"},
+                            Case{"model_gap.csv", "out of order"},
+                            Case{"model_figures_gap.txt", "out of order"}}) {
+        if (!present(bad.file))
+            continue;
+        check_failure(std::string("bad model ") + bad.file,
+                      measure({"step", cases + "/good.txt", "--ref", "ref", "--fb", "fb", "--level", "0.6", "--from", "0",
+                               "--model", cases + "/" + bad.file, "--step-ps", "100"}), bad.reason);
     }
 
     check_failure("unknown subcommand", measure({"jitter", cases + "/good.txt"}), "unknown subcommand");
@@ -427,7 +682,8 @@ int main(int argc, char** argv)
     test_phase(directory);
     test_count(directory);
     test_power(directory);
-    test_sign(directory);
+    test_step(directory);
+    test_arithmetic();
     test_freq(directory);
     test_failures(cases);
 

@@ -3,7 +3,8 @@ frac=8192
 int30=1
 ratio=30.125
 f_ref=125e6
-t_ref_ps=8000
+f_out=3.765625e9
+f_osc=7.53125e9
 
 # pump current; the benches find the band and the sink trim at the corner
 icp=14

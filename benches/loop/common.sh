@@ -4,6 +4,8 @@ set -euo pipefail
 
 root=$(pwd)
 measure="$root/build/bin/dpc_measure"
+model="$root/build/bin/dpc_model"
+fit="$root/build/bin/dpc_fit"
 stdcells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 : "${SIGNOFF_DIR:?run under signoff}"
@@ -12,7 +14,9 @@ stdcells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spic
 : "${SIGNOFF_VDD:?run under signoff}"
 : "${SIGNOFF_CORNER:?run under signoff}"
 
-[ -x "$measure" ] || { echo "missing $measure, run make model" >&2; exit 2; }
+for tool in "$measure" "$model" "$fit"; do
+  [ -x "$tool" ] || { echo "missing $tool, run make model loop-model" >&2; exit 2; }
+done
 
 # channel and codes of the loop runs
 source "$root/benches/loop/channel.sh"
@@ -44,21 +48,32 @@ simulate() {
   if ! ngspice -b "$deck" > "$log" 2>&1; then
     fail "ngspice failed on $deck, see $SIGNOFF_DIR/$log"
   fi
-  if grep -E -i "^error|error:|unable to open|mismatched xspice|simulation interrupted|timestep too small" "$log" > /dev/null; then
+  if grep -E -i "^error|error:|unable to open|failed to load|mismatched xspice|timestep too small|can not be reused" "$log" > /dev/null; then
     fail "ngspice reported an error on $deck, see $SIGNOFF_DIR/$log"
+  fi
+  # the settling run ends on its own stop condition, any other interruption is a failure
+  if grep -q "simulation interrupted" "$log" && ! grep -q "condition met: stop" "$log"; then
+    fail "ngspice stopped early on $deck, see $SIGNOFF_DIR/$log"
   fi
   echo "$deck: $((SECONDS - start)) s" >> cpu_seconds.txt
 }
 
-# read "name = value" from a deck's log
+# read "name = value" from a deck's log or a measurement's output
 log_value() {
   local name=$1 log=$2 value
-  value=$(awk -v n="$name" '$1 == n && $2 == "=" { v = $3 } END { print v }' "$log")
+  value=$(sed -n -E "s/^[[:space:]]*$name[[:space:]]+=[[:space:]]+([^[:space:]]+).*/\1/p" "$log" | tail -n 1)
   [ -n "$value" ] || fail "no $name in $log"
   echo "$value"
 }
 
-# deck head shared by every run; the MMD is a parent of two cells, so it is included here.
+# dpc_measure into a file named by $1; the rest are its arguments
+measure_into() {
+  local out=$1
+  shift
+  "$measure" "$@" > "$out" || fail "dpc_measure $1 failed, see $SIGNOFF_DIR/bench.log"
+}
+
+# deck head shared by every run; the MMD parent holds instances only, so it is included here.
 # A 10 GOhm shunt on every node gives the TSPC cells' dynamic nodes a DC path, without which
 # the operating point of the dividers takes minutes or fails. It leaks 60 pA from vctrl.
 deck_head() {
@@ -72,18 +87,21 @@ HEAD
   return 0
 }
 
-# icarus build of the logic with the run's channel and gain
+# icarus build of the logic with the run's channel and gain; logic_tran holds the modulator
 build_logic() {
-  local top=$1 gain=$2; shift 2
+  local top=$1 gain=$2 sources=("$root/benches/loop/logic_tran.sv" "$root/rtl/dpc_modulator.sv")
+  shift 2
+  [ "$top" = logic_tran ] || sources+=("$root/benches/loop/$top.sv")
   iverilog -g2012 -o "$top.vvp" -s "$top" \
-    -P"$top.FRAC=$frac" -P"$top.INT30=$int30" -P"$top.GAIN=$gain" "$@" \
-    "$root/benches/loop/$top.sv" "$root/rtl/dpc_modulator.sv"
+    -P"$top.FRAC=$frac" -P"$top.INT30=$int30" -P"$top.GAIN=$gain" "$@" "${sources[@]}" \
+    || fail "the logic for $top does not build"
 }
 
 # the dividers' latches form a loop while their clock stands high, so the operating point
 # starts them with the /2 output low
 divider_start() {
-  echo ".ic v(ip)=0.8 v(in)=1.1 v(qp)=1.1 v(qn)=0.8"
+  local prefix=${1:-}
+  echo ".ic v(${prefix}ip)=0.8 v(${prefix}in)=1.1 v(${prefix}qp)=1.1 v(${prefix}qn)=0.8"
 }
 
 # register bits tied to the rails, LSB first, as instance ports
@@ -103,7 +121,7 @@ vbench vddb 0 {vdd}
 NET
 }
 
-# reference through a kit buffer, first rising edge of the source at $1 seconds
+# reference through a kit buffer, first rising edge of the source at $1
 reference() {
   cat <<NET
 vrefsrc refsrc 0 pulse(0 {vdd} $1 60p 60p 3.94n 8n)
@@ -111,7 +129,24 @@ xrefbuf ref refsrc vddb 0 sg13g2_buf_4
 NET
 }
 
-# logic outputs to the analog blocks: bridge, then a kit buffer for real edges
+# the IP as $1 of cell $2, with the band, pump and trim codes of the run on the rails, the
+# output gate open and the filter connected; the logic drives p0, p1, c0..c6, restart and hiz
+ip_instance() {
+  echo "$1 vdd 0 ref clk_out$(rail_bits "$band" 6)$(rail_bits "$icp" 5)$(rail_bits "$trim" 4)" \
+       "p0 p1 c0 c1 c2 c3 c4 c5 c6 0 hiz 0 restart vdd 0 0 0 fb bbpd_q tog $2"
+}
+
+# what the IP's outputs drive: the fabric's 200 fF, and logic inputs
+ip_loads() {
+  cat <<NET
+xload clk_out 0 cap_cmim w=11.5u l=11.5u
+xfb_load fb_b fb vddb 0 sg13g2_inv_1
+xbbpd_load bbpd_qb bbpd_q vddb 0 sg13g2_inv_1
+xtog_load tog_b tog vddb 0 sg13g2_inv_1
+NET
+}
+
+# logic outputs to the IP: bridge, then a kit buffer for real edges
 logic_drivers() {
   local name
   echo ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"
@@ -119,190 +154,95 @@ logic_drivers() {
   for name in "$@"; do echo "xdrv_$name $name ${name}_raw vddb 0 sg13g2_buf_1"; done
 }
 
-# everything between the feedback edge and the control voltage, transistors. The pump stays
-# in tri-state until $1 ns (never, for the open-loop runs), as the sequencer closes the loop:
-# the PFD's state from the operating point is arbitrary until a ref and fb pair has reset it.
-pump_side() {
-  if [ "$1" = never ]; then
+# the modulator and the MMD restart: both held until $1 ns, and the pump in tri-state until $2 ns
+# (never, for the open-loop runs), as the sequencer closes the loop. The PFD's state from the
+# operating point is arbitrary until a ref and fb pair has reset it.
+control_sources() {
+  echo ".param restart_time=$1n"
+  echo "vrestart restart_src 0 pwl(0 {vdd} {restart_time} {vdd} {restart_time+50p} 0)"
+  echo "xrestart restart restart_src vddb 0 sg13g2_buf_1"
+  echo "vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd} {restart_time} {vdd} {restart_time+50p} 0)"
+  if [ "$2" = never ]; then
     echo "vhiz hiz_src 0 {vdd}"
   else
-    echo "vhiz hiz_src 0 pwl(0 {vdd} $1n {vdd} $(awk -v t="$1" 'BEGIN { print t + 0.05 }')n 0)"
+    echo ".param release_time=$2n"
+    echo "vhiz hiz_src 0 pwl(0 {vdd} {release_time} {vdd} {release_time+50p} 0)"
   fi
-  cat <<NET
-xhiz hiz hiz_src vddb 0 sg13g2_buf_1
-xdtc vdd 0 fb c0 c1 c2 c3 c4 c5 c6 fb_dtc dtc
-cw_fb_dtc fb_dtc 0 10f $ estimated wire load
-xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
-xbias vdd 0 0 nbias pbias cp_bias
-xcp vdd 0 up upb dn dnb cpout idle nbias pbias$(rail_bits $icp 5)$(rail_bits $trim 4) hiz cp
-xamp vdd 0 cpout idle idle cp_amp
-xfilter vdd 0 cpout vctrl 0 filter
-xbbpd vdd 0 fb_dtc ref bbpd_q bbpd
-xbbpd_load bbpd_qb bbpd_q vddb 0 sg13g2_inv_1
-NET
+  echo "xhiz hiz hiz_src vddb 0 sg13g2_buf_1"
 }
 
-# oscillator, coil and /2 at band $1 and vctrl $2, with the next stages' inputs as load;
-# prints the /2 output frequency
-oscillator_frequency() {
-  local band=$1 vc=$2 name=osc_$1_$2
-  cat > $name.sp <<DECK
-oscillator and divide-by-2, band $band, vctrl $vc
-$(deck_head)
-vsup vdd 0 {vdd}
-vctl vctrl 0 $vc
-xvco vdd 0 vctrl$(rail_bits $band 6) 0 outp outn vco
-xcoil outp outn 0 coil
-xdiv2 vdd 0 outp outn ip in qp qn div2
-cw_ip ip 0 25f $ MMD first cell and gate inputs
-cw_in in 0 25f $ MMD first cell and gate inputs
-cw_qp qp 0 15f $ next-stage equivalent of the unused phase
-cw_qn qn 0 15f $ next-stage equivalent of the unused phase
-ikick outn outp pulse(0 50u 0.1n 10p 10p 20p)
-$(divider_start)
-.tran 2p 12n 0 2p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-let clock = v(ip) - v(in)
-wrdata $name.dat clock
-.endc
-.end
-DECK
-  simulate $name.sp
-  "$measure" freq $name.dat --clock clock --level 0 --from 6n --to 11.9n > $name.txt \
-    || fail "no oscillation in $name"
-  log_value freq_hz $name.txt
+# simulator throughput of a run, as figures named after $1
+throughput() {
+  measure_into "$1_rusage.txt" rusage "$2"
+  figure "$1_points" "$(log_value points "$1_rusage.txt")"
+  figure "$1_cpu_min" "$(log_value cpu_min "$1_rusage.txt")"
+  figure "$1_points_per_s" "$(log_value points_per_s "$1_rusage.txt")"
 }
 
-# the band a search would keep: the oscillator at two bands near the middle of the window
-# gives the step of a band, and the channel's band follows from it
-choose_band() {
-  local target=$1 upper lower
-  upper=$(oscillator_frequency 24 0.65)
-  lower=$(oscillator_frequency 40 0.65)
-  awk -v u="$upper" -v l="$lower" -v t="$target" 'BEGIN {
-    b = int(24 + (u - t) / ((u - l) / 16) + 0.5)
-    if (b < 0 || b > 63) exit 1
-    print b
-  }' || fail "no band reaches the channel at this corner"
+# port list of the IP's top level, read from its subcircuit line
+ip_ports() {
+  sed -n '/^\.subckt datapathclock /,/^$/p' "$root/circuits/datapathclock.sp" \
+    | sed -e 's/^+//' -e 's/^\.subckt datapathclock //' | tr -s ' \n' ' '
 }
 
-# frequency table of the chosen band, fit_osc.txt: vctrl and /2 output frequency
-fit_oscillator() {
-  local vc
-  : > fit_osc.txt
-  for vc in 0.45 0.6 0.75; do
-    echo "$vc $(oscillator_frequency $band $vc)" >> fit_osc.txt
+# start value of the filter's zero node inside instance $1
+zero_ic() {
+  echo "v($1.xfilter.zero)=$2"
+}
+
+# state table of the behavioural MMD: a count of input cycles that ends at the commanded
+# ratio (P1 and P0 read on every clock), fb high for the first $1 cycles of a division. The
+# states from 31 on count the first division after restart, during which fb stays low.
+mmd_states() {
+  local high=$1 state p1 p0 modulus next level
+  for ((state = 0; state < 31 + high; state++)); do
+    for p1 in 0 1; do
+      for p0 in 0 1; do
+        modulus=$((28 + 2 * p1 + p0))
+        if (( state < 31 )); then
+          next=$((state + 1)); level=0s
+          (( state < high )) && level=1s
+          (( next >= modulus )) && next=0
+        else
+          next=$((state + 1)); level=0s
+          (( next - 31 >= modulus )) && next=0
+          (( next == 31 + high )) && next=$high
+        fi
+        echo "$state $level $p1 $p0 -> $next"
+      done
+    done
   done
 }
 
-# MMD alone at the channel's output frequency, dividing by 30 from a CML source of the /2
-# output's swing; writes fit_fb.txt with the retimer delay modulo one input period and the
-# high time of fb in input periods
-fit_divider() {
-  local period_ps
-  period_ps=$(awk -v n="$ratio" -v f="$f_ref" 'BEGIN { print 1e12 / (n * f) }')
-  cat > fit_mmd.sp <<DECK
-MMD at the channel rate
-$(deck_head mmd)
-vsup vdd 0 {vdd}
-.param period=${period_ps}p amplitude=0.14 edge=40p
-vclockp clock_source_p 0 pulse({vdd-0.25-amplitude} {vdd-0.25+amplitude} 0 {edge} {edge} {period/2-edge} {period})
-vclockn clock_source_n 0 pulse({vdd-0.25+amplitude} {vdd-0.25-amplitude} 0 {edge} {edge} {period/2-edge} {period})
-rclockp clock_source_p ip 370 $ divide-by-2 load resistor
-rclockn clock_source_n in 370 $ divide-by-2 load resistor
-xmmd vdd 0 ip in 0 vdd vdd vdd restart fb mmd
-xfb_load fb_b fb vdd 0 sg13g2_inv_1
-cw_fb fb 0 10f $ estimated wire load
-vrestart restart_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-xrestart restart restart_src vdd 0 sg13g2_buf_1
-.tran 4p 15n 0 4p
-.control
-run
-let half = $SIGNOFF_VDD / 2
-meas tran fb_rise when v(fb)=\$&half rise=2
-meas tran fb_fall when v(fb)=\$&half fall=1 td=\$&fb_rise
-meas tran clock_rise when v(ip)=v(in) rise=1 td=5n
-.endc
-.end
-DECK
-  simulate fit_mmd.sp
-  awk -v p="$period_ps" -v r="$(log_value fb_rise fit_mmd.log)" -v f="$(log_value fb_fall fit_mmd.log)" \
-      -v c="$(log_value clock_rise fit_mmd.log)" '
-    BEGIN {
-      d = (r - c) * 1e12; d -= p * int(d / p); if (d < 0) d += p
-      printf "%d %d\n", d + 0.5, (f - r) * 1e12 / p + 0.5
-    }' > fit_fb.txt
+# lock point of the channel from the corner's fitted model ($params from corner_fits): band,
+# pump code, vctrl, and the sink trim and DTC gain there
+lock_codes() {
+  "$model" step --params "$params" --step-ps 100 --cycles 1 --ratio "$ratio" > lock_point.txt \
+    || fail "no band reaches the channel, see $SIGNOFF_DIR/lock_point.txt"
+  band=$(log_value band lock_point.txt)
+  icp=$(log_value icp_code lock_point.txt)
+  lock_vctrl=$(log_value lock_vctrl_v lock_point.txt)
+  "$fit" trim "$params" --vctrl "$lock_vctrl" > trim.txt || fail "the sink trim clamps, see $SIGNOFF_DIR/trim.txt"
+  trim=$(log_value trim_code trim.txt)
+  "$fit" dtc-gain "$params" --ratio "$ratio" --f-ref-mhz 125 > gain.txt || fail "no DTC gain, see $SIGNOFF_DIR/gain.txt"
+  gain=$(log_value dtc_gain gain.txt)
 }
 
-# DTC delay at a few codes across the residue's span; prints the step in ps
-fit_dtc() {
-  local code
-  : > fit_dtc.txt
-  for code in 0 48 96; do
-    cat > fit_dtc_$code.sp <<DECK
-DTC at code $code
-$(deck_head)
-vsup vdd 0 {vdd}
-vinsrc insrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
-xin fb insrc vdd 0 sg13g2_buf_1
-xdtc vdd 0 fb$(rail_bits $code 7) fb_dtc dtc
-xpfd_load pfd_b fb_dtc vdd 0 sg13g2_inv_1
-xbbpd_load bbpd_b fb_dtc vdd 0 sg13g2_inv_1
-cw_fb_dtc fb_dtc 0 10f $ estimated wire load
-.tran 10p 26n
-.measure tran delay trig v(fb) val={vdd/2} rise=3 targ v(fb_dtc) val={vdd/2} rise=3
-.control
-run
-.endc
-.end
-DECK
-    simulate fit_dtc_$code.sp
-    echo "$code $(log_value delay fit_dtc_$code.log)" >> fit_dtc.txt
+# oscillator, /2, MMD and gate at the lock band and three points of the control window, at the
+# whole deck's step; writes chain_0.txt to chain_2.txt and sets chain_vctrl
+band_chains() {
+  local i
+  read -r -a chain_vctrl < <("$fit" window --vdd "$SIGNOFF_VDD" --points 3) || fail "no control window"
+  for i in 0 1 2; do chain_deck "chain_$i" "$band" "${chain_vctrl[i]}"; done
+  simulate_all chain_0.sp chain_1.sp chain_2.sp
+  for i in 0 1 2; do
+    "$fit" chain "chain_$i.dat" --vdd "$SIGNOFF_VDD" --park 0.2e-9 --restart 2.5e-9 > "chain_$i.txt" \
+      || fail "the oscillator chain at ${chain_vctrl[i]} V does not run, see $SIGNOFF_DIR/chain_$i.txt"
   done
-  awk 'NF != 2 || $2 !~ /^[0-9.eE+-]+$/ { bad = 1 }
-       { n++; x += $1; y += $2; xx += $1 * $1; xy += $1 * $2 }
-       END { if (bad || n < 3) exit 1; printf "%.4f\n", (n * xy - x * y) / (n * xx - x * x) * 1e12 }' fit_dtc.txt \
-    || fail "DTC fit failed, see fit_dtc.txt"
 }
 
-# sink-trim code that the one-shot trim would reach: the pump's net charge per cycle with ref
-# and fb edges in phase, through the transistor PFD, pump, amplifier and bias, is taken at two
-# codes and interpolated to zero. The output is held at the lock point by the bench's source.
-# Prints the code.
-fit_trim() {
-  local vc=$1 code
-  : > fit_trim.txt
-  for code in 4 12; do
-    cat > fit_trim_$code.sp <<DECK
-pump charge at zero phase, sink trim $code
-$(deck_head)
-vsup vdd 0 {vdd}
-vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
-xrefbuf ref refsrc vdd 0 sg13g2_buf_4
-xfbbuf fb_dtc refsrc vdd 0 sg13g2_buf_4
-xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
-xbias vdd 0 0 nbias pbias cp_bias
-xcp vdd 0 up upb dn dnb cpout idle nbias pbias$(rail_bits $icp 5)$(rail_bits $code 4) 0 cp
-xamp vdd 0 cpout idle idle cp_amp
-vhold cpout 0 $vc
-.tran 10p 41n 0 10p
-.measure tran charge integ i(vhold) from=17n to=41n
-.control
-run
-.endc
-.end
-DECK
-    simulate fit_trim_$code.sp
-    echo "$code $(log_value charge fit_trim_$code.log)" >> fit_trim.txt
-  done
-  awk 'NF != 2 || $2 !~ /^[0-9.eE+-]+$/ { bad = 1 } { c[NR] = $1; q[NR] = $2 }
-       END {
-         if (bad || NR != 2 || q[2] == q[1]) exit 1
-         t = c[1] - q[1] * (c[2] - c[1]) / (q[2] - q[1])
-         t = int(t + 0.5); if (t < 0) t = 0; if (t > 15) t = 15
-         print t
-       }' fit_trim.txt || fail "trim fit failed, see fit_trim.txt"
+# "vctrl:frequency" arguments of the three chain runs, for figure $1 of dpc_fit chain
+chain_points() {
+  local i
+  for i in 0 1 2; do echo "--point ${chain_vctrl[i]}:$(log_value "$1" "chain_$i.txt")"; done
 }

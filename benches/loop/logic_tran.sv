@@ -1,6 +1,6 @@
 `timescale 1ps / 1ps
 
-// modulator as it runs in the whole transistor deck, with a log of every commanded ratio
+// modulator as it runs in the loop decks, with a log of every commanded ratio and residue
 module logic_tran #(
   parameter logic [15:0] FRAC  = 16'd8192,
   parameter logic        INT30 = 1'b1,
@@ -12,17 +12,18 @@ module logic_tran #(
   output logic [6:0] dtc_code
 );
 
-  integer log_file;
+  integer      log_file;
+  logic [15:0] residue;
 
   dpc_modulator modulator (
     .fb(fb), .rst(rst), .int30(INT30), .frac(FRAC), .gain(GAIN),
-    .ratio_sel(ratio_sel), .dtc_code(dtc_code)
+    .ratio_sel(ratio_sel), .dtc_code(dtc_code), .residue(residue)
   );
 
   initial log_file = $fopen("modulator.log", "w");
 
   always @(posedge fb) #1 begin
-    $fwrite(log_file, "%0t %0d %0d\n", $time, 28 + ratio_sel, dtc_code);
+    $fwrite(log_file, "%0t %0d %0d %0d\n", $time, 28 + int'(ratio_sel), dtc_code, residue);
     $fflush(log_file);
   end
 
