@@ -162,3 +162,159 @@ Second review
      - The watchdog is held cleared while parked and counts afresh once fb runs.
      - Not run yet. The logic bench will wake after eight consecutive standby lengths one
        reference period apart.
+
+Review of the first closed loop
+-------------------------------
+
+The first transistor loop was read block by block, and its benches were rerun at the slow and
+fast corners with probes on inner nodes. Its findings (FL-1 to FL-13) changed the oscillator,
+MMD, PFD, pump, amplifier, filter and gate rows of the plan and its verification paragraph. The
+changed plan was then read once more against the specification (FL-14 to FL-18). Figures below
+are schematic, from the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL-1
+     - The count of output cycles between fb edges comes from the same /2 output, so it reads 0
+       with the pump in tri-state.
+     - Lock proof
+     - @FL1@
+     - @FL1COV@
+   * - FL-2
+     - Any vctrl drift of the right sign gave +1, so open-loop drift passed.
+     - Lock proof
+     - @FL2@
+     - @FL2COV@
+   * - FL-3
+     - The MMD's first CML cell (four-high stack on a (vdd - Vgs)/R bias) swings 18 mV at
+       ss, 1.14 V, 125 C and never divides. Its converter stays high, so restart never releases.
+     - Blocks the slow corner
+     - @FL3@
+     - @FL3COV@
+   * - FL-4
+     - The gate's stacked CML stages lose their swing at slow and the output never toggles.
+     - runt at slow
+     - The enable drives a steal device beside the clock pair on a shared tail, so nothing is
+       stacked under the clock pair. Every CML tail mirrors a replica-set bias that holds the
+       swing at 0.42 of vdd at every corner. The gated stage runs on the /2 clock, so one CML
+       stage precedes the converter.
+     - gate bench, row runt: 43.65 % at typ, 41.70 % at slow, 43.61 % at fast. @FL4X@
+   * - FL-5
+     - Varactors with source, drain and n-well on vctrl reach accumulation, so the gain falls
+       to zero near 0.4 V and reaches -218 MHz/V at 0.9 V at slow.
+     - Loop gain spread
+     - Inversion-mode sg13_lv_pmos varactors with the n-well on vdd, source and drain on
+       vctrl and the gate coupled to the tank through cap_cmim. The gate bias comes through
+       rppd. Each side has a wide-swing and a narrow-swing group whose sum is flat at
+       mid-window, because a single group's transition sits about 0.6 V above its gate bias
+       with the tank swing included.
+     - vco bench (13 points over the window, band 32): -102.0, -104.8 and -99.8 MHz/V at
+       mid-window at typ, slow and fast, within 1.13 to 1 inside 0.12 V of mid-window (rows
+       kvco_near_mid_flat, kvco_near_mid_steep). The least gain over the window is 0.61,
+       0.49 and 0.58 of the mid-window value (row kvco_window, pending at slow). vco_bands
+       holds osc_low, osc_high and osc_overlap at every corner.
+   * - FL-6
+     - The pump's net charge at zero phase error reached +18.6 and -29 fC at the window ends
+       at slow against about 13.7 fC of trim reach, and the bench printed only DC mismatch.
+     - frac_spur, ref_spur
+     - The drain-switch gates were driven straight from loaded NOR and NAND gates and reached
+       only about 1 V within the overlap at slow. Each switch gate now has its own
+       two-inverter buffer. The trim fit fails when its result clamps.
+     - cp_charge bench (PFD, pump, amplifier, bias and filter on transistors, charge at trim
+       0, 8 and 15 at three voltages), row zero_charge (charge at most half the trim reach):
+       largest ratio @FL6R@. The unused DAC bits were left on the common node, because taking
+       them off moved the charge by only 1.3 fC at slow.
+   * - FL-7
+     - The PFD's overlap pulse was 181, 248 and 349 ps at fast, typ and slow.
+     - Pump noise and charge errors
+     - The reset is a NOR of the two state nodes that drives the clear devices through rhigh,
+       so three gate delays remain in the loop and the rest of the overlap is an RC whose
+       spread stays within about 10 %.
+     - pfd bench, row pfd_overlap (120 to 180 ps): 163.4, 176.3 and 140.3 ps at typ, slow and
+       fast. The resistor is held long because the pump's zero-phase charge at slow rises
+       steeply below about 170 ps of overlap.
+   * - FL-8
+     - The amplifier had 42 to 46 deg of phase margin at fast and was sized for 920 uA while
+       code 31 gives 1084 uA there.
+     - Pump idle-node error
+     - The amp bench loads the idle node with pump code 31. The idle capacitor went from 2.5
+       to 2.1 pF and sits behind a 210 Ohm rppd zero.
+     - amp bench, rows amp_phase_margin (at least 55 deg), amp_gain (at least 20 dB) and the
+       locked amp_gbw: margin at least 70.4, 76.3 and 61.6 deg, gain-bandwidth at least 261,
+       138 and 424 MHz at typ, slow and fast. The planted fault cp-idle-zero-bypassed fails
+       amp_phase_margin.
+   * - FL-9
+     - The filter's isolation switch in series with the pump reached 1.09 kOhm at ss, -40 C,
+       0.6 V.
+     - Pump compliance
+     - Isolation by the pump alone (drain switches in tri-state, sources parked) leaked 7.3 to
+       46 nA at 125 C, so the filter keeps its switch, and the switch is judged at the lock
+       point inside the charge bench.
+     - cp_charge runs with the filter and its switch at every voltage and corner. Row
+       standby_leak (at most 4 nA at 125 C): 2.38, 1.95 and 3.25 nA.
+   * - FL-10
+     - Fits, interpolations and the preset arithmetic were awk in the scripts, with no tests.
+     - Unchecked figures
+     - Every fit, interpolation and preset is C++ (dpc_fit for the block fits, dpc_measure
+       for counts, trajectories and the preset).
+     - make test (test_fit, test_measure): known answers, reversed pump and swapped DTC
+       edges, unequal worst cases in both orders, garbled and missing inputs, a trim fit that
+       clamps.
+   * - FL-11
+     - Fits ran at a 2.0 ps step while the deck averages 2.4 ps, which explains most of the
+       347 ppm that the preset cancelled.
+     - lock_sign, model_agreement
+     - The oscillator fit runs from park with its real loads (MMD dividing by 30, gate into
+       200 fF) at the whole deck's step. The 64-band table is corrected to zero step by the
+       trapezoidal phase law and shifted onto the real-load run.
+     - model bench prints chain_freq_raw_hz and the band fit spread (80 to 89 ppm). @FL11@
+   * - FL-12
+     - mmd.sp held 37 transistors of its own, so a parent carried devices no cell listed.
+     - Cell list
+     - The restart synchroniser and output retimer moved to the leaf mmd_retime; mmd.sp holds
+       instances only.
+     - The cell list of every bench that uses the MMD names mmd_retime.
+   * - FL-13
+     - Multi-finger devices carried W times 0.29 um of junction area.
+     - Tank capacitance
+     - Every ng > 1 device carries shared-diffusion areas: 0.34 um outer and 0.38 um inner
+       diffusions, the inner ones shared between fingers.
+     - Read in every block file (for example a 40-finger oscillator device has as = 31.6 pm2
+       and ad = 30.4 pm2).
+   * - FL-14
+     - A count interval by interval between reference edges fails a correct loop, and a dead
+       pump preset within 50 ppm drifts only 4 ps in 80 ns.
+     - Lock proof
+     - Ten-cycle count against the commanded sum within one cycle, exact count per fb
+       interval, and lock judged on the trajectory (FL-17).
+     - As FL-1.
+   * - FL-15
+     - A transmission gate is worst at mid-window at ss and -40 C (3.7 kOhm for 10/20 um).
+     - Pump compliance
+     - As FL-9.
+     - cp_charge at the crossings (doc/crossings.md).
+   * - FL-16
+     - A tail-less first cell driven DC-coupled from the /2 draws a current set by vdd and
+       process and may free-run when parked.
+     - Slow corner, standby
+     - @FL16@
+     - @FL16COV@
+   * - FL-17
+     - An open-loop control run would double loop_tran and CI's CPU.
+     - CI time
+     - No control run. +1 only when the error ten cycles after the step is below the step by
+       at least half the correction the fitted linear loop predicts.
+     - As FL-2.
+   * - FL-18
+     - Overlap, zero-phase charge and amplifier margin would be judged on schematics only.
+     - Layout
+     - Those rows go into the drawn configuration with the layout of the PFD, pump and
+       amplifier.
+     - Not built yet; the drawn configuration comes with the layout.

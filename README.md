@@ -13,52 +13,43 @@ The binding requirements are in the specification's list of binding rows, and th
 
 ## Status
 
-Every analog block exists as hand-written SPICE on the kit's devices, and the loop closes on transistors at the typical corner. The logic so far is the modulator alone. The sequencer, band search, LMS, watchdog, the loop model, the OpenROAD flow, the drawn layouts and the planted faults are not built yet, and each of them stands in `signoff/pending` with its reason.
+Every analog block is hand-written SPICE on the kit's devices, and the IP's top level (`circuits/datapathclock.sp`) holds instances only. The logic is complete (sequencer, band search, pump table, LMS with the one-shot sink trim, watchdog, synchronisers and modulator under `dpc_logic`), and an event-driven loop model in C++ runs it through Verilator. The model's parameters are fitted from block simulations at each corner in the same run. The OpenROAD flow, the drawn PFD, pump and amplifier, the reference spur, the jitter estimate and the datasheet are not built yet, and each stands in `signoff/pending` with every figure not yet met.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/datapathclock.toml` on schematic netlists with estimated wire loads; no block is drawn yet. Each row names the bench that made it. The loop model does not exist yet, so no figure here is from the model, and jitter and spurs are not estimated yet.
-
-| Figure | Limit | typ | slow | fast | Bench |
-| --- | --- | --- | --- | --- | --- |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 5.2 ps | not run, the MMD does not divide | 14.8 ps | loop_settle |
-| output cycle count error over ten reference cycles | 0 | 0 | not run, the MMD does not divide | 0 | loop_tran |
-| correction sign against a 100 ps phase step | +1 | +1 | not run | +1 | loop_tran |
-| power of the IP in lock (logic in d_cosim not included) | at most 90 mW | 21.5 mW | not run | 28.5 mW | loop_tran |
-| open-loop frequency error cancelled by the vctrl preset | | -347 ppm | not run | -91 ppm | loop_tran |
-| error amplifier gain-bandwidth, lowest of 0.3, 0.6 and 0.9 V | at least 125 MHz | 248 MHz | 146 MHz | 378 MHz | amp |
-| DTC range, code 0 to 127 | at least 300 ps | 428 ps | 597 ps | 324 ps | dtc |
-| DTC edge error with the code changed inside | within 2 ps | -0.06 ps | 0.13 ps | -0.05 ps | dtc |
-| MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | no division | 0 | mmd |
-| fb high time | at least 3 ns | 4.01 ns | no division | 4.01 ns | mmd |
-| shortest output phase through enable, reset and supply ramp | at least 40 % | 45.7 % | 0 % (no output) | 46.2 % | gate |
-| pump bias settling after park | at most 0.5 us | 0.20 us | 0.25 us | 0.16 us | cp |
-| BBPD threshold against the PFD balance point | within 5 ps | -0.13 ps | 0.60 ps | -0.13 ps | bbpd |
-| BBPD decision after the reference rising edge | at least 4 ns | 4.25 ns | 4.34 ns | 4.18 ns | bbpd |
-
-Oscillator range and band overlap, bandwidth and phase margin, jitter, the reference and fractional spurs, wake and the model's agreement have no bench yet and stand in the pending list.
+@RESULTS@
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine image. `signoff run signoff/datapathclock.toml` runs every bench at the typical, slow and fast corners and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and the IHP SG13G2 kit under `$PDK_ROOT`, all on the machine image.
+The project needs `signoff`, the sign-off command installed on the machine image. `signoff run signoff/datapathclock.toml` runs every bench at the typical, slow and fast corners and holds each figure to the locked limits and the project's own rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints. It also needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator, g++ and the IHP SG13G2 kit under `$PDK_ROOT`, all on the machine image.
 
-On a fresh machine, these two commands do all the set-up and run the main job (the typical-corner lock) and the tests:
+On a fresh machine, these two commands do all the set-up and run the main job and the tests:
 
 ```
 make setup typ
 make setup test
 ```
 
+The main job (`make typ`) runs the loop model's cold start on the default channel (N = 30.125) at the typical corner from the fitted parameters in `tests/cases/model/typ.params` and prints the band, the pump code, the lock time, the bandwidth and the phase margin, in well under a minute. `make lock` runs the two transistor loop benches at the typical corner, which takes about an hour.
+
 CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+
+## Loop model
+
+The model (`model/loop_model.cpp`) advances the loop from event to event: reference edges, the oscillator's phase reaching the next divider edge, the DTC delay of each feedback edge from the full 128-code table, the PFD's up and down pulses with their overlap, and the pump's charge with its mismatch, zero-phase charge and leakage. Between events the filter's state is updated exactly. The sampler decides with its fitted offset, and the Verilated `dpc_logic` is clocked on every reference and feedback edge, so cold start, calibration, standby, wake and reference loss run through the real logic.
+
+The `model` bench fits every parameter at the corner (`benches/loop/fits.sh`, arithmetic in `dpc_fit`): all 64 bands over the window, corrected to zero time step and shifted onto a run of the oscillator with its real /2, MMD and gate loads, the MMD's retimer delay and fb high time, every DTC code, the pump's currents, gain, overlap, zero-phase charge and trim step, the filter, the standby leakage, the bias turn-on and the sampler offset. It then cold-starts the model through the logic on the lowest, middle and highest channel and prints bandwidth, phase margin and lock-point vctrl for each, the fractional spur at 1/64 off integer after LMS, the trim code changes after calibration and the settling time of a wake after 100 us of standby.
+
+The pump table (`rtl/dpc_pump_table.sv`) is generated by `model/pump_table_gen.cpp` from the fitted parameter files (`make pump-table`), so each band's code centres the loop gain over the corners.
 
 ## Loop benches
 
-Both loop benches are command benches that first measure the blocks they rely on at the corner. The oscillator with its coil and divide-by-2, run at two bands, gives the band that reaches the channel near 0.65 V and then that band's output frequency at three control voltages, the DTC gives its step at three codes, and the pump gives its net charge at zero phase error at two sink-trim codes. The trim code that nulls that charge stands in for the one-shot sink trim until `dpc_lms` exists, because both end at the code where the pump's own offset is cancelled. The DTC gain is the output period over the measured step, held fixed until LMS exists.
+Both loop benches instantiate the top level and first run the same block fits as the model bench, then a chain run of the oscillator with its real loads at the whole deck's 2.7 ps step for the vctrl preset.
 
 | Bench | Run | Figures |
 | --- | --- | --- |
-| `loop_settle` | Behavioural oscillator with divide-by-2 (a d_osc phase integrator on the fitted frequency table) and behavioural MMD (Icarus, with the retimer delay and high time measured on the transistor MMD), every other loop block on transistors, the modulator in d_cosim. A three-cycle run with the pump in tri-state gives the feedback edge times; the loop then starts 200 ps from lock and runs 1.6 us. | `phase_error_ps`, the largest error over the last 20 reference cycles |
-| `loop_tran` | Every block on transistors and the modulator in d_cosim. A three-cycle open-loop run of the same deck with the pump in tri-state measures the deck's own frequency error, which the vctrl preset cancels. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles over the first ten reference cycles against the modulator's logged ratios), `correction_sign`, `power_mw`, `preset_freq_error_ppm` |
+| `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock and stops once it has settled and shown 20 settled cycles. | `phase_error_ps`, the largest error over the last 20 reference cycles |
+| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
 
 The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 reference cycles after the step rather than 25. The throughput note (`doc/throughput.md`) gives the time points, CPU minutes and CI wall time.
 
@@ -66,20 +57,24 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 
 | Change | Reason |
 | --- | --- |
-| fb stays high for at least 3 ns (16 input cycles, 4.0 ns at typ) | the logic needs that long at the slow corner to settle the DTC code before the DTC register loads on the falling edge of the delayed fb |
+| fb stays high for at least 3 ns (16 input cycles) | the logic needs that long at the slow corner to settle the DTC code before the DTC register loads on the falling edge of the delayed fb |
 | the gate has a second reset, `por`, and `rst` clears only the first synchroniser latch | an asynchronous clear of a running gate cuts an output pulse short; only power-up may force the output low directly |
 | refdiv4 has three flip-flops | a toggle every four reference periods is a divide-by-8, which two flip-flops cannot make, and the watchdog's six-cycle threshold assumes edges four periods apart |
-| the loop benches choose the band at the corner and lock near 0.65 V | the oscillator's gain is curved (slightly positive near 0.3 V, near -200 MHz/V at 0.9 V), so a lock point near mid-window on the steep side keeps the loop gain well defined; a flatter curve needs the varactor gates biased through kit capacitors, a change to the architecture |
-| `loop_tran` runs 12 reference cycles after the step, not 25 | the whole deck has 846 transistors and runs at about 25 time points a second, so 25 cycles would take close to an hour a corner (see the throughput note) |
+| `loop_tran` runs 12 reference cycles after the step, not 25 | 25 cycles would take close to an hour a corner (see the throughput note) |
+| a coarse LMS pass runs before the one-shot trim, then LMS again | with the DTC gain at its reset value the residue sawtooth leaves a mean phase offset far beyond the trim's reach, so the trim walks to its end and calibration fails at slow |
+| the band search counts the last bit and the k + 1 candidate over 2048 periods, and an exact tie keeps k + 1 | with a 1024-period count, one count is about 3.6 MHz at the output against a band step near 9 MHz, so the lock point could land 0.18 V from mid-window; the search now takes about 78 us |
+| the filter keeps its isolation switch | isolating it with the pump's drain switches alone leaked 7 to 46 nA at 125 C against 4 nA; the switch is judged at the lock point inside the charge bench |
+| the watchdog allows 10 fb cycles for the first toggle edge after park or restart, then 6 | a wake that starts just after a toggle edge could otherwise raise ref_lost on a healthy reference |
 
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
-| `circuits/` | one block a file, SPICE subcircuits; `circuits/behavioural/` holds the behavioural oscillator and MMD used by `loop_settle` only |
-| `rtl/` | SystemVerilog logic |
-| `model/` | C++ measurement code and its tests |
-| `benches/` | ngspice decks, the loop bench scripts and their d_cosim wrappers |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table, failure notes |
-| `tests/` | test inputs written here (`cases/`) |
+| `circuits/` | one block a file, SPICE subcircuits, and the top level `datapathclock.sp`; `circuits/behavioural/` holds the stand-ins used by `loop_settle` only |
+| `rtl/` | SystemVerilog logic, top `dpc_logic` |
+| `model/` | C++ loop model, block fits and measurement code, with their tests |
+| `benches/` | ngspice decks, the loop and model bench scripts, the logic bench and their d_cosim wrappers |
+| `mk/` | make rules of the model, fits, logic and loop benches, included by the Makefile |
+| `signoff/` | the sign-off configuration, the copies of the locked limits and the pending list |
+| `doc/` | design review table, crossings, throughput, failure notes |
+| `tests/` | test inputs written here (`cases/`) and planted faults (`faults/`) |
