@@ -25,16 +25,19 @@ Architecture review
      - Blocks cold start
      - Counter clocked by fb, window opened and closed by ref through a two-flop synchroniser,
        count read after it freezes.
-     - Not run yet. The logic bench (dpc_band_search in the model) will run cold starts at
-       both ends and the middle of the range at every corner.
+     - logic bench (dpc_logic around the loop model, row logic_bench): cold starts at 29.28,
+       30.00 and 30.72 with the typical, slow and fast parameter files reach the nearest band.
+       The model bench cold-starts the same three channels at each corner from fresh fits.
    * - DR-2
      - Keeping the highest code above target leaves the lock point up to 0.23 V from
        mid-window, and the loop-gain spread then exceeds what the bandwidth rows allow.
      - Bandwidth at band-edge channels
      - Count code k+1 as well and keep the nearer code, lock point within 0.12 V of
        mid-window.
-     - Not run yet. The model will print bandwidth, phase margin and lock-point vctrl for
-       every channel at every corner.
+     - The last bit and the k + 1 candidate are counted over 2048 periods, and an exact tie
+       keeps k + 1. In the model at typ the three channels lock 0.080, 0.036 and 0.072 V below
+       mid-window (before the change 0.179 V above at 29.28), and the model bench prints
+       bandwidth, phase margin and lock-point vctrl for each channel at every corner.
    * - DR-3
      - A static CMOS synchroniser and gating latch at 3.84 GHz has no resolution time at the
        slow corner and passes a 38 % high phase.
@@ -56,20 +59,24 @@ Architecture review
      - Breaks calibration failure
      - Immediate rejection of bad integer parts and N above 30.72, end-band test at half a
        span less the count error, closed-loop frequency check before release.
-     - Not run yet. The logic bench will run words just outside the bank at both ends, an
-       invalid integer and a word above 30.72.
+     - logic bench: bank edges at both ends, integer parts 28 and 31 and 30.72 plus one LSB
+       each end in cal_fail with the gate never opened.
    * - DR-6
      - A sink-trim loop that runs alongside LMS toggles between two codes forever and adds a
        spur near -32 dBc.
      - frac_spur, jitter
      - Trim runs once between lock and LMS and freezes at its first sign reversal.
-     - Not run yet. The model will check the trim code over 65536 cycles.
+     - logic bench (trim frozen after its first reversal, cal_fail when trim ends without
+       one) and the model bench's row trim_frozen (trim code changes over 65536 cycles after
+       ready). A coarse LMS pass now runs before the trim, because at slow the uncorrected
+       residue sawtooth drove the trim to its end.
    * - DR-7
      - Near an integer the loop tracks the residue ramp and hides the gain error, so LMS
        crawls and the held error shows as a spur.
      - Spurs on near-integer channels
      - LMS runs on the word 1/64 further from the integer, and the gain is then held.
-     - Not run yet. The logic bench and the model will run a channel 1/1024 off integer.
+     - logic bench: at 1/1024 off integer LMS runs on the shifted word and the gain ends
+       within one LSB of ideal and is then held. The model bench prints frac_spur_near_dbc.
    * - DR-8
      - A DTC code that changes while an edge is inside the DTC moves that edge by 27 to
        53 ps once per residue wrap.
@@ -85,8 +92,9 @@ Architecture review
      - BBPD decision retimed on the falling edge of ref inside the block, captured one fb
        cycle late and paired with the residue delayed alike.
      - bbpd bench, project row bbpd_retime (the decision changes at least 4 ns after the
-       reference rises) at every corner in CI. The pairing in dpc_lms has not run yet; the
-       logic bench will check it.
+       reference rises) at every corner in CI. The logic bench checks the pairing with the DTC
+       step scaled by 1.4 and 0.76 (gain within 0.2 % of ideal), and the planted fault that
+       pairs the decision with the current residue fails it.
    * - DR-10
      - An 80 ns whole-deck step shows only the proportional slope, and the plan's CPU total
        overran the CI aim.
@@ -109,7 +117,9 @@ Architecture review
        periods.
      - Breaks the eight-period rule
      - Threshold of six fb cycles.
-     - Not run yet. The logic bench will stop the reference at every phase of the toggle.
+     - logic bench: the reference stopped at each of the four toggle phases is flagged 8.03,
+       7.02, 6.01 and 5.01 periods after the last reference edge, with the pump in tri-state
+       and the gate closed at once.
 
 Second review
 -------------
@@ -138,15 +148,17 @@ Second review
      - rst clears only the synchroniser, so a running gate closes through its gating latch,
        and parking waits until it has closed. Only por, at power-up, forces the output low
        directly.
-     - gate bench, reset asserted across the clock phase. The wait before parking belongs to
-       dpc_sequencer, not built yet.
+     - gate bench, reset asserted across the clock phase. dpc_sequencer parks only after the
+       gate has been closed for eight reference periods, checked by the logic bench's twenty
+       standby cases.
    * - R2-3
      - Wake reconnects the pump 0.51 us after unpark, but a parked pump bias may need far
        longer to settle, so the loop closes with the wrong pump current.
      - wake
      - The pump bias must settle within 0.5 us of unpark at every corner.
-     - cp bench, project row bias_settle (at most 0.5 us) at every corner in CI. The model's
-       wake run will include the measured turn-on once the model exists.
+     - cp bench, project row bias_settle (at most 0.5 us) at every corner in CI. The model
+       bench fits the turn-on at each corner (0.197, 0.249 and 0.157 us) and its wake run uses
+       it with the corner's standby leakage.
    * - R2-4
      - Four bits of 1 % sink trim cover only about 12 ps, so a sampler offset of tens of ps
        against the PFD leaves nearly every decision of one sign and LMS stalls unnoticed.
@@ -154,14 +166,17 @@ Second review
      - Sampler input delays matched to the PFD, its offset measured at every corner and
        fitted into the model, and calibration fails when trim ends without a sign reversal.
      - bbpd bench, project row bbpd_offset (within 5 ps) at every corner in CI. The model
-       fit and the calibration check belong to the model and dpc_lms, not built yet.
+       bench fits the offset at each corner, and the logic bench ends in cal_fail when the
+       trim ends without a sign reversal.
    * - R2-5
      - Parking stops fb and freezes the watchdog count, so a wake that starts just after a
        toggle edge can count six cycles and raise ref_lost on a healthy reference.
      - Spurious relock during wake
      - The watchdog is held cleared while parked and counts afresh once fb runs.
-     - Not run yet. The logic bench will wake after eight consecutive standby lengths one
-       reference period apart.
+     - logic bench: four park phases times eight standby lengths one reference period apart,
+       with no false reference loss. Held cleared while parked and in restart, with a
+       ten-cycle allowance for the first toggle edge, because without it 4 of the 32 wakes
+       raised ref_lost.
 
 Review of the first closed loop
 -------------------------------
@@ -185,19 +200,34 @@ are schematic, from the benches named.
      - The count of output cycles between fb edges comes from the same /2 output, so it reads 0
        with the pump in tri-state.
      - Lock proof
-     - @FL1@
-     - @FL1COV@
+     - The count is the output cycles between reference edges k and k + 10 against the
+       commanded sum of ratios, within the one cycle that the accumulator residues and the
+       clock phases at the two ends allow. A second count holds every fb interval to its
+       commanded ratio exactly.
+     - Measurement tests (dpc_measure count): an oscillator 0.5 % off and a divider off
+       by one or two cycles fail, and a correct loop at N = 29.28 with 200 ps of delay passes
+       from every start edge. loop_tran prints count_error, count_ref_error and
+       count_fb_error.
    * - FL-2
      - Any vctrl drift of the right sign gave +1, so open-loop drift passed.
      - Lock proof
-     - @FL2@
-     - @FL2COV@
+     - +1 only when the error ten reference cycles after the step has fallen by at least
+       half of what the fitted model predicts from the same starting error, at the deck's own
+       lock point.
+     - Measurement tests (dpc_measure step) with correct, dead, reversed, one-third and
+       two-thirds trajectories and a negative step. loop_tran prints correction_sign and
+       model_error_pct from the same comparison.
    * - FL-3
      - The MMD's first CML cell (four-high stack on a (vdd - Vgs)/R bias) swings 18 mV at
        ss, 1.14 V, 125 C and never divides. Its converter stays high, so restart never releases.
      - Blocks the slow corner
-     - @FL3@
-     - @FL3COV@
+     - The first cell has no tail, so no path stacks more than three devices. Its latch
+       loads are 0.9 kOhm rppd, and the latch clock comes from a CML buffer through cap_cmim
+       at a DC level set by a replica held at a fixed current density. The converter is a
+       differential pair into a 1:1 mirror, so it trips where the outputs cross.
+     - mmd bench, driven by the real /2: rows mmd_ratio (0 at 29, 30 and 31 at 4.03 GHz)
+       and fb_high (3.90, 4.44 and 4.02 ns at typ, slow and fast). The bench prints the
+       highest dividing frequency, 4.5 GHz at slow (f_max_ghz). The crossings have not run.
    * - FL-4
      - The gate's stacked CML stages lose their swing at slow and the output never toggles.
      - runt at slow
@@ -205,7 +235,10 @@ are schematic, from the benches named.
        stacked under the clock pair. Every CML tail mirrors a replica-set bias that holds the
        swing at 0.42 of vdd at every corner. The gated stage runs on the /2 clock, so one CML
        stage precedes the converter.
-     - gate bench, row runt: 43.65 % at typ, 41.70 % at slow, 43.61 % at fast. @FL4X@
+     - gate bench, row runt: 43.65 % at typ, 41.70 % at slow, 43.61 % at fast. At ss_cold and ff_hot it misses (33.9 % and 39.3 %, doc/crossings.md), because
+       the mirror converter and the inverter chain move the output duty; five attempts are in
+       the failure note on the gate's duty at the crossings. With the /2 strengthened for the
+       MMD (FL-16) the slow corner falls to 31.3 %, so runt stays pending at slow.
    * - FL-5
      - Varactors with source, drain and n-well on vctrl reach accumulation, so the gain falls
        to zero near 0.4 V and reaches -218 MHz/V at 0.9 V at slow.
@@ -229,7 +262,7 @@ are schematic, from the benches named.
        two-inverter buffer. The trim fit fails when its result clamps.
      - cp_charge bench (PFD, pump, amplifier, bias and filter on transistors, charge at trim
        0, 8 and 15 at three voltages), row zero_charge (charge at most half the trim reach):
-       largest ratio @FL6R@. The unused DAC bits were left on the common node, because taking
+       largest ratio 0.55 at typ, 0.68 at slow and 0.69 at fast. The unused DAC bits were left on the common node, because taking
        them off moved the charge by only 1.3 fC at slow.
    * - FL-7
      - The PFD's overlap pulse was 181, 248 and 349 ps at fast, typ and slow.
@@ -274,7 +307,9 @@ are schematic, from the benches named.
      - The oscillator fit runs from park with its real loads (MMD dividing by 30, gate into
        200 fF) at the whole deck's step. The 64-band table is corrected to zero step by the
        trapezoidal phase law and shifted onto the real-load run.
-     - model bench prints chain_freq_raw_hz and the band fit spread (80 to 89 ppm). @FL11@
+     - model bench prints chain_freq_raw_hz and the band fit spread (80 to 89 ppm). loop_tran prints fit_deck_ppm and retunes vctrl only beyond 50 ppm. At typ the
+       deck still ran 993 ppm slower than the chain fit, so the open-loop run stays, and the
+       model's step is taken at the deck's own lock point.
    * - FL-12
      - mmd.sp held 37 transistors of its own, so a parent carried devices no cell listed.
      - Cell list
@@ -304,8 +339,14 @@ are schematic, from the benches named.
      - A tail-less first cell driven DC-coupled from the /2 draws a current set by vdd and
        process and may free-run when parked.
      - Slow corner, standby
-     - @FL16@
-     - @FL16COV@
+     - The clock level of the first cell and its buffer's tail come from the replica, and
+       park cuts the replica, its amplifier and the reference, holds the converter output high
+       and gates fb low. The /2's data and latch pairs were widened and its clock reference
+       raised, so it swings 0.35 V at slow into the MMD and the gate.
+     - mmd bench, row mmd_park (no fb edge in park with the /2 running): 0 at every corner,
+       park current 1.1 to 2.7 uA. div2 bench with the real MMD and gate as its load, rows
+       div2_real_load and div2_swing. Showing mmd_park fail on a copy with park unwired has
+       not run.
    * - FL-17
      - An open-loop control run would double loop_tran and CI's CPU.
      - CI time

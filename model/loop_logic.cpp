@@ -27,25 +27,7 @@ public:
         top_->tog = inputs.tog;
         top_->eval();
 
-        LogicOutputs outputs;
-        outputs.band = top_->band;
-        outputs.icp = top_->icp;
-        outputs.trim = top_->trim;
-        outputs.ratio_sel = top_->ratio_sel;
-        outputs.dtc_code = top_->dtc_code;
-        outputs.park = top_->park;
-        outputs.cp_hiz = top_->cp_hiz;
-        outputs.iso = top_->iso;
-        outputs.preset = top_->preset;
-        outputs.mmd_restart = top_->mmd_restart;
-        outputs.refdiv_rst = top_->refdiv_rst;
-        outputs.gate_en = top_->gate_en;
-        outputs.gate_rst = top_->gate_rst;
-        outputs.locked = top_->locked;
-        outputs.cal_fail = top_->cal_fail;
-        outputs.ref_lost = top_->ref_lost;
-        outputs.ready = top_->ready;
-        return outputs;
+        return read_outputs(*top_);
     }
 
 private:

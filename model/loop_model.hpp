@@ -42,6 +42,31 @@ struct LogicOutputs {
     bool ready = false;
 };
 
+// outputs of a Verilated dpc_logic, whichever build it comes from
+template <class Top>
+LogicOutputs read_outputs(const Top& top)
+{
+    LogicOutputs outputs;
+    outputs.band = top.band;
+    outputs.icp = top.icp;
+    outputs.trim = top.trim;
+    outputs.ratio_sel = top.ratio_sel;
+    outputs.dtc_code = top.dtc_code;
+    outputs.park = top.park;
+    outputs.cp_hiz = top.cp_hiz;
+    outputs.iso = top.iso;
+    outputs.preset = top.preset;
+    outputs.mmd_restart = top.mmd_restart;
+    outputs.refdiv_rst = top.refdiv_rst;
+    outputs.gate_en = top.gate_en;
+    outputs.gate_rst = top.gate_rst;
+    outputs.locked = top.locked;
+    outputs.cal_fail = top.cal_fail;
+    outputs.ref_lost = top.ref_lost;
+    outputs.ready = top.ready;
+    return outputs;
+}
+
 // one evaluation of the logic after its inputs changed
 class Logic {
 public:
