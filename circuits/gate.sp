@@ -80,8 +80,8 @@ xm_slave2_tail slave2_tail bias vss vss sg13_lv_nmos w=8u l=0.26u ng=1 as=2.32p 
 xm_slave2_clear_por slave2_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as master1
 
 * gating latch, transparent while the clock is low
-xr_gating_p vdd gating_p vss rppd w=1u l=3.5u $ 910 ohm for eight units gives 0.65 V, so the steal device turns off early in the swing
-xr_gating_n vdd gating_n vss rppd w=1u l=3.5u $ matches gating_p
+xr_gating_p vdd gating_p vss rppd w=1u l=4.2u $ 1.1k for eight units gives 0.8 V, so the open gate leaves the steal device off
+xr_gating_n vdd gating_n vss rppd w=1u l=4.2u $ matches gating_p
 xm_gating_track_p gating_n slave2_p gating_track vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ low vgs at eight units
 xm_gating_track_n gating_p slave2_n gating_track vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ matches track_p
 xm_gating_hold_p gating_n gating_p gating_hold vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ as track_p
@@ -93,12 +93,13 @@ xm_gating_clear_por gating_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p
 
 * gated clock
 * the steal device shares the tail with the clock pair, so a closed gate puts the tail current into gated_p exactly as a low clock does
+* the steal device is kept no wider than a clock device because the divider's low clock level puts gated_tail near 0.2 V at slow, and a wider one still conducts from its open gate level and shortens the first pulse
 xr_gated_p vdd gated_p vss rppd w=1u l=2.53u $ 660 ohm for eight units
 xr_gated_n vdd gated_n vss rppd w=1u l=2.53u $ matches gated_p
 xm_gated_clock_p gated_n ckp gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ steered fully by 0.3 V of divider swing
 xm_gated_clock_n gated_p ckn gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches clock_p
-xm_gated_steal gated_p gating_n gated_tail vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ twice a clock device, and its gate sits above the clock high level when closed
-xm_gated_dummy gated_n vss vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ balances the steal drain load
+xm_gated_steal gated_p gating_n gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ as a clock device, and its gate sits above the clock high level when closed
+xm_gated_dummy gated_n vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ balances the steal drain load
 xm_gated_tail gated_tail bias vss vss sg13_lv_nmos w=32u l=0.26u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ eight units
 
 * cml to cmos
@@ -106,7 +107,7 @@ xm_convert_in_p convert_mirror gated_p convert_tail vss sg13_lv_nmos w=12u l=0.1
 xm_convert_in_n convert gated_n convert_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches in_p
 xm_convert_mirror convert_mirror convert_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ diode
 xm_convert_out convert convert_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ unity mirror
-xm_convert_tail convert_tail bias vss vss sg13_lv_nmos w=24u l=0.26u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u $ six units
+xm_convert_tail convert_tail bias vss vss sg13_lv_nmos w=26u l=0.26u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u $ six and a half units, trimmed against the high phase stretch of the output chain
 
 * output chain
 * por pulls convert low and the chain holds out low from there, so no gate in the fast path carries a series stack

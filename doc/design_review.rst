@@ -235,10 +235,12 @@ are schematic, from the benches named.
        stacked under the clock pair. Every CML tail mirrors a replica-set bias that holds the
        swing at 0.42 of vdd at every corner. The gated stage runs on the /2 clock, so one CML
        stage precedes the converter.
-     - gate bench, row runt: 43.65 % at typ, 41.70 % at slow, 43.61 % at fast. At ss_cold and ff_hot it misses (33.9 % and 39.3 %, doc/crossings.md), because
+     - gate bench, row runt. At ss_cold and ff_hot it misses (33.9 % and 39.3 %, doc/crossings.md), because
        the mirror converter and the inverter chain move the output duty; five attempts are in
-       the failure note on the gate's duty at the crossings. With the /2 strengthened for the
-       MMD (FL-16) the slow corner falls to 31.3 %, so runt stays pending at slow.
+       the failure note on the gate's duty at the crossings. When the /2 was strengthened for
+       the MMD (FL-16), its lower common mode left the steal device conducting and runt fell
+       to 31.3 % at slow. The gating latch swing was raised and the steal device narrowed,
+       which gives 43.8, 41.0 and 43.9 % at typ, slow and fast.
    * - FL-5
      - Varactors with source, drain and n-well on vctrl reach accumulation, so the gain falls
        to zero near 0.4 V and reaches -218 MHz/V at 0.9 V at slow.

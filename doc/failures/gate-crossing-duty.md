@@ -44,3 +44,49 @@ A keep-alive current of one unit in each diode node did not shorten the first-pu
 ## Remaining work
 
 The averaging converter fixes the steady duty, so the first pulse after opening is the remaining limit. It needs the closed gate to leave convert, convert_b and both diode nodes where a running gate leaves them, for example by keeping the converters switching from the ungated clock while the gate is closed and gating at buffer1 instead. The gate also draws 8.74 mW at typ against its 7 mW budget, and the second converter adds about 0.7 mW, so a fix along these lines has to take current out of the synchroniser latches and the clock buffer.
+
+## Runt at slow with the strengthened divide-by-2
+
+After the divide-by-2 was strengthened for the MMD loads (16 um pairs, 240 uA clock reference), the gate testbench gave a runt of 31.28 % at slow (ss, 1.14 V, 125 C), against 41.70 % with the old divide-by-2 and 42.68 % at typ.
+
+The divider now swings ckp from 0.61 to 1.06 V at slow (0.75 to 1.06 V before), and its common mode is about 0.83 V. The gated tail therefore sits at 0.19 to 0.25 V. The gating latch left gating_n at 0.43 to 0.53 V when open, so the 24 um steal device still conducted into gated_p after the gate opened, most of all during the first pulse while gating_n was still falling. The first converter pulse was 128 ps wide against 135 ps in steady operation. The inverter chain then shortened it by 10 to 18 ps a stage, because every chain node starts that pulse from the rail: 119, 109 and 91 ps at buffer1 to buffer3 and 84 ps (31.8 %) at out.
+
+With the old divide-by-2 the same first pulse was swallowed in the chain (51 ps at buffer3, no output edge), and the first output pulse came one period later at 41.2 %. The earlier pass therefore depended on a pulse being dropped, and any change that makes the first converter pulse slightly larger brings the runt back.
+
+The fix removes the steal leakage and then trims the high phase stretch of the chain with the converter tail:
+
+| Device | Before | After |
+|---|---|---|
+| Gating latch loads (rppd) | l=3.5u, 0.65 V swing | l=4.2u, 0.8 V swing |
+| Steal device and its dummy | 24 um, ng=4 | 12 um, ng=2 |
+| Converter tail | 24 um, six units | 26 um, six and a half units |
+
+Steady duty and first pulse below come from a short run of the divider and gate at slow with the enable held high. Runt figures come from the full gate testbench.
+
+| Change at slow | Steady duty | First pulse | Runt |
+|---|---|---|---|
+| Present design, old divide-by-2 | 52.8 % | 41.2 % | 41.70 % |
+| Present design, strong divide-by-2 | 59.9 % | 31.8 % | 31.28 % |
+| Converter tail 7 units | 53.4 % | 29.5 % | |
+| Converter tail 8 units | 49.2 % | 26.1 % | |
+| Gating loads l=3.9u | 60.1 % | 34.9 % | |
+| Gating loads l=4.2u | 60.2 % | 36.1 % | |
+| Steal 12 um, dummy 24 um | 62.6 % | 42.7 % | |
+| Steal and dummy 12 um, gating loads l=4.2u | 60.3 % | 42.5 % | |
+| The same, converter tail 8 units | 49.9 % | 38.0 % | |
+| The same, converter tail 7 units | 53.9 % | 40.3 % | |
+| The same, converter tail 7 units, gating loads l=4.6u | 53.9 % | 40.4 % | |
+| The same, converter tail 6.5 units (kept) | 56.7 % | 41.4 % | 40.95 % |
+| Two inverters (8/20 um, then the driver) after the converter | 17.4 % | 8.7 % | |
+
+The low phase is the limit on the other side, so a steady duty above 60 % fails as well. A smaller steal device alone raises the first pulse but stretches the steady high phase to 62.6 %, and a stronger converter lowers both. The 6.5 unit tail puts the steady duty near the middle of that window.
+
+| Figure (gate testbench) | typ | slow | fast |
+|---|---|---|---|
+| Runt, before | 42.68 % | 31.28 % | not run |
+| Runt, after | 43.78 % | 40.95 % | 43.92 % |
+| Gate current, before | 7.18 mA | 5.95 mA | not run |
+| Gate current, after | 7.19 mA | 6.00 mA | 8.32 mA |
+| Gate delay, after | 205 ps | 279 ps | 159 ps |
+
+The narrower steal device holds less margin when the gate is closed. At slow the closed gate keeps gated_n 0.23 V above gated_p (0.40 V before), and convert rises to at most 0.12 V (0.06 V before) while buffer1 stays at the supply. At fast the figures are 0.26 V and 0.15 V. The runt margin at slow is under one point, and the crossing corners were not rerun with this change.
