@@ -102,16 +102,16 @@ Architecture review
      - One whole-deck bench a corner over 25 reference cycles, settling cut to 1.6 us,
        whole-deck runs first.
      - loop_tran and loop_settle print their time points and CPU minutes, and the
-       throughput note keeps them with the CI wall time. 25 whole-deck cycles would take
-       about 65 minutes a corner, so loop_tran runs 12.
+       throughput note keeps them with the CI wall time (87 minutes on 8 cores in the last
+       run). 25 whole-deck cycles would take about 65 minutes a corner, so loop_tran runs 12.
    * - DR-11
      - At 2.7 ps steps the trapezoidal rule runs the tank about 1300 ppm slow, so a vctrl
        preset from the oscillator bench drifts 49 ps over ten cycles.
      - lock_sign, model_agreement
      - vctrl preset from a three-cycle open-loop run of the same deck with the pump in
        tri-state.
-     - loop_tran prints the frequency error it cancelled (preset_freq_error_ppm, -347 ppm
-       at typ and -91 ppm at fast).
+     - loop_tran prints the deck's frequency against the chain fit at the same step
+       (fit_deck_ppm, -968 ppm at typ and -659 ppm at fast) and retunes vctrl beyond 50 ppm.
    * - DR-12
      - Twelve fb cycles without a toggle edge detect reference loss after 8 to 14 missing
        periods.
@@ -347,8 +347,8 @@ are schematic, from the benches named.
        raised, so it swings 0.35 V at slow into the MMD and the gate.
      - mmd bench, row mmd_park (no fb edge in park with the /2 running): 0 at every corner,
        park current 1.1 to 2.7 uA. div2 bench with the real MMD and gate as its load, rows
-       div2_real_load and div2_swing. Showing mmd_park fail on a copy with park unwired has
-       not run.
+       div2_real_load and div2_swing. On a copy with park left unwired, the mmd bench
+       at typ gives 2 fb edges in park and 4.67 mA, so the row fails there.
    * - FL-17
      - An open-loop control run would double loop_tran and CI's CPU.
      - CI time

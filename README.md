@@ -17,7 +17,48 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the CI run of `signoff run signoff/datapathclock.toml` on a clean clone, on schematic netlists with estimated wire loads (no block is drawn yet). Each row names its bench, and figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
+
+| Figure | Limit | typ | slow | fast | Bench |
+| --- | --- | --- | --- | --- | --- |
+| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.911 | 6.916 | 6.882 | vco_bands |
+| highest oscillator frequency over 64 bands | at least 7.68 GHz | 8.024 | 8.138 | 7.866 | vco_bands |
+| smallest overlap of adjacent bands | at least 20 % | 53.4 | 44.7 | 60.0 | vco_bands |
+| oscillator gain at mid-window, band 32 | | -102.2 MHz/V | -104.3 MHz/V | -99.6 MHz/V | vco |
+| least gain over the window against mid-window | at least 0.5 | 0.62 | 0.49 | 0.57 | vco |
+| oscillator start-up loop gain | at least 3 at slow | 3.44 | 2.38 | 4.98 | vco |
+| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.92 to 2.97 | not run | 1.69 to 2.55 | model |
+| phase margin, same channels (model) | at least 55 deg | 58.5 to 58.6 | not run | 59.3 to 59.9 | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -46.3 | not run | -45.8 | model |
+| settling 10 ps after 100 us of standby (model) | at most 5 us | 1.98 to 2.02 | not run | 1.57 to 1.58 | model |
+| shortest output phase through gating, loss, reset and supply ramp | at least 40 % | 43.78 | 40.95 | 43.92 | gate |
+| power of the IP in lock | at most 90 mW at typ | 26.9 | | | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 4.9 | not run | 6.3 | loop_settle |
+| output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | not run | 0 | loop_tran |
+| correction sign after a 100 ps step, against the model | +1 | -1 | not run | -1 | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 26.7 | not run | 37.2 | loop_tran |
+| deck frequency against the chain fit at the same step | | -968 ppm | not run | -659 ppm | loop_tran |
+| error amplifier gain-bandwidth, lowest of three voltages | at least 125 MHz | 261 | 138 | 424 | amp |
+| error amplifier phase margin, pump code 31 | at least 55 deg | 70.4 | 76.3 | 61.6 | amp |
+| PFD overlap pulse | 120 to 180 ps | 163.4 | 176.3 | 140.3 | pfd |
+| zero-phase charge over half the trim reach, largest of three voltages | at most 1 | 0.59 | 0.68 | 0.67 | cp_charge |
+| vctrl leakage in standby at 125 C | at most 4 nA | 2.38 | 1.95 | 3.25 | filter_leak |
+| pump bias settling after park | at most 0.5 us | 0.198 | 0.251 | 0.159 | cp |
+| DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc |
+| DTC edge error with the code changed inside | within 2 ps | -0.06 | 0.13 | -0.05 | dtc |
+| MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | 0 | 0 | mmd |
+| fb high time | at least 3 ns | 3.90 | 4.44 | 4.02 | mmd |
+| fb edges while parked | 0 | 0 | 0 | 0 | mmd |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.509 | 0.352 | 0.617 | div2 |
+| /2 current | at most 3.33 mA at typ | 4.30 | 3.20 | 5.44 | div2 |
+| BBPD threshold against the PFD balance point | within 5 ps | -0.13 | 0.60 | -0.13 | bbpd |
+| BBPD decision after the reference rising edge | at least 4 ns | 4.25 | 4.34 | 4.18 | bbpd |
+| logic bench failures (67 cases around the model) | 0 | 0 | | | logic |
+| unknown outputs after reset (Icarus) | 0 | 0 | | | logic |
+
+At slow, the model bench and both loop benches stop in their first fit: in the chain run (oscillator started from park, /2 loaded by the MMD and the gate) the MMD gives one fb edge and stops, although the div2 bench with the same loads divides. Jitter, the reference spur and the flow rows have no bench yet. Every row that is not met stands in `signoff/pending` with its reason.
+
+The main job (`make typ`, model at typ, N = 30.125) gives band 25, pump code 17, lock 153.9 us after enable, bandwidth 2.75 MHz and 59.2 deg of phase margin.
 
 ## Sign-off
 

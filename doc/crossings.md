@@ -30,7 +30,7 @@ Slow transistors are paired with the fast passives and fast transistors with the
 | f_high_ghz (vco_bands) | at least 7.68 GHz | 8.025 | 8.141 | 7.866 | 8.370 | 7.786 (4 bands) |
 | overlap_pct (vco_bands) | at least 20 % | 53.4 | 44.7 | 60.0 | 55.8 | not run |
 
-The PFD figures at ss_cold and ff_hot are from its final reset path. The charge, amplifier and leakage figures at the crossings were taken with the PFD before its last change, and cp_charge at slow with the final PFD gives 0.68. At ff_hot only bands 0, 31, 32 and 63 of the oscillator were run, so the overlap there is not measured.
+The gate and /2 figures are from the gate and /2 before the /2 was strengthened for the MMD's load at slow. With the final /2 and gate, runt is 43.78, 40.95 and 43.92 % at typ, slow and fast, and the crossings have not been rerun. The PFD figures at ss_cold and ff_hot are from its final reset path. The charge, amplifier and leakage figures at the crossings were taken with the PFD before its last change, and cp_charge at slow with the final PFD gives 0.68. At ff_hot only bands 0, 31, 32 and 63 of the oscillator were run, so the overlap there is not measured.
 
 ## Not run
 

@@ -1,31 +1,23 @@
 # Simulator throughput
 
-The loop benches are the longest runs of the project, so their cost is recorded here from the CI run of the first closed loop (`.ci/run` on a clean clone, 8 cores, ngspice 45 with one thread a run). CPU time is ngspice's own transient analysis time for the one run named. All figures are from schematic netlists.
+The loop benches and the model bench are the longest runs of the project, so their cost is recorded here from the last whole CI run (`.ci/run` on a clean clone, 8 cores, ngspice 45 with one thread a run, schematic netlists). CPU time is the sum of the ngspice runs of one bench at one corner, as each bench logs them.
 
-## Whole transistor deck
+## Benches
 
-The whole deck holds 846 transistors of the IP, about 40 more in the kit's buffers that model the logic's drivers, and the modulator in d_cosim. It runs with a 2.7 ps maximum step, which the 7.5 GHz tank needs for 50 steps a cycle.
-
-| Run (loop_tran) | Corner | Simulated | Time points | CPU | Time points a second |
-| --- | --- | --- | --- | --- | --- |
-| open-loop preset, three reference cycles | typ | 31 ns | 13,012 | 10.1 min | 21.6 |
-| closed loop after the 100 ps step, 12 reference cycles | typ | 103 ns | 42,886 | 31.3 min | 22.8 |
-| open-loop preset, three reference cycles | fast | 31 ns | 15,935 | 11.8 min | 22.5 |
-| closed loop after the 100 ps step, 12 reference cycles | fast | 103 ns | 53,384 | 38.1 min | 23.4 |
-
-At about 23 time points a second, 25 reference cycles (214 ns) would take about 65 minutes a corner, over the 30 minutes allowed, so `loop_tran` runs 12 cycles after the step. That covers the count over the first ten cycles with one cycle to spare on each side. At slow the transistor MMD gives no division, and `loop_tran` stops after its preset run.
-
-## Settling run
-
-`loop_settle` replaces the oscillator, divide-by-2 and MMD with a d_osc phase integrator and a behavioural MMD, so its step follows the circuit's edges and the oscillator's half-period events rather than the tank. The remaining transistors (DTC, PFD, pump, amplifier, bias, filter and BBPD) still set the cost.
-
-| Run (loop_settle) | Corner | Simulated | Time points | CPU |
+| Bench | Corner | CPU | Of which | Time points of the main deck |
 | --- | --- | --- | --- | --- |
-| closed loop from 200 ps | typ | 1.6 us | 66,912 | 25.2 min |
-| closed loop from 200 ps | fast | 1.6 us | 68,930 | 25.7 min |
+| loop_tran | typ | 67 min | block fits 18 min, chain runs 11 min, whole deck 30.3 min | 43,003 (23.7 a second) |
+| loop_tran | fast | 65 min | whole deck 33.2 min | 48,925 (24.6 a second) |
+| loop_tran | slow | 17 min | stops in the chain fit | |
+| loop_settle | typ | 62 min | settling run 31.9 min, 201 cycles | 72,516 (37.9 a second) |
+| loop_settle | fast | 57 min | settling run 28.2 min, 163 cycles | 63,721 (37.6 a second) |
+| loop_settle | slow | 18 min | stops in the chain fit | |
+| model | typ, slow, fast | 18 min each | block fits; the model itself takes seconds | |
 
-The fits that come first (oscillator at five points, MMD, DTC at three codes, pump charge at two trim codes) take about 5 minutes more in each bench.
+Every other bench (vco_bands, cp_charge, gate, mmd, div2, amp, pfd, dtc, bbpd, cp, filter_leak, vco, logic) takes between a few seconds and 9 minutes a corner, about 60 CPU minutes over the three corners. The three planted faults took 638 s of wall time, most of it the model bench rerun at every corner.
 
 ## CI
 
-CI runs every bench at three corners side by side, the loop benches first. The whole `.ci/run` took 58 minutes (3491 s) on 8 cores, set by `loop_tran` at the fast corner. That is over the 30-minute aim and inside the 120-minute limit.
+The whole `.ci/run` took 87 minutes (5211 s) on 8 cores, of which sign-off's spec check took 73 minutes and its fault check 11 minutes. The wall time is set by `loop_tran` at typ and fast. Total CPU is about 450 minutes.
+
+Both figures are over the aims of 45 minutes of wall time and 240 minutes of CPU. A two-core machine would need close to four hours, over CI's 120-minute limit. Most of the excess is the block fits, which the model bench, `loop_tran` and `loop_settle` each run again at every corner (about 18 CPU minutes each, 160 minutes in all), because benches share no results. The DTC table (6.5 minutes) and the chain runs at three bands (3 to 4 minutes each) are the largest fits. `loop_settle` also costs twice its first estimate, because its settling run takes about 38 time points a second on the DTC, PFD, pump and filter transistors and needs the full 200 cycles at typ.
