@@ -11,12 +11,7 @@ longest_cycles=200
 
 # fits at the corner; the behavioural oscillator follows the chain's frequency with the
 # trapezoidal error removed, since its own phase is exact
-corner_fits
-lock_codes
-band_chains
-"$fit" preset --target-hz "$f_osc" $(chain_points chain_freq_hz) > preset.txt \
-  || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
-vctrl_0=$(log_value preset_vctrl_v preset.txt)
+lock_preset chain_freq_hz
 measure_into osc_model.txt osc-model osc_fit $(chain_points chain_freq_hz) --divide 2
 build_logic logic_settle "$gain"
 mmd_states "$(log_value fb_high_periods chain_1.txt)" > mmd_divider.states

@@ -13,12 +13,7 @@ preset_limit_ppm=50
 
 # fits at the corner; the preset comes from the chain at the deck's own step and with the
 # oscillator's real loads
-corner_fits
-lock_codes
-band_chains
-"$fit" preset --target-hz "$f_osc" $(chain_points chain_freq_raw_hz) > preset.txt \
-  || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
-vctrl_0=$(log_value preset_vctrl_v preset.txt)
+lock_preset chain_freq_raw_hz
 kvco=$(log_value kvco_hz_per_v preset.txt)
 build_logic logic_tran "$gain"
 figure trim_code "$trim"

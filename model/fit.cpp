@@ -92,60 +92,9 @@ double nearest(const std::vector<double>& edges, double t, double reach)
 
 // tables
 
-const std::vector<double>& Table::column(const std::string& name) const
-{
-    for (std::size_t i = 0; i < names.size(); ++i)
-        if (names[i] == name)
-            return columns[i];
-    throw FitError(path + ": no column '" + name + "'");
-}
-
-const std::vector<double>& Table::column(std::size_t index) const
-{
-    if (index >= columns.size())
-        throw FitError(path + ": no column " + std::to_string(index + 1));
-    return columns[index];
-}
-
 Table read_table(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw FitError("cannot read " + path);
-
-    Table table;
-    table.path = path;
-    std::string line;
-    std::size_t number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        std::vector<std::string> words = split(line);
-        if (words.empty())
-            continue;
-        if (table.names.empty()) {
-            double probe;
-            if (parse_double(words[0], &probe))
-                throw FitError(where(path, number) + "no header of column names");
-            table.names = words;
-            table.columns.assign(words.size(), {});
-            continue;
-        }
-        if (words.size() != table.names.size())
-            throw FitError(where(path, number) + "expected " + std::to_string(table.names.size()) +
-                           " values, found " + std::to_string(words.size()));
-        for (std::size_t i = 0; i < words.size(); ++i) {
-            double value;
-            if (!parse_double(words[i], &value))
-                throw FitError(where(path, number) + "'" + words[i] + "' is not a number");
-            table.columns[i].push_back(value);
-        }
-        std::size_t rows = table.columns[0].size();
-        if (rows > 1 && table.columns[0][rows - 1] < table.columns[0][rows - 2])
-            throw FitError(where(path, number) + "first column goes backwards");
-    }
-    if (table.names.empty() || table.columns[0].size() < 2)
-        throw FitError(path + ": fewer than two rows of data");
-    return table;
+    return read_columns<FitError>(path);
 }
 
 std::map<std::string, double> read_figures(const std::string& path)

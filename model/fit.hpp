@@ -1,5 +1,7 @@
 #pragma once
 
+#include "table.hpp"
+
 #include <iosfwd>
 #include <map>
 #include <stdexcept>
@@ -12,14 +14,7 @@ struct FitError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-struct Table {
-    std::string path;
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-
-    const std::vector<double>& column(const std::string& name) const;
-    const std::vector<double>& column(std::size_t index) const;
-};
+using Table = Columns<FitError>;
 
 Table read_table(const std::string& path);
 

@@ -17,6 +17,10 @@ namespace dpc {
 
 namespace {
 
+using table_text::location;
+using table_text::parse_number;
+using table_text::skip_blanks;
+
 struct UsageError : MeasureError {
     using MeasureError::MeasureError;
 };
@@ -37,32 +41,6 @@ const char* usage =
     "--supply V sets the crossing level to V/2 in place of --level\n"
     "edges are numbered from 0 in time order, times are in seconds\n"
     "and numbers may carry a SPICE scale suffix (1n, 2.5u)\n";
-
-std::string location(const std::string& path, std::size_t line)
-{
-    return path + ":" + std::to_string(line) + ": ";
-}
-
-// whole-token strtod, so that "1.2e-9x" or "0.6.0" is refused instead of truncated
-bool parse_number(const char* text, const char** end, double* value)
-{
-    errno = 0;
-    char* stop = nullptr;
-    *value = std::strtod(text, &stop);
-    if (stop == text || errno == ERANGE || !std::isfinite(*value))
-        return false;
-    if (*stop != '\0' && *stop != ' ' && *stop != '\t' && *stop != '\r')
-        return false;
-    *end = stop;
-    return true;
-}
-
-const char* skip_blanks(const char* text)
-{
-    while (*text == ' ' || *text == '\t' || *text == '\r')
-        ++text;
-    return text;
-}
 
 // options take the usual SPICE scale suffixes (1n, 2.5u, 1meg)
 double number_option(const std::string& name, const std::string& text)
@@ -497,70 +475,17 @@ void measure_rusage(const std::vector<std::string>& args, std::ostringstream& fi
 
 Waveform read_waveform(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot open " + path);
-
-    Waveform wave;
-    wave.path = path;
-    std::string line;
-    std::size_t number = 0;
-
-    while (wave.names.empty() && std::getline(file, line)) {
-        ++number;
-        std::istringstream header(line);
-        std::string name;
-        while (header >> name)
-            wave.names.push_back(name);
-    }
-    if (wave.names.empty())
-        throw MeasureError(path + ": empty file");
+    Waveform wave = read_columns<MeasureError>(path);
+    wave.kind = "vector";
     if (wave.names.front() != "time")
-        throw MeasureError(location(path, number) + "first vector is '" + wave.names.front() +
+        throw MeasureError(path + ": first vector is '" + wave.names.front() +
                            "', not time (set wr_singlescale and wr_vecnames)");
-
-    std::size_t width = wave.names.size();
-    wave.columns.assign(width, {});
-    while (std::getline(file, line)) {
-        ++number;
-        const char* cursor = skip_blanks(line.c_str());
-        if (*cursor == '\0')
-            continue;
-
-        std::size_t index = 0;
-        while (*cursor != '\0') {
-            double value = 0.0;
-            const char* end = nullptr;
-            if (index >= width)
-                throw MeasureError(location(path, number) + "more than " + std::to_string(width) + " values");
-            if (!parse_number(cursor, &end, &value))
-                throw MeasureError(location(path, number) + "cannot read a number in column " +
-                                   wave.names[index]);
-            wave.columns[index++].push_back(value);
-            cursor = skip_blanks(end);
-        }
-        if (index != width)
-            throw MeasureError(location(path, number) + std::to_string(index) + " values, expected " +
-                               std::to_string(width));
-
-        const std::vector<double>& time = wave.columns.front();
-        if (time.size() > 1 && time.back() < time[time.size() - 2])
-            throw MeasureError(location(path, number) + "time goes back from " +
-                               format_number(time[time.size() - 2]) + " to " + format_number(time.back()));
-    }
-    if (wave.columns.front().size() < 2)
-        throw MeasureError(path + ": fewer than 2 rows of data");
     return wave;
 }
 
 const std::vector<double>& column(const Waveform& wave, const std::string& name)
 {
-    auto found = std::find(wave.names.begin(), wave.names.end(), name);
-    if (found == wave.names.end())
-        throw MeasureError(wave.path + ": no vector '" + name + "'");
-    if (std::find(found + 1, wave.names.end(), name) != wave.names.end())
-        throw MeasureError(wave.path + ": vector '" + name + "' appears more than once");
-    return wave.columns[static_cast<std::size_t>(found - wave.names.begin())];
+    return wave.column(name);
 }
 
 // crossings and averages

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "table.hpp"
+
 #include <cstddef>
 #include <iosfwd>
 #include <stdexcept>
@@ -12,11 +14,7 @@ struct MeasureError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-struct Waveform {
-    std::string path;
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-};
+using Waveform = Columns<MeasureError>;
 
 struct PairedEdge {
     std::size_t index;

@@ -615,7 +615,8 @@ void test_failures(const std::string& cases)
     };
     for (const Case& bad : {Case{"empty.txt", "empty file"}, Case{"garbled.txt", "cannot read a number"},
                             Case{"nonmonotonic.txt", "time goes back"}, Case{"short_row.txt", "values, expected"},
-                            Case{"no_header.txt", "not time"}}) {
+                            Case{"no_header.txt", "no header of column names"},
+                            Case{"not_time.txt", "not time"}}) {
         if (!present(bad.file))
             continue;
         check_failure(std::string("bad input ") + bad.file, phase(cases + "/" + bad.file, "fb"), bad.reason);

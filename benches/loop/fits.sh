@@ -459,3 +459,13 @@ corner_fits() {
   # a trim that clamps fails the bench
   "$fit" trim "$params" --vctrl "$mid_v" > trim.txt || fail "trim fit failed, see bench.log"
 }
+
+# fits, lock codes and chains at the lock band, then the preset vctrl from chain figure $1
+lock_preset() {
+  corner_fits
+  lock_codes
+  band_chains
+  "$fit" preset --target-hz "$f_osc" $(chain_points "$1") > preset.txt \
+    || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
+  vctrl_0=$(log_value preset_vctrl_v preset.txt)
+}
