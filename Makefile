@@ -23,11 +23,11 @@ setup:
 # measurement code
 model: $(BIN)/dpc_measure $(BIN)/test_measure
 
-$(BIN)/dpc_measure: model/measure_main.cpp model/measure.cpp model/measure.hpp
+$(BIN)/dpc_measure: model/measure_main.cpp model/measure.cpp model/measure.hpp model/table.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ model/measure_main.cpp model/measure.cpp
 
-$(BIN)/test_measure: model/test_measure.cpp model/measure.cpp model/measure.hpp
+$(BIN)/test_measure: model/test_measure.cpp model/measure.cpp model/measure.hpp model/table.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ model/test_measure.cpp model/measure.cpp
 
