@@ -368,7 +368,7 @@ Preset preset_vctrl(std::vector<std::pair<double, double>> points, double target
 
 // dividers and DTC
 
-Chain fit_chain(const Table& wave, double vdd, double park_release, double restart)
+Chain fit_chain(const Table& wave, double vdd, double restart)
 {
     const std::vector<double>& time = wave.column("time");
     const std::vector<double>& tank = wave.column("tank");
@@ -376,13 +376,26 @@ Chain fit_chain(const Table& wave, double vdd, double park_release, double resta
     const std::vector<double>& fb = wave.column("v(fb)");
     double end = time.back();
 
+    // the last whole fb pulse, since the first division after restart runs from the dividers'
+    // starting state
     Chain chain;
-    double rise = first_after(crossings(time, fb, 0.5 * vdd, true), restart, end);
-    if (std::isnan(rise))
+    std::vector<double> rises;
+    for (double edge : crossings(time, fb, 0.5 * vdd, true))
+        if (edge > restart)
+            rises.push_back(edge);
+    if (rises.empty())
         throw FitError(wave.path + ": fb never rises after restart, so the MMD does not divide");
-    double fall = first_after(crossings(time, fb, 0.5 * vdd, false), rise, end);
-    if (std::isnan(fall))
+    std::vector<double> falls = crossings(time, fb, 0.5 * vdd, false);
+    if (std::isnan(first_after(falls, rises.front(), end)))
         throw FitError(wave.path + ": fb does not fall after its first edge");
+    if (rises.size() < 2)
+        throw FitError(wave.path + ": fb rises once after restart, so no division runs steadily");
+    double rise = rises.back();
+    double fall = first_after(falls, rise, end);
+    if (std::isnan(fall)) {
+        rise = rises[rises.size() - 2];
+        fall = first_after(falls, rise, end);
+    }
     chain.fb_high_ns = (fall - rise) * 1e9;
 
     std::vector<double> clock_edges = crossings(time, clock, 0.0, true);
@@ -399,21 +412,32 @@ Chain fit_chain(const Table& wave, double vdd, double park_release, double resta
     double clock_period = (running.back() - running.front()) / (running.size() - 1);
     chain.fb_high_periods = static_cast<int>(std::lround((fall - rise) / clock_period));
 
-    double amplitude = 0.0;
-    for (std::size_t i = lower_index(time, rise); i < time.size(); ++i)
-        amplitude = std::max(amplitude, std::fabs(tank[i]));
-    chain.start_ns = NAN;
-    for (std::size_t i = lower_index(time, park_release); i < time.size(); ++i)
-        if (std::fabs(tank[i]) >= 0.9 * amplitude) {
-            chain.start_ns = (time[i] - park_release) * 1e9;
-            break;
-        }
-    if (std::isnan(chain.start_ns))
-        throw FitError(wave.path + ": the oscillator does not start");
-
-    double settled = std::max(restart, park_release + chain.start_ns * 1e-9) + 1e-9;
-    chain.frequency = tank_frequency(time, tank, settled, end);
+    chain.frequency = tank_frequency(time, tank, restart + 1e-9, end);
     return chain;
+}
+
+double oscillator_start(const Table& wave, double park_release)
+{
+    const std::vector<double>& time = wave.column("time");
+    const std::vector<double>& tank = wave.column("tank");
+    if (!(park_release > time.front() && park_release < time.back() - 1e-9))
+        throw FitError(wave.path + ": park is released outside the record or less than 1 ns before its end");
+
+    // final swing from the last nanosecond
+    double amplitude = 0.0;
+    for (std::size_t i = lower_index(time, time.back() - 1e-9); i < time.size(); ++i)
+        amplitude = std::max(amplitude, std::fabs(tank[i]));
+    double held = 0.0;
+    for (std::size_t i = 0; i < time.size() && time[i] <= park_release; ++i)
+        held = std::max(held, std::fabs(tank[i]));
+    if (!(amplitude > 10 * held) || amplitude < 0.1)
+        throw FitError(wave.path + ": the tank does not start after park (" + number_text(held, "%.3g") +
+                       " V held, " + number_text(amplitude, "%.3g") + " V at the end)");
+
+    for (std::size_t i = lower_index(time, park_release); i < time.size(); ++i)
+        if (std::fabs(tank[i]) >= 0.9 * amplitude)
+            return time[i] - park_release;
+    throw FitError(wave.path + ": the oscillator does not start");
 }
 
 std::vector<double> fit_dtc(const Table& wave, double vdd, std::size_t first, std::size_t codes)
@@ -740,7 +764,8 @@ const char* usage =
     "usage:\n"
     "  dpc_fit window --vdd V --points K\n"
     "  dpc_fit bands LIST --preset V --from T [--load-band B --load-vctrl V --load-hz F] [--params OUT]\n"
-    "  dpc_fit chain FILE --vdd V --park T --restart T [--params OUT]\n"
+    "  dpc_fit chain FILE --vdd V --restart T [--params OUT]\n"
+    "  dpc_fit start FILE --park T [--params OUT]\n"
     "  dpc_fit dtc FILE --vdd V --first K [--codes N] [--params OUT]\n"
     "  dpc_fit pump LIST --vdd V --period T --code C [--dc LOG --bias FILE [--bias FILE] --release T]\n"
     "               [--zero K,N] [--late K] [--early K] [--params OUT]\n"
@@ -947,18 +972,23 @@ void bands(const std::vector<std::string>& args, std::ostream& out)
 
 void chain(const std::vector<std::string>& args, std::ostream& out)
 {
-    Options options = parse(args, 2, {"--vdd", "--park", "--restart", "--params"});
-    Chain result = fit_chain(read_table(input(args)), options.number("--vdd"), options.number("--park"),
-                             options.number("--restart"));
+    Options options = parse(args, 2, {"--vdd", "--restart", "--params"});
+    Chain result = fit_chain(read_table(input(args)), options.number("--vdd"), options.number("--restart"));
     figure(out, "chain_freq_hz", result.frequency.hz, "%.9g");
     figure(out, "chain_freq_raw_hz", result.frequency.raw_hz, "%.9g");
     figure(out, "fb_delay_ps", result.fb_delay_ps, "%.1f");
     figure(out, "fb_high_ns", result.fb_high_ns, "%.3f");
     out << "fb_high_periods = " << result.fb_high_periods << "\n";
-    figure(out, "osc_start_ns", result.start_ns, "%.3f");
     write_params(options, "fb_delay_ps " + number_text(result.fb_delay_ps, "%.1f") + "\nfb_high_ns " +
-                              number_text(result.fb_high_ns, "%.3f") + "\nosc_start_ns " +
-                              number_text(result.start_ns, "%.3f") + "\n");
+                              number_text(result.fb_high_ns, "%.3f") + "\n");
+}
+
+void start(const std::vector<std::string>& args, std::ostream& out)
+{
+    Options options = parse(args, 2, {"--park", "--params"});
+    double start_ns = 1e9 * oscillator_start(read_table(input(args)), options.number("--park"));
+    figure(out, "osc_start_ns", start_ns, "%.3f");
+    write_params(options, "osc_start_ns " + number_text(start_ns, "%.3f") + "\n");
 }
 
 void dtc(const std::vector<std::string>& args, std::ostream& out)
@@ -1190,7 +1220,7 @@ void dtc_gain(const std::vector<std::string>& args, std::ostream& out)
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands = {
-        {"window", window}, {"bands", bands}, {"chain", chain}, {"dtc", dtc}, {"pump", pump},
+        {"window", window}, {"bands", bands}, {"chain", chain}, {"start", start}, {"dtc", dtc}, {"pump", pump},
         {"filter", filter}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
         {"dtc-gain", dtc_gain}, {"preset", preset}};
     try {

@@ -60,9 +60,11 @@ struct Chain {
     double fb_delay_ps;
     double fb_high_ns;
     int fb_high_periods;
-    double start_ns;
 };
-Chain fit_chain(const Table& wave, double vdd, double park_release, double restart);
+Chain fit_chain(const Table& wave, double vdd, double restart);
+
+// time from the release of park until the tank holds 90 % of its final swing
+double oscillator_start(const Table& wave, double park_release);
 
 std::vector<double> fit_dtc(const Table& wave, double vdd, std::size_t first, std::size_t codes);
 

@@ -187,9 +187,11 @@ void test_bands()
 void test_chain()
 {
     double vdd = 1.2, park = 0.2e-9, restart = 3e-9, f = 7.5e9, tau = 0.3e-9;
-    // the /2 output rises at (2n + 1/4) / f; fb rises 180 ps after the edge of n = 42
-    double fb_rise = (2 * 42 + 0.25) / f + 180e-12;
-    std::vector<double> time = axis(0, 16e-9, 1e-12);
+    // the /2 output rises at (2n + 1/4) / f. After restart fb rises 40 ps after the edge of n = 12
+    // for 3 ns, then 180 ps after the edges of n = 42 and 72 for 4.2 ns; the record ends before
+    // the last pulse falls
+    auto edge = [&](int n) { return (2 * n + 0.25) / f; };
+    std::vector<double> time = axis(0, 22e-9, 1e-12);
     auto tank = [&](double t) {
         double envelope = t < park ? 0.0 : 1 - std::exp(-(t - park) / tau);
         return envelope * std::sin(2 * pi * f * t);
@@ -198,17 +200,55 @@ void test_chain()
     auto clock = [&](double t) { return std::sin(pi * f * t - 0.25 * pi) >= 0 ? 0.3 : -0.3; };
     std::string path = scratch + "/chain.dat";
     write_table(path, {"time", "tank", "clock", "v(fb)"}, time,
-                {tank, clock, [&](double t) { return pulses(t, {fb_rise}, 4.2e-9, vdd); }});
-    Chain chain = fit_chain(read_table(path), vdd, park, restart);
+                {tank, clock, [&](double t) {
+                     return pulses(t, {edge(12) + 40e-12}, 3e-9, vdd) +
+                            pulses(t, {edge(42) + 180e-12, edge(72) + 180e-12}, 4.2e-9, vdd);
+                 }});
+    Chain chain = fit_chain(read_table(path), vdd, restart);
     near(chain.frequency.raw_hz / f - 1, 0, 2e-5, "chain tank frequency");
     near(chain.fb_high_ns, 4.2, 0.002, "fb high time");
     near(chain.fb_delay_ps, 180, 0.5, "fb delay after the /2 edge");
-    near(chain.start_ns, tau * std::log(10) * 1e9, 0.02, "oscillator start-up to 90 %");
     check(chain.fb_high_periods == 16, "fb high time in /2 periods");
 
     std::string silent = scratch + "/chain_silent.dat";
     write_table(silent, {"time", "tank", "clock", "v(fb)"}, time, {tank, clock, [](double) { return 0.0; }});
-    throws([&] { fit_chain(read_table(silent), vdd, park, restart); }, "an MMD that never divides");
+    throws([&] { fit_chain(read_table(silent), vdd, restart); }, "an MMD that never divides");
+    std::string once = scratch + "/chain_once.dat";
+    write_table(once, {"time", "tank", "clock", "v(fb)"}, time,
+                {tank, clock, [&](double t) { return pulses(t, {edge(12) + 40e-12}, 3e-9, vdd); }});
+    throws([&] { fit_chain(read_table(once), vdd, restart); }, "an MMD that divides once after restart");
+    std::string stuck = scratch + "/chain_stuck.dat";
+    write_table(stuck, {"time", "tank", "clock", "v(fb)"}, time,
+                {tank, clock, [&](double t) { return pulses(t, {edge(12) + 40e-12}, 30e-9, vdd); }});
+    throws([&] { fit_chain(read_table(stuck), vdd, restart); }, "fb stuck high after its first edge");
+}
+
+void test_start()
+{
+    double park = 0.2e-9, f = 7.5e9;
+    std::vector<double> time = axis(0, 6e-9, 1e-12);
+    auto tank = [&](double tau) {
+        return [=](double t) {
+            double envelope = t < park ? 0.0 : 1 - std::exp(-(t - park) / tau);
+            return 0.9 * envelope * std::sin(2 * pi * f * t);
+        };
+    };
+    for (double tau : {0.3e-9, 0.6e-9}) {
+        std::string path = scratch + "/start.dat";
+        write_table(path, {"time", "tank"}, time, {tank(tau)});
+        // the swing is read at the tank's peaks, so the answer falls on a half period
+        near(1e9 * oscillator_start(read_table(path), park), 1e9 * tau * std::log(10), 0.07,
+             "oscillator start-up to 90 %");
+    }
+
+    std::string silent = scratch + "/start_silent.dat";
+    write_table(silent, {"time", "tank"}, time, {[](double t) { return 1e-3 * std::sin(2 * pi * 7.5e9 * t); }});
+    throws([&] { oscillator_start(read_table(silent), park); }, "a tank that never starts");
+    std::string running = scratch + "/start_running.dat";
+    write_table(running, {"time", "tank"}, time, {[](double t) { return 0.9 * std::sin(2 * pi * 7.5e9 * t); }});
+    throws([&] { oscillator_start(read_table(running), park); }, "a tank already running under park");
+    std::string path = scratch + "/start.dat";
+    throws([&] { oscillator_start(read_table(path), 5.5e-9); }, "park released in the last nanosecond");
 }
 
 void test_dtc()
@@ -440,6 +480,7 @@ int main(int argc, char** argv)
     test_frequency();
     test_bands();
     test_chain();
+    test_start();
     test_dtc();
     test_pump();
     test_filter();

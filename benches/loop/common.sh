@@ -236,7 +236,7 @@ band_chains() {
   for i in 0 1 2; do chain_deck "chain_$i" "$band" "${chain_vctrl[i]}"; done
   simulate_all chain_0.sp chain_1.sp chain_2.sp
   for i in 0 1 2; do
-    "$fit" chain "chain_$i.dat" --vdd "$SIGNOFF_VDD" --park 0.2e-9 --restart 2.5e-9 > "chain_$i.txt" \
+    "$fit" chain "chain_$i.dat" --vdd "$SIGNOFF_VDD" --restart 2.5e-9 > "chain_$i.txt" \
       || fail "the oscillator chain at ${chain_vctrl[i]} V does not run, see $SIGNOFF_DIR/chain_$i.txt"
   done
 }

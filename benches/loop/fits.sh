@@ -105,8 +105,10 @@ DECK
   } > "$deck"
 }
 
-# the oscillator from park with its real loads: /2, MMD dividing by 30, and the output gate into
-# 200 fF, at the whole deck's step. $1 name, $2 band, $3 vctrl.
+# the oscillator with its real loads: /2, MMD dividing by 30, and the output gate into 200 fF, at
+# the whole deck's step. It starts as the whole deck does, with park low from the operating point,
+# because a release of park steps the tank common mode and the varactor gates take tens of
+# nanoseconds to follow, about 1000 ppm of frequency at first. $1 name, $2 band, $3 vctrl.
 chain_deck() {
   local name=$1 band=$2 vc=$3
   cat > "$name.sp" <<DECK
@@ -114,21 +116,19 @@ oscillator, /2, MMD and gate at band $band, vctrl $vc
 $(deck_head mmd)
 vsup vdd 0 {vdd}
 vctl vctrl 0 $vc
-vparksrc parksrc 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
-xpark park parksrc vdd 0 sg13g2_buf_1
-xvco vdd 0 vctrl$(rail_bits "$band" 6) park outp outn vco
+xvco vdd 0 vctrl$(rail_bits "$band" 6) 0 outp outn vco
 xcoil outp outn 0 coil
 xdiv2 vdd 0 outp outn ip in qp qn div2
 cw_qp qp 0 15f $ next-stage equivalent of the unused phase
 cw_qn qn 0 15f $ next-stage equivalent of the unused phase
-xmmd vdd 0 ip in 0 vdd vdd vdd restart park fb mmd
+xmmd vdd 0 ip in 0 vdd vdd vdd restart 0 fb mmd
 vrestart restart_src 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0)
 xrestart restart restart_src vdd 0 sg13g2_buf_1
 xdtc_load fb_b fb vdd 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
 cw_fb fb 0 10f $ estimated wire load
 xgate vdd 0 ip in vdd 0 0 clk_out gate
 xload clk_out 0 cap_cmim w=11.5u l=11.5u
-ikick outn outp pulse(0 50u 0.3n 10p 10p 20p)
+ikick outn outp pulse(0 50u 0.1n 10p 10p 20p)
 $(divider_start)
 .tran 2p 27n 0 $deck_step
 .control
@@ -137,6 +137,34 @@ run
 let tank = v(outp) - v(outn)
 let clock = v(ip) - v(in)
 wrdata $name.dat tank clock v(fb)
+.endc
+.end
+DECK
+}
+
+# oscillator start from park, /2 loads as capacitors, band $load_band at mid-window
+start_deck() {
+  cat > start.sp <<DECK
+oscillator start from park
+$(deck_head)
+vsup vdd 0 {vdd}
+vctl vctrl 0 $mid_v
+vparksrc parksrc 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+xpark park parksrc vdd 0 sg13g2_buf_1
+xvco vdd 0 vctrl$(rail_bits "$load_band" 6) park outp outn vco
+xcoil outp outn 0 coil
+xdiv2 vdd 0 outp outn ip in qp qn div2
+cw_ip ip 0 25f $ MMD first cell and gate inputs
+cw_in in 0 25f $ MMD first cell and gate inputs
+cw_qp qp 0 15f $ next-stage equivalent of the unused phase
+cw_qn qn 0 15f $ next-stage equivalent of the unused phase
+$(divider_start)
+.tran 2p 6n 0 $deck_step
+.control
+$(write_waves)
+run
+let tank = v(outp) - v(outn)
+wrdata start.dat tank
 .endc
 .end
 DECK
@@ -423,16 +451,19 @@ corner_fits() {
   band_deck bands_a.sp "${pairs[@]:0:half}"
   band_deck bands_b.sp "${pairs[@]:half}"
   chain_deck chain "$load_band" "$mid_v"
+  start_deck
   dtc_deck
   charge_deck
   pump_dc_deck
   sampler_deck
   filter_deck
 
-  simulate_all dtc.sp chain.sp bands_a.sp bands_b.sp charge.sp sampler.sp pump_dc.sp filter.sp
+  simulate_all dtc.sp chain.sp bands_a.sp bands_b.sp charge.sp sampler.sp pump_dc.sp start.sp filter.sp
 
-  "$fit" chain chain.dat --vdd "$SIGNOFF_VDD" --park 0.2e-9 --restart 2.5e-9 --params chain.params > chain.txt \
+  "$fit" chain chain.dat --vdd "$SIGNOFF_VDD" --restart 2.5e-9 --params chain.params > chain.txt \
     || fail "oscillator and divider fit failed, see bench.log"
+  "$fit" start start.dat --park 0.2e-9 --params start.params > start.txt \
+    || fail "oscillator start fit failed, see bench.log"
   "$fit" bands bands.txt --preset "$mid_v" --from 0.8e-9 --load-band "$load_band" --load-vctrl "$mid_v" \
     --load-hz "$(log_value chain_freq_hz chain.txt)" --params bands.params > bands_fit.txt \
     || fail "band table fit failed, see bench.log"
@@ -450,7 +481,7 @@ corner_fits() {
     echo "corner $SIGNOFF_CORNER"
     echo "f_ref_mhz 125"
     echo "vdd_v $SIGNOFF_VDD"
-    cat bands.params chain.params dtc.params pump.params filter.params sampler.params
+    cat bands.params chain.params start.params dtc.params pump.params filter.params sampler.params
   } > partial.params
   "$fit" loop-delay partial.params --response-ps "$(log_value pump_response_ps pump.txt)" --params delay.params \
     > delay.txt || fail "loop delay failed"
