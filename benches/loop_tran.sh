@@ -93,7 +93,7 @@ done
 # first action is on the first edge after its release, which is edge 0 of both trajectories.
 measure_into loop_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD" --from "${release_ns}n"
 "$model" step --params "$params" --step-ps "$(log_value phase_first_ps loop_phase.txt)" --cycles "$((cycles - 1))" \
-  --ratio "$ratio" --band "$band" --vctrl "$vctrl_1" --icp "$icp" > model_step.txt || fail "the loop model failed, see $SIGNOFF_DIR/model_step.txt"
+  --ratio "$ratio" --band "$band" --vctrl "$vctrl_1" --icp "$icp" --trim "$trim" > model_step.txt || fail "the loop model failed, see $SIGNOFF_DIR/model_step.txt"
 measure_into step.txt step waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD" \
   --from "${release_ns}n" --model model_step.txt --step-ps "$phase_step_ps" --trajectory loop_trajectory.csv
 for name in correction_sign model_error_pct phase_step_ps phase_after_ps model_after_ps; do

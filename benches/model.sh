@@ -4,7 +4,7 @@ source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
 
 corner_fits
-cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt sampler.txt delay.txt trim.txt >&3
+cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt pump_step.txt sampler.txt delay.txt trim.txt >&3
 
 "$model" figures --params "$params" > model.txt || { cat model.txt >&3; fail "the loop model failed, see bench.log"; }
 cat model.txt >&3

@@ -651,6 +651,77 @@ double settle_time(const std::vector<double>& time, const std::vector<double>& c
     return settled - release;
 }
 
+StepRun step_run(const Table& wave, double vdd, double vctrl, double period, double c1, double c2)
+{
+    const std::vector<double>& time = wave.column("time");
+    const std::vector<double>& control = wave.column("v(vctrl)");
+    const std::vector<double>& zero = wave.column("v(xfilter.zero)");
+    double half = 0.5 * vdd;
+    std::vector<double> refs = crossings(time, wave.column("v(ref)"), half, true);
+    std::vector<double> fbs = crossings(time, wave.column("v(fb_dtc)"), half, true);
+
+    StepRun run;
+    run.vctrl = vctrl;
+    double lead = 0.1 * period;
+    for (double ref : refs) {
+        double from = ref - lead;
+        double to = from + period;
+        if (from < time.front())
+            throw FitError(wave.path + ": the first reference edge comes too soon after the start");
+        if (to > time.back())
+            break;
+        double fb = nearest(fbs, ref, lead);
+        if (std::isnan(fb))
+            throw FitError(wave.path + ": the reference edge at " + number_text(ref) + " s has no fb edge");
+        double charge = c1 * (value_at(time, zero, to) - value_at(time, zero, from)) +
+                        c2 * (value_at(time, control, to) - value_at(time, control, from));
+        run.error_ps.push_back((fb - ref) * 1e12);
+        run.charge_fc.push_back(charge * 1e15);
+    }
+    if (run.charge_fc.size() < 4)
+        throw FitError(wave.path + ": fewer than four whole reference cycles");
+    return run;
+}
+
+StepTable fit_step(const std::vector<StepRun>& runs, double zero_ps)
+{
+    if (runs.empty())
+        throw FitError("no step charge runs");
+    StepTable table;
+    std::map<double, std::vector<double>> rows;
+    for (const StepRun& run : runs) {
+        // probes grouped by error to the nearest ps, zero-error cycles apart
+        std::map<long, std::vector<double>> groups;
+        for (std::size_t k = 1; k < run.error_ps.size(); ++k) {
+            long key = std::fabs(run.error_ps[k]) < zero_ps ? 0 : std::lround(run.error_ps[k]);
+            groups[key].push_back(run.charge_fc[k]);
+        }
+        std::string at = "the run at " + number_text(run.vctrl) + " V";
+        if (!groups.count(0) || groups.begin()->first >= 0 || groups.rbegin()->first <= 0)
+            throw FitError(at + " needs zero-error cycles and probes of both signs");
+        std::vector<double> errors, charges;
+        for (const auto& [error, values] : groups) {
+            errors.push_back(static_cast<double>(error));
+            charges.push_back(mean(values));
+        }
+        if (table.error_ps.empty())
+            table.error_ps = errors;
+        else if (errors != table.error_ps)
+            throw FitError(at + " probes other errors than the first run");
+        for (std::size_t i = 1; i < charges.size(); ++i)
+            if (!(charges[i] < charges[i - 1]))
+                throw FitError(at + ": the charge does not fall as the error rises");
+        if (rows.count(run.vctrl))
+            throw FitError(at + " is listed twice");
+        rows[run.vctrl] = charges;
+    }
+    for (const auto& [vctrl, charges] : rows) {
+        table.vctrl.push_back(vctrl);
+        table.charge_fc.push_back(charges);
+    }
+    return table;
+}
+
 Filter fit_filter(const Table& admittance, double f_low, double f_high)
 {
     const std::vector<double>& frequency = admittance.column(0);
@@ -770,6 +841,7 @@ const char* usage =
     "  dpc_fit pump LIST --vdd V --period T --code C [--dc LOG --bias FILE [--bias FILE] --release T]\n"
     "               [--zero K,N] [--late K] [--early K] [--params OUT]\n"
     "  dpc_fit filter FILE [--params OUT]\n"
+    "  dpc_fit pump-step LIST --vdd V --period T --filter FILTER_PARAMS [--params OUT]\n"
     "  dpc_fit sampler FILE --vdd V [--warm K] [--sweeps N] [--sample T] [--params OUT]\n"
     "  dpc_fit loop-delay PARAMS --response-ps T [--params OUT]\n"
     "  dpc_fit trim PARAMS --vctrl V\n"
@@ -1121,6 +1193,43 @@ void pump(const std::vector<std::string>& args, std::ostream& out)
     write_params(options, text.str());
 }
 
+void pump_step(const std::vector<std::string>& args, std::ostream& out)
+{
+    const std::string& list = input(args);
+    Options options = parse(args, 2, {"--vdd", "--period", "--filter", "--params"});
+    const std::string& filter_path = options.text("--filter");
+    std::map<std::string, std::vector<double>> filter = read_params(filter_path);
+    double c1 = param(filter, filter_path, "filter_c1_pf", 1)[0] * 1e-12;
+    double c2 = param(filter, filter_path, "filter_c2_pf", 1)[0] * 1e-12;
+
+    std::vector<StepRun> runs;
+    for (const std::vector<std::string>& row : read_list(list, 2))
+        runs.push_back(step_run(read_table(beside(list, row[1])), options.number("--vdd"), list_number(list, row[0]),
+                                options.number("--period"), c1, c2));
+    StepTable table = fit_step(runs, 2.0);
+
+    std::string text = "pump_step_ps";
+    for (double error : table.error_ps)
+        text += " " + number_text(error, "%.0f");
+    text += "\n";
+    for (std::size_t r = 0; r < table.vctrl.size(); ++r) {
+        text += "pump_step_fc " + number_text(table.vctrl[r], "%.4g");
+        for (double charge : table.charge_fc[r])
+            text += " " + number_text(charge, "%.2f");
+        text += "\n";
+
+        // slope through zero and the largest late probe, as figures
+        const std::vector<double>& e = table.error_ps;
+        const std::vector<double>& q = table.charge_fc[r];
+        std::size_t z = std::find(e.begin(), e.end(), 0.0) - e.begin();
+        std::string name = "pump_step_" + std::to_string(r);
+        figure(out, name + "_vctrl_v", table.vctrl[r], "%.4g");
+        figure(out, name + "_gain_fc_per_ps", -(q[z + 1] - q[z - 1]) / (e[z + 1] - e[z - 1]), "%.4f");
+        figure(out, name + "_late_fc", q.back() - q[z], "%.2f");
+    }
+    write_params(options, text);
+}
+
 void filter(const std::vector<std::string>& args, std::ostream& out)
 {
     Options options = parse(args, 2, {"--params"});
@@ -1221,7 +1330,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
 {
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands = {
         {"window", window}, {"bands", bands}, {"chain", chain}, {"start", start}, {"dtc", dtc}, {"pump", pump},
-        {"filter", filter}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
+        {"filter", filter}, {"pump-step", pump_step}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
         {"dtc-gain", dtc_gain}, {"preset", preset}};
     try {
         if (args.empty())

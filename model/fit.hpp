@@ -97,6 +97,24 @@ double trim_null(const std::vector<double>& vctrl, const std::vector<double>& ze
 double settle_time(const std::vector<double>& time, const std::vector<double>& current,
                    double release, double tolerance, double tail);
 
+// charge of each reference cycle into the free filter, C1 times the change of the zero node plus
+// C2 times the change of vctrl, against the cycle's phase error
+struct StepRun {
+    double vctrl;
+    std::vector<double> error_ps;
+    std::vector<double> charge_fc;
+};
+StepRun step_run(const Table& wave, double vdd, double vctrl, double period, double c1, double c2);
+
+// one table row a run: the mean charge at each probe error and at zero error, the first cycle
+// left out as it settles from the initial conditions
+struct StepTable {
+    std::vector<double> error_ps;
+    std::vector<double> vctrl;
+    std::vector<std::vector<double>> charge_fc;
+};
+StepTable fit_step(const std::vector<StepRun>& runs, double zero_ps);
+
 struct Filter {
     double r_ohm;
     double c1_f;

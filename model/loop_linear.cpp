@@ -15,6 +15,16 @@ struct Segment {
     double current;
 };
 
+// piecewise linear, straight beyond the ends
+double table_charge(const LinearLoop& loop, double error)
+{
+    const std::vector<double>& x = loop.step_error;
+    std::size_t i = std::upper_bound(x.begin(), x.end(), error) - x.begin();
+    i = std::clamp<std::size_t>(i, 1, x.size() - 1) - 1;
+    double slope = (loop.step_charge[i + 1] - loop.step_charge[i]) / (x[i + 1] - x[i]);
+    return loop.step_charge[i] + slope * (error - x[i]);
+}
+
 }
 
 FilterAdvance advance_filter(const Filter& filter, const FilterState& start, double current, double dt)
@@ -49,7 +59,13 @@ std::vector<double> step_response(const LinearLoop& loop, double step, int cycle
         double error = errors.back();
         double start = k * loop.t_ref + loop.delay;
         double current = error > 0 ? -loop.charge_gain : loop.charge_gain;
+        if (!loop.step_error.empty() && error != 0)
+            current = (table_charge(loop, error) - table_charge(loop, 0)) / std::fabs(error);
         pulses.push_back({start, start + std::fabs(error), current});
+        if (loop.offset_charge != 0) {
+            double width = std::max(loop.overlap, 1e-12);
+            pulses.push_back({start, start + width, loop.offset_charge / width});
+        }
 
         // breakpoints inside this reference period
         double from = k * loop.t_ref, to = (k + 1) * loop.t_ref;
@@ -209,7 +225,7 @@ PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band)
             double v = params.preset() - span + 2 * span * i / (points - 1);
             double ratio = params.frequency(band, v) / params.f_ref;
             double kvco = std::max(-params.gain(band, v), 1e6);
-            shares.push_back(params.charge_gain(params.pump_code) * params.r * kvco / ratio / nominal_gain /
+            shares.push_back(params.small_signal_gain(params.pump_code, v) * params.r * kvco / ratio / nominal_gain /
                              pump_dac(params.pump_code));
         }
     }
@@ -229,10 +245,22 @@ PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band)
     return best;
 }
 
+double offset_charge(const LoopParams& params, int icp, int trim, double vctrl)
+{
+    if (!params.has_step_charge())
+        return params.zero_phase_charge(icp, trim, vctrl);
+    return params.cycle_charge(icp, vctrl, 0) + (trim - params.trim_code) * params.trim_step * params.pump_scale(icp);
+}
+
 LinearLoop linear_loop(const LoopParams& params, int band, int icp, double ratio, double vctrl)
 {
     LinearLoop loop;
-    loop.charge_gain = params.charge_gain(icp);
+    loop.charge_gain = params.small_signal_gain(icp, vctrl);
+    for (double error : params.step_error) {
+        loop.step_error.push_back(error);
+        loop.step_charge.push_back(params.cycle_charge(icp, vctrl, error));
+    }
+    loop.overlap = params.pfd_overlap;
     loop.kvco = params.gain(band, vctrl);
     loop.ratio = ratio;
     loop.t_ref = params.t_ref();

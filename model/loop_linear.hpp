@@ -27,9 +27,15 @@ struct FilterAdvance {
 // exact update for a constant current into vctrl over dt
 FilterAdvance advance_filter(const Filter& filter, const FilterState& start, double current, double dt);
 
-// linearised loop at a lock point; kvco is signed, in Hz/V at the /2 output
+// linearised loop at a lock point; kvco is signed, in Hz/V at the /2 output. A step takes its
+// pump charge from the cycle charge table where there is one, error in s against charge in C
+// less the charge at zero error. The offset charge lands in every cycle over the overlap.
 struct LinearLoop {
     double charge_gain = 0;
+    std::vector<double> step_error;
+    std::vector<double> step_charge;
+    double offset_charge = 0;
+    double overlap = 0;
     double kvco = 0;
     double ratio = 0;
     double t_ref = 0;
@@ -68,5 +74,8 @@ struct PumpEntry {
 PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band);
 
 LinearLoop linear_loop(const LoopParams& params, int band, int icp, double ratio, double vctrl);
+
+// charge of a cycle at zero error with the sink trim at a code, from the table where there is one
+double offset_charge(const LoopParams& params, int icp, int trim, double vctrl);
 
 }

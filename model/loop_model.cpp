@@ -62,6 +62,8 @@ public:
     // PFD and pump
     bool up_ = false;
     bool dn_ = false;
+    double up_at_ = 0;
+    double dn_at_ = 0;
     bool pulse_connected_ = false;
     double pfd_reset_at_ = never;
     double bias_from_ = never;
@@ -289,6 +291,10 @@ public:
 
     void pfd_event(bool reference)
     {
+        if (reference && !up_)
+            up_at_ = t_;
+        if (!reference && !dn_)
+            dn_at_ = t_;
         if (reference)
             up_ = true;
         else
@@ -307,6 +313,13 @@ public:
             double v = state_.vctrl;
             double pulses = (side_current(false) - side_current(true)) * params_.pfd_overlap;
             double extra = params_.zero_phase_charge(outputs_.icp, outputs_.trim, v) - pulses;
+
+            // the table's charge for this error in place of what the lone pulse gave at the held gain
+            if (params_.has_step_charge()) {
+                double error = dn_at_ - up_at_;
+                double alone = error > 0 ? -side_current(true) * error : -side_current(false) * error;
+                extra += params_.cycle_charge(outputs_.icp, v, error) - params_.cycle_charge(outputs_.icp, v, 0) - alone;
+            }
             state_.vctrl += extra * bias_scale() / params_.c2;
         }
         up_ = dn_ = false;

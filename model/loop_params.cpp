@@ -46,6 +46,11 @@ const std::map<std::string, Key> keys = {
     {"loop_delay_ns", {1, 1e-9}},
 };
 
+// present only with pump_step_fc rows (control voltage, then one charge for each error)
+const std::map<std::string, Key> optional_keys = {
+    {"pump_step_ps", {0, 1e-12}},
+};
+
 double parse_value(const std::string& text, const std::string& where)
 {
     errno = 0;
@@ -186,6 +191,40 @@ double LoopParams::zero_phase_charge(int icp, int trim, double vctrl) const
     return (table(pump_vctrl, zero_charge, vctrl) + (trim - trim_code) * trim_step) * pump_scale(icp);
 }
 
+// straight lines between the errors and beyond the ends, held beyond the outer voltages
+double LoopParams::cycle_charge(int icp, double vctrl, double error) const
+{
+    if (!has_step_charge())
+        return -error * charge_gain(icp);
+    std::size_t n = step_error.size();
+    std::size_t i = std::upper_bound(step_error.begin(), step_error.end(), error) - step_error.begin();
+    i = std::clamp<std::size_t>(i, 1, n - 1) - 1;
+    double share = (error - step_error[i]) / (step_error[i + 1] - step_error[i]);
+    auto row = [&](const std::vector<double>& charge) { return charge[i] + share * (charge[i + 1] - charge[i]); };
+
+    auto above = step_charge.lower_bound(vctrl);
+    if (above == step_charge.end())
+        return row(std::prev(above)->second) * pump_scale(icp);
+    if (above == step_charge.begin() || above->first == vctrl)
+        return row(above->second) * pump_scale(icp);
+    auto below = std::prev(above);
+    double part = (vctrl - below->first) / (above->first - below->first);
+    return (row(below->second) + part * (row(above->second) - row(below->second))) * pump_scale(icp);
+}
+
+// secant between the points nearest zero on either side
+double LoopParams::small_signal_gain(int icp, double vctrl) const
+{
+    if (!has_step_charge())
+        return charge_gain(icp);
+    std::size_t above = std::upper_bound(step_error.begin(), step_error.end(), 0.0) - step_error.begin();
+    std::size_t below = above - 1;
+    if (step_error[below] == 0)
+        --below;
+    double late = step_error[above], early = step_error[below];
+    return -(cycle_charge(icp, vctrl, late) - cycle_charge(icp, vctrl, early)) / (late - early);
+}
+
 LoopParams load_params(const std::string& path)
 {
     std::ifstream file(path);
@@ -232,8 +271,20 @@ LoopParams load_params(const std::string& path)
             continue;
         }
 
+        if (name == "pump_step_fc") {
+            double vctrl = parse_value(words[0], where);
+            if (params.step_charge.count(vctrl))
+                throw ParamError(where + "pump_step_fc at " + words[0] + " V is listed twice");
+            std::vector<double>& row = params.step_charge[vctrl];
+            for (std::size_t i = 1; i < words.size(); ++i)
+                row.push_back(parse_value(words[i], where) * 1e-15);
+            continue;
+        }
+
         auto key = keys.find(name);
         if (key == keys.end())
+            key = optional_keys.find(name);
+        if (key == optional_keys.end())
             throw ParamError(where + "unknown name '" + name + "'");
         std::vector<double>& list = values[name];
         for (const std::string& word : words)
@@ -287,6 +338,10 @@ LoopParams load_params(const std::string& path)
     params.c2 = one("filter_c2_pf");
     params.sampler_offset = one("sampler_offset_ps");
     params.loop_delay = one("loop_delay_ns");
+    if (values.count("pump_step_ps") != (params.step_charge.empty() ? 0u : 1u))
+        throw ParamError(where + "pump_step_ps and pump_step_fc come together");
+    if (values.count("pump_step_ps"))
+        params.step_error = values["pump_step_ps"];
 
     // ranges
     auto require = [&](bool ok, const std::string& text) {
@@ -322,6 +377,20 @@ LoopParams load_params(const std::string& path)
     require(params.bias_on >= 0 && params.osc_start >= 0, "turn-on times must not be negative");
     require(params.r > 0 && params.c1 > 0 && params.c2 > 0, "filter values must be positive");
     require(params.loop_delay >= 0 && params.loop_delay < params.t_ref(), "loop_delay_ns out of range");
+    if (params.has_step_charge()) {
+        const std::vector<double>& error = params.step_error;
+        require(error.size() >= 3, "pump_step_ps needs at least three points");
+        require(error.front() < 0 && error.back() > 0, "pump_step_ps must span both signs of the error");
+        for (std::size_t i = 1; i < error.size(); ++i)
+            require(error[i] > error[i - 1], "pump_step_ps must rise");
+        for (const auto& [vctrl, charge] : params.step_charge) {
+            std::string row = "pump_step_fc at " + std::to_string(vctrl) + " V ";
+            require(vctrl > 0 && vctrl < params.vdd, row + "lies outside the supply");
+            require(charge.size() == error.size(), row + "differs in length from pump_step_ps");
+            for (std::size_t i = 1; i < charge.size(); ++i)
+                require(charge[i] < charge[i - 1], row + "must fall as the error rises");
+        }
+    }
     return params;
 }
 

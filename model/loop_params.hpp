@@ -51,6 +51,11 @@ struct LoopParams {
     double sampler_offset = 0;
     double loop_delay = 0;
 
+    // optional: net charge of one reference cycle into the connected filter against the phase
+    // error, at pump_code and trim_code; one row for each control voltage
+    std::vector<double> step_error;
+    std::map<double, std::vector<double>> step_charge;
+
     double t_ref() const { return 1.0 / f_ref; }
     double window_low() const { return 0.3; }
     double window_high() const { return vdd - 0.3; }
@@ -68,6 +73,12 @@ struct LoopParams {
     double down_current(int icp, double vctrl) const;
     double charge_gain(int icp) const;
     double zero_phase_charge(int icp, int trim, double vctrl) const;
+
+    // charge of a cycle at a phase error and its slope through zero; without the table these
+    // fall back to the held-vctrl gain
+    bool has_step_charge() const { return !step_error.empty(); }
+    double cycle_charge(int icp, double vctrl, double error) const;
+    double small_signal_gain(int icp, double vctrl) const;
 };
 
 double pump_dac(int icp);

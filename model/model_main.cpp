@@ -26,7 +26,8 @@ struct UsageError : std::runtime_error {
 
 const char* usage =
     "usage:\n"
-    "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B [--vctrl V]] [--icp C] [--trajectory CSV]\n"
+    "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B [--vctrl V]] [--icp C] [--trim T]\n"
+    "                 [--trajectory CSV]\n"
     "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
     "  dpc_model coldstart --params FILE [--int I] [--frac F] [--step-ps PS --cycles K [--trajectory CSV]]\n"
     "  dpc_model figures --params FILE\n"
@@ -145,7 +146,8 @@ void print_lock_point(const LoopParams& params, const LockPoint& point)
 
 void run_step(const std::vector<std::string>& args)
 {
-    Options options(args, {"--params", "--step-ps", "--cycles", "--ratio", "--band", "--vctrl", "--icp", "--trajectory"});
+    Options options(args, {"--params", "--step-ps", "--cycles", "--ratio", "--band", "--vctrl", "--icp", "--trim",
+                           "--trajectory"});
     LoopParams params = load_params(options.text("--params"));
     double step = options.number("--step-ps") * 1e-12;
     int cycles = static_cast<int>(options.integer("--cycles", 1, 100000));
@@ -153,6 +155,15 @@ void run_step(const std::vector<std::string>& args)
 
     print_lock_point(params, point);
     LinearLoop loop = linear_loop(params, point.band, point.icp, point.ratio, point.vctrl);
+    figure("step_charge_fc", (params.cycle_charge(point.icp, point.vctrl, step) -
+                              params.cycle_charge(point.icp, point.vctrl, 0)) * 1e15);
+
+    // a static trim leaves a charge in every cycle, and the step then settles off zero
+    if (options.has("--trim")) {
+        int trim = static_cast<int>(options.integer("--trim", 0, 15));
+        loop.offset_charge = offset_charge(params, point.icp, trim, point.vctrl);
+        figure("offset_charge_fc", loop.offset_charge * 1e15);
+    }
     std::vector<double> errors = step_response(loop, step, cycles);
     for (std::size_t k = 0; k < errors.size(); ++k)
         figure("phase_error_ps_" + std::to_string(k), errors[k] * 1e12);

@@ -251,6 +251,76 @@ void test_start()
     throws([&] { oscillator_start(read_table(path), 5.5e-9); }, "park released in the last nanosecond");
 }
 
+// free-filter runs: each reference cycle moves the zero node and vctrl so that C1 dzero + C2 dvctrl
+// is the known charge of its fb error, stepped 0.5 ns after the reference edge
+std::string step_file(const std::string& name, const std::vector<double>& errors_ps,
+                      const std::function<double(double)>& charge_fc, double c1, double c2, double vdd)
+{
+    double period = 8e-9, first = 1e-9;
+    std::vector<double> refs, fbs, zero_steps, control_steps;
+    for (std::size_t k = 0; k < errors_ps.size(); ++k) {
+        double ref = first + k * period;
+        refs.push_back(ref);
+        fbs.push_back(ref + errors_ps[k] * 1e-12);
+        // two thirds of the charge on C1, a third on C2
+        double q = charge_fc(errors_ps[k]) * 1e-15;
+        zero_steps.push_back(2.0 / 3.0 * q / c1);
+        control_steps.push_back(q / 3.0 / c2);
+    }
+    auto level = [&](double t, const std::vector<double>& steps) {
+        double v = 0.6;
+        for (std::size_t k = 0; k < refs.size(); ++k)
+            if (t >= refs[k] + 0.5e-9)
+                v += steps[k];
+        return v;
+    };
+    std::string path = scratch + "/" + name;
+    write_table(path, {"time", "v(ref)", "v(fb_dtc)", "v(vctrl)", "v(xfilter.zero)"},
+                axis(0, first + errors_ps.size() * period, 5e-12),
+                {[&](double t) { return pulses(t, refs, 4e-9, vdd); }, [&](double t) { return pulses(t, fbs, 4e-9, vdd); },
+                 [&](double t) { return level(t, control_steps); }, [&](double t) { return level(t, zero_steps); }});
+    return path;
+}
+
+void test_pump_step()
+{
+    double vdd = 1.2, c1 = 57e-12, c2 = 3.5e-12, period = 8e-9;
+    std::vector<double> errors = {0, 0, 0, 10, 0, 0, -10, 0, 0, 100, 0, 0, -100, 0, 0};
+    // compressed at large errors, with 3 fC at zero error
+    auto pump = [](double e) { return 3.0 - (std::fabs(e) > 50 ? 0.4 * e + (e > 0 ? -20.0 : 20.0) : 0.8 * e); };
+    StepRun low = step_run(read_table(step_file("step_low.dat", errors, pump, c1, c2, vdd)), vdd, 0.3, period, c1, c2);
+    near(low.charge_fc[9], pump(100), 0.05, "charge of a 100 ps cycle");
+    near(low.error_ps[6], -10, 0.05, "error of an early cycle");
+
+    auto weak = [](double e) { return 1.0 - 0.5 * e; };
+    StepRun high = step_run(read_table(step_file("step_high.dat", errors, weak, c1, c2, vdd)), vdd, 0.9, period, c1, c2);
+    for (const auto& order : {std::vector<StepRun>{low, high}, std::vector<StepRun>{high, low}}) {
+        StepTable table = fit_step(order, 2.0);
+        check(table.error_ps == std::vector<double>({-100, -10, 0, 10, 100}), "probe errors in rising order");
+        check(table.vctrl == std::vector<double>({0.3, 0.9}), "rows in rising vctrl, either order of runs");
+        near(table.charge_fc[0][4], pump(100), 0.05, "late 100 ps charge at 0.3 V");
+        near(table.charge_fc[0][0], pump(-100), 0.05, "early 100 ps charge at 0.3 V");
+        near(table.charge_fc[0][2], 3.0, 0.05, "zero-error charge at 0.3 V");
+        near(table.charge_fc[1][3], weak(10), 0.05, "late 10 ps charge at 0.9 V");
+    }
+
+    // a pump wired the wrong way round
+    auto reversed = [](double e) { return 0.8 * e; };
+    StepRun wrong = step_run(read_table(step_file("step_reversed.dat", errors, reversed, c1, c2, vdd)), vdd, 0.6, period, c1, c2);
+    throws([&] { fit_step({low, wrong}, 2.0); }, "a reversed pump's charge table");
+
+    std::vector<double> one_sided = {0, 0, 0, 10, 0, 0, 100, 0, 0};
+    StepRun late = step_run(read_table(step_file("step_late.dat", one_sided, pump, c1, c2, vdd)), vdd, 0.6, period, c1, c2);
+    throws([&] { fit_step({late}, 2.0); }, "probes of one sign only");
+    throws([&] { fit_step({low, late}, 2.0); }, "runs that probe different errors");
+
+    std::string path = scratch + "/step_no_zero.dat";
+    write_table(path, {"time", "v(ref)", "v(fb_dtc)", "v(vctrl)"}, axis(0, 20e-9, 5e-12),
+                {[&](double t) { return pulses(t, {1e-9, 9e-9}, 4e-9, vdd); },
+                 [&](double t) { return pulses(t, {1e-9, 9e-9}, 4e-9, vdd); }, [](double) { return 0.6; }});
+    throws([&] { step_run(read_table(path), vdd, 0.6, period, c1, c2); }, "a run without the zero node");
+}
+
 void test_dtc()
 {
     double vdd = 1.2, period = 4e-9;
@@ -483,6 +553,7 @@ int main(int argc, char** argv)
     test_start();
     test_dtc();
     test_pump();
+    test_pump_step();
     test_filter();
     test_sampler();
     test_commands();

@@ -1,9 +1,13 @@
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <memory>
+#include <sstream>
 #include <string>
+#include <unistd.h>
 #include <vector>
 
 #include <verilated.h>
@@ -174,6 +178,113 @@ void test_step()
     near("dead pump holds the step (ps)", step_response(dead, 100e-12, 12)[10] * 1e12, 100, 1e-9);
 }
 
+// cycle charge table
+
+// 580 uA over the error with the ends compressed, C against s
+void compressed_table(LinearLoop& loop)
+{
+    loop.step_error = {-200e-12, -100e-12, -10e-12, 0, 10e-12, 100e-12, 200e-12};
+    loop.step_charge = {80e-15, 50e-15, 5.8e-15, 0, -5.8e-15, -50e-15, -80e-15};
+}
+
+// the typed file with lines added, in a file of its own
+std::string with_lines(const std::string& cases, const std::string& name, const std::string& lines)
+{
+    std::ifstream in(cases + "/typed_typ.params");
+    std::stringstream text;
+    text << in.rdbuf() << lines;
+    std::filesystem::path path =
+        std::filesystem::temp_directory_path() / ("test_model_" + std::to_string(getpid()) + "_" + name + ".params");
+    std::ofstream(path) << text.str();
+    return path.string();
+}
+
+void test_step_table(const std::string& cases)
+{
+    // a table on the held gain's line gives the linear trajectory
+    LinearLoop plan = nominal_loop();
+    plan.ratio = 30.125;
+    LinearLoop straight = plan;
+    straight.step_error = {-100e-12, 0, 100e-12};
+    straight.step_charge = {58e-15, 0, -58e-15};
+    std::vector<double> linear = step_response(plan, 100e-12, 12);
+    std::vector<double> tabled = step_response(straight, 100e-12, 12);
+    near("table on the linear gain, edge 10 (ps)", tabled[10] * 1e12, linear[10] * 1e12, 1e-6);
+
+    // 50 fC at 100 ps in place of 58 fC scales the hand case of 1.78 ps on edge 1
+    LinearLoop compressed = plan;
+    compressed.delay = 0;
+    compressed_table(compressed);
+    std::vector<double> errors = step_response(compressed, 100e-12, 2);
+    near("compressed table, edge 1 (ps)", errors[1] * 1e12, 100 - 1.78 * 50 / 58, 0.02);
+    std::vector<double> early = step_response(compressed, -100e-12, 2);
+    near("compressed table is odd in the step (ps)", early[1] * 1e12, -errors[1] * 1e12, 1e-6);
+
+    // a lopsided table takes the side of the error
+    LinearLoop lopsided = compressed;
+    lopsided.step_charge[1] = 25e-15;
+    near("early side at half the charge, edge 1 (ps)", step_response(lopsided, -100e-12, 2)[1] * 1e12,
+         -(100 - 1.78 * 25 / 58), 0.02);
+    near("late side unchanged, edge 1 (ps)", step_response(lopsided, 100e-12, 2)[1] * 1e12, errors[1] * 1e12, 1e-6);
+
+    // charge at zero error leaves the step alone and comes back as the offset
+    LinearLoop shifted = compressed;
+    for (double& charge : shifted.step_charge)
+        charge += 5e-15;
+    near("table shifted by its zero charge, edge 1 (ps)", step_response(shifted, 100e-12, 2)[1] * 1e12,
+         errors[1] * 1e12, 1e-6);
+    LinearLoop offset = plan;
+    offset.delay = 0;
+    offset.charge_gain = 0;
+    offset.overlap = 1e-12;
+    offset.offset_charge = 5.8e-15;
+    near("5.8 fC a cycle and no step, edge 1 (ps)", step_response(offset, 0, 2)[1] * 1e12, 0.178, 0.002);
+    offset.offset_charge = -5.8e-15;
+    near("-5.8 fC a cycle and no step, edge 1 (ps)", step_response(offset, 0, 2)[1] * 1e12, -0.178, 0.002);
+
+    // parameter file, with the 0.3 V row at half the charge of the 0.6 V row
+    const std::string table = "pump_step_ps -200 -100 -10 0 10 100 200\n"
+                              "pump_step_fc 0.6 80 50 6 0 -6 -50 -80\n"
+                              "pump_step_fc 0.3 40 25 3 0 -3 -25 -40\n";
+    LoopParams typ = load_params(with_lines(cases, "table", table));
+    near("table gain through zero at 0.6 V (fC/ps)", typ.small_signal_gain(14, 0.6) * 1e3, 0.6, 1e-9);
+    near("table gain through zero at 0.3 V (fC/ps)", typ.small_signal_gain(14, 0.3) * 1e3, 0.3, 1e-9);
+    near("table charge at 50 ps (fC)", typ.cycle_charge(14, 0.6, 50e-12) * 1e15, -6 - 44.0 * 40 / 90, 1e-9);
+    near("table charge beyond the end (fC)", typ.cycle_charge(14, 0.6, 300e-12) * 1e15, -110, 1e-9);
+    near("table charge between the rows (fC)", typ.cycle_charge(14, 0.4, -100e-12) * 1e15, 25 + 25.0 / 3, 1e-9);
+    near("table charge held below the rows (fC)", typ.cycle_charge(14, 0.2, 100e-12) * 1e15, -25, 1e-9);
+    near("table charge held above the rows (fC)", typ.cycle_charge(14, 0.9, 100e-12) * 1e15, -50, 1e-9);
+    near("table charge scales with the code (fC)", typ.cycle_charge(24, 0.6, -100e-12) * 1e15, 50 * 780.0 / 580.0,
+         1e-9);
+    near("offset at the table's trim code (fC)", offset_charge(typ, 14, typ.trim_code, 0.6) * 1e15, 0, 1e-9);
+    near("offset two trim codes up (fC)", offset_charge(typ, 14, typ.trim_code + 2, 0.6) * 1e15,
+         2 * typ.trim_step * 1e15, 1e-9);
+    LoopParams held = load_params(cases + "/typed_typ.params");
+    near("offset without a table is the held zero charge (fC)", offset_charge(held, 14, 10, 0.6) * 1e15,
+         held.zero_phase_charge(14, 10, 0.6) * 1e15, 1e-9);
+    near("no table keeps the held gain", held.small_signal_gain(14, 0.6), held.charge_gain(14), 1e-18);
+    LinearLoop tabled_loop = linear_loop(typ, 32, 14, 30.125, 0.45);
+    near("linear loop takes the table's gain at its vctrl (fC/ps)", tabled_loop.charge_gain * 1e3, 0.45, 1e-9);
+
+    const std::pair<const char*, const char*> broken[] = {
+        {"alone", "pump_step_ps -100 0 100\n"},
+        {"rows_only", "pump_step_fc 0.6 50 0 -50\n"},
+        {"uneven", "pump_step_ps -100 0 100\npump_step_fc 0.6 50 0\n"},
+        {"one_sided", "pump_step_ps 10 50 100\npump_step_fc 0.6 -6 -30 -50\n"},
+        {"reversed_sign", "pump_step_ps -100 0 100\npump_step_fc 0.6 -50 0 50\n"},
+        {"unsorted", "pump_step_ps -100 100 0\npump_step_fc 0.6 50 -50 0\n"},
+        {"garbled", "pump_step_ps -100 0 100\npump_step_fc 0.6 50 0 -5O\n"},
+        {"short", "pump_step_ps -100 100\npump_step_fc 0.6 50 -50\n"},
+        {"twice", "pump_step_ps -100 0 100\npump_step_fc 0.6 50 0 -50\npump_step_fc 0.6 40 0 -40\n"},
+        {"outside", "pump_step_ps -100 0 100\npump_step_fc 1.5 50 0 -50\n"},
+    };
+    for (const auto& [name, lines] : broken)
+        refused(std::string("step table case ") + name, [&] { load_params(with_lines(cases, name, lines)); });
+    std::filesystem::remove(with_lines(cases, "table", ""));
+    for (const auto& [name, lines] : broken)
+        std::filesystem::remove(with_lines(cases, name, ""));
+}
+
 // spur
 
 void test_spur()
@@ -250,6 +361,13 @@ void test_pump_table(const std::string& cases)
         row = {row[0], row[0] - (row[0] - row[1]) / 2};
     for (int band : {28, 40})
         check("halved gain takes a higher code at band " + std::to_string(band), pump_entry({halved}, band).code > 24);
+
+    // a cycle charge table at half the held gain asks for more current the same way
+    LoopParams tabled = straight;
+    tabled.step_error = {-10e-12, 0, 10e-12};
+    tabled.step_charge[0.6] = {straight.pump_gain * 5e-12, 0, -straight.pump_gain * 5e-12};
+    check("table at half the gain takes a higher code", pump_entry({tabled}, 28).code > 24,
+          "code " + std::to_string(pump_entry({tabled}, 28).code));
 
     // two corners either way round give one entry, centred between them
     LoopParams strong = straight;
@@ -371,6 +489,20 @@ void test_event_model(const std::string& cases)
     check("event model records 13 edges after the step", integer.errors.size() >= 13);
     near("event model against the predictor, worst edge (ps)", worst * 1e12, 0, 0.5);
 
+    // a compressed cycle charge table reaches the event model's pulses as it reaches the predictor
+    LoopParams tabled = straight;
+    tabled.step_error = {-200e-12, -100e-12, -10e-12, 0, 10e-12, 100e-12, 200e-12};
+    tabled.step_charge[0.6] = {70e-15, 40e-15, 5e-15, 0, -5e-15, -40e-15, -70e-15};
+    Trajectory compressed = event_step(tabled, 0);
+    std::vector<double> compressed_predicted =
+        step_response(linear_loop(tabled, 26, 14, 30, compressed.vctrl), 100e-12, 12);
+    double compressed_worst = 0;
+    for (std::size_t k = 0; k < compressed_predicted.size() && k < compressed.errors.size(); ++k)
+        compressed_worst = std::max(compressed_worst, std::fabs(compressed.errors[k] - compressed_predicted[k]));
+    near("compressed table, event model against the predictor (ps)", compressed_worst * 1e12, 0, 0.5);
+    check("compressed table corrects less than the held gain by edge 10",
+          compressed.errors.size() > 10 && compressed.errors[10] > integer.errors[10] + 5e-12);
+
     bool every_four = integer.toggle_spacing.size() > 100;
     for (std::size_t i = 1; i < integer.toggle_spacing.size(); ++i)
         every_four = every_four && integer.toggle_spacing[i] == 4;
@@ -417,6 +549,7 @@ int main(int argc, char** argv)
         test_step();
         test_spur();
         test_params(cases);
+        test_step_table(cases);
         test_pump_table(cases);
         test_event_model(cases);
     } catch (const std::exception& error) {

@@ -288,6 +288,55 @@ DECK
   } > charge.sp
 }
 
+# PFD, pump, amplifier and bias into the filter with vctrl free, so the pump works into the
+# filter's own impedance as in the loop. Every probe error is followed by two cycles at zero
+# error, in which the idle node recovers. $1 deck name, $2 control voltage at the start.
+step_charge_deck() {
+  local name=$1 vc=$2 period=8000 k t i
+  local offsets=(0 0 0 10 0 0 -10 0 0 30 0 0 -30 0 0 100 0 0 -100 0 0)
+  {
+    echo "pump charge into the filter against phase error, $vc V"
+    cat <<DECK
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+.options method=trap
+vsup vdd 0 {vdd}
+xbias vdd 0 park nbias pbias cp_bias
+xcp vdd 0 up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
+xamp vdd 0 cpout idle idle cp_amp
+xfilter vdd 0 cpout vctrl iso filter
+$(for ((i = 0; i < 5; i++)); do echo "vicp$i icp$i 0 $(bit_level $(( (icp >> i) & 1 )))"; done)
+$(for ((i = 0; i < 4; i++)); do echo "vtrim$i trim$i 0 $(bit_level $(( (trim_base >> i) & 1 )))"; done)
+vpark park 0 0
+vhiz hiz 0 0
+viso iso 0 0
+vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
+xrefbuf ref refsrc vdd 0 sg13g2_buf_4
+xfbbuf fb_dtc fbsrc vdd 0 sg13g2_buf_4
+xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
+DECK
+    edge_ticks 1000 "$period" ${#offsets[@]} -150 1500 15
+    printf "vfbsrc fbsrc 0 pwl(0 0"
+    for ((k = 0; k < ${#offsets[@]}; k++)); do
+      t=$((1000 + k * period + offsets[k]))
+      printf " %dp 0 %dp %s %dp %s %dp 0" "$t" "$((t + 60))" "$SIGNOFF_VDD" "$((t + 4000))" "$SIGNOFF_VDD" "$((t + 4060))"
+    done
+    echo ")"
+    cat <<DECK
+.ic v(vctrl)=$vc v(cpout)=$vc v(idle)=$vc v(xfilter.zero)=$vc
+.tran 5p $((1000 + ${#offsets[@]} * period))p 0 100p
+.control
+$(write_waves)
+run
+wrdata $name.dat v(ref) v(fb_dtc) v(vctrl) v(xfilter.zero)
+.endc
+.end
+DECK
+  } > "$name.sp"
+  echo "$vc $name.dat" >> step_charge.txt
+}
+
 # pump currents with the switches held, lock and standby leakage into vctrl, and the bias
 # turn-on after park. Switch inputs come from logic buffers.
 pump_dc_deck() {
@@ -441,6 +490,7 @@ corner_fits() {
   # every band at the preset, and the whole window at four bands
   : > bands.txt
   : > charge.txt
+  : > step_charge.txt
   for ((band = 0; band < 64; band++)); do pairs+=("$band:$mid_v"); done
   for band in 0 21 42 63; do
     for vc in "${osc_points[@]}"; do
@@ -454,11 +504,15 @@ corner_fits() {
   start_deck
   dtc_deck
   charge_deck
+  step_charge_deck step_low "$low_v"
+  step_charge_deck step_mid "$mid_v"
+  step_charge_deck step_high "$high_v"
   pump_dc_deck
   sampler_deck
   filter_deck
 
-  simulate_all dtc.sp chain.sp bands_a.sp bands_b.sp charge.sp sampler.sp pump_dc.sp start.sp filter.sp
+  simulate_all dtc.sp chain.sp bands_a.sp bands_b.sp charge.sp step_low.sp step_mid.sp step_high.sp sampler.sp \
+    pump_dc.sp start.sp filter.sp
 
   "$fit" chain chain.dat --vdd "$SIGNOFF_VDD" --restart 2.5e-9 --params chain.params > chain.txt \
     || fail "oscillator and divider fit failed, see bench.log"
@@ -472,6 +526,8 @@ corner_fits() {
   "$fit" pump charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 --dc pump_dc.log --bias bias_up.dat --bias bias_dn.dat \
     --release 50e-9 --code "$icp" --params pump.params > pump.txt || fail "pump fit failed, see bench.log"
   "$fit" filter filter.dat --params filter.params > filter.txt || fail "filter fit failed, see bench.log"
+  "$fit" pump-step step_charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 --filter filter.params \
+    --params pump_step.params > pump_step.txt || fail "pump step fit failed, see bench.log"
   "$fit" sampler sampler.dat --vdd "$SIGNOFF_VDD" --warm 2 --sweeps 2 --params sampler.params > sampler.txt \
     || fail "sampler fit failed, see bench.log"
 
@@ -481,7 +537,7 @@ corner_fits() {
     echo "corner $SIGNOFF_CORNER"
     echo "f_ref_mhz 125"
     echo "vdd_v $SIGNOFF_VDD"
-    cat bands.params chain.params start.params dtc.params pump.params filter.params sampler.params
+    cat bands.params chain.params start.params dtc.params pump.params filter.params pump_step.params sampler.params
   } > partial.params
   "$fit" loop-delay partial.params --response-ps "$(log_value pump_response_ps pump.txt)" --params delay.params \
     > delay.txt || fail "loop delay failed"
