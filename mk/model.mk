@@ -46,6 +46,11 @@ $(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop
 
 test-model: $(BIN)/test_model $(BIN)/dpc_model
 	$(BIN)/test_model tests/cases/model
+	$(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 --ratio 30.125 \
+	  --band 25 --vctrl 0.4 | grep -qx "lock_vctrl_v = 0.4"
+	@status=0; $(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 \
+	  --vctrl 0.4 > /dev/null 2>&1 || status=$$?; \
+	  test $$status -eq 2 || { echo "dpc_model step took --vctrl without --band" >&2; exit 1; }
 
 pump-table: $(BIN)/pump_table_gen
 	$(BIN)/pump_table_gen --note "$(PUMP_TABLE_NOTE)" $(PUMP_TABLE_PARAMS) > rtl/dpc_pump_table.sv.new
