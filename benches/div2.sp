@@ -1,7 +1,4 @@
 div2 testbench: tank-like clock at 7.68 and 8.06 GHz, loaded by the MMD and the output gate
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/div2.sp
 .include ../circuits/mmd_cml.sp
 .include ../circuits/mmd_tspc.sp

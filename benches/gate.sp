@@ -1,9 +1,5 @@
 gate bench: div2 into the output gate, enable and reset swept across the clock phase, supply ramp under por
 
-.param vdd=1.2
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/div2.sp
 .include ../circuits/gate.sp
 

@@ -1,8 +1,5 @@
-mmd testbench: ratios 29, 30 and 31 at 4.03 GHz, park with the clock running, highest dividing frequency
+mmd testbench: ratios 29, 30 and 31 at 4.03 GHz, park with the clock running, highest dividing frequency, start from park
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/div2.sp
 .include ../circuits/mmd_cml.sp
 .include ../circuits/mmd_tspc.sp
@@ -11,7 +8,10 @@ mmd testbench: ratios 29, 30 and 31 at 4.03 GHz, park with the clock running, hi
 
 .param frequency_ghz=4.03
 .param t30=25.7n t31=40.6n park_start=57n
+.param grow=1p parked=0 park_release=0.2n
 .options method=trap
+* the first cell's latches are bistable, and without a nodeset the operating point at the typical corner does not converge
+.nodeset v(xmmd.x1.om_p)=1.1 v(xmmd.x1.om_n)=0.7 v(xmmd.x1.o_p)=1.1 v(xmmd.x1.o_n)=0.7
 
 * logic driver, a small standard-cell buffer
 .subckt driver in out vdd vss
@@ -25,8 +25,9 @@ vsupply vdd 0 {vdd}
 vdut vdd vdd_mmd 0
 
 * input clock from the divide-by-2, itself driven like the tank through half its resistance
-vtank_p tank_source_p 0 sin(0.56 0.58 {2e9*frequency_ghz})
-vtank_n tank_source_n 0 sin(0.56 -0.58 {2e9*frequency_ghz})
+* the amplitude can grow over the time grow, as the oscillator's does after park
+btank_p tank_source_p 0 v = 0.56 + 0.58*min(time/{grow}, 1)*sin({2e9*frequency_ghz}*2*pi*time)
+btank_n tank_source_n 0 v = 0.56 - 0.58*min(time/{grow}, 1)*sin({2e9*frequency_ghz}*2*pi*time)
 rtank_p tank_source_p tank_p 120
 rtank_n tank_source_n tank_n 120
 xdivider vdd 0 tank_p tank_n ckp ckn qp qn div2
@@ -43,7 +44,7 @@ cq_n qn 0 15f
 vrestart restart_source 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 vp0 p0_source 0 pwl(0 {vdd} {t30} {vdd} {t30+50p} 0 {t31} 0 {t31+50p} {vdd})
 vp1 p1_source 0 pwl(0 0 {t30} 0 {t30+50p} {vdd})
-vpark park_source 0 pwl(0 0 {park_start} 0 {park_start+50p} {vdd})
+vpark park_source 0 pwl(0 {parked*vdd} {park_release} {parked*vdd} {park_release+50p} 0 {park_start} 0 {park_start+50p} {vdd})
 xdriver0 p0_source p0 vdd 0 driver
 xdriver1 p1_source p1 vdd 0 driver
 xdriver2 vdd p2 vdd 0 driver
@@ -174,6 +175,30 @@ end
 setplot const
 let f_max_ghz = abs(f_max_ghz)
 echo "f_max_ghz = $&f_max_ghz"
+
+* start from park
+* park is released as the clock starts to grow, as the oscillator's does over about 2 ns after park.
+* Restart may end before the first cell runs, so the first division is skipped: fb must repeat
+* after 29 input periods and rise twice in 58 from 12 ns on, counted as for f_max.
+alterparam frequency_ghz = 4.03
+alterparam grow = 2n
+alterparam parked = 1
+reset
+setplot const
+let sample = 1e-9/4.03/40
+tran $&sample 28n
+linearize v(fb)
+let first = floor(12e-9/const.sample + 0.5)
+let span = 29*40
+let repeat_error = maximum(abs(v(fb)[first,first+span-1] - v(fb)[first+span,first+2*span-1]))
+let fb_level = v(fb) gt const.threshold
+let edges = fb_level[first+1,first+2*span] gt fb_level[first,first+2*span-1]
+let rises = floor(mean(edges)*2*span + 0.5)
+let start_ratio_error = 1
+if repeat_error lt 0.3 and rises eq 2
+  let start_ratio_error = 0
+end
+echo "start_ratio_error = $&start_ratio_error"
 .endc
 
 .end

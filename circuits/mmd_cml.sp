@@ -22,12 +22,12 @@ xmrp replica bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 
 * replica loop
 * the replica node drives the diode side, so a rising replica voltage raises the bias
-xmra1 amp_mirror replica amp_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long, for gain and matching
-xmra2 bias replica_ref amp_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmra3 amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ wide, so the mirror leaves the input pair in saturation near vdd
-xmra4 bias amp_mirror vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmra5 amp_tail amp_bias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the reference
-xcbias bias vss cap_cmim w=20u l=20u $ dominant pole, and holds the clock level against kicks
+xmra1 amp_mirror replica amp_tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ long, for gain and matching
+xmra2 bias replica_ref amp_tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmra3 amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ wide, so the mirror leaves the input pair in saturation near vdd
+xmra4 bias amp_mirror vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xmra5 amp_tail amp_bias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ eight times the reference, so the bias and the clock levels come up within a few ns of park release
+xcbias bias vss cap_cmim w=10u l=10u $ about 150 fF, dominant pole and small enough to charge quickly from park
 xmra6 bias park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ bias cut in park
 
 * clock buffer
@@ -43,8 +43,8 @@ cbn buffer_n vss 3f $ estimated wire load
 * clock coupling
 xccp buffer_p clock_p cap_cmim w=9u l=9u $ about 120 fF, three times the gate load
 xccn buffer_n clock_n cap_cmim w=9u l=9u
-xrcp clock_p bias vss rppd w=0.5u l=18u $ 10 kOhm, corner far below the clock
-xrcn clock_n bias vss rppd w=0.5u l=18u
+xrcp clock_p bias vss rppd w=0.5u l=6u $ 3.3 kOhm, corner 10 times below the clock, and the clock level follows the bias within 1 ns
+xrcn clock_n bias vss rppd w=0.5u l=6u
 ccp clock_p vss 5f $ estimated wire load, the retimer clock included
 ccn clock_n vss 5f $ estimated wire load, the retimer clock included
 
@@ -53,8 +53,8 @@ xromp vdd om_p vss rppd w=1u l=3.2u $ 0.9 kOhm
 xromn vdd om_n vss rppd w=1u l=3.2u
 xmom1 om_n o_n om_sample vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u $ near threshold, gain near 2 into the load
 xmom2 om_p o_p om_sample vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-xmom3 om_n om_p om_hold vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.305p ad=0.87p ps=10.74u pd=7.16u $ regenerates within a half period at slow
-xmom4 om_p om_n om_hold vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.305p ad=0.87p ps=10.74u pd=7.16u
+xmom3 om_n om_p om_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ gain to leave the balanced state while the clock grows after park, which 6 um lacked at slow
+xmom4 om_p om_n om_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u
 xmom5 om_sample clock_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u $ six times the replica
 xmom6 om_hold clock_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 * a weak pull of a few uA on one master output gives the divider a direction to start from,
@@ -82,8 +82,8 @@ xrosp vdd o_p vss rppd w=1u l=3.2u
 xrosn vdd o_n vss rppd w=1u l=3.2u
 xmos1 o_n om_p os_sample vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
 xmos2 o_p om_n os_sample vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u
-xmos3 o_n o_p os_hold vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.305p ad=0.87p ps=10.74u pd=7.16u
-xmos4 o_p o_n os_hold vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.305p ad=0.87p ps=10.74u pd=7.16u
+xmos3 o_n o_p os_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u
+xmos4 o_p o_n os_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u
 xmos5 os_sample clock_p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 xmos6 os_hold clock_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 cosp o_p vss 3f $ estimated wire load
