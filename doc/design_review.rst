@@ -361,3 +361,68 @@ are schematic, from the benches named.
      - Those rows go into the drawn configuration with the layout of the PFD, pump and
        amplifier.
      - Not built yet; the drawn configuration comes with the layout.
+
+Findings of the loop benches
+----------------------------
+
+Running the model bench and both loop benches at every corner found four more faults. Figures
+are schematic, from the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LB-1
+     - The chain runs that preset vctrl released park at 0.2 ns, and the tank frequency then
+       fell by about 1000 ppm over tens of nanoseconds while the AC-coupled varactor gates
+       followed the tank common mode. The fit averaged it, so the whole deck, which starts
+       with park low, ran 968 ppm (typ) and 659 ppm (fast) slower than the fit and locked
+       about 0.1 V lower than the model.
+     - Lock proof, model
+     - The chain runs start from the operating point with park low and the deck's own kick.
+       The fb delay and high time come from the last whole fb pulse. The start-up from park
+       has a short run of its own.
+     - loop_tran prints fit_deck_ppm. A chain at typ, band 25, 0.451 V holds 7.52329 GHz
+       from 2 ns on, 89 ppm from the deck at that voltage. test_fit: a chain whose first
+       pulse after restart differs, one pulse only, fb stuck high, a tank that never starts
+       or already runs under park.
+   * - LB-2
+     - The model took the pump as the held-vctrl gain at plus and minus 10 ps (0.838 fC/ps at
+       typ). Into its own filter the pump gives -51 fC for a 100 ps late edge at mid-window
+       and -35 fC at 0.3 V, because the idle node and cpout swing during the pulses and the
+       sources' drain capacitance carries the swing into cpout. The deck corrected 20.4 ps of
+       a 104 ps step in ten cycles against 43.6 ps from the model.
+     - Lock proof, model
+     - The block fits run the PFD, pump, amplifier and bias into the free filter at three
+       control voltages with probes of 0, 10, 30 and 100 ps of either sign, and the model
+       takes that cycle-charge table in the step, the event model, the linear loop and the
+       pump table.
+     - loop_tran rows lock_sign and model_agreement. test_fit and test_model: known
+       tables, a reversed pump, probes of one sign, runs that probe different errors.
+   * - LB-3
+     - The MMD's first cell, its bias cut in park, did not divide after park at slow. The
+       bias took 27 ns to settle behind 600 fF and 10 kOhm clock feeds, and a clock that
+       grows over 2 ns, as the oscillator's does, left both latches balanced. fb rose once and
+       stayed high, so the model and loop benches stopped at slow.
+     - Blocks the slow corner
+     - Replica amplifier at eight times its reference, 150 fF bias capacitor, 3.3 kOhm clock
+       feeds (bias settles in 5.9 ns at slow), hold pairs 10 um wide. The MMD draws about
+       0.2 mA more (4.82 mA at typ).
+     - mmd bench, row mmd_start (divides within 24 ns of park release with a clock growing
+       over 2 ns): 0 at every corner, 1 with the old cell at slow. The chain fits of the model
+       and loop benches run at every corner.
+   * - LB-4
+     - At slow the pump's charge gain is 2.7 times that of typ (2.2 fC/ps held at 0.57 V
+       against 0.84 at typ). The PFD's up and dn fall 11 ps apart, the later input's flop
+       resetting later, so the width difference is twice the error, and most of the rest of
+       the charge reaches the output after both switches are off. The model bench then gives
+       3.73 to 5.69 MHz of bandwidth and 42 to 53 deg of phase margin at slow.
+     - Blocks the slow corner
+     - Open. The pump table is generated from typ and fast only, because no table of codes by
+       band can centre a corner-dependent gain.
+     - model bench rows bandwidth and phase_margin at slow, listed in the pending list.

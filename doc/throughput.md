@@ -21,3 +21,7 @@ Every other bench (vco_bands, cp_charge, gate, mmd, div2, amp, pfd, dtc, bbpd, c
 The whole `.ci/run` took 87 minutes (5211 s) on 8 cores, of which sign-off's spec check took 73 minutes and its fault check 11 minutes. The wall time is set by `loop_tran` at typ and fast. Total CPU is about 450 minutes.
 
 Both figures are over the aims of 45 minutes of wall time and 240 minutes of CPU. A two-core machine would need close to four hours, over CI's 120-minute limit. Most of the excess is the block fits, which the model bench, `loop_tran` and `loop_settle` each run again at every corner (about 18 CPU minutes each, 160 minutes in all), because benches share no results. The DTC table (6.5 minutes) and the chain runs at three bands (3 to 4 minutes each) are the largest fits. `loop_settle` also costs twice its first estimate, because its settling run takes about 38 time points a second on the DTC, PFD, pump and filter transistors and needs the full 200 cycles at typ.
+
+## Since that run
+
+The block fits have gained three runs of the PFD, pump, amplifier and bias into the free filter and a short start-up run of the oscillator from park. In the model bench at the typical corner (`signoff sim`, the machine shared with other runs) the three pump runs took 78, 115 and 116 s and the start-up run 6 s, so each bench that fits the blocks costs about 5 CPU minutes more. The slow corner now runs the model bench and both loop benches to the end instead of stopping in the chain fit, which adds about 100 CPU minutes to a whole run. These changes have not been timed in a whole CI run yet.
