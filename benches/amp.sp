@@ -5,7 +5,6 @@ amp bench: open-loop ac of the pump error amplifier on the pump idle node
 .include ../circuits/cp_bias.sp
 .include ../circuits/cp.sp
 .include ../circuits/cp_amp.sp
-.param vdd=1.2
 .options method=trap
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,5 @@
 bbpd bench: d and clk from kit inverter drivers at 125 MHz, q into a logic input
 
-.param vdd=1.2
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../circuits/bbpd.sp
 

@@ -5,7 +5,6 @@ cp bench: drain-switched pump with its bias and error amplifier
 .include ../circuits/cp_bias.sp
 .include ../circuits/cp.sp
 .include ../circuits/cp_amp.sp
-.param vdd=1.2
 .options method=trap
 
 vdd vdd 0 {vdd}

@@ -8,7 +8,6 @@ cp_charge bench: net pump charge per reference cycle at zero phase error, throug
 .include ../circuits/cp.sp
 .include ../circuits/cp_amp.sp
 .include ../circuits/filter.sp
-.param vdd=1.2
 * the shunt lets the operating point settle the PFD flip-flops
 .options method=trap rshunt=1e10
 

@@ -1,7 +1,6 @@
 dtc code sweep and code change inside an edge
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../circuits/dtc.sp
-.param vdd=1.2
 .options method=trap
 .csparam rail={vdd}
 

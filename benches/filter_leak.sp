@@ -6,7 +6,6 @@ filter_leak bench: vctrl leakage in standby and pump leakage in tri-state
 .include ../circuits/cp.sp
 .include ../circuits/cp_amp.sp
 .include ../circuits/filter.sp
-.param vdd=1.2
 .options method=trap
 
 vdd vdd 0 {vdd}

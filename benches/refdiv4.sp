@@ -1,6 +1,5 @@
 refdiv4 bench: reference from a kit inverter driver, reset pulses, tog into a logic input
 
-.param vdd=1.2
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../circuits/refdiv4.sp
 

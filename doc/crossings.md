@@ -9,36 +9,72 @@ The block benches were run once outside CI at two crossings of the specification
 
 Slow transistors are paired with the fast passives and fast transistors with the slow ones, so these two corners also cover passives against transistors.
 
+## Design state
+
+The oscillator, divide-by-2, output gate, DTC, BBPD, reference divider, PFD, pump, error amplifier and filter ran on the design of the last CI run, unchanged. The gate and divide-by-2 are those after the divide-by-2 was strengthened for the MMD's load at slow and the gate's steal device was narrowed. The mmd and div2 benches ran after the change of the MMD first cell for the start from park at the slow corner, which is the only circuit change since that run.
+
 ## Results
+
+The typ, slow and fast columns are the figures of the last CI run, for comparison. The mmd figures there are from the MMD first cell before its change, and the mmd_start row did not exist yet. Where a row takes the worst of several cases (control voltages, enable phases), the worst is given.
 
 | Figure (bench) | Limit | typ | slow | fast | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| runt, min_phase_pct (gate) | at least 40 % | 43.65 | 41.70 | 43.61 | 33.86 (missed) | 39.33 (missed) |
-| div2_ok (div2, 20 fF load) | 1 | 1 | 1 | 1 | 1 | 1 |
+| f_low_ghz (vco_bands) | at most 7.32 GHz | 6.911 | 6.916 | 6.882 | 7.270 | 6.659 |
+| f_high_ghz (vco_bands) | at least 7.68 GHz | 8.024 | 8.138 | 7.866 | 8.367 | 7.785 |
+| overlap_pct (vco_bands) | at least 20 % | 53.4 | 44.7 | 60.0 | 55.8 | 44.7 |
+| kvco_near_mid_flat_mhz_per_v (vco) | -116 to -92.8 MHz/V | -95.4 | -98.7 | -94.2 | -102.9 | -81.8 (missed) |
+| kvco_near_mid_steep_mhz_per_v (vco) | -116 to -92.8 MHz/V | -102.8 | -104.7 | -100.0 | -116.2 (missed) | -97.3 |
+| kvco_window_ratio (vco) | at least 0.5 | 0.62 | 0.49 | 0.57 | 0.66 | 0.48 (missed) |
+| startup_loop_gain (vco) | at least 3, slow only | 3.44 | 2.38 | 4.98 | 2.05 | 3.63 |
+| p_core_mw (vco) | at most 6 mW, typ only | 5.97 | 4.52 | 8.08 | 4.13 | 6.42 |
 | range_ps (dtc) | at least 300 ps | 427.7 | 596.7 | 323.9 | 601.8 | 411.0 |
 | dr8_error_ps (dtc) | within 2 ps | -0.063 | 0.127 | -0.052 | 0.151 | -0.074 |
 | offset_ps (bbpd) | within 5 ps | -0.134 | 0.598 | -0.134 | 3.357 | -1.672 |
 | q_delay_ns (bbpd) | at least 4 ns | 4.251 | 4.344 | 4.179 | 4.343 | 4.221 |
-| tog_period_ns, reset_ok (refdiv4) | 64, 1 | 64, 1 | 64, 1 | 64, 1 | 64, 1 | 64, 1 |
+| tog_period_ns, reset_ok (refdiv4) | no row (64 ns and 1 expected) | not run | not run | not run | 64, 1 | 64, 1 |
 | overlap_ps (pfd) | 120 to 180 ps | 163.4 | 176.3 | 140.3 | 186.7 (missed) | 153.1 |
-| phase_margin_deg, lowest (amp) | at least 55 deg | 70.4 | 76.3 | 61.6 | 66.2 | 72.9 |
-| gbw_mhz, lowest (amp) | at least 125 MHz | 261 | 138 | 424 | 166 | 231 |
-| gain_db, lowest (amp) | at least 20 dB | 28.4 | 21.1 | 32.2 | 25.4 | 23.3 |
-| charge_ratio, largest (cp_charge) | at most 1 | 0.55 | 0.68 | 0.69 | 0.90 | 0.75 |
+| bias_settle_us (cp) | at most 0.5 us | 0.198 | 0.251 | 0.159 | 0.207 | 0.224 |
+| gbw_mhz (amp) | at least 125 MHz | 261 | 138 | 424 | 166 | 231 |
+| phase_margin_deg (amp) | at least 55 deg | 70.4 | 76.3 | 61.6 | 66.2 | 72.9 |
+| gain_db (amp) | at least 20 dB | 28.4 | 21.1 | 32.2 | 25.4 | 23.3 |
+| charge_ratio (cp_charge) | at most 1 | 0.59 | 0.68 | 0.67 | 1.06 (missed) | 0.78 |
 | leak_na at 125 C (filter_leak) | at most 4 nA | 2.38 | 1.95 | 3.25 | 1.95 | 2.87 |
-| f_low_ghz (vco_bands) | at most 7.32 GHz | 6.912 | 6.917 | 6.882 | 7.272 | 6.660 (4 bands) |
-| f_high_ghz (vco_bands) | at least 7.68 GHz | 8.025 | 8.141 | 7.866 | 8.370 | 7.786 (4 bands) |
-| overlap_pct (vco_bands) | at least 20 % | 53.4 | 44.7 | 60.0 | 55.8 | not run |
+| min_phase_pct (gate) | at least 40 % | 43.78 | 40.95 | 43.92 | 40.69 | 39.95 (missed) |
+| div2_ok (div2) | 1 | 1 | 1 | 1 | 1 | 1 |
+| out_swing_v (div2) | at least 0.25 V | 0.509 | 0.352 | 0.617 | 0.387 | 0.448 |
+| i_div2_ma (div2) | at most 3.33 mA, typ only | 4.30 | 3.20 | 5.44 | 3.56 | 3.93 |
+| ratio_error (mmd) | 0 cycles | 0 | 0 | 0 | no value (missed) | 0 |
+| fb_high_ns (mmd) | at least 3 ns | 3.90 | 4.44 | 4.02 | no value (missed) | 3.77 |
+| park_edges (mmd) | 0 | 0 | 0 | 0 | no value (missed) | 0 |
+| start_ratio_error (mmd) | 0 cycles | not run | not run | not run | no value (missed) | 0 |
 
-The gate and /2 figures are from the gate and /2 before the /2 was strengthened for the MMD's load at slow. With the final /2 and gate, runt is 43.78, 40.95 and 43.92 % at typ, slow and fast, and the crossings have not been rerun. The PFD figures at ss_cold and ff_hot are from its final reset path. The charge, amplifier and leakage figures at the crossings were taken with the PFD before its last change, and cp_charge at slow with the final PFD gives 0.68. At ff_hot only bands 0, 31, 32 and 63 of the oscillator were run, so the overlap there is not measured.
+The start-up gain row is judged at slow, and the core power and /2 current rows at typ, so none of them gates the crossings. The oscillator still starts at ss_cold, reaching 90 % of its 1.04 V differential amplitude 2.5 ns after park is released. Its core current there is 3.6 mA, against 4.0 mA at slow.
+
+The gain rows are taken in band 32. The vco bench was also run at each crossing with its band parameter set to the band whose mid-window frequency is nearest 7.5 GHz.
+
+| Figure (vco) | ss_cold, band 48 | ff_hot, band 13 |
+| --- | --- | --- |
+| f_ghz_at_mid | 7.501 | 7.493 |
+| kvco_near_mid_flat_mhz_per_v | -95.3 | -98.4 |
+| kvco_near_mid_steep_mhz_per_v | -106.7 | -110.2 |
+| kvco_window_ratio | 0.65 | 0.52 |
+| startup_loop_gain | 1.91 | 4.02 |
+| p_core_mw | 4.27 | 6.00 |
+
+The bbpd bench also prints `resolution_ok`, which is 1 at typ, slow and fast and 0 at both crossings. Its 1 ps and 0.5 ps cases all decide the same way there, because the sampler threshold (3.4 ps at ss_cold, -1.7 ps at ff_hot) is larger than the step. No row holds it, and the offset stays inside the sink-trim range that bbpd_offset guards.
+
+The standby_leak row holds the filter_leak bench at 125 C, so at ss_cold it runs at 125 C with ss transistors and bcs passives. No DC current flows through the passives in standby, so the figure equals that of slow.
 
 ## Not run
 
-The MMD, the vco bench (gain and start-up) and the cp bench were not run at the crossings. The loop benches and the model were not run there.
+The loop benches (loop_tran, loop_settle) and the model bench were not run at the crossings, so the loop rows (bandwidth, phase margin, spurs, wake, lock and model agreement) are not covered there. The logic bench has no process corner. Every block bench was run at both crossings, but the mmd bench at ss_cold ended without figures (see below).
 
 ## Open at the crossings
 
 | Block | Miss | Cause |
 | --- | --- | --- |
-| Output gate | runt 33.86 % at ss_cold, 39.33 % at ff_hot | The mirror converter and the inverter chain move the output duty from 44.6 % (ss_cold) to 60.6 % (ff_hot) with the enable held high, while the gated CML stage stays near 50 %. Five attempts are recorded in the failure note on the gate's duty at the crossings. |
-| PFD | overlap 186.7 ps at ss_cold | A shorter reset RC meets it but raises the pump's zero-phase charge at slow past the trim reach. The attempts are recorded in the failure note on the overlap pulse. |
+| Oscillator | kvco_near_mid_steep -116.2 MHz/V at ss_cold, kvco_near_mid_flat -81.8 MHz/V and kvco_window_ratio 0.48 at ff_hot | Band 32 runs at 7.75 GHz at ss_cold and 7.14 GHz at ff_hot (7.40 GHz at typ) because cap_cmim moves with the passive corner, and the gain of a given varactor scales with about the cube of the frequency. The varactor transition also moves with temperature. The peak gain lies near 0.7 V at ss_cold and near 0.5 V at ff_hot, and at ff_hot the gain falls to -45 MHz/V between 0.80 V and 0.84 V. The loop locks in the band nearest the channel rather than in band 32. In the band nearest 7.5 GHz at mid-window (band 48 at ss_cold, band 13 at ff_hot) all three rows are met. |
+| PFD | overlap 186.7 ps at ss_cold | The clear transistors see the rc ramp on the reset node and turn on late where their threshold is highest, and the reset path takes 206 ps there (204 ps at slow). A shorter reset resistor meets it but raises the pump's zero-phase charge at slow past the trim reach. The attempts are recorded in the failure note on the PFD overlap pulse. |
+| Pump | charge_ratio 1.06 at ss_cold, at vdd - 0.3 V | At 0.84 V the net charge at zero phase error is 5.45 fC a cycle against a trim reach of 10.3 fC, which is 3.5 ps of phase error at the bench's gain of 1.56 fC/ps. At slow the same point gives 3.14 fC against 9.28 fC. The charge builds up over the overlap pulse, which is longest at ss_cold, and the reach shrinks towards the top of the window (18.5 fC at 0.3 V). At 0.3 V and mid-window the ratio is 0.61 and 0.45. |
+| Output gate | runt 39.95 % at ff_hot, in the reset case (40.06 % in both enable cases, 40.39 % in the supply ramp) | With the enable held high the output is high for 59.9 % of the period at ff_hot, against 56.1 % at typ and 46.4 % at ss_cold, so the steady low phase alone is 40.1 % and any gating event shortens it further. The spread comes from the mirror converter and the inverter chain, as recorded in the failure note on the gate's duty at the crossings. |
+| MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). Every later measure takes its threshold from that run, so the start-from-park case also reads 1 although its own operating point converged. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |
