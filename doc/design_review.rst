@@ -417,12 +417,16 @@ are schematic, from the benches named.
        over 2 ns): 0 at every corner, 1 with the old cell at slow. The chain fits of the model
        and loop benches run at every corner.
    * - LB-4
-     - At slow the pump's charge gain is 2.7 times that of typ (2.2 fC/ps held at 0.57 V
-       against 0.84 at typ). The PFD's up and dn fall 11 ps apart, the later input's flop
-       resetting later, so the width difference is twice the error, and most of the rest of
-       the charge reaches the output after both switches are off. The model bench then gives
-       3.73 to 5.69 MHz of bandwidth and 42 to 53 deg of phase margin at slow.
+     - At slow the PFD and pump charge gain is 2.7 times that of typ (2.24 fC/ps held at
+       0.57 V against 0.86). The PFD's state inverters and the pump's switch drive do not
+       settle within the overlap pulse at slow, so they pass on a width difference that grows
+       from 9.3 ps at the flip-flops to 52.1 ps at the NMOS switch gates for 10 ps of error.
+       The model bench then gives 3.73 to 5.69 MHz of bandwidth and 42 to 53 deg of phase
+       margin at slow.
      - Blocks the slow corner
-     - Open. The pump table is generated from typ and fast only, because no table of codes by
-       band can centre a corner-dependent gain.
+     - Open. Wider state inverters with a shorter reset resistor, tried on copies, bring every
+       gain at slow and fast within 23 % of typ but put the overlap at 195.9 ps at slow, so a
+       reset loop with less corner spread is needed first. The pump table is generated from
+       typ and fast only, because no table of codes by band can centre a corner-dependent
+       gain.
      - model bench rows bandwidth and phase_margin at slow, listed in the pending list.
