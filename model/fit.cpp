@@ -478,13 +478,42 @@ double pulse_width(const std::vector<double>& rises, const std::vector<double>& 
 
 }
 
+// whole reference cycles of a pump run with the fb edge paired to each. A cycle runs from a
+// tenth of a period before its reference edge, which takes in the pump pulses of any offset
+// that the runs use.
+struct Cycle {
+    double ref;
+    double fb;
+    double from;
+    double to;
+};
+
+std::vector<Cycle> reference_cycles(const Table& wave, double vdd, double period)
+{
+    const std::vector<double>& time = wave.column("time");
+    double half = 0.5 * vdd;
+    std::vector<double> fbs = crossings(time, wave.column("v(fb_dtc)"), half, true);
+    double lead = 0.1 * period;
+    std::vector<Cycle> cycles;
+    for (double ref : crossings(time, wave.column("v(ref)"), half, true)) {
+        Cycle cycle{ref, nearest(fbs, ref, lead), ref - lead, ref - lead + period};
+        if (cycle.from < time.front())
+            throw FitError(wave.path + ": the first reference edge comes too soon after the start");
+        if (cycle.to > time.back())
+            break;
+        if (std::isnan(cycle.fb))
+            throw FitError(wave.path + ": the reference edge at " + number_text(ref) + " s has no fb edge");
+        cycles.push_back(cycle);
+    }
+    return cycles;
+}
+
 ChargeRun charge_run(const Table& wave, double vdd, double vctrl, int code, double period)
 {
     const std::vector<double>& time = wave.column("time");
     const std::vector<double>& current = wave.column("current");
     double half = 0.5 * vdd;
-    std::vector<double> refs = crossings(time, wave.column("v(ref)"), half, true);
-    std::vector<double> fbs = crossings(time, wave.column("v(fb_dtc)"), half, true);
+    double lead = 0.1 * period;
     std::vector<double> up_rises = crossings(time, wave.column("v(up)"), half, true);
     std::vector<double> up_falls = crossings(time, wave.column("v(up)"), half, false);
     std::vector<double> dn_rises = crossings(time, wave.column("v(dn)"), half, true);
@@ -494,26 +523,14 @@ ChargeRun charge_run(const Table& wave, double vdd, double vctrl, int code, doub
     ChargeRun run;
     run.vctrl = vctrl;
     run.code = code;
-    // each cycle runs from a tenth of a period before its reference edge, which takes in the
-    // pump pulses of any offset that the runs use
-    double lead = 0.1 * period;
-    for (double ref : refs) {
-        double from = ref - lead;
-        double to = from + period;
-        if (from < time.front())
-            throw FitError(wave.path + ": the first reference edge comes too soon after the start");
-        if (to > time.back())
-            break;
-        double fb = nearest(fbs, ref, lead);
-        if (std::isnan(fb))
-            throw FitError(wave.path + ": the reference edge at " + number_text(ref) + " s has no fb edge");
+    for (const Cycle& cycle : reference_cycles(wave, vdd, period)) {
         for (std::size_t i = 0; i < time.size(); ++i)
-            moment[i] = (time[i] - ref) * current[i];
-        run.offset_ps.push_back((fb - ref) * 1e12);
-        run.charge_fc.push_back(integral(time, current, from, to) * 1e15);
-        run.moment_fc_ps.push_back(integral(time, moment, from, to) * 1e27);
-        run.up_ps.push_back(pulse_width(up_rises, up_falls, ref, lead) * 1e12);
-        run.dn_ps.push_back(pulse_width(dn_rises, dn_falls, ref, lead) * 1e12);
+            moment[i] = (time[i] - cycle.ref) * current[i];
+        run.offset_ps.push_back((cycle.fb - cycle.ref) * 1e12);
+        run.charge_fc.push_back(integral(time, current, cycle.from, cycle.to) * 1e15);
+        run.moment_fc_ps.push_back(integral(time, moment, cycle.from, cycle.to) * 1e27);
+        run.up_ps.push_back(pulse_width(up_rises, up_falls, cycle.ref, lead) * 1e12);
+        run.dn_ps.push_back(pulse_width(dn_rises, dn_falls, cycle.ref, lead) * 1e12);
     }
     if (run.charge_fc.size() < 2)
         throw FitError(wave.path + ": fewer than two whole reference cycles");
@@ -656,26 +673,13 @@ StepRun step_run(const Table& wave, double vdd, double vctrl, double period, dou
     const std::vector<double>& time = wave.column("time");
     const std::vector<double>& control = wave.column("v(vctrl)");
     const std::vector<double>& zero = wave.column("v(xfilter.zero)");
-    double half = 0.5 * vdd;
-    std::vector<double> refs = crossings(time, wave.column("v(ref)"), half, true);
-    std::vector<double> fbs = crossings(time, wave.column("v(fb_dtc)"), half, true);
 
     StepRun run;
     run.vctrl = vctrl;
-    double lead = 0.1 * period;
-    for (double ref : refs) {
-        double from = ref - lead;
-        double to = from + period;
-        if (from < time.front())
-            throw FitError(wave.path + ": the first reference edge comes too soon after the start");
-        if (to > time.back())
-            break;
-        double fb = nearest(fbs, ref, lead);
-        if (std::isnan(fb))
-            throw FitError(wave.path + ": the reference edge at " + number_text(ref) + " s has no fb edge");
-        double charge = c1 * (value_at(time, zero, to) - value_at(time, zero, from)) +
-                        c2 * (value_at(time, control, to) - value_at(time, control, from));
-        run.error_ps.push_back((fb - ref) * 1e12);
+    for (const Cycle& cycle : reference_cycles(wave, vdd, period)) {
+        double charge = c1 * (value_at(time, zero, cycle.to) - value_at(time, zero, cycle.from)) +
+                        c2 * (value_at(time, control, cycle.to) - value_at(time, control, cycle.from));
+        run.error_ps.push_back((cycle.fb - cycle.ref) * 1e12);
         run.charge_fc.push_back(charge * 1e15);
     }
     if (run.charge_fc.size() < 4)

@@ -50,6 +50,18 @@ bit_level() {
   if (( $1 )); then echo "$SIGNOFF_VDD"; else echo 0; fi
 }
 
+# coil and /2, the /2 outputs loaded by capacitors in place of the MMD and the gate
+oscillator_loads() {
+  cat <<NET
+xcoil outp outn 0 coil
+xdiv2 vdd 0 outp outn ip in qp qn div2
+cw_ip ip 0 25f $ MMD first cell and gate inputs
+cw_in in 0 25f $ MMD first cell and gate inputs
+cw_qp qp 0 15f $ next-stage equivalent of the unused phase
+cw_qn qn 0 15f $ next-stage equivalent of the unused phase
+NET
+}
+
 # band code as alter lines for the sources vband0..vband5
 band_alters() {
   local band=$1 i
@@ -77,12 +89,7 @@ vband3 band3 0 0
 vband4 band4 0 0
 vband5 band5 0 0
 xvco vdd 0 vctrl band0 band1 band2 band3 band4 band5 0 outp outn vco
-xcoil outp outn 0 coil
-xdiv2 vdd 0 outp outn ip in qp qn div2
-cw_ip ip 0 25f $ MMD first cell and gate inputs
-cw_in in 0 25f $ MMD first cell and gate inputs
-cw_qp qp 0 15f $ next-stage equivalent of the unused phase
-cw_qn qn 0 15f $ next-stage equivalent of the unused phase
+$(oscillator_loads)
 .ic v(ip)=0.8 v(in)=1.1 v(qp)=1.1 v(qn)=0.8 v(outp)={vdd/2+0.5} v(outn)={vdd/2-0.5}
 .control
 $(write_waves)
@@ -152,12 +159,7 @@ vctl vctrl 0 $mid_v
 vparksrc parksrc 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 xpark park parksrc vdd 0 sg13g2_buf_1
 xvco vdd 0 vctrl$(rail_bits "$load_band" 6) park outp outn vco
-xcoil outp outn 0 coil
-xdiv2 vdd 0 outp outn ip in qp qn div2
-cw_ip ip 0 25f $ MMD first cell and gate inputs
-cw_in in 0 25f $ MMD first cell and gate inputs
-cw_qp qp 0 15f $ next-stage equivalent of the unused phase
-cw_qn qn 0 15f $ next-stage equivalent of the unused phase
+$(oscillator_loads)
 $(divider_start)
 .tran 2p 6n 0 $deck_step
 .control
@@ -229,7 +231,9 @@ pump_side_deck() {
 .include $stdcells
 .options method=trap
 vsup vdd 0 {vdd}
-vhold vctrl 0 {vdd/2}
+DECK
+  [ "${1:-}" = free ] || echo "vhold vctrl 0 {vdd/2}"
+  cat <<DECK
 xbias vdd 0 park nbias pbias cp_bias
 xcp vdd 0 up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
 xamp vdd 0 cpout idle idle cp_amp
@@ -237,6 +241,31 @@ xfilter vdd 0 cpout vctrl iso filter
 $(for ((i = 0; i < 5; i++)); do echo "vicp$i icp$i 0 $(bit_level $(( (icp >> i) & 1 )))"; done)
 $(for ((i = 0; i < 4; i++)); do echo "vtrim$i trim$i 0 $(bit_level $(( (trim_base >> i) & 1 )))"; done)
 DECK
+}
+
+# ref and fb_dtc from kit buffers into the PFD, pump enabled; fb_dtc comes each offset (ps) after
+# the reference edge of its cycle. $1 start of the time-step ticks about each edge (ps), then the
+# offsets, one reference cycle each.
+phase_probes() {
+  local from=$1 period=8000 k t offsets
+  shift
+  offsets=("$@")
+  cat <<DECK
+vpark park 0 0
+vhiz hiz 0 0
+viso iso 0 0
+vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
+xrefbuf ref refsrc vdd 0 sg13g2_buf_4
+xfbbuf fb_dtc fbsrc vdd 0 sg13g2_buf_4
+xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
+DECK
+  edge_ticks 1000 "$period" ${#offsets[@]} "$from" 1500 15
+  printf "vfbsrc fbsrc 0 pwl(0 0"
+  for ((k = 0; k < ${#offsets[@]}; k++)); do
+    t=$((1000 + k * period + offsets[k]))
+    printf " %dp 0 %dp %s %dp %s %dp 0" "$t" "$((t + 60))" "$SIGNOFF_VDD" "$((t + 4000))" "$SIGNOFF_VDD" "$((t + 4060))"
+  done
+  echo ")"
 }
 
 trim_alters() {
@@ -248,27 +277,11 @@ trim_alters() {
 # mid-window a late and an early fb edge for the gain; then two more trim codes at mid-window.
 # Appends "vctrl code file" to charge.txt.
 charge_deck() {
-  local vc code stop run name probe_ps=10 period=8000 k t offsets
+  local vc code stop run name probe_ps=10
   {
     echo "pump charge at zero phase error"
     pump_side_deck
-    cat <<DECK
-vpark park 0 0
-vhiz hiz 0 0
-viso iso 0 0
-vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
-xrefbuf ref refsrc vdd 0 sg13g2_buf_4
-xfbbuf fb_dtc fbsrc vdd 0 sg13g2_buf_4
-xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
-DECK
-    edge_ticks 1000 "$period" 6 -50 1500 15
-    printf "vfbsrc fbsrc 0 pwl(0 0"
-    offsets=(0 0 0 0 "$probe_ps" "-$probe_ps")
-    for ((k = 0; k < 6; k++)); do
-      t=$((1000 + k * period + offsets[k]))
-      printf " %dp 0 %dp %s %dp %s %dp 0" "$t" "$((t + 60))" "$SIGNOFF_VDD" "$((t + 4000))" "$SIGNOFF_VDD" "$((t + 4060))"
-    done
-    echo ")"
+    phase_probes -50 0 0 0 0 "$probe_ps" "-$probe_ps"
     echo ".control"
     write_waves
     for run in "$low_v:$trim_base:33n" "$mid_v:$trim_base:49n" "$high_v:$trim_base:33n" \
@@ -292,37 +305,12 @@ DECK
 # filter's own impedance as in the loop. Every probe error is followed by two cycles at zero
 # error, in which the idle node recovers. $1 deck name, $2 control voltage at the start.
 step_charge_deck() {
-  local name=$1 vc=$2 period=8000 k t i
+  local name=$1 vc=$2 period=8000
   local offsets=(0 0 0 10 0 0 -10 0 0 30 0 0 -30 0 0 100 0 0 -100 0 0)
   {
     echo "pump charge into the filter against phase error, $vc V"
-    cat <<DECK
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $stdcells
-.options method=trap
-vsup vdd 0 {vdd}
-xbias vdd 0 park nbias pbias cp_bias
-xcp vdd 0 up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
-xamp vdd 0 cpout idle idle cp_amp
-xfilter vdd 0 cpout vctrl iso filter
-$(for ((i = 0; i < 5; i++)); do echo "vicp$i icp$i 0 $(bit_level $(( (icp >> i) & 1 )))"; done)
-$(for ((i = 0; i < 4; i++)); do echo "vtrim$i trim$i 0 $(bit_level $(( (trim_base >> i) & 1 )))"; done)
-vpark park 0 0
-vhiz hiz 0 0
-viso iso 0 0
-vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
-xrefbuf ref refsrc vdd 0 sg13g2_buf_4
-xfbbuf fb_dtc fbsrc vdd 0 sg13g2_buf_4
-xpfd vdd 0 ref fb_dtc up upb dn dnb pfd
-DECK
-    edge_ticks 1000 "$period" ${#offsets[@]} -150 1500 15
-    printf "vfbsrc fbsrc 0 pwl(0 0"
-    for ((k = 0; k < ${#offsets[@]}; k++)); do
-      t=$((1000 + k * period + offsets[k]))
-      printf " %dp 0 %dp %s %dp %s %dp 0" "$t" "$((t + 60))" "$SIGNOFF_VDD" "$((t + 4000))" "$SIGNOFF_VDD" "$((t + 4060))"
-    done
-    echo ")"
+    pump_side_deck free
+    phase_probes -150 "${offsets[@]}"
     cat <<DECK
 .ic v(vctrl)=$vc v(cpout)=$vc v(idle)=$vc v(xfilter.zero)=$vc
 .tran 5p $((1000 + ${#offsets[@]} * period))p 0 100p
