@@ -306,12 +306,14 @@ are schematic, from the benches named.
      - Fits ran at a 2.0 ps step while the deck averages 2.4 ps, which explains most of the
        347 ppm that the preset cancelled.
      - lock_sign, model_agreement
-     - The oscillator fit runs from park with its real loads (MMD dividing by 30, gate into
-       200 fF) at the whole deck's step. The 64-band table is corrected to zero step by the
-       trapezoidal phase law and shifted onto the real-load run.
-     - model bench prints chain_freq_raw_hz and the band fit spread (80 to 89 ppm). loop_tran prints fit_deck_ppm and retunes vctrl only beyond 50 ppm. At typ the
-       deck still ran 993 ppm slower than the chain fit, so the open-loop run stays, and the
-       model's step is taken at the deck's own lock point.
+     - The oscillator fit runs with its real loads (MMD dividing by 30, gate into 200 fF) at
+       the whole deck's step, started as the deck is (LB-1). The 64-band table is corrected to
+       zero step by the trapezoidal phase law and shifted onto the real-load run.
+     - model bench prints chain_freq_raw_hz and the band fit spread (82 ppm at typ).
+       loop_tran prints fit_deck_ppm and retunes vctrl only beyond 50 ppm. In the
+       signoff sim runs of the loop_tran bench on the present design the deck ran 254 ppm
+       (typ), 132 ppm (slow) and 490 ppm (fast) faster than the chain fit, so the open-loop
+       run stays, and the model's step is taken at the deck's own lock point.
    * - FL-12
      - mmd.sp held 37 transistors of its own, so a parent carried devices no cell listed.
      - Cell list

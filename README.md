@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/datapathclock.toml` on a clean clone, on schematic netlists with estimated wire loads (no block is drawn yet). Each row names its bench, and figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
+The figures below come from `signoff sim` runs of the benches named, at each corner, on the present design and on schematic netlists with estimated wire loads (no block is drawn yet). The model, loop and mmd figures were run on 21 December; the other block benches, whose circuits have not changed since, keep the figures of the CI run of 20 December. Figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
 
 | Figure | Limit | typ | slow | fast | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -27,17 +27,18 @@ Every figure below comes from the CI run of `signoff run signoff/datapathclock.t
 | oscillator gain at mid-window, band 32 | | -102.2 MHz/V | -104.3 MHz/V | -99.6 MHz/V | vco |
 | least gain over the window against mid-window | at least 0.5 | 0.62 | 0.49 | 0.57 | vco |
 | oscillator start-up loop gain | at least 3 at slow | 3.44 | 2.38 | 4.98 | vco |
-| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.92 to 2.97 | not run | 1.69 to 2.55 | model |
-| phase margin, same channels (model) | at least 55 deg | 58.5 to 58.6 | not run | 59.3 to 59.9 | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -46.3 | not run | -45.8 | model |
-| settling 10 ps after 100 us of standby (model) | at most 5 us | 1.98 to 2.02 | not run | 1.57 to 1.58 | model |
+| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.28 to 2.42 | 3.73 to 5.69 | 1.81 to 1.90 | model |
+| phase margin, same channels (model) | at least 55 deg | 60.0 to 60.3 | 42.4 to 53.1 | 59.6 to 59.8 | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -44.8 | -44.3 | -46.8 | model |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.85 to 1.96 | 1.48 to 1.69 | 1.70 to 1.86 | model |
+| trim code changes after calibration (model) | 0 | 0 | 0 | 0 | model |
 | shortest output phase through gating, loss, reset and supply ramp | at least 40 % | 43.78 | 40.95 | 43.92 | gate |
-| power of the IP in lock | at most 90 mW at typ | 26.9 | | | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 4.9 | not run | 6.3 | loop_settle |
-| output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | not run | 0 | loop_tran |
-| correction sign after a 100 ps step, against the model | +1 | -1 | not run | -1 | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 26.7 | not run | 37.2 | loop_tran |
-| deck frequency against the chain fit at the same step | | -968 ppm | not run | -659 ppm | loop_tran |
+| power of the IP in lock | at most 90 mW at typ | 27.1 | 20.4 | 35.0 | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 4.9 (run of 20 December) | 7.5 | 6.0 | loop_settle |
+| output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | 0 | 0 | loop_tran |
+| correction sign after a 100 ps step, against the model | +1 | +1 | +1 | +1 | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 8.1 | 19.2 | 7.9 | loop_tran |
+| deck frequency against the chain fit at the same step | | +254 ppm | +132 ppm | +490 ppm | loop_tran |
 | error amplifier gain-bandwidth, lowest of three voltages | at least 125 MHz | 261 | 138 | 424 | amp |
 | error amplifier phase margin, pump code 31 | at least 55 deg | 70.4 | 76.3 | 61.6 | amp |
 | PFD overlap pulse | 120 to 180 ps | 163.4 | 176.3 | 140.3 | pfd |
@@ -47,16 +48,17 @@ Every figure below comes from the CI run of `signoff run signoff/datapathclock.t
 | DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc |
 | DTC edge error with the code changed inside | within 2 ps | -0.06 | 0.13 | -0.05 | dtc |
 | MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | 0 | 0 | mmd |
-| fb high time | at least 3 ns | 3.90 | 4.44 | 4.02 | mmd |
+| MMD division after park with a clock growing over 2 ns | 0 | 0 | 0 | 0 | mmd |
+| fb high time | at least 3 ns | 3.89 | 4.45 | 3.93 | mmd |
 | fb edges while parked | 0 | 0 | 0 | 0 | mmd |
-| /2 swing into the MMD and gate | at least 0.25 V | 0.509 | 0.352 | 0.617 | div2 |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.511 | 0.353 | 0.618 | div2 |
 | /2 current | at most 3.33 mA at typ | 4.30 | 3.20 | 5.44 | div2 |
 | BBPD threshold against the PFD balance point | within 5 ps | -0.13 | 0.60 | -0.13 | bbpd |
 | BBPD decision after the reference rising edge | at least 4 ns | 4.25 | 4.34 | 4.18 | bbpd |
 | logic bench failures (67 cases around the model) | 0 | 0 | | | logic |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | logic |
 
-At slow, the model bench and both loop benches stop in their first fit: in the chain run (oscillator started from park, /2 loaded by the MMD and the gate) the MMD gives one fb edge and stops, although the div2 bench with the same loads divides. Jitter, the reference spur and the flow rows have no bench yet. Every row that is not met stands in `signoff/pending` with its reason.
+Every corner now runs the model bench and both loop benches to the end. The loop locks, counts right and corrects a 100 ps step as the model predicts at every corner, but at slow the PFD and pump charge gain is 2.7 times that of typ, so the model's bandwidth and phase margin miss there (see the failure note on the pump gain at the slow corner). Jitter, the reference spur and the flow rows have no bench yet. Every row that is not met stands in `signoff/pending` with its reason.
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 24, pump code 14, lock 151.9 us after enable at 0.63 V, bandwidth 2.04 MHz and 60.6 deg of phase margin.
 
