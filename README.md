@@ -34,7 +34,7 @@ The figures below come from `signoff sim` runs of the benches named, at each cor
 | trim code changes after calibration (model) | 0 | 0 | 0 | 0 | model |
 | shortest output phase through gating, loss, reset and supply ramp | at least 40 % | 43.78 | 40.95 | 43.92 | gate |
 | power of the IP in lock | at most 90 mW at typ | 27.1 | 20.4 | 35.0 | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 4.9 (run of 20 December) | 7.5 | 6.0 | loop_settle |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 6.6 | 7.5 | 6.0 | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | 0 | 0 | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | +1 | +1 | loop_tran |
 | difference of model and transistor step trajectories | at most 20 % | 8.1 | 19.2 | 7.9 | loop_tran |

@@ -22,6 +22,6 @@ The whole `.ci/run` took 87 minutes (5211 s) on 8 cores, of which sign-off's spe
 
 Both figures are over the aims of 45 minutes of wall time and 240 minutes of CPU. A two-core machine would need close to four hours, over CI's 120-minute limit. Most of the excess is the block fits, which the model bench, `loop_tran` and `loop_settle` each run again at every corner (about 18 CPU minutes each, 160 minutes in all), because benches share no results. The DTC table (6.5 minutes) and the chain runs at three bands (3 to 4 minutes each) are the largest fits. `loop_settle` also costs twice its first estimate, because its settling run takes about 38 time points a second on the DTC, PFD, pump and filter transistors and needs the full 200 cycles at typ.
 
-## Since that run
+## CI run of 21 December
 
-The block fits have gained three runs of the PFD, pump, amplifier and bias into the free filter and a short start-up run of the oscillator from park. In the model bench at the typical corner (`signoff sim`, the machine shared with other runs) the three pump runs took 78, 115 and 116 s and the start-up run 6 s, so each bench that fits the blocks costs about 5 CPU minutes more. The slow corner now runs the model bench and both loop benches to the end instead of stopping in the chain fit, which adds about 100 CPU minutes to a whole run. These changes have not been timed in a whole CI run yet.
+The block fits have gained three runs of the PFD, pump, amplifier and bias into the free filter and a short start-up run of the oscillator from park, and the slow corner now runs the model bench and both loop benches to the end. In the CI run of 21 December on a clean clone (8 cores) the whole `.ci/run` took 6484 s (108 minutes), of which sign-off's spec check took 5247 s and its fault check 1041 s. All nine model and loop runs started together, so every deck ran on a loaded machine, and the deck times that the benches log are wall times under that load, not CPU times: 28 to 29 minutes for each model bench, 80 to 87 minutes for each loop_tran and 71 to 78 minutes for each loop_settle, 555 minutes in all. The whole decks alone took 30 to 35 minutes each (loop.sp) and 26 to 33 minutes (settle.sp). Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed, and a two-core machine would not finish within CI's 120 minutes.
