@@ -282,10 +282,11 @@ LoopParams load_params(const std::string& path)
         }
 
         auto key = keys.find(name);
-        if (key == keys.end())
+        if (key == keys.end()) {
             key = optional_keys.find(name);
-        if (key == optional_keys.end())
-            throw ParamError(where + "unknown name '" + name + "'");
+            if (key == optional_keys.end())
+                throw ParamError(where + "unknown name '" + name + "'");
+        }
         std::vector<double>& list = values[name];
         for (const std::string& word : words)
             list.push_back(parse_value(word, where) * key->second.scale);
