@@ -144,7 +144,7 @@ echo "i_park_ua = $&i_park_ua"
 * the fast corner.
 let main_right = (error29 + error30 + error31) eq 0
 setplot const
-let threshold = tran1.half
+let threshold = 0
 let f_max_ghz = 4.03*tran1.main_right
 let sample = 0
 let stop = 0
@@ -158,6 +158,7 @@ foreach step 4.25 4.5 5.0
     let const.sample = 1e-9/$step/40
     let const.stop = 4e-9 + 87*40*const.sample + 0.2e-9
     tran $&const.sample $&const.stop
+    let const.threshold = 0.5*v(vdd)[0]
     linearize v(fb)
     let first = floor(4e-9/const.sample + 0.5) + 29*40
     let span = 29*40
@@ -187,6 +188,7 @@ reset
 setplot const
 let sample = 1e-9/4.03/40
 tran $&sample 28n
+let const.threshold = 0.5*v(vdd)[0]
 linearize v(fb)
 let first = floor(12e-9/const.sample + 0.5)
 let span = 29*40

@@ -77,4 +77,4 @@ The loop benches (loop_tran, loop_settle) and the model bench were not run at th
 | PFD | overlap 186.7 ps at ss_cold | The clear transistors see the rc ramp on the reset node and turn on late where their threshold is highest, and the reset path takes 206 ps there (204 ps at slow). A shorter reset resistor meets it but raises the pump's zero-phase charge at slow past the trim reach. The attempts are recorded in the failure note on the PFD overlap pulse. |
 | Pump | charge_ratio 1.06 at ss_cold, at vdd - 0.3 V | At 0.84 V the net charge at zero phase error is 5.45 fC a cycle against a trim reach of 10.3 fC, which is 3.5 ps of phase error at the bench's gain of 1.56 fC/ps. At slow the same point gives 3.14 fC against 9.28 fC. The charge builds up over the overlap pulse, which is longest at ss_cold, and the reach shrinks towards the top of the window (18.5 fC at 0.3 V). At 0.3 V and mid-window the ratio is 0.61 and 0.45. |
 | Output gate | runt 39.95 % at ff_hot, in the reset case (40.06 % in both enable cases, 40.39 % in the supply ramp) | With the enable held high the output is high for 59.9 % of the period at ff_hot, against 56.1 % at typ and 46.4 % at ss_cold, so the steady low phase alone is 40.1 % and any gating event shortens it further. The spread comes from the mirror converter and the inverter chain, as recorded in the failure note on the gate's duty at the crossings. |
-| MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). Every later measure takes its threshold from that run, so the start-from-park case also reads 1 although its own operating point converged. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |
+| MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). The start-from-park case now takes its crossing level from its own run, and in a rerun at ss_cold after that change it divides right (`start_ratio_error` 0), while mmd_ratio, fb_high and mmd_park still give no value. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |
