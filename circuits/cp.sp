@@ -26,14 +26,14 @@ xi_trim3_n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.
 * Every switch gate has its own two-inverter buffer. Driven straight from the gates, the switch
 * gates rose to only about 1 V within the overlap at slow, and the sink conducted for less time than
 * the source at mid-window.
-xg_up_nor1 up_x hiz vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
-xg_up_nor2 up_on_a upb up_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
-xg_up_nor3 up_on_a upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ light load on the pfd output
+xg_up_nor1 up_x hiz vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair
+xg_up_nor2 up_on_a upb up_x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair, wide so the on edge settles within the overlap at slow
+xg_up_nor3 up_on_a upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ ends the on pulse within a gate delay at slow
 xg_up_nor4 up_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
-xg_up_nand1 up_off_a up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light load on the pfd output
+xg_up_nand1 up_off_a up vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ matched to the nor on the same output
 xg_up_nand2 up_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
-xg_up_nand3 up_off_a up up_y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
-xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xg_up_nand3 up_off_a up up_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xb_up_on1_n up_on_b up_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_up_on1_p up_on_b up_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
 xb_up_on2_n up_on up_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
@@ -43,14 +43,14 @@ xb_up_off1_p up_off_b up_off_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p a
 xb_up_off2_n up_off up_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
 xb_up_off2_p up_off up_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
 
-xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
-xg_dn_nor2 dn_on_a dnb dn_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
-xg_dn_nor3 dn_on_a dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ light load on the pfd output
+xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair
+xg_dn_nor2 dn_on_a dnb dn_x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair, wide so the on edge settles within the overlap at slow
+xg_dn_nor3 dn_on_a dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ ends the on pulse within a gate delay at slow
 xg_dn_nor4 dn_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
-xg_dn_nand1 dn_off_a dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ light load on the pfd output
+xg_dn_nand1 dn_off_a dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ matched to the nor on the same output
 xg_dn_nand2 dn_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
-xg_dn_nand3 dn_off_a dn dn_y vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
-xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xg_dn_nand3 dn_off_a dn dn_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
+xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xb_dn_on1_n dn_on_b dn_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_dn_on1_p dn_on_b dn_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
 xb_dn_on2_n dn_on dn_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate

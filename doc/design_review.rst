@@ -269,12 +269,12 @@ are schematic, from the benches named.
    * - FL-7
      - The PFD's overlap pulse was 181, 248 and 349 ps at fast, typ and slow.
      - Pump noise and charge errors
-     - The reset is a NOR of the two state nodes that drives the clear devices through rhigh,
-       so three gate delays remain in the loop and the rest of the overlap is an RC whose
-       spread stays within about 10 %.
-     - pfd bench, row pfd_overlap (120 to 180 ps): 163.4, 176.3 and 140.3 ps at typ, slow and
-       fast. The resistor is held long because the pump's zero-phase charge at slow rises
-       steeply below about 170 ps of overlap.
+     - The reset is a NOR of the two state nodes that drives the clear devices through rhigh.
+       Its gates are wide (8 um NOR pull-ups, 14 um release devices, 1.5 um set stacks), so
+       the gate part of the loop is 62 ps at slow and 44 ps at fast, and a 1.65 um resistor
+       makes up the rest. The state inverters settle within the pulse (LB-4).
+     - pfd bench, row pfd_overlap (120 to 180 ps): 155.9, 170.0 and 128.9 ps at typ, slow and
+       fast, and 176.8 and 130.0 ps at the ss_cold and ff_hot crossings.
    * - FL-8
      - The amplifier had 42 to 46 deg of phase margin at fast and was sized for 920 uA while
        code 31 gives 1084 uA there.

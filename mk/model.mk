@@ -10,8 +10,8 @@ model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/
 dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
 modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a
 
-PUMP_TABLE_PARAMS ?= tests/cases/model/typ.params tests/cases/model/fast.params
-PUMP_TABLE_NOTE ?= the slow corner left out because its pump gain is 2.7 times that of the typical corner, which no table of codes by band can centre
+PUMP_TABLE_PARAMS ?= tests/cases/model/typ.params tests/cases/model/slow.params tests/cases/model/fast.params
+PUMP_TABLE_NOTE ?=
 COLDSTART_PARAMS ?= tests/cases/model/typ.params
 
 .PHONY: loop-model test-model pump-table coldstart

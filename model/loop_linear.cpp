@@ -212,9 +212,9 @@ int band_nearest_preset(const LoopParams& params, double target, double* vctrl)
 
 PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band)
 {
-    // 435 uA, 9.1 kOhm, -50 MHz/V, N = 30, which puts the typical and fast corners near the
-    // middle of the bandwidth window
-    const double nominal_gain = 435e-6 * 9.1e3 * 50e6 / 30;
+    // 500 uA, 9.1 kOhm, -50 MHz/V, N = 30, which leaves the lowest lock point at slow and the
+    // highest about 10 % inside the bandwidth window
+    const double nominal_gain = 500e-6 * 9.1e3 * 50e6 / 30;
 
     // the band search leaves the lock point within 0.12 V of the preset
     const double span = 0.12;

@@ -350,12 +350,12 @@ void test_params(const std::string& cases)
 
 void test_pump_table(const std::string& cases)
 {
-    // the nominal loop at N = 30 wants 435 uA, nearest code 7 (440 uA)
+    // the nominal loop at N = 30 wants 500 uA, code 10
     LoopParams straight = load_params(cases + "/straight.params");
     PumpEntry nominal = pump_entry({straight}, 28);
-    check("straight band 28 takes code 7", nominal.code == 7, "code " + std::to_string(nominal.code));
+    check("straight band 28 takes code 10", nominal.code == 10, "code " + std::to_string(nominal.code));
 
-    // half the oscillator gain wants about twice the current (code 43 is out of reach, so 31)
+    // half the oscillator gain wants about twice the current (code 35 is out of reach, so 31)
     LoopParams halved = straight;
     for (auto& [band, row] : halved.fout)
         row = {row[0], row[0] - (row[0] - row[1]) / 2};

@@ -21,38 +21,20 @@ The net charge was -21.0 fC for fb 10 ps late and +23.7 fC for 10 ps early, meas
 
 The same compression is why the pump needed an overlap near 170 ps at slow for its zero-phase charge, and why the present overlap meets its window at all. The slow corner's output chain removes about 50 ps from a 227 ps pulse at the state nodes, so the spread of the overlap over the corners looks smaller than that of the reset loop.
 
-## Fix tried on copies
+## Attempts
 
-The fix below was tried only on copies of the circuits. It is not applied in the design, and circuits/pfd.sp still holds the old sizes.
+Each attempt was run on copies of the circuits with the pfd and cp_charge benches (schematic, corner supply, pump code 14, trim code 8). The gain is the cp_charge bench's charge per ps at 1 ps of error, mid-window.
 
-The state inverters were widened from 1 um by 2 um to 2 um by 4 um, so that upq settles inside the overlap at slow, and the reset resistor (rhigh, 0.5 um wide) was shortened from 1.2 um to 0.8 um to pull the overlap back down. The pump was not changed. All figures are from the schematic at the corner supply. The held gain is half the charge difference between fb 10 ps early and late (or 100 ps early and late) with vctrl held, at pump code 14 and trim code 8. The free gain is the same with the filter connected and vctrl free from the given voltage. The typ and slow free figures before the fix are those of the loop model's fit.
+| Attempt | Change | Overlap typ / slow / fast | Gain typ / slow / fast | Result |
+| --- | --- | --- | --- | --- |
+| 1 | State inverters 2 um by 4 um, reset resistor 0.8 um | 160.0 / 195.9 / 127.8 ps | 0.62 / 0.64 / 0.65 fC/ps | Gain even, overlap at slow over 180 ps, since the reset loop now sets it and spreads 1.53 times from fast to slow |
+| 2 | Attempt 1 with the pump's NOR and NAND widened, state inverters 3 um by 6 um, and an NMOS from each state output to ground on rst (5 um), resistor 0.65 um | 153.3 / 176.6 / 124.8 ps | 0.63 / 0.80 / 0.67 fC/ps | The direct clear skips two stages of the loop, but it conducts on the rst ramp before the later side's state output has settled at slow, so the gain at slow is 1.27 times typ. With a 4 um clear and a 0.8 um resistor the gain is even (0.57 / 0.60 / 0.62) and the overlap at slow is 192.1 ps |
+| 3 | Pump's NOR and NAND widened, state inverters 3 um by 6 um, reset loop of the same topology with faster gates and a 1.65 um resistor | 155.9 / 170.0 / 128.9 ps | 0.65 / 0.76 / 0.75 fC/ps | Kept |
 
-| Figure | Corner | Before | After |
-| --- | --- | --- | --- |
-| Held gain, 10 ps, 0.3 V | typ / slow / fast | not run | 0.64 / 0.66 / 0.64 fC/ps |
-| Held gain, 10 ps, mid-window | typ / slow / fast | 0.86 / 2.24 / 0.76 fC/ps | 0.61 / 0.63 / 0.66 fC/ps |
-| Held gain, 10 ps, vdd - 0.3 V | typ / slow / fast | not run | 0.33 / 0.34 / 0.37 fC/ps |
-| Held gain, 100 ps, 0.3 V | typ / slow / fast | not run | 0.49 / 0.50 / 0.51 fC/ps |
-| Held gain, 100 ps, mid-window | typ / slow / fast | 0.58 / 0.97 / 0.58 fC/ps | 0.49 / 0.48 / 0.55 fC/ps |
-| Held gain, 100 ps, vdd - 0.3 V | typ / slow / fast | not run | 0.29 / 0.28 / 0.36 fC/ps |
-| Free gain, 10 ps, 0.3 V | typ / slow / fast | 0.70 / 2.47 / 0.53 fC/ps | 0.49 / 0.57 / 0.45 fC/ps |
-| Free gain, 10 ps, mid-window | typ / slow / fast | 0.80 / 2.16 / 0.65 fC/ps | 0.56 / 0.60 / 0.57 fC/ps |
-| Free gain, 10 ps, vdd - 0.3 V | typ / slow / fast | 0.48 / 0.89 / 0.41 fC/ps | 0.31 / 0.31 / 0.33 fC/ps |
-| Free gain, 100 ps, 0.3 V | typ / slow / fast | 0.41 / 1.18 / 0.34 fC/ps | 0.34 / 0.39 / 0.33 fC/ps |
-| Free gain, 100 ps, mid-window | typ / slow / fast | 0.52 / 0.92 / 0.46 fC/ps | 0.43 / 0.45 / 0.44 fC/ps |
-| Free gain, 100 ps, vdd - 0.3 V | typ / slow / fast | 0.32 / 0.46 / 0.32 fC/ps | 0.26 / 0.26 / 0.30 fC/ps |
-| Gain at 1 ps, mid-window (cp_charge) | typ / slow / fast | 0.87 / 2.24 / 0.76 fC/ps | 0.62 / 0.64 / 0.65 fC/ps |
-| PFD width difference per ps at 20 ps (pfd) | typ / slow / fast | 1.47 / 2.01 / 1.27 | 1.16 / 1.23 / 1.13 |
-| Overlap (pfd) | typ / slow / fast | 163.4 / 176.3 / 140.3 ps | 160.0 / 195.9 / 127.8 ps |
-| Overlap (pfd) | ss_cold / ff_hot | 186.7 / 153.1 ps | 195.8 / 145.3 ps |
-| Zero-phase charge ratio, 0.3 V (cp_charge) | typ / slow / fast | 0.21 / 0.29 / 0.33 | 0.35 / 0.57 / 0.38 |
-| Zero-phase charge ratio, mid-window | typ / slow / fast | 0.59 / 0.27 / 0.67 | 0.11 / 0.08 / 0.25 |
-| Zero-phase charge ratio, vdd - 0.3 V | typ / slow / fast | 0.39 / 0.68 / 0.40 | 0.70 / 0.55 / 0.95 |
+Attempt 3 is the design. The reset loop's changes and the paths that failed along it are in the failure note on the spread of the PFD reset loop. The pump's switch drive now has a NOR of 8 um series PMOS and a 2 um NMOS, and a NAND of 4 um series NMOS and 3 um PMOS, so both switch gates settle within the overlap at slow.
 
-With the wider state inverters every gain at slow and fast lies within 23 % of the typ gain at the same point, against a factor of up to 3.5 before. The gain falls at typ as well, by about 30 %, so the loop model's fits and the band-code pump table must be rerun with any fix of this kind. The amplifier, bias and filter benches do not contain the PFD, so their figures are unchanged.
-
-The fix is not complete, because the overlap at slow is 195.9 ps against the limit of 180 ps. Once the output chain settles, the overlap follows the reset loop. Its ratio between slow and fast is 1.48 with the 1.2 um resistor (221.4 and 149.5 ps) and rises to 1.53 with 0.8 um (195.9 and 127.8 ps), because the resistor's rc is the part of the loop that spreads least. The window allows a ratio of 1.5 only with the fast end at 120 ps, so no resistor length meets both ends. The zero-phase charge at fast and vdd - 0.3 V also comes close to its limit (0.95). At the ss_cold crossing the overlap is 195.8 ps with the fix (186.7 ps before).
+With attempt 3 the gain at slow and fast is within 17 % of typ (2.6 times before), and the zero-phase charge ratio of the cp_charge bench is at most 0.74 at typ, slow and fast. The gain at typ falls from 0.87 to 0.65 fC/ps, so the loop model's fits and the band-code pump table were rerun, now from all three corners.
 
 ## Open
 
-A reset loop with a smaller spread over the corners is needed before the state inverters can be widened, for example one in which the resistor's rc is a larger share of the loop than the gate delays. Widening the pump's NOR and NAND gates (series PMOS of the NOR from 4 um to 8 um and its NMOS from 1 um to 2 um, series NMOS of the NAND from 2 um to 4 um and its PMOS from 2 um to 3 um) lowers the zero-phase charge ratio at fast to 0.25, 0.15 and 0.58 with the PFD change above, and the held gain at mid-window to 0.56, 0.54 and 0.60 fC/ps at typ, slow and fast. That change was run only in these two benches.
+At the ss_cold crossing the zero-phase charge ratio at vdd - 0.3 V is 1.30 (0.97 with attempt 1), because the overlap there is shorter than before (176.8 against 195.8 ps) and the pump's charge near the top of the window rises as the overlap falls.
