@@ -426,9 +426,13 @@ are schematic, from the benches named.
        The model bench then gives 3.73 to 5.69 MHz of bandwidth and 42 to 53 deg of phase
        margin at slow.
      - Blocks the slow corner
-     - Open. Wider state inverters with a shorter reset resistor, tried on copies, bring every
-       gain at slow and fast within 23 % of typ but put the overlap at 195.9 ps at slow, so a
-       reset loop with less corner spread is needed first. The pump table is generated from
-       typ and fast only, because no table of codes by band can centre a corner-dependent
-       gain.
-     - model bench rows bandwidth and phase_margin at slow, listed in the pending list.
+     - State inverters 3 um by 6 um and a pump switch drive of 8 um NOR and 4 um NAND
+       series devices, so both chains settle within the pulse at slow, and a faster reset loop
+       (FL-7) that keeps the overlap in its window once they do. The gain at 1 ps is 0.65,
+       0.76 and 0.75 fC/ps at typ, slow and fast. The pump table is generated from all three
+       corners on a nominal loop of 500 uA. Three attempts are recorded in the failure note on
+       the PFD and pump charge gain at slow.
+     - cp_charge gain_fc_per_ps and row zero_charge (at most 0.74). Model bench rows bandwidth
+       (1.68 to 2.69 MHz over the three corners) and phase_margin (58.0 deg or more), from the
+       parameter files fitted in the model bench runs of 21 December with the pump table built
+       from them.

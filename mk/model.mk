@@ -9,6 +9,7 @@ model_headers := model/loop_params.hpp model/loop_linear.hpp model/loop_model.hp
 model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/dpc_pump_table.sv
 dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
 modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a
+pump_table_lib := $(VERILATED)/dpc_pump_table/libVdpc_pump_table.a
 
 PUMP_TABLE_PARAMS ?= tests/cases/model/typ.params tests/cases/model/slow.params tests/cases/model/fast.params
 PUMP_TABLE_NOTE ?=
@@ -30,10 +31,17 @@ $(modulator_lib): rtl/dpc_modulator.sv
 	  -CFLAGS "-std=c++17 -O2" rtl/dpc_modulator.sv > $(VERILATED)/dpc_modulator.log
 	@test -f $@
 
-$(BIN)/dpc_model: model/model_main.cpp model/loop_logic.cpp $(model_core) $(model_headers) $(dpc_logic_lib)
+$(pump_table_lib): rtl/dpc_pump_table.sv
+	@mkdir -p $(VERILATED)
+	verilator --cc --build -Wno-fatal -Mdir $(VERILATED)/dpc_pump_table --top-module dpc_pump_table \
+	  -CFLAGS "-std=c++17 -O2" rtl/dpc_pump_table.sv > $(VERILATED)/dpc_pump_table.log
+	@test -f $@
+
+$(BIN)/dpc_model: model/model_main.cpp model/loop_logic.cpp model/loop_table.cpp $(model_core) $(model_headers) $(dpc_logic_lib) $(pump_table_lib)
 	@mkdir -p $(BIN)
-	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_logic $(VERILATOR_INCLUDES) -o $@ \
-	  model/model_main.cpp model/loop_logic.cpp $(model_core) $(dpc_logic_lib) $(VERILATED)/dpc_logic/libverilated.a -lpthread
+	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_logic -I$(VERILATED)/dpc_pump_table $(VERILATOR_INCLUDES) -o $@ \
+	  model/model_main.cpp model/loop_logic.cpp model/loop_table.cpp $(model_core) $(dpc_logic_lib) $(pump_table_lib) \
+	  $(VERILATED)/dpc_logic/libverilated.a -lpthread
 
 $(BIN)/test_model: model/test_model.cpp $(model_core) $(model_headers) $(modulator_lib)
 	@mkdir -p $(BIN)
@@ -48,6 +56,9 @@ test-model: $(BIN)/test_model $(BIN)/dpc_model
 	$(BIN)/test_model tests/cases/model
 	$(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 --ratio 30.125 \
 	  --band 25 --vctrl 0.4 | grep -qx "lock_vctrl_v = 0.4"
+	code=$$($(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 1 --ratio 30.125 \
+	  --band 40 --vctrl 0.6 | sed -n 's/^icp_code = //p'); \
+	  grep -q "6'd40: icp = 5'd$$code;" rtl/dpc_pump_table.sv || { echo "dpc_model step left the pump table" >&2; exit 1; }
 	@status=0; $(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 \
 	  --vctrl 0.4 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 2 || { echo "dpc_model step took --vctrl without --band" >&2; exit 1; }

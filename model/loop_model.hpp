@@ -77,6 +77,9 @@ public:
 // the Verilated dpc_logic
 std::unique_ptr<Logic> make_dpc_logic();
 
+// the pump code that rtl/dpc_pump_table.sv gives the band
+int pump_table_code(int band);
+
 struct EdgeRecord {
     double t_ref;
     double error;

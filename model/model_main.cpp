@@ -32,7 +32,7 @@ const char* usage =
     "  dpc_model coldstart --params FILE [--int I] [--frac F] [--step-ps PS --cycles K [--trajectory CSV]]\n"
     "  dpc_model figures --params FILE\n"
     "the lock point is the band nearest the preset unless --band is given, and that band's lock\n"
-    "vctrl unless --vctrl is given; --icp defaults to the pump code of the parameter file\n";
+    "vctrl unless --vctrl is given; --icp defaults to the pump table's code for the band\n";
 
 class Options {
 public:
@@ -101,8 +101,6 @@ LockPoint lock_point(const LoopParams& params, const Options& options)
     point.ratio = options.has("--ratio") ? options.number("--ratio") : 30.125;
     if (point.ratio < 28 || point.ratio > 32)
         throw UsageError("--ratio must lie between 28 and 32");
-    point.icp = options.has("--icp") ? options.integer("--icp", 0, 31) : params.pump_code;
-
     double target = point.ratio * params.f_ref;
     if (options.has("--vctrl") && !options.has("--band"))
         throw UsageError("--vctrl needs --band");
@@ -122,6 +120,7 @@ LockPoint lock_point(const LoopParams& params, const Options& options)
     } else {
         point.band = band_nearest_preset(params, target, &point.vctrl);
     }
+    point.icp = options.has("--icp") ? options.integer("--icp", 0, 31) : pump_table_code(point.band);
     return point;
 }
 
