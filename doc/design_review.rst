@@ -433,6 +433,17 @@ are schematic, from the benches named.
        corners on a nominal loop of 500 uA. Three attempts are recorded in the failure note on
        the PFD and pump charge gain at slow.
      - cp_charge gain_fc_per_ps and row zero_charge (at most 0.74). Model bench rows bandwidth
-       (1.68 to 2.69 MHz over the three corners) and phase_margin (58.0 deg or more), from the
-       parameter files fitted in the model bench runs of 21 December with the pump table built
-       from them.
+       (1.68 to 2.69 MHz over the three corners) and phase_margin (58.0 deg or more) in the CI
+       run of 21 December on that design.
+   * - LB-5
+     - In the same CI run loop_settle at typ ended at 10.80 ps against 10 ps (mean +7.8 ps).
+       The loop runs at the pump table's code (22 at typ), where the zero-phase charge at the
+       0.63 V lock point is 5.96 fC at trim code 8 against 1.23 fC from the fit's code-14
+       interpolation, and the trim step does not grow with the code, so the preset trim of 9
+       leaves about 5 fC a cycle.
+     - Fails lock_settle at typ
+     - Open. Sink DAC units at 0.95 of the source units (run on copies) bring the charge at
+       code 22 and 0.63 V to 1.73 fC at trim 8, and the loop benches must take the trim from a
+       charge run at the lock code and vctrl. Recorded in the failure note on the settled
+       phase error at typ.
+     - loop_settle row lock_settle.

@@ -25,3 +25,7 @@ Both figures are over the aims of 45 minutes of wall time and 240 minutes of CPU
 ## CI run of 21 December
 
 The block fits have gained three runs of the PFD, pump, amplifier and bias into the free filter and a short start-up run of the oscillator from park, and the slow corner now runs the model bench and both loop benches to the end. In the CI run of 21 December on a clean clone (8 cores) the whole `.ci/run` took 6484 s (108 minutes), of which sign-off's spec check took 5247 s and its fault check 1041 s. All nine model and loop runs started together, so every deck ran on a loaded machine, and the deck times that the benches log are wall times under that load, not CPU times: 28 to 29 minutes for each model bench, 80 to 87 minutes for each loop_tran and 71 to 78 minutes for each loop_settle, 555 minutes in all. The whole decks alone took 30 to 35 minutes each (loop.sp) and 26 to 33 minutes (settle.sp). Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed, and a two-core machine would not finish within CI's 120 minutes.
+
+## CI run of 21 December, second
+
+After the change of the PFD's reset loop and of the loop benches to the pump table's code, the whole `.ci/run` on a clean clone (8 cores) took 5369 s (89 minutes), of which the spec check took 4171 s and the fault check 989 s. The block fits of each model and loop bench took 25 to 30 CPU minutes at every corner (the DTC table 5.4 to 6.6 minutes, the chain run 3.4 to 4.2 minutes, the three free-filter pump runs 4.6 to 8.3 minutes together). The whole loop deck took 23.7 to 28.4 CPU minutes (40,700 to 49,400 time points at 27 to 29 a second), and the settling run 15.5 to 25.8 CPU minutes (42,800 to 70,400 points at 45 to 46 a second). The settling run ran its full 201 cycles at typ and slow and stopped after 114 at fast. Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.

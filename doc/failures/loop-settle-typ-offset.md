@@ -1,0 +1,29 @@
+# Settled phase error at typ after the pump table moved to higher codes
+
+In the CI run of 21 December on the design with the faster PFD reset loop and the pump table generated from all three corners, `loop_settle` at typ ended with a largest error of 10.80 ps over the last 20 reference cycles (limit 10 ps). The loop did not stop early on its settling detector and ran the full 201 cycles. The error over those cycles has a mean of +7.8 ps and a ripple of about 3 ps. At slow and fast the figures were 7.34 and 6.13 ps. Every other row of the spec check was met or stands in the pending list.
+
+## Cause
+
+The settling run presets the sink trim from the block fits, which measure the pump's zero-phase charge at code 14 and at three control voltages (0.3 V, mid-window and vdd - 0.3 V), and interpolate between them. The loop runs at the code that the pump table gives its band, now 22 at typ (14 before), and locks at 0.63 V.
+
+The zero-phase charge is steep in vctrl near mid-window and grows faster than the pump current, while the trim step does not grow with the code. With the pump's charge bench run on private copies at typ, trim code 8, the net charge per cycle was:
+
+| Pump code | 0.60 V | 0.63 V | 0.66 V | Trim step at 0.63 V |
+| --- | --- | --- | --- | --- |
+| 14 | 1.11 fC | 3.32 fC | 5.44 fC | -0.81 fC |
+| 22 | 3.79 fC | 5.96 fC | 8.02 fC | -0.83 fC |
+
+The fit's interpolation gave 1.23 fC at 0.63 V and code 14 and a trim code of 9 (9.42 exact). At code 22 and 0.63 V the code that cancels the charge is 15.2, beyond the end of the trim. The trim of 9 leaves about 5 fC a cycle, which the loop balances with a static phase error of about 6 ps at its charge gain of about 0.83 fC/ps at code 22. The loop model, which scales the code-14 charge and trim step with the pump current, predicts 1.6 ps for the same trim.
+
+The CI run's settling deck was rerun with only the trim changed. Trim code 10 gave 9.35 ps (mean +6.40 ps) and trim code 11 gave 8.37 ps (mean +5.34 ps), so each trim step moves the settled error by about 1.05 ps, and about 15 steps would null it. Both reruns also ran the full 201 cycles.
+
+## Fix, not yet made
+
+The sink DAC units are drawn at 0.91 of the source units so that trim code 8 adds the rest, but at typ and mid-window the sink is still about 4 % weak. With every sink DAC unit widened to 0.95 (run on copies in the same bench), the charge at trim 8 becomes:
+
+| Pump code | 0.60 V | 0.63 V | 0.66 V |
+| --- | --- | --- | --- |
+| 14 | -2.38 fC | 0.05 fC | 2.40 fC |
+| 22 | -0.71 fC | 1.73 fC | 4.08 fC |
+
+Code 22 at 0.63 V then needs a trim of about 10, inside its reach. The loop benches must also take the trim at the lock code and the lock vctrl from a short charge run there, as the logic's one-shot trim finds it, instead of interpolating the code-14 fit. Both changes need the block fits, the pump table and both loop benches rerun at every corner.
