@@ -17,6 +17,17 @@ The fit's interpolation gave 1.23 fC at 0.63 V and code 14 and a trim code of 9 
 
 The CI run's settling deck was rerun with only the trim changed. Trim code 10 gave 9.35 ps (mean +6.40 ps) and trim code 11 gave 8.37 ps (mean +5.34 ps), so each trim step moves the settled error by about 1.05 ps, and about 15 steps would null it. Both reruns also ran the full 201 cycles.
 
+## Zero-phase charge across the window
+
+A finer sweep in the same bench (typ, trim code 8, copies of the circuits) shows that the charge is not the smooth curve that the fit's three points suggest:
+
+| vctrl | 0.45 V | 0.50 V | 0.55 V | 0.60 V | 0.63 V | 0.66 V | 0.70 V | 0.75 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Code 14 | -7.31 fC | -6.19 fC | -2.67 fC | 1.11 fC | 3.32 fC | 5.44 fC | 7.76 fC | 8.79 fC |
+| Code 22 | -7.01 fC | -4.10 fC | 0.00 fC | 3.79 fC | 5.96 fC | 8.02 fC | 10.28 fC | 11.33 fC |
+
+At 0.3 V and 0.9 V the charge at code 14 is 3.05 and 3.02 fC, so it swings through about 16 fC between 0.45 V and 0.75 V and back. The average idle node stays within 1.5 to 8.2 mV of the output over the sweep, so the error amplifier is not the cause. A swing of this size over 0.3 V fits the channel charge of the 58 um output switches, which changes with the output voltage, rather than the output conductance of the DACs. Half the trim reach is about 6.1 fC at code 14, so the pump misses the intent of the zero_charge row (FL-6) at 0.45 V and from about 0.7 V up, although the row's three points meet it. The row needs more points once the pump is mended.
+
 ## Fix, not yet made
 
 The sink DAC units are drawn at 0.91 of the source units so that trim code 8 adds the rest, but at typ and mid-window the sink is still about 4 % weak. With every sink DAC unit widened to 0.95 (run on copies in the same bench), the charge at trim 8 becomes:
