@@ -452,7 +452,8 @@ are schematic, from the benches named.
        +8.8 fC at 0.75 V at code 14, against half a trim reach of about 6.1 fC, while the
        zero_charge row samples only 0.3 V, mid-window and vdd - 0.3 V, where it reads 3.05,
        1.11 and 3.02 fC. The idle node tracks the output within 8 mV, which points at the
-       output switches' channel charge.
+       output switches' channel charge. The circuits before the PFD change give the same
+       swing (-9.6 to +7.0 fC).
      - The zero_charge row (FL-6) meets its letter but not its intent
      - Open. The pump's switch charge must be cancelled before the cp_charge bench samples
        the window more finely. Recorded in the failure note on the settled phase error at
