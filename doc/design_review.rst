@@ -455,7 +455,9 @@ are schematic, from the benches named.
        output switches' channel charge. The circuits before the PFD change give the same
        swing (-9.6 to +7.0 fC).
      - The zero_charge row (FL-6) meets its letter but not its intent
-     - Open. The pump's switch charge must be cancelled before the cp_charge bench samples
-       the window more finely. Recorded in the failure note on the settled phase error at
-       typ.
+     - Open. The transmission gates hand the current over at a gate voltage that follows
+       vctrl. Tried on copies: single-type steering pairs (NMOS for the sink, PMOS for the
+       source) with skewed last drivers bring the spread at typ from 16.1 to 4.1 fC (code 14)
+       and from 18.3 to 3.7 fC (code 22), and to about 4 fC at slow and fast (6.0 fC at slow,
+       code 22). Recorded in the failure note on the swing of the pump's zero-phase charge.
      - cp_charge bench on copies (sweep of eight voltages).

@@ -26,7 +26,7 @@ A finer sweep in the same bench (typ, trim code 8, copies of the circuits) shows
 | Code 14 | -7.31 fC | -6.19 fC | -2.67 fC | 1.11 fC | 3.32 fC | 5.44 fC | 7.76 fC | 8.79 fC |
 | Code 22 | -7.01 fC | -4.10 fC | 0.00 fC | 3.79 fC | 5.96 fC | 8.02 fC | 10.28 fC | 11.33 fC |
 
-At 0.3 V and 0.9 V the charge at code 14 is 3.05 and 3.02 fC, so it swings through about 16 fC between 0.45 V and 0.75 V and back. The average idle node stays within 1.5 to 8.2 mV of the output over the sweep, so the error amplifier is not the cause. A swing of this size over 0.3 V fits the channel charge of the 58 um output switches, which changes with the output voltage, rather than the output conductance of the DACs. Half the trim reach is about 6.1 fC at code 14, so the pump misses the intent of the zero_charge row (FL-6) at 0.45 V and from about 0.7 V up, although the row's three points meet it. The circuits before the change of the PFD's reset loop and the pump's switch drive give the same swing at code 14 (-9.60 fC at 0.45 V, -4.00 fC at 0.60 V, +6.96 fC at 0.75 V), so it is not new. The row needs more points once the pump is mended.
+At 0.3 V and 0.9 V the charge at code 14 is 3.05 and 3.02 fC, so it swings through about 16 fC between 0.45 V and 0.75 V and back. The average idle node stays within 1.5 to 8.2 mV of the output over the sweep, so the error amplifier is not the cause. A swing of this size over 0.3 V fits the channel charge of the 58 um output switches, which changes with the output voltage, rather than the output conductance of the DACs. Half the trim reach is about 6.1 fC at code 14, so the pump misses the intent of the zero_charge row (FL-6) at 0.45 V and from about 0.7 V up, although the row's three points meet it. The circuits before the change of the PFD's reset loop and the pump's switch drive give the same swing at code 14 (-9.60 fC at 0.45 V, -4.00 fC at 0.60 V, +6.96 fC at 0.75 V), so it is not new. The row needs more points once the pump is mended. The cause and a switch change tried on copies are in the failure note on the swing of the pump's zero-phase charge.
 
 ## Fix, not yet made
 
