@@ -740,30 +740,47 @@ Filter fit_filter(const Table& admittance, double f_low, double f_high)
         return best;
     };
 
-    // Y / jw = C2 + C1 / (1 + jwRC1); two frequencies near the zero give C2, RC1 and C1
+    // Y / jw = C2 + C1 / (1 + jwRC1) beside a leakage G; two frequencies near the zero give C2,
+    // RC1 and C1 once G is taken out of the real part
     std::size_t a = nearest_row(3e5);
     std::size_t b = nearest_row(3e6);
     if (a == b || !(frequency[a] > 0.0))
         throw FitError(admittance.path + ": the sweep does not reach 300 kHz and 3 MHz");
     double wa = 2.0 * pi * frequency[a], wb = 2.0 * pi * frequency[b];
     double ga = imaginary[a] / wa, gb = imaginary[b] / wb;
-    double ba = real[a] / wa, bb = real[b] / wb;
 
-    Filter filter;
-    filter.c2_f = (ba * wb * gb - bb * wa * ga) / (ba * wb - bb * wa);
-    double tau = ba / (wa * (ga - filter.c2_f));
-    filter.c1_f = (ga - filter.c2_f) * (1.0 + wa * tau * wa * tau);
-    filter.r_ohm = tau / filter.c1_f;
-    if (!(filter.c2_f > 0.0 && filter.c1_f > 0.0 && filter.r_ohm > 0.0))
-        throw FitError(admittance.path + ": the admittance is not that of R and C1 beside C2");
+    auto branch_real = [](const Filter& filter, double w) {
+        double x = w * filter.r_ohm * filter.c1_f;
+        return w * filter.c1_f * x / (1.0 + x * x);
+    };
+    auto solve = [&](double leak) {
+        double ba = (real[a] - leak) / wa, bb = (real[b] - leak) / wb;
+        Filter filter;
+        filter.leak_s = leak;
+        filter.c2_f = (ba * wb * gb - bb * wa * ga) / (ba * wb - bb * wa);
+        double tau = ba / (wa * (ga - filter.c2_f));
+        filter.c1_f = (ga - filter.c2_f) * (1.0 + wa * tau * wa * tau);
+        filter.r_ohm = tau / filter.c1_f;
+        if (!(filter.c2_f > 0.0 && filter.c1_f > 0.0 && filter.r_ohm > 0.0))
+            throw FitError(admittance.path + ": the admittance is not that of R and C1 beside C2");
+        return filter;
+    };
+
+    // the leakage of the filter's devices outweighs the branch's own loss at the lowest
+    // frequency, and matters against a small C1 at 125 C
+    std::size_t lowest = std::min_element(frequency.begin(), frequency.end()) - frequency.begin();
+    double w_low = 2.0 * pi * frequency[lowest];
+    Filter filter = solve(0.0);
+    filter = solve(real[lowest] - branch_real(filter, w_low));
+    filter = solve(real[lowest] - branch_real(filter, w_low));
 
     filter.residual = 0.0;
     for (std::size_t i = 0; i < frequency.size(); ++i) {
         if (frequency[i] < f_low || frequency[i] > f_high)
             continue;
         double w = 2.0 * pi * frequency[i];
-        double x = w * tau;
-        double model_real = w * filter.c1_f * x / (1.0 + x * x);
+        double x = w * filter.r_ohm * filter.c1_f;
+        double model_real = filter.leak_s + branch_real(filter, w);
         double model_imaginary = w * (filter.c2_f + filter.c1_f / (1.0 + x * x));
         double error = std::hypot(model_real - real[i], model_imaginary - imaginary[i]) /
                        std::hypot(real[i], imaginary[i]);
@@ -1244,6 +1261,7 @@ void filter(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "filter_r_kohm", result.r_ohm / 1e3, "%.4f");
     figure(out, "filter_c1_pf", result.c1_f * 1e12, "%.3f");
     figure(out, "filter_c2_pf", result.c2_f * 1e12, "%.4f");
+    figure(out, "filter_leak_ns", result.leak_s * 1e9, "%.3f");
     figure(out, "filter_fit_error_pct", 100 * result.residual, "%.3f");
     write_params(options, "filter_r_kohm " + number_text(result.r_ohm / 1e3, "%.4f") + "\nfilter_c1_pf " +
                               number_text(result.c1_f * 1e12, "%.3f") + "\nfilter_c2_pf " +

@@ -119,6 +119,7 @@ struct Filter {
     double r_ohm;
     double c1_f;
     double c2_f;
+    double leak_s;
     double residual;
 };
 Filter fit_filter(const Table& admittance, double f_low, double f_high);

@@ -441,14 +441,14 @@ void test_pump()
 
 void test_filter()
 {
-    auto admittance = [&](const std::string& name, double r, double c1, double c2) {
+    auto admittance = [&](const std::string& name, double r, double c1, double c2, double leak = 0) {
         std::string path = scratch + "/" + name;
         std::ofstream file(path);
         file << " frequency admittance admittance\n";
         for (int i = 0; i <= 60; ++i) {
             double f = 1e3 * std::pow(10, i / 10.0), w = 2 * pi * f, x = w * r * c1;
             char row[128];
-            std::snprintf(row, sizeof row, " %.10e %.10e %.10e\n", f, w * c1 * x / (1 + x * x),
+            std::snprintf(row, sizeof row, " %.10e %.10e %.10e\n", f, leak + w * c1 * x / (1 + x * x),
                           w * (c2 + c1 / (1 + x * x)));
             file << row;
         }
@@ -459,6 +459,12 @@ void test_filter()
     near(filter.c1_f * 1e12, 57, 0.01, "filter C1");
     near(filter.c2_f * 1e12, 3, 0.001, "filter C2");
     check(filter.residual < 1e-6, "filter residual");
+
+    // a C1 a decade small beside 22 nS of leakage departs 3.4 % at 10 kHz unless the leakage is taken out
+    Filter small = fit_filter(read_table(admittance("small.dat", 10.5e3, 6.3e-12, 3.8e-12, 22e-9)), 1e4, 3e7);
+    near(small.c1_f * 1e12, 6.3, 0.01, "small C1 beside leakage");
+    near(small.leak_s * 1e9, 22, 0.1, "filter leakage");
+    check(small.residual < 0.005, "small C1 residual");
     throws([&] { fit_filter(read_table(admittance("cap.dat", 9.1e3, 0, 3e-12)), 1e4, 3e7); }, "a bare capacitor");
 }
 
