@@ -28,4 +28,4 @@ The block fits have gained three runs of the PFD, pump, amplifier and bias into 
 
 ## CI run of 21 December, second
 
-After the change of the PFD's reset loop and of the loop benches to the pump table's code, the whole `.ci/run` on a clean clone (8 cores) took 5369 s (89 minutes), of which the spec check took 4171 s and the fault check 989 s. The block fits of each model and loop bench took 25 to 30 CPU minutes at every corner (the DTC table 5.4 to 6.6 minutes, the chain run 3.4 to 4.2 minutes, the three free-filter pump runs 4.6 to 8.3 minutes together). The whole loop deck took 23.7 to 28.4 CPU minutes (40,700 to 49,400 time points at 27 to 29 a second), and the settling run 15.5 to 25.8 CPU minutes (42,800 to 70,400 points at 45 to 46 a second). The settling run ran its full 201 cycles at typ and slow and stopped after 114 at fast. Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.
+After the change of the PFD's reset loop and of the loop benches to the pump table's code, the whole `.ci/run` on a clean clone (8 cores) took 5369 s (89 minutes), of which the spec check took 4171 s and the fault check 989 s. The block fits of each model and loop bench took 25 to 30 CPU minutes at every corner (the DTC table 5.4 to 6.6 minutes, the chain run 3.4 to 4.2 minutes, the three free-filter pump runs 4.6 to 8.3 minutes together). The whole loop deck took 23.7 to 28.4 CPU minutes (40,700 to 49,400 time points at 27 to 29 a second), and the settling run 15.5 to 25.8 CPU minutes (42,800 to 70,400 points at 45 to 46 a second). The settling run ran its full 201 cycles at typ and slow and stopped after 114 at fast. Summed from the CPU times that the benches log, the run used about 625 CPU minutes in the model and loop benches (482 in their block fits, the planted faults' model reruns included, and 143 in the whole and settling decks), beside about 60 minutes in the other block benches, which log no CPU time and are taken from the earlier runs. Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.
