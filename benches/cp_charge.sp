@@ -43,12 +43,15 @@ let tmp = $vsup/2
 set vmid = "$&tmp"
 let tmp = $vsup - 0.3
 set vhi = "$&tmp"
+let tmp = $vsup - 0.45
+set vupper = "$&tmp"
 
 * three cycles after two to settle
 set window = "from=12.5n to=36.5n"
 
-* charge at trim codes 0, 8 and 15 across the window
-foreach vo 0.3 $vmid $vhi
+* charge at trim codes 0, 8 and 15 across the window, with points between the ends and the
+* middle, where the drain switches once handed the current over
+foreach vo 0.3 0.45 $vmid $vupper $vhi
   alter vhold dc = $vo
   alter vtrim3 dc = 0
   tran 5p 36.5n 0 10p

@@ -36,12 +36,12 @@ xg_up_nand3 up_off_a up up_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16
 xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xb_up_on1_n up_on_b up_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_up_on1_p up_on_b up_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
-xb_up_on2_n up_on up_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
-xb_up_on2_p up_on up_on_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_up_on2_n up_on up_on_b vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ half strength, so the leaving switch opens after the arriving one closes
+xb_up_on2_p up_on up_on_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ fast rise into 18 um of nmos switch gate
 xb_up_off1_n up_off_b up_off_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_up_off1_p up_off_b up_off_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
-xb_up_off2_n up_off up_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
-xb_up_off2_p up_off up_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_up_off2_n up_off up_off_b vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ half strength, so the leaving switch opens after the arriving one closes
+xb_up_off2_p up_off up_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ fast rise into 18 um of nmos switch gate
 
 xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair
 xg_dn_nor2 dn_on_a dnb dn_x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair, wide so the on edge settles within the overlap at slow
@@ -53,21 +53,21 @@ xg_dn_nand3 dn_off_a dn dn_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16
 xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xb_dn_on1_n dn_on_b dn_on_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_dn_on1_p dn_on_b dn_on_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
-xb_dn_on2_n dn_on dn_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
-xb_dn_on2_p dn_on dn_on_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_dn_on2_n dn_on dn_on_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ fast fall into 40 um of pmos switch gate
+xb_dn_on2_p dn_on dn_on_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ half strength, so the leaving switch opens after the arriving one closes
 xb_dn_off1_n dn_off_b dn_off_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ taper of three
 xb_dn_off1_p dn_off_b dn_off_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.14p ps=13.16u pd=6.76u $ taper of three
-xb_dn_off2_n dn_off dn_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ drives 58 um of switch gate
-xb_dn_off2_p dn_off dn_off_b vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.8p ad=3.8p ps=31.92u pd=21.52u $ drives 58 um of switch gate
+xb_dn_off2_n dn_off dn_off_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ fast fall into 40 um of pmos switch gate
+xb_dn_off2_p dn_off dn_off_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u $ half strength, so the leaving switch opens after the arriving one closes
 
 * drain switches
-xs_sink_out_n sink up_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ 60 ohm at the 0.3 V end
-xs_sink_out_p sink up_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ 80 ohm at the 0.9 V end
+* Each DAC is steered by a pair of switches of one type, nmos for the sink and pmos for the source,
+* so the current moves between out and idle where the two gates cross, at any output voltage.
+* Transmission gates moved it where the conducting half turned on, and the zero-phase charge
+* swung by 16 fC across the control window.
+xs_sink_out_n sink up_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ saturates as a cascode in the upper window, sink node above 0.37 V at 0.84 V, code 31, slow
 xs_sink_idle_n sink up_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ same as the output side
-xs_sink_idle_p sink up_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ same as the output side
-xs_source_out_n source dn_on out vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ 60 ohm at the 0.3 V end
-xs_source_out_p source dn_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ 80 ohm at the 0.9 V end
-xs_source_idle_n source dn_off idle vss sg13_lv_nmos w=18u l=0.13u ng=3 as=4.02p ad=4.02p ps=25.34u pd=25.34u $ same as the output side
+xs_source_out_p source dn_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ source node below 0.76 V at 0.3 V, code 31, slow
 xs_source_idle_p source dn_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ same as the output side
 
 * source dac

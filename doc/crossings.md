@@ -65,15 +65,21 @@ The bbpd bench also prints `resolution_ok`, which is 1 at typ, slow and fast and
 
 The standby_leak row holds the filter_leak bench at 125 C, so at ss_cold it runs at 125 C with ss transistors and bcs passives. No DC current flows through the passives in standby, so the figure equals that of slow.
 
-## PFD and pump after the change of the reset loop
+## PFD and pump after the change of the reset loop and the drain switches
 
-The PFD's reset loop, its state inverters and the pump's switch drive were changed after these runs, for the charge gain at slow. The new design was run at both crossings with the pfd and cp_charge bench bodies on private copies of the netlists under the crossing's models, supply and temperature, not through `signoff sim`. The cp, amp, filter_leak and dtc benches, which also hold the PFD or the pump, were not rerun at the crossings after the change.
+The PFD's reset loop, its state inverters and the pump's switch drive were changed after these runs, for the charge gain at slow, and the pump's drain switches were then changed to single-type steering pairs, for the swing of the zero-phase charge across the window. The pfd, cp_charge, cp, amp and filter_leak benches were rerun on that design at both crossings through `signoff sim` with a configuration that adds the crossings to the project's own (21 December, schematic). The cp_charge bench now samples five control voltages (0.3 V, 0.45 V, mid-window, vdd - 0.45 V and vdd - 0.3 V). The dtc bench was not rerun at the crossings after the change.
 
 | Figure (bench) | Limit | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | overlap_ps (pfd) | 120 to 180 ps | 176.8 | 130.0 |
-| charge_ratio, 0.3 V / mid-window / vdd - 0.3 V (cp_charge) | at most 1 | 0.41 / 0.90 / 1.30 (missed) | 0.78 / 0.20 / 0.44 |
-| gain_fc_per_ps (cp_charge) | no row | 0.691 | 0.649 |
+| charge_ratio, largest of the five voltages (cp_charge) | at most 1 | 0.25 | 0.49 |
+| gain_fc_per_ps (cp_charge) | no row | 0.650 | 0.640 |
+| mismatch_pct (cp) | no row | 1.53 | 3.01 |
+| bias_settle_us (cp) | at most 0.5 | 0.207 | 0.225 |
+| phase_margin_deg, lowest (amp) | at least 55 | 66.1 | 72.0 |
+| leak_na at 125 C (filter_leak) | at most 4 | 1.95 | 2.87 |
+
+With the transmission-gate switches the charge ratio at ss_cold was 1.30 at vdd - 0.3 V (see the failure note on the swing of the pump's zero-phase charge).
 
 ## Not run
 
@@ -84,6 +90,5 @@ The loop benches (loop_tran, loop_settle) and the model bench were not run at th
 | Block | Miss | Cause |
 | --- | --- | --- |
 | Oscillator | kvco_near_mid_steep -116.2 MHz/V at ss_cold, kvco_near_mid_flat -81.8 MHz/V and kvco_window_ratio 0.48 at ff_hot | Band 32 runs at 7.75 GHz at ss_cold and 7.14 GHz at ff_hot (7.40 GHz at typ) because cap_cmim moves with the passive corner, and the gain of a given varactor scales with about the cube of the frequency. The varactor transition also moves with temperature. The peak gain lies near 0.7 V at ss_cold and near 0.5 V at ff_hot, and at ff_hot the gain falls to -45 MHz/V between 0.80 V and 0.84 V. The loop locks in the band nearest the channel rather than in band 32. In the band nearest 7.5 GHz at mid-window (band 48 at ss_cold, band 13 at ff_hot) all three rows are met. |
-| Pump | charge_ratio 1.30 at ss_cold, at vdd - 0.3 V, with the changed reset loop (1.06 before) | The net charge at zero phase error near the top of the window rises as the overlap falls, and the faster reset loop shortens the overlap at ss_cold from 195.8 ps (with the wider state inverters alone) to 176.8 ps. The trim reach shrinks towards the top of the window. With a 1.7 um reset resistor the ratio is 1.23 at 179.8 ps of overlap, so no resistor length inside the overlap window clears it. |
 | Output gate | runt 39.95 % at ff_hot, in the reset case (40.06 % in both enable cases, 40.39 % in the supply ramp) | With the enable held high the output is high for 59.9 % of the period at ff_hot, against 56.1 % at typ and 46.4 % at ss_cold, so the steady low phase alone is 40.1 % and any gating event shortens it further. The spread comes from the mirror converter and the inverter chain, as recorded in the failure note on the gate's duty at the crossings. |
 | MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). The start-from-park case now takes its crossing level from its own run, and in a rerun at ss_cold after that change it divides right (`start_ratio_error` 0), while mmd_ratio, fb_high and mmd_park still give no value. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |

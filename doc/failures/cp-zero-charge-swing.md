@@ -18,9 +18,9 @@ Probes in series with the four switches (typ, code 14, trim 8) show the charge o
 
 The source loses 12 fC at 0.45 V and the sink loses 10 fC at 0.75 V. Most of the difference arises at the end of the pulse. At 0.45 V, 12.1 fC enters out through the source switch while it opens, against 0.5 fC through the sink switch, and at 0.75 V the figures are 18.4 fC and 2.0 fC. Between pulses the sink node sits 61 mV (0.45 V) to 121 mV (0.75 V) below out and the source node 85 mV to 69 mV above it, and each swings by up to 51 mV in a cycle. The idle node stays within 11 mV of out, and the DAC currents change by only 2.5 % (sink) and 3.5 % (source) between 0.3 V and 0.9 V, so neither the error amplifier nor the output conductance of the DACs explains the swing.
 
-## Fix tried on copies
+## Fix
 
-This change has been run only on copies of the circuits, and circuits/cp.sp still holds the transmission gates. Each DAC is steered by a pair of switches of one type, the 18 um nmos pair for the sink and the 40 um pmos pair for the source. The two switches of a pair share the DAC node as their source, so the current moves where the two gate waveforms cross, whatever the output voltage. The pmos halves of the sink switches and the nmos halves of the source switches are removed (xs_sink_out_p, xs_sink_idle_p, xs_source_out_n, xs_source_idle_n). The last inverter of each switch driver is skewed 2:1 (the nmos of the up drivers' last stage from 10 um to 5 um, the pmos of the dn drivers' last stage from 20 um to 10 um) so that the arriving switch closes before the leaving one opens (fast rise for the nmos gates, fast fall for the pmos gates), which keeps the DAC node from collapsing at the crossing. The ports are unchanged. With the same probes, the charge of each DAC into out stays between 90.5 and 93.1 fC from 0.3 V to 0.9 V, and the DAC nodes swing by at most 30 mV in a cycle.
+Each DAC is steered by a pair of switches of one type, the 18 um nmos pair for the sink and the 40 um pmos pair for the source. The two switches of a pair share the DAC node as their source, so the current moves where the two gate waveforms cross, whatever the output voltage. The pmos halves of the sink switches and the nmos halves of the source switches are removed (xs_sink_out_p, xs_sink_idle_p, xs_source_out_n, xs_source_idle_n). The last inverter of each switch driver is skewed 2:1 (the nmos of the up drivers' last stage from 10 um to 5 um, the pmos of the dn drivers' last stage from 20 um to 10 um) so that the arriving switch closes before the leaving one opens (fast rise for the nmos gates, fast fall for the pmos gates), which keeps the DAC node from collapsing at the crossing. The ports are unchanged. With the same probes, the charge of each DAC into out stays between 90.5 and 93.1 fC from 0.3 V to 0.9 V, and the DAC nodes swing by at most 30 mV in a cycle.
 
 Net charge per cycle at trim code 8 (pump charge sweep on copies, same testbench as above):
 
@@ -46,6 +46,17 @@ The offset moves with the corner, which the one-shot trim takes out. The spread 
 
 Without the halves that conducted best near the ends of the window, the DAC nodes move away from out there and the switches run as cascodes. At slow and code 31 the sink node is 0.41 V (0.38 V at its lowest) at 0.84 V and the source node 0.75 V (0.76 V at its highest) at 0.3 V, which leaves at least 0.37 V across either DAC. At the other ends the nodes follow out through the halves that conducted there before (sink node 0.24 V at 0.3 V, source node 0.91 V at 0.84 V).
 
-## Remaining work
+## Runs on the design
 
-The pump's other testbenches (currents, hiz, amplifier, standby leakage of the filter through the switches) were not run on the change, nor the crossings or mismatch. The block fits, the pump table and both loop testbenches must be rerun at every corner with the new switches, and the zero_charge row should then sample the window at more than three points.
+The change is in circuits/cp.sp. Each testbench below ran through `signoff sim` on the schematic netlists on 21 December, at typ, slow and fast and at the ss_cold and ff_hot crossings.
+
+| Bench, figure | typ | slow | fast | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| cp_charge, charge_ratio (row zero_charge, at most 1) | 0.39 | 0.56 | 0.54 | 0.25 | 0.49 |
+| cp_charge, gain_fc_per_ps | 0.686 | 0.696 | 0.914 | 0.650 | 0.640 |
+| cp, idle_error_mv | 44.0 | 35.0 | 52.9 | 42.5 | 42.1 |
+| cp, mismatch_pct | 2.21 | 3.44 | 3.07 | 1.53 | 3.01 |
+| amp, phase_margin_deg (row amp_phase_margin, at least 55) | 69.8 | 74.3 | 61.8 | 66.1 | 72.0 |
+| filter_leak, leak_na at 125 C (row standby_leak, at most 4) | 2.38 | 1.95 | 3.25 | 1.95 | 2.87 |
+
+The cp_charge bench now samples five control voltages (0.3 V, 0.45 V, mid-window, vdd - 0.45 V and vdd - 0.3 V) at pump code 14. The loop benches take the sink trim from a charge run at the loop's own pump code and lock voltage, as described in the failure note on the settled phase error at typ.
