@@ -9,9 +9,9 @@ restart_ns=2
 first_ref_ns=10
 longest_cycles=200
 
-# fits at the corner; the behavioural oscillator follows the chain's frequency with the
+# oscillator and DTC fits at the corner; the behavioural oscillator follows the chain's frequency with the
 # trapezoidal error removed, since its own phase is exact
-lock_preset chain_freq_hz
+lock_preset chain_freq_hz lock
 measure_into osc_model.txt osc-model osc_fit $(chain_points chain_freq_hz) --divide 2
 build_logic logic_settle "$gain"
 mmd_states "$(log_value fb_high_periods chain_1.txt)" > mmd_divider.states

@@ -430,7 +430,7 @@ are schematic, from the benches named.
        series devices, so both chains settle within the pulse at slow, and a faster reset loop
        (FL-7) that keeps the overlap in its window once they do. The gain at 1 ps is 0.65,
        0.76 and 0.75 fC/ps at typ, slow and fast. The pump table is generated from all three
-       corners on a nominal loop of 500 uA. Three attempts are recorded in the failure note on
+       corners on a nominal loop of 500 uA (550 uA since LB-6). Three attempts are recorded in the failure note on
        the PFD and pump charge gain at slow.
      - cp_charge gain_fc_per_ps and row zero_charge (at most 0.74). Model bench rows bandwidth
        (1.68 to 2.69 MHz over the three corners) and phase_margin (58.0 deg or more) in the CI
@@ -442,11 +442,14 @@ are schematic, from the benches named.
        interpolation, and the trim step does not grow with the code, so the preset trim of 9
        leaves about 5 fC a cycle.
      - Fails lock_settle at typ
-     - Open. Sink DAC units at 0.95 of the source units (run on copies) bring the charge at
-       code 22 and 0.63 V to 1.73 fC at trim 8, and the loop benches must take the trim from a
-       charge run at the lock code and vctrl. Recorded in the failure note on the settled
-       phase error at typ.
-     - loop_settle row lock_settle.
+     - Both loop benches take the sink trim from a charge run of the PFD, pump, amplifier and
+       bias at the lock band's pump code with vctrl held at the lock point, at trim codes 0, 8
+       and 15 (``dpc_fit trim-run``, which fails when the trim clamps). With the pump of LB-6
+       the trim is 9, 11 and 7 at typ, slow and fast (9.31, 11.42 and 6.69 exact). Recorded in
+       the failure note on the settled phase error at typ.
+     - loop_settle row lock_settle: 4.03, 5.66 and 7.74 ps at typ, slow and fast
+       (``signoff sim``, 21 December, schematic). test_fit: trim from runs at one voltage in
+       either order, a trim that clamps, a reversed pump, a missing run.
    * - LB-6
      - The pump's zero-phase charge at typ and trim code 8 swings from -7.3 fC at 0.45 V to
        +8.8 fC at 0.75 V at code 14, against half a trim reach of about 6.1 fC, while the
@@ -455,9 +458,25 @@ are schematic, from the benches named.
        output switches' channel charge. The circuits before the PFD change give the same
        swing (-9.6 to +7.0 fC).
      - The zero_charge row (FL-6) meets its letter but not its intent
-     - Open. The transmission gates hand the current over at a gate voltage that follows
-       vctrl. Tried on copies: single-type steering pairs (NMOS for the sink, PMOS for the
-       source) with skewed last drivers bring the spread at typ from 16.1 to 4.1 fC (code 14)
-       and from 18.3 to 3.7 fC (code 22), and to about 4 fC at slow and fast (6.0 fC at slow,
-       code 22). Recorded in the failure note on the swing of the pump's zero-phase charge.
-     - cp_charge bench on copies (sweep of eight voltages).
+     - The transmission gates handed the current over at a gate voltage that follows vctrl.
+       Each DAC is now steered by a pair of one type (NMOS for the sink, PMOS for the source)
+       with skewed last drivers, which brings the spread at typ from 16.1 to 4.1 fC (code 14)
+       and from 18.3 to 3.7 fC (code 22). The zero_charge row samples five voltages (0.3 V,
+       0.45 V, mid-window, vdd - 0.45 V and vdd - 0.3 V). The fast corner's charge gain rose
+       to 0.914 fC/ps (0.686 at typ), so the pump table is centred on 550 uA (500 before),
+       recorded in the failure note on the pump table's centre. Recorded in the failure note
+       on the swing of the pump's zero-phase charge.
+     - cp_charge row zero_charge: 0.39, 0.56 and 0.54 at typ, slow and fast, 0.25 and 0.49 at
+       ss_cold and ff_hot (``signoff sim``, 21 December). cp, amp and filter_leak rows met at
+       the three corners and both crossings. Model bench rows bandwidth and phase_margin on
+       the new parameter files.
+   * - LB-7
+     - With the pump table of LB-6, the logic bench's LMS case with a DTC step of 0.76 of the
+       typical table ended at a gain of 1667 against 1702 (2 % low), because a loop with more
+       gain hides more of the DTC error from the sampler and LMS converges more slowly. Each
+       pass ran 2048 feedback cycles.
+     - Fails logic_bench
+     - Each LMS pass runs 4096 feedback cycles. Cold start on the default channel takes about
+       183 us (150 us before). Recorded in the failure note on LMS convergence.
+     - logic bench: both pairing cases within 0.2 % (1700 against 1702, 924 against 924),
+       67 of 67 cases pass.

@@ -649,6 +649,22 @@ double trim_null(const std::vector<double>& vctrl, const std::vector<double>& ze
     return code;
 }
 
+double trim_at_run(const Pump& pump, int codes)
+{
+    if (pump.vctrl.size() != 1)
+        throw FitError("the trim runs must share one control voltage");
+    if (!(pump.gain_fc_per_ps > 0.0))
+        throw FitError("the pump's charge does not fall as fb comes later");
+    if (pump.trim_step_fc == 0.0 || !std::isfinite(pump.trim_step_fc))
+        throw FitError("the trim step is zero");
+    double charge = pump.zero_charge_fc[0];
+    double code = pump.trim_code - charge / pump.trim_step_fc;
+    if (code < -0.5 || code > codes - 0.5)
+        throw FitError("the trim fit clamps: " + number_text(charge, "%.2f") + " fC at " + number_text(pump.vctrl[0]) +
+                       " V needs code " + number_text(code, "%.1f") + ", outside 0 to " + std::to_string(codes - 1));
+    return code;
+}
+
 double settle_time(const std::vector<double>& time, const std::vector<double>& current,
                    double release, double tolerance, double tail)
 {
@@ -866,7 +882,9 @@ const char* usage =
     "  dpc_fit sampler FILE --vdd V [--warm K] [--sweeps N] [--sample T] [--params OUT]\n"
     "  dpc_fit loop-delay PARAMS --response-ps T [--params OUT]\n"
     "  dpc_fit trim PARAMS --vctrl V\n"
+    "  dpc_fit trim-run LIST --vdd V --period T\n"
     "  dpc_fit dtc-gain PARAMS --ratio N [--f-ref-mhz F]\n"
+    "  dpc_fit dtc-gain --range-ps R --ratio N --f-ref-mhz F\n"
     "  dpc_fit preset --target-hz F --point VCTRL:HZ --point VCTRL:HZ [--point ...]\n"
     "LIST files hold one run a line: band, vctrl and file for bands; vctrl, trim code and file\n"
     "for pump. Times are in seconds.\n";
@@ -1310,6 +1328,26 @@ void trim(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "trim_code_exact", code, "%.2f");
 }
 
+// the same charge runs at the loop's own control voltage and pump code, three trim codes
+void trim_run(const std::vector<std::string>& args, std::ostream& out)
+{
+    const std::string& list = input(args);
+    Options options = parse(args, 2, {"--vdd", "--period"});
+    double vdd = options.number("--vdd");
+    std::vector<ChargeRun> runs;
+    for (const std::vector<std::string>& row : read_list(list, 3))
+        runs.push_back(charge_run(read_table(beside(list, row[2])), vdd, list_number(list, row[0]),
+                                  static_cast<int>(list_number(list, row[1])), options.number("--period")));
+    Pump result = fit_pump(runs, 2, 2, 4, 5);
+    double code = trim_at_run(result, 16);
+    out << "trim_code = " << std::lround(code) << "\n";
+    figure(out, "trim_code_exact", code, "%.2f");
+    figure(out, "trim_vctrl_v", result.vctrl[0], "%.4f");
+    figure(out, "trim_base_charge_fc", result.zero_charge_fc[0], "%.3f");
+    figure(out, "trim_step_fc", result.trim_step_fc, "%.3f");
+    figure(out, "trim_gain_fc_per_ps", result.gain_fc_per_ps, "%.4f");
+}
+
 // control voltage where the oscillator meets the target, between measured points
 void preset(const std::vector<std::string>& args, std::ostream& out)
 {
@@ -1328,18 +1366,31 @@ void preset(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "kvco_hz_per_v", result.slope_hz_per_v, "%.6e");
 }
 
-// modulator gain in sixteenths of a code for one output period of residue
+// modulator gain in sixteenths of a code for one output period of residue, from the whole table
+// of a parameter file or from the range of codes 0 to 127 alone
 void dtc_gain(const std::vector<std::string>& args, std::ostream& out)
 {
-    const std::string& path = input(args);
-    Options options = parse(args, 2, {"--ratio", "--f-ref-mhz"});
-    std::map<std::string, std::vector<double>> params = read_params(path);
-    const std::vector<double>& dtc = param(params, path, "dtc_delay_ps", 128);
-    double f_ref = options.has("--f-ref-mhz") ? options.number("--f-ref-mhz") : param(params, path, "f_ref_mhz", 1)[0];
+    bool from_table = args.size() > 1 && args[1].rfind("--", 0) != 0;
+    Options options = parse(args, from_table ? 2 : 1, {"--ratio", "--f-ref-mhz", "--range-ps"});
+    double range, f_ref;
+    std::string source;
+    if (from_table) {
+        if (options.has("--range-ps"))
+            throw UsageError("dtc-gain takes a parameter file or --range-ps, not both");
+        source = args[1];
+        std::map<std::string, std::vector<double>> params = read_params(source);
+        const std::vector<double>& dtc = param(params, source, "dtc_delay_ps", 128);
+        range = dtc.back() - dtc.front();
+        f_ref = options.has("--f-ref-mhz") ? options.number("--f-ref-mhz") : param(params, source, "f_ref_mhz", 1)[0];
+    } else {
+        source = "--range-ps";
+        range = options.number("--range-ps");
+        f_ref = options.number("--f-ref-mhz");
+    }
     double ratio = options.number("--ratio");
-    double lsb = (dtc.back() - dtc.front()) / 127.0;
+    double lsb = range / 127.0;
     if (!(lsb > 0.0) || !(ratio > 1.0) || !(f_ref > 0.0))
-        throw FitError(path + ": no DTC step, ratio or reference to scale");
+        throw FitError(source + ": no DTC step, ratio or reference to scale");
     long gain = std::lround(16.0 * 1e6 / f_ref / ratio / lsb);
     if (gain <= 0 || gain >= 4096)
         throw FitError("DTC gain " + std::to_string(gain) + " does not fit 12 bits");
@@ -1353,7 +1404,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands = {
         {"window", window}, {"bands", bands}, {"chain", chain}, {"start", start}, {"dtc", dtc}, {"pump", pump},
         {"filter", filter}, {"pump-step", pump_step}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
-        {"dtc-gain", dtc_gain}, {"preset", preset}};
+        {"trim-run", trim_run}, {"dtc-gain", dtc_gain}, {"preset", preset}};
     try {
         if (args.empty())
             throw UsageError("missing subcommand");

@@ -94,6 +94,10 @@ Pump fit_pump(const std::vector<ChargeRun>& runs, std::size_t zero_first, std::s
 double trim_null(const std::vector<double>& vctrl, const std::vector<double>& zero_charge_fc,
                  int trim_code, double trim_step_fc, double at, int codes);
 
+// trim that nulls the zero-phase charge of runs made at one control voltage and pump code; the
+// lowest code is fit_pump's base, so its run carries the gain probes
+double trim_at_run(const Pump& pump, int codes);
+
 double settle_time(const std::vector<double>& time, const std::vector<double>& current,
                    double release, double tolerance, double tail);
 

@@ -212,9 +212,9 @@ int band_nearest_preset(const LoopParams& params, double target, double* vctrl)
 
 PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band)
 {
-    // 500 uA, 9.1 kOhm, -50 MHz/V, N = 30, which leaves the lowest lock point at slow and the
-    // highest about 10 % inside the bandwidth window
-    const double nominal_gain = 500e-6 * 9.1e3 * 50e6 / 30;
+    // 550 uA, 9.1 kOhm, -50 MHz/V, N = 30, which leaves the lowest bandwidth (slow) and the
+    // highest (fast) each about 6 % inside the window of 1.5 to 3 MHz
+    const double nominal_gain = 550e-6 * 9.1e3 * 50e6 / 30;
 
     // the band search leaves the lock point within 0.12 V of the preset
     const double span = 0.12;

@@ -225,7 +225,7 @@ double LoopParams::small_signal_gain(int icp, double vctrl) const
     return -(cycle_charge(icp, vctrl, late) - cycle_charge(icp, vctrl, early)) / (late - early);
 }
 
-LoopParams load_params(const std::string& path)
+LoopParams load_params(const std::string& path, ParamScope scope)
 {
     std::ifstream file(path);
     if (!file)
@@ -300,8 +300,11 @@ LoopParams load_params(const std::string& path)
     std::string where = path + ": ";
     if (params.corner.empty())
         throw ParamError(where + "missing corner");
+    const std::set<std::string> band_keys = {"f_ref_mhz", "vdd_v", "fout_vctrl_v"};
     for (const auto& [name, key] : keys) {
         auto found = values.find(name);
+        if (found == values.end() && scope == ParamScope::bands && !band_keys.count(name))
+            continue;
         if (found == values.end())
             throw ParamError(where + "missing " + name);
         if (key.count > 0 && found->second.size() != key.count)
@@ -315,9 +318,32 @@ LoopParams load_params(const std::string& path)
         return std::array<double, 3>{v[0], v[1], v[2]};
     };
 
+    auto require = [&](bool ok, const std::string& text) {
+        if (!ok)
+            throw ParamError(where + text);
+    };
+
+    // oscillator
     params.f_ref = one("f_ref_mhz");
     params.vdd = one("vdd_v");
     params.fout_vctrl = values["fout_vctrl_v"];
+    require(params.f_ref > 1e6 && params.f_ref < 1e9, "f_ref_mhz out of range");
+    require(params.vdd > 0.9 && params.vdd < 1.5, "vdd_v out of range");
+    require(params.fout_vctrl.size() >= 2, "fout_vctrl_v needs at least two points");
+    for (std::size_t i = 1; i < params.fout_vctrl.size(); ++i)
+        require(params.fout_vctrl[i] > params.fout_vctrl[i - 1], "fout_vctrl_v must rise");
+    require(params.fout.size() >= 2, "fout_mhz needs at least two bands");
+    for (const auto& [band, row] : params.fout) {
+        require(row.size() == params.fout_vctrl.size(),
+                "fout_mhz band " + std::to_string(band) + " has " + std::to_string(row.size()) + " values, expected " +
+                    std::to_string(params.fout_vctrl.size()));
+        for (double f : row)
+            require(f > 1e9 && f < 10e9, "fout_mhz band " + std::to_string(band) + " is not an output frequency");
+    }
+    if (scope == ParamScope::bands)
+        return params;
+
+    // the rest of the loop
     params.fb_delay = one("fb_delay_ps");
     params.fb_high = one("fb_high_ns");
     std::copy(values["dtc_delay_ps"].begin(), values["dtc_delay_ps"].end(), params.dtc_delay.begin());
@@ -345,23 +371,6 @@ LoopParams load_params(const std::string& path)
         params.step_error = values["pump_step_ps"];
 
     // ranges
-    auto require = [&](bool ok, const std::string& text) {
-        if (!ok)
-            throw ParamError(where + text);
-    };
-    require(params.f_ref > 1e6 && params.f_ref < 1e9, "f_ref_mhz out of range");
-    require(params.vdd > 0.9 && params.vdd < 1.5, "vdd_v out of range");
-    require(params.fout_vctrl.size() >= 2, "fout_vctrl_v needs at least two points");
-    for (std::size_t i = 1; i < params.fout_vctrl.size(); ++i)
-        require(params.fout_vctrl[i] > params.fout_vctrl[i - 1], "fout_vctrl_v must rise");
-    require(params.fout.size() >= 2, "fout_mhz needs at least two bands");
-    for (const auto& [band, row] : params.fout) {
-        require(row.size() == params.fout_vctrl.size(),
-                "fout_mhz band " + std::to_string(band) + " has " + std::to_string(row.size()) + " values, expected " +
-                    std::to_string(params.fout_vctrl.size()));
-        for (double f : row)
-            require(f > 1e9 && f < 10e9, "fout_mhz band " + std::to_string(band) + " is not an output frequency");
-    }
     for (int code = 1; code < dtc_codes; ++code)
         require(params.dtc_delay[code] >= params.dtc_delay[code - 1], "dtc_delay_ps must not fall with the code");
     require(params.pump_code >= 0 && params.pump_code < 32, "pump_code out of range");

@@ -83,6 +83,10 @@ struct LoopParams {
 
 double pump_dac(int icp);
 
-LoopParams load_params(const std::string& path);
+// the oscillator's keys alone (corner, f_ref_mhz, vdd_v, fout_vctrl_v, fout_mhz) serve the lock
+// point; with ParamScope::bands the other keys may be missing and are read as numbers only
+enum class ParamScope { whole, bands };
+
+LoopParams load_params(const std::string& path, ParamScope scope = ParamScope::whole);
 
 }

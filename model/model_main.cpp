@@ -26,6 +26,7 @@ struct UsageError : std::runtime_error {
 
 const char* usage =
     "usage:\n"
+    "  dpc_model lock --params FILE [--ratio N]\n"
     "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B [--vctrl V]] [--icp C] [--trim T]\n"
     "                 [--trajectory CSV]\n"
     "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
@@ -141,6 +142,14 @@ void print_lock_point(const LoopParams& params, const LockPoint& point)
     figure("icp_code", point.icp);
     figure("lock_vctrl_v", point.vctrl);
     figure("kvco_mhz_per_v", params.gain(point.band, point.vctrl) / 1e6);
+}
+
+// the oscillator's rows are enough here, so a bench can place the loop before its pump fits
+void run_lock(const std::vector<std::string>& args)
+{
+    Options options(args, {"--params", "--ratio"});
+    LoopParams params = load_params(options.text("--params"), ParamScope::bands);
+    print_lock_point(params, lock_point(params, options));
 }
 
 void run_step(const std::vector<std::string>& args)
@@ -414,7 +423,9 @@ int main(int argc, char** argv)
     try {
         if (args.empty())
             throw UsageError("missing subcommand");
-        if (args[0] == "step")
+        if (args[0] == "lock")
+            run_lock(args);
+        else if (args[0] == "step")
             run_step(args);
         else if (args[0] == "linear")
             run_linear(args);

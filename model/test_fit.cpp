@@ -410,6 +410,38 @@ void test_pump()
     throws([&] { trim_null({0.3, 0.6, 0.9}, {40, 4, -10}, 8, -2, 0.3, 16); }, "a trim fit that clamps");
     throws([&] { trim_null({0.3, 0.6, 0.9}, {12, 4, -10}, 8, -2, 1.0, 16); }, "a trim outside the pump points");
 
+    // trim at one control voltage from three codes, listed in either order
+    std::vector<ChargeRun> at_lock;
+    at_lock.push_back(charge_run(read_table(charge_file("l_06_8.dat", unit, 4, vdd)), vdd, 0.6, 8, 8e-9));
+    at_lock.push_back(charge_run(read_table(charge_file("l_06_4.dat", unit, 12, vdd)), vdd, 0.6, 4, 8e-9));
+    at_lock.push_back(charge_run(read_table(charge_file("l_06_12.dat", unit, -4, vdd)), vdd, 0.6, 12, 8e-9));
+    near(trim_at_run(fit_pump(at_lock, 2, 2, 4, 5), 16), 10, 0.05, "trim from runs at the lock point");
+    std::vector<ChargeRun> turned(at_lock.rbegin(), at_lock.rend());
+    near(trim_at_run(fit_pump(turned, 2, 2, 4, 5), 16), 10, 0.05, "trim from runs listed the other way");
+    std::vector<ChargeRun> far;
+    far.push_back(charge_run(read_table(charge_file("l_06_8f.dat", unit, 20, vdd)), vdd, 0.6, 8, 8e-9));
+    far.push_back(charge_run(read_table(charge_file("l_06_4f.dat", unit, 28, vdd)), vdd, 0.6, 4, 8e-9));
+    far.push_back(charge_run(read_table(charge_file("l_06_12f.dat", unit, 12, vdd)), vdd, 0.6, 12, 8e-9));
+    throws([&] { trim_at_run(fit_pump(far, 2, 2, 4, 5), 16); }, "a trim from runs that clamps");
+
+    // the lowest code's run carries the gain probes
+    std::vector<ChargeRun> backwards = at_lock;
+    backwards[1] = charge_run(read_table(charge_file("l_06_4r.dat", -unit, 12, vdd)), vdd, 0.6, 4, 8e-9);
+    throws([&] { trim_at_run(fit_pump(backwards, 2, 2, 4, 5), 16); }, "a trim from a reversed pump");
+    throws([&] { trim_at_run(fit_pump(runs, 2, 2, 4, 5), 16); }, "a trim from runs at three control voltages");
+
+    std::string lock_list = scratch + "/lock_charge.txt";
+    std::ofstream(lock_list) << "0.6 12 l_06_12.dat\n0.6 8 l_06_8.dat\n0.6 4 l_06_4.dat\n";
+    {
+        std::string out;
+        check(command({"trim-run", lock_list, "--vdd", "1.2", "--period", "8e-9"}, &out) == 0 &&
+                  figure_of(out, "trim_code") == 10,
+              "trim-run command");
+    }
+    std::string lock_missing = scratch + "/lock_missing.txt";
+    std::ofstream(lock_missing) << "0.6 12 l_06_12.dat\n0.6 8 no_such.dat\n0.6 4 l_06_4.dat\n";
+    check(command({"trim-run", lock_missing, "--vdd", "1.2", "--period", "8e-9"}) == 1, "trim-run with a run missing");
+
     // bias settling, the slower of two runs in either order
     auto bias = [&](const std::string& name, double tau) {
         std::string path = scratch + "/" + name;
@@ -530,6 +562,19 @@ void test_commands()
     check(command({"dtc-gain", dtc_params, "--ratio", "30.125"}, &out) == 0 && figure_of(out, "dtc_gain") == 1328,
           "modulator gain for a 3.2 ps step");
     check(command({"dtc-gain", cases + "/typ.params", "--ratio", "30.125"}) == 1, "a gain without a DTC table");
+    check(command({"dtc-gain", "--range-ps", "406.4", "--ratio", "30.125", "--f-ref-mhz", "125"}, &out) == 0 &&
+              figure_of(out, "dtc_gain") == 1328,
+          "modulator gain from the range of a 3.2 ps step");
+    check(command({"dtc-gain", "--range-ps", "812.8", "--ratio", "30.125", "--f-ref-mhz", "125"}, &out) == 0 &&
+              figure_of(out, "dtc_gain") == 664,
+          "twice the range halves the gain");
+    check(command({"dtc-gain", "--range-ps", "-406.4", "--ratio", "30.125", "--f-ref-mhz", "125"}) == 1,
+          "a range that falls with the code");
+    check(command({"dtc-gain", "--range-ps", "4o6", "--ratio", "30.125", "--f-ref-mhz", "125"}) == 2,
+          "a garbled range");
+    check(command({"dtc-gain", "--range-ps", "406.4", "--ratio", "30.125"}) == 2, "a range without the reference");
+    check(command({"dtc-gain", dtc_params, "--range-ps", "406.4", "--ratio", "30.125"}) == 2,
+          "a table and a range together");
 
     check(command({"bands"}) == 2, "a command without its input");
     check(command({"nothing"}) == 2, "an unknown command");

@@ -344,18 +344,50 @@ void test_params(const std::string& cases)
         two.fout.erase(0);
         two.frequency(10, 0.6);
     });
+
+    // the oscillator's lines alone place the lock, and nothing else accepts them
+    std::ifstream whole(cases + "/typed_typ.params");
+    std::string oscillator, header, line;
+    while (std::getline(whole, line)) {
+        if (line.rfind("corner", 0) == 0 || line.rfind("f_ref_mhz", 0) == 0 || line.rfind("vdd_v", 0) == 0)
+            header += line + "\n";
+        else if (line.rfind("fout_", 0) == 0)
+            oscillator += line + "\n";
+    }
+    auto written = [&](const std::string& name, const std::string& text) {
+        std::filesystem::path path = std::filesystem::temp_directory_path() /
+                                     ("test_model_" + std::to_string(getpid()) + "_" + name + ".params");
+        std::ofstream(path) << text;
+        return path.string();
+    };
+    LoopParams bands = load_params(written("bands", header + oscillator), ParamScope::bands);
+    near("oscillator lines alone, band 32 at 0.6 V (MHz)", bands.frequency(32, 0.6) / 1e6, 3762.0, 1e-6);
+    double v_whole, v_bands;
+    int band_whole = band_nearest_preset(typ, 30.125 * 125e6, &v_whole);
+    int band_bands = band_nearest_preset(bands, 30.125 * 125e6, &v_bands);
+    check("oscillator lines alone give the same lock band", band_whole == band_bands,
+          std::to_string(band_bands) + " against " + std::to_string(band_whole));
+    near("oscillator lines alone give the same lock vctrl (V)", v_bands, v_whole, 1e-12);
+    refused("oscillator lines as a whole file", [&] { load_params(written("bands_whole", header + oscillator)); });
+    refused("no band rows", [&] { load_params(written("bands_none", header), ParamScope::bands); });
+    refused("no supply", [&] {
+        load_params(written("bands_no_vdd", "corner typ\nf_ref_mhz 125\n" + oscillator), ParamScope::bands);
+    });
+    refused("a garbled band row", [&] {
+        load_params(written("bands_garbled", header + oscillator + "fout_mhz 40 3.7e3x 1 1 1 1\n"), ParamScope::bands);
+    });
 }
 
 // pump table
 
 void test_pump_table(const std::string& cases)
 {
-    // the nominal loop at N = 30 wants 500 uA, code 10
+    // the nominal loop at N = 30 wants 550 uA, nearest in ratio to code 13 (560 uA)
     LoopParams straight = load_params(cases + "/straight.params");
     PumpEntry nominal = pump_entry({straight}, 28);
-    check("straight band 28 takes code 10", nominal.code == 10, "code " + std::to_string(nominal.code));
+    check("straight band 28 takes code 13", nominal.code == 13, "code " + std::to_string(nominal.code));
 
-    // half the oscillator gain wants about twice the current (code 35 is out of reach, so 31)
+    // half the oscillator gain wants about twice the current (code 40 is out of reach, so 31)
     LoopParams halved = straight;
     for (auto& [band, row] : halved.fout)
         row = {row[0], row[0] - (row[0] - row[1]) / 2};

@@ -5,7 +5,7 @@ module dpc_lms #(
   parameter logic [3:0]  TRIM_RESET   = 4'd8,
   parameter int          TRIM_SETTLE  = 128,
   parameter int          TRIM_COUNT   = 128,
-  parameter int          LMS_STEPS    = 2048
+  parameter int          LMS_STEPS    = 4096
 ) (
   input  logic        fb,
   input  logic        rst,

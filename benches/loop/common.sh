@@ -41,11 +41,11 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
 # run one deck; any ngspice error, a co-simulation that did not start or a missing
-# waveform fails the bench
+# waveform fails the bench. run_seconds.txt takes the deck's wall, user and system seconds.
 simulate() {
-  local deck=$1 log=${1%.sp}.log
-  local start=$SECONDS
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
+  local deck=$1 log=${1%.sp}.log times
+  local TIMEFORMAT='%R %U %S'
+  if ! times=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ); then
     fail "ngspice failed on $deck, see $SIGNOFF_DIR/$log"
   fi
   if grep -E -i "^error|error:|unable to open|failed to load|mismatched xspice|timestep too small|can not be reused" "$log" > /dev/null; then
@@ -55,7 +55,7 @@ simulate() {
   if grep -q "simulation interrupted" "$log" && ! grep -q "condition met: stop" "$log"; then
     fail "ngspice stopped early on $deck, see $SIGNOFF_DIR/$log"
   fi
-  echo "$deck: $((SECONDS - start)) s" >> cpu_seconds.txt
+  echo "$deck $times" >> run_seconds.txt
 }
 
 # read "name = value" from a deck's log or a measurement's output
@@ -214,27 +214,30 @@ mmd_states() {
   done
 }
 
-# lock point of the channel from the corner's fitted model ($params from corner_fits): band,
-# pump code, vctrl, and the sink trim and DTC gain there
+# lock point of the channel from the corner's oscillator fits (lock.params from corner_fits):
+# band, pump code, vctrl, and the DTC gain from the DTC's range
 lock_codes() {
-  "$model" step --params "$params" --step-ps 100 --cycles 1 --ratio "$ratio" > lock_point.txt \
+  "$model" lock --params lock.params --ratio "$ratio" > lock_point.txt \
     || fail "no band reaches the channel, see $SIGNOFF_DIR/lock_point.txt"
   band=$(log_value band lock_point.txt)
   icp=$(log_value icp_code lock_point.txt)
   lock_vctrl=$(log_value lock_vctrl_v lock_point.txt)
-  "$fit" trim "$params" --vctrl "$lock_vctrl" > trim.txt || fail "the sink trim clamps, see $SIGNOFF_DIR/trim.txt"
-  trim=$(log_value trim_code trim.txt)
-  "$fit" dtc-gain "$params" --ratio "$ratio" --f-ref-mhz 125 > gain.txt || fail "no DTC gain, see $SIGNOFF_DIR/gain.txt"
+  "$fit" dtc-gain --range-ps "$(log_value dtc_range_ps dtc.txt)" --ratio "$ratio" --f-ref-mhz 125 > gain.txt \
+    || fail "no DTC gain, see $SIGNOFF_DIR/gain.txt"
   gain=$(log_value dtc_gain gain.txt)
 }
 
 # oscillator, /2, MMD and gate at the lock band and three points of the control window, at the
-# whole deck's step; writes chain_0.txt to chain_2.txt and sets chain_vctrl
-band_chains() {
+# whole deck's step; chain_decks writes chain_0.sp to chain_2.sp and sets chain_vctrl, and
+# chain_fits reads their runs into chain_0.txt to chain_2.txt
+chain_decks() {
   local i
   read -r -a chain_vctrl < <("$fit" window --vdd "$SIGNOFF_VDD" --points 3) || fail "no control window"
   for i in 0 1 2; do chain_deck "chain_$i" "$band" "${chain_vctrl[i]}"; done
-  simulate_all chain_0.sp chain_1.sp chain_2.sp
+}
+
+chain_fits() {
+  local i
   for i in 0 1 2; do
     "$fit" chain "chain_$i.dat" --vdd "$SIGNOFF_VDD" --restart 2.5e-9 > "chain_$i.txt" \
       || fail "the oscillator chain at ${chain_vctrl[i]} V does not run, see $SIGNOFF_DIR/chain_$i.txt"

@@ -6,12 +6,12 @@ fit="$root/build/bin/dpc_fit"
 # longest step of the whole transistor deck; fits that preset it run at the same step
 deck_step=2.7p
 
-# at most two ngspice runs at a time; jobs are waited for by pid, since process substitutions
+# at most four ngspice runs at a time; jobs are waited for by pid, since process substitutions
 # count as jobs for a bare wait -n
 simulate_all() {
   local deck pid finished status=0 running=() kept
   for deck in "$@"; do
-    if (( ${#running[@]} == 2 )); then
+    if (( ${#running[@]} == 4 )); then
       wait -n -p finished "${running[@]}" || status=1
       kept=()
       for pid in "${running[@]}"; do [ "$pid" = "$finished" ] || kept+=("$pid"); done
@@ -172,14 +172,16 @@ wrdata start.dat tank
 DECK
 }
 
-# DTC from a logic buffer at the loop's timing, every code once in rising order, each code set
+# DTC from a logic buffer at the loop's timing, the codes $2... in turn into deck $1, each code set
 # 1 ns after an input edge so that the DTC register takes it on the falling edge. A shorter
 # period leaves the switched loads too little time to settle after the register loads.
 dtc_deck() {
-  local period=8000 change=1000 edge=40 bit code t
+  local deck=$1 period=8000 change=1000 edge=40 bit k t code codes
+  shift
+  codes=("$@")
   {
     cat <<DECK
-DTC, codes 0 to 127 in one run
+DTC, codes ${codes[0]} to ${codes[-1]} in one run
 $(deck_head)
 vsup vdd 0 {vdd}
 vinsrc insrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n ${period}p)
@@ -189,13 +191,13 @@ cw_fb_dtc fb_dtc 0 10f $ estimated wire load
 xpfd_load pfd_b fb_dtc vdd 0 sg13g2_inv_1 $ PFD input stage, 0.5 um and 1 um
 xbbpd_load bbpd_b fb_dtc vdd 0 sg13g2_inv_1 $ sampler input stage, as the PFD's
 DECK
-    # code k is set after input edge k, so edge k + 1 runs at code k
+    # entry k is set after input edge k, so edge k + 1 runs at entry k
     for ((bit = 0; bit < 7; bit++)); do
-      printf "vc%d c%d_src 0 pwl(0 0" "$bit" "$bit"
-      for ((code = 1; code < 128; code++)); do
-        if (( ((code >> bit) & 1) != (((code - 1) >> bit) & 1) )); then
-          t=$((1000 + code * period + change))
-          printf " %dp %s %dp %s" "$t" "$(bit_level $(( ((code - 1) >> bit) & 1 )))" "$((t + edge))" "$(bit_level $(( (code >> bit) & 1 )))"
+      printf "vc%d c%d_src 0 pwl(0 %s" "$bit" "$bit" "$(bit_level $(( (codes[0] >> bit) & 1 )))"
+      for ((k = 1; k < ${#codes[@]}; k++)); do
+        if (( ((codes[k] >> bit) & 1) != ((codes[k - 1] >> bit) & 1) )); then
+          t=$((1000 + k * period + change))
+          printf " %dp %s %dp %s" "$t" "$(bit_level $(( (codes[k - 1] >> bit) & 1 )))" "$((t + edge))" "$(bit_level $(( (codes[k] >> bit) & 1 )))"
         fi
       done
       echo ")"
@@ -204,21 +206,23 @@ DECK
     # steps of a few ps from each input edge until its output edge, which comes later with
     # each code (about 1 ns at code 127 at the slow corner)
     printf "vtick tick 0 pwl(0 0"
-    for ((code = 0; code < 129; code++)); do
-      for ((t = -20; t <= 600 + 5 * code; t += 20)); do printf " %dp 0" $((1000 + code * period + t)); done
+    for ((k = 0; k <= ${#codes[@]}; k++)); do
+      code=${codes[k > 0 ? k - 1 : 0]}
+      (( code > k )) || code=$k
+      for ((t = -20; t <= 600 + 5 * code; t += 20)); do printf " %dp 0" $((1000 + k * period + t)); done
     done
     echo ")"
     echo "rtick tick 0 1meg"
     cat <<DECK
-.tran 10p $((1000 + 129 * period + 500))p 0 100p
+.tran 10p $((1000 + (${#codes[@]} + 1) * period + 500))p 0 100p
 .control
 $(write_waves)
 run
-wrdata dtc.dat v(fb) v(fb_dtc)
+wrdata ${deck%.sp}.dat v(fb) v(fb_dtc)
 .endc
 .end
 DECK
-  } > dtc.sp
+  } > "$deck"
 }
 
 # PFD, pump, amplifier and bias into the filter, vctrl held by the bench source; ref and fb_dtc
@@ -299,6 +303,33 @@ charge_deck() {
     echo ".endc"
     echo ".end"
   } > charge.sp
+}
+
+# the same charge at the loop's own pump code and control voltage, at three trim codes; the
+# lowest code's run carries the gain probes, as the trim fit takes it for its base
+lock_charge_deck() {
+  local run code stop name probe_ps=10
+  : > lock_charge.txt
+  {
+    echo "pump charge at the lock point"
+    pump_side_deck
+    phase_probes -50 0 0 0 0 "$probe_ps" "-$probe_ps"
+    echo ".control"
+    write_waves
+    echo "alter vhold dc = $lock_vctrl"
+    for run in 0:49n 8:33n 15:33n; do
+      IFS=: read -r code stop <<< "$run"
+      name=lock_charge_$code
+      trim_alters "$code"
+      echo "tran 5p $stop 0 100p"
+      echo "let current = i(vhold)"
+      echo "wrdata $name.dat v(ref) v(fb_dtc) v(up) v(dn) current"
+      echo "destroy all"
+      echo "$lock_vctrl $code $name.dat" >> lock_charge.txt
+    done
+    echo ".endc"
+    echo ".end"
+  } > lock_charge.sp
 }
 
 # PFD, pump, amplifier and bias into the filter with vctrl free, so the pump works into the
@@ -465,9 +496,11 @@ DECK
 }
 
 # every block deck and fit at the corner, ending in the parameter file $params and the
-# one-shot trim at mid-window (trim.txt); the fits' figures stay in *.txt
+# one-shot trim at mid-window (trim.txt); the fits' figures stay in *.txt. The oscillator and /2
+# rows alone go to lock.params, which places the loop. With "lock" the fits stop there, and the
+# DTC runs codes 0 and 127 alone, for its range.
 corner_fits() {
-  local band vc pairs=() half osc_points
+  local scope=${1:-whole} band vc pairs=() half osc_points decks
   read -r low_v mid_v high_v < <("$fit" window --vdd "$SIGNOFF_VDD" --points 3) || fail "no control window"
   read -r -a osc_points < <("$fit" window --vdd "$SIGNOFF_VDD" --points 5) || fail "no control window"
   trim_base=8
@@ -489,28 +522,47 @@ corner_fits() {
   band_deck bands_a.sp "${pairs[@]:0:half}"
   band_deck bands_b.sp "${pairs[@]:half}"
   chain_deck chain "$load_band" "$mid_v"
-  start_deck
-  dtc_deck
-  charge_deck
-  step_charge_deck step_low "$low_v"
-  step_charge_deck step_mid "$mid_v"
-  step_charge_deck step_high "$high_v"
-  pump_dc_deck
-  sampler_deck
-  filter_deck
-
-  simulate_all dtc.sp chain.sp bands_a.sp bands_b.sp charge.sp step_low.sp step_mid.sp step_high.sp sampler.sp \
-    pump_dc.sp start.sp filter.sp
+  if [ "$scope" = whole ]; then
+    dtc_deck dtc.sp $(seq 0 127)
+  else
+    dtc_deck dtc.sp 0 127
+  fi
+  decks=(dtc.sp chain.sp bands_a.sp bands_b.sp)
+  if [ "$scope" = whole ]; then
+    start_deck
+    charge_deck
+    step_charge_deck step_low "$low_v"
+    step_charge_deck step_mid "$mid_v"
+    step_charge_deck step_high "$high_v"
+    pump_dc_deck
+    sampler_deck
+    filter_deck
+    decks+=(charge.sp step_low.sp step_mid.sp step_high.sp sampler.sp pump_dc.sp start.sp filter.sp)
+  fi
+  simulate_all "${decks[@]}"
 
   "$fit" chain chain.dat --vdd "$SIGNOFF_VDD" --restart 2.5e-9 --params chain.params > chain.txt \
     || fail "oscillator and divider fit failed, see bench.log"
-  "$fit" start start.dat --park 0.2e-9 --params start.params > start.txt \
-    || fail "oscillator start fit failed, see bench.log"
   "$fit" bands bands.txt --preset "$mid_v" --from 0.8e-9 --load-band "$load_band" --load-vctrl "$mid_v" \
     --load-hz "$(log_value chain_freq_hz chain.txt)" --params bands.params > bands_fit.txt \
     || fail "band table fit failed, see bench.log"
+  {
+    echo "# generated by benches/loop/fits.sh at the $SIGNOFF_CORNER corner ($SIGNOFF_PROCESS, $SIGNOFF_VDD V, $SIGNOFF_TEMP C)"
+    echo "corner $SIGNOFF_CORNER"
+    echo "f_ref_mhz 125"
+    echo "vdd_v $SIGNOFF_VDD"
+    cat bands.params chain.params
+  } > lock.params
+  if [ "$scope" != whole ]; then
+    "$fit" dtc dtc.dat --vdd "$SIGNOFF_VDD" --first 1 --codes 2 > dtc.txt || fail "DTC fit failed, see bench.log"
+    return 0
+  fi
+
   "$fit" dtc dtc.dat --vdd "$SIGNOFF_VDD" --first 1 --params dtc.params > dtc.txt \
     || fail "DTC fit failed, see bench.log"
+
+  "$fit" start start.dat --park 0.2e-9 --params start.params > start.txt \
+    || fail "oscillator start fit failed, see bench.log"
   "$fit" pump charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 --dc pump_dc.log --bias bias_up.dat --bias bias_dn.dat \
     --release 50e-9 --code "$icp" --params pump.params > pump.txt || fail "pump fit failed, see bench.log"
   "$fit" filter filter.dat --params filter.params > filter.txt || fail "filter fit failed, see bench.log"
@@ -520,13 +572,7 @@ corner_fits() {
     || fail "sampler fit failed, see bench.log"
 
   params="$SIGNOFF_DIR/$SIGNOFF_CORNER.params"
-  {
-    echo "# generated by benches/model.sh at the $SIGNOFF_CORNER corner ($SIGNOFF_PROCESS, $SIGNOFF_VDD V, $SIGNOFF_TEMP C)"
-    echo "corner $SIGNOFF_CORNER"
-    echo "f_ref_mhz 125"
-    echo "vdd_v $SIGNOFF_VDD"
-    cat bands.params chain.params start.params dtc.params pump.params filter.params pump_step.params sampler.params
-  } > partial.params
+  cat lock.params dtc.params start.params pump.params filter.params pump_step.params sampler.params > partial.params
   "$fit" loop-delay partial.params --response-ps "$(log_value pump_response_ps pump.txt)" --params delay.params \
     > delay.txt || fail "loop delay failed"
   cat partial.params delay.params > "$params"
@@ -535,11 +581,18 @@ corner_fits() {
   "$fit" trim "$params" --vctrl "$mid_v" > trim.txt || fail "trim fit failed, see bench.log"
 }
 
-# fits, lock codes and chains at the lock band, then the preset vctrl from chain figure $1
+# fits, lock codes, then the chains at the lock band and the pump's charge at the lock point;
+# the preset vctrl comes from chain figure $1, the trim from the charge runs
 lock_preset() {
-  corner_fits
+  corner_fits "${2:-whole}"
   lock_codes
-  band_chains
+  chain_decks
+  lock_charge_deck
+  simulate_all chain_0.sp chain_1.sp chain_2.sp lock_charge.sp
+  chain_fits
+  "$fit" trim-run lock_charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 > trim.txt \
+    || fail "the sink trim at the lock point clamps, see $SIGNOFF_DIR/trim.txt"
+  trim=$(log_value trim_code trim.txt)
   "$fit" preset --target-hz "$f_osc" $(chain_points "$1") > preset.txt \
     || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
   vctrl_0=$(log_value preset_vctrl_v preset.txt)

@@ -29,3 +29,24 @@ The block fits have gained three runs of the PFD, pump, amplifier and bias into 
 ## CI run of 21 December, second
 
 After the change of the PFD's reset loop and of the loop benches to the pump table's code, the whole `.ci/run` on a clean clone (8 cores) took 5369 s (89 minutes), of which the spec check took 4171 s and the fault check 989 s. The block fits of each model and loop bench took 25 to 30 CPU minutes at every corner (the DTC table 5.4 to 6.6 minutes, the chain run 3.4 to 4.2 minutes, the three free-filter pump runs 4.6 to 8.3 minutes together). The whole loop deck took 23.7 to 28.4 CPU minutes (40,700 to 49,400 time points at 27 to 29 a second), and the settling run 15.5 to 25.8 CPU minutes (42,800 to 70,400 points at 45 to 46 a second). The settling run ran its full 201 cycles at typ and slow and stopped after 114 at fast. Summed from the CPU times that the benches log, the run used about 625 CPU minutes in the model and loop benches (482 in their block fits, the planted faults' model reruns included, and 143 in the whole and settling decks), beside about 60 minutes in the other block benches, which log no CPU time and are taken from the earlier runs. Both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.
+
+## CPU of the block fits
+
+The benches now log the wall, user and system seconds of every ngspice run in `run_seconds.txt` in their run folder, so the CPU of each deck is known even when the machine is loaded. From the runs of the loop benches through `signoff sim` at typ, slow and fast on 21 December, on a machine shared by six loop benches and ten block benches, the CPU of one corner's decks was:
+
+| Deck | CPU | Wall under that load |
+| --- | --- | --- |
+| dtc.sp, all 128 codes | 276 to 287 s | 717 to 744 s |
+| chain.sp, and each of the three chain runs at the lock band | 160 to 177 s | 446 to 502 s |
+| step_low, step_mid and step_high (pump into the free filter) | 114 to 127 s each | 250 to 297 s |
+| charge.sp (pump charge at zero phase error) | 129 to 131 s | 309 to 323 s |
+| bands_a.sp and bands_b.sp | 60 to 67 s each | 224 to 245 s |
+| sampler.sp | 51 to 56 s | 111 to 121 s |
+| lock_charge.sp (charge at the lock point, three trim codes) | 72 to 80 s | 216 to 250 s |
+| pump_dc.sp, start.sp, filter.sp | 27 s together | |
+| preset.sp of loop_tran (whole deck, 21 ns) | 353 to 425 s | 356 to 429 s |
+| preset.sp of loop_settle | 32 to 38 s | 53 to 61 s |
+
+The whole set of block fits takes about 19 CPU minutes a corner. The wall times that earlier runs logged for the fits (24 to 30 minutes) were wall times on a loaded machine and overstate their CPU by up to three times.
+
+Since these runs, `loop_settle` runs only the fits that place the loop (bands, the chain at band 32, and the DTC at codes 0 and 127 for its range, about 5 CPU minutes instead of 19), because it needs no loop model. The DTC run at codes 0 and 127 takes 8 CPU seconds and gave a range of 427.60 ps at typ against 427.62 ps from the full table of the same corner (ngspice on the run folder's netlists, outside sign-off). Both loop benches take the sink trim from `lock_charge.sp` and run up to four ngspice runs at a time (two before).

@@ -28,13 +28,8 @@ A finer sweep in the same bench (typ, trim code 8, copies of the circuits) shows
 
 At 0.3 V and 0.9 V the charge at code 14 is 3.05 and 3.02 fC, so it swings through about 16 fC between 0.45 V and 0.75 V and back. The average idle node stays within 1.5 to 8.2 mV of the output over the sweep, so the error amplifier is not the cause. A swing of this size over 0.3 V fits the channel charge of the 58 um output switches, which changes with the output voltage, rather than the output conductance of the DACs. Half the trim reach is about 6.1 fC at code 14, so the pump misses the intent of the zero_charge row (FL-6) at 0.45 V and from about 0.7 V up, although the row's three points meet it. The circuits before the change of the PFD's reset loop and the pump's switch drive give the same swing at code 14 (-9.60 fC at 0.45 V, -4.00 fC at 0.60 V, +6.96 fC at 0.75 V), so it is not new. The row needs more points once the pump is mended. The cause and a switch change tried on copies are in the failure note on the swing of the pump's zero-phase charge.
 
-## Fix, not yet made
+## Fix
 
-The sink DAC units are drawn at 0.91 of the source units so that trim code 8 adds the rest, but at typ and mid-window the sink is still about 4 % weak. With every sink DAC unit widened to 0.95 (run on copies in the same bench), the charge at trim 8 becomes:
+The sink units were not widened, because the pump's drain switches were changed instead (failure note on the swing of the pump's zero-phase charge), which moves the charge at trim code 8 close to zero over the window (-3.2 to +0.9 fC at typ, code 14, five voltages of the cp_charge bench). Both loop benches now take the trim from a short run of the PFD, pump, amplifier and bias at the lock band's pump code with vctrl held at the lock point, at trim codes 0, 8 and 15, as the logic's one-shot trim finds it (`lock_charge.sp`, `dpc_fit trim-run`). At typ the loop runs at band 24 and code 20, locks near 0.63 V and takes trim 9 (9.31 exact, 7.74 fC at trim 0 and -0.83 fC a step).
 
-| Pump code | 0.60 V | 0.63 V | 0.66 V |
-| --- | --- | --- | --- |
-| 14 | -2.38 fC | 0.05 fC | 2.40 fC |
-| 22 | -0.71 fC | 1.73 fC | 4.08 fC |
-
-Code 22 at 0.63 V then needs a trim of about 10, inside its reach. The loop benches must also take the trim at the lock code and the lock vctrl from a short charge run there, as the logic's one-shot trim finds it, instead of interpolating the code-14 fit. Both changes need the block fits, the pump table and both loop benches rerun at every corner.
+With these changes `loop_settle` gave 4.03, 5.66 and 7.74 ps at typ, slow and fast (`signoff sim`, 21 December, schematic). The run at fast stopped on its detector after 117 cycles with the error still closing from the step (mean -5.9 ps over the last 20 cycles), and the runs at typ and slow ran the full 201 cycles.
