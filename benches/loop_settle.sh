@@ -7,7 +7,7 @@ source "$root/benches/loop/fits.sh"
 phase_step_ps=200
 restart_ns=2
 first_ref_ns=10
-longest_cycles=200
+longest_cycles=150
 
 # oscillator and DTC fits at the corner; the behavioural oscillator follows the chain's frequency with the
 # trapezoidal error removed, since its own phase is exact
@@ -75,7 +75,8 @@ measure_into preset_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.xip.fb
 measure_into schedule.txt schedule --first-ref "${first_ref_ns}n" --offset-ps "$(log_value phase_mean_ps preset_phase.txt)" \
   --step-ps "$phase_step_ps" --cycles "$longest_cycles"
 
-# closed loop from a 200 ps phase error, ended by the detector once it has seen the loop settle
+# closed loop from a 200 ps phase error, ended by the detector once it has seen the loop settle,
+# or after the longest run
 settle_deck "$(log_value release_ns schedule.txt)" "$(log_value ref_start_ns schedule.txt)n" \
   "$(log_value stop_ns schedule.txt)n" > settle.sp
 simulate settle.sp

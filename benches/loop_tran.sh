@@ -45,7 +45,7 @@ alogic [fb_d rst_d] [p1_d p0_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d] logic_model
 $(logic_drivers p1 p0 c6 c5 c4 c3 c2 c1 c0)
 
 .ic v(xdpc.vctrl)=$2 v(xdpc.cpout)=$2 v(xdpc.idle)=$2 $(zero_ic xdpc "$2")
-.tran 2p $4 0 2.7p
+.tran 2p $4 0 $deck_step
 .control
 set wr_singlescale
 set wr_vecnames

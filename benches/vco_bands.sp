@@ -39,9 +39,14 @@ ikick outn outp pulse(0 5m 20p 5p 5p 15p)
 .ic v(ip)=0.8 v(in)=1.1 v(qp)=1.1 v(qn)=0.8
 
 .control
+* bands first_band to last_band - 1 into the table; benches/vco_bands.sh runs four such parts
+set first_band = 0
+set last_band = 64
+set table = vco_bands.txt
+
 let supply = @vsup[dc]
 let window_high = supply - 0.3
-echo "window 0.3 $&window_high" > vco_bands.txt
+echo "window 0.3 $&window_high" > $table
 
 * 0.9 V is kept for the loop model, and the window end is added where the supply is not 1.2 V
 let offset = (window_high - 0.9) * (window_high - 0.9)
@@ -51,8 +56,8 @@ else
   set vlist = ( 0.3 0.6 0.9 )
 end
 
-let band = 0
-while band lt 64
+let band = $first_band
+while band lt $last_band
   let code = band
   let bit = 0
   while bit lt 6
@@ -71,9 +76,9 @@ while band lt 64
     meas tran tlast when vdiff=0 rise=8 td=1.2n
     let freq = 7 / (tlast - tfirst) / 1e9
     if swing lt 0.2
-      echo "$&band $vc nan" >> vco_bands.txt
+      echo "$&band $vc nan" >> $table
     else
-      echo "$&band $vc $&freq" >> vco_bands.txt
+      echo "$&band $vc $&freq" >> $table
     end
     destroy all
   end

@@ -61,7 +61,9 @@ test-model: $(BIN)/test_model $(BIN)/dpc_model
 	  grep -q "6'd40: icp = 5'd$$code;" rtl/dpc_pump_table.sv || { echo "dpc_model step left the pump table" >&2; exit 1; }
 	$(BIN)/dpc_model lock --params tests/cases/model/typ.params --ratio 30.125 > build/lock_typ.txt
 	$(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 1 --ratio 30.125 | head -n 4 \
-	  | diff - build/lock_typ.txt
+	  > build/lock_typ_step.txt
+	head -n 4 build/lock_typ.txt | diff build/lock_typ_step.txt -
+	grep -q '^osc_kvco_hz_per_v = -' build/lock_typ.txt
 	@status=0; $(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 \
 	  --vctrl 0.4 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 2 || { echo "dpc_model step took --vctrl without --band" >&2; exit 1; }

@@ -66,6 +66,7 @@ struct LoopParams {
     // output (/2) frequency and its slope in vctrl
     double frequency(int band, double vctrl) const;
     double gain(int band, double vctrl) const;
+    double oscillator_gain(int band, double vctrl) const { return 2 * gain(band, vctrl); }
 
     // pump figures at a code, scaled from the measured code by the DAC ratio
     double pump_scale(int icp) const;

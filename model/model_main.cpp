@@ -149,7 +149,9 @@ void run_lock(const std::vector<std::string>& args)
 {
     Options options(args, {"--params", "--ratio"});
     LoopParams params = load_params(options.text("--params"), ParamScope::bands);
-    print_lock_point(params, lock_point(params, options));
+    LockPoint point = lock_point(params, options);
+    print_lock_point(params, point);
+    figure("osc_kvco_hz_per_v", params.oscillator_gain(point.band, point.vctrl));
 }
 
 void run_step(const std::vector<std::string>& args)

@@ -331,6 +331,9 @@ void test_params(const std::string& cases)
     near("typed band 32 at 0.6 V (MHz)", typ.frequency(32, 0.6) / 1e6, 3762.0, 1e-6);
     near("typed band 16 lies between 0 and 32 (MHz)", typ.frequency(16, 0.6) / 1e6, (4034.0 + 3762.0) / 2, 1e-6);
     check("typed gain is negative at 0.75 V", typ.gain(32, 0.75) < -50e6);
+    LoopParams straight = load_params(cases + "/straight.params");
+    near("straight oscillator gain, twice the output's -50 MHz/V (MHz/V)", straight.oscillator_gain(20, 0.6) / 1e6,
+         -100, 1e-9);
     near("typed DTC code 127 (ps)", typ.dtc_delay[127] * 1e12, 428, 1e-9);
     near("typed pump code 24 against 14", typ.charge_gain(24) / typ.charge_gain(14), 780.0 / 580.0, 1e-12);
     near("typed zero-phase charge two trim codes up (fC)", typ.zero_phase_charge(14, 10, 0.6) * 1e15, 4.7 - 3.8, 1e-9);

@@ -29,16 +29,8 @@ figure() { echo "$1 = $2" >&3; }
 
 fail() { echo "$*" >&2; echo "$*" >&3; exit 2; }
 
-# ngspice start-up: one thread, the kit's compact models
-cat > .spiceinit <<INIT
-set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-INIT
+source "$root/benches/spiceinit.sh"
+write_spiceinit
 
 # run one deck; any ngspice error, a co-simulation that did not start or a missing
 # waveform fails the bench. run_seconds.txt takes the deck's wall, user and system seconds.

@@ -3,8 +3,10 @@
 fit="$root/build/bin/dpc_fit"
 [ -x "$fit" ] || fail "missing $fit, run make model"
 
-# longest step of the whole transistor deck; fits that preset it run at the same step
-deck_step=2.7p
+# longest step of the whole transistor deck; fits that preset it run at the same step. At 4 ps
+# the oscillator's cycle still has 33 points, and the chain fit's corrected frequency moves by
+# about 40 ppm from its value at 2.7 ps for three quarters of the CPU time.
+deck_step=4p
 
 # at most four ngspice runs at a time; jobs are waited for by pid, since process substitutions
 # count as jobs for a bare wait -n
@@ -581,6 +583,13 @@ corner_fits() {
   "$fit" trim "$params" --vctrl "$mid_v" > trim.txt || fail "trim fit failed, see bench.log"
 }
 
+# sink trim from the charge runs at the lock point
+lock_trim() {
+  "$fit" trim-run lock_charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 > trim.txt \
+    || fail "the sink trim at the lock point clamps, see $SIGNOFF_DIR/trim.txt"
+  trim=$(log_value trim_code trim.txt)
+}
+
 # fits, lock codes, then the chains at the lock band and the pump's charge at the lock point;
 # the preset vctrl comes from chain figure $1, the trim from the charge runs
 lock_preset() {
@@ -590,9 +599,7 @@ lock_preset() {
   lock_charge_deck
   simulate_all chain_0.sp chain_1.sp chain_2.sp lock_charge.sp
   chain_fits
-  "$fit" trim-run lock_charge.txt --vdd "$SIGNOFF_VDD" --period 8e-9 > trim.txt \
-    || fail "the sink trim at the lock point clamps, see $SIGNOFF_DIR/trim.txt"
-  trim=$(log_value trim_code trim.txt)
+  lock_trim
   "$fit" preset --target-hz "$f_osc" $(chain_points "$1") > preset.txt \
     || fail "the chain runs do not bracket the channel, see $SIGNOFF_DIR/preset.txt"
   vctrl_0=$(log_value preset_vctrl_v preset.txt)

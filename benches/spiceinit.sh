@@ -1,0 +1,12 @@
+# ngspice start-up of the command benches: one thread, the kit's compact models
+write_spiceinit() {
+  cat > .spiceinit <<INIT
+set num_threads=1
+set ng_nomodcheck
+set numdgt=10
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
+INIT
+}

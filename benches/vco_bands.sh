@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# every band at the control window ends and mid-window: the deck benches/vco_bands.sp run on
+# sixteen bands at a time, the four parts side by side, then the band table's figures
+set -euo pipefail
+
+root=$(pwd)
+: "${SIGNOFF_DIR:?run under signoff}"
+: "${SIGNOFF_HEADER:?run under signoff}"
+: "${SIGNOFF_NETLIST:?run under signoff}"
+bands="$root/build/bin/dpc_bands"
+[ -x "$bands" ] || { echo "missing $bands, run make bands" >&2; exit 2; }
+
+cd "$SIGNOFF_DIR"
+source "$root/benches/spiceinit.sh"
+write_spiceinit
+
+# the corner's models and the configured cells in place of the deck's own
+part_deck() {
+  local part=$1
+  sed -e '/^\.lib /d' -e '/^\.include /d' \
+      -e "s|^\.options method=trap\$|.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n&|" \
+      -e "s|^set first_band = 0\$|set first_band = $((16 * part))|" \
+      -e "s|^set last_band = 64\$|set last_band = $((16 * part + 16))|" \
+      -e "s|^set table = vco_bands.txt\$|set table = vco_bands_$part.txt|" \
+      "$root/benches/vco_bands.sp" > "vco_bands_$part.sp"
+  grep -q "^set first_band = $((16 * part))\$" "vco_bands_$part.sp" \
+    && grep -q "^\.include $SIGNOFF_HEADER\$" "vco_bands_$part.sp" \
+    || { echo "vco_bands: the deck's band range or model lines were not found" >&2; exit 2; }
+}
+
+pids=()
+for part in 0 1 2 3; do
+  part_deck "$part"
+  ngspice -b "vco_bands_$part.sp" > "vco_bands_$part.log" 2>&1 &
+  pids+=($!)
+done
+status=0
+for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+(( status == 0 )) || { echo "vco_bands: ngspice failed, see $SIGNOFF_DIR" >&2; exit 2; }
+if grep -E -i "^error|error:|unable to open|timestep too small" vco_bands_?.log > /dev/null; then
+  echo "vco_bands: ngspice reported an error, see $SIGNOFF_DIR" >&2
+  exit 2
+fi
+
+# one window line, then every band's points
+for part in 0 1 2 3; do
+  [ "$(grep -c '^window ' "vco_bands_$part.txt")" = 1 ] || { echo "vco_bands: part $part has no window line" >&2; exit 2; }
+done
+{
+  grep '^window ' vco_bands_0.txt
+  for part in 0 1 2 3; do grep -v '^window ' "vco_bands_$part.txt"; done
+} > vco_bands.txt
+"$bands" vco_bands.txt

@@ -50,3 +50,17 @@ The benches now log the wall, user and system seconds of every ngspice run in `r
 The whole set of block fits takes about 19 CPU minutes a corner. The wall times that earlier runs logged for the fits (24 to 30 minutes) were wall times on a loaded machine and overstate their CPU by up to three times.
 
 Since these runs, `loop_settle` runs only the fits that place the loop (bands, the chain at band 32, and the DTC at codes 0 and 127 for its range, about 5 CPU minutes instead of 19), because it needs no loop model. The DTC run at codes 0 and 127 takes 8 CPU seconds and gave a range of 427.60 ps at typ against 427.62 ps from the full table of the same corner (ngspice on the run folder's netlists, outside sign-off). Both loop benches take the sink trim from `lock_charge.sp` and run up to four ngspice runs at a time (two before).
+
+The settling run stops once its detector in the Icarus logic has seen 20 reference cycles in a row within 8 ps, and otherwise runs 200 cycles. In the runs of 21 December it stopped after 117 cycles at fast, while at typ and slow it ran all 201 cycles (32.3 and 28.7 CPU minutes), although the waveform's error stayed within 8 ps over the last 60 cycles or more. The detector takes its edges at the simulator's time points through the bridges, so its view of the error differs from the waveform's, there by enough to leave its band at least once in every 20 cycles. The cause has not been traced further. The row's figure is taken from the waveform, so this costs CPU time only (about 10 CPU minutes at each of those corners).
+
+## Changes for CI's time limit
+
+The CI run of 21 December on the project's CI machine did not finish within its 7200 s, and a local run of the same design on 8 cores was on course for about 95 minutes when it was stopped. Sign-off runs eight bench corners at a time in the order of the locked rows, so `loop_tran` at slow and fast started only after 19 and 25 minutes, behind `vco_bands` (14 to 19 minutes of wall time a corner as one deck) and the mmd bench, and each of its ngspice runs shared the machine with up to 30 others. These changes followed:
+
+| Change | Effect |
+| --- | --- |
+| `vco_bands` runs its deck as four parts of 16 bands side by side (`benches/vco_bands.sh`) | 3.8 minutes of wall time at typ on a loaded machine, with the same figures (6.9112 and 8.0239 GHz, 53.4 %) |
+| the whole deck's longest step, and that of the chain and start runs that preset it, from 2.7 ps to 4 ps | a chain run takes 132 CPU seconds instead of 171, and its corrected frequency moves by 39 ppm (7.53437 against 7.53407 GHz at typ, band 24, mid-window) |
+| `loop_settle` stops after 150 reference cycles where its detector has not stopped it | at most three quarters of the settling run's CPU at typ and slow, where the error over cycles 130 to 150 was within 4.4 ps in the runs above |
+
+The 4 ps step has not been run in the whole deck outside CI.
