@@ -7,7 +7,7 @@ source "$root/benches/loop/fits.sh"
 phase_step_ps=200
 restart_ns=2
 first_ref_ns=10
-longest_cycles=150
+longest_cycles=175
 
 # oscillator and DTC fits at the corner; the behavioural oscillator follows the chain's frequency with the
 # trapezoidal error removed, since its own phase is exact

@@ -93,7 +93,7 @@ Both loop benches instantiate the top level. `loop_tran` first runs the same blo
 
 | Bench | Run | Figures |
 | --- | --- | --- |
-| `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock and stops once its detector has seen 20 settled cycles, or after 150 reference cycles. | `phase_error_ps`, the largest error over the last 20 reference cycles |
+| `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock and stops once its detector has seen 20 settled cycles, or after 175 reference cycles. | `phase_error_ps`, the largest error over the last 20 reference cycles |
 | `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
 
 The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 reference cycles after the step rather than 25. The throughput note (`doc/throughput.md`) gives the time points, CPU minutes and CI wall time.

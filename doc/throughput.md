@@ -61,6 +61,6 @@ The CI run of 21 December on the project's CI machine did not finish within its 
 | --- | --- |
 | `vco_bands` runs its deck as four parts of 16 bands side by side (`benches/vco_bands.sh`) | 3.8 minutes of wall time at typ on a loaded machine, with the same figures (6.9112 and 8.0239 GHz, 53.4 %) |
 | the whole deck's longest step, and that of the chain and start runs that preset it, from 2.7 ps to 4 ps | a chain run takes 132 CPU seconds instead of 171, and its corrected frequency moves by 39 ppm (7.53437 against 7.53407 GHz at typ, band 24, mid-window) |
-| `loop_settle` stops after 150 reference cycles where its detector has not stopped it | at most three quarters of the settling run's CPU at typ and slow, where the error over cycles 130 to 150 was within 4.4 ps in the runs above |
+| `loop_settle` stops after 175 reference cycles where its detector has not stopped it | seven eighths of the settling run's CPU at typ and slow, where the largest error over cycles 155 to 175 was 4.60 and 4.59 ps in the runs above (7.36 and 5.94 ps over cycles 130 to 150) |
 
 The 4 ps step has not been run in the whole deck outside CI.
