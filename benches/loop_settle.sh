@@ -4,6 +4,9 @@
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
 
+# loop_tran sets CI's wall time, so this bench yields to its runs
+bench_nice=5
+
 phase_step_ps=200
 restart_ns=2
 first_ref_ns=10

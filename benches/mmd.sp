@@ -60,6 +60,18 @@ xload2 fb_load fb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.
 cwire fb 0 10f
 
 .control
+* parts of the bench; benches/mmd.sh runs each as a deck of its own, side by side
+set run_main = 1
+set run_fmax = 1
+set run_start = 1
+
+setplot const
+let main_right = 1
+let threshold = 0
+let sample = 0
+let stop = 0
+
+if $run_main
 tran 4p 76n
 let half = 0.5*v(vdd)[0]
 let tperiod = 1e-9/4.03
@@ -136,21 +148,21 @@ echo "t_clk_fb_ps = $&t_clk_fb_ps"
 echo "i_mmd_ma = $&i_mmd_ma"
 echo "park_edges = $&park_edges"
 echo "i_park_ua = $&i_park_ua"
+let const.main_right = (error29 + error30 + error31) eq 0
+end
 
 * highest dividing frequency
 * ratio 29 at each step up, skipping the first division after restart; the divider counts right
 * when fb repeats after exactly 29 input periods and rises twice in 58, which a miscount of one
 * period in either division breaks. Ratio 31 is not used, because its operating point fails at
 * the fast corner.
-let main_right = (error29 + error30 + error31) eq 0
-setplot const
-let threshold = 0
-let f_max_ghz = 4.03*tran1.main_right
-let sample = 0
-let stop = 0
 alterparam t30=1u
 alterparam t31=2u
 alterparam park_start=3u
+if $run_fmax
+* main_right stays 1 where the main part runs as a deck of its own, whose ratio_error judges 4.03 GHz
+setplot const
+let f_max_ghz = 4.03*main_right
 foreach step 4.25 4.5 5.0
   if f_max_ghz gt 4
     alterparam frequency_ghz = $step
@@ -176,11 +188,13 @@ end
 setplot const
 let f_max_ghz = abs(f_max_ghz)
 echo "f_max_ghz = $&f_max_ghz"
+end
 
 * start from park
 * park is released as the clock starts to grow, as the oscillator's does over about 2 ns after park.
 * Restart may end before the first cell runs, so the first division is skipped: fb must repeat
 * after 29 input periods and rise twice in 58 from 12 ns on, counted as for f_max.
+if $run_start
 alterparam frequency_ghz = 4.03
 alterparam grow = 2n
 alterparam parked = 1
@@ -201,6 +215,7 @@ if repeat_error lt 0.3 and rises eq 2
   let start_ratio_error = 0
 end
 echo "start_ratio_error = $&start_ratio_error"
+end
 .endc
 
 .end

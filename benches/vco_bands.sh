@@ -31,7 +31,7 @@ part_deck() {
 pids=()
 for part in 0 1 2 3; do
   part_deck "$part"
-  ngspice -b "vco_bands_$part.sp" > "vco_bands_$part.log" 2>&1 &
+  nice -n 10 ngspice -b "vco_bands_$part.sp" > "vco_bands_$part.log" 2>&1 &
   pids+=($!)
 done
 status=0

@@ -34,10 +34,11 @@ write_spiceinit
 
 # run one deck; any ngspice error, a co-simulation that did not start or a missing
 # waveform fails the bench. run_seconds.txt takes the deck's wall, user and system seconds.
+# bench_nice lowers the priority of a bench whose runs are off CI's longest path.
 simulate() {
   local deck=$1 log=${1%.sp}.log times
   local TIMEFORMAT='%R %U %S'
-  if ! times=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ); then
+  if ! times=$( { time nice -n "${bench_nice:-0}" ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ); then
     fail "ngspice failed on $deck, see $SIGNOFF_DIR/$log"
   fi
   if grep -E -i "^error|error:|unable to open|failed to load|mismatched xspice|timestep too small|can not be reused" "$log" > /dev/null; then

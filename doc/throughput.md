@@ -63,4 +63,7 @@ The CI run of 21 December on the project's CI machine did not finish within its 
 | the whole deck's longest step, and that of the chain and start runs that preset it, from 2.7 ps to 4 ps | a chain run takes 132 CPU seconds instead of 171, and its corrected frequency moves by 39 ppm (7.53437 against 7.53407 GHz at typ, band 24, mid-window) |
 | `loop_settle` stops after 175 reference cycles where its detector has not stopped it | seven eighths of the settling run's CPU at typ and slow, where the largest error over cycles 155 to 175 was 4.60 and 4.59 ps in the runs above (7.36 and 5.94 ps over cycles 130 to 150) |
 
+| the mmd bench runs its three parts (ratios and park, highest dividing frequency, start from park) as decks of their own side by side (`benches/mmd.sh`) | same figures at typ; the ratios part sets its wall time (about three quarters of the deck's) |
+| the model bench, `vco_bands` and the mmd bench run ngspice at nice 10 and `loop_settle` at nice 5 | `loop_tran`, which sets the end of the spec check, gets the cores first while the machine is loaded |
+
 The 4 ps step has not been run in the whole deck outside CI.
