@@ -3,10 +3,8 @@
 fit="$root/build/bin/dpc_fit"
 [ -x "$fit" ] || fail "missing $fit, run make model"
 
-# longest step of the whole transistor deck; fits that preset it run at the same step. At 4 ps
-# the oscillator's cycle still has 33 points, and the chain fit's corrected frequency moves by
-# about 40 ppm from its value at 2.7 ps for three quarters of the CPU time.
-deck_step=4p
+# longest step of the whole transistor deck; fits that preset it run at the same step
+deck_step=2.7p
 
 # at most four ngspice runs at a time; jobs are waited for by pid, since process substitutions
 # count as jobs for a bare wait -n

@@ -60,10 +60,9 @@ The CI run of 21 December on the project's CI machine did not finish within its 
 | Change | Effect |
 | --- | --- |
 | `vco_bands` runs its deck as four parts of 16 bands side by side (`benches/vco_bands.sh`) | 3.8 minutes of wall time at typ on a loaded machine, with the same figures (6.9112 and 8.0239 GHz, 53.4 %) |
-| the whole deck's longest step, and that of the chain and start runs that preset it, from 2.7 ps to 4 ps | a chain run takes 132 CPU seconds instead of 171, and its corrected frequency moves by 39 ppm (7.53437 against 7.53407 GHz at typ, band 24, mid-window) |
 | `loop_settle` stops after 175 reference cycles where its detector has not stopped it | seven eighths of the settling run's CPU at typ and slow, where the largest error over cycles 155 to 175 was 4.60 and 4.59 ps in the runs above (7.36 and 5.94 ps over cycles 130 to 150) |
 
 | the mmd bench runs its three parts (ratios and park, highest dividing frequency, start from park) as decks of their own side by side (`benches/mmd.sh`) | same figures at typ; the ratios part sets its wall time (about three quarters of the deck's) |
 | the model bench, `vco_bands` and the mmd bench run ngspice at nice 10 and `loop_settle` at nice 5 | `loop_tran`, which sets the end of the spec check, gets the cores first while the machine is loaded |
 
-The 4 ps step has not been run in the whole deck outside CI.
+A longest step of 4 ps in place of 2.7 ps for the whole deck and the chain and start runs was tried in a CI run on a clean clone and taken back. It saved less than expected (38,422 time points at typ against 42,919, since most steps are set by the local truncation error), and at slow the trapezoidal error of the longer step moved the deck's lock point out of the control window, so that `loop_tran` stopped there (see the failure note on the 4 ps step).
