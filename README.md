@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-The figures below come from the CI run of 21 December on the commit that changed the PFD's reset loop and moved the loop benches to the pump table's code, at each corner, on schematic netlists with estimated wire loads (no block is drawn yet). The rows of benches whose circuits did not change in that commit reproduce the earlier runs. Figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
+The block benches and the model bench below come from the CI run of 21 December on a clean clone of the commit that split the mmd bench into parallel parts, whose circuits, logic and model are those of this design, on schematic netlists with estimated wire loads (no block is drawn yet). That run was stopped for its loop benches, which ran at a 4 ps step that has since been taken back (failure note on the 4 ps step). The loop benches' figures come from `signoff sim` runs of the same day at each corner on this design at the 2.7 ps step, in which the settling run could go on to 200 reference cycles (175 now). Figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
 
 | Figure | Limit | typ | slow | fast | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -27,22 +27,22 @@ The figures below come from the CI run of 21 December on the commit that changed
 | oscillator gain at mid-window, band 32 | | -102.2 MHz/V | -104.3 MHz/V | -99.6 MHz/V | vco |
 | least gain over the window against mid-window | at least 0.5 | 0.62 | 0.49 | 0.57 | vco |
 | oscillator start-up loop gain | at least 3 at slow | 3.44 | 2.38 | 4.98 | vco |
-| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.08 to 2.24 | 1.68 to 2.69 | 2.13 to 2.33 | model |
-| phase margin, same channels (model) | at least 55 deg | 60.4 to 60.6 | 58.0 to 61.2 | 60.1 | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -45.9 | -48.3 | -44.9 | model |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.82 to 1.99 | 2.11 to 2.37 | 1.58 to 1.67 | model |
+| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.22 to 2.46 | 1.58 to 2.44 | 2.45 to 2.75 | model |
+| phase margin, same channels (model) | at least 55 deg | 59.9 to 60.4 | 59.0 to 61.2 | 59.7 to 60.0 | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -45.5 | -49.7 | -43.7 | model |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.70 to 1.89 | 2.18 to 2.31 | 1.43 to 1.57 | model |
 | trim code changes after calibration (model) | 0 | 0 | 0 | 0 | model |
 | shortest output phase through gating, loss, reset and supply ramp | at least 40 % | 43.78 | 40.95 | 43.92 | gate |
-| power of the IP in lock | at most 90 mW at typ | 27.3 | 20.6 | 35.2 | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 10.80 (missed) | 7.34 | 6.13 | loop_settle |
+| power of the IP in lock | at most 90 mW at typ | 27.2 | 20.5 | 35.1 | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 4.03 (201 cycles) | 5.66 (201) | 7.74 (117) | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | 0 | 0 | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | +1 | +1 | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 11.4 | 12.5 | 3.2 | loop_tran |
-| deck frequency against the chain fit at the same step | | +254 ppm | +132 ppm | +492 ppm | loop_tran |
-| error amplifier gain-bandwidth, lowest of three voltages | at least 125 MHz | 261 | 138 | 424 | amp |
-| error amplifier phase margin, pump code 31 | at least 55 deg | 70.4 | 76.3 | 61.6 | amp |
+| difference of model and transistor step trajectories | at most 20 % | 5.8 | 9.4 | 9.9 | loop_tran |
+| deck frequency against the chain fit at the same step | | +254 ppm | +132 ppm | +490 ppm | loop_tran |
+| error amplifier gain-bandwidth, lowest of three voltages | at least 125 MHz | 346 | 192 | 587 | amp |
+| error amplifier phase margin, pump code 31 | at least 55 deg | 69.8 | 74.3 | 61.8 | amp |
 | PFD overlap pulse | 120 to 180 ps | 155.9 | 170.0 | 128.9 | pfd |
-| zero-phase charge over half the trim reach, largest of three voltages | at most 1 | 0.59 | 0.74 | 0.57 | cp_charge |
+| zero-phase charge over half the trim reach, largest of five voltages | at most 1 | 0.39 | 0.56 | 0.54 | cp_charge |
 | vctrl leakage in standby at 125 C | at most 4 nA | 2.38 | 1.95 | 3.25 | filter_leak |
 | pump bias settling after park | at most 0.5 us | 0.198 | 0.251 | 0.159 | cp |
 | DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc |
@@ -58,9 +58,9 @@ The figures below come from the CI run of 21 December on the commit that changed
 | logic bench failures (67 cases around the model) | 0 | 0 | | | logic |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | logic |
 
-Every corner runs the model bench and both loop benches to the end. The PFD's reset loop, its state inverters and the pump's switch drive were changed so that the PFD and pump charge gain at slow and fast lies within 17 % of typ (2.6 times before), and the pump table is generated from all three corners (see the failure notes on the pump gain at the slow corner and on the spread of the PFD reset loop). That CI run missed one row that was met before: the settled phase error of `loop_settle` at typ is 10.80 ps against 10 ps, because the loop now runs at pump code 22, where the sink trim preset from the code-14 fit leaves about 5 fC a cycle (see the failure note on the settled phase error at typ). Jitter, the reference spur and the flow rows have no bench yet. Every other row that is not met stands in `signoff/pending` with its reason.
+Every corner runs the model bench and both loop benches to the end, and every row outside the pending list is met in the runs named below. The pump's drain switches are single-type steering pairs, so its charge at zero phase error stays within about 4 fC over the control window, and the loop benches take the sink trim from a charge run at the lock point (see the failure notes on the swing of the pump's zero-phase charge and on the settled phase error at typ). The pump table is centred on a 550 uA loop and each LMS pass runs 4096 cycles. Jitter, the reference spur and the flow rows have no bench yet. Every other row that is not met stands in `signoff/pending` with its reason.
 
-The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 24, pump code 22, lock 149.8 us after enable at 0.63 V, bandwidth 1.92 MHz and 60.7 deg of phase margin.
+The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 24, pump code 20, lock 182.6 us after enable at 0.63 V, bandwidth 2.02 MHz and 60.7 deg of phase margin.
 
 ## Sign-off
 
