@@ -9,7 +9,7 @@ root=$(pwd)
 : "${SIGNOFF_NETLIST:?run under signoff}"
 
 cd "$SIGNOFF_DIR"
-source "$root/benches/spiceinit.sh"
+source "$root/benches/ngspice.sh"
 write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own, one part switched on
@@ -31,20 +31,7 @@ part_deck() {
     || { echo "mmd: the deck's part switches or include lines were not found" >&2; exit 2; }
 }
 
-parts=(main fmax start)
-pids=()
-for part in "${parts[@]}"; do
-  part_deck "$part"
-  nice -n 10 ngspice -b "mmd_$part.sp" > "mmd_$part.log" 2>&1 &
-  pids+=($!)
-done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-(( status == 0 )) || { echo "mmd: ngspice failed, see $SIGNOFF_DIR" >&2; exit 2; }
-if grep -E -i "^error|error:|unable to open|timestep too small" mmd_*.log > /dev/null; then
-  echo "mmd: ngspice reported an error, see $SIGNOFF_DIR" >&2
-  exit 2
-fi
+run_parts mmd main fmax start
 
 # every figure of each part, in the deck's order
 figures() {

@@ -11,7 +11,7 @@ bands="$root/build/bin/dpc_bands"
 [ -x "$bands" ] || { echo "missing $bands, run make bands" >&2; exit 2; }
 
 cd "$SIGNOFF_DIR"
-source "$root/benches/spiceinit.sh"
+source "$root/benches/ngspice.sh"
 write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own
@@ -28,19 +28,7 @@ part_deck() {
     || { echo "vco_bands: the deck's band range or model lines were not found" >&2; exit 2; }
 }
 
-pids=()
-for part in 0 1 2 3; do
-  part_deck "$part"
-  nice -n 10 ngspice -b "vco_bands_$part.sp" > "vco_bands_$part.log" 2>&1 &
-  pids+=($!)
-done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-(( status == 0 )) || { echo "vco_bands: ngspice failed, see $SIGNOFF_DIR" >&2; exit 2; }
-if grep -E -i "^error|error:|unable to open|timestep too small" vco_bands_?.log > /dev/null; then
-  echo "vco_bands: ngspice reported an error, see $SIGNOFF_DIR" >&2
-  exit 2
-fi
+run_parts vco_bands 0 1 2 3
 
 # one window line, then every band's points
 for part in 0 1 2 3; do

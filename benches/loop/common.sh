@@ -29,7 +29,7 @@ figure() { echo "$1 = $2" >&3; }
 
 fail() { echo "$*" >&2; echo "$*" >&3; exit 2; }
 
-source "$root/benches/spiceinit.sh"
+source "$root/benches/ngspice.sh"
 write_spiceinit
 
 # run one deck; any ngspice error, a co-simulation that did not start or a missing

@@ -59,7 +59,7 @@ The CI run of 21 December on the project's CI machine did not finish within its 
 
 | Change | Effect |
 | --- | --- |
-| `vco_bands` runs its deck as four parts of 16 bands side by side (`benches/vco_bands.sh`) | 3.8 minutes of wall time at typ on a loaded machine, with the same figures (6.9112 and 8.0239 GHz, 53.4 %) |
+| `vco_bands` runs its deck as four parts of 16 bands side by side (`benches/vco_bands.sh`, with the parallel runs in `benches/ngspice.sh`) | 3.8 minutes of wall time at typ on a loaded machine, with the same figures (6.9112 and 8.0239 GHz, 53.4 %) |
 | `loop_settle` stops after 175 reference cycles where its detector has not stopped it | seven eighths of the settling run's CPU at typ and slow, where the largest error over cycles 155 to 175 was 4.60 and 4.59 ps in the runs above (7.36 and 5.94 ps over cycles 130 to 150) |
 
 | the mmd bench runs its three parts (ratios and park, highest dividing frequency, start from park) as decks of their own side by side (`benches/mmd.sh`) | same figures at typ; the ratios part sets its wall time (about three quarters of the deck's) |
