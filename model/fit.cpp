@@ -1129,6 +1129,16 @@ void dtc(const std::vector<std::string>& args, std::ostream& out)
     write_params(options, text.str());
 }
 
+// the runs of a list of "vctrl trim-code file" lines
+std::vector<ChargeRun> charge_runs(const std::string& list, double vdd, double period)
+{
+    std::vector<ChargeRun> runs;
+    for (const std::vector<std::string>& row : read_list(list, 3))
+        runs.push_back(charge_run(read_table(beside(list, row[2])), vdd, list_number(list, row[0]),
+                                  static_cast<int>(list_number(list, row[1])), period));
+    return runs;
+}
+
 void pump(const std::vector<std::string>& args, std::ostream& out)
 {
     const std::string& list = input(args);
@@ -1151,13 +1161,7 @@ void pump(const std::vector<std::string>& args, std::ostream& out)
     if (options.has("--early"))
         early = static_cast<std::size_t>(options.integer("--early"));
 
-    std::vector<ChargeRun> runs;
-    for (const std::vector<std::string>& row : read_list(list, 3)) {
-        double code = list_number(list, row[1]);
-        runs.push_back(charge_run(read_table(beside(list, row[2])), vdd, list_number(list, row[0]),
-                                  static_cast<int>(code), options.number("--period")));
-    }
-    Pump result = fit_pump(runs, zero_first, zero_count, late, early);
+    Pump result = fit_pump(charge_runs(list, vdd, options.number("--period")), zero_first, zero_count, late, early);
     if (result.vctrl.size() != 3)
         throw FitError(list + ": the pump needs its base trim code at three control voltages");
 
@@ -1333,12 +1337,7 @@ void trim_run(const std::vector<std::string>& args, std::ostream& out)
 {
     const std::string& list = input(args);
     Options options = parse(args, 2, {"--vdd", "--period"});
-    double vdd = options.number("--vdd");
-    std::vector<ChargeRun> runs;
-    for (const std::vector<std::string>& row : read_list(list, 3))
-        runs.push_back(charge_run(read_table(beside(list, row[2])), vdd, list_number(list, row[0]),
-                                  static_cast<int>(list_number(list, row[1])), options.number("--period")));
-    Pump result = fit_pump(runs, 2, 2, 4, 5);
+    Pump result = fit_pump(charge_runs(list, options.number("--vdd"), options.number("--period")), 2, 2, 4, 5);
     double code = trim_at_run(result, 16);
     out << "trim_code = " << std::lround(code) << "\n";
     figure(out, "trim_code_exact", code, "%.2f");

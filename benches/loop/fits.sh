@@ -277,59 +277,32 @@ trim_alters() {
   for ((i = 0; i < 4; i++)); do echo "alter vtrim$i dc = $(bit_level $(( (code >> i) & 1 )))"; done
 }
 
-# net charge a reference cycle: two cycles to settle, two at zero phase error, and at
-# mid-window a late and an early fb edge for the gain; then two more trim codes at mid-window.
-# Appends "vctrl code file" to charge.txt.
+# net charge a reference cycle: two cycles to settle, two at zero phase error, and in the longer
+# runs a late and an early fb edge for the gain. $1 deck, $2 list, $3 title, then runs as
+# "vctrl:trim code:stop time"; appends "vctrl code file" to the list.
 charge_deck() {
-  local vc code stop run name probe_ps=10
+  local deck=$1 list=$2 title=$3 vc code stop run name probe_ps=10
+  shift 3
   {
-    echo "pump charge at zero phase error"
+    echo "$title"
     pump_side_deck
     phase_probes -50 0 0 0 0 "$probe_ps" "-$probe_ps"
     echo ".control"
     write_waves
-    for run in "$low_v:$trim_base:33n" "$mid_v:$trim_base:49n" "$high_v:$trim_base:33n" \
-               "$mid_v:$trim_low:33n" "$mid_v:$trim_high:33n"; do
+    for run in "$@"; do
       IFS=: read -r vc code stop <<< "$run"
-      name=charge_${vc}_${code}
+      name=${deck%.sp}_${vc}_${code}
       echo "alter vhold dc = $vc"
       trim_alters "$code"
       echo "tran 5p $stop 0 100p"
       echo "let current = i(vhold)"
       echo "wrdata $name.dat v(ref) v(fb_dtc) v(up) v(dn) current"
       echo "destroy all"
-      echo "$vc $code $name.dat" >> charge.txt
+      echo "$vc $code $name.dat" >> "$list"
     done
     echo ".endc"
     echo ".end"
-  } > charge.sp
-}
-
-# the same charge at the loop's own pump code and control voltage, at three trim codes; the
-# lowest code's run carries the gain probes, as the trim fit takes it for its base
-lock_charge_deck() {
-  local run code stop name probe_ps=10
-  : > lock_charge.txt
-  {
-    echo "pump charge at the lock point"
-    pump_side_deck
-    phase_probes -50 0 0 0 0 "$probe_ps" "-$probe_ps"
-    echo ".control"
-    write_waves
-    echo "alter vhold dc = $lock_vctrl"
-    for run in 0:49n 8:33n 15:33n; do
-      IFS=: read -r code stop <<< "$run"
-      name=lock_charge_$code
-      trim_alters "$code"
-      echo "tran 5p $stop 0 100p"
-      echo "let current = i(vhold)"
-      echo "wrdata $name.dat v(ref) v(fb_dtc) v(up) v(dn) current"
-      echo "destroy all"
-      echo "$lock_vctrl $code $name.dat" >> lock_charge.txt
-    done
-    echo ".endc"
-    echo ".end"
-  } > lock_charge.sp
+  } > "$deck"
 }
 
 # PFD, pump, amplifier and bias into the filter with vctrl free, so the pump works into the
@@ -530,7 +503,8 @@ corner_fits() {
   decks=(dtc.sp chain.sp bands_a.sp bands_b.sp)
   if [ "$scope" = whole ]; then
     start_deck
-    charge_deck
+    charge_deck charge.sp charge.txt "pump charge at zero phase error" "$low_v:$trim_base:33n" \
+      "$mid_v:$trim_base:49n" "$high_v:$trim_base:33n" "$mid_v:$trim_low:33n" "$mid_v:$trim_high:33n"
     step_charge_deck step_low "$low_v"
     step_charge_deck step_mid "$mid_v"
     step_charge_deck step_high "$high_v"
@@ -594,7 +568,12 @@ lock_preset() {
   corner_fits "${2:-whole}"
   lock_codes
   chain_decks
-  lock_charge_deck
+
+  # the same charge at the loop's own pump code and control voltage, at three trim codes; the
+  # lowest code's run carries the gain probes, as the trim fit takes it for its base
+  : > lock_charge.txt
+  charge_deck lock_charge.sp lock_charge.txt "pump charge at the lock point" "$lock_vctrl:0:49n" \
+    "$lock_vctrl:8:33n" "$lock_vctrl:15:33n"
   simulate_all chain_0.sp chain_1.sp chain_2.sp lock_charge.sp
   chain_fits
   lock_trim
