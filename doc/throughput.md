@@ -67,4 +67,4 @@ The CI run of 21 December on the project's CI machine did not finish within its 
 
 A longest step of 4 ps in place of 2.7 ps for the whole deck and the chain and start runs was tried in a CI run on a clean clone and taken back. It saved less than expected (38,422 time points at typ against 42,919, since most steps are set by the local truncation error), and at slow the trapezoidal error of the longer step moved the deck's lock point out of the control window, so that `loop_tran` stopped there (see the failure note on the 4 ps step).
 
-With these changes and the 4 ps step, `.ci/run` on a clean clone (8 cores) took 4939 s (82 minutes): 3.5 minutes of build and tests, 4099 s for the spec check and 629 s for the three planted faults, which were all caught. `loop_tran` at fast started 25 minutes into the spec check and ended it. With the step back at 2.7 ps its whole deck takes about a tenth longer, so a run of this design should take about 86 minutes here. The CI machine took 1.39 times as long as this one for the spec check of the run before, so this design is still close to CI's limit of 120 minutes there, and both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.
+With these changes and the 4 ps step, `.ci/run` on a clean clone (8 cores) took 4939 s (82 minutes): 3.5 minutes of build and tests, 4099 s for the spec check and 629 s for the three planted faults, which were all caught. `loop_tran` at fast started 25 minutes into the spec check and ended it. With the step back at 2.7 ps its whole deck takes about a tenth longer, so a run of this design should take about 86 minutes here. The ngspice runs of the model and loop benches in that spec check used 289 CPU minutes, summed from their `run_seconds.txt` (with `loop_tran` at slow stopped before its whole deck); the block benches and the faults' reruns log no CPU time and are not in that sum. The CI machine took 1.39 times as long as this one for the spec check of the run before, so this design is still close to CI's limit of 120 minutes there, and both aims, 45 minutes of wall time and 240 minutes of CPU, are still missed.
