@@ -22,7 +22,7 @@ unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$work/reset.log")
   { cat "$work/bench.log"; echo "logic: a bench case could not run" >&2; exit 1; }
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/bench.log")
 [ -n "$failures" ] || { echo "logic: the bench printed no failure count" >&2; exit 1; }
-grep '^miss ' "$work/bench.log" || true
+grep "miss " "$work/bench.log" || true
 
 echo "reset_unknowns = $unknowns"
 echo "failures = $failures"

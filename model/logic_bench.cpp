@@ -18,14 +18,18 @@ namespace {
 constexpr double us = 1e-6;
 constexpr double ns = 1e-9;
 
+// limits in reference periods; a cold start takes about 37000 (300 us)
+constexpr long start_limit = 60000;
+constexpr long scenario_limit = 75000;
+
 enum State {
     IDLE, BIAS, SEARCH, LOAD, ALIGN, LOCK, SWAP, COARSE, TRIM, LMS, UNSWAP, CHECK,
-    RELEASE, RUN, CLOSE, STANDBY, WAKE, WAKE_ALIGN, WAKE_LOCK, FAIL, STATE_COUNT
+    RELEASE, RUN, CLOSE, STANDBY, WAKE, WAKE_ALIGN, WAKE_LOCK, HALT, FAIL, STATE_COUNT
 };
 
 const char* const state_names[STATE_COUNT] = {
     "idle", "bias", "search", "load", "align", "lock", "swap", "coarse", "trim", "lms", "unswap", "check",
-    "release", "run", "close", "standby", "wake", "wake_align", "wake_lock", "fail"
+    "release", "run", "close", "standby", "wake", "wake_align", "wake_lock", "halt", "fail"
 };
 
 struct Channel {
@@ -50,7 +54,7 @@ public:
     dpc::LogicOutputs evaluate(const dpc::LogicInputs& inputs) override
     {
         top_->ref_clk = inputs.ref_clk;
-        top_->fb = inputs.fb;
+        top_->fb = inputs.fb && !stop_fb;
         top_->por = inputs.por || force_reset;
         top_->enable = force_enable >= 0 ? force_enable : inputs.enable;
         top_->standby = force_standby >= 0 ? force_standby : inputs.standby;
@@ -68,12 +72,14 @@ public:
 
     const Vdpc_logic___024root& inner() const { return *top_->rootp; }
     int state() const { return inner().dpc_logic__DOT__sequencer__DOT__state; }
+    int timer() const { return inner().dpc_logic__DOT__sequencer__DOT__timer; }
     int gain() const { return inner().dpc_logic__DOT__gain; }
     int word() const { return inner().dpc_logic__DOT__word; }
     double now() const { return model ? model->time() : 0; }
 
     const dpc::LoopModel* model = nullptr;
     bool force_reset = false;
+    bool stop_fb = false;
     int force_enable = -1;
     int force_standby = -1;
 
@@ -87,6 +93,8 @@ public:
     std::vector<Event> gate_opens;
     std::vector<Event> gate_closes;
     std::vector<Event> park_rises;
+    std::vector<Event> restart_falls;
+    std::vector<Event> fail_rises;
     std::vector<Event> lost_rises;
     std::vector<Event> trim_changes;
     std::vector<Event> word_in_lms;
@@ -107,6 +115,10 @@ private:
             gate_closes.push_back({t, 0, s});
         if (outputs.park && !last_.park)
             park_rises.push_back({t, 1, s});
+        if (!outputs.mmd_restart && last_.mmd_restart)
+            restart_falls.push_back({t, 0, s});
+        if (outputs.cal_fail && !last_.cal_fail)
+            fail_rises.push_back({t, 1, s});
         if (outputs.ref_lost && !last_.ref_lost) {
             lost_rises.push_back({t, 1, s});
             at_lost = outputs;
@@ -152,9 +164,9 @@ public:
         model_->set_enable(true);
     }
 
-    bool run_until(const std::function<bool()>& done, double timeout, double step = 50 * ns)
+    bool run_until(const std::function<bool()>& done, long periods, double step = 50 * ns)
     {
-        double end = model_->time() + timeout;
+        double end = model_->time() + periods * period();
         while (model_->time() < end) {
             if (done())
                 return true;
@@ -166,9 +178,9 @@ public:
     void run(double seconds) { model_->run(seconds); }
     void run_periods(long periods) { model_->run_cycles(periods); }
 
-    bool cold_start(double timeout = 400 * us)
+    bool cold_start()
     {
-        return run_until([this] { return out().ready || out().cal_fail; }, timeout) && out().ready;
+        return run_until([this] { return out().ready || out().cal_fail; }, start_limit) && out().ready;
     }
 
     void set_channel(Channel channel)
@@ -215,13 +227,13 @@ int nearest_band(const dpc::LoopParams& params, double target)
     return best;
 }
 
-// a band is right when its preset frequency is no more than f_out / 1024 further from the
-// target than the nearest band's, since each of the two final counts over 2048 periods
-// resolves only f_out / 2048
+// a band is right when its preset frequency is no more than f_out / 4096 further from the
+// target than the nearest band's, since each of the two final counts over 8192 periods can be
+// one edge out
 bool band_acceptable(const dpc::LoopParams& params, int band, double target)
 {
     double best = std::abs(params.frequency(nearest_band(params, target), params.preset()) - target);
-    return std::abs(params.frequency(band, params.preset()) - target) <= best + target / 1024;
+    return std::abs(params.frequency(band, params.preset()) - target) <= best + target / 4096;
 }
 
 double ideal_gain(const dpc::LoopParams& params, double ratio)
@@ -278,11 +290,11 @@ Result cold_start(const dpc::LoopParams& params, Channel channel)
     return {true, detail};
 }
 
-Result expect_cal_fail(const dpc::LoopParams& params, Channel channel, double timeout = 400 * us)
+Result expect_cal_fail(const dpc::LoopParams& params, Channel channel)
 {
     Run run(params, channel);
-    run.run_until([&run] { return run.out().cal_fail || run.out().ready; }, timeout);
-    run.run(2 * us);
+    run.run_until([&run] { return run.out().cal_fail || run.out().ready; }, start_limit);
+    run.run_periods(250);
     const auto& logic = run.logic();
     std::string detail = format("N %.5f, ended in ", channel.ratio()) + state_names[logic.state()] +
              format(" at %.1f us, band %.0f", run.model().time() / us, run.out().band);
@@ -314,7 +326,7 @@ Result trim_frozen(const dpc::LoopParams& params)
     if (!run.cold_start())
         return {false, "no lock"};
     double ready_at = run.model().time();
-    run.run(100 * us);
+    run.run_periods(12500);
 
     const auto& changes = run.logic().trim_changes;
     int direction = 0;
@@ -322,13 +334,15 @@ Result trim_frozen(const dpc::LoopParams& params)
         if (change.state != TRIM)
             return {false, format("trim moved to %.0f outside trim at %.1f us", change.value, change.time / us)};
     }
+    // the last change may step back once, to the nearer code of the reversal
     int last = params.trim_code;
-    for (const Event& change : changes) {
-        int d = change.value > last ? 1 : -1;
-        if (direction != 0 && d != direction)
+    for (size_t i = 0; i < changes.size(); ++i) {
+        int d = changes[i].value > last ? 1 : -1;
+        bool step_back = i + 1 == changes.size() && std::abs(changes[i].value - last) == 1;
+        if (direction != 0 && d != direction && !step_back)
             return {false, "trim reversed its direction"};
         direction = d;
-        last = change.value;
+        last = changes[i].value;
     }
     double lock = run.model().vctrl();
     double charge = params.zero_phase_charge(run.out().icp, run.out().trim, lock);
@@ -356,7 +370,7 @@ Result near_integer(const dpc::LoopParams& params)
     if (!run.cold_start())
         return {false, "no lock"};
     int gain = run.logic().gain();
-    run.run(50 * us);
+    run.run_periods(6250);
     const auto& words = run.logic().word_in_lms;
     double expected = ideal_gain(params, channel.ratio());
     std::string detail = format("gain %.0f against %.0f, word %.0f in LMS, %.0f after", gain, expected,
@@ -389,6 +403,34 @@ Result pairing(const dpc::LoopParams& typ, double dtc_scale)
     return {true, detail};
 }
 
+// Places bands k and k + 1 either side of the channel so that their distances differ by a given
+// number of counts over 8192 periods. An odd k is counted first, an even k second.
+Result search_pair(const dpc::LoopParams& stimulus, int lower, bool upper_nearer, double counts)
+{
+    dpc::LoopParams params = stimulus;
+    Channel channel{30, 8192};
+    double target = channel.ratio() * params.f_ref;
+    double step = params.frequency(lower, params.preset()) - params.frequency(lower + 1, params.preset());
+    double difference = counts * target / 8192;
+    double lower_distance = (step + (upper_nearer ? difference : -difference)) / 2;
+    shift_bank(params, target + lower_distance - params.frequency(lower, params.preset()));
+
+    Run run(params, channel);
+    const auto& logic = run.logic();
+    if (!run.run_until([&] { return logic.state_seen[LOAD] >= 0 || run.out().cal_fail; }, start_limit))
+        return {false, "search did not end"};
+    int expected = upper_nearer ? lower + 1 : lower;
+    int band = run.out().band;
+    std::string detail = format("band %.0f from %.0f at +%.3f MHz", band, lower, lower_distance / 1e6) +
+                         format(" and %.0f at -%.3f MHz, %.1f us", lower + 1, (step - lower_distance) / 1e6,
+                                run.model().time() / us);
+    if (run.out().cal_fail)
+        return {false, detail + ", cal_fail"};
+    if (band != expected)
+        return {false, detail + ", not the nearer band"};
+    return {true, detail};
+}
+
 // waits for the reference edge that comes a given number of edges after a toggle edge
 bool reach_toggle_phase(Run& run, int phase)
 {
@@ -397,7 +439,7 @@ bool reach_toggle_phase(Run& run, int phase)
         const auto& logic = run.logic();
         return logic.ref_rises > start && logic.since_toggle == phase &&
                run.model().time() - logic.last_ref_rise < run.period() / 4;
-    }, 20 * run.period(), 0.5 * ns);
+    }, 20, 0.5 * ns);
 }
 
 Result watchdog_phase(const dpc::LoopParams& params, int phase)
@@ -423,7 +465,7 @@ Result watchdog_phase(const dpc::LoopParams& params, int phase)
         return {false, detail + ", pump or gate not stopped with the flag"};
 
     run.model().start_reference();
-    bool back = run.run_until([&run] { return run.out().ready && !run.out().ref_lost; }, 30 * us);
+    bool back = run.run_until([&run] { return run.out().ready && !run.out().ref_lost; }, 3750);
     if (!back)
         return {false, detail + ", no relock after the reference returned"};
     return {true, detail};
@@ -439,11 +481,11 @@ Result wake_phase(const dpc::LoopParams& params, int phase)
         if (!reach_toggle_phase(run, phase))
             return {false, "toggle phase not found"};
         run.model().set_standby(true);
-        if (!run.run_until([&run] { return run.out().park; }, 5 * us, 1 * ns))
+        if (!run.run_until([&run] { return run.out().park; }, 625, 1 * ns))
             return {false, format("no park at length %.0f", length)};
         run.run_periods(125 + length);
         run.model().set_standby(false);
-        bool ready = run.run_until([&run] { return run.out().ready; }, 20 * us);
+        bool ready = run.run_until([&run] { return run.out().ready; }, 2500);
         if (!ready || !run.logic().lost_rises.empty())
             misses += format(" %.0f", length);
         run.logic().lost_rises.clear();
@@ -459,6 +501,8 @@ void steer(Run& run, int target)
     bool wake = target == WAKE || target == WAKE_ALIGN || target == WAKE_LOCK;
     bool sleep = target == CLOSE || target == STANDBY || wake;
     auto& logic = run.logic();
+    if (target == HALT && logic.state() == RUN)
+        logic.stop_fb = true;
     if (sleep && logic.state() == RUN)
         logic.force_standby = 1;
     if (wake && logic.state() == STANDBY && target != STANDBY && logic.force_standby == 1)
@@ -487,7 +531,7 @@ Result reset_in_state(const dpc::LoopParams& params, int target)
             l.force_reset = true;
         }
     };
-    if (!run.run_until([&] { steer(run, target); return hit; }, 500 * us, 20 * ns))
+    if (!run.run_until([&] { steer(run, target); return hit; }, scenario_limit, 20 * ns))
         return {false, std::string("state ") + state_names[target] + " not reached"};
 
     run.run_periods(4);
@@ -495,6 +539,7 @@ Result reset_in_state(const dpc::LoopParams& params, int target)
     bool clean = logic.state() == IDLE && o.park && o.cp_hiz && o.mmd_restart && !o.gate_en && !o.ready &&
                  !o.locked && !o.cal_fail && !o.ref_lost && o.refdiv_rst;
     logic.force_reset = false;
+    logic.stop_fb = false;
     logic.force_standby = -1;
     logic.force_enable = -1;
     logic.on_ref = nullptr;
@@ -535,17 +580,17 @@ Result standby_in_state(const dpc::LoopParams& params, int target)
         }
         return hit;
     };
-    if (!run.run_until(drive, 500 * us, 20 * ns))
+    if (!run.run_until(drive, scenario_limit, 20 * ns))
         return {false, std::string("state ") + state_names[target] + " not reached"};
 
-    if (target == FAIL) {
-        run.run(20 * us);
-        if (!run.out().cal_fail || !run.out().park || !logic.gate_opens.empty())
+    if (target == FAIL || target == HALT) {
+        run.run_periods(2500);
+        if (!run.out().cal_fail || !run.out().park || gate_opened_after(logic, requested))
             return {false, "calibration failure not held under standby"};
         return {true, "calibration failure held, gate closed"};
     }
 
-    bool parked = run.run_until([&] { return logic.state() == STANDBY && run.out().park; }, 500 * us);
+    bool parked = run.run_until([&] { return logic.state() == STANDBY && run.out().park; }, scenario_limit);
     if (!parked)
         return {false, std::string("no standby, ended in ") + state_names[logic.state()]};
     double park_at = logic.park_rises.empty() ? run.model().time() : logic.park_rises.back().time;
@@ -556,10 +601,72 @@ Result standby_in_state(const dpc::LoopParams& params, int target)
         return {false, "parked before the gate had closed"};
 
     logic.force_standby = 0;
-    bool ready = run.run_until([&] { return run.out().ready; }, 30 * us);
+    bool ready = run.run_until([&] { return run.out().ready; }, 3750);
     std::string detail = format("parked %.1f us after the request", (park_at - requested) / us);
     if (!ready || !logic.lost_rises.empty())
         return {false, detail + ", no clean wake"};
+    return {true, detail};
+}
+
+// Holds the logic's fb input low once the run is in a state, or a given number of periods before
+// the state ends, and drives standby and wake where the state needs them.
+Result fb_stop(const dpc::LoopParams& params, int target, int before_end = 0, bool relock = false)
+{
+    Run run(params, scenario_channel(target));
+    auto& logic = run.logic();
+    int length = target == WAKE_LOCK ? 512 : 0;
+    bool lost_seen = false;
+    bool hit = false;
+    double stop_at = -1;
+    logic.on_ref = [&](ProbedLogic& l) {
+        if (!hit && l.state() == target && l.ref_rises > 4 && (!relock || lost_seen) &&
+            (before_end == 0 || l.timer() >= length - before_end)) {
+            hit = true;
+            stop_at = l.now();
+            l.stop_fb = true;
+        }
+    };
+    auto drive = [&] {
+        if (relock) {
+            if (!lost_seen && logic.state() == RUN && run.out().ready) {
+                run.model().stop_reference();
+                run.run(12 * run.period());
+                run.model().start_reference();
+                lost_seen = !logic.lost_rises.empty();
+            }
+        } else {
+            steer(run, target);
+        }
+        return hit;
+    };
+    if (!run.run_until(drive, scenario_limit, 20 * ns))
+        return {false, std::string("state ") + state_names[target] + " not reached"};
+
+    // a stop in close is seen on the wake that follows
+    run.run_until([&] {
+        if (logic.state() == STANDBY)
+            logic.force_standby = 0;
+        return run.out().cal_fail;
+    }, 2000);
+    run.run_periods(50);
+
+    double expected = stop_at;
+    for (const Event& fall : logic.restart_falls)
+        if (fall.time > stop_at && expected == stop_at)
+            expected = fall.time;
+    if (logic.fail_rises.empty())
+        return {false, std::string("no cal_fail, ended in ") + state_names[logic.state()]};
+    double latency = (logic.fail_rises.front().time - expected) / run.period();
+    std::string detail = format("cal_fail %.1f periods after fb was due, ", latency) + state_names[logic.state()];
+    if (latency > 72)
+        return {false, detail + ", flagged late"};
+    if (gate_opened_after(logic, stop_at + run.period() / 2))
+        return {false, detail + ", gate opened"};
+    double closed = logic.gate_closes.empty() ? -1 : logic.gate_closes.back().time;
+    if (run.out().gate_en || closed > logic.fail_rises.front().time)
+        return {false, detail + ", gate not closed with cal_fail"};
+    if (logic.state() != FAIL || !run.out().park)
+        return {false, detail + ", not parked in fail"};
     return {true, detail};
 }
 
@@ -573,28 +680,40 @@ struct Case {
 int main(int argc, char** argv)
 {
     std::string folder = "tests/cases/model";
-    std::string loop_path = "tests/cases/logic/plan_loop.params";
+    std::string loop_path = "tests/cases/logic/stimulus_loop.params";
+    std::string corner_path;
     std::string only;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         if (arg == "--params-dir" && i + 1 < argc)
             folder = argv[++i];
-        else if (arg == "--loop" && i + 1 < argc)
+        else if (arg == "--stimulus" && i + 1 < argc)
             loop_path = argv[++i];
+        else if (arg == "--corner" && i + 1 < argc)
+            corner_path = argv[++i];
         else if (arg == "--only" && i + 1 < argc)
             only = argv[++i];
         else {
-            std::fprintf(stderr, "usage: logic_bench [--params-dir DIR] [--loop FILE] [--only NAME]\n");
+            std::fprintf(stderr, "usage: logic_bench [--params-dir DIR] [--stimulus FILE] [--corner FILE] [--only NAME]\n");
             return 2;
         }
     }
 
-    // a corner whose parameter file is missing fails its cases when they run
+    // With --corner every case runs on that one fitted file, in place of the three corner files
+    // and the stimulus. A corner whose parameter file is missing fails its cases when they run.
+    std::vector<std::pair<std::string, std::string>> files;
+    if (corner_path.empty()) {
+        for (const char* corner : {"typ", "slow", "fast"})
+            files.emplace_back(corner, folder + "/" + corner + ".params");
+    } else {
+        files.emplace_back("fitted", corner_path);
+        loop_path = corner_path;
+    }
     std::vector<std::pair<std::string, std::shared_ptr<dpc::LoopParams>>> corners;
-    for (const char* corner : {"typ", "slow", "fast"}) {
+    for (const auto& [corner, path] : files) {
         std::shared_ptr<dpc::LoopParams> params;
         try {
-            params = std::make_shared<dpc::LoopParams>(dpc::load_params(folder + "/" + corner + ".params"));
+            params = std::make_shared<dpc::LoopParams>(dpc::load_params(path));
         } catch (const std::exception& error) {
             std::fprintf(stderr, "logic_bench: %s\n", error.what());
         }
@@ -627,6 +746,17 @@ int main(int argc, char** argv)
     cases.push_back({"invalid_integer_28", [t, need] { return expect_cal_fail(need(t), {28, 32768}); }});
     cases.push_back({"invalid_integer_31", [t, need] { return expect_cal_fail(need(t), {31, 0}); }});
     cases.push_back({"above_30_72", [t, need] { return expect_cal_fail(need(t), {30, 47186}); }});
+    cases.push_back({"below_29_28", [t, need] { return expect_cal_fail(need(t), {29, 18350}); }});
+    cases.push_back({"integer_29", [t, need] { return expect_cal_fail(need(t), {29, 0}); }});
+    for (double counts : {2.0, 0.5}) {
+        std::string size = counts > 1 ? "_two_counts" : "_half_count";
+        for (int lower : {37, 36}) {
+            std::string order = lower % 2 ? "search_lower_first" : "search_upper_first";
+            for (bool upper : {true, false})
+                cases.push_back({order + (upper ? "_upper_nearer" : "_lower_nearer") + size,
+                                 [t, need, lower, upper, counts] { return search_pair(need(t), lower, upper, counts); }});
+        }
+    }
     cases.push_back({"trim_frozen", [t, need] { return trim_frozen(need(t)); }});
     cases.push_back({"trim_without_reversal", [t, need] { return trim_without_reversal(need(t)); }});
     cases.push_back({"near_integer_1_1024", [t, need] { return near_integer(need(t)); }});
@@ -636,12 +766,26 @@ int main(int argc, char** argv)
         cases.push_back({"ref_stop_phase_" + std::to_string(phase), [t, need, phase] { return watchdog_phase(need(t), phase); }});
         cases.push_back({"wake_park_phase_" + std::to_string(phase), [t, need, phase] { return wake_phase(need(t), phase); }});
     }
+    for (int state : {SEARCH, ALIGN, LOCK, SWAP, COARSE, TRIM, LMS, UNSWAP, CHECK, RELEASE, RUN, CLOSE, WAKE,
+                      WAKE_ALIGN, WAKE_LOCK})
+        cases.push_back({std::string("fb_stop_in_") + state_names[state], [t, need, state] { return fb_stop(need(t), state); }});
+    cases.push_back({"fb_stop_late_in_wake_lock", [t, need] { return fb_stop(need(t), WAKE_LOCK, 30); }});
+    cases.push_back({"fb_stop_in_relock", [t, need] { return fb_stop(need(t), WAKE, 0, true); }});
     for (int state = 0; state < STATE_COUNT; ++state) {
         cases.push_back({std::string("reset_in_") + state_names[state], [t, need, state] { return reset_in_state(need(t), state); }});
         cases.push_back({std::string("standby_in_") + state_names[state], [t, need, state] { return standby_in_state(need(t), state); }});
     }
 
+    // Listed misses are printed and counted apart, and do not fail the bench. Each of the two
+    // counts of the search's final pair can be one fb edge out, so distances half a count apart
+    // are ordered by where the window edges fall.
+    const std::vector<std::string> listed = {
+        "search_lower_first_upper_nearer_half_count", "search_lower_first_lower_nearer_half_count",
+        "search_upper_first_upper_nearer_half_count", "search_upper_first_lower_nearer_half_count",
+    };
+
     int failures = 0;
+    int listed_misses = 0;
     int ran = 0;
     for (const Case& c : cases) {
         if (!only.empty() && c.name.find(only) == std::string::npos)
@@ -654,15 +798,20 @@ int main(int argc, char** argv)
             std::fprintf(stderr, "logic_bench: case %s could not run: %s\n", c.name.c_str(), error.what());
             return 1;
         }
-        if (!result.pass)
+        bool known = std::find(listed.begin(), listed.end(), c.name) != listed.end();
+        if (!result.pass && known)
+            ++listed_misses;
+        else if (!result.pass)
             ++failures;
-        std::printf("%s %s: %s\n", result.pass ? "pass" : "miss", c.name.c_str(), result.detail.c_str());
+        std::printf("%s %s: %s\n", result.pass ? "pass" : known ? "listed miss" : "miss", c.name.c_str(),
+                    result.detail.c_str());
         std::fflush(stdout);
     }
     if (ran == 0) {
         std::fprintf(stderr, "logic_bench: no case matches %s\n", only.c_str());
         return 1;
     }
+    std::printf("listed_misses = %d\n", listed_misses);
     std::printf("failures = %d\n", failures);
     return 0;
 }

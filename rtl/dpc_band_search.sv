@@ -3,7 +3,7 @@
 module dpc_band_search #(
   parameter int SETTLE      = 64,
   parameter int WINDOW      = 1024,
-  parameter int FINE_WINDOW = 2048,
+  parameter int FINE_WINDOW = 8192,
   parameter int READ_WAIT   = 8,
   parameter int TARGET      = 1024,
   parameter int END_LIMIT   = 3,
@@ -33,13 +33,13 @@ module dpc_band_search #(
   logic [2:0]  bit_index;
   logic        window;
   logic        lower_first;
-  logic [12:0] count_first;
-  logic [12:0] count_read;
+  logic [14:0] count_first;
+  logic [14:0] count_read;
 
   // fb side: count fb edges while the synchronised window is open
   logic        window_fb;
   logic        window_fb_last;
-  logic [12:0] count;
+  logic [14:0] count;
 
   dpc_sync window_sync (.clk(fb), .rst(fb_rst), .d(window), .q(window_fb));
 
@@ -50,32 +50,37 @@ module dpc_band_search #(
     end else begin
       window_fb_last <= window_fb;
       if (window_fb && !window_fb_last)
-        count <= 13'd1;
-      else if (window_fb && count != 13'h1fff)
-        count <= count + 13'd1;
+        count <= 15'd1;
+      else if (window_fb && count != 15'h7fff)
+        count <= count + 15'd1;
     end
   end
 
-  function automatic logic [12:0] distance(input logic [12:0] value, input logic [12:0] target);
+  function automatic logic [14:0] distance(input logic [14:0] value, input logic [14:0] target);
     return (value > target) ? value - target : target - value;
   endfunction
+
+  // a full counter means fb ran at four times its target or more, so the search fails
+  logic saturated;
+
+  assign saturated = count_read == 15'h7fff;
 
   // the last SAR bit and the trial after it count over the fine window
   logic        fine;
   logic [12:0] window_last;
-  logic [12:0] target_now;
+  logic [14:0] target_now;
 
   assign fine        = trial == TRIAL_OTHER || (trial == TRIAL_SAR && bit_index == 3'd0);
   assign window_last = fine ? 13'(FINE_WINDOW - 1) : 13'(WINDOW - 1);
-  assign target_now  = fine ? 13'(FINE_TARGET) : 13'(TARGET);
+  assign target_now  = fine ? 15'(FINE_TARGET) : 15'(TARGET);
 
   // k (count above target) and k + 1 over the fine window, in the order they were counted
-  logic [12:0] lower_count;
-  logic [12:0] upper_count;
+  logic [14:0] lower_count;
+  logic [14:0] upper_count;
   logic [5:0]  lower_code;
   logic        take_upper;
   logic [5:0]  final_code;
-  logic [12:0] final_count;
+  logic [14:0] final_count;
 
   assign lower_count = lower_first ? count_first : count_read;
   assign upper_count = lower_first ? count_read : count_first;
@@ -83,7 +88,7 @@ module dpc_band_search #(
 
   // an exact tie goes to k + 1, whose lock point lies below mid-window where the oscillator
   // gain is higher and the same frequency offset costs less vctrl
-  assign take_upper  = 14'(lower_count) + 14'(upper_count) >= 14'(2 * FINE_TARGET);
+  assign take_upper  = 16'(lower_count) + 16'(upper_count) >= 16'(2 * FINE_TARGET);
   assign final_code  = take_upper ? lower_code + 6'd1 : lower_code;
   assign final_count = take_upper ? upper_count : lower_count;
 
@@ -157,7 +162,11 @@ module dpc_band_search #(
 
         DECIDE: begin
           phase <= SETTLING;
-          case (trial)
+          if (saturated) begin
+            phase <= IDLE;
+            done  <= 1'b1;
+            fail  <= 1'b1;
+          end else case (trial)
             TRIAL_SAR: begin
               if (count_read <= target_now)
                 band[bit_index] <= 1'b0;
@@ -173,7 +182,7 @@ module dpc_band_search #(
                   if (band == 6'd63) begin
                     phase <= IDLE;
                     done  <= 1'b1;
-                    fail  <= distance(count_read, 13'(FINE_TARGET)) > 13'(FINE_LIMIT);
+                    fail  <= distance(count_read, 15'(FINE_TARGET)) > 15'(FINE_LIMIT);
                   end else begin
                     band <= band + 6'd1;
                   end
@@ -188,13 +197,13 @@ module dpc_band_search #(
               phase <= IDLE;
               done  <= 1'b1;
               fail  <= (final_code == 6'd0 || final_code == 6'd63)
-                       && distance(final_count, 13'(FINE_TARGET)) > 13'(FINE_LIMIT);
+                       && distance(final_count, 15'(FINE_TARGET)) > 15'(FINE_LIMIT);
             end
 
             default: begin
               phase <= IDLE;
               done  <= 1'b1;
-              fail  <= distance(count_read, 13'(TARGET)) > 13'(CHECK_LIMIT);
+              fail  <= distance(count_read, 15'(TARGET)) > 15'(CHECK_LIMIT);
             end
           endcase
         end

@@ -4,7 +4,7 @@ module dpc_lms #(
   parameter logic [11:0] GAIN_RESET   = 12'd1280,
   parameter logic [3:0]  TRIM_RESET   = 4'd8,
   parameter int          TRIM_SETTLE  = 128,
-  parameter int          TRIM_COUNT   = 128,
+  parameter int          TRIM_COUNT   = 1024,
   parameter int          LMS_STEPS    = 4096
 ) (
   input  logic        fb,
@@ -48,31 +48,36 @@ module dpc_lms #(
 
   // one-shot sink trim
   localparam int TRIM_WINDOW = TRIM_SETTLE + TRIM_COUNT;
+  localparam int HALF        = TRIM_COUNT / 2;
 
-  logic [8:0] trim_cycle;
-  logic [7:0] early_count;
-  logic       trim_first;
-  logic       first_early;
-  logic       trim_result;
+  logic [11:0] trim_cycle;
+  logic [10:0] early_count;
+  logic        trim_first;
+  logic        first_early;
+  logic        trim_result;
+  logic [10:0] previous_distance;
 
-  logic window_end;
-  logic majority_early;
-  logic majority_late;
+  logic        window_end;
+  logic        majority_early;
+  logic        majority_late;
+  logic [10:0] distance;
 
-  assign window_end     = trim_cycle == 9'(TRIM_WINDOW - 1);
-  assign majority_early = 9'(early_count) > 9'(TRIM_COUNT / 2);
-  assign majority_late  = 9'(early_count) < 9'(TRIM_COUNT / 2);
+  assign window_end     = trim_cycle == 12'(TRIM_WINDOW - 1);
+  assign majority_early = early_count > 11'(HALF);
+  assign majority_late  = early_count < 11'(HALF);
+  assign distance       = majority_early ? early_count - 11'(HALF) : 11'(HALF) - early_count;
 
   always_ff @(posedge fb or posedge rst) begin
     if (rst) begin
-      trim        <= TRIM_RESET;
-      trim_cycle  <= '0;
-      early_count <= '0;
-      trim_first  <= 1'b1;
-      first_early <= 1'b0;
-      trim_result <= 1'b0;
-      trim_done   <= 1'b0;
-      trim_fail   <= 1'b0;
+      trim              <= TRIM_RESET;
+      trim_cycle        <= '0;
+      early_count       <= '0;
+      trim_first        <= 1'b1;
+      first_early       <= 1'b0;
+      trim_result       <= 1'b0;
+      previous_distance <= '0;
+      trim_done         <= 1'b0;
+      trim_fail         <= 1'b0;
     end else if (!trim_enable) begin
       trim_cycle  <= '0;
       early_count <= '0;
@@ -84,16 +89,20 @@ module dpc_lms #(
       // fail settles a cycle ahead of done, so the two may cross separately
       trim_done <= 1'b1;
     end else begin
-      trim_cycle <= window_end ? '0 : trim_cycle + 9'd1;
-      if (trim_cycle >= 9'(TRIM_SETTLE - 1) && !window_end)
-        early_count <= early_count + {7'd0, early};
+      trim_cycle <= window_end ? '0 : trim_cycle + 12'd1;
+      if (trim_cycle >= 12'(TRIM_SETTLE - 1) && !window_end)
+        early_count <= early_count + {10'd0, early};
 
       if (window_end) begin
-        early_count <= '0;
+        early_count       <= '0;
+        previous_distance <= distance;
         if (!majority_early && !majority_late) begin
           trim_result <= 1'b1;
         end else if (!trim_first && majority_early != first_early) begin
+          // the reversal lies between this code and the one before, so keep the nearer
           trim_result <= 1'b1;
+          if (previous_distance < distance)
+            trim <= first_early ? trim + 4'd1 : trim - 4'd1;
         end else if (majority_early) begin
           trim_first  <= 1'b0;
           first_early <= 1'b1;

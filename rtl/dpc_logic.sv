@@ -56,6 +56,8 @@ module dpc_logic (
   logic        lms_done;
   logic        fb_hold;
   logic        lost;
+  logic [2:0]  fb_edges;
+  logic        fb_stopped;
   logic [4:0]  table_icp;
   logic        seq_cp_hiz;
   logic        seq_gate_en;
@@ -67,7 +69,7 @@ module dpc_logic (
     .enable(enable), .standby(standby), .chan_int(chan_int), .chan_frac(chan_frac),
     .search_done(search_done), .search_fail(search_fail),
     .trim_done(trim_done), .trim_fail(trim_fail), .lms_done(lms_done),
-    .lost(lost), .table_icp(table_icp),
+    .lost(lost), .fb_edges(fb_edges), .fb_stopped(fb_stopped), .table_icp(table_icp),
     .int30(int30), .frac(frac), .frac_offset(frac_offset), .swap(swap),
     .search_start(search_start), .check_start(check_start), .search_abort(search_abort),
     .trim_run(trim_run), .lms_run(lms_run), .lms_fine(lms_fine), .fb_hold(fb_hold),
@@ -80,6 +82,12 @@ module dpc_logic (
     .ref_clk(ref_clk), .rst(por), .fb(fb), .fb_rst(fb_rst),
     .abort(search_abort), .search(search_start), .check(check_start),
     .band(band), .done(search_done), .fail(search_fail)
+  );
+
+  // fb checked from the reference side wherever the MMD runs
+  dpc_fb_monitor fb_monitor (
+    .ref_clk(ref_clk), .rst(por), .fb(fb), .fb_rst(fb_rst), .hold(mmd_restart),
+    .edges(fb_edges), .stopped(fb_stopped)
   );
 
   dpc_pump_table pump_table (.band(band), .icp(table_icp));

@@ -7,7 +7,8 @@ module dpc_sequencer #(
   parameter int LOCK_PERIODS    = 2000,
   parameter int RELOCK_PERIODS  = 512,
   parameter int START_PERIODS   = 64,
-  parameter int GATE_PERIODS    = 8
+  parameter int GATE_PERIODS    = 8,
+  parameter int COUNT_PERIODS   = 64
 ) (
   input  logic        ref_clk,
   input  logic        rst,
@@ -23,6 +24,8 @@ module dpc_sequencer #(
   input  logic        trim_fail,
   input  logic        lms_done,
   input  logic        lost,
+  input  logic [2:0]  fb_edges,
+  input  logic        fb_stopped,
   input  logic [4:0]  table_icp,
 
   output logic        int30,
@@ -53,7 +56,7 @@ module dpc_sequencer #(
 
   typedef enum logic [4:0] {
     IDLE, BIAS, SEARCH, LOAD, ALIGN, LOCK, SWAP, COARSE, TRIM, LMS, UNSWAP, CHECK,
-    RELEASE, RUN, CLOSE, STANDBY, WAKE, WAKE_ALIGN, WAKE_LOCK, FAIL
+    RELEASE, RUN, CLOSE, STANDBY, WAKE, WAKE_ALIGN, WAKE_LOCK, HALT, FAIL
   } state_t;
 
   typedef struct packed {
@@ -106,6 +109,7 @@ module dpc_sequencer #(
   logic near_integer;
 
   assign word_invalid = !(chan_int_sync == 5'd29 || chan_int_sync == 5'd30)
+                        || (chan_int_sync == 5'd29 && chan_frac_sync < 16'd18351)
                         || (chan_int_sync == 5'd30 && chan_frac_sync > 16'd47185);
   assign near_low     = frac <= 16'd1024;
   assign near_high    = frac >= 16'd64512;
@@ -125,6 +129,16 @@ module dpc_sequencer #(
   function automatic logic elapsed(input logic [10:0] count, input int periods);
     return count == 11'(periods - 1);
   endfunction
+
+  // fb edges over the last periods of the relock, which must match the reference
+  logic [7:0] fb_count;
+  logic [7:0] fb_count_next;
+  logic       fb_counting;
+  logic       fb_present;
+
+  assign fb_counting   = state == WAKE_LOCK && timer >= 11'(RELOCK_PERIODS - COUNT_PERIODS);
+  assign fb_count_next = fb_counting ? fb_count + 8'(fb_edges) : '0;
+  assign fb_present    = fb_count_next >= 8'(COUNT_PERIODS - 1) && fb_count_next <= 8'(COUNT_PERIODS + 1);
 
   logic calibrating;
   logic closing;
@@ -199,9 +213,12 @@ module dpc_sequencer #(
         if (elapsed(timer, ALIGN_PERIODS)) state_next = WAKE_LOCK;
       WAKE_LOCK:
         if (elapsed(timer, RELOCK_PERIODS)) begin
-          if (closing) state_next = CLOSE;
+          if (!fb_present) state_next = FAIL;
+          else if (closing) state_next = CLOSE;
           else state_next = RELEASE;
         end
+      HALT:
+        if (elapsed(timer, GATE_PERIODS)) state_next = FAIL;
       FAIL:
         if (!enable_sync) state_next = IDLE;
       default:   state_next = IDLE;
@@ -214,6 +231,13 @@ module dpc_sequencer #(
       else if (state == RELEASE || state == RUN || state == CLOSE || state == WAKE_ALIGN
                || state == WAKE_LOCK)
         state_next = WAKE;
+    end
+
+    // The fb-clocked watchdog cannot see fb stop, so the reference side checks it. The gate is
+    // closed before the oscillator is parked, to avoid cutting an output pulse short.
+    if (fb_stopped && state != HALT && state != FAIL) begin
+      if (state == RELEASE || state == RUN || state == CLOSE) state_next = HALT;
+      else state_next = FAIL;
     end
   end
 
@@ -247,6 +271,7 @@ module dpc_sequencer #(
       WAKE:      begin c.cp_hiz = 1'b1; c.iso = 1'b1; c.mmd_restart = 1'b1; c.fb_hold = 1'b1; end
       WAKE_ALIGN: begin c.cp_hiz = 1'b1; c.iso = 1'b1; end
       WAKE_LOCK: ;
+      HALT:      begin c.cp_hiz = 1'b1; c.cal_fail = 1'b1; end
       FAIL:      begin c.park = 1'b1; c.cp_hiz = 1'b1; c.preset = 1'b1; c.mmd_restart = 1'b1;
                        c.fb_hold = 1'b1; c.refdiv_rst = 1'b1; c.gate_rst = 1'b1; c.cal_fail = 1'b1; end
       default:   begin c.park = 1'b1; c.cp_hiz = 1'b1; c.mmd_restart = 1'b1; c.fb_hold = 1'b1;
@@ -279,6 +304,7 @@ module dpc_sequencer #(
     if (rst) begin
       state        <= IDLE;
       timer        <= '0;
+      fb_count     <= '0;
       controls     <= controls_of(IDLE, 1'b0);
       search_start <= 1'b0;
       check_start  <= 1'b0;
@@ -290,6 +316,7 @@ module dpc_sequencer #(
     end else begin
       state        <= state_next;
       timer        <= (state_next != state) ? '0 : timer + 11'd1;
+      fb_count     <= fb_count_next;
       controls     <= controls_of(state_next, near_integer);
       search_start <= state_next == SEARCH && state != SEARCH;
       check_start  <= state_next == CHECK && state != CHECK;

@@ -4,4 +4,4 @@ On a channel 1/1024 off integer, the sink trim ran on the target word and LMS on
 
 The sequencer now switches to the offset word before the trim, so trim and LMS run at the same lock point. LMS then ended at 1264 (0.2 % low).
 
-Loop model with the typical figures and the plan's oscillator curve (`tests/cases/logic/plan_loop.params`). No process corner applies to the logic.
+Loop model with the typical figures and the plan's oscillator curve (`tests/cases/logic/stimulus_loop.params`). No process corner applies to the logic.
