@@ -11,3 +11,12 @@ cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt pump_step.txt 
 
 "$model" figures --params "$params" > model.txt || { cat model.txt >&3; fail "the loop model failed, see bench.log"; }
 cat model.txt >&3
+
+# logic function cases on this corner's fits
+logic_bench="$root/build/bin/logic_bench"
+[ -x "$logic_bench" ] || fail "missing $logic_bench, run make logic-bench"
+nice -n "$bench_nice" "$logic_bench" --corner "$params" > logic.txt || { cat logic.txt; fail "a logic case could not run, see bench.log"; }
+cat logic.txt
+logic_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' logic.txt)
+[ -n "$logic_failures" ] || fail "the logic bench printed no failure count"
+figure logic_failures "$logic_failures"
