@@ -18,7 +18,7 @@ namespace {
 constexpr double us = 1e-6;
 constexpr double ns = 1e-9;
 
-// limits in reference periods; a cold start takes about 37000 (300 us)
+// limits in reference periods; a cold start takes 43000 to 45000 (about 350 us)
 constexpr long start_limit = 60000;
 constexpr long scenario_limit = 75000;
 

@@ -1,13 +1,13 @@
 `timescale 1ps / 1ps
 
 module dpc_band_search #(
-  parameter int SETTLE      = 64,
-  parameter int WINDOW      = 1024,
-  parameter int FINE_WINDOW = 8192,
-  parameter int READ_WAIT   = 8,
-  parameter int TARGET      = 1024,
-  parameter int END_LIMIT   = 3,
-  parameter int CHECK_LIMIT = 1
+  parameter int SETTLE       = 64,
+  parameter int WINDOW       = 2048,
+  parameter int FINE_WINDOW  = 8192,
+  parameter int CHECK_WINDOW = 1024,
+  parameter int READ_WAIT    = 8,
+  parameter int FINE_LIMIT   = 24,
+  parameter int CHECK_LIMIT  = 1
 ) (
   input  logic       ref_clk,
   input  logic       rst,
@@ -21,8 +21,8 @@ module dpc_band_search #(
   output logic       fail
 );
 
-  localparam int FINE_TARGET = TARGET * FINE_WINDOW / WINDOW;
-  localparam int FINE_LIMIT  = END_LIMIT * FINE_WINDOW / WINDOW;
+  // on target fb runs at the reference rate, so each window's target is its length
+  localparam int FINE_TARGET = FINE_WINDOW;
 
   typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, READING, DECIDE} phase_t;
   typedef enum logic [1:0] {TRIAL_SAR, TRIAL_OTHER, TRIAL_CHECK} trial_t;
@@ -71,8 +71,8 @@ module dpc_band_search #(
   logic [14:0] target_now;
 
   assign fine        = trial == TRIAL_OTHER || (trial == TRIAL_SAR && bit_index == 3'd0);
-  assign window_last = fine ? 13'(FINE_WINDOW - 1) : 13'(WINDOW - 1);
-  assign target_now  = fine ? 15'(FINE_TARGET) : 15'(TARGET);
+  assign window_last = trial == TRIAL_CHECK ? 13'(CHECK_WINDOW - 1) : fine ? 13'(FINE_WINDOW - 1) : 13'(WINDOW - 1);
+  assign target_now  = fine ? 15'(FINE_TARGET) : 15'(WINDOW);
 
   // k (count above target) and k + 1 over the fine window, in the order they were counted
   logic [14:0] lower_count;
@@ -203,7 +203,7 @@ module dpc_band_search #(
             default: begin
               phase <= IDLE;
               done  <= 1'b1;
-              fail  <= distance(count_read, 15'(TARGET)) > 15'(CHECK_LIMIT);
+              fail  <= distance(count_read, 15'(CHECK_WINDOW)) > 15'(CHECK_LIMIT);
             end
           endcase
         end
