@@ -107,7 +107,7 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | refdiv4 has three flip-flops | a toggle every four reference periods is a divide-by-8, which two flip-flops cannot make, and the watchdog's six-cycle threshold assumes edges four periods apart |
 | `loop_tran` runs 12 reference cycles after the step, not 25 | 25 cycles would take close to an hour a corner (see the throughput note) |
 | a coarse LMS pass runs before the one-shot trim, then LMS again | with the DTC gain at its reset value the residue sawtooth leaves a mean phase offset far beyond the trim's reach, so the trim walks to its end and calibration fails at slow |
-| the band search counts the last bit and the k + 1 candidate over 2048 periods, and an exact tie keeps k + 1 | with a 1024-period count, one count is about 3.6 MHz at the output against a band step near 9 MHz, so the lock point could land 0.18 V from mid-window; the search now takes about 78 us |
+| an exact tie of the band search's final pair keeps k + 1 | k + 1 locks below mid-window, where the oscillator gain is higher and the same frequency offset costs less vctrl |
 | the filter keeps its isolation switch | isolating it with the pump's drain switches alone leaked 7 to 46 nA at 125 C against 4 nA; the switch is judged at the lock point inside the charge bench |
 | the watchdog allows 10 fb cycles for the first toggle edge after park or restart, then 6 | a wake that starts just after a toggle edge could otherwise raise ref_lost on a healthy reference |
 
