@@ -60,7 +60,7 @@ module dpc_band_search #(
     return (value > target) ? value - target : target - value;
   endfunction
 
-  // a full counter means fb ran at four times its target or more, so the search fails
+  // a full counter means fb ran at least four times too fast, so the trial fails
   logic saturated;
 
   assign saturated = count_read == 15'h7fff;
@@ -71,7 +71,8 @@ module dpc_band_search #(
   logic [14:0] target_now;
 
   assign fine        = trial == TRIAL_OTHER || (trial == TRIAL_SAR && bit_index == 3'd0);
-  assign window_last = trial == TRIAL_CHECK ? 13'(CHECK_WINDOW - 1) : fine ? 13'(FINE_WINDOW - 1) : 13'(WINDOW - 1);
+  assign window_last = trial == TRIAL_CHECK ? 13'(CHECK_WINDOW - 1)
+                     : fine ? 13'(FINE_WINDOW - 1) : 13'(WINDOW - 1);
   assign target_now  = fine ? 15'(FINE_TARGET) : 15'(WINDOW);
 
   // k (count above target) and k + 1 over the fine window, in the order they were counted
