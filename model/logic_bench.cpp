@@ -320,9 +320,9 @@ Result bank_edge(const dpc::LoopParams& typ, bool top)
     return expect_cal_fail(params, channel);
 }
 
-Result trim_frozen(const dpc::LoopParams& params)
+Result trim_frozen(const dpc::LoopParams& params, Channel channel)
 {
-    Run run(params, {30, 8192});
+    Run run(params, channel);
     if (!run.cold_start())
         return {false, "no lock"};
     double ready_at = run.model().time();
@@ -757,7 +757,9 @@ int main(int argc, char** argv)
                                  [t, need, lower, upper, counts] { return search_pair(need(t), lower, upper, counts); }});
         }
     }
-    cases.push_back({"trim_frozen", [t, need] { return trim_frozen(need(t)); }});
+    cases.push_back({"trim_frozen", [t, need] { return trim_frozen(need(t), {30, 8192}); }});
+    cases.push_back({"trim_frozen_quarter", [t, need] { return trim_frozen(need(t), {30, 16384}); }});
+    cases.push_back({"trim_frozen_half", [t, need] { return trim_frozen(need(t), {30, 32768}); }});
     cases.push_back({"trim_without_reversal", [t, need] { return trim_without_reversal(need(t)); }});
     cases.push_back({"near_integer_1_1024", [t, need] { return near_integer(need(t)); }});
     cases.push_back({"pairing_long_dtc_step", [t, need] { return pairing(need(t), 1.4); }});

@@ -18,7 +18,8 @@ module dpc_lms #(
   output logic [11:0] gain,
   output logic        trim_done,
   output logic        trim_fail,
-  output logic        lms_done
+  output logic        lms_done,
+  output logic        trim_active
 );
 
   logic trim_enable;
@@ -28,6 +29,8 @@ module dpc_lms #(
   dpc_sync #(.WIDTH(3)) run_sync (
     .clk(fb), .rst(rst), .d({trim_run, lms_run, lms_fine}), .q({trim_enable, lms_enable, fine})
   );
+
+  assign trim_active = trim_enable;
 
   // decision of the previous edge, paired with the residue that set that edge's delay
   logic        early;

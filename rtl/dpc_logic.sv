@@ -97,13 +97,14 @@ module dpc_logic (
   logic [15:0] word;
   logic [11:0] gain;
   logic [15:0] residue;
+  logic        trim_active;
 
   dpc_sync swap_sync (.clk(fb), .rst(fb_rst), .d(swap), .q(swap_fb));
 
   assign word = swap_fb ? frac_offset : frac;
 
   dpc_modulator modulator (
-    .fb(fb), .rst(fb_rst), .int30(int30), .frac(word), .gain(gain),
+    .fb(fb), .rst(fb_rst), .int30(int30), .frac(word), .gain(gain), .dither(trim_active),
     .ratio_sel(ratio_sel), .dtc_code(dtc_code), .residue(residue)
   );
 
@@ -111,7 +112,7 @@ module dpc_logic (
     .fb(fb), .rst(fb_rst), .trim_run(trim_run), .lms_run(lms_run), .lms_fine(lms_fine),
     .bbpd_q(bbpd_q), .residue(residue),
     .trim(trim), .gain(gain),
-    .trim_done(trim_done), .trim_fail(trim_fail), .lms_done(lms_done)
+    .trim_done(trim_done), .trim_fail(trim_fail), .lms_done(lms_done), .trim_active(trim_active)
   );
 
   // reference loss acts from the fb side at once

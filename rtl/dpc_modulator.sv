@@ -6,6 +6,7 @@ module dpc_modulator (
   input  logic        int30,
   input  logic [15:0] frac,
   input  logic [11:0] gain,
+  input  logic        dither = 1'b0,
   output logic [1:0]  ratio_sel,
   output logic [6:0]  dtc_code,
   output logic [15:0] residue
@@ -30,6 +31,23 @@ module dpc_modulator (
   logic [6:0] code_next;
   assign code_next = (scaled[19:8] > 12'd127) ? 7'd127 : scaled[14:8];
 
+  // While the trim runs, a pseudo-random offset of 0 to 7 codes dithers the sampler. The DTC's
+  // residual nonlinearity skews the locked error, and without the dither the sign's mean would
+  // find the median of that error rather than its mean.
+  logic [15:0] lfsr;
+  logic [2:0]  offset;
+  logic [7:0]  code_dithered;
+
+  assign offset        = dither ? {lfsr[15], lfsr[10], lfsr[5]} : 3'd0;
+  assign code_dithered = {1'b0, code_next} + {5'd0, offset};
+
+  always_ff @(posedge fb or posedge rst) begin
+    if (rst)
+      lfsr <= 16'hace1;
+    else
+      lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+  end
+
   always_ff @(posedge fb or posedge rst) begin
     if (rst) begin
       residue       <= '0;
@@ -40,7 +58,7 @@ module dpc_modulator (
       residue       <= sum[15:0];
       carry         <= sum[16];
       requant_error <= (scaled[19:8] > 12'd127) ? 8'd0 : scaled[7:0];
-      dtc_code      <= code_next;
+      dtc_code      <= code_dithered > 8'd127 ? 7'd127 : code_dithered[6:0];
     end
   end
 
