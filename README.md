@@ -108,7 +108,7 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | `loop_tran` runs 12 reference cycles after the step, not 25 | 25 cycles would take close to an hour a corner (see the throughput note) |
 | a coarse LMS pass runs before the one-shot trim, then LMS again | with the DTC gain at its reset value the residue sawtooth leaves a mean phase offset far beyond the trim's reach, so the trim walks to its end and calibration fails at slow |
 | an exact tie of the band search's final pair keeps k + 1 | k + 1 locks below mid-window, where the oscillator gain is higher and the same frequency offset costs less vctrl |
-| while the sink trim runs, a pseudo-random offset of 0 to 7 codes is added to the DTC code | the DTC's residual nonlinearity skews the locked error on channels with a short residue pattern, so the sign's mean found the median, up to two trim steps from the null at slow and fast |
+| while the sink trim runs, a pseudo-random offset of 0 to 7 codes is added to the DTC code | the DTC's residual nonlinearity skews the locked error on channels with a short residue pattern, so the sign's mean found the median, up to 2.3 trim steps from the null at slow and fast |
 | the filter keeps its isolation switch | isolating it with the pump's drain switches alone leaked 7 to 46 nA at 125 C against 4 nA; the switch is judged at the lock point inside the charge bench |
 | the watchdog allows 10 fb cycles for the first toggle edge after park or restart, then 6 | a wake that starts just after a toggle edge could otherwise raise ref_lost on a healthy reference |
 

@@ -4,7 +4,7 @@ The trim judged each code on 128 sampler decisions and froze at the first code w
 
 Each code is now judged on 1024 decisions after 128 cycles of settling. At the reversal the trim compares how far the early count of each of the two bracketing codes lies from half, and keeps the nearer code, so the last change may step back by one code. A window takes 1152 fb periods (9.2 us), so a walk of four codes takes about 37 us.
 
-That alone still missed on channels with a short residue pattern. The sampler finds the median of the locked phase error, while a zero mean of the pump charge needs its mean. The DTC's residual nonlinearity spreads the locked error over several picoseconds in a pattern that repeats with the residue, and with a pattern of two to eight values the median sat up to two trim steps from the mean. At fast on N = 30.125, code 6 read 580 early decisions of 1024 at a mean error of -1.38 ps and code 5 read 366 at -0.14 ps, so the trim kept code 6 with -1.29 fC left.
+That alone still missed on channels with a short residue pattern. The sampler finds the median of the locked phase error, while a zero mean of the pump charge needs its mean. The DTC's residual nonlinearity spreads the locked error over several picoseconds in a pattern that repeats with the residue, and with a pattern of two to eight values the median sat up to 2.3 trim steps from the mean. At fast on N = 30.125, code 6 read 580 early decisions of 1024 at a mean error of -1.38 ps and code 5 read 366 at -0.14 ps, so the trim kept code 6 with -1.29 fC left.
 
 While the trim runs, the modulator now adds a pseudo-random offset of 0 to 7 DTC codes to each fb edge, taken from a 16-bit LFSR. The offset spreads the sampled error evenly over 18 to 33 ps, wider than the pattern, so the share of early decisions follows the mean error. The offset stops with the trim, and LMS runs without it.
 
