@@ -4,10 +4,10 @@
 xheader top park vdd vdd sg13_lv_pmos w=100u l=0.13u ng=25 as=19.6p ad=19.6p ps=113.8u pd=113.8u $ switch, about 0.1 V drop at 4.9 mA
 
 * cross-coupled pairs
-xpmos1 outp outn top top sg13_lv_pmos w=152u l=0.13u ng=38 as=30.08p ad=28.88p ps=175.04u pd=166.44u $ minimum length for the least capacitance, width for 5.9 mW at typ
-xpmos2 outn outp top top sg13_lv_pmos w=152u l=0.13u ng=38 as=30.08p ad=28.88p ps=175.04u pd=166.44u
-xnmos1 outp outn vss vss sg13_lv_nmos w=152u l=0.13u ng=38 as=30.08p ad=28.88p ps=175.04u pd=166.44u $ same width as the pmos to hold the common mode near 0.5 V
-xnmos2 outn outp vss vss sg13_lv_nmos w=152u l=0.13u ng=38 as=30.08p ad=28.88p ps=175.04u pd=166.44u
+xpmos1 outp outn top top sg13_lv_pmos w=160u l=0.15u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ 0.15 um for lower gds than minimum length
+xpmos2 outn outp top top sg13_lv_pmos w=160u l=0.15u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xnmos1 outp outn vss vss sg13_lv_nmos w=160u l=0.15u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u $ same width as the pmos to hold the common mode near 0.5 V
+xnmos2 outn outp vss vss sg13_lv_nmos w=160u l=0.15u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * varactor gate bias
 * the transition sits near vctrl = vgate + 0.6 V once the tank swing is included, so the gates
@@ -18,32 +18,32 @@ xbiascap vbias vss cap_cmim w=12u l=12u
 
 * varactors, wide-swing group
 * inversion mode with the n-well on vdd, so the C-V curve never folds back into accumulation
-xvarwidep vctrl gatewidep vctrl vdd sg13_lv_pmos w=6.1u l=0.5u ng=6 as=1.464p ad=1.159p ps=11.0133u pd=8.38u $ centred near 0.65 V and broad, sized with the narrow group so both outer bands meet the kvco rows
-xvarwiden vctrl gatewiden vctrl vdd sg13_lv_pmos w=6.1u l=0.5u ng=6 as=1.464p ad=1.159p ps=11.0133u pd=8.38u
-xcouplewidep outp gatewidep cap_cmim w=18.65u l=18.65u $ about 14 times the largest varactor capacitance, so the gate sees most of the swing
-xcouplewiden outn gatewiden cap_cmim w=18.65u l=18.65u
+xvarwidep vctrl gatewidep vctrl vdd sg13_lv_pmos w=6u l=0.5u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u $ centred near 0.65 V, broad
+xvarwiden vctrl gatewiden vctrl vdd sg13_lv_pmos w=6u l=0.5u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u
+xcouplewidep outp gatewidep cap_cmim w=18.5u l=18.5u $ about 14 times the largest varactor capacitance, so the gate sees most of the swing
+xcouplewiden outn gatewiden cap_cmim w=18.5u l=18.5u
 xfeedwidep gatewidep vbias vss rppd w=0.5u l=20u $ 10 kOhm, far above the tank impedance
 xfeedwiden gatewiden vbias vss rppd w=0.5u l=20u
 
 * varactors, narrow-swing group
 * a small coupling capacitor keeps the swing low and pulls this group's transition under mid-window,
 * which flattens the sum of both groups
-xvarnarrowp vctrl gatenarrowp vctrl vdd sg13_lv_pmos w=4.07u l=0.5u ng=4 as=1.0786p ad=0.7733p ps=8.225u pd=5.59u $ centred near 0.5 V
-xvarnarrown vctrl gatenarrown vctrl vdd sg13_lv_pmos w=4.07u l=0.5u ng=4 as=1.0786p ad=0.7733p ps=8.225u pd=5.59u
-xcouplenarrowp outp gatenarrowp cap_cmim w=3.83u l=3.83u
-xcouplenarrown outn gatenarrown cap_cmim w=3.83u l=3.83u
+xvarnarrowp vctrl gatenarrowp vctrl vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ centred near 0.5 V
+xvarnarrown vctrl gatenarrown vctrl vdd sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xcouplenarrowp outp gatenarrowp cap_cmim w=3.8u l=3.8u
+xcouplenarrown outn gatenarrown cap_cmim w=3.8u l=3.8u
 xfeednarrowp gatenarrowp vbias vss rppd w=0.5u l=20u
 xfeednarrown gatenarrown vbias vss rppd w=0.5u l=20u
 
 * fixed tank capacitance
-xfixed outp outn cap_cmim w=12u l=12u $ holds band 63 under 7.32 GHz at the slow-and-cold crossing
+xfixed outp outn cap_cmim w=10.4u l=10.4u $ sets the top band near 8.0 GHz at typ
 
 * switched bank
 * an off switch has its nodes pulled to vdd through the resistors, so the tank swing cannot turn it on
 * band bit 0
 xcap0p outp bank0p cap_cmim w=2.63u l=2.63u $ 11 fF unit, about 17 MHz a step at typ
 xcap0n outn bank0n cap_cmim w=2.63u l=2.63u
-xswitch0 bank0p band0 bank0n vss sg13_lv_nmos w=7.5u l=0.13u ng=3 as=1.8p ad=1.8p ps=11.44u pd=11.44u $ switch q about 37 at 7.5 GHz, as wide as the top band's margin at the fast-and-hot crossing allows
+xswitch0 bank0p band0 bank0n vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ switch q about 25 at 7.5 GHz, kept because this bit carries a sixty-third of the bank loss
 xpull0p bank0p bandb0 vss rppd w=0.5u l=40u $ 20 kOhm, holds an off switch at vdd
 xpull0n bank0n bandb0 vss rppd w=0.5u l=40u
 xinv0n bandb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, static
@@ -52,7 +52,7 @@ xinv0p bandb0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 1
 xcap1p outp bank1p cap_cmim w=3.73u l=3.73u
 xcap1n outn bank1n cap_cmim w=3.73u l=3.73u
-xswitch1 bank1p band1 bank1n vss sg13_lv_nmos w=15u l=0.13u ng=6 as=3.6p ad=2.85p ps=22.88u pd=17.28u $ binary weight
+xswitch1 bank1p band1 bank1n vss sg13_lv_nmos w=12.5u l=0.13u ng=5 as=2.75p ad=2.75p ps=17.2u pd=17.2u $ a quarter over binary weight for q about 31, as wide as the top band allows at the fast-and-hot crossing
 xpull1p bank1p bandb1 vss rppd w=0.5u l=40u
 xpull1n bank1n bandb1 vss rppd w=0.5u l=40u
 xinv1n bandb1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -61,7 +61,7 @@ xinv1p bandb1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 2
 xcap2p outp bank2p cap_cmim w=5.26u l=5.26u
 xcap2n outn bank2n cap_cmim w=5.26u l=5.26u
-xswitch2 bank2p band2 bank2n vss sg13_lv_nmos w=30u l=0.13u ng=12 as=6.45p ad=5.7p ps=40.16u pd=34.56u $ binary weight
+xswitch2 bank2p band2 bank2n vss sg13_lv_nmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u $ binary weight
 xpull2p bank2p bandb2 vss rppd w=0.5u l=40u
 xpull2n bank2n bandb2 vss rppd w=0.5u l=40u
 xinv2n bandb2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -70,7 +70,7 @@ xinv2p bandb2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 3
 xcap3p outp bank3p cap_cmim w=7.46u l=7.46u
 xcap3n outn bank3n cap_cmim w=7.46u l=7.46u
-xswitch3 bank3p band3 bank3n vss sg13_lv_nmos w=60u l=0.13u ng=24 as=12.15p ad=11.4p ps=74.72u pd=69.12u $ binary weight
+xswitch3 bank3p band3 bank3n vss sg13_lv_nmos w=50u l=0.13u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u $ binary weight
 xpull3p bank3p bandb3 vss rppd w=0.5u l=40u
 xpull3n bank3n bandb3 vss rppd w=0.5u l=40u
 xinv3n bandb3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -79,7 +79,7 @@ xinv3p bandb3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 4
 xcap4p outp bank4p cap_cmim w=10.55u l=10.55u
 xcap4n outn bank4n cap_cmim w=10.55u l=10.55u
-xswitch4 bank4p band4 bank4n vss sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u $ binary weight
+xswitch4 bank4p band4 bank4n vss sg13_lv_nmos w=100u l=0.13u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u $ binary weight
 xpull4p bank4p bandb4 vss rppd w=0.5u l=40u
 xpull4n bank4n bandb4 vss rppd w=0.5u l=40u
 xinv4n bandb4 band4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -88,7 +88,7 @@ xinv4p bandb4 band4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 5
 xcap5p outp bank5p cap_cmim w=14.89u l=14.89u
 xcap5n outn bank5n cap_cmim w=14.89u l=14.89u
-xswitch5 bank5p band5 bank5n vss sg13_lv_nmos w=240u l=0.13u ng=96 as=46.35p ad=45.6p ps=282.08u pd=276.48u $ binary weight
+xswitch5 bank5p band5 bank5n vss sg13_lv_nmos w=200u l=0.13u ng=80 as=38.75p ad=38p ps=236u pd=230.4u $ binary weight
 xpull5p bank5p bandb5 vss rppd w=0.5u l=40u
 xpull5n bank5n bandb5 vss rppd w=0.5u l=40u
 xinv5n bandb5 band5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
