@@ -43,7 +43,7 @@ xfixed outp outn cap_cmim w=10.4u l=10.4u $ sets the top band near 8.0 GHz at ty
 * band bit 0
 xcap0p outp bank0p cap_cmim w=2.63u l=2.63u $ 11 fF unit, about 17 MHz a step at typ
 xcap0n outn bank0n cap_cmim w=2.63u l=2.63u
-xswitch0 bank0p band0 bank0n vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ switch q about 25 at 7.5 GHz
+xswitch0 bank0p band0 bank0n vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ switch q about 25 at 7.5 GHz, kept because this bit carries a sixty-third of the bank loss
 xpull0p bank0p bandb0 vss rppd w=0.5u l=40u $ 20 kOhm, holds an off switch at vdd
 xpull0n bank0n bandb0 vss rppd w=0.5u l=40u
 xinv0n bandb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, static
@@ -52,7 +52,7 @@ xinv0p bandb0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 1
 xcap1p outp bank1p cap_cmim w=3.73u l=3.73u
 xcap1n outn bank1n cap_cmim w=3.73u l=3.73u
-xswitch1 bank1p band1 bank1n vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ binary weight
+xswitch1 bank1p band1 bank1n vss sg13_lv_nmos w=12.5u l=0.13u ng=5 as=2.75p ad=2.75p ps=17.2u pd=17.2u $ a quarter over binary weight for q about 31, as wide as the top band allows at the fast-and-hot crossing
 xpull1p bank1p bandb1 vss rppd w=0.5u l=40u
 xpull1n bank1n bandb1 vss rppd w=0.5u l=40u
 xinv1n bandb1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -61,7 +61,7 @@ xinv1p bandb1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 2
 xcap2p outp bank2p cap_cmim w=5.26u l=5.26u
 xcap2n outn bank2n cap_cmim w=5.26u l=5.26u
-xswitch2 bank2p band2 bank2n vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u $ binary weight
+xswitch2 bank2p band2 bank2n vss sg13_lv_nmos w=25u l=0.13u ng=10 as=5.5p ad=4.75p ps=34.4u pd=28.8u $ binary weight
 xpull2p bank2p bandb2 vss rppd w=0.5u l=40u
 xpull2n bank2n bandb2 vss rppd w=0.5u l=40u
 xinv2n bandb2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -70,7 +70,7 @@ xinv2p bandb2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 3
 xcap3p outp bank3p cap_cmim w=7.46u l=7.46u
 xcap3n outn bank3n cap_cmim w=7.46u l=7.46u
-xswitch3 bank3p band3 bank3n vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u $ binary weight
+xswitch3 bank3p band3 bank3n vss sg13_lv_nmos w=50u l=0.13u ng=20 as=10.25p ad=9.5p ps=63.2u pd=57.6u $ binary weight
 xpull3p bank3p bandb3 vss rppd w=0.5u l=40u
 xpull3n bank3n bandb3 vss rppd w=0.5u l=40u
 xinv3n bandb3 band3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -79,7 +79,7 @@ xinv3p bandb3 band3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 4
 xcap4p outp bank4p cap_cmim w=10.55u l=10.55u
 xcap4n outn bank4n cap_cmim w=10.55u l=10.55u
-xswitch4 bank4p band4 bank4n vss sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u $ binary weight
+xswitch4 bank4p band4 bank4n vss sg13_lv_nmos w=100u l=0.13u ng=40 as=19.75p ad=19p ps=120.8u pd=115.2u $ binary weight
 xpull4p bank4p bandb4 vss rppd w=0.5u l=40u
 xpull4n bank4n bandb4 vss rppd w=0.5u l=40u
 xinv4n bandb4 band4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -88,7 +88,7 @@ xinv4p bandb4 band4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * band bit 5
 xcap5p outp bank5p cap_cmim w=14.89u l=14.89u
 xcap5n outn bank5n cap_cmim w=14.89u l=14.89u
-xswitch5 bank5p band5 bank5n vss sg13_lv_nmos w=160u l=0.13u ng=64 as=31.15p ad=30.4p ps=189.92u pd=184.32u $ binary weight
+xswitch5 bank5p band5 bank5n vss sg13_lv_nmos w=200u l=0.13u ng=80 as=38.75p ad=38p ps=236u pd=230.4u $ binary weight
 xpull5p bank5p bandb5 vss rppd w=0.5u l=40u
 xpull5n bank5n bandb5 vss rppd w=0.5u l=40u
 xinv5n bandb5 band5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
