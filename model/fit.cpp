@@ -366,6 +366,89 @@ Preset preset_vctrl(std::vector<std::pair<double, double>> points, double target
                    number_text(points.front().first) + " and " + number_text(points.back().first) + " V");
 }
 
+namespace {
+
+// natural cubic spline through (x, y) at a point inside the table
+double spline(const std::vector<double>& x, const std::vector<double>& y, double at)
+{
+    std::size_t n = x.size();
+    std::vector<double> m(n, 0.0), c(n, 0.0), d(n, 0.0);
+    for (std::size_t i = 1; i + 1 < n; ++i) {
+        double h0 = x[i] - x[i - 1], h1 = x[i + 1] - x[i];
+        double a = h0 / 6, b = (h0 + h1) / 3, e = h1 / 6;
+        double rhs = (y[i + 1] - y[i]) / h1 - (y[i] - y[i - 1]) / h0;
+        double denominator = b - a * c[i - 1];
+        c[i] = e / denominator;
+        d[i] = (rhs - a * d[i - 1]) / denominator;
+    }
+    for (std::size_t i = n - 2; i >= 1; --i)
+        m[i] = d[i] - c[i] * m[i + 1];
+
+    std::size_t above = std::upper_bound(x.begin(), x.end(), at) - x.begin();
+    std::size_t i = std::clamp<std::size_t>(above, 1, n - 1) - 1;
+    double h = x[i + 1] - x[i];
+    double a = (x[i + 1] - at) / h, b = (at - x[i]) / h;
+    return a * y[i] + b * y[i + 1] + ((a * a * a - a) * m[i] + (b * b * b - b) * m[i + 1]) * h * h / 6;
+}
+
+}
+
+BandGain band_gain(const std::map<std::string, std::vector<double>>& params, const std::string& path, int band,
+                   std::vector<std::pair<double, double>> points)
+{
+    auto vctrl_entry = params.find("fout_vctrl_v");
+    auto rows_entry = params.find("fout_mhz");
+    if (vctrl_entry == params.end() || rows_entry == params.end())
+        throw FitError(path + ": no band table");
+    const std::vector<double>& vctrl = vctrl_entry->second;
+    const std::vector<double>& rows = rows_entry->second;
+    if (vctrl.size() < 2)
+        throw FitError(path + ": the band table needs at least two control voltages");
+    for (std::size_t j = 1; j < vctrl.size(); ++j)
+        if (!(vctrl[j] > vctrl[j - 1]))
+            throw FitError(path + ": the band table's control voltages do not rise");
+    std::size_t width = vctrl.size() + 1;
+    if (rows.size() % width != 0)
+        throw FitError(path + ": a band row does not have " + std::to_string(vctrl.size()) + " frequencies");
+
+    // the loop model reads each band through a natural cubic spline, so the gain is taken the same way
+    std::vector<double> hz;
+    for (std::size_t row = 0; row < rows.size(); row += width)
+        if (rows[row] == band) {
+            if (!hz.empty())
+                throw FitError(path + ": band " + std::to_string(band) + " is listed twice");
+            for (std::size_t j = 1; j < width; ++j) {
+                if (!(rows[row + j] > 0.0))
+                    throw FitError(path + ": band " + std::to_string(band) + " has no frequency");
+                hz.push_back(2e6 * rows[row + j]);
+            }
+        }
+    if (hz.empty())
+        throw FitError(path + ": band " + std::to_string(band) + " is not in the table");
+
+    if (points.size() != 2)
+        throw FitError("the band gain needs the oscillator at exactly two control voltages");
+    std::sort(points.begin(), points.end());
+    double span = points[1].first - points[0].first;
+    if (!(span > 0.0))
+        throw FitError("two oscillator points at " + number_text(points[0].first) + " V");
+    for (const auto& [at, measured] : points) {
+        if (at < vctrl.front() - 1e-9 || at > vctrl.back() + 1e-9)
+            throw FitError(number_text(at) + " V is outside the band table");
+        if (!(measured > 0.0))
+            throw FitError("no oscillator frequency at " + number_text(at) + " V");
+    }
+
+    BandGain gain;
+    gain.measured_hz_per_v = (points[1].second - points[0].second) / span;
+    gain.table_hz_per_v = (spline(vctrl, hz, points[1].first) - spline(vctrl, hz, points[0].first)) / span;
+    if (gain.measured_hz_per_v == 0.0)
+        throw FitError("the oscillator does not tune between " + number_text(points[0].first) + " and " +
+                       number_text(points[1].first) + " V");
+    gain.ratio = gain.table_hz_per_v / gain.measured_hz_per_v;
+    return gain;
+}
+
 // dividers and DTC
 
 Chain fit_chain(const Table& wave, double vdd, double restart)
@@ -886,6 +969,7 @@ const char* usage =
     "  dpc_fit dtc-gain PARAMS --ratio N [--f-ref-mhz F]\n"
     "  dpc_fit dtc-gain --range-ps R --ratio N --f-ref-mhz F\n"
     "  dpc_fit preset --target-hz F --point VCTRL:HZ --point VCTRL:HZ [--point ...]\n"
+    "  dpc_fit band-gain PARAMS --band B --point VCTRL:HZ --point VCTRL:HZ\n"
     "LIST files hold one run a line: band, vctrl and file for bands; vctrl, trim code and file\n"
     "for pump. Times are in seconds.\n";
 
@@ -1347,10 +1431,9 @@ void trim_run(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "trim_gain_fc_per_ps", result.gain_fc_per_ps, "%.4f");
 }
 
-// control voltage where the oscillator meets the target, between measured points
-void preset(const std::vector<std::string>& args, std::ostream& out)
+// "--point VCTRL:HZ" options
+std::vector<std::pair<double, double>> point_options(const Options& options)
 {
-    Options options = parse(args, 1, {"--target-hz", "--point"});
     std::vector<std::pair<double, double>> points;
     for (const std::string& text : options.all("--point")) {
         std::size_t colon = text.find(':');
@@ -1360,9 +1443,28 @@ void preset(const std::vector<std::string>& args, std::ostream& out)
             throw UsageError("--point takes VCTRL:HZ, not '" + text + "'");
         points.emplace_back(vctrl, hz);
     }
-    Preset result = preset_vctrl(points, options.number("--target-hz"));
+    return points;
+}
+
+// control voltage where the oscillator meets the target, between measured points
+void preset(const std::vector<std::string>& args, std::ostream& out)
+{
+    Options options = parse(args, 1, {"--target-hz", "--point"});
+    Preset result = preset_vctrl(point_options(options), options.number("--target-hz"));
     figure(out, "preset_vctrl_v", result.vctrl, "%.5f");
     figure(out, "kvco_hz_per_v", result.slope_hz_per_v, "%.6e");
+}
+
+// band table's gain against two runs of the oscillator with its real loads
+void band_gain_ratio(const std::vector<std::string>& args, std::ostream& out)
+{
+    const std::string& path = input(args);
+    Options options = parse(args, 2, {"--band", "--point"});
+    BandGain result =
+        band_gain(read_params(path), path, static_cast<int>(options.integer("--band")), point_options(options));
+    figure(out, "band_gain_table_mhz_per_v", result.table_hz_per_v / 1e6, "%.2f");
+    figure(out, "band_gain_chain_mhz_per_v", result.measured_hz_per_v / 1e6, "%.2f");
+    figure(out, "band_gain_ratio", result.ratio, "%.4f");
 }
 
 // modulator gain in sixteenths of a code for one output period of residue, from the whole table
@@ -1403,7 +1505,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands = {
         {"window", window}, {"bands", bands}, {"chain", chain}, {"start", start}, {"dtc", dtc}, {"pump", pump},
         {"filter", filter}, {"pump-step", pump_step}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
-        {"trim-run", trim_run}, {"dtc-gain", dtc_gain}, {"preset", preset}};
+        {"trim-run", trim_run}, {"dtc-gain", dtc_gain}, {"preset", preset}, {"band-gain", band_gain_ratio}};
     try {
         if (args.empty())
             throw UsageError("missing subcommand");

@@ -140,6 +140,16 @@ struct Preset {
 };
 Preset preset_vctrl(std::vector<std::pair<double, double>> points, double target_hz);
 
+// a band's gain in a parameter file's table, read as the loop model reads it, against the gain of
+// two runs of the oscillator (vctrl, Hz)
+struct BandGain {
+    double table_hz_per_v;
+    double measured_hz_per_v;
+    double ratio;
+};
+BandGain band_gain(const std::map<std::string, std::vector<double>>& params, const std::string& path, int band,
+                   std::vector<std::pair<double, double>> points);
+
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 
 }

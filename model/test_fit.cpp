@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -182,6 +183,62 @@ void test_bands()
     for (const BandPoint& point : points)
         uneven.push_back({point.band, point.vctrl, lc_frequency(point.band, point.vctrl, 0.02)});
     throws([&] { fit_bands(uneven, 0.6); }, "reference bands that tune too differently");
+}
+
+void test_band_gain()
+{
+    // a straight band, -100 MHz/V at the oscillator
+    std::map<std::string, std::vector<double>> straight = {{"fout_vctrl_v", {0.3, 0.45, 0.6, 0.75, 0.9}}};
+    for (int band : {31, 32, 33})
+        for (double vctrl : {0.3, 0.45, 0.6, 0.75, 0.9}) {
+            if (vctrl == 0.3)
+                straight["fout_mhz"].push_back(band);
+            straight["fout_mhz"].push_back(3750 - 5 * (band - 32) - 50 * (vctrl - 0.6));
+        }
+    auto run_pair = [&](double first, double second, double gain) {
+        auto at = [&](double vctrl) { return std::make_pair(vctrl, 7.5e9 + gain * (vctrl - 0.6)); };
+        return band_gain(straight, "straight", 32, {at(first), at(second)});
+    };
+    BandGain same = run_pair(0.5, 0.6, -100e6);
+    near(same.ratio, 1.0, 1e-9, "table and oscillator with the same gain");
+    near(same.table_hz_per_v, -100e6, 1, "table gain at the oscillator");
+    near(run_pair(0.5, 0.6, -200e6).ratio, 0.5, 1e-9, "an oscillator twice as steep as the table");
+    near(run_pair(0.6, 0.5, -200e6).ratio, 0.5, 1e-9, "the same points in the other order");
+    near(run_pair(0.5, 0.6, 100e6).ratio, -1.0, 1e-9, "an oscillator that tunes the other way");
+
+    // three points curved as a natural spline reads them, -57.407 MHz/V between 0.5 and 0.6 V
+    // against -66.667 for straight lines between the points
+    std::string command_out;
+    std::string table = cases + "/band_table.params";
+    check(command({"band-gain", table, "--band", "32", "--point", "0.6:7.5e9", "--point", "0.5:7.505e9"},
+                  &command_out) == 0,
+          "band gain command");
+    near(figure_of(command_out, "band_gain_table_mhz_per_v"), -57.41, 0.005, "spline gain of a curved band");
+    near(figure_of(command_out, "band_gain_chain_mhz_per_v"), -50.0, 0.005, "oscillator gain from two points");
+    near(figure_of(command_out, "band_gain_ratio"), 1.1481, 1e-4, "curved band against the oscillator");
+
+    std::vector<std::string> points = {"--point", "0.5:7.505e9", "--point", "0.6:7.5e9"};
+    auto with = [&](std::vector<std::string> args) {
+        args.insert(args.end(), points.begin(), points.end());
+        return command(args);
+    };
+    check(with({"band-gain", cases + "/band_table_garbled.params", "--band", "32"}) == 1, "a garbled band table");
+    check(with({"band-gain", cases + "/band_table_short_row.params", "--band", "32"}) == 1, "a short band row");
+    check(with({"band-gain", cases + "/typ.params", "--band", "32"}) == 1, "a parameter file without bands");
+    check(with({"band-gain", table, "--band", "40"}) == 1, "a band not in the table");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5:7.505e9"}) == 1, "a single point");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5:7.505e9", "--point", "0.5:7.5e9"}) == 1,
+          "two points at one voltage");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5:7.5e9", "--point", "0.6:7.5e9"}) == 1,
+          "an oscillator that does not tune");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.2:7.51e9", "--point", "0.6:7.5e9"}) == 1,
+          "a point outside the table");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5:nan", "--point", "0.6:7.5e9"}) == 2,
+          "a point with no frequency");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5:-7.5e9", "--point", "0.6:7.5e9"}) == 1,
+          "a negative frequency");
+    check(command({"band-gain", table, "--band", "32", "--point", "0.5;7.505e9", "--point", "0.6:7.5e9"}) == 2,
+          "a garbled point");
 }
 
 void test_chain()
@@ -600,6 +657,7 @@ int main(int argc, char** argv)
     test_tables();
     test_frequency();
     test_bands();
+    test_band_gain();
     test_chain();
     test_start();
     test_dtc();
