@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# every band at the control window ends and mid-window: the deck benches/vco_bands.sp run on
-# sixteen bands at a time, the four parts side by side, then the band table's figures
+# every band at both ends of the control window: the deck benches/vco_bands.sp run on sixteen
+# bands at a time, the four parts side by side, then the band table's figures
 set -euo pipefail
 
 root=$(pwd)

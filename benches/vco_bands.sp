@@ -1,4 +1,4 @@
-vco_bands testbench, every band at the control window ends and mid-window
+vco_bands testbench, every band at both ends of the control window
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -48,13 +48,8 @@ let supply = @vsup[dc]
 let window_high = supply - 0.3
 echo "window 0.3 $&window_high" > $table
 
-* 0.9 V is kept for the loop model, and the window end is added where the supply is not 1.2 V
-let offset = (window_high - 0.9) * (window_high - 0.9)
-if offset gt 1e-6
-  set vlist = ( 0.3 0.6 0.9 $&window_high )
-else
-  set vlist = ( 0.3 0.6 0.9 )
-end
+* the band figures read the window ends alone
+set vlist = ( 0.3 $&window_high )
 
 let band = $first_band
 while band lt $last_band
