@@ -217,6 +217,15 @@ void test_band_gain()
     near(figure_of(command_out, "band_gain_chain_mhz_per_v"), -50.0, 0.005, "oscillator gain from two points");
     near(figure_of(command_out, "band_gain_ratio"), 1.1481, 1e-4, "curved band against the oscillator");
 
+    // the slow corner's band 32 against its chain runs at 0.47 and 0.57 V
+    for (auto [name, ratio] : {std::make_pair("forced", 0.6606), std::make_pair("settled", 1.0073)}) {
+        check(command({"band-gain", cases + "/band_table_" + name + ".params", "--band", "32", "--point",
+                       "0.57:7.44577946e9", "--point", "0.47:7.4560305e9"},
+                      &command_out) == 0,
+              std::string("band gain of the ") + name + " table");
+        near(figure_of(command_out, "band_gain_ratio"), ratio, 1e-4, std::string("ratio of the ") + name + " table");
+    }
+
     std::vector<std::string> points = {"--point", "0.5:7.505e9", "--point", "0.6:7.5e9"};
     auto with = [&](std::vector<std::string> args) {
         args.insert(args.end(), points.begin(), points.end());
