@@ -74,7 +74,7 @@ band_alters() {
 # control voltage. $1 deck, then "band:vctrl" pairs. Appends "band vctrl file" to bands.txt.
 # Each run starts from the operating point with park low and a strong kick, as the whole deck
 # does. A tank forced by .ic charges the varactors' coupling capacitors away from their bias, and
-# the gates then take about 5.6 ns to recover, which cut the fitted gain by up to a third. The
+# the gates then take about 5.6 ns to recover, which cut the fitted gain by up to 37 %. The
 # fit reads from 1.2 ns, once the tank is within about 1 % of its full swing in band 63 at slow.
 band_deck() {
   local deck=$1 pair band vc name
