@@ -1,4 +1,4 @@
-cp_charge bench: net pump charge per reference cycle at zero phase error, through the transistor PFD
+cp_charge bench: pump charge per reference cycle at zero and at large phase errors, through the transistor PFD
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -14,21 +14,28 @@ cp_charge bench: net pump charge per reference cycle at zero phase error, throug
 vdd vdd 0 {vdd}
 
 * ref and fb edges from kit buffers
-* fb has its own source so that the gain probe can move it. Both sources are identical otherwise.
+* fb has its own source so that the error probes can move it. Both sources are identical otherwise.
 vrefsrc refsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
 vfbsrc fbsrc 0 pulse(0 {vdd} 1n 60p 60p 3.94n 8n)
 xrefbuf ref refsrc vdd 0 sg13g2_buf_4
 xfbbuf fb fbsrc vdd 0 sg13g2_buf_4
 
-* pfd, pump at code 14, amplifier, bias and filter as connected in the loop
+* pfd, pump, amplifier, bias and filter as connected in the loop
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xbias vdd 0 0 nbias pbias cp_bias
-xcp vdd 0 up upb dn dnb cpout idle nbias pbias 0 vdd vdd vdd 0 trim0 trim1 trim2 trim3 0 cp
+xcp vdd 0 up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 0 cp
 xamp vdd 0 cpout idle idle cp_amp
 xfilter vdd 0 cpout vctrl 0 filter
 
 * control voltage held at the lock point
 vhold vctrl 0 dc 0.6
+
+* pump code 14
+vicp0 icp0 0 dc 0
+vicp1 icp1 0 dc {vdd}
+vicp2 icp2 0 dc {vdd}
+vicp3 icp3 0 dc {vdd}
+vicp4 icp4 0 dc 0
 
 vtrim0 trim0 0 dc 0
 vtrim1 trim1 0 dc 0
@@ -79,16 +86,47 @@ foreach vo 0.3 0.45 $vmid $vupper $vhi
   echo "charge_ratio = $&ratio"
 end
 
-* gain from fb 1 ps late and 1 ps early at mid-window, trim code 8
-alter vhold dc = $vmid
-alter @vfbsrc[pulse] = [ 0 $vsup 1.001n 60p 60p 3.94n 8n ]
-tran 5p 36.5n 0 10p
-meas tran q integ i(vhold) $window > /dev/null
-set qlate = "$&q"
-alter @vfbsrc[pulse] = [ 0 $vsup 0.999n 60p 60p 3.94n 8n ]
-tran 5p 36.5n 0 10p
-meas tran q integ i(vhold) $window > /dev/null
-let gain = (q - $qlate)*1e15/3/2
-echo "gain_fc_per_ps = $&gain"
+* charge against phase error at trim code 8 and pump code 28, the highest of the pump table,
+* over the lock span, where the isolation switch is weakest
+let tmp = $vsup/2 - 0.12
+set vspanlow = "$&tmp"
+let tmp = $vsup/2 + 0.06
+set vspanhigh = "$&tmp"
+let tmp = $vsup/2 + 0.12
+set vspantop = "$&tmp"
+alter vicp1 dc = 0
+alter vicp4 dc = $vsup
+foreach vo $vspanlow $vmid $vspanhigh $vspantop
+  alter vhold dc = $vo
+  foreach error 1 30 100
+    let tmp = 1n + $error * 1p
+    set delay = "$&tmp"
+    alter @vfbsrc[pulse] = [ 0 $vsup $delay 60p 60p 3.94n 8n ]
+    tran 5p 36.5n 0 10p
+    meas tran q integ i(vhold) $window > /dev/null
+    let tmp = q*1e15/3
+    set qlate$error = "$&tmp"
+    let tmp = 1n - $error * 1p
+    set delay = "$&tmp"
+    alter @vfbsrc[pulse] = [ 0 $vsup $delay 60p 60p 3.94n 8n ]
+    tran 5p 36.5n 0 10p
+    meas tran q integ i(vhold) $window > /dev/null
+    let tmp = q*1e15/3
+    set qearly$error = "$&tmp"
+  end
+
+  * the charge at zero error is taken out, so that the ratios show compression alone
+  let offset = ($qearly1 + $qlate1)/2
+  let slope = ($qearly1 - $qlate1)/2
+  let late30 = (offset - $qlate30)/(30*slope)
+  let early30 = ($qearly30 - offset)/(30*slope)
+  let late100 = (offset - $qlate100)/(100*slope)
+  let early100 = ($qearly100 - offset)/(100*slope)
+  echo "slope_fc_per_ps = $&slope"
+  echo "charge_ratio_30ps_late = $&late30"
+  echo "charge_ratio_30ps_early = $&early30"
+  echo "charge_ratio_100ps_late = $&late100"
+  echo "charge_ratio_100ps_early = $&early100"
+end
 .endc
 .end
