@@ -104,6 +104,31 @@ echo "dr8_error_ps = $&dr8_error_ps"
 echo "dr8_next_delay_ps = $&dr8_next_delay_ps"
 echo "fall127_ps = $&fall127_ps"
 echo "power_uw = $&power_uw"
+
+* supply sensitivity at codes 0 and 127, from runs with the supply 10 mV above and below
+* each run makes a new plot, so the delays are carried as variables
+let tmp = rail + 0.01
+set supply = "$&tmp"
+let tmp = (rail + 0.01)/2
+set threshold = "$&tmp"
+alter vsupply dc = $supply
+tran 10p 92n
+meas tran uprise1 trig v(in) val=$threshold rise=2 targ v(out) val=$threshold rise=2 > /dev/null
+meas tran uprise11 trig v(in) val=$threshold rise=12 targ v(out) val=$threshold rise=12 > /dev/null
+set up0 = "$&uprise1"
+set up127 = "$&uprise11"
+let tmp = rail - 0.01
+set supply = "$&tmp"
+let tmp = (rail - 0.01)/2
+set threshold = "$&tmp"
+alter vsupply dc = $supply
+tran 10p 92n
+meas tran downrise1 trig v(in) val=$threshold rise=2 targ v(out) val=$threshold rise=2 > /dev/null
+meas tran downrise11 trig v(in) val=$threshold rise=12 targ v(out) val=$threshold rise=12 > /dev/null
+let supply_code0_ps_per_mv = ($up0 - downrise1) * 1e12 / 20
+let supply_code127_ps_per_mv = ($up127 - downrise11) * 1e12 / 20
+echo "supply_code0_ps_per_mv = $&supply_code0_ps_per_mv"
+echo "supply_code127_ps_per_mv = $&supply_code127_ps_per_mv"
 .endc
 
 .end
