@@ -4,6 +4,7 @@ refdiv4 bench: reference from a kit inverter driver, reset pulses, tog into a lo
 .include ../circuits/refdiv4.sp
 
 .param period=8n edge=40p
+.csparam refperiod={period}
 
 * driver equal to a small standard-cell buffer
 .subckt driver in out vdd vss
@@ -30,14 +31,18 @@ xmload2 togload tog vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u
 
 .options method=trap
 .control
-tran 1p 140n 0 20p
+tran 1p 170n 0 20p
 let half = 0.5*v(vdd)[0]
 
-* period from two rising edges after reset
+* toggle half periods after the first reset, in reference periods
+meas tran release1 when v(rst)=$&half fall=1 > /dev/null
 meas tran firstrise when v(tog)=$&half rise=1 td=10n > /dev/null
+meas tran firstfall when v(tog)=$&half fall=1 td=10n > /dev/null
 meas tran secondrise when v(tog)=$&half rise=2 td=10n > /dev/null
-let togperiod = (secondrise - firstrise)*1e9
-echo "tog_period_ns = $&togperiod"
+let highrefs = (firstfall - firstrise)/refperiod
+let lowrefs = (secondrise - firstfall)/refperiod
+echo "tog_half_period_refs = $&highrefs"
+echo "tog_half_period_refs = $&lowrefs"
 
 * delay from the reference edge just before
 let window = firstrise - 8n
@@ -45,11 +50,19 @@ meas tran refedge when v(ref)=$&half rise=1 td=$&window > /dev/null
 let togdelay = (firstrise - refedge)*1e12
 echo "tog_delay_ps = $&togdelay"
 
-* tog low at the end of both resets
+* tog low during both resets, and its first rise after each release on the fourth reference edge
 meas tran before find v(tog) at=9.5n > /dev/null
 meas tran tighigh find v(tog) at=119n > /dev/null
 meas tran cleared find v(tog) at=122n > /dev/null
-let resetok = (before lt half) & (tighigh gt half) & (cleared lt half)
+meas tran fourth1 when v(ref)=$&half rise=4 td=$&release1 > /dev/null
+meas tran fifth1 when v(ref)=$&half rise=5 td=$&release1 > /dev/null
+meas tran release2 when v(rst)=$&half fall=2 > /dev/null
+meas tran restartrise when v(tog)=$&half rise=1 td=$&release2 > /dev/null
+meas tran fourth2 when v(ref)=$&half rise=4 td=$&release2 > /dev/null
+meas tran fifth2 when v(ref)=$&half rise=5 td=$&release2 > /dev/null
+let restart1 = (firstrise gt fourth1) & (firstrise lt fifth1)
+let restart2 = (restartrise gt fourth2) & (restartrise lt fifth2)
+let resetok = (before lt half) & (tighigh gt half) & (cleared lt half) & restart1 & restart2
 echo "reset_ok = $&resetok"
 .endc
 .end
