@@ -81,6 +81,22 @@ The PFD's reset loop, its state inverters and the pump's switch drive were chang
 
 With the transmission-gate switches the charge ratio at ss_cold was 1.30 at vdd - 0.3 V (see the failure note on the swing of the pump's zero-phase charge).
 
+## Isolation switch with the wider NMOS path
+
+The NMOS path of the filter's isolation switch was then widened to 384 um on the pump side and 128 um on the vctrl side, and the cp_charge bench gained probes of 1, 30 and 100 ps of either sign at pump code 28, at mid-window, 0.12 V below it and 0.06 and 0.12 V above it. The cp_charge and filter_leak benches were rerun on that design at the three corners and at both crossings through `signoff sim`, the crossings with a configuration that adds them to the project's own (21 and 22 December, schematic). Each figure is the worst over the control voltages that the bench samples.
+
+| Figure (bench) | Limit | typ | slow | fast | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| charge_ratio, largest (cp_charge) | at most 1 | 0.41 | 0.54 | 0.54 | 0.37 | 0.49 |
+| slope_fc_per_ps, lowest (cp_charge) | no row | 0.808 | 0.838 | 1.045 | 0.773 | 0.857 |
+| charge_ratio_30ps_late, lowest (cp_charge) | no row | 0.877 | 0.950 | 0.841 | 1.018 | 0.906 |
+| charge_ratio_30ps_early, lowest (cp_charge) | no row | 1.007 | 1.003 | 0.919 | 1.050 | 0.975 |
+| charge_ratio_100ps_late, lowest (cp_charge) | at least 0.8 | 0.816 | 0.864 | 0.676 (missed) | 0.946 | 0.802 |
+| charge_ratio_100ps_early, lowest (cp_charge) | at least 0.8 | 0.786 (missed) | 0.974 | 0.717 (missed) | 0.939 | 0.788 (missed) |
+| leak_na at 125 C (filter_leak) | at most 4 | 2.43 | 1.94 | 3.51 | 1.94 | 3.11 |
+
+The 100 ps ratios miss at the low end of the lock span at typ and ff_hot and over the whole span at fast. The former switch gave the same ratios at fast and 0.51 V, so the compression lies in the pump (see the failure note on the isolation switch under large phase errors).
+
 ## Not run
 
 The loop benches (loop_tran, loop_settle) and the model bench were not run at the crossings, so the loop rows (bandwidth, phase margin, spurs, wake, lock and model agreement) are not covered there. The logic bench has no process corner. Every block bench was run at both crossings, but the mmd bench at ss_cold ended without figures (see below).
@@ -92,3 +108,4 @@ The loop benches (loop_tran, loop_settle) and the model bench were not run at th
 | Oscillator | kvco_near_mid_steep -116.2 MHz/V at ss_cold, kvco_near_mid_flat -81.8 MHz/V and kvco_window_ratio 0.48 at ff_hot | Band 32 runs at 7.75 GHz at ss_cold and 7.14 GHz at ff_hot (7.40 GHz at typ) because cap_cmim moves with the passive corner, and the gain of a given varactor scales with about the cube of the frequency. The varactor transition also moves with temperature. The peak gain lies near 0.7 V at ss_cold and near 0.5 V at ff_hot, and at ff_hot the gain falls to -45 MHz/V between 0.80 V and 0.84 V. The loop locks in the band nearest the channel rather than in band 32. In the band nearest 7.5 GHz at mid-window (band 48 at ss_cold, band 13 at ff_hot) all three rows are met. |
 | Output gate | runt 39.95 % at ff_hot, in the reset case (40.06 % in both enable cases, 40.39 % in the supply ramp) | With the enable held high the output is high for 59.9 % of the period at ff_hot, against 56.1 % at typ and 46.4 % at ss_cold, so the steady low phase alone is 40.1 % and any gating event shortens it further. The spread comes from the mirror converter and the inverter chain, as recorded in the failure note on the gate's duty at the crossings. |
 | MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). The start-from-park case now takes its crossing level from its own run, and in a rerun at ss_cold after that change it divides right (`start_ratio_error` 0), while mmd_ratio, fb_high and mmd_park still give no value. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |
+| Pump | charge_ratio_100ps_early 0.788 at ff_hot, at 0.12 V below mid-window (also missed at typ and fast) | The charge per ps falls with the length of the pulse in the pump itself. The isolation switch does not set it, because the former switch gave the same ratios at fast (failure note on the isolation switch under large phase errors). |
