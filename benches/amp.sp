@@ -8,15 +8,17 @@ amp bench: open-loop ac of the pump error amplifier on the pump idle node
 .options method=trap
 
 vdd vdd 0 {vdd}
+vamp vdd vdd_amp 0
+vpark park 0 dc 0 pwl(0 0 1 0)
 
 * amplifier with its feedback opened at dc only
-xamp vdd 0 inp inn idle cp_amp
+xamp vdd_amp 0 inp inn park idle cp_amp
 vin inp 0 dc 0.6 ac 1
 lbreak idle inn 1e6
 cbreak inn 0 1
 
 * the pump at its highest code as load, both currents steered to idle
-xbias vdd 0 0 nbias pbias cp_bias
+xbias vdd 0 park nbias pbias cp_bias
 xcp vdd 0 0 vdd 0 vdd ctrl idle nbias pbias vdd vdd vdd vdd vdd 0 0 0 vdd 0 cp
 vctrl ctrl 0 dc 0.6
 
@@ -49,5 +51,20 @@ foreach vo 0.3 $vmid $vhi
   echo "gain_db = $&g0"
   echo "phase_margin_deg = $&pm"
 end
+
+* current in park, and bias back after park is released at 50 ns
+alter vin dc = $vmid
+alter vctrl dc = $vmid
+alter vpark dc = $vsup
+op
+let tmp = i(vamp)*1e6
+echo "i_park_ua = $&tmp"
+alter @vpark[pwl] = [ 0 $vsup 50n $vsup 52n 0 ]
+tran 1n 600n
+let bias = v(xamp.nb_ref)
+let final = bias[length(bias) - 1]
+let outside = abs(bias - final) gt 0.01*final
+let tmp = (vecmax(time*outside) - 50n)*1e9
+echo "bias_on_ns = $&tmp"
 .endc
 .end

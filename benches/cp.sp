@@ -13,7 +13,7 @@ vdrv vdrv 0 {vdd}
 * bias, pump and amplifier as connected in the loop
 xbias vdd 0 park nbias pbias cp_bias
 xcp vdd 0 up upb dn dnb out idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
-xamp vdd 0 out idle idle cp_amp
+xamp vdd 0 out idle park idle cp_amp
 
 * output held by the instrument
 vout out 0 dc 0.6

@@ -24,7 +24,7 @@ xfbbuf fb fbsrc vdd 0 sg13g2_buf_4
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xbias vdd 0 0 nbias pbias cp_bias
 xcp vdd 0 up upb dn dnb cpout idle nbias pbias 0 vdd vdd vdd 0 trim0 trim1 trim2 trim3 0 cp
-xamp vdd 0 cpout idle idle cp_amp
+xamp vdd 0 cpout idle 0 idle cp_amp
 xfilter vdd 0 cpout vctrl 0 filter
 
 * control voltage held at the lock point

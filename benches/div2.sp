@@ -28,7 +28,7 @@ vclkn srcn 0 sin(0.56 -0.58 7.68e9)
 rsrcp srcp inp 120
 rsrcn srcn inn 120
 
-xdut vdd_div2 0 inp inn ip in qp qn div2
+xdut vdd_div2 0 inp inn park_divider ip in qp qn div2
 
 * real loads on the i phase, as in the loop
 xmmd vdd 0 ip in p0 p1 p2 p3 restart park fb mmd
@@ -48,6 +48,8 @@ xdriver2 vdd p2 vdd 0 driver
 xdriver3 vdd p3 vdd 0 driver
 xdriver4 restart_source restart vdd 0 driver
 xdriver5 0 park vdd 0 driver
+vpark_divider park_divider_source 0 pwl(0 0 1 0)
+xdriver6 park_divider_source park_divider vdd 0 driver
 
 .ic v(ip)=1.2 v(in)=0.8 v(qp)=1.2 v(qn)=0.8
 
@@ -117,7 +119,25 @@ let error29 = max(abs(floor((edge_rise3 - edge_rise2)/tperiod + 0.5) - 29), abs(
 let error30 = max(abs(floor((edge_rise5 - edge_rise4)/tperiod + 0.5) - 30), abs(floor((edge_rise6 - edge_rise5)/tperiod + 0.5) - 30))
 let error31 = max(abs(floor((edge_rise7 - edge_rise6)/tperiod + 0.5) - 31), abs(floor((edge_rise8 - edge_rise7)/tperiod + 0.5) - 31))
 
+* park released at 1 ns with the clock running, bias and toggling back
+let vsup = v(vdd)[0]
+alter @vpark_divider[pwl] = [ 0 $&vsup 1n $&vsup 1.05n 0 ]
+tran 2p 6n 0 2p
+let bias = v(xdut.ckbias)
+let final = bias[length(bias) - 1]
+let outside = abs(bias - final) gt 0.01*final
+let bias_on_ns = (vecmax(time*outside) - 1.05n)*1e9
+let late = time gt 4n
+let clocksign = (v(inp) - v(inn)) gt 0
+let isign = (v(ip) - v(in)) gt 0
+let last = length(time) - 1
+let clockedges = last*mean(late[1,last]*abs(clocksign[1,last] - clocksign[0,last-1]))
+let iedges = last*mean(late[1,last]*abs(isign[1,last] - isign[0,last-1]))
+let toggle_wake = abs(clockedges - 2*iedges) le 2
+
 setplot const
+let bias_on_ns = tran3.bias_on_ns
+let toggle_wake = tran3.toggle_wake
 let swing_high = tran2.swing_high
 let out_swing_v = swing_low
 if swing_high lt swing_low
@@ -136,5 +156,7 @@ echo "swing_8g06_v = $&swing_high"
 echo "common_mode_v = $&common_mode_v"
 echo "i_div2_ma = $&i_div2_ma"
 echo "mmd_ratio_error = $&ratio_error"
+echo "wake_toggle = $&toggle_wake"
+echo "bias_on_ns = $&bias_on_ns"
 .endc
 .end

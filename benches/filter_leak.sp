@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 * pump at code 14 and trim 8, amplifier, bias and filter as connected in the loop
 xbias vdd 0 park nbias pbias cp_bias
 xcp vdd 0 0 vdd 0 vdd cpout idle nbias pbias 0 vdd vdd vdd 0 0 0 0 vdd hiz cp
-xamp vdd 0 cpout idle idle cp_amp
+xamp vdd 0 cpout idle park idle cp_amp
 xfilter vdd 0 cpout vctrl iso filter
 
 vhold vctrl 0 dc 0.6

@@ -25,7 +25,7 @@ vclockp clock_source_p 0 sin(0.56 0.58 7.5g)
 vclockn clock_source_n 0 sin(0.56 -0.58 7.5g)
 rclockp clock_source_p clock_p 120
 rclockn clock_source_n clock_n 120
-xdivider vdd_divider 0 clock_p clock_n ckp ckn qp qn div2
+xdivider vdd_divider 0 clock_p clock_n 0 ckp ckn qp qn div2
 * mmd first cell on the q outputs
 cqp qp 0 20f
 cqn qn 0 20f

@@ -30,7 +30,7 @@ btank_p tank_source_p 0 v = 0.56 + 0.58*min(time/{grow}, 1)*sin({2e9*frequency_g
 btank_n tank_source_n 0 v = 0.56 - 0.58*min(time/{grow}, 1)*sin({2e9*frequency_ghz}*2*pi*time)
 rtank_p tank_source_p tank_p 120
 rtank_n tank_source_n tank_n 120
-xdivider vdd 0 tank_p tank_n ckp ckn qp qn div2
+xdivider vdd 0 tank_p tank_n 0 ckp ckn qp qn div2
 .ic v(ckp)=1.2 v(ckn)=0.8 v(qp)=1.2 v(qn)=0.8
 
 * output gate on the same phase and the unused phase, as the divide-by-2 bench loads them

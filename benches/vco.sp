@@ -27,7 +27,7 @@ rpark parksrc park 500
 
 xosc vddcore 0 vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn 0 coil
-xdiv vdddiv 0 outp outn ip in qp qn div2
+xdiv vdddiv 0 outp outn park ip in qp qn div2
 
 * divide-by-2 loads as in the loop benches
 cloadip ip 0 25f

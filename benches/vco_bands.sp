@@ -26,7 +26,7 @@ rpark parksrc park 500
 
 xosc vdd 0 vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn 0 coil
-xdiv vdd 0 outp outn ip in qp qn div2
+xdiv vdd 0 outp outn park ip in qp qn div2
 
 * divide-by-2 loads as in the loop benches
 cloadip ip 0 25f

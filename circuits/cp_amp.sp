@@ -1,4 +1,4 @@
-.subckt cp_amp vdd vss inp inn out
+.subckt cp_amp vdd vss inp inn park out
 
 * constant-gm bias
 xm_nref nb_ref nb_ref vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 45 uA at typ
@@ -6,12 +6,14 @@ xm_nbig pb_ref nb_ref rs vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.52p ps=17
 xr_bias rs vss vss rppd w=1u l=8u $ 2.1 kohm sets gm, so gbw holds better over corners
 xm_pref pb_ref pb_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror, half the tail
 xm_pmir nb_ref pb_ref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror, 1:1
-xm_start nb_ref vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ start-up leak under 1 uA
+xm_start nb_ref park vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ start-up leak under 1 uA, off in park
+xm_park_ref nb_ref park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ bias cut in park, static
 
 * tail and current switch
 * Above about 0.45 vdd the switch takes the whole tail into the nmos pair, so gm stays near flat across the window.
 xm_ptail ptail pb_ref vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ 90 uA shared by both pairs
-xr_sw1 vdd vsw vss rppd w=0.5u l=110u $ 56 kohm
+xm_park_sw sw_top park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cuts the divider in park, 12 uA drops a few mV
+xr_sw1 sw_top vsw vss rppd w=0.5u l=110u $ 56 kohm
 xr_sw2 vsw vss vss rppd w=0.5u l=90u $ 46 kohm
 xm_sw steer vsw ptail vdd sg13_lv_pmos w=32u l=0.25u ng=8 as=6.88p ad=6.08p ps=43.44u pd=35.04u $ wide for low vsg, keeps the tail in saturation
 xm_steer steer steer vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ 1:1 with the nmos tail

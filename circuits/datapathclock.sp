@@ -6,7 +6,7 @@
 * oscillator and output clock
 xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn vss coil
-xdiv2 vdd vss outp outn ip in qp qn div2
+xdiv2 vdd vss outp outn park ip in qp qn div2
 xgate vdd vss ip in gate_en gate_rst por clk_out gate
 
 * feedback path
@@ -18,7 +18,7 @@ xbbpd vdd vss fb_dtc ref bbpd_q bbpd
 xpfd vdd vss ref fb_dtc up upb dn dnb pfd
 xbias vdd vss park nbias pbias cp_bias
 xcp vdd vss up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
-xamp vdd vss cpout idle idle cp_amp
+xamp vdd vss cpout idle park idle cp_amp
 xfilter vdd vss cpout vctrl iso filter
 
 * reference watchdog

@@ -54,7 +54,7 @@ bit_level() {
 oscillator_loads() {
   cat <<NET
 xcoil outp outn 0 coil
-xdiv2 vdd 0 outp outn ip in qp qn div2
+xdiv2 vdd 0 outp outn 0 ip in qp qn div2
 cw_ip ip 0 25f $ MMD first cell and gate inputs
 cw_in in 0 25f $ MMD first cell and gate inputs
 cw_qp qp 0 15f $ next-stage equivalent of the unused phase
@@ -125,7 +125,7 @@ vsup vdd 0 {vdd}
 vctl vctrl 0 $vc
 xvco vdd 0 vctrl$(rail_bits "$band" 6) 0 outp outn vco
 xcoil outp outn 0 coil
-xdiv2 vdd 0 outp outn ip in qp qn div2
+xdiv2 vdd 0 outp outn 0 ip in qp qn div2
 cw_qp qp 0 15f $ next-stage equivalent of the unused phase
 cw_qn qn 0 15f $ next-stage equivalent of the unused phase
 xmmd vdd 0 ip in 0 vdd vdd vdd restart 0 fb mmd
@@ -240,7 +240,7 @@ DECK
   cat <<DECK
 xbias vdd 0 park nbias pbias cp_bias
 xcp vdd 0 up upb dn dnb cpout idle nbias pbias icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3 hiz cp
-xamp vdd 0 cpout idle idle cp_amp
+xamp vdd 0 cpout idle park idle cp_amp
 xfilter vdd 0 cpout vctrl iso filter
 $(for ((i = 0; i < 5; i++)); do echo "vicp$i icp$i 0 $(bit_level $(( (icp >> i) & 1 )))"; done)
 $(for ((i = 0; i < 4; i++)); do echo "vtrim$i trim$i 0 $(bit_level $(( (trim_base >> i) & 1 )))"; done)

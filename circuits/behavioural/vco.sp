@@ -10,7 +10,7 @@ aosc vctrl outp osc_fit
 .subckt coil a b vss
 .ends coil
 
-.subckt div2 vdd vss inp inn ip in qp qn
+.subckt div2 vdd vss inp inn park ip in qp qn
 apass inp ip div2_pass
 .model div2_pass d_buffer(rise_delay=1e-12 fall_delay=1e-12)
 .ends div2
