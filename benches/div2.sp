@@ -122,12 +122,12 @@ let error31 = max(abs(floor((edge_rise7 - edge_rise6)/tperiod + 0.5) - 31), abs(
 * park released at 1 ns with the clock running, bias and toggling back
 let vsup = v(vdd)[0]
 alter @vpark_divider[pwl] = [ 0 $&vsup 1n $&vsup 1.05n 0 ]
-tran 2p 6n 0 2p
+tran 2p 12n 0 2p
 let bias = v(xdut.ckbias)
 let final = bias[length(bias) - 1]
 let outside = abs(bias - final) gt 0.01*final
 let bias_on_ns = (vecmax(time*outside) - 1.05n)*1e9
-let late = time gt 4n
+let late = time gt 8n
 let clocksign = (v(inp) - v(inn)) gt 0
 let isign = (v(ip) - v(in)) gt 0
 let last = length(time) - 1

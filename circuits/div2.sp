@@ -2,8 +2,8 @@
 
 * clock bias
 * the clock pairs have no tail device and mirror this reference, so the stack is two devices high
-xpark_top reference_top park vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u $ wide, drops about 30 mV at 240 uA
-xrref reference_top ckbias vss rppd w=1u l=8u $ about 240 uA at typ, for the latch current at slow under the MMD and gate loads
+xpark_top reference_top park vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u $ wide, so it moves the clock bias by under 1 %
+xrref reference_top ckbias vss rppd w=1u l=7.4u $ about 240 uA at typ with the park switch, for the latch current at slow under the MMD and gate loads
 xpark_clamp ckbias park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds every clock pair off in park, static
 xref ckbias ckbias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ sets the clock pair current
 xcbias ckbias vss cap_cmim w=12u l=12u
