@@ -32,7 +32,7 @@ xdut vdd_div2 0 inp inn ip in qp qn div2
 
 * real loads on the i phase, as in the loop
 xmmd vdd 0 ip in p0 p1 p2 p3 restart park fb mmd
-xgate vdd 0 ip in vdd 0 0 clk_out gate
+xgate vdd 0 ip in vdd 0 0 0 clk_out gate
 cclk_out clk_out 0 200f
 xfb_load1 fb_load fb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xfb_load2 fb_load fb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u

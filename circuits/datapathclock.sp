@@ -7,7 +7,7 @@
 xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn vss coil
 xdiv2 vdd vss outp outn ip in qp qn div2
-xgate vdd vss ip in gate_en gate_rst por clk_out gate
+xgate vdd vss ip in gate_en gate_rst por park clk_out gate
 
 * feedback path
 xmmd vdd vss ip in p0 p1 vdd vdd restart park fb mmd

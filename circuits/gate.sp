@@ -1,12 +1,38 @@
-.subckt gate vdd vss ckp ckn en rst por out
+.subckt gate vdd vss ckp ckn en rst por park out
+
+* park control
+* clear follows park at once but is released about 50 ns after park falls at slow, when the bias and the clock are back
+xm_park_invert_n park_b park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, two small gates
+xm_park_invert_p park_b park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the nmos
+xm_settle_charge settle_feed park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ off in park, so no current flows there
+xr_settle settle_feed settle vss rhigh w=0.5u l=40u $ about 110k
+xc_settle settle vss cap_cmim w=18u l=18u $ about 0.5 pF
+xm_settle_reset settle park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ empties the cap within 100 ps
+xm_settle_invert_n settle_b settle vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ long, so the slow ramp draws little crowbar current
+xm_settle_invert_p settle_b settle vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as the nmos
+xm_clear_nor_n1 clear_b settle_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+xm_clear_nor_n2 clear_b por vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+xm_clear_nor_p1 clear_stack por vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair, twice the inverter pmos
+xm_clear_nor_p2 clear_b settle_b clear_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as p1
+xm_clear_invert_n clear clear_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ drives the clear gates and the cut nor
+xm_clear_invert_p clear clear_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the nmos
+* the bias is cut only once clear is high, and comes back as soon as park falls
+xm_cut_nor_n1 cut park_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+xm_cut_nor_n2 cut clear_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+xm_cut_nor_p1 cut_stack park_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair
+xm_cut_nor_p2 cut clear_b cut_stack vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as p1
+xm_cut_invert_n cut_b cut vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum, one small gate
+xm_cut_invert_p cut_b cut vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ twice the nmos
 
 * start-up reference for the bias amplifier
-xr_start vdd start vss rppd w=1u l=46u $ about 47 uA at typ, accuracy does not matter here
+xm_start_switch start_feed cut vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ a few mV at 47 uA
+xr_start start_feed start vss rppd w=1u l=46u $ about 47 uA at typ, accuracy does not matter here
 xm_start start start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, sets only the amplifier tail
 
 * swing reference
 * the loop holds the replica load drop at vdd - swing_ref, so every tail that mirrors bias gives the same swing at each corner
-xr_divider_top vdd swing_ref vss rppd w=0.5u l=21u $ 0.42 of vdd, about 0.5 V
+xm_divider_switch divider_feed cut vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ about 2 mV at 46 uA
+xr_divider_top divider_feed swing_ref vss rppd w=0.5u l=21u $ 0.42 of vdd, about 0.5 V
 xr_divider_bottom swing_ref vss vss rppd w=0.5u l=29u $ 26k in all, 46 uA
 xr_replica vdd replica vss rppd w=1u l=20u $ 5.3k, one unit of 95 uA for 0.5 V
 xm_replica_input replica vdd replica_tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ an on pair device of a unit latch
@@ -19,6 +45,7 @@ xm_amp_in_reference bias swing_ref amp_tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as
 xm_amp_mirror amp_mirror amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror load
 xm_amp_out bias amp_mirror vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ matches amp_mirror
 xc_bias bias vss cap_cmim w=20u l=20u $ dominant pole, and holds bias against the tail gate kicks
+xm_bias_cut bias cut vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ turns every tail off in park
 
 * clock buffer for the synchroniser
 xr_clock_p vdd clock_p vss rppd w=1u l=3.37u $ 880 ohm for six units
@@ -80,44 +107,77 @@ xm_slave2_tail slave2_tail bias vss vss sg13_lv_nmos w=8u l=0.26u ng=1 as=2.32p 
 xm_slave2_clear_por slave2_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as master1
 
 * gating latch, transparent while the clock is low
-xr_gating_p vdd gating_p vss rppd w=1u l=4.2u $ 1.1k for eight units gives 0.8 V, so the open gate leaves the steal device off
-xr_gating_n vdd gating_n vss rppd w=1u l=4.2u $ matches gating_p
-xm_gating_track_p gating_n slave2_p gating_track vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ low vgs at eight units
-xm_gating_track_n gating_p slave2_n gating_track vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ matches track_p
-xm_gating_hold_p gating_n gating_p gating_hold vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ as track_p
-xm_gating_hold_n gating_p gating_n gating_hold vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ as track_p
-xm_gating_clock_track gating_track ckn gating_tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ clocked from the divider directly, so the gate opens and closes early in the low phase
-xm_gating_clock_hold gating_hold ckp gating_tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ matches clock_track
-xm_gating_tail gating_tail bias vss vss sg13_lv_nmos w=32u l=0.26u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ eight units
+xr_gating_p vdd gating_p vss rppd w=1u l=16u $ 4.2k for two units gives 0.8 V, full levels for the cmos inverter below
+xr_gating_n vdd gating_n vss rppd w=1u l=16u $ matches gating_p
+xm_gating_track_p gating_n slave2_p gating_track vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as slave1
+xm_gating_track_n gating_p slave2_n gating_track vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as slave1
+xm_gating_hold_p gating_n gating_p gating_hold vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as master1
+xm_gating_hold_n gating_p gating_n gating_hold vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as master1
+xm_gating_clock_track gating_track ckn gating_tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ clocked from the divider directly, so the decision is ready early in the low phase
+xm_gating_clock_hold gating_hold ckp gating_tail vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ matches clock_track
+xm_gating_tail gating_tail bias vss vss sg13_lv_nmos w=8u l=0.26u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ two units
 xm_gating_clear_por gating_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as master1
 
-* gated clock
-* the steal device shares the tail with the clock pair, so a closed gate puts the tail current into gated_p exactly as a low clock does
-* the steal device is kept no wider than a clock device because the divider's low clock level puts gated_tail near 0.2 V at slow, and a wider one still conducts from its open gate level and shortens the first pulse
-xr_gated_p vdd gated_p vss rppd w=1u l=2.53u $ 660 ohm for eight units
-xr_gated_n vdd gated_n vss rppd w=1u l=2.53u $ matches gated_p
-xm_gated_clock_p gated_n ckp gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ steered fully by 0.3 V of divider swing
-xm_gated_clock_n gated_p ckn gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches clock_p
-xm_gated_steal gated_p gating_n gated_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ as a clock device, and its gate sits above the clock high level when closed
-xm_gated_dummy gated_n vss vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ balances the steal drain load
-xm_gated_tail gated_tail bias vss vss sg13_lv_nmos w=32u l=0.26u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ eight units
+* gating decision to cmos
+* gating_n sits at vdd when the gate is closed or unbiased, so the request reads closed in park and while the bias comes back
+xm_request_n request gating_n vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so the 0.4 V open level leaves it nearly off
+xm_request_p request gating_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ strong against the weak nmos
+
+* clock stage into the converter, never gated
+xr_drive_p vdd drive_p vss rppd w=1u l=2.53u $ 660 ohm for eight units
+xr_drive_n vdd drive_n vss rppd w=1u l=2.53u $ matches drive_p
+xm_drive_clock_p drive_n ckp drive_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ steered fully by 0.3 V of divider swing
+xm_drive_clock_n drive_p ckn drive_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches clock_p
+xm_drive_tail drive_tail bias vss vss sg13_lv_nmos w=32u l=0.26u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ eight units
 
 * cml to cmos
-xm_convert_in_p convert_mirror gated_p convert_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 0.5 V steers it fully
-xm_convert_in_n convert gated_n convert_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches in_p
-xm_convert_mirror convert_mirror convert_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ diode
-xm_convert_out convert convert_mirror vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ unity mirror
-xm_convert_tail convert_tail bias vss vss sg13_lv_nmos w=26u l=0.26u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u $ six and a half units, trimmed against the high phase stretch of the output chain
+* two converters run in opposite phase and each drives half of buffer1, so every buffer1 edge averages a fast mirror turn-on with a slow turn-off and the duty stays near 50 % at every corner
+* in park the headers open, so convert can be held low and opposite high with no current through the input pairs
+xm_convert_in_p convert_mirror drive_p convert_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ 0.5 V steers it fully
+xm_convert_in_n convert drive_n convert_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches in_p
+xm_convert_mirror convert_mirror convert_mirror convert_supply vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ diode
+xm_convert_out convert convert_mirror convert_supply vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ unity mirror
+xm_convert_header convert_supply cut vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ wide, about 20 mV at 0.6 mA at slow
+xm_convert_tail convert_tail bias vss vss sg13_lv_nmos w=26u l=0.26u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u $ six and a half units
+xm_convert_hold convert cut vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ keeps buffer1 out of its crowbar while the converter has no bias
+
+xm_opposite_in_p opposite_mirror drive_n opposite_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ as convert_in_p, inputs swapped
+xm_opposite_in_n opposite drive_p opposite_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ as convert_in_n, inputs swapped
+xm_opposite_mirror opposite_mirror opposite_mirror opposite_supply vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as convert_mirror
+xm_opposite_out opposite opposite_mirror opposite_supply vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ as convert_out
+xm_opposite_header opposite_supply cut vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u $ as convert_header
+xm_opposite_tail opposite_tail bias vss vss sg13_lv_nmos w=26u l=0.26u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u $ as convert_tail
+xm_opposite_hold opposite cut_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ the opposite level of the convert hold, so both halves of buffer1 agree
+xm_restore_n restore opposite vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ the load of half of buffer1
+xm_restore_p restore opposite vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.0875p ad=1.0875p ps=8.08u pd=8.08u $ 2.5 times the nmos
 
 * output chain
-* por pulls convert low and the chain holds out low from there, so no gate in the fast path carries a series stack
-xm_hold convert por vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sinks the whole mirror current
-xm_buffer1_n buffer1 convert vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ light load on the converter
-xm_buffer1_p buffer1 convert vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.175p ad=2.175p ps=15.58u pd=15.58u $ 2.5 times the nmos balances the edges at slow
+xm_buffer1_n buffer1 convert vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ half of a 3 um inverter
+xm_buffer1_p buffer1 convert vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.0875p ad=1.0875p ps=8.08u pd=8.08u $ 2.5 times the nmos balances the edges at slow
+xm_buffer1_restore_n buffer1 restore vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ the other half
+xm_buffer1_restore_p buffer1 restore vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.0875p ad=1.0875p ps=8.08u pd=8.08u $ as buffer1_p
 xm_buffer2_n buffer2 buffer1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ fanout 2, because a fanout 3 stage takes about 85 ps at slow
 xm_buffer2_p buffer2 buffer1 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ as buffer1
-xm_buffer3_n buffer3 buffer2 vss vss sg13_lv_nmos w=14u l=0.13u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u $ fanout 2
-xm_buffer3_p buffer3 buffer2 vdd vdd sg13_lv_pmos w=35u l=0.13u ng=4 as=9.275p ad=6.65p ps=54.62u pd=36.52u $ as buffer1
+
+* gating at the last stage
+* the converter and the chain up to buffer2 run whenever the clock runs, so the first pulse after opening starts from the same levels as every later one
+* the pass latch is transparent while buffer1 is high, and its output moves about two stage delays later, after buffer2 has fallen
+xm_latch_in_p1 latch_in_pstack request vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ series pair, twice the nmos
+xm_latch_in_p2 pass_b buffer2 latch_in_pstack vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ as p1
+xm_latch_in_n2 pass_b buffer1 latch_in_nstack vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair, flips pass_b within a stage delay at slow
+xm_latch_in_n1 latch_in_nstack request vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as n2
+xm_latch_keep_p1 latch_keep_pstack pass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum keeper
+xm_latch_keep_p2 pass_b buffer1 latch_keep_pstack vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum keeper
+xm_latch_keep_n2 pass_b buffer2 latch_keep_nstack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum keeper
+xm_latch_keep_n1 latch_keep_nstack pass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum keeper
+xm_latch_clear pass_b clear_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sets the latch closed, and wins against the input pair because the request is low whenever clear is high
+xm_pass_n pass pass_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives the 36 um gating device
+xm_pass_p pass pass_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 2.5 times the nmos
+
+xm_buffer3_gating buffer3 pass select vss sg13_lv_nmos w=36u l=0.13u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ series pair with xm_select, sized with buffer3_p so that buffer3 nearly reaches the rails at slow
+xm_select select buffer2 vss vss sg13_lv_nmos w=36u l=0.13u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ the clock sits at the bottom, so buffer2 sees the same load whether the gate is open or closed
+xm_buffer3_p buffer3 buffer2 vdd vdd sg13_lv_pmos w=49u l=0.13u ng=4 as=12.985p ad=9.31p ps=75.62u pd=50.52u $ balances the series pair at slow, where 1 um moves the duty by about a point
+xm_buffer3_hold buffer3 pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ only holds buffer3 high while the gate is closed
 xm_driver_n out buffer3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ 200 fF within half a period at slow
 xm_driver_p out buffer3 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=6 as=18p ad=14.25p ps=102.88u pd=77.28u $ as buffer1
 
@@ -126,8 +186,8 @@ c_wire_ckp ckp vss 10f $ estimated wire load
 c_wire_ckn ckn vss 10f $ estimated wire load
 c_wire_clock_p clock_p vss 10f $ estimated wire load
 c_wire_clock_n clock_n vss 10f $ estimated wire load
-c_wire_gated_p gated_p vss 3f $ estimated wire load
-c_wire_gated_n gated_n vss 3f $ estimated wire load
+c_wire_drive_p drive_p vss 3f $ estimated wire load
+c_wire_drive_n drive_n vss 3f $ estimated wire load
 c_wire_buffer3 buffer3 vss 5f $ estimated wire load
 c_wire_out out vss 5f $ estimated wire load
 .ends gate

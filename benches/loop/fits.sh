@@ -133,7 +133,7 @@ vrestart restart_src 0 pwl(0 {vdd} 2.5n {vdd} 2.55n 0)
 xrestart restart restart_src vdd 0 sg13g2_buf_1
 xdtc_load fb_b fb vdd 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
 cw_fb fb 0 10f $ estimated wire load
-xgate vdd 0 ip in vdd 0 0 clk_out gate
+xgate vdd 0 ip in vdd 0 0 0 clk_out gate
 xload clk_out 0 cap_cmim w=11.5u l=11.5u
 ikick outn outp pulse(0 50u 0.1n 10p 10p 20p)
 $(divider_start)
