@@ -92,3 +92,18 @@ The loop benches (loop_tran, loop_settle) and the model bench were not run at th
 | Oscillator | kvco_near_mid_steep -116.2 MHz/V at ss_cold, kvco_near_mid_flat -81.8 MHz/V and kvco_window_ratio 0.48 at ff_hot | Band 32 runs at 7.75 GHz at ss_cold and 7.14 GHz at ff_hot (7.40 GHz at typ) because cap_cmim moves with the passive corner, and the gain of a given varactor scales with about the cube of the frequency. The varactor transition also moves with temperature. The peak gain lies near 0.7 V at ss_cold and near 0.5 V at ff_hot, and at ff_hot the gain falls to -45 MHz/V between 0.80 V and 0.84 V. The loop locks in the band nearest the channel rather than in band 32. In the band nearest 7.5 GHz at mid-window (band 48 at ss_cold, band 13 at ff_hot) all three rows are met. |
 | Output gate | runt 39.95 % at ff_hot, in the reset case (40.06 % in both enable cases, 40.39 % in the supply ramp) | With the enable held high the output is high for 59.9 % of the period at ff_hot, against 56.1 % at typ and 46.4 % at ss_cold, so the steady low phase alone is 40.1 % and any gating event shortens it further. The spread comes from the mirror converter and the inverter chain, as recorded in the failure note on the gate's duty at the crossings. |
 | MMD | the mmd bench gives no figures at ss_cold (mmd_ratio, fb_high, mmd_park and mmd_start not measured) | The operating point of the first run (clock running, not parked) does not converge, since gmin stepping and source stepping both fail, and ngspice names the /2's clock bias node (xdivider.ckbias). A copy of the bench with a nodeset on that node failed in the same way at a driver node (xdriver0.mid). The start-from-park case now takes its crossing level from its own run, and in a rerun at ss_cold after that change it divides right (`start_ratio_error` 0), while mmd_ratio, fb_high and mmd_park still give no value. The divider itself works at ss_cold, because the div2 bench there divides 29, 30 and 31 at 4.03 GHz from the /2 under the same first cell. |
+
+## Output gate after gating was moved to its last stage
+
+The gate now gates at buffer3 behind two free-running converters and takes park (see the failure note on the short first pulse at the ends of the output range). Its testbench runs the oscillator at 7.32 and 7.68 GHz and adds a standby and wake case at 7.68 GHz. The deck was run by ngspice at both crossings on the schematic, with the models of each crossing (22 December). The typ, slow and fast columns come from the same deck (`signoff sim` at typ, ngspice at slow and fast).
+
+| Figure (gate) | Oscillator | Limit | typ | slow | fast | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| min_phase_pct | 7.32 GHz | at least 40 % | 47.95 | 48.32 | 48.31 | 47.95 | 47.58 |
+| min_phase_pct | 7.68 GHz | at least 40 % | 47.84 | 47.36 | 48.31 | 46.91 | 47.38 |
+| duty_pct | 7.32 GHz | 45 to 55 % | 52.00 | 51.34 | 51.55 | 49.78 | 52.39 |
+| duty_pct | 7.68 GHz | 45 to 55 % | 52.12 | 49.13 | 51.60 | 47.59 | 52.58 |
+| first_pulse_difference_pct | 7.32 GHz | at most 3 | 0.78 | 1.80 | 0.24 | 1.74 | 0.77 |
+| first_pulse_difference_pct | 7.68 GHz | at most 3 | 0.90 | 1.02 | 0.29 | 0.68 | 0.87 |
+| park_edges | 7.68 GHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| i_gate_park_ua | 7.68 GHz | | 2.4 | 6.1 | 1.5 | 2.6 | 10.5 |

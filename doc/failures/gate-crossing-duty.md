@@ -45,6 +45,8 @@ A keep-alive current of one unit in each diode node did not shorten the first-pu
 
 The averaging converter fixes the steady duty, so the first pulse after opening is the remaining limit. It needs the closed gate to leave convert, convert_b and both diode nodes where a running gate leaves them, for example by keeping the converters switching from the ungated clock while the gate is closed and gating at buffer1 instead. The gate also draws 8.74 mW at typ against its 7 mW budget, and the second converter adds about 0.7 mW, so a fix along these lines has to take current out of the synchroniser latches and the clock buffer.
 
+The averaging converter was later adopted together with gating at the last stage, which removes the first-pulse deficit (see the note on the short first pulse at the ends of the output range).
+
 ## Runt at slow with the strengthened divide-by-2
 
 After the divide-by-2 was strengthened for the MMD loads (16 um pairs, 240 uA clock reference), the gate testbench gave a runt of 31.28 % at slow (ss, 1.14 V, 125 C), against 41.70 % with the old divide-by-2 and 42.68 % at typ.
