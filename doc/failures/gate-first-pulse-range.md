@@ -20,7 +20,7 @@ The duty is centred by a second converter in opposite phase, which drives half o
 
 ## Park
 
-The gate also takes park now, so its bias can be cut in standby. park sets clear at once, and clear holds pass low and buffer3 high, so the output stays low without any bias. The bias is cut only once clear is high: the start and divider branches open, bias is pulled to ground and both converter headers open, so convert is held low and opposite high with no current through the input pairs. When park falls the bias returns at once, while clear falls only when an RC node crosses an inverter threshold, about 50 ns later at slow. By then the bias and the clock are back and the gating latch holds the closed state, because the sequencer keeps the enable low for more than 4 us after wake.
+The gate also takes park now, so its bias can be cut in standby. park sets clear at once, and clear holds pass low and buffer3 high, so the output stays low without any bias. The bias is cut only once clear is high: the start and divider branches open, bias is pulled to ground and both converter headers open, so convert is held low and opposite high with no current through the input pairs. When park falls the bias returns at once, while clear falls only when an RC node crosses an inverter threshold. In the standby case at slow the bias is within 4 % of its final value 24 ns after wake and clear falls 47 ns after wake. At fast the figures are 7.6 ns and 32.5 ns. By then the clock is back as well, and the gating latch holds the closed state, because the sequencer keeps the enable low for more than 4 us after wake. The logic needs no change for this.
 
 ## Results
 
