@@ -91,11 +91,18 @@ foreach frequency 7.32g 7.68g
   let high = v(out) gt threshold
   let points = length(high)
   let crossings = floor(mean(abs(high[1,points-1] - high[0,points-2]))*(points-1) + 0.5)
+  * a measure that fails keeps its old value, so every edge must come later than the one before
   let edges = vector(crossings + 1)
+  let ordered = 1
   let k = 1
   while k <= crossings
     meas tran now when v(out)=$&threshold cross=$&k > /dev/null
     let edges[k] = now
+    if k > 1
+      if edges[k] <= edges[k-1]
+        let ordered = 0
+      end
+    end
     let k = k + 1
   end
 
@@ -174,6 +181,9 @@ foreach frequency 7.32g 7.68g
     if high[0] > 0
       let value = 0
     end
+    if ordered = 0
+      let value = 0
+    end
     echo "case $name $&value"
     if value < worst
       let worst = value
@@ -199,6 +209,10 @@ foreach frequency 7.32g 7.68g
     end
   end
   if high[0] > 0
+    let duty = 0
+    let first_difference = 100
+  end
+  if ordered = 0
     let duty = 0
     let first_difference = 100
   end
