@@ -20,7 +20,7 @@ The duty is centred by a second converter in opposite phase, which drives half o
 
 ## Park
 
-The gate also takes park now, so its bias can be cut in standby. park sets clear at once, and clear holds pass low and buffer3 high, so the output stays low without any bias. The bias is cut only once clear is high: the start and divider branches open, bias is pulled to ground and both converter headers open, so convert is held low and opposite high with no current through the input pairs. When park falls the bias returns at once, while clear falls only when an RC node crosses an inverter threshold. In the standby case at slow the bias is within 4 % of its final value 24 ns after wake and clear falls 47 ns after wake. At fast the figures are 7.6 ns and 32.5 ns. By then the clock is back as well, and the gating latch holds the closed state, because the sequencer keeps the enable low for more than 4 us after wake. The logic needs no change for this.
+The gate also takes park now, so its bias can be cut in standby. park sets clear at once, and clear holds pass low and buffer3 high, so the output stays low without any bias. The bias is cut only once clear is high: the start and divider branches open, bias is pulled to ground and both converter headers open, so convert is held low and opposite high with no current through the input pairs. When park falls the bias returns at once, while clear falls only when an RC node crosses an inverter threshold. In the standby case of the gate testbench, run by ngspice on the schematic, the bias at slow is within 4 % of its final value 24 ns after wake and clear falls 47 ns after wake. At fast the figures are 7.6 ns and 32.5 ns. By then the clock is back as well, and the gating latch holds the closed state, because the sequencer keeps the enable low for more than 4 us after wake. The logic needs no change for this.
 
 ## Results
 
@@ -41,4 +41,4 @@ The figures below come from the gate testbench on the schematic, run by `signoff
 
 The standby case runs at 7.68 GHz only, and its shortest phase is part of that frequency's min_phase_pct. The sweep current is averaged over ten periods from 20 ns, while the enable still pulses. The second converter adds six and a half units of tail current, and the smaller gating latch gives back six.
 
-Two planted faults show the new rows failing. With both halves of buffer1 driven from convert, a short run with the enable held high gives a steady duty of 54.5 % at typ, 56.1 % at fast and no output at all at slow. With a steal device that stops the drive stage while the gate is closed, the first pulse after opening at typ is 38.6 % against 51.5 % in steady running.
+Two planted faults show the new rows failing, in short runs of the divider and gate on the schematic. With both halves of buffer1 driven from convert, a short run with the enable held high gives a steady duty of 54.5 % at typ, 56.1 % at fast and no output at all at slow. With a steal device that stops the drive stage while the gate is closed, the first pulse after opening at typ is 38.6 % against 51.5 % in steady running.
