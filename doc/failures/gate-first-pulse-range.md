@@ -2,11 +2,11 @@
 
 The gate testbench ran the clock at 7.5 GHz only. On a copy of it with the oscillator at 7.68 GHz, the first high phase after every opening at the slow corner was 36.1 to 37.1 % of a period, while the steady duty was 57.2 % high. At ff_hot the steady low phase was 39.7 % on every cycle. Opening the gate shortened the first pulse by 16 to 21 points, and only the converter's duty error above 50 % kept it near 40 %. With the duty centred, the first pulse would have been about 29 %.
 
-The gate steered the CML clock into the converter's input and stopped it while closed. A closed gate left convert at ground and the converter's diode node at rest, and it left every node of the inverter chain at a rail. In steady running at slow, none of these nodes reaches its rail within a half period. The first pulse therefore started further away at every stage and lost 7 to 10 ps in the converter and 10 to 18 ps in each inverter.
+The gate steered the CML clock into the converter's input and stopped it while closed. A closed gate left convert at ground and the converter's diode node at rest, and it left every node of the inverter chain at a rail. In steady running at slow, none of these nodes reaches its rail within a half period. The first pulse therefore started further away at every stage. At 7.5 GHz at slow it lost about 7 ps in the converter and 10 to 18 ps in each inverter (note on the gate's duty at the crossings).
 
 ## Fix
 
-The gating now takes place at the last stage before the driver, and the clock stage, both converters, buffer1 and buffer2 run whenever the clock runs. buffer3 is a NAND of buffer2 and pass, the output of a latch that is transparent while buffer1 is high. The request comes from the CML gating latch through one inverter and is settled half a period before the latch opens. pass moves about two stage delays after buffer1 rises, when buffer2 is already low, and it has settled before buffer2 rises again. Only buffer3 and the output node start a first pulse from a rail, and the output reaches its rails in steady running as well.
+The gating now takes place at the last stage before the driver, and the clock stage, both converters, buffer1 and buffer2 run whenever the clock runs. buffer3 is a NAND of buffer2 and pass, the output of a latch that is transparent while buffer1 is high. The request comes from the CML gating latch through one inverter and settles while buffer1 is still low, before the latch opens. pass moves about two stage delays after buffer1 rises, when buffer2 is already low, and it has settled before buffer2 rises again. Only buffer3 and the output node start a first pulse from a rail, and the output reaches its rails in steady running as well.
 
 The duty is centred by a second converter in opposite phase, which drives half of buffer1 through an inverter, so every buffer1 edge averages a fast mirror turn-on with a slow turn-off. The chain at slow is sensitive to the strength of buffer3 and to the alignment of the two halves of buffer1. The buffer3 pmos was set to 49 um against a 36 um series pair, and one um moves the duty by about a point there. A footer on the restore inverter, tried first for park, delayed restore by about 8 ps at slow, and the output duty there fell to 16 %. The converter headers replaced it.
 
