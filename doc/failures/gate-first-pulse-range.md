@@ -6,7 +6,7 @@ The gate steered the CML clock into the converter's input and stopped it while c
 
 ## Fix
 
-The gating now takes place at the last stage before the driver, and the clock stage, both converters, buffer1 and buffer2 run whenever the clock runs. buffer3 is a NAND of buffer2 and pass, the output of a latch that is transparent while buffer1 is high. The request comes from the CML gating latch through one inverter. In a short run at ss_cold at 7.68 GHz it settled while buffer1 was still low, before the latch opened. pass moves about two stage delays after buffer1 rises, when buffer2 is already low, and it has settled before buffer2 rises again. Only buffer3 and the output node start a first pulse from a rail, and the output reaches its rails in steady running as well.
+The gating now takes place at the last stage before the driver, and the clock stage, both converters, buffer1 and buffer2 run whenever the clock runs. buffer3 is a NAND of buffer2 and pass, the output of a latch that is transparent while buffer1 is high. The request comes from the CML gating latch through one inverter, and it must settle before the latch closes. pass moves about two stage delays after buffer1 rises, when buffer2 is already low, and it has settled before buffer2 rises again. Only buffer3 and the output node start a first pulse from a rail, and the output reaches its rails in steady running as well.
 
 The duty is centred by a second converter in opposite phase, which drives half of buffer1 through an inverter, so every buffer1 edge averages a fast mirror turn-on with a slow turn-off. The chain at slow is sensitive to the strength of buffer3 and to the alignment of the two halves of buffer1. The buffer3 pmos was set to 49 um against a 36 um series pair, and one um moves the duty by about a point there. A footer on the restore inverter, tried first for park, delayed restore by about 8 ps at slow, and the output duty there fell to 16 %. The converter headers replaced it.
 
