@@ -24,7 +24,7 @@ At ss_cold and slow the ratio stays near 1 where the switch is weakest, so the s
 
 ## Fix
 
-The NMOS path was widened on the pump side to 384 um. The device on the vctrl side went only to 128 um, because in standby its middle node is pulled up to vdd and, at 0.3 V on vctrl, its subthreshold leakage into vctrl is about 7 pA per um at ff and 125 C. A 320 um device there raised the standby leakage at fast to 4.96 nA, and with 128 um it is 3.51 nA against 4 nA. At slow the charge per ps through zero rose by about 10 % in the upper half of the lock span (0.84 against 0.76 fC/ps at 0.69 V, cp_charge bench through `signoff sim`, schematic).
+A wider NMOS path (384 um on the pump side, 128 um on the vctrl side) was tried. It raised the charge per ps through zero at slow by about 10 % in the upper half of the lock span (0.84 against 0.76 fC/ps at 0.69 V, cp_charge bench through `signoff sim`, schematic), and kept the standby leakage at fast at 3.51 nA (a 320 um device on the vctrl side gave 4.96 nA against 4 nA). It was taken back, because with it the filter's admittance at slow departs 2.1 % from R and C1 beside C2 (the model bench's filter fit, which allows 2 %), so the loop model could no longer be fitted at slow, and it does not move the 100 ps ratio. The switch keeps its two 80 um NMOS devices.
 
 ## Open
 
