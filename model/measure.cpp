@@ -27,7 +27,8 @@ struct UsageError : MeasureError {
 
 const char* usage =
     "usage:\n"
-    "  dpc_measure phase FILE --ref COL --fb COL --level V [--skip N] [--from T] [--last N] [--trajectory OUT]\n"
+    "  dpc_measure phase FILE --ref COL --fb COL --level V [--skip N] [--from T] [--last N [--within PS]]\n"
+    "                   [--trajectory OUT]\n"
     "  dpc_measure count FILE --clock COL --ref COL --fb COL --level V --log FILE --from T [--cycles N]\n"
     "  dpc_measure step FILE --ref COL --fb COL --level V --from T --model FILE --step-ps S\n"
     "                  [--cycles N] [--trajectory OUT]\n"
@@ -174,7 +175,8 @@ void write_trajectory(const std::string& path, const std::vector<PairedEdge>& pa
 
 void measure_phase(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--supply", "--skip", "--from", "--last", "--trajectory"}, {});
+    Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--supply", "--skip", "--from", "--last", "--within",
+                                              "--trajectory"}, {});
     double level = crossing_level(options);
     std::size_t skip = options.has("--skip") ? count_option("--skip", options.get("--skip")) : 0;
 
@@ -200,6 +202,8 @@ void measure_phase(const std::vector<std::string>& args, std::ostringstream& fig
             throw MeasureError("--last " + std::to_string(last) + " asks for more than the " +
                                std::to_string(paired.size()) + " paired edges");
     }
+    if (options.has("--within") && !options.has("--last"))
+        throw UsageError("--within needs --last");
 
     double worst = 0.0;
     double sum = 0.0;
@@ -217,6 +221,12 @@ void measure_phase(const std::vector<std::string>& args, std::ostringstream& fig
     figure(figures, "phase_first_ps", paired.front().error * 1e12);
     figure(figures, "phase_first_ref_s", paired.front().t_ref);
     figure(figures, "phase_edges", static_cast<long>(paired.size()));
+    if (options.has("--within")) {
+        double within = number_option("--within", options.get("--within"));
+        if (!(within > 0))
+            throw UsageError("--within must be positive");
+        figure(figures, "settled", static_cast<long>(worst * 1e12 <= within));
+    }
 }
 
 void measure_count(const std::vector<std::string>& args, std::ostringstream& figures)
@@ -305,6 +315,7 @@ void measure_step(const std::vector<std::string>& args, std::ostringstream& figu
     figure(figures, "model_after_ps", result.predicted_after_ps);
     figure(figures, "correction_ps", result.correction_ps);
     figure(figures, "model_correction_ps", result.predicted_correction_ps);
+    figure(figures, "correction_ratio", result.correction_ratio);
     figure(figures, "model_edges", static_cast<long>(result.edges));
 }
 
@@ -801,6 +812,7 @@ StepResult judge_step(const std::vector<double>& measured_ps, const std::vector<
     if (!(result.predicted_correction_ps > 0))
         throw MeasureError("the model predicts no correction of the step");
     result.sign = result.correction_ps >= 0.5 * result.predicted_correction_ps ? 1 : -1;
+    result.correction_ratio = result.correction_ps / result.predicted_correction_ps;
 
     result.edges = std::min(measured_ps.size(), model_ps.size());
     double worst = 0.0;

@@ -46,6 +46,7 @@ struct StepResult {
     double predicted_after_ps;
     double correction_ps;
     double predicted_correction_ps;
+    double correction_ratio;
     int sign;
     double model_error_pct;
     std::size_t edges;

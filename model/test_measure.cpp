@@ -224,6 +224,19 @@ void test_phase(const std::string& directory)
     check_figure("phase level from the supply", result, "phase_error_ps", 80, tolerance);
     check_failure("phase level and supply both", measure(phase_args(late_file, {"--supply", "1.2"})), "exactly one of");
 
+    // settled only where every edge of the window lies within the bound, late or early
+    check_figure("phase settled within 40 ps", measure(phase_args(late_file, {"--last", "5", "--within", "40"})), "settled", 1, 0);
+    check_figure("phase not settled, late edge", measure(phase_args(late_file, {"--last", "6", "--within", "40"})), "settled", 0, 0);
+    std::string early_file = directory + "/phase_early.txt";
+    check_figure("phase not settled, early edge", measure(phase_args(early_file, {"--last", "6", "--within", "40"})), "settled", 0, 0);
+    check_figure("phase settled, bound above the worst", measure(phase_args(early_file, {"--last", "6", "--within", "81"})),
+                 "settled", 1, 0);
+    check_figure("phase not settled, bound under the mean", measure(phase_args(late_file, {"--last", "5", "--within", "20"})),
+                 "settled", 0, 0);
+    check_failure("phase within without last", measure(phase_args(late_file, {"--within", "40"})), "needs --last");
+    check_failure("phase within garbled", measure(phase_args(late_file, {"--last", "5", "--within", "4o"})), "not a number");
+    check_failure("phase within zero", measure(phase_args(late_file, {"--last", "5", "--within", "0"})), "must be positive");
+
     check_failure("phase last beyond paired edges", measure(phase_args(late_file, {"--last", "13"})), "paired edges");
     check_failure("phase skip every edge", measure(phase_args(late_file, {"--skip", "12"})), "to skip");
 }
@@ -437,6 +450,7 @@ void test_step(const std::string& directory)
     check_figure("step correct loop", result, "phase_after_ps", 55.3, 0.3);
     check_figure("step correct loop", result, "model_correction_ps", 46.3, 0.01);
     check_figure("step correct loop", result, "model_error_pct", 6.8, 0.3);
+    check_figure("step correct loop", result, "correction_ratio", (98.8 - 55.3) / 46.3, 0.01);
 
     std::vector<double> dead(typ_trajectory.size(), 100.0);
     dead[3] = 98.0;
@@ -464,10 +478,25 @@ void test_step(const std::string& directory)
     check_figure("step two thirds of the correction", measure(step_args(step_file(directory + "/step_fair.txt", fair), model)),
                  "correction_sign", 1, 0);
 
+    // the correction against the model's, whichever is larger
+    std::vector<double> strong;
+    for (double value : model_trajectory)
+        strong.push_back(100 - (100 - value) * 1.5);
+    check_figure("step ratio, half again the correction", measure(step_args(step_file(directory + "/step_strong.txt", strong), model)),
+                 "correction_ratio", 1.5, 0.01);
+    check_figure("step ratio, two thirds of the correction", measure(step_args(directory + "/step_fair.txt", model)),
+                 "correction_ratio", 2.0 / 3, 0.01);
+    check_figure("step ratio, model exact", measure(step_args(step_file(directory + "/step_same.txt", model_trajectory), model)),
+                 "correction_ratio", 1, 0.01);
+
     // a negative step, and a loop that pushes it further
     std::string negative_model = model_file(directory + "/model_negative.csv", scaled(model_trajectory, -1));
     check_figure("step negative, corrected", measure(step_args(step_file(directory + "/step_negative.txt", scaled(typ_trajectory, -1)),
                                                                 negative_model, "-100")), "correction_sign", 1, 0);
+    check_figure("step ratio, negative step", measure(step_args(directory + "/step_negative.txt", negative_model, "-100")),
+                 "correction_ratio", (98.8 - 55.3) / 46.3, 0.01);
+    check_figure("step ratio, reversed pump", measure(step_args(directory + "/step_reversed.txt", model)),
+                 "correction_ratio", -1, 0.01);
     check_figure("step negative, reversed", measure(step_args(step_file(directory + "/step_negative_reversed.txt", scaled(reversed, -1)),
                                                                negative_model, "-100")), "correction_sign", -1, 0);
 
