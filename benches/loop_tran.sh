@@ -96,7 +96,7 @@ measure_into loop_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)"
   --ratio "$ratio" --band "$band" --vctrl "$vctrl_1" --icp "$icp" --trim "$trim" > model_step.txt || fail "the loop model failed, see $SIGNOFF_DIR/model_step.txt"
 measure_into step.txt step waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD" \
   --from "${release_ns}n" --model model_step.txt --step-ps "$phase_step_ps" --trajectory loop_trajectory.csv
-for name in correction_sign model_error_pct phase_step_ps phase_after_ps model_after_ps; do
+for name in correction_sign correction_ratio model_error_pct phase_step_ps phase_after_ps model_after_ps; do
   figure "$name" "$(log_value "$name" step.txt)"
 done
 
