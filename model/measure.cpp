@@ -38,7 +38,7 @@ const char* usage =
     "  dpc_measure retune --measured-hz F --target-hz F --kvco HZ_PER_V --vctrl V [--limit-ppm E]\n"
     "  dpc_measure schedule --first-ref T [--step-edge T] --offset-ps O --step-ps S --cycles N\n"
     "                      [--period T] [--drift-ppm E --since T]\n"
-    "  dpc_measure rusage LOG\n"
+    "  dpc_measure rusage LOG --seconds RUN_SECONDS --deck NAME\n"
     "--supply V sets the crossing level to V/2 in place of --level\n"
     "edges are numbered from 0 in time order, times are in seconds\n"
     "and numbers may carry a SPICE scale suffix (1n, 2.5u)\n";
@@ -450,10 +450,40 @@ void measure_schedule(const std::vector<std::string>& args, std::ostringstream& 
 }
 
 // ngspice rusage report
+// user plus system seconds of one deck from run_seconds.txt, whose lines read "deck wall user system"
+double deck_cpu_seconds(const std::string& path, const std::string& deck)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+    double cpu = -1;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string name, wall, user, system, extra;
+        if (!(words >> name) || name != deck)
+            continue;
+        if (!(words >> wall >> user >> system) || words >> extra)
+            throw MeasureError(path + ": '" + line + "' is not DECK WALL USER SYSTEM");
+        double seconds[3];
+        const std::string* texts[3] = {&wall, &user, &system};
+        for (int i = 0; i < 3; ++i) {
+            char* end = nullptr;
+            seconds[i] = std::strtod(texts[i]->c_str(), &end);
+            if (end == texts[i]->c_str() || *end != '\0' || !(seconds[i] >= 0))
+                throw MeasureError(path + ": '" + line + "' is not DECK WALL USER SYSTEM");
+        }
+        cpu = seconds[1] + seconds[2];
+    }
+    if (cpu < 0)
+        throw MeasureError(path + ": no line for " + deck);
+    return cpu;
+}
+
+// time points from ngspice's rusage report, CPU from the bench's own timing of the deck
 void measure_rusage(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    if (args.size() != 2)
-        throw UsageError("rusage takes one log file");
+    Options options = parse_options(args, 2, {"--seconds", "--deck"}, {});
     std::ifstream file(args[1]);
     if (!file)
         throw MeasureError("cannot open " + args[1]);
@@ -475,9 +505,15 @@ void measure_rusage(const std::vector<std::string>& args, std::ostringstream& fi
     }
     if (points <= 0 || seconds <= 0)
         throw MeasureError(args[1] + ": no transient time points or analysis time");
+    double cpu = deck_cpu_seconds(options.get("--seconds"), options.get("--deck"));
+    if (!(cpu > 0))
+        throw MeasureError(options.get("--seconds") + ": no CPU time for " + options.get("--deck"));
+
+    // ngspice's analysis time is wall time, which a loaded machine stretches
     figure(figures, "points", points);
-    figure(figures, "cpu_min", seconds / 60);
-    figure(figures, "points_per_s", points / seconds);
+    figure(figures, "cpu_s", cpu);
+    figure(figures, "points_per_cpu_s", points / cpu);
+    figure(figures, "tran_wall_min", seconds / 60);
 }
 
 }
@@ -831,7 +867,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         if (args.empty())
             throw UsageError("missing subcommand");
         const std::string& command = args[0];
-        static const std::set<std::string> with_file = {"phase", "count", "step", "power", "freq"};
+        static const std::set<std::string> with_file = {"phase", "count", "step", "power", "freq", "rusage"};
         if (with_file.count(command) && (args.size() < 2 || args[1].rfind("--", 0) == 0))
             throw UsageError(command + " needs a file");
         if (command == "phase")

@@ -666,13 +666,26 @@ void test_failures(const std::string& cases)
     }
 
     // ngspice run statistics and the modulator log
-    if (present("rusage.log")) {
-        Result result = measure({"rusage", cases + "/rusage.log"});
+    if (present("rusage.log") && present("run_seconds.txt")) {
+        std::string seconds = cases + "/run_seconds.txt";
+        Result result = measure({"rusage", cases + "/rusage.log", "--seconds", seconds, "--deck", "loop.sp"});
         check_figure("rusage of a loop run", result, "points", 42886, 0);
-        check_figure("rusage of a loop run", result, "cpu_min", 31.3, 0.01);
-        check_figure("rusage of a loop run", result, "points_per_s", 42886 / 1878.0, 0.01);
+        check_figure("rusage of a loop run", result, "cpu_s", 702.3, 1e-9);
+        check_figure("rusage of a loop run", result, "points_per_cpu_s", 42886 / 702.3, 1e-6);
+        check_figure("rusage of a loop run", result, "tran_wall_min", 31.3, 0.01);
+        check_figure("rusage of another deck", measure({"rusage", cases + "/rusage.log", "--seconds", seconds, "--deck", "preset.sp"}),
+                     "cpu_s", 131.07, 1e-9);
+        check_failure("rusage deck not timed", measure({"rusage", cases + "/rusage.log", "--seconds", seconds, "--deck", "settle.sp"}),
+                      "no line for settle.sp");
+        check_failure("rusage without times", measure({"rusage", cases + "/rusage.log"}), "missing option --");
+        check_failure("rusage without a transient", measure({"rusage", cases + "/good.txt", "--seconds", seconds, "--deck", "loop.sp"}),
+                      "no transient");
+        for (const char* bad : {"run_seconds_garbled.txt", "run_seconds_short.txt"})
+            if (present(bad))
+                check_failure(std::string("rusage bad times ") + bad, measure({"rusage", cases + "/rusage.log", "--seconds",
+                                                                               cases + "/" + bad, "--deck", "loop.sp"}),
+                              "is not DECK WALL USER SYSTEM");
     }
-    check_failure("rusage without a transient", measure({"rusage", cases + "/good.txt"}), "no transient");
     for (const Case& bad : {Case{"modulator_garbled.log", "is not an integer"}, Case{"modulator_short.log", "expected time, ratio"},
                             Case{"modulator_ratio.log", "out of range"}}) {
         if (!present(bad.file))

@@ -164,12 +164,13 @@ control_sources() {
   echo "xhiz hiz hiz_src vddb 0 sg13g2_buf_1"
 }
 
-# simulator throughput of a run, as figures named after $1
+# simulator throughput of the deck whose log is $2, as figures named after $1; the CPU time is
+# the deck's user and system time from run_seconds.txt
 throughput() {
-  measure_into "$1_rusage.txt" rusage "$2"
+  measure_into "$1_rusage.txt" rusage "$2" --seconds run_seconds.txt --deck "${2%.log}.sp"
   figure "$1_points" "$(log_value points "$1_rusage.txt")"
-  figure "$1_cpu_min" "$(log_value cpu_min "$1_rusage.txt")"
-  figure "$1_points_per_s" "$(log_value points_per_s "$1_rusage.txt")"
+  figure "$1_cpu_s" "$(log_value cpu_s "$1_rusage.txt")"
+  figure "$1_points_per_cpu_s" "$(log_value points_per_cpu_s "$1_rusage.txt")"
 }
 
 # port list of the IP's top level, read from its subcircuit line
