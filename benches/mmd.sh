@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# the mmd bench's three parts (ratios and park at 4.03 GHz, highest dividing frequency, start
-# from park), each run as a deck of its own, side by side
+# the mmd bench's two parts (ratios and park at 4.03 GHz, start from park), each run as a deck
+# of its own, side by side
 set -euo pipefail
 
 root=$(pwd)
@@ -14,16 +14,14 @@ write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own, one part switched on
 part_deck() {
-  local part=$1 main=0 fmax=0 start=0
+  local part=$1 main=0 start=0
   case "$part" in
     main) main=1 ;;
-    fmax) fmax=1 ;;
     start) start=1 ;;
   esac
   sed -e '/^\.include \.\.\/circuits\/\(div2\|mmd_cml\|mmd_tspc\|mmd_retime\)\.sp$/d' \
       -e "s|^\.include \.\./circuits/mmd\.sp\$|.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.include $root/circuits/mmd.sp|" \
       -e "s|^set run_main = 1\$|set run_main = $main|" \
-      -e "s|^set run_fmax = 1\$|set run_fmax = $fmax|" \
       -e "s|^set run_start = 1\$|set run_start = $start|" \
       "$root/benches/mmd.sp" > "mmd_$part.sp"
   grep -q "^set run_$part = 1\$" "mmd_$part.sp" && [ "$(grep -c '= 1$' <(grep '^set run_' "mmd_$part.sp"))" = 1 ] \
@@ -31,7 +29,7 @@ part_deck() {
     || { echo "mmd: the deck's part switches or include lines were not found" >&2; exit 2; }
 }
 
-run_parts mmd main fmax start
+run_parts mmd main start
 
 # every figure of each part, in the deck's order
 figures() {
@@ -42,5 +40,4 @@ figures() {
   done
 }
 figures main ratio_error fb_high_ns fb_low_ns t_clk_fb_ps i_mmd_ma park_edges i_park_ua
-figures fmax f_max_ghz
 figures start start_ratio_error

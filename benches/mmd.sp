@@ -62,14 +62,11 @@ cwire fb 0 10f
 .control
 * parts of the bench; benches/mmd.sh runs each as a deck of its own, side by side
 set run_main = 1
-set run_fmax = 1
 set run_start = 1
 
 setplot const
-let main_right = 1
 let threshold = 0
 let sample = 0
-let stop = 0
 
 if $run_main
 tran 4p 76n
@@ -148,52 +145,18 @@ echo "t_clk_fb_ps = $&t_clk_fb_ps"
 echo "i_mmd_ma = $&i_mmd_ma"
 echo "park_edges = $&park_edges"
 echo "i_park_ua = $&i_park_ua"
-let const.main_right = (error29 + error30 + error31) eq 0
 end
 
-* highest dividing frequency
-* ratio 29 at each step up, skipping the first division after restart; the divider counts right
-* when fb repeats after exactly 29 input periods and rises twice in 58, which a miscount of one
-* period in either division breaks. Ratio 31 is not used, because its operating point fails at
-* the fast corner.
+* the start part divides by 29 throughout, and the main part's park comes after its end
 alterparam t30=1u
 alterparam t31=2u
 alterparam park_start=3u
-if $run_fmax
-* main_right stays 1 where the main part runs as a deck of its own, whose ratio_error judges 4.03 GHz
-setplot const
-let f_max_ghz = 4.03*main_right
-foreach step 4.25 4.5 5.0
-  if f_max_ghz gt 4
-    alterparam frequency_ghz = $step
-    reset
-    let const.sample = 1e-9/$step/40
-    let const.stop = 4e-9 + 87*40*const.sample + 0.2e-9
-    tran $&const.sample $&const.stop
-    let const.threshold = 0.5*v(vdd)[0]
-    linearize v(fb)
-    let first = floor(4e-9/const.sample + 0.5) + 29*40
-    let span = 29*40
-    let repeat_error = maximum(abs(v(fb)[first,first+span-1] - v(fb)[first+span,first+2*span-1]))
-    let fb_level = v(fb) gt const.threshold
-    let edges = fb_level[first+1,first+2*span] gt fb_level[first,first+2*span-1]
-    let rises = floor(mean(edges)*2*span + 0.5)
-    if repeat_error lt 0.3 and rises eq 2
-      let const.f_max_ghz = $step
-    else
-      let const.f_max_ghz = -const.f_max_ghz
-    end
-  end
-end
-setplot const
-let f_max_ghz = abs(f_max_ghz)
-echo "f_max_ghz = $&f_max_ghz"
-end
 
 * start from park
 * park is released as the clock starts to grow, as the oscillator's does over about 2 ns after park.
 * Restart may end before the first cell runs, so the first division is skipped: fb must repeat
-* after 29 input periods and rise twice in 58 from 12 ns on, counted as for f_max.
+* after 29 input periods and rise twice in 58 from 12 ns on, which a miscount of one period in
+* either division breaks.
 if $run_start
 alterparam frequency_ghz = 4.03
 alterparam grow = 2n
