@@ -32,13 +32,9 @@ $(BIN)/test_measure: model/test_measure.cpp model/measure.cpp model/measure.hpp 
 	$(CXX) $(CXXFLAGS) -o $@ model/test_measure.cpp model/measure.cpp
 
 # logic for d_cosim, default channel; the loop benches rebuild it with the corner's gain
-rtl: $(RTL_OUT)/logic_tran.vvp $(RTL_OUT)/logic_settle.vvp
+rtl: $(RTL_OUT)/logic_tran.vvp
 
 $(RTL_OUT)/logic_tran.vvp: benches/loop/logic_tran.sv $(rtl_sources)
-	@mkdir -p $(RTL_OUT)
-	$(IVERILOG) -g2012 -o $@ $^
-
-$(RTL_OUT)/logic_settle.vvp: benches/loop/logic_settle.sv benches/loop/logic_tran.sv $(rtl_sources)
 	@mkdir -p $(RTL_OUT)
 	$(IVERILOG) -g2012 -o $@ $^
 

@@ -16,7 +16,7 @@ module logic_tran #(
   logic [15:0] residue;
 
   dpc_modulator modulator (
-    .fb(fb), .rst(rst), .int30(INT30), .frac(FRAC), .gain(GAIN),
+    .fb(fb), .rst(rst), .int30(INT30), .frac(FRAC), .gain(GAIN), .dither(1'b0),
     .ratio_sel(ratio_sel), .dtc_code(dtc_code), .residue(residue)
   );
 
