@@ -10,6 +10,7 @@ model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/
 dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
 modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a
 pump_table_lib := $(VERILATED)/dpc_pump_table/libVdpc_pump_table.a
+logic_params_header := $(VERILATED)/dpc_logic_params/Vdpc_logic_params___024root.h
 
 PUMP_TABLE_PARAMS ?= tests/cases/model/typ.params tests/cases/model/slow.params tests/cases/model/fast.params
 PUMP_TABLE_NOTE ?=
@@ -25,6 +26,15 @@ $(dpc_logic_lib): $(model_logic_rtl)
 	  -CFLAGS "-std=c++17 -O2" $(model_logic_rtl) > $(VERILATED)/dpc_logic.log
 	@test -f $@
 
+# the logic's parameters as constants, read by the model and the pump table. The library above
+# keeps them private, because public scopes are erased through whichever Verilator context was
+# made last. No parameter lives in the pump table, so the table is left out of the prerequisites.
+$(logic_params_header): $(filter-out rtl/dpc_pump_table.sv,$(model_logic_rtl))
+	@mkdir -p $(VERILATED)
+	verilator --cc -Wno-fatal --public-params --prefix Vdpc_logic_params -Mdir $(VERILATED)/dpc_logic_params \
+	  --top-module dpc_logic $(model_logic_rtl) > $(VERILATED)/dpc_logic_params.log
+	@test -f $@
+
 $(modulator_lib): rtl/dpc_modulator.sv
 	@mkdir -p $(VERILATED)
 	verilator --cc --build -Wno-fatal -Mdir $(VERILATED)/dpc_modulator --top-module dpc_modulator \
@@ -37,9 +47,11 @@ $(pump_table_lib): rtl/dpc_pump_table.sv
 	  -CFLAGS "-std=c++17 -O2" rtl/dpc_pump_table.sv > $(VERILATED)/dpc_pump_table.log
 	@test -f $@
 
-$(BIN)/dpc_model: model/model_main.cpp model/loop_logic.cpp model/loop_table.cpp $(model_core) $(model_headers) $(dpc_logic_lib) $(pump_table_lib)
+$(BIN)/dpc_model: model/model_main.cpp model/loop_logic.cpp model/loop_table.cpp $(model_core) $(model_headers) $(dpc_logic_lib) \
+  $(pump_table_lib) $(logic_params_header)
 	@mkdir -p $(BIN)
-	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_logic -I$(VERILATED)/dpc_pump_table $(VERILATOR_INCLUDES) -o $@ \
+	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_logic -I$(VERILATED)/dpc_pump_table -I$(VERILATED)/dpc_logic_params \
+	  $(VERILATOR_INCLUDES) -o $@ \
 	  model/model_main.cpp model/loop_logic.cpp model/loop_table.cpp $(model_core) $(dpc_logic_lib) $(pump_table_lib) \
 	  $(VERILATED)/dpc_logic/libverilated.a -lpthread
 
@@ -48,9 +60,11 @@ $(BIN)/test_model: model/test_model.cpp $(model_core) $(model_headers) $(modulat
 	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_modulator $(VERILATOR_INCLUDES) -o $@ \
 	  model/test_model.cpp $(model_core) $(modulator_lib) $(VERILATED)/dpc_modulator/libverilated.a -lpthread
 
-$(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp model/loop_params.hpp model/loop_linear.hpp
+$(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp model/loop_params.hpp model/loop_linear.hpp \
+  $(logic_params_header)
 	@mkdir -p $(BIN)
-	$(CXX) $(MODEL_CXXFLAGS) -o $@ model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp
+	$(CXX) $(MODEL_CXXFLAGS) -I$(VERILATED)/dpc_logic_params $(VERILATOR_INCLUDES) -o $@ \
+	  model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp
 
 test-model: $(BIN)/test_model $(BIN)/dpc_model
 	$(BIN)/test_model tests/cases/model

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 
 namespace dpc {
 
@@ -210,39 +211,231 @@ int band_nearest_preset(const LoopParams& params, double target, double* vctrl)
     return chosen;
 }
 
-PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band)
+std::vector<long> channel_words()
 {
-    // 550 uA, 9.1 kOhm, -50 MHz/V, N = 30, which leaves the lowest bandwidth (slow) and the
-    // highest (fast) each about 6 % inside the window of 1.5 to 3 MHz
-    const double nominal_gain = 550e-6 * 9.1e3 * 50e6 / 30;
+    std::vector<long> words;
+    for (int k = 0; k <= 144; ++k) {
+        long word = std::lround((29.28 + 0.01 * k) * channel_scale);
+        words.push_back(std::clamp(word, lowest_channel_word, highest_channel_word));
+    }
+    return words;
+}
 
-    // the band search leaves the lock point within 0.12 V of the preset
-    const double span = 0.12;
-    const int points = 7;
+double channel_ratio(long word)
+{
+    return static_cast<double>(word) / channel_scale;
+}
 
-    std::vector<double> shares;
+ServingRange serving_range(const LoopParams& params, int band, int periods)
+{
+    if (periods <= 0)
+        throw ParamError("the final count needs a positive number of periods");
+    double mid = params.frequency(band, params.preset());
+    double count = mid / periods;
+    ServingRange range{0, 0};
+    range.low = band < params.highest_band() ? (mid + params.frequency(band + 1, params.preset())) / 2 - count
+                                             : mid - (params.frequency(band - 1, params.preset()) - mid) / 2 - count;
+    range.high = band > params.lowest_band() ? (mid + params.frequency(band - 1, params.preset())) / 2 + count
+                                             : mid + (mid - params.frequency(band + 1, params.preset())) / 2 + count;
+    return range;
+}
+
+std::vector<int> bands_in_use(const LoopParams& params, int periods)
+{
+    double low = channel_ratio(lowest_channel_word) * params.f_ref;
+    double high = channel_ratio(highest_channel_word) * params.f_ref;
+    std::vector<int> bands;
+    for (int band = params.lowest_band(); band <= params.highest_band(); ++band) {
+        ServingRange range = serving_range(params, band, periods);
+        if (range.high >= low && range.low <= high)
+            bands.push_back(band);
+    }
+    return bands;
+}
+
+std::vector<BoundaryChannel> boundary_channels(const LoopParams& params)
+{
+    std::vector<BoundaryChannel> channels;
+    for (int band = params.lowest_band(); band < params.highest_band(); ++band) {
+        double middle = (params.frequency(band, params.preset()) + params.frequency(band + 1, params.preset())) / 2;
+        long word = std::lround(middle / params.f_ref * channel_scale);
+        if (word >= lowest_channel_word && word <= highest_channel_word)
+            channels.push_back({word, band, band + 1});
+    }
+    return channels;
+}
+
+namespace {
+
+// control voltage at which a band reaches a frequency, searched outward from mid-window
+// towards a rail; the rail itself when the band never gets there
+double reach_vctrl(const LoopParams& params, int band, double target, double rail)
+{
+    const int steps = 240;
+    double mid = params.preset();
+    double a = mid, fa = params.frequency(band, mid) - target;
+    for (int i = 1; i <= steps; ++i) {
+        double b = mid + (rail - mid) * i / steps;
+        double fb = params.frequency(band, b) - target;
+        if (fa * fb <= 0) {
+            for (int j = 0; j < 60; ++j) {
+                double middle = (a + b) / 2;
+                double fm = params.frequency(band, middle) - target;
+                if (fa * fm <= 0) {
+                    b = middle;
+                } else {
+                    a = middle;
+                    fa = fm;
+                }
+            }
+            return (a + b) / 2;
+        }
+        a = b;
+        fa = fb;
+    }
+    return rail;
+}
+
+// log of a ratio that should exceed one, minus infinity where it has no sense
+double share(double value, double limit)
+{
+    return value > 0 && limit > 0 ? std::log(value / limit) : -std::numeric_limits<double>::infinity();
+}
+
+}
+
+BandReach band_reach(const LoopParams& params, int band, int periods)
+{
+    if (periods <= 0)
+        throw ParamError("the final count needs a positive number of periods");
+    double mid = params.frequency(band, params.preset());
+    double step = 0;
+    if (band > params.lowest_band())
+        step = std::max(step, std::fabs(params.frequency(band - 1, params.preset()) - mid));
+    if (band < params.highest_band())
+        step = std::max(step, std::fabs(params.frequency(band + 1, params.preset()) - mid));
+
+    BandReach reach;
+    reach.band = band;
+    reach.offset_hz = step / 2 + mid / periods;
+
+    // the oscillator falls in vctrl, so the higher target lies towards 0 V
+    double from = reach_vctrl(params, band, mid + reach.offset_hz, 0);
+    double to = reach_vctrl(params, band, mid - reach.offset_hz, params.vdd);
+    const int samples = 64;
+    reach.least_gain = std::numeric_limits<double>::infinity();
+    for (int i = 0; i <= samples; ++i) {
+        double gain = -params.gain(band, from + (to - from) * i / samples);
+        reach.least_gain = std::min(reach.least_gain, gain);
+    }
+    if (!(reach.least_gain > 0))
+        throw ParamError(params.path + ": band " + std::to_string(band) + " does not fall in vctrl over " +
+                         std::to_string(from) + " to " + std::to_string(to) + " V");
+    reach.volts = reach.offset_hz / reach.least_gain;
+    return reach;
+}
+
+BandReach worst_band_reach(const LoopParams& params, const std::vector<int>& bands, int periods)
+{
+    if (bands.empty())
+        throw ParamError(params.path + ": no band to hold to the step rule");
+    BandReach worst;
+    for (int band : bands) {
+        BandReach reach = band_reach(params, band, periods);
+        if (worst.band < 0 || reach.volts > worst.volts)
+            worst = reach;
+    }
+    return worst;
+}
+
+SweepWorst sweep_worst(const std::vector<SweepCase>& cases, double mid)
+{
+    if (cases.empty())
+        throw ParamError("no channel in the sweep");
+    for (const SweepCase& one : cases)
+        if (!(one.figures.bandwidth_hz > 0) || !std::isfinite(one.figures.bandwidth_hz) ||
+            !std::isfinite(one.figures.phase_margin_deg) || !std::isfinite(one.vctrl))
+            throw ParamError("channel " + std::to_string(channel_ratio(one.word)) + " has no figures");
+
+    SweepWorst worst{cases.front(), cases.front(), cases.front(), cases.front()};
+    for (const SweepCase& one : cases) {
+        if (one.figures.bandwidth_hz < worst.least_bandwidth.figures.bandwidth_hz)
+            worst.least_bandwidth = one;
+        if (one.figures.bandwidth_hz > worst.greatest_bandwidth.figures.bandwidth_hz)
+            worst.greatest_bandwidth = one;
+        if (one.figures.phase_margin_deg < worst.least_margin.figures.phase_margin_deg)
+            worst.least_margin = one;
+        if (std::fabs(one.vctrl - mid) > std::fabs(worst.farthest.vctrl - mid))
+            worst.farthest = one;
+    }
+    return worst;
+}
+
+std::vector<LockSample> band_lock_points(const std::vector<LoopParams>& corners, int band, int periods)
+{
+    const int targets = 7;
+    std::vector<LockSample> samples;
+    auto sample = [&](const LoopParams& params, double low, double high) {
+        for (int i = 0; i < targets; ++i) {
+            double target = low + (high - low) * i / (targets - 1);
+            double vctrl;
+            if (lock_vctrl(params, band, target, &vctrl))
+                samples.push_back({&params, target / params.f_ref, vctrl});
+        }
+    };
+
     for (const LoopParams& params : corners) {
-        for (int i = 0; i < points; ++i) {
-            double v = params.preset() - span + 2 * span * i / (points - 1);
-            double ratio = params.frequency(band, v) / params.f_ref;
-            double kvco = std::max(-params.gain(band, v), 1e6);
-            shares.push_back(params.small_signal_gain(params.pump_code, v) * params.r * kvco / ratio / nominal_gain /
-                             pump_dac(params.pump_code));
-        }
+        ServingRange range = serving_range(params, band, periods);
+        double low = std::max(range.low, channel_ratio(lowest_channel_word) * params.f_ref);
+        double high = std::min(range.high, channel_ratio(highest_channel_word) * params.f_ref);
+        if (low <= high)
+            sample(params, low, high);
     }
-    if (shares.empty())
-        throw ParamError("no corner to build the pump table from");
-    auto [low, high] = std::minmax_element(shares.begin(), shares.end());
+    if (samples.empty())
+        for (const LoopParams& params : corners) {
+            ServingRange range = serving_range(params, band, periods);
+            sample(params, range.low, range.high);
+        }
+    return samples;
+}
 
-    PumpEntry best{0, 0, 0};
-    double best_worst = 1e9;
+PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band, int periods)
+{
+    if (corners.empty())
+        throw ParamError("no corner to build the pump table from");
+    std::vector<LockSample> samples = band_lock_points(corners, band, periods);
+    if (samples.empty())
+        throw ParamError("band " + std::to_string(band) + " locks at no corner");
+
+    // codes that keep 55 deg at every lock point come first, then the bandwidth's slack to its
+    // nearer limit; with no such code the margin's own slack counts alike
+    auto rank = [](const PumpEntry& entry) {
+        double slack = std::min(share(entry.least_bandwidth, 1.5e6), share(3e6, entry.greatest_bandwidth));
+        bool holds = entry.least_margin >= 55;
+        return std::pair(holds, holds ? slack : std::min(slack, share(entry.least_margin, 55)));
+    };
+
+    PumpEntry best;
+    std::pair<bool, double> best_rank{false, -std::numeric_limits<double>::infinity()};
     for (int code = 0; code < 32; ++code) {
-        double worst = std::max(std::fabs(std::log(*low * pump_dac(code))), std::fabs(std::log(*high * pump_dac(code))));
-        if (worst < best_worst) {
-            best_worst = worst;
-            best = {code, *low * pump_dac(code), *high * pump_dac(code)};
+        PumpEntry entry;
+        entry.code = code;
+        entry.least_bandwidth = entry.least_margin = std::numeric_limits<double>::infinity();
+        for (const LockSample& sample : samples) {
+            LoopFigures figures = loop_figures(linear_loop(*sample.params, band, code, sample.ratio, sample.vctrl));
+            if (figures.unity_hz == 0)
+                figures.bandwidth_hz = figures.phase_margin_deg = 0;
+            entry.least_bandwidth = std::min(entry.least_bandwidth, figures.bandwidth_hz);
+            entry.greatest_bandwidth = std::max(entry.greatest_bandwidth, figures.bandwidth_hz);
+            entry.least_margin = std::min(entry.least_margin, figures.phase_margin_deg);
+        }
+        if (rank(entry) > best_rank) {
+            best_rank = rank(entry);
+            best = entry;
         }
     }
+    if (!std::isfinite(best_rank.second))
+        throw ParamError("band " + std::to_string(band) + ": no pump code gives the loop a unity-gain crossing");
     return best;
 }
 

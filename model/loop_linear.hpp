@@ -62,16 +62,87 @@ LoopFigures loop_figures(const LinearLoop& loop);
 bool lock_vctrl(const LoopParams& params, int band, double target, double* vctrl);
 int band_nearest_preset(const LoopParams& params, double target, double* vctrl);
 
-// pump code of a band that centres, in log terms, the loop gain Icp R Kvco / N of every corner
-// and lock point the band can have, against the nominal loop; low and high are the
-// extremes of that spread with the chosen code
-struct PumpEntry {
-    int code;
+// channel words (integer * 65536 + fraction) of the sweep, 29.28 to 30.72 in hundredths
+constexpr long channel_scale = 65536;
+constexpr long lowest_channel_word = 29 * channel_scale + 18351;
+constexpr long highest_channel_word = 30 * channel_scale + 47185;
+std::vector<long> channel_words();
+double channel_ratio(long word);
+
+// output frequencies that the search can hand a band: from the midpoint of its mid-window
+// frequency with the next band's to the midpoint with the band before, each widened by one
+// count of the final pair, which lasts the given number of reference periods
+struct ServingRange {
     double low;
     double high;
 };
 
-PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band);
+ServingRange serving_range(const LoopParams& params, int band, int periods);
+
+// bands whose serving range meets the channel range
+std::vector<int> bands_in_use(const LoopParams& params, int periods);
+
+// the channel nearest each midpoint between two bands' mid-window frequencies inside the
+// channel range; the search can give it either band
+struct BoundaryChannel {
+    long word;
+    int band;
+    int next_band;
+};
+
+std::vector<BoundaryChannel> boundary_channels(const LoopParams& params);
+
+// half the larger step to a neighbouring band plus one count of the final pair, over the least
+// gain between the control voltages that reach that offset either side of mid-window
+struct BandReach {
+    int band = -1;
+    double offset_hz = 0;
+    double least_gain = 0;
+    double volts = 0;
+};
+
+BandReach band_reach(const LoopParams& params, int band, int periods);
+BandReach worst_band_reach(const LoopParams& params, const std::vector<int>& bands, int periods);
+
+// one lock point of the sweep and the worst of them
+struct SweepCase {
+    long word = 0;
+    int band = 0;
+    int icp = 0;
+    double vctrl = 0;
+    bool forced = false;
+    LoopFigures figures;
+};
+
+struct SweepWorst {
+    SweepCase least_bandwidth;
+    SweepCase greatest_bandwidth;
+    SweepCase least_margin;
+    SweepCase farthest;
+};
+
+SweepWorst sweep_worst(const std::vector<SweepCase>& cases, double mid);
+
+// lock points of a band over the channels it serves, every corner's, or over its whole serving
+// range where no corner gives it a channel
+struct LockSample {
+    const LoopParams* params;
+    double ratio;
+    double vctrl;
+};
+
+std::vector<LockSample> band_lock_points(const std::vector<LoopParams>& corners, int band, int periods);
+
+// pump code of a band that centres, in log terms, the bandwidth of every lock point between
+// 1.5 and 3 MHz, with the margin's share above 55 deg weighed alike
+struct PumpEntry {
+    int code = 0;
+    double least_bandwidth = 0;
+    double greatest_bandwidth = 0;
+    double least_margin = 0;
+};
+
+PumpEntry pump_entry(const std::vector<LoopParams>& corners, int band, int periods);
 
 LinearLoop linear_loop(const LoopParams& params, int band, int icp, double ratio, double vctrl);
 

@@ -15,6 +15,7 @@
 #include "loop_model.hpp"
 #include "loop_params.hpp"
 #include "loop_spur.hpp"
+#include "Vdpc_logic_params___024root.h"
 
 using namespace dpc;
 
@@ -216,31 +217,68 @@ const Channel near_integer_channel{30, 64, "30p001"};
 
 constexpr double cold_start_limit = 400e-6;
 
+// reference periods of the band search's final pair, as the logic is built
+constexpr int final_count_periods = Vdpc_logic_params___024root::dpc_logic__DOT__band_search__DOT__FINE_WINDOW;
+
+Channel channel_of(long word)
+{
+    return {static_cast<int>(word / channel_scale), static_cast<int>(word % channel_scale), ""};
+}
+
+// the logic as built, with the oscillator and pump held in one band once the loop first closes,
+// so a channel can lock in a band that the search did not pick
+class ForcedBand : public Logic {
+public:
+    explicit ForcedBand(int band) : inner_(make_dpc_logic()), band_(band), code_(pump_table_code(band)) {}
+
+    LogicOutputs evaluate(const LogicInputs& inputs) override
+    {
+        LogicOutputs outputs = inner_->evaluate(inputs);
+        if (outputs.preset)
+            armed_ = true;
+        else if (armed_)
+            forcing_ = true;
+        if (forcing_) {
+            outputs.band = band_;
+            outputs.icp = code_;
+        }
+        return outputs;
+    }
+
+private:
+    std::unique_ptr<Logic> inner_;
+    int band_;
+    int code_;
+    bool armed_ = false;
+    bool forcing_ = false;
+};
+
 struct Locked {
     std::unique_ptr<LoopModel> model;
     double lock_time = 0;
     double vctrl = 0;
 };
 
-Locked cold_start(const LoopParams& params, const Channel& channel)
+Locked cold_start(const LoopParams& params, const Channel& channel, int forced_band = -1)
 {
     Locked result;
-    result.model = std::make_unique<LoopModel>(params, make_dpc_logic());
+    std::unique_ptr<Logic> logic = forced_band < 0 ? make_dpc_logic() : std::make_unique<ForcedBand>(forced_band);
+    result.model = std::make_unique<LoopModel>(params, std::move(logic));
     LoopModel& model = *result.model;
     model.set_channel(channel.integer, channel.fraction);
     model.run_cycles(8);
     double start = model.time();
     model.set_enable(true);
 
+    std::string name = "channel " + std::to_string(channel.ratio()) +
+                       (forced_band < 0 ? "" : " in band " + std::to_string(forced_band));
     while (!model.outputs().ready && !model.outputs().cal_fail && model.time() - start < cold_start_limit)
         model.run_cycles(8);
     if (model.outputs().cal_fail)
-        throw ParamError("channel " + std::to_string(channel.ratio()) + ": calibration failed after " +
-                         std::to_string((model.time() - start) * 1e6) + " us, band " +
-                         std::to_string(model.outputs().band));
+        throw ParamError(name + ": calibration failed after " + std::to_string((model.time() - start) * 1e6) +
+                         " us, band " + std::to_string(model.outputs().band));
     if (!model.outputs().ready)
-        throw ParamError("channel " + std::to_string(channel.ratio()) + ": not ready " +
-                         std::to_string(cold_start_limit * 1e6) + " us after enable");
+        throw ParamError(name + ": not ready " + std::to_string(cold_start_limit * 1e6) + " us after enable");
     result.lock_time = model.time() - start;
 
     // lock point, as the mean over 256 reference periods
@@ -377,8 +415,17 @@ void run_coldstart(const std::vector<std::string>& args)
     }
 }
 
-// the model bench; bandwidth_mhz, phase_margin_deg and wake_settle_us are printed once a
-// channel, so each is judged at every channel
+void print_case(const std::string& name, const SweepCase& one)
+{
+    figure(name + "_ratio", channel_ratio(one.word));
+    figure(name + "_band", one.band);
+    figure(name + "_icp_code", one.icp);
+    figure(name + "_vctrl_v", one.vctrl);
+    figure(name + "_forced", one.forced);
+}
+
+// bandwidth_mhz is printed at its least and greatest and phase_margin_deg at its least over the
+// sweep, so each row judges the worst case
 void run_figures(const std::vector<std::string>& args)
 {
     Options options(args, {"--params"});
@@ -386,7 +433,9 @@ void run_figures(const std::vector<std::string>& args)
 
     // every case runs even after one fails, so the bench log shows them all
     std::vector<std::string> failures;
+    int attempts = 0;
     auto attempt = [&](const std::function<void()>& work) {
+        ++attempts;
         try {
             work();
         } catch (const ParamError& error) {
@@ -395,16 +444,41 @@ void run_figures(const std::vector<std::string>& args)
         }
     };
 
-    for (const Channel& channel : {lowest_channel, middle_channel, highest_channel}) {
+    std::vector<SweepCase> cases;
+    auto record = [&](const Channel& channel, const Locked& locked, bool forced) {
+        const LogicOutputs& out = locked.model->outputs();
+        SweepCase one;
+        one.word = channel.integer * channel_scale + channel.fraction;
+        one.band = out.band;
+        one.icp = out.icp;
+        one.vctrl = locked.vctrl;
+        one.forced = forced;
+        one.figures = locked_figures(params, channel, locked);
+        cases.push_back(one);
+        return one;
+    };
+
+    for (long word : channel_words()) {
         attempt([&] {
+            Channel channel = channel_of(word);
             Locked locked = cold_start(params, channel);
-            print_channel(params, channel, locked, true);
-            LoopFigures figures = locked_figures(params, channel, locked);
-            figure("peaking_db_" + std::string(channel.label), figures.peaking_db);
-            figure("bandwidth_mhz", figures.bandwidth_hz / 1e6);
-            figure("phase_margin_deg", figures.phase_margin_deg);
-            figure("wake_settle_us", wake_settle(*locked.model, 100e-6, 20e-6) * 1e6);
+            SweepCase one = record(channel, locked, false);
+            for (const Channel& labelled : {lowest_channel, middle_channel, highest_channel}) {
+                if (labelled.integer != channel.integer || labelled.fraction != channel.fraction)
+                    continue;
+                print_channel(params, labelled, locked, true);
+                figure("peaking_db_" + std::string(labelled.label), one.figures.peaking_db);
+                figure("wake_settle_us", wake_settle(*locked.model, 100e-6, 20e-6) * 1e6);
+            }
         });
+    }
+    for (const BoundaryChannel& boundary : boundary_channels(params)) {
+        for (int band : {boundary.band, boundary.next_band}) {
+            attempt([&] {
+                Channel channel = channel_of(boundary.word);
+                record(channel, cold_start(params, channel, band), true);
+            });
+        }
     }
     attempt([&] {
         SpurRecord spur = fractional_spur(params, spur_channel, 65536);
@@ -413,8 +487,36 @@ void run_figures(const std::vector<std::string>& args)
     });
     attempt([&] { figure("frac_spur_near_dbc", fractional_spur(params, near_integer_channel, 8192).spur); });
 
+    attempt([&] {
+        SweepWorst worst = sweep_worst(cases, params.preset());
+        figure("sweep_cases", cases.size());
+        figure("bandwidth_mhz", worst.least_bandwidth.figures.bandwidth_hz / 1e6);
+        print_case("bandwidth_least", worst.least_bandwidth);
+        figure("bandwidth_mhz", worst.greatest_bandwidth.figures.bandwidth_hz / 1e6);
+        print_case("bandwidth_greatest", worst.greatest_bandwidth);
+        figure("phase_margin_deg", worst.least_margin.figures.phase_margin_deg);
+        print_case("phase_margin_least", worst.least_margin);
+        figure("lock_distance_v", std::fabs(worst.farthest.vctrl - params.preset()));
+        print_case("lock_distance", worst.farthest);
+    });
+
+    // the step rule holds every band the search can give a channel and every band that took one
+    attempt([&] {
+        std::set<int> bands;
+        for (int band : bands_in_use(params, final_count_periods))
+            bands.insert(band);
+        for (const SweepCase& one : cases)
+            bands.insert(one.band);
+        BandReach reach = worst_band_reach(params, {bands.begin(), bands.end()}, final_count_periods);
+        figure("band_step_v", reach.volts);
+        figure("band_step_band", reach.band);
+        figure("band_step_offset_mhz", reach.offset_hz / 1e6);
+        figure("band_step_gain_mhz_per_v", -reach.least_gain / 1e6);
+    });
+
     if (!failures.empty())
-        throw ParamError(std::to_string(failures.size()) + " of 5 model cases failed, the first: " + failures.front());
+        throw ParamError(std::to_string(failures.size()) + " of " + std::to_string(attempts) +
+                         " model cases failed, the first: " + failures.front());
 }
 
 }

@@ -385,32 +385,191 @@ void test_params(const std::string& cases)
 
 void test_pump_table(const std::string& cases)
 {
-    // the nominal loop at N = 30 wants 550 uA, nearest in ratio to code 13 (560 uA)
+    // one corner of straight bands centres the bandwidth on the geometric middle of 1.5 and 3 MHz
     LoopParams straight = load_params(cases + "/straight.params");
-    PumpEntry nominal = pump_entry({straight}, 28);
-    check("straight band 28 takes code 13", nominal.code == 13, "code " + std::to_string(nominal.code));
+    PumpEntry nominal = pump_entry({straight}, 28, 8192);
+    check("straight band 28 takes code 14", nominal.code == 14, "code " + std::to_string(nominal.code));
+    near("straight band 28, middle of its bandwidth (MHz)",
+         std::sqrt(nominal.least_bandwidth * nominal.greatest_bandwidth) / 1e6, std::sqrt(4.5), 0.05);
+    check("straight band 28 meets both rows", nominal.least_bandwidth >= 1.5e6 && nominal.greatest_bandwidth <= 3e6 &&
+                                                   nominal.least_margin >= 55);
 
     // half the oscillator gain wants about twice the current (code 40 is out of reach, so 31)
     LoopParams halved = straight;
     for (auto& [band, row] : halved.fout)
         row = {row[0], row[0] - (row[0] - row[1]) / 2};
     for (int band : {28, 40})
-        check("halved gain takes a higher code at band " + std::to_string(band), pump_entry({halved}, band).code > 24);
+        check("halved gain takes a higher code at band " + std::to_string(band),
+              pump_entry({halved}, band, 8192).code > 24);
 
     // a cycle charge table at half the held gain asks for more current the same way
     LoopParams tabled = straight;
     tabled.step_error = {-10e-12, 0, 10e-12};
     tabled.step_charge[0.6] = {straight.pump_gain * 5e-12, 0, -straight.pump_gain * 5e-12};
-    check("table at half the gain takes a higher code", pump_entry({tabled}, 28).code > 24,
-          "code " + std::to_string(pump_entry({tabled}, 28).code));
+    check("table at half the gain takes a higher code", pump_entry({tabled}, 28, 8192).code > 24,
+          "code " + std::to_string(pump_entry({tabled}, 28, 8192).code));
 
     // two corners either way round give one entry, centred between them
     LoopParams strong = straight;
     strong.pump_gain *= 1.5;
-    PumpEntry forward = pump_entry({straight, strong}, 28);
-    PumpEntry backward = pump_entry({strong, straight}, 28);
-    check("corner order does not change the entry", forward.code == backward.code && forward.low == backward.low);
-    near("spread is centred on the nominal loop", std::log(forward.low) + std::log(forward.high), 0, 0.08);
+    PumpEntry forward = pump_entry({straight, strong}, 28, 8192);
+    PumpEntry backward = pump_entry({strong, straight}, 28, 8192);
+    check("corner order does not change the entry",
+          forward.code == backward.code && forward.least_bandwidth == backward.least_bandwidth);
+    near("spread is centred between the corners", std::log(forward.least_bandwidth / 1.5e6),
+         std::log(3e6 / forward.greatest_bandwidth), 0.06);
+
+    // lock points over the channels the band serves, and over its own range where it serves none
+    std::vector<LockSample> points = band_lock_points({straight}, 28, 8192);
+    double count = 3750e6 / 8192;
+    check("band 28 has seven lock points", points.size() == 7);
+    if (points.size() == 7) {
+        near("band 28, lowest target (ratio)", points.front().ratio, (3745e6 - count) / 125e6, 1e-9);
+        near("band 28, highest target (ratio)", points.back().ratio, (3755e6 + count) / 125e6, 1e-9);
+        near("band 28, lock point of the highest target (V)", points.back().vctrl, 0.6 - (5e6 + count) / 50e6, 1e-6);
+    }
+    std::vector<LockSample> unused = band_lock_points({straight}, 5, 8192);
+    check("band 5 serves no channel and still has lock points", unused.size() == 7);
+    refused("a pump entry without a corner", [] { pump_entry({}, 28, 8192); });
+}
+
+// band step rule, channel sweep and its worst cases
+
+void test_band_rule(const std::string& cases)
+{
+    // straight bands 10 MHz apart at -50 MHz/V: 5 MHz and one count of 3.75 GHz over 8192
+    LoopParams straight = load_params(cases + "/straight.params");
+    double count = 3750e6 / 8192;
+    BandReach reach = band_reach(straight, 28, 8192);
+    near("band 28 offset (MHz)", reach.offset_hz / 1e6, 5 + count / 1e6, 1e-6);
+    near("band 28 least gain (MHz/V)", reach.least_gain / 1e6, 50, 1e-6);
+    near("band 28 reach (V)", reach.volts, (5e6 + count) / 50e6, 1e-9);
+    near("a shorter count adds its residual (V)", band_reach(straight, 28, 2048).volts, (5e6 + 4 * count) / 50e6, 1e-9);
+
+    // a carry step of 14 MHz between bands 31 and 32, and a band whose gain sags below mid-window
+    LoopParams carry = straight;
+    carry.fout[31] = {straight.frequency(31, 0.3) + 2e6, straight.frequency(31, 0.9) + 2e6};
+    carry.fout[32] = {straight.frequency(32, 0.3) - 2e6, straight.frequency(32, 0.9) - 2e6};
+    for (int band : {30, 33})
+        carry.fout[band] = {straight.frequency(band, 0.3), straight.frequency(band, 0.9)};
+    near("carry band 31 reach (V)", band_reach(carry, 31, 8192).volts, (7e6 + 3722e6 / 8192) / 50e6, 1e-9);
+    BandReach forward = worst_band_reach(carry, {28, 31, 29}, 8192);
+    BandReach backward = worst_band_reach(carry, {31, 29, 28}, 8192);
+    check("worst band is 31 in either order", forward.band == 31 && backward.band == 31,
+          std::to_string(forward.band) + " and " + std::to_string(backward.band));
+
+    LoopParams sagging = straight;
+    sagging.fout_vctrl = {0.3, 0.6, 0.9};
+    for (auto& [band, row] : sagging.fout)
+        row = {row[0], row[0] - 0.3 * 50e6, row[0] - 0.3 * 50e6 - 0.3 * 25e6};
+    check("a gain that sags on one side sets the reach", band_reach(sagging, 28, 8192).least_gain < 40e6);
+
+    // the channels, the bands they can take and the boundaries between them
+    std::vector<long> words = channel_words();
+    check("145 channels", words.size() == 145);
+    check("sweep starts at 29.28 and ends at 30.72",
+          words.front() == 29 * 65536 + 18351 && words.back() == 30 * 65536 + 47185);
+    check("sweep passes through 30.00", words.size() > 72 && words[72] == 30 * 65536);
+    bool rising = true;
+    for (std::size_t i = 1; i < words.size(); ++i)
+        rising = rising && words[i] > words[i - 1];
+    check("sweep words rise", rising);
+
+    std::vector<int> bands = bands_in_use(straight, 8192);
+    check("straight bands 19 to 37 serve the channels", bands.size() == 19 && bands.front() == 19 && bands.back() == 37);
+    std::vector<BoundaryChannel> boundaries = boundary_channels(straight);
+    check("18 band boundaries inside the channel range", boundaries.size() == 18);
+    if (!boundaries.empty()) {
+        check("first boundary between bands 19 and 20", boundaries.front().band == 19 && boundaries.front().next_band == 20);
+        check("first boundary channel at 3835 MHz", boundaries.front().word == std::lround(30.68 * 65536),
+              std::to_string(boundaries.front().word));
+    }
+
+    refused("no band to hold to the rule", [&] { worst_band_reach(straight, {}, 8192); });
+    refused("a count over no periods", [&] { band_reach(straight, 28, 0); });
+    refused("a band outside the listed ones", [&] {
+        LoopParams two = straight;
+        two.fout.erase(0);
+        band_reach(two, 10, 8192);
+    });
+    LoopParams rising_band = straight;
+    for (auto& [band, row] : rising_band.fout)
+        std::swap(row[0], row[1]);
+    refused("a band that rises in vctrl", [&] { band_reach(rising_band, 28, 8192); });
+}
+
+SweepCase sweep_case(long word, double bandwidth, double margin, double vctrl)
+{
+    SweepCase one;
+    one.word = word;
+    one.vctrl = vctrl;
+    one.figures.unity_hz = bandwidth / 1.5;
+    one.figures.bandwidth_hz = bandwidth;
+    one.figures.phase_margin_deg = margin;
+    return one;
+}
+
+// lock points of the channel sweep placed from the parameters, with the codes of a table built
+// from another set of parameters
+std::vector<SweepCase> linear_sweep(const LoopParams& params, const LoopParams& table)
+{
+    std::vector<SweepCase> cases;
+    for (long word : channel_words()) {
+        SweepCase one;
+        one.word = word;
+        one.band = band_nearest_preset(params, channel_ratio(word) * params.f_ref, &one.vctrl);
+        one.icp = pump_entry({table}, one.band, 8192).code;
+        one.figures = loop_figures(linear_loop(params, one.band, one.icp, channel_ratio(word), one.vctrl));
+        cases.push_back(one);
+    }
+    return cases;
+}
+
+void test_sweep(const std::string& cases)
+{
+    std::vector<SweepCase> three = {sweep_case(1, 2.0e6, 60, 0.6), sweep_case(2, 1.6e6, 57, 0.75),
+                                    sweep_case(3, 2.9e6, 62, 0.5)};
+    std::vector<SweepCase> reversed(three.rbegin(), three.rend());
+    for (const auto& [name, list] : {std::pair{"in order", three}, std::pair{"reversed", reversed}}) {
+        SweepWorst worst = sweep_worst(list, 0.6);
+        check(std::string("least bandwidth, ") + name, worst.least_bandwidth.word == 2);
+        check(std::string("greatest bandwidth, ") + name, worst.greatest_bandwidth.word == 3);
+        check(std::string("least margin, ") + name, worst.least_margin.word == 2);
+        check(std::string("farthest lock point, ") + name, worst.farthest.word == 2);
+    }
+    refused("an empty sweep", [] { sweep_worst({}, 0.6); });
+    refused("a sweep with a missing bandwidth", [&] {
+        std::vector<SweepCase> broken = three;
+        broken[1].figures.bandwidth_hz = std::nan("");
+        sweep_worst(broken, 0.6);
+    });
+    refused("a sweep with a loop that never crosses unity", [&] {
+        std::vector<SweepCase> broken = three;
+        broken[2].figures = LoopFigures{};
+        sweep_worst(broken, 0.6);
+    });
+
+    // the straight oscillator meets both rows on its own table, and a table built on half its
+    // gain or on twice its pump gain pushes the sweep out of the window
+    LoopParams straight = load_params(cases + "/straight.params");
+    SweepWorst good = sweep_worst(linear_sweep(straight, straight), straight.preset());
+    check("own table meets the bandwidth rows", good.least_bandwidth.figures.bandwidth_hz >= 1.5e6 &&
+                                                     good.greatest_bandwidth.figures.bandwidth_hz <= 3e6);
+    check("own table meets the margin row", good.least_margin.figures.phase_margin_deg >= 55);
+
+    LoopParams halved = straight;
+    for (auto& [band, row] : halved.fout)
+        row = {row[0], row[0] - (row[0] - row[1]) / 2};
+    SweepWorst high = sweep_worst(linear_sweep(straight, halved), straight.preset());
+    check("a table for half the oscillator gain fails the greatest bandwidth",
+          high.greatest_bandwidth.figures.bandwidth_hz > 3e6,
+          std::to_string(high.greatest_bandwidth.figures.bandwidth_hz / 1e6) + " MHz");
+
+    LoopParams doubled = straight;
+    doubled.pump_gain *= 2;
+    SweepWorst low = sweep_worst(linear_sweep(straight, doubled), straight.preset());
+    check("a table for twice the pump gain fails the least bandwidth", low.least_bandwidth.figures.bandwidth_hz < 1.5e6,
+          std::to_string(low.least_bandwidth.figures.bandwidth_hz / 1e6) + " MHz");
 }
 
 // event model with the modulator alone, codes tied as in the loop benches
@@ -586,6 +745,8 @@ int main(int argc, char** argv)
         test_params(cases);
         test_step_table(cases);
         test_pump_table(cases);
+        test_band_rule(cases);
+        test_sweep(cases);
         test_event_model(cases);
     } catch (const std::exception& error) {
         check("no exception", false, error.what());
