@@ -31,10 +31,11 @@ const char* usage =
     "  dpc_model step --params FILE --step-ps PS --cycles K [--ratio N] [--band B [--vctrl V]] [--icp C] [--trim T]\n"
     "                 [--trajectory CSV]\n"
     "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
-    "  dpc_model coldstart --params FILE [--int I] [--frac F] [--step-ps PS --cycles K [--trajectory CSV]]\n"
+    "  dpc_model coldstart --params FILE [--int I] [--frac F] [--band B] [--step-ps PS --cycles K [--trajectory CSV]]\n"
     "  dpc_model figures --params FILE\n"
     "the lock point is the band nearest the preset unless --band is given, and that band's lock\n"
-    "vctrl unless --vctrl is given; --icp defaults to the pump table's code for the band\n";
+    "vctrl unless --vctrl is given; --icp defaults to the pump table's code for the band; a cold\n"
+    "start with --band holds the oscillator and pump in that band from the moment the loop closes\n";
 
 class Options {
 public:
@@ -373,15 +374,16 @@ SpurRecord fractional_spur(const LoopParams& params, const Channel& channel, lon
 
 void run_coldstart(const std::vector<std::string>& args)
 {
-    Options options(args, {"--params", "--int", "--frac", "--step-ps", "--cycles", "--trajectory"});
+    Options options(args, {"--params", "--int", "--frac", "--band", "--step-ps", "--cycles", "--trajectory"});
     LoopParams params = load_params(options.text("--params"));
     Channel channel = default_channel;
     if (options.has("--int"))
         channel.integer = static_cast<int>(options.integer("--int", 0, 31));
     if (options.has("--frac"))
         channel.fraction = static_cast<int>(options.integer("--frac", 0, 65535));
+    int band = options.has("--band") ? static_cast<int>(options.integer("--band", 0, band_count - 1)) : -1;
 
-    Locked locked = cold_start(params, channel);
+    Locked locked = cold_start(params, channel, band);
     figure("ratio", channel.ratio());
     print_channel(params, channel, locked, false);
     LoopFigures figures = locked_figures(params, channel, locked);
