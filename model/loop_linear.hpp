@@ -133,8 +133,8 @@ struct LockSample {
 
 std::vector<LockSample> band_lock_points(const std::vector<LoopParams>& corners, int band, int periods);
 
-// pump code of a band that centres, in log terms, the bandwidth of every lock point between
-// 1.5 and 3 MHz, with the margin's share above 55 deg weighed alike
+// pump code of a band that keeps 55 deg at every lock point of every corner and centres, in
+// log terms, their bandwidth between 1.5 and 3 MHz
 struct PumpEntry {
     int code = 0;
     double least_bandwidth = 0;

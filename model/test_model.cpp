@@ -446,7 +446,7 @@ void test_band_rule(const std::string& cases)
     near("band 28 reach (V)", reach.volts, (5e6 + count) / 50e6, 1e-9);
     near("a shorter count adds its residual (V)", band_reach(straight, 28, 2048).volts, (5e6 + 4 * count) / 50e6, 1e-9);
 
-    // a carry step of 14 MHz between bands 31 and 32, and a band whose gain sags below mid-window
+    // a carry step of 14 MHz between bands 31 and 32, and a band whose gain sags above mid-window
     LoopParams carry = straight;
     carry.fout[31] = {straight.frequency(31, 0.3) + 2e6, straight.frequency(31, 0.9) + 2e6};
     carry.fout[32] = {straight.frequency(32, 0.3) - 2e6, straight.frequency(32, 0.9) - 2e6};
