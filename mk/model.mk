@@ -72,7 +72,7 @@ test-model: $(BIN)/test_model $(BIN)/dpc_model
 	  --band 25 --vctrl 0.4 | grep -qx "lock_vctrl_v = 0.4"
 	code=$$($(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 1 --ratio 30.125 \
 	  --band 40 --vctrl 0.6 | sed -n 's/^icp_code = //p'); \
-	  grep -q "6'd40: icp = 5'd$$code;" rtl/dpc_pump_table.sv || { echo "dpc_model step left the pump table" >&2; exit 1; }
+	  grep -Eq "6'd40: icp = 5'd$$code *;" rtl/dpc_pump_table.sv || { echo "dpc_model step left the pump table" >&2; exit 1; }
 	$(BIN)/dpc_model lock --params tests/cases/model/typ.params --ratio 30.125 > build/lock_typ.txt
 	$(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 1 --ratio 30.125 | head -n 4 \
 	  > build/lock_typ_step.txt
@@ -84,7 +84,7 @@ test-model: $(BIN)/test_model $(BIN)/dpc_model
 	$(BIN)/dpc_model coldstart --params tests/cases/model/typ.params --band 25 > build/coldstart_band.txt
 	grep -qx "band = 25" build/coldstart_band.txt
 	code=$$(sed -n 's/^icp_code = //p' build/coldstart_band.txt); \
-	  grep -q "6'd25: icp = 5'd$$code;" rtl/dpc_pump_table.sv || { echo "a forced band left the pump table" >&2; exit 1; }
+	  grep -Eq "6'd25: icp = 5'd$$code *;" rtl/dpc_pump_table.sv || { echo "a forced band left the pump table" >&2; exit 1; }
 	@status=0; $(BIN)/dpc_model coldstart --params tests/cases/model/typ.params --band 63 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 1 || { echo "a band that cannot reach the channel locked" >&2; exit 1; }
 
