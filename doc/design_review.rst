@@ -34,8 +34,8 @@ Architecture review
      - Bandwidth at band-edge channels
      - Count code k+1 as well and keep the nearer code, lock point within 0.12 V of
        mid-window.
-     - The last bit and the k + 1 candidate are counted over 2048 periods, and an exact tie
-       keeps k + 1. In the model at typ the three channels lock 0.080, 0.036 and 0.072 V below
+     - The last bit and the k + 1 candidate are counted over 8192 periods (R3-17), and an
+       exact tie keeps k + 1. In the model at typ the three channels lock 0.080, 0.036 and 0.072 V below
        mid-window (before the change 0.179 V above at 29.28), and the model bench prints
        bandwidth, phase margin and lock-point vctrl for each channel at every corner.
    * - DR-3
@@ -226,8 +226,8 @@ are schematic, from the benches named.
        at a DC level set by a replica held at a fixed current density. The converter is a
        differential pair into a 1:1 mirror, so it trips where the outputs cross.
      - mmd bench, driven by the real /2: rows mmd_ratio (0 at 29, 30 and 31 at 4.03 GHz)
-       and fb_high (3.90, 4.44 and 4.02 ns at typ, slow and fast). The bench prints the
-       highest dividing frequency, 4.5 GHz at slow (f_max_ghz). The crossings have not run.
+       and fb_high (3.90, 4.44 and 4.02 ns at typ, slow and fast). A run of the highest
+       dividing frequency gave 4.5 GHz at slow; no row reads it, so the bench no longer runs it.
    * - FL-4
      - The gate's stacked CML stages lose their swing at slow and the output never toggles.
      - runt at slow
@@ -480,3 +480,183 @@ are schematic, from the benches named.
        183 us (150 us before). Recorded in the failure note on LMS convergence.
      - logic bench: both pairing cases within 0.2 % (1700 against 1702, 924 against 924),
        67 of 67 cases pass.
+
+Review of every corner
+----------------------
+
+The design that met its rows at typ, slow and fast was rerun over the whole range that each row
+names: the model over every channel, the gate at both ends of the output range, the oscillator
+in the outer bands, the filter switch at the crossings and the logic on each corner's fits.
+Figures are schematic unless they say model, from ``signoff sim`` runs and the loop model of
+22 December.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Bandwidth and phase margin were judged on three channels. Over 145 channels 7 fell
+       under 1.5 MHz at slow (1.214 MHz at N = 29.8397, band 31, 0.744 V), 6 at typ and 1 at
+       fast.
+     - Binding rows
+     - The model bench cold-starts every channel from 29.28 to 30.72 and each band-boundary
+       channel held in both bands. The pump table keeps 55 deg at the lock points that each
+       band's channels reach at every corner and centres their bandwidth, and is built from
+       the band fits of R3-19.
+     - Rows bandwidth and phase_margin on the least and greatest of the sweep: 1.79 to 2.45,
+       1.82 to 2.60 and 1.84 to 2.44 MHz, least margin 59.9, 58.4 and 59.7 deg at typ, slow
+       and fast (model on the committed parameter files). test_model shows tables built for
+       half the oscillator gain or twice the pump gain failing the sweep.
+   * - R3-2
+     - The search kept the farther band of its final pair when the two distances differed
+       by less than a count (slow, N = 30.5193), and the bench accepted either band.
+     - Bandwidth at some channels
+     - The final pair is counted over 8192 periods (R3-17).
+     - Logic bench cases with the distances two counts apart, in both counting orders, keep
+       the nearer band. The same cases at half a count are listed misses, because two counts
+       each one fb edge out cannot order them (pending row logic_search_half_count).
+   * - R3-3
+     - The gate bench ran at 7.5 GHz only. At 7.68 GHz at slow the first high phase after
+       opening was 36.1 to 37.1 %, and at ff_hot the steady low phase was 39.7 %.
+     - runt at the ends of the range
+     - The gate bench runs the oscillator at 7.32 and 7.68 GHz. Gating moved behind
+       free-running converters (R3-15).
+     - Row runt at both frequencies: 47.84, 47.36 and 48.31 % at typ, slow and fast, 46.91 %
+       at ss_cold and 47.38 % at ff_hot (typ by ``signoff sim``, the other corners by ngspice
+       on the same deck).
+   * - R3-4
+     - Start-up loop gain 2.05 at slow and 1.82 at ss_cold in band 63, while the rows looked
+       at band 32 only. At slow the channels use bands 17 to 38, and ss_cold needs band 61.
+     - Oscillator margin
+     - The bank switches of bits 1 to 5 are a quarter wider (Q about 31). Of the 5.86 mS of
+       tank loss at slow the coil takes about 4.4 mS, the pairs' output conductance 0.83, the
+       switches 0.43 and the /2 inputs 0.11, so a loop gain of 3 needs more core current or
+       a better coil. Shorter pairs were tried and dropped, since they cost gain at ss_cold.
+     - The vco bench finds the outer band of each final pair about 7.32 and 7.68 GHz at every
+       corner and prints each figure for both. osc_startup_gain 2.34 at slow (band 38) and
+       kvco_window 0.484 stay pending, recorded in the failure note on start-up in the
+       lowest band.
+   * - R3-5
+     - The isolation switch is 0.8 to 1.1 kOhm at ss_cold at 0.55 to 0.6 V, in series with
+       up to 0.86 mA, and the charge bench probed 1 ps only.
+     - Pump gain at large errors
+     - cp_charge probes 1, 30 and 100 ps of either sign at pump code 28 at four points of the
+       lock span. The switch lowers the charge per ps at every error size alike and does not
+       saturate the pump. A wider NMOS path was tried and taken back, because it moved the
+       filter's admittance out of the model's fit at slow. The drop at 100 ps at fast lies
+       in the pump and its amplifier.
+     - Rows large_error_late and large_error_early, pending (0.74 and 0.72 at fast). Failure
+       note on the isolation switch under large phase errors.
+   * - R3-6
+     - The logic bench read committed parameter files and a written loop, so no circuit
+       change moved it. On the slow fits the trim stopped at code 14 with the null near 11.3.
+     - Calibration at slow
+     - The trim judges each code on 1024 decisions and keeps the nearer of the two codes
+       that bracket the reversal, while the modulator dithers the DTC code by 0 to 7 codes
+       so that the DTC's INL does not bias the sampler's median. The function cases run
+       again inside the model bench on its own fits.
+     - Project row logic_failures from the model bench: 0 at typ, slow and fast on the
+       committed parameter files. The written loop stays in the logic bench as a stimulus.
+   * - R3-7
+     - Channel words 29.00 to 29.2799 cold-started to ready with cal_fail low.
+     - Out-of-bank channel
+     - A fraction below 18351 with integer 29 is refused.
+     - Logic bench cases {29, 0} and {29, 18350} end in cal_fail 2.1 us after enable with
+       the gate never opened.
+   * - R3-8
+     - The /2 (4.3 mA) and gate (7.2 mA) kept their bias in standby, and the amplifier had no
+       park input.
+     - Standby current
+     - The /2, the amplifier and the gate cut their bias in park. The /2 is back 4.3 ns and
+       the amplifier 62 ns after release at slow, inside the wake's wait.
+     - standby bench, row standby_current: 0.059 mA at typ. div2 and amp benches print the
+       bias return after park. bias_settle and wake still met.
+   * - R3-9
+     - No row used the refdiv4 bench.
+     - Reference loss untested on transistors
+     - The bench prints each half period in reference periods and checks the output through
+       reset.
+     - Rows refdiv4_toggle and refdiv4_reset at every corner (3.9994 to 4.0006 periods).
+   * - R3-10
+     - fb that stopped while the sequencer waited on it hung it with cal_fail low.
+     - Hang
+     - See R3-18.
+     - Logic bench cases fb_stop_in_* from the search to the check state.
+   * - R3-11
+     - CPU was logged as ngspice's transient wall time, and machines differ twofold.
+     - CI cost
+     - CPU is user plus system time from each bench's run_seconds.txt, counted in units of
+       the speed reference.
+     - test_measure cases on the run logs; throughput note.
+   * - R3-12
+     - Runs that no figure read, a settling detector that never stopped at typ or slow, and
+       a model fault rerunning the model bench at three corners.
+     - CI cost
+     - The settling run stops on the row's own rule, checked on the waveform every 5
+       reference cycles. The model fault is a DTC weight slip that frac_spur catches at slow
+       alone, the filter slip moved to a filter bench with a row on the zero, the mmd bench's
+       highest-frequency part and vco_bands' inner voltages are gone. The chain runs at the
+       lock band and the DTC table, sampler and start runs of loop_tran still run.
+     - Throughput note; pending row ci_cost.
+   * - R3-13
+     - The DTC moves -0.45 to -1.08 ps per mV of supply at typ, and every bench runs on ideal
+       supplies.
+     - Jitter budget
+     - The dtc and vco benches print the supply sensitivities for the jitter estimate.
+     - dtc: -0.44 / -1.08, -0.69 / -1.60, -0.30 / -0.73 ps/mV at codes 0 / 127 at typ, slow
+       and fast. vco: -730 to -784 MHz/V of supply pushing, almost all through the core
+       supply (failure note on supply pushing).
+   * - R3-14
+     - A band-step rule in multiples of the mean step still let the lock point reach 0.124 to
+       0.135 V.
+     - Bandwidth at band edges
+     - Rule in volts, from the fits at each corner, for every band a channel uses.
+     - Project row band_step, pending: 0.133, 0.142 and 0.118 V at typ, slow and fast
+       (model), because the bank's binary carries step 12 to 13 MHz against 7 to 9 MHz.
+   * - R3-15
+     - Opening the gate shortened the first pulse by 16 to 21 points.
+     - runt after every opening
+     - The output stage is a NAND of the last buffer and a pass latch transparent while the
+       clock is high, behind converters that run whenever the clock runs. A second converter
+       in opposite phase centres the duty.
+     - Rows gate_duty (49.1 to 52.1 %) and gate_first_pulse (0.24 to 1.80 points) at 7.32 and
+       7.68 GHz at every corner; planted fault gate-converter-stopped.
+   * - R3-16
+     - With its bias cut the gate's converter floats high and clk_out goes high, and on wake
+       the latches settle at random.
+     - Glitch in standby
+     - park sets the gate's clear at once, and the bias is cut only after that. clear is
+       released by an RC 47 ns after wake at slow.
+     - Row gate_park: 0 edges at every corner and both crossings.
+   * - R3-17
+     - The recount could not be built as stated, since 14'(2 x 8192) is 0.
+     - Band search
+     - 15-bit counter whose saturation ends in cal_fail, sums compared in 16 bits. Cold start
+       takes 334 to 361 us.
+     - The R3-2 cases in both counting orders, and cold starts at 29.28, 30.00 and 30.72 on
+       each corner's fits.
+   * - R3-18
+     - Wake and relock released the gate on a timer, so a dead fb would release a runaway
+       clock.
+     - Runaway output
+     - A reference-side fb monitor raises cal_fail after 64 periods without fb in any state
+       from the search on, closing the gate first. Wake and relock count fb over 64 periods
+       before they release it.
+     - Logic bench cases fb_stop_in_* for 15 states, a late stop in the wake's lock wait and
+       a relock after reference loss.
+   * - R3-19
+     - The band fits started each band from a tank forced to +/-0.5 V, which charged the
+       varactors' coupling capacitors away from their bias, and read it within 2.1 ns. The
+       table's gain was 0.85, 0.77 and 0.92 of the whole deck's at typ, slow and fast.
+     - Every model row and the pump table
+     - Band runs start from the operating point with park low and a kick, as the whole deck
+       does. Parameter files and pump table regenerated. Failure note on the band fits'
+       forced start.
+     - Project row band_gain: 1.0072, 1.0074 and 0.9978 at typ, slow and fast (model bench).
+       Project row step_correction in loop_tran, the transistor step's correction after ten
+       cycles against the model's.

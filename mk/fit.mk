@@ -1,6 +1,6 @@
 .PHONY: test-fit
 
-fit_sources := model/fit.cpp model/fit.hpp model/table.hpp
+fit_sources := model/fit.cpp model/fit.hpp model/table.hpp model/spline.hpp
 
 model: $(BIN)/dpc_fit
 

@@ -6,7 +6,7 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 logic_rtl     := $(wildcard rtl/*.sv)
 logic_tests   := $(wildcard benches/logic/test_*.sv)
 logic_model   := model/loop_model.cpp model/loop_params.cpp model/loop_linear.cpp model/loop_logic.cpp
-logic_headers := model/loop_model.hpp model/loop_params.hpp model/loop_linear.hpp
+logic_headers := model/loop_model.hpp model/spline.hpp model/loop_params.hpp model/loop_linear.hpp
 
 .PHONY: logic-lint logic-icarus logic-bench
 

@@ -5,7 +5,7 @@ VERILATED := build/verilated
 VERILATOR_INCLUDES := -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 
 model_core := model/loop_params.cpp model/loop_linear.cpp model/loop_model.cpp model/loop_spur.cpp
-model_headers := model/loop_params.hpp model/loop_linear.hpp model/loop_model.hpp model/loop_spur.hpp
+model_headers := model/spline.hpp model/loop_params.hpp model/loop_linear.hpp model/loop_model.hpp model/loop_spur.hpp
 model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/dpc_pump_table.sv
 dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
 modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a
@@ -60,7 +60,7 @@ $(BIN)/test_model: model/test_model.cpp $(model_core) $(model_headers) $(modulat
 	$(CXX) $(MODEL_CXXFLAGS) -Imodel -I$(VERILATED)/dpc_modulator $(VERILATOR_INCLUDES) -o $@ \
 	  model/test_model.cpp $(model_core) $(modulator_lib) $(VERILATED)/dpc_modulator/libverilated.a -lpthread
 
-$(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp model/loop_params.hpp model/loop_linear.hpp \
+$(BIN)/pump_table_gen: model/pump_table_gen.cpp model/loop_params.cpp model/loop_linear.cpp model/spline.hpp model/loop_params.hpp model/loop_linear.hpp \
   $(logic_params_header)
 	@mkdir -p $(BIN)
 	$(CXX) $(MODEL_CXXFLAGS) -I$(VERILATED)/dpc_logic_params $(VERILATOR_INCLUDES) -o $@ \

@@ -1,4 +1,5 @@
 #include "fit.hpp"
+#include "spline.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -366,33 +367,6 @@ Preset preset_vctrl(std::vector<std::pair<double, double>> points, double target
                    number_text(points.front().first) + " and " + number_text(points.back().first) + " V");
 }
 
-namespace {
-
-// natural cubic spline through (x, y) at a point inside the table
-double spline(const std::vector<double>& x, const std::vector<double>& y, double at)
-{
-    std::size_t n = x.size();
-    std::vector<double> m(n, 0.0), c(n, 0.0), d(n, 0.0);
-    for (std::size_t i = 1; i + 1 < n; ++i) {
-        double h0 = x[i] - x[i - 1], h1 = x[i + 1] - x[i];
-        double a = h0 / 6, b = (h0 + h1) / 3, e = h1 / 6;
-        double rhs = (y[i + 1] - y[i]) / h1 - (y[i] - y[i - 1]) / h0;
-        double denominator = b - a * c[i - 1];
-        c[i] = e / denominator;
-        d[i] = (rhs - a * d[i - 1]) / denominator;
-    }
-    for (std::size_t i = n - 2; i >= 1; --i)
-        m[i] = d[i] - c[i] * m[i + 1];
-
-    std::size_t above = std::upper_bound(x.begin(), x.end(), at) - x.begin();
-    std::size_t i = std::clamp<std::size_t>(above, 1, n - 1) - 1;
-    double h = x[i + 1] - x[i];
-    double a = (x[i + 1] - at) / h, b = (at - x[i]) / h;
-    return a * y[i] + b * y[i + 1] + ((a * a * a - a) * m[i] + (b * b * b - b) * m[i + 1]) * h * h / 6;
-}
-
-}
-
 BandGain band_gain(const std::map<std::string, std::vector<double>>& params, const std::string& path, int band,
                    std::vector<std::pair<double, double>> points)
 {
@@ -441,7 +415,7 @@ BandGain band_gain(const std::map<std::string, std::vector<double>>& params, con
 
     BandGain gain;
     gain.measured_hz_per_v = (points[1].second - points[0].second) / span;
-    gain.table_hz_per_v = (spline(vctrl, hz, points[1].first) - spline(vctrl, hz, points[0].first)) / span;
+    gain.table_hz_per_v = (spline(vctrl, hz, points[1].first).value - spline(vctrl, hz, points[0].first).value) / span;
     if (gain.measured_hz_per_v == 0.0)
         throw FitError("the oscillator does not tune between " + number_text(points[0].first) + " and " +
                        number_text(points[1].first) + " V");

@@ -13,7 +13,7 @@ The binding requirements are in the specification's list of binding rows, and th
 
 ## Status
 
-Every analog block is hand-written SPICE on the kit's devices, and the IP's top level (`circuits/datapathclock.sp`) holds instances only. The logic is complete (sequencer, band search, pump table, LMS with the one-shot sink trim, watchdog, synchronisers and modulator under `dpc_logic`), and an event-driven loop model in C++ runs it through Verilator. The model's parameters are fitted from block simulations at each corner in the same run. The OpenROAD flow, the drawn PFD, pump and amplifier, the reference spur, the jitter estimate and the datasheet are not built yet, and each stands in `signoff/pending` with every figure not yet met.
+Every analog block is hand-written SPICE on the kit's devices, and the IP's top level (`circuits/datapathclock.sp`) holds instances only. The logic is complete (sequencer, band search, pump table, LMS with the one-shot sink trim, watchdog, synchronisers and modulator under `dpc_logic`), and an event-driven loop model in C++ runs it through Verilator. The model's parameters are fitted from block simulations at each corner in the same run. The /2, the error amplifier and the output gate cut their bias in standby. The OpenROAD flow, the drawn PFD, pump and amplifier, the reference spur, the jitter estimate and the datasheet are not built yet, and each stands in `signoff/pending` with every figure not yet met.
 
 ## Results
 
@@ -81,11 +81,11 @@ CI runs `.ci/run`, which installs what it uses, builds everything from source, r
 
 The model (`model/loop_model.cpp`) advances the loop from event to event: reference edges, the oscillator's phase reaching the next divider edge, the DTC delay of each feedback edge from the full 128-code table, the PFD's up and down pulses with their overlap, and the pump's charge with its mismatch, zero-phase charge and leakage. Between events the filter's state is updated exactly. The sampler decides with its fitted offset, and the Verilated `dpc_logic` is clocked on every reference and feedback edge, so cold start, calibration, standby, wake and reference loss run through the real logic.
 
-The `model` bench fits every parameter at the corner (`benches/loop/fits.sh`, arithmetic in `dpc_fit`): all 64 bands over the window, corrected to zero time step and shifted onto a run of the oscillator with its real /2, MMD and gate loads started as the whole deck is (from its operating point with park low), the oscillator's start-up from park in a short run of its own, the MMD's retimer delay and fb high time, every DTC code, the pump's currents, gain, overlap, zero-phase charge and trim step, the pump's charge per cycle against phase error with its own filter connected at three control voltages, the filter, the standby leakage, the bias turn-on and the sampler offset. It then cold-starts the model through the logic on the lowest, middle and highest channel and prints bandwidth, phase margin and lock-point vctrl for each, the fractional spur at 1/64 off integer after LMS, the trim code changes after calibration and the settling time of a wake after 100 us of standby.
+The `model` bench fits every parameter at the corner (`benches/loop/fits.sh`, arithmetic in `dpc_fit`): all 64 bands over the window, each run started from its operating point with park low and a kick and read from 1.2 to 2.5 ns, corrected to zero time step and shifted onto a run of the oscillator with its real /2, MMD and gate loads started as the whole deck is (from its operating point with park low), with a second such run 0.1 V below mid-window against which the band table's gain in band 32 is checked (`band_gain_ratio`), the oscillator's start-up from park in a short run of its own, the MMD's retimer delay and fb high time, every DTC code, the pump's currents, gain, overlap, zero-phase charge and trim step, the pump's charge per cycle against phase error with its own filter connected at three control voltages, the filter, the standby leakage, the bias turn-on and the sampler offset. It then cold-starts every channel from 29.28 to 30.72 in steps of 0.01 through the logic, and the channel on each boundary between two bands' serving ranges held in each of the two, and prints the least and greatest bandwidth, the least phase margin and the farthest lock point from mid-window, each with its channel and band. It also prints the lock-point reach of every band a channel uses (half the larger adjacent step plus one count of the search's final pair, over the least gain of the band's lock span), reruns the logic bench's function cases on the run's own fits (`logic_failures`), and prints the fractional spur at 1/64 off integer after LMS, the trim code changes after calibration and the settling time of a wake after 100 us of standby.
 
 The pump's charge is taken from the filter-connected table wherever the model needs it: in the step, at each PFD reset of the event model, and as its slope through zero in the linear loop and the pump table. The pump compresses large errors (at the typical corner 0.80 fC/ps through zero at mid-window but -51 fC for a 100 ps late edge), so a gain measured with vctrl held at plus and minus 10 ps overstated the correction of a 100 ps step by a factor of two.
 
-The pump table (`rtl/dpc_pump_table.sv`) is generated by `model/pump_table_gen.cpp` from the fitted parameter files (`make pump-table`), so each band's code centres the loop gain over the typical, slow and fast corners on a nominal loop of 550 uA.
+The pump table (`rtl/dpc_pump_table.sv`) is generated by `model/pump_table_gen.cpp` from the fitted parameter files (`make pump-table`), so each band's code keeps 55 deg of phase margin at the lock points that its channels reach at every corner and centres their bandwidth between 1.5 and 3 MHz.
 
 ## Loop benches
 
@@ -93,8 +93,8 @@ Both loop benches instantiate the top level. `loop_tran` first runs the same blo
 
 | Bench | Run | Figures |
 | --- | --- | --- |
-| `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock and stops once its detector has seen 20 settled cycles, or after 175 reference cycles. | `phase_error_ps`, the largest error over the last 20 reference cycles |
-| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
+| `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock. From cycle 30 on, every 5 reference cycles the run stops, writes its waveform, and `dpc_measure` checks the row's own rule on it (the largest error over the last 20 cycles within 10 ps); the run resumes until that holds or 175 cycles have passed. | `phase_error_ps`, the largest error over the last 20 reference cycles |
+| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `correction_ratio` (the deck's correction after ten cycles against the model's), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
 
 The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 reference cycles after the step rather than 25. The throughput note (`doc/throughput.md`) gives the time points, CPU minutes and CI wall time.
 
@@ -107,9 +107,13 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | refdiv4 has three flip-flops | a toggle every four reference periods is a divide-by-8, which two flip-flops cannot make, and the watchdog's six-cycle threshold assumes edges four periods apart |
 | `loop_tran` runs 12 reference cycles after the step, not 25 | 25 cycles would take close to an hour a corner (see the throughput note) |
 | a coarse LMS pass runs before the one-shot trim, then LMS again | with the DTC gain at its reset value the residue sawtooth leaves a mean phase offset far beyond the trim's reach, so the trim walks to its end and calibration fails at slow |
+| the band search's final pair is counted over 8192 periods with a 15-bit counter whose saturation ends in cal_fail, and the nearer band is kept | with a 1024-period count the lock point could land 0.18 V from mid-window, and a shorter final count left the farther band at some channels; cold start takes 334 to 361 us |
 | an exact tie of the band search's final pair keeps k + 1 | k + 1 locks below mid-window, where the oscillator gain is higher and the same frequency offset costs less vctrl |
 | while the sink trim runs, a pseudo-random offset of 0 to 7 codes is added to the DTC code | the DTC's residual nonlinearity skews the locked error on channels with a short residue pattern, so the sign's mean found the median, up to 2.3 trim steps from the null at slow and fast |
 | the filter keeps its isolation switch | isolating it with the pump's drain switches alone leaked 7 to 46 nA at 125 C against 4 nA; the switch is judged at the lock point inside the charge bench |
+| fb is watched from the reference side in every state from the search on, and more than 64 reference periods without an fb edge close the gate and raise cal_fail; wake and relock count fb over 64 periods before they release the gate | the fb-clocked watchdog cannot see a dead fb, so a wake or relock on a timer could release a runaway clock |
+| channel words below 29.28 are refused like those above 30.72 | 29.00 to 29.2799 cold-started to ready with cal_fail low |
+| the output gate gates at its last stage (a NAND with a pass latch) behind converters that run whenever the clock runs, and takes park | gating at the converter's input shortened the first pulse after every opening by 16 to 21 points, and with its bias cut the converter floats high |
 | the watchdog allows 10 fb cycles for the first toggle edge after park or restart, then 6 | a wake that starts just after a toggle edge could otherwise raise ref_lost on a healthy reference |
 
 ## Repository
