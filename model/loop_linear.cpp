@@ -160,6 +160,26 @@ LoopFigures loop_figures(const LinearLoop& loop)
     return figures;
 }
 
+namespace {
+
+// control voltage between a and b at which the band reaches the target, fa being the offset at a
+double bisect_vctrl(const LoopParams& params, int band, double target, double a, double b, double fa)
+{
+    for (int j = 0; j < 60; ++j) {
+        double middle = (a + b) / 2;
+        double fm = params.frequency(band, middle) - target;
+        if (fa * fm <= 0) {
+            b = middle;
+        } else {
+            a = middle;
+            fa = fm;
+        }
+    }
+    return (a + b) / 2;
+}
+
+}
+
 bool lock_vctrl(const LoopParams& params, int band, double target, double* vctrl)
 {
     // sample the band across the supply and keep the crossing nearest the preset
@@ -170,17 +190,7 @@ bool lock_vctrl(const LoopParams& params, int band, double target, double* vctrl
         double fa = params.frequency(band, a) - target, fb = params.frequency(band, b) - target;
         if (fa * fb > 0)
             continue;
-        for (int j = 0; j < 60; ++j) {
-            double middle = (a + b) / 2;
-            double fm = params.frequency(band, middle) - target;
-            if (fa * fm <= 0) {
-                b = middle;
-            } else {
-                a = middle;
-                fa = fm;
-            }
-        }
-        double v = (a + b) / 2;
+        double v = bisect_vctrl(params, band, target, a, b, fa);
         if (std::fabs(v - params.preset()) < best_distance) {
             best_distance = std::fabs(v - params.preset());
             best = v;
@@ -277,19 +287,8 @@ double reach_vctrl(const LoopParams& params, int band, double target, double rai
     for (int i = 1; i <= steps; ++i) {
         double b = mid + (rail - mid) * i / steps;
         double fb = params.frequency(band, b) - target;
-        if (fa * fb <= 0) {
-            for (int j = 0; j < 60; ++j) {
-                double middle = (a + b) / 2;
-                double fm = params.frequency(band, middle) - target;
-                if (fa * fm <= 0) {
-                    b = middle;
-                } else {
-                    a = middle;
-                    fa = fm;
-                }
-            }
-            return (a + b) / 2;
-        }
+        if (fa * fb <= 0)
+            return bisect_vctrl(params, band, target, a, b, fa);
         a = b;
         fa = fb;
     }
