@@ -17,50 +17,62 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-The block benches and the model bench below come from the CI run of 21 December on a clean clone of the commit that split the mmd bench into parallel parts, whose circuits, logic and model are those of this design, on schematic netlists with estimated wire loads (no block is drawn yet). That run was stopped for its loop benches, which ran at a 4 ps step that has since been taken back (failure note on the 4 ps step). The loop benches' figures come from `signoff sim` runs of the same day at each corner on this design at the 2.7 ps step, in which the settling run could go on to 200 reference cycles (175 now). Figures from the loop model say so. Ranges are the least and greatest over the cases that the row holds (channels, voltages).
+Every figure below comes from the CI run of 22 December (`.ci/run` on a clean clone of the commit that added the pending rows of the sweep, 8 cores), on schematic netlists with estimated wire loads, since no block is drawn yet. Figures from the loop model say so. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies), and the corner of the worst value.
 
-| Figure | Limit | typ | slow | fast | Bench |
-| --- | --- | --- | --- | --- | --- |
-| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.911 | 6.916 | 6.882 | vco_bands |
-| highest oscillator frequency over 64 bands | at least 7.68 GHz | 8.024 | 8.138 | 7.866 | vco_bands |
-| smallest overlap of adjacent bands | at least 20 % | 53.4 | 44.7 | 60.0 | vco_bands |
-| oscillator gain at mid-window, band 32 | | -102.2 MHz/V | -104.3 MHz/V | -99.6 MHz/V | vco |
-| least gain over the window against mid-window | at least 0.5 | 0.62 | 0.49 | 0.57 | vco |
-| oscillator start-up loop gain | at least 3 at slow | 3.44 | 2.38 | 4.98 | vco |
-| closed-loop bandwidth, channels 29.28, 30.00, 30.72 (model) | 1.5 to 3 MHz | 2.22 to 2.46 | 1.58 to 2.44 | 2.45 to 2.75 | model |
-| phase margin, same channels (model) | at least 55 deg | 59.9 to 60.4 | 59.0 to 61.2 | 59.7 to 60.0 | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -45.5 | -49.7 | -43.7 | model |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.70 to 1.89 | 2.18 to 2.31 | 1.43 to 1.57 | model |
-| trim code changes after calibration (model) | 0 | 0 | 0 | 0 | model |
-| shortest output phase through gating, loss, reset and supply ramp | at least 40 % | 43.78 | 40.95 | 43.92 | gate |
-| power of the IP in lock | at most 90 mW at typ | 27.2 | 20.5 | 35.1 | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 4.03 (201 cycles) | 5.66 (201) | 7.74 (117) | loop_settle |
-| output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | 0 | 0 | loop_tran |
-| correction sign after a 100 ps step, against the model | +1 | +1 | +1 | +1 | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 5.8 | 9.4 | 9.9 | loop_tran |
-| deck frequency against the chain fit at the same step | | +254 ppm | +132 ppm | +490 ppm | loop_tran |
-| error amplifier gain-bandwidth, lowest of three voltages | at least 125 MHz | 346 | 192 | 587 | amp |
-| error amplifier phase margin, pump code 31 | at least 55 deg | 69.8 | 74.3 | 61.8 | amp |
-| PFD overlap pulse | 120 to 180 ps | 155.9 | 170.0 | 128.9 | pfd |
-| zero-phase charge over half the trim reach, largest of five voltages | at most 1 | 0.39 | 0.56 | 0.54 | cp_charge |
-| vctrl leakage in standby at 125 C | at most 4 nA | 2.38 | 1.95 | 3.25 | filter_leak |
-| pump bias settling after park | at most 0.5 us | 0.198 | 0.251 | 0.159 | cp |
-| DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc |
-| DTC edge error with the code changed inside | within 2 ps | -0.06 | 0.13 | -0.05 | dtc |
-| MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | 0 | 0 | mmd |
-| MMD division after park with a clock growing over 2 ns | 0 | 0 | 0 | 0 | mmd |
-| fb high time | at least 3 ns | 3.89 | 4.45 | 3.93 | mmd |
-| fb edges while parked | 0 | 0 | 0 | 0 | mmd |
-| /2 swing into the MMD and gate | at least 0.25 V | 0.511 | 0.353 | 0.618 | div2 |
-| /2 current | at most 3.33 mA at typ | 4.30 | 3.20 | 5.44 | div2 |
-| BBPD threshold against the PFD balance point | within 5 ps | -0.13 | 0.60 | -0.13 | bbpd |
-| BBPD decision after the reference rising edge | at least 4 ns | 4.25 | 4.34 | 4.18 | bbpd |
-| logic bench failures (67 cases around the model) | 0 | 0 | | | logic |
-| unknown outputs after reset (Icarus) | 0 | 0 | | | logic |
+| Figure | Limit | Typ, slow and fast | Worst at | Bench |
+| --- | --- | --- | --- | --- |
+| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.875 to 6.911 | slow | vco_bands |
+| highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.808 to 8.073 | fast | vco_bands |
+| smallest overlap of adjacent bands | at least 20 % | 48.7 to 63.2 | slow | vco_bands |
+| oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -115.1 to -93.8 | | vco |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.485 to 0.639 | slow (pending) | vco |
+| oscillator start-up loop gain, outer bands | at least 3 at slow | 2.34 and 2.62 at slow | slow (pending) | vco |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.60 to 5.97 at typ | typ | vco |
+| band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 0.998 to 1.007 | slow | model |
+| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.79 to 2.60 | typ, slow | model |
+| phase margin, same channels (model) | at least 55 deg | 58.4 to 59.9 | slow | model |
+| lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.118 to 0.142 | slow (pending) | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -48.7 at slow | | model |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.60 to 2.26 | slow | model |
+| trim code changes after calibration (model) | 0 | 0 | | model |
+| logic function cases on the run's own fits (model) | 0 | 0 | | model |
+| shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 47.36 to 48.34 | slow | gate |
+| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 49.13 to 52.12 | | gate |
+| first pulse after opening against the steady phase | at most 3 points | 0.24 to 1.80 | slow | gate |
+| output edges through park and wake | 0 | 0 | | gate |
+| supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
+| power of the IP in lock | at most 90 mW at typ | 28.1 | | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 8.56 to 9.94 | slow | loop_settle |
+| output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
+| correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.940 to 1.149 | slow | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 4.36 to 5.47 | slow | loop_tran |
+| error amplifier gain-bandwidth, three voltages | at least 125 MHz | 198 to 944 | slow | amp |
+| error amplifier phase margin, pump code 31 | at least 55 deg | 61.9 to 95.6 | fast | amp |
+| error amplifier open-loop gain | at least 20 dB | 21.3 to 36.5 | slow | amp |
+| PFD overlap pulse | 120 to 180 ps | 128.9 to 170.0 | | pfd |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.04 to 0.55 | slow | cp_charge |
+| charge at 100 ps against 100 times the slope at zero, late and early | at least 0.8 | 0.70 to 1.09 | fast (pending) | cp_charge |
+| vctrl leakage in standby at 125 C | at most 4 nA | 0.36 to 3.25 | fast | filter_leak |
+| loop filter zero | 0.2 to 0.4 MHz | 0.248 to 0.381 | fast | filter |
+| pump bias settling after park | at most 0.5 us | 0.177 to 0.252 | slow | cp |
+| DTC range, code 0 to 127 | at least 300 ps | 323.9 to 596.7 | fast | dtc |
+| DTC edge error with the code changed inside | within 2 ps | -0.06 to 0.13 | | dtc |
+| MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | | mmd |
+| MMD division after park with a clock growing over 2 ns | 0 | 0 | | mmd |
+| fb high time | at least 3 ns | 3.89 to 4.45 | typ | mmd |
+| fb edges while parked | 0 | 0 | | mmd |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.381 to 0.647 | slow | div2 |
+| /2 current | at most 3.33 mA at typ | 4.34 at typ | typ (pending) | div2 |
+| BBPD threshold against the PFD balance point | within 5 ps | -0.13 to 0.60 | slow | bbpd |
+| BBPD decision after the reference rising edge | at least 4 ns | 4.18 to 4.34 | fast | bbpd |
+| refdiv4 half period in reference periods | 3.9 to 4.1 | 3.9994 to 4.0006 | | refdiv4 |
+| logic bench failures around the model | 0 | 0 | | logic |
+| unknown outputs after reset (Icarus) | 0 | 0 | | logic |
 
-Every corner runs the model bench and both loop benches to the end, and every row outside the pending list is met in the runs named below. The pump's drain switches are single-type steering pairs, so its charge at zero phase error stays within about 4 fC over the control window, and the loop benches take the sink trim from a charge run at the lock point (see the failure notes on the swing of the pump's zero-phase charge and on the settled phase error at typ). The pump table is centred on a 550 uA loop and each LMS pass runs 4096 cycles. Jitter, the reference spur and the flow rows have no bench yet. Every other row that is not met stands in `signoff/pending` with its reason.
+Every row outside the pending list is met in that run, and sign-off ended SIGNOFF OPEN with every failed item on the list: jitter, the reference spur and the flow rows, which have no bench yet, and the /2 current, the 100 ps pump charge, the band step, the window gain and the start-up gain, each with its figure and reason. The five planted faults were caught. The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
-The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 24, pump code 20, lock 182.6 us after enable at 0.63 V, bandwidth 2.02 MHz and 60.7 deg of phase margin.
+The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 22, pump code 9, lock 334.1 us after enable at 0.65 V, bandwidth 1.97 MHz and 60.7 deg of phase margin.
 
 ## Sign-off
 
