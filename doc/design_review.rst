@@ -550,8 +550,9 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        saturate the pump. A wider NMOS path was tried and taken back, because it moved the
        filter's admittance out of the model's fit at slow. The drop at 100 ps at fast lies
        in the pump and its amplifier.
-     - Rows large_error_late and large_error_early, pending (0.74 and 0.72 at fast). Failure
-       note on the isolation switch under large phase errors.
+     - Rows large_error_late and large_error_early, pending (0.70 and 0.72 at fast, met at typ
+       and slow, CI run of 22 December). Failure note on the isolation switch under large
+       phase errors.
    * - R3-6
      - The logic bench read committed parameter files and a written loop, so no circuit
        change moved it. On the slow fits the trim stopped at code 14 with the null near 11.3.
