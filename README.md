@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of 22 December (`.ci/run` on a clean clone of the commit that added the pending rows of the sweep, 8 cores), on schematic netlists with estimated wire loads, since no block is drawn yet. Figures from the loop model say so. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies), and the corner of the worst value.
+Every figure below comes from the CI runs of 22 December (`.ci/run` on clean clones of the commit that added the pending rows of the sweep and of the commit of the pending reasons of the 100 ps pump charge, 8 cores, which gave the same figure for every row), on schematic netlists with estimated wire loads, since no block is drawn yet. Figures from the loop model say so. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
