@@ -19,6 +19,7 @@ setup:
 	@for tool in ngspice iverilog verilator signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing klayout module in $(PYTHON_EXE)" >&2; exit 1; }
 
 # measurement code
 model: $(BIN)/dpc_measure $(BIN)/test_measure
