@@ -43,5 +43,4 @@ xm_pnc pc pa2 vss vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.16p ad=0.76p ps=9.16u 
 xm_pcd pc pc vdd vdd sg13_lv_pmos w=12u l=0.25u ng=3 as=2.68p ad=2.68p ps=17.34u pd=17.34u $ diode
 xm_ppo out pc vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 as=12.4p ad=11.4p ps=74.96u pd=64.56u $ 5x, sources 920 uA
 
-cw_out out vss 10f $ estimated wire load
 .ends cp_amp

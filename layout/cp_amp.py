@@ -1,0 +1,410 @@
+import sys
+
+import klayout.db as db
+
+from kit import device, layer, new_layout, pin, rect
+
+GRID = 0.005
+VIA = 0.19
+EXTENSION = 0.29
+TRACK = 0.3
+TRACK_SPACE = 0.3
+WIDE = {"vdd": 0.8, "vss": 0.8, "out": 1.5}
+SPINE_WIDE = {"vdd": 1.2, "vss": 1.2}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def unique(boxes):
+    seen = []
+    for box in boxes:
+        if box not in seen:
+            seen.append(box)
+    return sorted(seen, key=lambda box: (box.left, box.bottom))
+
+
+def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
+    """cuts of one via layer filling a crossing, 0.05 inside it"""
+    columns = max(1, int((x2 - x1 - 0.1 + space) // (VIA + space)))
+    rows = max(1, int((y2 - y1 - 0.1 + space) // (VIA + space)))
+    x0 = (x1 + x2 - columns * VIA - (columns - 1) * space) / 2
+    y0 = (y1 + y2 - rows * VIA - (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(x0 + i * (VIA + space))
+            y = snap(y0 + j * (VIA + space))
+            rect(cell, cut, x, y, x + VIA, y + VIA)
+
+
+class Unit:
+    """one kit PCell in a row, its strips and gate bound to nets"""
+
+    def __init__(self, kind, nets, gate=None, gap=None, **params):
+        self.kind = kind
+        self.nets = nets
+        self.gate = gate
+        self.params = params
+        self.gap = gap
+
+    def build(self, layout):
+        self.cell = device(layout, self.kind, **self.params)
+        metal = layer(layout, "Metal1")
+        poly = layer(layout, "GatPoly")
+        active = layer(layout, "Activ")
+        self.strips = unique([s.dbbox() for s in self.cell.each_shape(metal) if not s.is_text()])
+        if self.kind in ("ntap1", "ptap1"):
+            self.strips = self.strips[:1]
+        self.fingers = unique([s.dbbox() for s in self.cell.each_shape(poly) if not s.is_text()])
+        self.top = max(s.dbbox().top for s in self.cell.each_shape(active))
+        self.width = self.cell.dbbox().width()
+        self.left = self.cell.dbbox().left
+        assert len(self.strips) == len(self.nets), (self.kind, self.params, len(self.strips))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = new_layout()
+        self.top = self.layout.create_cell("cp_amp")
+        self.tracks = {}
+        self.spans = {}
+
+    def box(self, name, x1, y1, x2, y2):
+        rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    # tracks of a channel, top to bottom; a net ending one group and starting the next shares one track
+    def channel(self, y, groups):
+        names = []
+        for group in groups:
+            for net in group:
+                if not names or names[-1] != net:
+                    names.append(net)
+        placed = {}
+        for net in names:
+            width = WIDE.get(net, TRACK)
+            placed[net] = (y - width, y)
+            y -= width + TRACK_SPACE
+        return placed, y + TRACK_SPACE
+
+    def track(self, tracks, net):
+        low, high = tracks[net]
+        self.tracks.setdefault(net, set()).add((low, high))
+        return low, high
+
+    # metal1 from a device terminal to its track, and the via onto it
+    def drop(self, x, y_from, tracks, net, width=EXTENSION):
+        low, high = self.track(tracks, net)
+        far = low if low < y_from else high
+        self.box("Metal1", x - width / 2, y_from, x + width / 2, far)
+        centre = (low + high) / 2
+        self.box("Via1", x - VIA / 2, centre - VIA / 2, x + VIA / 2, centre + VIA / 2)
+        self.reach((net, low), x - width / 2)
+        self.reach((net, low), x + width / 2)
+
+    def row(self, units, x, y0, flip, terminals, gates):
+        """flip puts the strips above y0 and the gates below"""
+        sense = -1 if flip else 1
+        for unit in units:
+            unit.build(self.layout)
+        for unit in units:
+            x += unit.gap if unit.gap is not None else 0
+            origin = x - unit.left
+            trans = db.DCplxTrans(1.0, 0, flip, origin, y0)
+            self.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+            unit.x = origin
+
+            for strip, net in zip(unit.strips, unit.nets):
+                centre = origin + strip.center().x
+                self.drop(centre, y0 + sense * strip.bottom, terminals, net)
+
+            if unit.gate:
+                self.gate(unit, origin, y0, sense, gates)
+            x += unit.width
+        return x
+
+    # poly bar over the finger ends, one contact a finger, metal1 riser to the gate track
+    def gate(self, unit, origin, y0, sense, gates):
+        fingers = unit.fingers
+        poly_top = max(finger.top for finger in fingers)
+        left = origin + fingers[0].left - 0.05
+        right = origin + fingers[-1].right + 0.05
+        centres = [origin + finger.center().x for finger in fingers]
+        if right - left < 0.3:
+            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
+        self.box("GatPoly", left, y0 + sense * poly_top, right, y0 + sense * (poly_top + 0.3))
+        for centre in centres:
+            self.box("Cont", centre - 0.08, y0 + sense * (poly_top + 0.07),
+                     centre + 0.08, y0 + sense * (poly_top + 0.23))
+        self.box("Metal1", centres[0] - 0.13, y0 + sense * (poly_top + 0.02),
+                 centres[-1] + 0.13, y0 + sense * (poly_top + 0.28))
+        riser = (centres[0] + centres[-1]) / 2
+        self.drop(riser, y0 + sense * (poly_top + 0.15), gates, unit.gate)
+
+
+def pmos(nets, gate, w, l, ng, gap=0.1):
+    return Unit("pmos", nets, gate, gap, w=w, l=l, ng=ng)
+
+
+def nmos(nets, gate, w, l, ng, gap=None):
+    return Unit("nmos", nets, gate, gap, w=w, l=l, ng=ng)
+
+
+def alternate(source, drain, ng):
+    return [source if i % 2 == 0 else drain for i in range(ng + 1)]
+
+
+def ntap(gap=1.0):
+    return Unit("ntap1", ["vdd"], None, gap, w="1u", l="1u")
+
+
+def ptap(gap=1.0):
+    return Unit("ptap1", ["vss"], None, gap, w="1u", l="1u")
+
+
+def main(path):
+    drawing = Drawing()
+    top = drawing.top
+    near = 0.5
+    apart = 1.0
+
+    # channel 0: bias pmos gates
+    y = 0.0
+    ch0, y = drawing.channel(y, [["park", "pb_ref"]])
+    y_p1 = y - 1.6 - 4.0
+
+    # bias pmos row
+    ch1, y = drawing.channel(y_p1 - 0.5, [["pb_ref", "nb_ref", "sw_top", "ptail", "vdd"],
+                                          ["vdd", "vsw", "inp", "inn"]])
+    p1 = [
+        ntap(0.0),
+        pmos(["vdd", "pb_ref"], "pb_ref", "4u", "0.5u", 1, apart),  # xm_pref
+        pmos(["vdd", "nb_ref"], "pb_ref", "4u", "0.5u", 1),  # xm_pmir
+        pmos(alternate("vdd", "ptail", 2), "pb_ref", "8u", "0.5u", 2),  # xm_ptail
+        pmos(["vdd", "sw_top"], "park", "1u", "0.13u", 1),  # xm_park_sw
+        pmos(["vdd", "nb_ref"], "park", "0.15u", "20u", 1),  # xm_start
+        ntap(apart),
+    ]
+    well_right = drawing.row(p1, 0.0, y_p1, False, ch1, ch0)
+    y_p2 = y - 0.5 - 1.6 - 4.0
+
+    # input pmos pair, abba between dummies, and the current switch
+    ch2, y = drawing.channel(y_p2 - 0.5, [["steer", "pa1", "pa2", "ptail", "vdd"],
+                                          ["vdd", "na_cm", "na1", "na2", "pc"]])
+    dummy_p = dict(nets=["vdd"] * 3, gate="vdd", w="8u", l="0.25u", ng=2)
+    p2 = [
+        ntap(0.0),
+        pmos(**dummy_p, gap=apart),
+        pmos(alternate("ptail", "pa1", 2), "inp", "8u", "0.25u", 2),  # xm_p1
+        pmos(alternate("ptail", "pa2", 2), "inn", "8u", "0.25u", 2),  # xm_p2
+        pmos(alternate("ptail", "pa2", 2), "inn", "8u", "0.25u", 2),  # xm_p2
+        pmos(alternate("ptail", "pa1", 2), "inp", "8u", "0.25u", 2),  # xm_p1
+        pmos(**dummy_p),
+        pmos(alternate("ptail", "steer", 8), "vsw", "32u", "0.25u", 8),  # xm_sw
+        ntap(apart),
+    ]
+    well_right = max(well_right, drawing.row(p2, 0.0, y_p2, False, ch2, ch1))
+    y_p3 = y - 0.5 - 1.6 - 5.0
+
+    # output pmos beside the out port, loads interleaved, copies
+    ch3, y = drawing.channel(y_p3 - 0.5, [["na1", "na2", "pc", "nc", "vdd", "out"],
+                                          ["out", "vss", "nc", "pc", "pa1", "pa2"]])
+    load = dict(w="4u", l="0.25u", ng=1)
+    p3 = [
+        pmos(alternate("vdd", "out", 12), "na1", "60u", "0.25u", 12, 0.6),  # xm_npo
+        pmos(alternate("vdd", "out", 12), "pc", "60u", "0.25u", 12),  # xm_ppo
+        ntap(apart),
+        pmos(["vdd", "vdd"], "vdd", **load, gap=apart),
+        pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
+        pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
+        pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
+        pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
+        pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
+        pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
+        pmos(["vdd", "vdd"], "vdd", **load),
+        pmos(alternate("vdd", "nc", 3), "na2", "12u", "0.25u", 3),  # xm_npc
+        pmos(alternate("vdd", "pc", 3), "pc", "12u", "0.25u", 3),  # xm_pcd
+        ntap(apart),
+    ]
+    well_right = max(well_right, drawing.row(p3, 0.0, y_p3, False, ch3, ch2))
+    well_bottom = y_p3 - 0.31
+
+    # output nmos, mirrored so that out is one track
+    # nno and pno sit on the finger pitch of npo above, so that their drops onto out either meet or clear
+    y_n1 = y - 0.5
+    ch4, y = drawing.channel(y_n1 - 5.0 - 1.6 - 0.5, [["pa_cm", "pa1", "pa2", "nc", "vss"],
+                                                     ["vss", "ntail", "na1", "na2", "steer", "nb_ref",
+                                                      "rs", "pb_ref"]])
+    tail = dict(w="2u", l="0.25u", ng=1)
+    n1 = [
+        nmos(alternate("vss", "out", 4), "nc", "20u", "0.25u", 4, 0.91),  # xm_nno
+        nmos(alternate("vss", "out", 4), "pa1", "20u", "0.25u", 4, 0.33),  # xm_pno
+        ptap(apart),
+        nmos(alternate("vss", "nc", 2), "nc", "4u", "0.25u", 2, apart),  # xm_ncd
+        nmos(alternate("vss", "pc", 2), "pa2", "4u", "0.25u", 2, near),  # xm_pnc
+        nmos(["vss", "vss"], "vss", **tail, gap=near),
+        nmos(["vss", "pa1"], "pa_cm", **tail, gap=near),  # xm_pa1
+        nmos(["pa2", "vss"], "pa_cm", **tail, gap=near),  # xm_pa2
+        nmos(["vss", "pa2"], "pa_cm", **tail, gap=near),  # xm_pa2
+        nmos(["pa1", "vss"], "pa_cm", **tail, gap=near),  # xm_pa1
+        nmos(["vss", "vss"], "vss", **tail, gap=near),
+        ptap(apart),
+    ]
+    drawing.row(n1, 0.0, y_n1, True, ch3, ch4)
+
+    # input nmos pair, abba between dummies, tail mirror and bias
+    y_n2 = y - 0.5
+    ch5, y = drawing.channel(y_n2 - 4.0 - 1.6 - 0.5, [["inp", "inn", "steer", "nb_ref", "park", "vss"],
+                                                     ["vss", "na_cm", "na1", "na2", "pa_cm", "pa1",
+                                                      "pa2", "rs", "sw_top", "vsw"]])
+    pair = dict(w="4u", l="0.25u", ng=1)
+    n2 = [
+        ptap(0.0),
+        nmos(["vss", "vss"], "vss", **pair, gap=apart),
+        nmos(["ntail", "na1"], "inp", **pair, gap=near),  # xm_n1
+        nmos(["na2", "ntail"], "inn", **pair, gap=near),  # xm_n2
+        nmos(["ntail", "na2"], "inn", **pair, gap=near),  # xm_n2
+        nmos(["na1", "ntail"], "inp", **pair, gap=near),  # xm_n1
+        nmos(["vss", "vss"], "vss", **pair, gap=near),
+        nmos(alternate("vss", "ntail", 2), "steer", "8u", "0.5u", 2, apart),  # xm_ntail
+        nmos(alternate("vss", "steer", 2), "steer", "8u", "0.5u", 2, near),  # xm_steer
+        nmos(["vss", "nb_ref"], "nb_ref", "2u", "1u", 1, near),  # xm_nref
+        nmos(alternate("rs", "pb_ref", 2), "nb_ref", "8u", "1u", 2, near),  # xm_nbig
+        nmos(["vss", "nb_ref"], "park", "0.5u", "0.13u", 1, near),  # xm_park_ref
+        ptap(apart),
+    ]
+    drawing.row(n2, 0.0, y_n2, True, ch4, ch5)
+
+    # resistors
+    y_r = y - 0.5
+    ch6, _ = drawing.channel(y_r - 31.5, [["vss"]])
+    resistors(drawing, y_r, ch5, ch6)
+
+    # nwell over the pmos rows
+    right = max(high for low, high in drawing.spans.values())
+    drawing.box("NWell", -0.6, 0.0, well_right + 0.6, well_bottom)
+
+    # spines to the right of the rows
+    spine_x = right + 1.5
+    for net in ["vdd", "vss", "inp", "inn", "park", "pb_ref", "nb_ref", "ptail", "steer", "pa1", "pa2",
+                "na1", "na2", "nc", "pc", "na_cm", "pa_cm", "rs", "sw_top", "vsw", "ntail"]:
+        width = SPINE_WIDE.get(net, TRACK)
+        spans = drawing.tracks.get(net, [])
+        ports = net in ("vdd", "vss", "inp", "inn", "park")
+        if len(spans) < 2 and not ports:
+            continue
+        low = min(s[0] for s in spans)
+        high = 0.0 if ports else max(s[1] for s in spans)
+        drawing.box("Metal3", spine_x, low, spine_x + width, high)
+        for bottom, top_edge in spans:
+            via_array(top, "Via2", spine_x, bottom, spine_x + width, top_edge)
+            drawing.reach((net, bottom), spine_x + width)
+        if ports:
+            pin(top, "Metal3", net, spine_x, -1.0, spine_x + width, 0.0)
+        spine_x += width + TRACK_SPACE
+
+    # tracks from their first to their last connection
+    for (net, bottom), (x1, x2) in drawing.spans.items():
+        top_edge = bottom + WIDE.get(net, TRACK)
+        if net == "out":
+            x1 = -1.0
+        drawing.box("Metal2", x1 - 0.05, bottom, x2 + 0.05, top_edge)
+    low, high = list(drawing.tracks["out"])[0]
+    pin(top, "Metal2", "out", -1.0, low, 1.0, high)
+
+    drawing.layout.write(path)
+
+
+def segment(length, count):
+    """each extra pair of contacts adds 70 ohm um, which a shorter body takes back"""
+    return snap((length - (count - 1) * 0.269) / count)
+
+
+def resistors(drawing, y_top, tracks, bottom):
+    top = drawing.top
+    layout = drawing.layout
+    x = 0.0
+    placed = []
+
+    def resistor(w, l):
+        cell = device(layout, "rppd", w=f"{w}u", l=f"{l}u", b="0", ps="0.18u")
+        origin_y = y_top - (l + 0.43)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, origin_y))))
+        return {"x": x, "w": w, "l": l, "top": y_top - 0.3, "bottom": origin_y - 0.43}
+
+    def dummy(w, l):
+        drawing.box("GatPoly", x, y_top - 0.43 - l, x + w, y_top - 0.43)
+
+    def up(res, net):
+        centre = res["x"] + res["w"] / 2
+        drawing.drop(centre, res["top"], tracks, net, min(EXTENSION, res["w"] - 0.04))
+
+    def link_bottom(first, second, depth=0.0):
+        y1 = first["bottom"]
+        if depth:
+            for res in (first, second):
+                drawing.box("Metal1", res["x"] + 0.02, y1, res["x"] + res["w"] - 0.02, y1 - depth)
+        drawing.box("Metal1", first["x"] + 0.02, y1 - depth, second["x"] + second["w"] - 0.02, y1 - depth + 0.3)
+
+    def link_top(first, second):
+        drawing.box("Metal1", first["x"] + 0.02, y_top, second["x"] + second["w"] - 0.02, y_top - 0.3)
+
+    # matched pairs, abba between poly dummies
+    for l_total, ends in ((58.2, ("na1", "na2", "na_cm")), (38.8, ("pa1", "pa2", "pa_cm"))):
+        l = segment(l_total, 2)
+        pitch = 1.0 + 1.0
+        dummy(1.0, l)
+        x += pitch
+        cells = []
+        for _ in range(4):
+            cells.append(resistor(1.0, l))
+            x += pitch
+        dummy(1.0, l)
+        x += pitch + 0.4
+        a1, b1, b2, a2 = cells
+        up(a1, ends[0])
+        up(b1, ends[1])
+        up(b2, ends[2])
+        up(a2, ends[2])
+        link_bottom(b1, b2)
+        link_bottom(a1, a2, 0.8)
+        placed += cells
+
+    # gm resistor
+    bias = resistor(1.0, 8.0)
+    up(bias, "rs")
+    drawing.drop(bias["x"] + 0.5, bias["bottom"], bottom, "vss")
+    x += 2.0 + 0.4
+
+    # switch divider, four bodies a side
+    chain = []
+    for l_total in (110.0, 90.0):
+        l = segment(l_total, 4)
+        for _ in range(4):
+            chain.append(resistor(0.5, l))
+            x += 0.5 + 1.0
+    s1, s2, s3, s4, t1, t2, t3, t4 = chain
+    up(s1, "sw_top")
+    link_bottom(s1, s2)
+    link_top(s2, s3)
+    link_bottom(s3, s4)
+    up(s4, "vsw")
+    up(t1, "vsw")
+    link_bottom(t1, t2)
+    link_top(t2, t3)
+    link_bottom(t3, t4)
+    up(t4, "vss")
+
+    # substrate ties beside the resistors
+    for tie_x in (-2.0, x + 0.5):
+        cell = device(layout, "ptap1", w="1u", l="1u")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, y_top - 1.0))))
+        drawing.drop(tie_x + 0.5, y_top - 0.03, tracks, "vss")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
