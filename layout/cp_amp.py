@@ -84,6 +84,7 @@ class Drawing:
             for net in group:
                 if not names or names[-1] != net:
                     names.append(net)
+        assert len(set(names)) == len(names), names
         placed = {}
         for net in names:
             width = WIDE.get(net, TRACK)
@@ -193,8 +194,8 @@ def main(path):
     y_p2 = y - 0.5 - 1.6 - 4.0
 
     # input pmos pair, abba between dummies, and the current switch
-    ch2, y = drawing.channel(y_p2 - 0.5, [["steer", "pa1", "pa2", "ptail", "vdd"],
-                                          ["vdd", "na_cm", "na1", "na2", "pc"]])
+    ch2, y = drawing.channel(y_p2 - 0.5, [["pa1", "steer", "pa2", "ptail", "vdd"],
+                                          ["vdd", "na1", "na_cm", "pc", "na2"]])
     dummy_p = dict(nets=["vdd"] * 3, gate="vdd", w="8u", l="0.25u", ng=2)
     p2 = [
         ntap(0.0),
@@ -210,13 +211,13 @@ def main(path):
     well_right = max(well_right, drawing.row(p2, 0.0, y_p2, False, ch2, ch1))
     y_p3 = y - 0.5 - 1.6 - 5.0
 
-    # output pmos beside the out port, loads interleaved, copies
-    ch3, y = drawing.channel(y_p3 - 0.5, [["na1", "na2", "pc", "nc", "vdd", "out"],
-                                          ["out", "vss", "nc", "pc", "pa1", "pa2"]])
+    # output pmos beside the out port, then the loads that npo mirrors
+    ch3, y = drawing.channel(y_p3 - 0.5, [["na1", "vdd", "na2", "out"],
+                                          ["out", "vss", "pa1", "nc", "pa2", "pc"]])
     load = dict(w="4u", l="0.25u", ng=1)
     p3 = [
-        pmos(alternate("vdd", "out", 12), "na1", "60u", "0.25u", 12, 0.6),  # xm_npo
-        pmos(alternate("vdd", "out", 12), "pc", "60u", "0.25u", 12),  # xm_ppo
+        pmos(alternate("vdd", "out", 12), "pc", "60u", "0.25u", 12, 0.6),  # xm_ppo
+        pmos(alternate("vdd", "out", 12), "na1", "60u", "0.25u", 12),  # xm_npo
         ntap(apart),
         pmos(["vdd", "vdd"], "vdd", **load, gap=apart),
         pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
@@ -234,10 +235,10 @@ def main(path):
     well_bottom = y_p3 - 0.31
 
     # output nmos, mirrored so that out is one track
-    # nno and pno sit on the finger pitch of npo above, so that their drops onto out either meet or clear
+    # nno and pno sit on the finger pitch of ppo above, so that their drops onto out either meet or clear
     y_n1 = y - 0.5
-    ch4, y = drawing.channel(y_n1 - 5.0 - 1.6 - 0.5, [["pa_cm", "pa1", "pa2", "nc", "vss"],
-                                                     ["vss", "ntail", "na1", "na2", "steer", "nb_ref",
+    ch4, y = drawing.channel(y_n1 - 5.0 - 1.6 - 0.5, [["pa1", "pa_cm", "pa2", "nc", "vss"],
+                                                     ["vss", "na1", "ntail", "na2", "steer", "nb_ref",
                                                       "rs", "pb_ref"]])
     tail = dict(w="2u", l="0.25u", ng=1)
     n1 = [
@@ -256,25 +257,25 @@ def main(path):
     ]
     drawing.row(n1, 0.0, y_n1, True, ch3, ch4)
 
-    # input nmos pair, abba between dummies, tail mirror and bias
+    # bias and tail mirror, then the input nmos pair under the loads
     y_n2 = y - 0.5
     ch5, y = drawing.channel(y_n2 - 4.0 - 1.6 - 0.5, [["inp", "inn", "steer", "nb_ref", "park", "vss"],
-                                                     ["vss", "na_cm", "na1", "na2", "pa_cm", "pa1",
+                                                     ["vss", "na1", "na_cm", "na2", "pa1", "pa_cm",
                                                       "pa2", "rs", "sw_top", "vsw"]])
     pair = dict(w="4u", l="0.25u", ng=1)
     n2 = [
         ptap(0.0),
-        nmos(["vss", "vss"], "vss", **pair, gap=apart),
+        nmos(["vss", "nb_ref"], "park", "0.5u", "0.13u", 1, apart),  # xm_park_ref
+        nmos(["vss", "nb_ref"], "nb_ref", "2u", "1u", 1, near),  # xm_nref
+        nmos(alternate("rs", "pb_ref", 2), "nb_ref", "8u", "1u", 2, near),  # xm_nbig
+        nmos(alternate("vss", "steer", 2), "steer", "8u", "0.5u", 2, near),  # xm_steer
+        nmos(alternate("vss", "ntail", 2), "steer", "8u", "0.5u", 2, near),  # xm_ntail
+        nmos(["vss", "vss"], "vss", **pair, gap=3.0),
         nmos(["ntail", "na1"], "inp", **pair, gap=near),  # xm_n1
         nmos(["na2", "ntail"], "inn", **pair, gap=near),  # xm_n2
         nmos(["ntail", "na2"], "inn", **pair, gap=near),  # xm_n2
         nmos(["na1", "ntail"], "inp", **pair, gap=near),  # xm_n1
         nmos(["vss", "vss"], "vss", **pair, gap=near),
-        nmos(alternate("vss", "ntail", 2), "steer", "8u", "0.5u", 2, apart),  # xm_ntail
-        nmos(alternate("vss", "steer", 2), "steer", "8u", "0.5u", 2, near),  # xm_steer
-        nmos(["vss", "nb_ref"], "nb_ref", "2u", "1u", 1, near),  # xm_nref
-        nmos(alternate("rs", "pb_ref", 2), "nb_ref", "8u", "1u", 2, near),  # xm_nbig
-        nmos(["vss", "nb_ref"], "park", "0.5u", "0.13u", 1, near),  # xm_park_ref
         ptap(apart),
     ]
     drawing.row(n2, 0.0, y_n2, True, ch4, ch5)
@@ -288,24 +289,29 @@ def main(path):
     right = max(high for low, high in drawing.spans.values())
     drawing.box("NWell", -0.6, 0.0, well_right + 0.6, well_bottom)
 
-    # spines to the right of the rows
-    spine_x = right + 1.5
-    for net in ["vdd", "vss", "inp", "inn", "park", "pb_ref", "nb_ref", "ptail", "steer", "pa1", "pa2",
-                "na1", "na2", "nc", "pc", "na_cm", "pa_cm", "rs", "sw_top", "vsw", "ntail"]:
+    # metal3 spines over the rows, near the middle of their connections, and the rails at the right
+    # The two sides of each pair keep their spines apart, because the coupling between them counts twice.
+    spines = {"park": 2.4, "nb_ref": 4.6, "pb_ref": 6.2, "ptail": 7.0, "pa1": 8.0, "nc": 9.2, "steer": 10.2,
+              "pa2": 12.0, "pa_cm": 13.8, "inn": 15.0, "inp": 16.2, "na1": 18.4, "na_cm": 21.2, "na2": 24.0,
+              "rs": 25.3, "pc": 26.5, "sw_top": 27.5, "vsw": 29.0, "vdd": right + 1.5, "vss": right + 3.3}
+    drawn = []
+    for net, spine_x in spines.items():
         width = SPINE_WIDE.get(net, TRACK)
-        spans = drawing.tracks.get(net, [])
+        spans = drawing.tracks[net]
         ports = net in ("vdd", "vss", "inp", "inn", "park")
-        if len(spans) < 2 and not ports:
-            continue
         low = min(s[0] for s in spans)
         high = 0.0 if ports else max(s[1] for s in spans)
+        for other_x, other_width, other_low, other_high in drawn:
+            if other_low < high and low < other_high:
+                assert spine_x >= other_x + other_width + TRACK_SPACE or other_x >= spine_x + width + TRACK_SPACE, net
+        drawn.append((spine_x, width, low, high))
         drawing.box("Metal3", spine_x, low, spine_x + width, high)
         for bottom, top_edge in spans:
             via_array(top, "Via2", spine_x, bottom, spine_x + width, top_edge)
+            drawing.reach((net, bottom), spine_x)
             drawing.reach((net, bottom), spine_x + width)
         if ports:
             pin(top, "Metal3", net, spine_x, -1.0, spine_x + width, 0.0)
-        spine_x += width + TRACK_SPACE
 
     # tracks from their first to their last connection
     for (net, bottom), (x1, x2) in drawing.spans.items():
@@ -354,7 +360,7 @@ def resistors(drawing, y_top, tracks, bottom):
         drawing.box("Metal1", first["x"] + 0.02, y_top, second["x"] + second["w"] - 0.02, y_top - 0.3)
 
     # matched pairs, abba between poly dummies
-    for l_total, ends in ((58.2, ("na1", "na2", "na_cm")), (38.8, ("pa1", "pa2", "pa_cm"))):
+    for l_total, ends in ((38.8, ("pa1", "pa2", "pa_cm")), (58.2, ("na1", "na2", "na_cm"))):
         l = segment(l_total, 2)
         pitch = 1.0 + 1.0
         dummy(1.0, l)
