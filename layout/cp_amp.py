@@ -11,6 +11,8 @@ TRACK = 0.3
 TRACK_SPACE = 0.3
 WIDE = {"vdd": 0.8, "vss": 0.8, "out": 1.5}
 SPINE_WIDE = {"vdd": 1.2, "vss": 1.2}
+ROW_GAP = 0.5
+GATE_SIDE = 1.6
 
 
 def snap(value):
@@ -26,7 +28,6 @@ def unique(boxes):
 
 
 def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
-    """cuts of one via layer filling a crossing, 0.05 inside it"""
     columns = max(1, int((x2 - x1 - 0.1 + space) // (VIA + space)))
     rows = max(1, int((y2 - y1 - 0.1 + space) // (VIA + space)))
     x0 = (x1 + x2 - columns * VIA - (columns - 1) * space) / 2
@@ -39,8 +40,6 @@ def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
 
 
 class Unit:
-    """one kit PCell in a row, its strips and gate bound to nets"""
-
     def __init__(self, kind, nets, gate=None, gap=None, **params):
         self.kind = kind
         self.nets = nets
@@ -52,12 +51,10 @@ class Unit:
         self.cell = device(layout, self.kind, **self.params)
         metal = layer(layout, "Metal1")
         poly = layer(layout, "GatPoly")
-        active = layer(layout, "Activ")
         self.strips = unique([s.dbbox() for s in self.cell.each_shape(metal) if not s.is_text()])
         if self.kind in ("ntap1", "ptap1"):
             self.strips = self.strips[:1]
         self.fingers = unique([s.dbbox() for s in self.cell.each_shape(poly) if not s.is_text()])
-        self.top = max(s.dbbox().top for s in self.cell.each_shape(active))
         self.width = self.cell.dbbox().width()
         self.left = self.cell.dbbox().left
         assert len(self.strips) == len(self.nets), (self.kind, self.params, len(self.strips))
@@ -73,11 +70,11 @@ class Drawing:
     def box(self, name, x1, y1, x2, y2):
         rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
 
-    def reach(self, net, x):
-        low, high = self.spans.get(net, (x, x))
-        self.spans[net] = (min(low, x), max(high, x))
+    def reach(self, key, x):
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
 
-    # tracks of a channel, top to bottom; a net ending one group and starting the next shares one track
+    # tracks from the top down, one shared where a group ends with the net that starts the next
     def channel(self, y, groups):
         names = []
         for group in groups:
@@ -107,8 +104,8 @@ class Drawing:
         self.reach((net, low), x - width / 2)
         self.reach((net, low), x + width / 2)
 
+    # flip puts the strips above y0 and the gates below
     def row(self, units, x, y0, flip, terminals, gates):
-        """flip puts the strips above y0 and the gates below"""
         sense = -1 if flip else 1
         for unit in units:
             unit.build(self.layout)
@@ -117,7 +114,6 @@ class Drawing:
             origin = x - unit.left
             trans = db.DCplxTrans(1.0, 0, flip, origin, y0)
             self.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-            unit.x = origin
 
             for strip, net in zip(unit.strips, unit.nets):
                 centre = origin + strip.center().x
@@ -176,10 +172,10 @@ def main(path):
     # channel 0: bias pmos gates
     y = 0.0
     ch0, y = drawing.channel(y, [["park", "pb_ref"]])
-    y_p1 = y - 1.6 - 4.0
+    y_p1 = y - GATE_SIDE - 4.0
 
     # bias pmos row
-    ch1, y = drawing.channel(y_p1 - 0.5, [["pb_ref", "nb_ref", "sw_top", "ptail", "vdd"],
+    ch1, y = drawing.channel(y_p1 - ROW_GAP, [["pb_ref", "nb_ref", "sw_top", "ptail", "vdd"],
                                           ["vdd", "vsw", "inp", "inn"]])
     p1 = [
         ntap(0.0),
@@ -191,10 +187,10 @@ def main(path):
         ntap(apart),
     ]
     well_right = drawing.row(p1, 0.0, y_p1, False, ch1, ch0)
-    y_p2 = y - 0.5 - 1.6 - 4.0
+    y_p2 = y - ROW_GAP - GATE_SIDE - 4.0
 
     # input pmos pair, abba between dummies, and the current switch
-    ch2, y = drawing.channel(y_p2 - 0.5, [["pa1", "steer", "pa2", "ptail", "vdd"],
+    ch2, y = drawing.channel(y_p2 - ROW_GAP, [["pa1", "steer", "pa2", "ptail", "vdd"],
                                           ["vdd", "na1", "na_cm", "pc", "na2"]])
     dummy_p = dict(nets=["vdd"] * 3, gate="vdd", w="8u", l="0.25u", ng=2)
     p2 = [
@@ -209,10 +205,10 @@ def main(path):
         ntap(apart),
     ]
     well_right = max(well_right, drawing.row(p2, 0.0, y_p2, False, ch2, ch1))
-    y_p3 = y - 0.5 - 1.6 - 5.0
+    y_p3 = y - ROW_GAP - GATE_SIDE - 5.0
 
     # output pmos beside the out port, then the loads that npo mirrors
-    ch3, y = drawing.channel(y_p3 - 0.5, [["na1", "vdd", "na2", "out"],
+    ch3, y = drawing.channel(y_p3 - ROW_GAP, [["na1", "vdd", "na2", "out"],
                                           ["out", "vss", "pa1", "nc", "pa2", "pc"]])
     load = dict(w="4u", l="0.25u", ng=1)
     p3 = [
@@ -236,8 +232,8 @@ def main(path):
 
     # output nmos, mirrored so that out is one track
     # nno and pno sit on the finger pitch of ppo above, so that their drops onto out either meet or clear
-    y_n1 = y - 0.5
-    ch4, y = drawing.channel(y_n1 - 5.0 - 1.6 - 0.5, [["pa1", "pa_cm", "pa2", "nc", "vss"],
+    y_n1 = y - ROW_GAP
+    ch4, y = drawing.channel(y_n1 - 5.0 - GATE_SIDE - ROW_GAP, [["pa1", "pa_cm", "pa2", "nc", "vss"],
                                                      ["vss", "na1", "ntail", "na2", "steer", "nb_ref",
                                                       "rs", "pb_ref"]])
     tail = dict(w="2u", l="0.25u", ng=1)
@@ -258,8 +254,8 @@ def main(path):
     drawing.row(n1, 0.0, y_n1, True, ch3, ch4)
 
     # bias and tail mirror, then the input nmos pair under the loads
-    y_n2 = y - 0.5
-    ch5, y = drawing.channel(y_n2 - 4.0 - 1.6 - 0.5, [["inp", "inn", "steer", "nb_ref", "park", "vss"],
+    y_n2 = y - ROW_GAP
+    ch5, y = drawing.channel(y_n2 - 4.0 - GATE_SIDE - ROW_GAP, [["inp", "inn", "steer", "nb_ref", "park", "vss"],
                                                      ["vss", "na1", "na_cm", "na2", "pa1", "pa_cm",
                                                       "pa2", "rs", "sw_top", "vsw"]])
     pair = dict(w="4u", l="0.25u", ng=1)
@@ -281,7 +277,7 @@ def main(path):
     drawing.row(n2, 0.0, y_n2, True, ch4, ch5)
 
     # resistors
-    y_r = y - 0.5
+    y_r = y - ROW_GAP
     ch6, _ = drawing.channel(y_r - 31.5, [["vss"]])
     resistors(drawing, y_r, ch5, ch6)
 
@@ -325,8 +321,8 @@ def main(path):
     drawing.layout.write(path)
 
 
+# Split bodies are shortened by the extra contact resistance (about 70 ohm um a pair of ends) to keep the total.
 def segment(length, count):
-    """each extra pair of contacts adds 70 ohm um, which a shorter body takes back"""
     return snap((length - (count - 1) * 0.269) / count)
 
 
@@ -334,7 +330,6 @@ def resistors(drawing, y_top, tracks, bottom):
     top = drawing.top
     layout = drawing.layout
     x = 0.0
-    placed = []
 
     def resistor(w, l):
         cell = device(layout, "rppd", w=f"{w}u", l=f"{l}u", b="0", ps="0.18u")
@@ -378,7 +373,6 @@ def resistors(drawing, y_top, tracks, bottom):
         up(a2, ends[2])
         link_bottom(b1, b2)
         link_bottom(a1, a2, 0.8)
-        placed += cells
 
     # gm resistor
     bias = resistor(1.0, 8.0)
