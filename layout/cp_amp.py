@@ -208,6 +208,7 @@ def main(path):
     y_p3 = y - ROW_GAP - GATE_SIDE - 5.0
 
     # output pmos beside the out port, then the loads that npo mirrors
+    # Three fingers a side share a centroid only around a middle dummy, as abbdaab.
     ch3, y = drawing.channel(y_p3 - ROW_GAP, [["na1", "vdd", "na2", "out"],
                                           ["out", "vss", "pa1", "nc", "pa2", "pc"]])
     load = dict(w="4u", l="0.25u", ng=1)
@@ -217,10 +218,11 @@ def main(path):
         ntap(apart),
         pmos(["vdd", "vdd"], "vdd", **load, gap=apart),
         pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
+        pmos(["vdd", "na2"], "na_cm", **load),  # xm_na2
         pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
+        pmos(["vdd", "vdd"], "vdd", **load),
         pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
-        pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
-        pmos(["vdd", "na1"], "na_cm", **load),  # xm_na1
+        pmos(["na1", "vdd"], "na_cm", **load),  # xm_na1
         pmos(["na2", "vdd"], "na_cm", **load),  # xm_na2
         pmos(["vdd", "vdd"], "vdd", **load),
         pmos(alternate("vdd", "nc", 3), "na2", "12u", "0.25u", 3),  # xm_npc
