@@ -169,14 +169,14 @@ def main(path):
     near = 0.5
     apart = 1.0
 
-    # channel 0: bias pmos gates
+    # gate tracks of the bias row
     y = 0.0
     ch0, y = drawing.channel(y, [["park", "pb_ref"]])
     y_p1 = y - GATE_SIDE - 4.0
 
     # bias pmos row
     ch1, y = drawing.channel(y_p1 - ROW_GAP, [["pb_ref", "nb_ref", "sw_top", "ptail", "vdd"],
-                                          ["vdd", "vsw", "inp", "inn"]])
+                                              ["vdd", "vsw", "inp", "inn"]])
     p1 = [
         ntap(0.0),
         pmos(["vdd", "pb_ref"], "pb_ref", "4u", "0.5u", 1, apart),  # xm_pref
@@ -191,7 +191,7 @@ def main(path):
 
     # input pmos pair, abba between dummies, and the current switch
     ch2, y = drawing.channel(y_p2 - ROW_GAP, [["pa1", "steer", "pa2", "ptail", "vdd"],
-                                          ["vdd", "na1", "na_cm", "pc", "na2"]])
+                                              ["vdd", "na1", "na_cm", "pc", "na2"]])
     dummy_p = dict(nets=["vdd"] * 3, gate="vdd", w="8u", l="0.25u", ng=2)
     p2 = [
         ntap(0.0),
@@ -210,7 +210,7 @@ def main(path):
     # output pmos beside the out port, then the loads that npo mirrors
     # Three fingers a side share a centroid only around a middle dummy, as abbdaab.
     ch3, y = drawing.channel(y_p3 - ROW_GAP, [["na1", "vdd", "na2", "out"],
-                                          ["out", "vss", "pa1", "nc", "pa2", "pc"]])
+                                              ["out", "vss", "pa1", "nc", "pa2", "pc"]])
     load = dict(w="4u", l="0.25u", ng=1)
     p3 = [
         pmos(alternate("vdd", "out", 12), "pc", "60u", "0.25u", 12, 0.6),  # xm_ppo
@@ -235,9 +235,9 @@ def main(path):
     # output nmos, mirrored so that out is one track
     # nno and pno sit on the finger pitch of ppo above, so that their drops onto out either meet or clear
     y_n1 = y - ROW_GAP
-    ch4, y = drawing.channel(y_n1 - 5.0 - GATE_SIDE - ROW_GAP, [["pa1", "pa_cm", "pa2", "nc", "vss"],
-                                                     ["vss", "na1", "ntail", "na2", "steer", "nb_ref",
-                                                      "rs", "pb_ref"]])
+    ch4, y = drawing.channel(y_n1 - 5.0 - GATE_SIDE - ROW_GAP,
+                             [["pa1", "pa_cm", "pa2", "nc", "vss"],
+                              ["vss", "na1", "ntail", "na2", "steer", "nb_ref", "rs", "pb_ref"]])
     tail = dict(w="2u", l="0.25u", ng=1)
     n1 = [
         nmos(alternate("vss", "out", 4), "nc", "20u", "0.25u", 4, 0.91),  # xm_nno
@@ -257,9 +257,9 @@ def main(path):
 
     # bias and tail mirror, then the input nmos pair under the loads
     y_n2 = y - ROW_GAP
-    ch5, y = drawing.channel(y_n2 - 4.0 - GATE_SIDE - ROW_GAP, [["inp", "inn", "steer", "nb_ref", "park", "vss"],
-                                                     ["vss", "na1", "na_cm", "na2", "pa1", "pa_cm",
-                                                      "pa2", "rs", "sw_top", "vsw"]])
+    ch5, y = drawing.channel(y_n2 - 4.0 - GATE_SIDE - ROW_GAP,
+                             [["inp", "inn", "steer", "nb_ref", "park", "vss"],
+                              ["vss", "na1", "na_cm", "na2", "pa1", "pa_cm", "pa2", "rs", "sw_top", "vsw"]])
     pair = dict(w="4u", l="0.25u", ng=1)
     n2 = [
         ptap(0.0),
@@ -278,17 +278,17 @@ def main(path):
     ]
     drawing.row(n2, 0.0, y_n2, True, ch4, ch5)
 
-    # resistors
+    # resistors, a vss track under the longest bodies
     y_r = y - ROW_GAP
     ch6, _ = drawing.channel(y_r - 31.5, [["vss"]])
     resistors(drawing, y_r, ch5, ch6)
 
     # nwell over the pmos rows
-    right = max(high for low, high in drawing.spans.values())
     drawing.box("NWell", -0.6, 0.0, well_right + 0.6, well_bottom)
 
     # metal3 spines over the rows, near the middle of their connections, and the rails at the right
     # The two sides of each pair keep their spines apart, because the coupling between them counts twice.
+    right = max(high for low, high in drawing.spans.values())
     spines = {"park": 2.4, "nb_ref": 4.6, "pb_ref": 6.2, "ptail": 7.0, "pa1": 8.0, "nc": 9.2, "steer": 10.2,
               "pa2": 12.0, "pa_cm": 13.8, "inn": 15.0, "inp": 16.2, "na1": 18.4, "na_cm": 21.2, "na2": 24.0,
               "rs": 25.3, "pc": 26.5, "sw_top": 27.5, "vsw": 29.0, "vdd": right + 1.5, "vss": right + 3.3}
