@@ -32,8 +32,9 @@ def layer(layout, name):
 
 
 def device(layout, kind, **params):
-    """a kit PCell from SG13_dev, parameters as the kit's strings ('2u')"""
-    return layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+    """a kit PCell from SG13_dev, sizes as the kit's strings ('2u'); counts may stay integers"""
+    return layout.create_cell(kind, "SG13_dev", {key: value if isinstance(value, (int, str)) else str(value)
+                                                 for key, value in params.items()})
 
 
 def place(parent, child, x, y, rotation=0, mirror=False):
