@@ -1,4 +1,5 @@
 #include "fit.hpp"
+#include "refspur.hpp"
 #include "spline.hpp"
 
 #include <algorithm>
@@ -944,8 +945,11 @@ const char* usage =
     "  dpc_fit dtc-gain --range-ps R --ratio N --f-ref-mhz F\n"
     "  dpc_fit preset --target-hz F --point VCTRL:HZ --point VCTRL:HZ [--point ...]\n"
     "  dpc_fit band-gain PARAMS --band B --point VCTRL:HZ --point VCTRL:HZ\n"
+    "  dpc_fit spur-offset LIST --vdd V --period T [--skip K]\n"
+    "  dpc_fit spur FILE --column NAME --period T --from T --cycles N --oscillator VCTRL:FILE\n"
+    "               --oscillator VCTRL:FILE --tank-from T [--divide K] [--settle-pct P]\n"
     "LIST files hold one run a line: band, vctrl and file for bands; vctrl, trim code and file\n"
-    "for pump. Times are in seconds.\n";
+    "for pump; file alone for spur-offset. Times are in seconds.\n";
 
 struct UsageError : FitError {
     using FitError::FitError;
@@ -1441,6 +1445,82 @@ void band_gain_ratio(const std::vector<std::string>& args, std::ostream& out)
     figure(out, "band_gain_ratio", result.ratio, "%.4f");
 }
 
+// zero-charge offset of the untrimmed pump from runs with vctrl held, one waveform a line
+void spur_offset(const std::vector<std::string>& args, std::ostream& out)
+{
+    const std::string& list = input(args);
+    Options options = parse(args, 2, {"--vdd", "--period", "--skip"});
+    long skip = options.has("--skip") ? options.integer("--skip") : 2;
+    if (skip < 0)
+        throw UsageError("--skip must not be negative");
+    std::vector<OffsetCharge> points;
+    for (const std::vector<std::string>& row : read_list(list, 1)) {
+        std::vector<OffsetCharge> run = settled_charges(read_table(beside(list, row[0])), options.number("--vdd"),
+                                                        options.number("--period"), static_cast<std::size_t>(skip));
+        points.insert(points.end(), run.begin(), run.end());
+    }
+    ZeroOffset result = zero_charge_offset(points);
+    figure(out, "zero_offset_ps", result.offset_ps, "%.3f");
+    figure(out, "zero_charge_fc", result.charge_at_zero_fc, "%.3f");
+    figure(out, "charge_slope_fc_per_ps", result.slope_fc_per_ps, "%.4f");
+    out << "next_offset_ps = " << result.next_offset_ps << "\n";
+    out << "offset_converged = " << (result.converged ? 1 : 0) << "\n";
+}
+
+// tone of vctrl at the reference frequency over the settled window, and its sideband at the output
+// for the gain of two oscillator runs
+void spur(const std::vector<std::string>& args, std::ostream& out)
+{
+    const std::string& path = input(args);
+    Options options = parse(args, 2, {"--column", "--period", "--from", "--cycles", "--oscillator", "--tank-from",
+                                      "--divide", "--settle-pct"});
+    double period = options.number("--period");
+    double from = options.number("--from");
+    long cycles = options.integer("--cycles");
+    double tank_from = options.number("--tank-from");
+    double divide = options.has("--divide") ? options.number("--divide") : 2.0;
+    double settle_pct = options.has("--settle-pct") ? options.number("--settle-pct") : 10.0;
+    if (cycles < 4 || cycles % 2 != 0)
+        throw UsageError("--cycles must be even and at least 4");
+    if (!(settle_pct > 0.0))
+        throw UsageError("--settle-pct must be positive");
+
+    std::vector<std::pair<double, double>> points;
+    for (const std::string& text : options.all("--oscillator")) {
+        std::size_t colon = text.find(':');
+        double vctrl;
+        if (colon == std::string::npos || !parse_double(text.substr(0, colon), &vctrl))
+            throw UsageError("--oscillator takes VCTRL:FILE, not '" + text + "'");
+        Table tank = read_table(text.substr(colon + 1));
+        const std::vector<double>& time = tank.column("time");
+        points.emplace_back(vctrl, tank_frequency(time, tank.column("tank"), tank_from, time.back()).hz);
+    }
+    double gain = output_gain(points, divide);
+
+    Table wave = read_table(path);
+    const std::vector<double>& time = wave.column("time");
+    const std::vector<double>& value = wave.column(options.text("--column"));
+    std::size_t whole = static_cast<std::size_t>(cycles), half = whole / 2;
+    Tone tone = reference_tone(time, value, period, from, whole);
+    Tone first = reference_tone(time, value, period, from, half);
+    Tone last = reference_tone(time, value, period, from + period * static_cast<double>(half), half);
+
+    // the two halves of the window must agree, or the ripple is still moving
+    double change = std::fabs(last.amplitude - first.amplitude) / std::max(first.amplitude, last.amplitude) * 100.0;
+    if (!(change <= settle_pct))
+        throw FitError(path + ": the ripple has not settled, " + number_text(change, "%.1f") +
+                       " % apart between the halves of the window");
+
+    std::sort(points.begin(), points.end());
+    figure(out, "osc_low_hz", points[0].second, "%.9g");
+    figure(out, "osc_high_hz", points[1].second, "%.9g");
+    figure(out, "kvco_mhz_per_v", gain / 1e6, "%.3f");
+    figure(out, "ripple_mv", tone.amplitude * 1e3, "%.4f");
+    figure(out, "spur_dbc", sideband_dbc(gain, tone.amplitude, 1.0 / period), "%.2f");
+    figure(out, "ripple_settle_pct", change, "%.2f");
+    figure(out, "drift_uv_per_cycle", tone.drift_per_s * period * 1e6, "%.3f");
+}
+
 // modulator gain in sixteenths of a code for one output period of residue, from the whole table
 // of a parameter file or from the range of codes 0 to 127 alone
 void dtc_gain(const std::vector<std::string>& args, std::ostream& out)
@@ -1479,7 +1559,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
     static const std::map<std::string, void (*)(const std::vector<std::string>&, std::ostream&)> commands = {
         {"window", window}, {"bands", bands}, {"chain", chain}, {"start", start}, {"dtc", dtc}, {"pump", pump},
         {"filter", filter}, {"pump-step", pump_step}, {"sampler", sampler}, {"loop-delay", loop_delay}, {"trim", trim},
-        {"trim-run", trim_run}, {"dtc-gain", dtc_gain}, {"preset", preset}, {"band-gain", band_gain_ratio}};
+        {"trim-run", trim_run}, {"dtc-gain", dtc_gain}, {"preset", preset}, {"band-gain", band_gain_ratio},
+        {"spur-offset", spur_offset}, {"spur", spur}};
     try {
         if (args.empty())
             throw UsageError("missing subcommand");

@@ -1,5 +1,7 @@
 #include "fit.hpp"
+#include "refspur.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,6 +11,8 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <tuple>
+#include <utility>
 #include <vector>
 
 using namespace dpc::fit;
@@ -601,6 +605,242 @@ void test_sampler()
            "a sampler of reversed sense");
 }
 
+// reference spur
+
+std::vector<double> sampled(const std::vector<double>& time, const std::function<double(double)>& signal)
+{
+    std::vector<double> values;
+    for (double t : time)
+        values.push_back(signal(t));
+    return values;
+}
+
+// a tank advanced by the trapezoidal rule at 1 ps steps, whose corrected frequency is f
+std::string tank_file(const std::string& name, double f)
+{
+    std::string path = scratch + "/" + name;
+    std::ofstream file(path);
+    file << " time tank\n";
+    double phase = 0.0, step = 1e-12;
+    char row[64];
+    for (int i = 0; i <= 2500; ++i) {
+        std::snprintf(row, sizeof row, " %.12e %.12e\n", i * step, 0.6 * std::sin(phase));
+        file << row;
+        phase += 2 * std::atan(0.5 * 2 * pi * f * step);
+    }
+    return path;
+}
+
+void test_reference_tone()
+{
+    double period = 8e-9, omega = 2 * pi / period, from = 72.2e-9;
+    std::vector<double> time = axis(0, 137e-9, 5e-12);
+
+    auto tone = [&](const std::function<double(double)>& signal, std::size_t cycles = 8) {
+        return reference_tone(time, sampled(time, signal), period, from, cycles);
+    };
+    Tone found = tone([&](double t) { return 0.57 + 2e3 * t + 0.04 * std::sin(omega * t + 0.3) + 0.012 * std::sin(2 * omega * t); });
+    near(found.amplitude, 0.04, 1e-6, "amplitude of a 40 mV tone beside its second harmonic");
+    near(found.drift_per_s * period * 1e6, 16, 1e-3, "drift of 16 uV a period");
+    near(tone([&](double t) { return 0.57 + 1.25e5 * t + 0.04 * std::cos(omega * t); }).amplitude, 0.04, 1e-6,
+         "a tone on a drift of 1 mV a period");
+    near(tone([&](double t) { return 0.57 - 0.04 * std::cos(omega * t); }).amplitude, 0.04, 1e-6, "a tone of the other sign");
+    near(tone([&](double t) { return 0.57 + 0.04 * std::sin(2 * omega * t); }).amplitude, 0.0, 1e-6,
+         "no reference tone in a second harmonic");
+
+    // dips of the case files, whose fundamental is 2 h / pi sin(pi d / t) sinc(r / t)
+    auto dips = [&](double height, double width) {
+        double edge = 20e-12 / period;
+        return 2 * height / pi * std::sin(pi * width / period) * std::sin(pi * edge) / (pi * edge);
+    };
+    for (auto [name, height, width] : {std::make_tuple("refspur_40mv.dat", 0.164191, 1e-9),
+                                        std::make_tuple("refspur_mismatch.dat", 0.19, 2e-9)}) {
+        Table wave = read_table(cases + "/" + name);
+        near(reference_tone(wave.column("time"), wave.column("v(vctrl)"), period, from, 8).amplitude, dips(height, width),
+             1e-6, std::string("fundamental of the dips in ") + name);
+    }
+    near(dips(0.164191, 1e-9), 0.04, 1e-6, "the 40 mV case file's dips");
+
+    auto flat = [](double) { return 0.57; };
+    throws([&] { tone(flat, 9); }, "a window past the end of the record");
+    throws([&] { tone(flat, 1); }, "a window of one period");
+    throws([&] { reference_tone(time, sampled(time, flat), 0, from, 8); }, "a period of zero");
+    throws([&] { reference_tone(time, std::vector<double>(time.size() - 1, 0.57), period, from, 8); }, "a short column");
+}
+
+void test_sideband()
+{
+    double forty = 20 * std::log10(50e6 * 0.04 / 250e6);
+    near(sideband_dbc(-50e6, 0.04, 125e6), forty, 1e-9, "sideband of 40 mV at -50 MHz/V");
+    near(forty, -41.94, 0.005, "40 mV at -50 MHz/V is near -42 dBc");
+    near(sideband_dbc(50e6, 0.04, 125e6), forty, 1e-9, "a gain of the other sign");
+    near(sideband_dbc(-50e6, 0.08, 125e6) - forty, 6.0206, 1e-4, "twice the ripple");
+    throws([] { sideband_dbc(-50e6, 0.0, 125e6); }, "a sideband of no ripple");
+    throws([] { sideband_dbc(0.0, 0.04, 125e6); }, "a sideband of no gain");
+    throws([] { sideband_dbc(-50e6, 0.04, 0.0); }, "a sideband of no reference");
+
+    near(output_gain({{0.425, 7.505e9}, {0.525, 7.495e9}}, 2), -50e6, 1e-3, "output gain of two runs");
+    near(output_gain({{0.525, 7.495e9}, {0.425, 7.505e9}}, 2), -50e6, 1e-3, "the same runs in the other order");
+    near(output_gain({{0.425, 7.495e9}, {0.525, 7.505e9}}, 2), 50e6, 1e-3, "an oscillator that tunes up");
+    throws([] { output_gain({{0.425, 7.505e9}}, 2); }, "a gain of one run");
+    throws([] { output_gain({{0.425, 7.505e9}, {0.425, 7.495e9}}, 2); }, "two runs at one voltage");
+    throws([] { output_gain({{0.425, 0.0}, {0.525, 7.495e9}}, 2); }, "a run with no frequency");
+    throws([] { output_gain({{0.425, 7.505e9}, {0.525, 7.495e9}}, 0); }, "a divider of zero");
+}
+
+void test_zero_offset()
+{
+    auto line = [](const std::vector<double>& offsets, double at_zero, double slope) {
+        std::vector<OffsetCharge> points;
+        for (double offset : offsets)
+            points.push_back({offset, at_zero + slope * offset});
+        return points;
+    };
+
+    ZeroOffset found = zero_charge_offset(line({0, -12, 12}, 1.7, -0.6));
+    near(found.offset_ps, 1.7 / 0.6, 1e-9, "zero of a straight charge, fb late");
+    near(found.slope_fc_per_ps, -0.6, 1e-9, "charge slope");
+    near(found.charge_at_zero_fc, 1.7, 1e-9, "charge at zero offset");
+    check(found.next_offset_ps == 3 && !found.converged, "the search goes on at 3 ps");
+    check(zero_charge_offset(line({0, -12, 12, 3}, 1.7, -0.6)).converged, "the search ends once 3 ps has run");
+    near(zero_charge_offset(line({12, 0, -12}, 1.7, -0.6)).offset_ps, 1.7 / 0.6, 1e-9, "the same points in the other order");
+    found = zero_charge_offset(line({0, -12, 12}, -1.7, -0.6));
+    near(found.offset_ps, -1.7 / 0.6, 1e-9, "zero of a straight charge, fb early");
+    check(found.next_offset_ps == -3, "the search goes on at -3 ps");
+    near(zero_charge_offset(line({0, -12, 12}, 10, -0.6)).offset_ps, 10 / 0.6, 1e-9, "a zero later than every probe");
+    near(zero_charge_offset(line({0, -12, 12}, -10, -0.6)).offset_ps, -10 / 0.6, 1e-9, "a zero earlier than every probe");
+    near(zero_charge_offset({{0, 1.6}, {0, 1.8}, {12, -5.5}}).offset_ps, 12 * 1.7 / 7.2, 1e-9, "repeated cycles averaged");
+
+    // a zero between two probes is interpolated between them, not along the fitted line
+    near(zero_charge_offset({{-12, 12}, {0, 2}, {12, -2}}).offset_ps, 6, 1e-9, "zero between the two bracketing probes");
+
+    throws([&] { zero_charge_offset(line({0, -12, 12}, 1.7, 0.6)); }, "a charge that rises as fb comes later");
+    throws([] { zero_charge_offset({{-12, 8}, {0, 9}, {12, -6}}); }, "a charge that does not fall throughout");
+    throws([] { zero_charge_offset({{0, 1.6}, {0, 1.8}}); }, "a charge at one offset only");
+    throws([] { zero_charge_offset({}); }, "no charge");
+    throws([] { zero_charge_offset({{0, NAN}, {12, -5.5}}); }, "a charge that is not a number");
+}
+
+// held runs: reference source edges from 1 ns every 8 ns, fb source at the offsets, and a current
+// pulse of the cycle's charge 200 to 700 ps after each reference edge
+std::string charge_file(const std::string& name, const std::vector<double>& offsets_ps,
+                        const std::vector<double>& charges_fc, double vdd)
+{
+    std::vector<double> refs, fbs;
+    for (std::size_t k = 0; k < offsets_ps.size(); ++k) {
+        refs.push_back(1e-9 + 8e-9 * k);
+        fbs.push_back(refs.back() + offsets_ps[k] * 1e-12);
+    }
+    auto current = [&](double t) {
+        for (std::size_t k = 0; k < refs.size(); ++k) {
+            double level = charges_fc[k] * 1e-15 / 500e-12, s = t - refs[k];
+            if (s >= 195e-12 && s <= 705e-12)
+                return level * std::clamp(std::min((s - 195e-12) / 10e-12, (705e-12 - s) / 10e-12), 0.0, 1.0);
+        }
+        return 0.0;
+    };
+    std::string path = scratch + "/" + name;
+    write_table(path, {"time", "v(refsrc)", "v(fbsrc)", "current"}, axis(0, 1e-9 + 8e-9 * refs.size(), 1e-12),
+                {[&](double t) { return pulses(t, refs, 4e-9, vdd); }, [&](double t) { return pulses(t, fbs, 4e-9, vdd); },
+                 current});
+    return path;
+}
+
+void test_settled_charges()
+{
+    double vdd = 1.14;
+    std::vector<double> offsets = {0, 0, 0, -12, -12, 12, 12};
+    std::vector<double> charges = {30};
+    for (std::size_t k = 1; k < offsets.size(); ++k)
+        charges.push_back(1.7 - 0.6 * offsets[k] + (offsets[k] != offsets[k - 1] ? 5.0 : 0.0));
+    std::string path = charge_file("held.dat", offsets, charges, vdd);
+    std::vector<OffsetCharge> points = settled_charges(read_table(path), vdd, 8e-9, 2);
+    check(points.size() == 3, "three settled cycles of seven, got " + std::to_string(points.size()));
+    if (points.size() == 3) {
+        near(points[0].offset_ps, 0, 1e-3, "first settled offset");
+        near(points[1].offset_ps, -12, 1e-3, "second settled offset");
+        near(points[2].offset_ps, 12, 1e-3, "third settled offset");
+        near(points[0].charge_fc, 1.7, 1e-3, "charge of the cycle at zero offset");
+        near(points[2].charge_fc, -5.5, 1e-3, "charge of the late cycle");
+    }
+    check(settled_charges(read_table(path), vdd, 8e-9, 0).size() == 4, "the cycles before the skip count when asked");
+
+    std::string list = scratch + "/held.txt";
+    std::ofstream(list) << "held.dat\n";
+    std::string out;
+    check(command({"spur-offset", list, "--vdd", "1.14", "--period", "8e-9"}, &out) == 0, "spur-offset command");
+    near(figure_of(out, "zero_offset_ps"), 1.7 / 0.6, 1e-3, "zero-charge offset from the held run");
+    near(figure_of(out, "next_offset_ps"), 3, 0, "next run of the search");
+    near(figure_of(out, "offset_converged"), 0, 0, "the search is not over");
+
+    std::string garbled = scratch + "/garbled.txt";
+    std::ofstream(garbled) << cases << "/garbled.dat\n";
+    check(command({"spur-offset", garbled, "--vdd", "1.14", "--period", "8e-9"}) == 1, "spur-offset on a garbled run");
+    check(command({"spur-offset", list, "--vdd", "1.14", "--period", "8e-9", "--skip", "-1"}) == 2, "a negative skip");
+    throws([&] { settled_charges(read_table(cases + "/refspur_40mv.dat"), vdd, 8e-9, 2); }, "a run without the sources");
+}
+
+void test_spur_command()
+{
+    // the slow corner's gain at the output, -49.676 MHz/V, from oscillator runs 0.1 V apart
+    double low_hz = 7.505e9, high_hz = low_hz - 2 * 49.676e6 * 0.1;
+    std::string low = tank_file("tank_low.dat", low_hz), high = tank_file("tank_high.dat", high_hz);
+    auto spur = [&](const std::string& path, std::vector<std::string> more = {}) {
+        std::vector<std::string> args = {"spur", path, "--column", "v(vctrl)", "--period", "8e-9", "--from", "72.2e-9",
+                                         "--cycles", "8", "--oscillator", "0.425:" + low, "--oscillator", "0.525:" + high,
+                                         "--tank-from", "1.2e-9"};
+        args.insert(args.end(), more.begin(), more.end());
+        std::string out;
+        int status = command(args, &out);
+        return std::make_pair(status, out);
+    };
+
+    auto [status, out] = spur(cases + "/refspur_40mv.dat");
+    check(status == 0, "spur command on the 40 mV case");
+    near(figure_of(out, "kvco_mhz_per_v"), -49.676, 0.01, "gain at the output from the two tanks");
+    near(figure_of(out, "ripple_mv"), 40.0, 0.001, "ripple of the 40 mV case");
+    near(figure_of(out, "spur_dbc"), 20 * std::log10(49.676e6 * 0.04 / 250e6), 0.01, "the 40 mV case at the slow gain");
+    near(figure_of(out, "spur_dbc"), -42, 0.1, "40 mV is about -42 dBc at slow");
+
+    std::tie(status, out) = spur(cases + "/refspur_mismatch.dat");
+    check(status == 0, "spur command on the mismatch case");
+    near(figure_of(out, "spur_dbc"), -35.39, 0.01, "the mismatch case");
+    check(figure_of(out, "spur_dbc") > -42, "the mismatch case misses -42 dBc");
+
+    // a ripple that grows or decays by half across the window, in both orders
+    std::vector<double> time = axis(0, 137e-9, 5e-12);
+    double omega = 2 * pi / 8e-9;
+    auto moving = [&](const std::string& name, double start, double change) {
+        std::string path = scratch + "/" + name;
+        write_table(path, {"time", "v(vctrl)"}, time, {[=](double t) {
+                        double u = std::clamp((t - 72.2e-9) / 64e-9, 0.0, 1.0);
+                        return 0.57 + 0.04 * (start + change * u) * std::sin(omega * t);
+                    }});
+        return path;
+    };
+    std::string growing = moving("growing.dat", 1.0, 0.5), decaying = moving("decaying.dat", 1.5, -0.5);
+    check(spur(growing).first == 1, "a growing ripple has not settled");
+    check(spur(decaying).first == 1, "a decaying ripple has not settled");
+    auto [grown, grown_out] = spur(growing, {"--settle-pct", "50"});
+    auto [decayed, decayed_out] = spur(decaying, {"--settle-pct", "50"});
+    check(grown == 0 && decayed == 0, "a moving ripple within a wide settling limit");
+    near(figure_of(grown_out, "ripple_settle_pct"), figure_of(decayed_out, "ripple_settle_pct"), 0.1,
+         "growing and decaying ripple move alike");
+    near(figure_of(grown_out, "ripple_settle_pct"), 100.0 * (1.375 - 1.125) / 1.375, 0.2, "halves of a growing ripple");
+
+    check(spur(cases + "/garbled.dat").first == 1, "spur command on a garbled run");
+    check(command({"spur", cases + "/refspur_40mv.dat", "--column", "v(cpout)", "--period", "8e-9", "--from", "72.2e-9",
+                   "--cycles", "8", "--oscillator", "0.425:" + low, "--oscillator", "0.525:" + high, "--tank-from",
+                   "1.2e-9"}) == 1, "a missing column");
+    check(spur(cases + "/refspur_40mv.dat", {"--oscillator", "0.6:" + high}).first == 1, "three oscillator runs");
+    check(command({"spur", cases + "/refspur_40mv.dat", "--column", "v(vctrl)", "--period", "8e-9", "--from", "72.2e-9",
+                   "--cycles", "7", "--oscillator", "0.425:" + low, "--oscillator", "0.525:" + high, "--tank-from",
+                   "1.2e-9"}) == 2, "an odd window");
+    check(command({"spur", cases + "/refspur_40mv.dat", "--column", "v(vctrl)", "--period", "8e-9", "--from", "72.2e-9",
+                   "--cycles", "8", "--oscillator", "0.425;" + low, "--oscillator", "0.525:" + high, "--tank-from",
+                   "1.2e-9"}) == 2, "a garbled oscillator run");
+}
+
 void test_commands()
 {
     std::string out;
@@ -674,6 +914,11 @@ int main(int argc, char** argv)
     test_pump_step();
     test_filter();
     test_sampler();
+    test_reference_tone();
+    test_sideband();
+    test_zero_offset();
+    test_settled_charges();
+    test_spur_command();
     test_commands();
 
     std::string clean = "rm -rf '" + scratch + "'";
