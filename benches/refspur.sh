@@ -6,7 +6,7 @@ source "$root/benches/loop/fits.sh"
 period_s=8e-9
 probe_ps=12
 settle_cycles=2
-spur_cycles=17
+spur_cycles=13
 window_cycles=8
 trim_base=8
 search_rounds=4
