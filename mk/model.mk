@@ -4,8 +4,9 @@ VERILATED := build/verilated
 # the kit of Verilator headers is not ours to clean up, so it is included as a system path
 VERILATOR_INCLUDES := -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 
-model_core := model/loop_params.cpp model/loop_linear.cpp model/loop_model.cpp model/loop_spur.cpp
-model_headers := model/spline.hpp model/loop_params.hpp model/loop_linear.hpp model/loop_model.hpp model/loop_spur.hpp
+model_core := model/loop_params.cpp model/loop_linear.cpp model/loop_model.cpp model/loop_spur.cpp model/noise.cpp
+model_headers := model/spline.hpp model/loop_params.hpp model/loop_linear.hpp model/loop_model.hpp model/loop_spur.hpp \
+  model/noise.hpp model/table.hpp
 model_logic_rtl := $(filter-out rtl/dpc_pump_table.sv,$(wildcard rtl/*.sv)) rtl/dpc_pump_table.sv
 dpc_logic_lib := $(VERILATED)/dpc_logic/libVdpc_logic.a
 modulator_lib := $(VERILATED)/dpc_modulator/libVdpc_modulator.a

@@ -17,6 +17,7 @@
 #include "loop_model.hpp"
 #include "loop_params.hpp"
 #include "loop_spur.hpp"
+#include "noise.hpp"
 
 using namespace dpc;
 
@@ -730,6 +731,131 @@ void test_event_model(const std::string& cases)
 
 }
 
+// a clock of period p whose crossings move by shifts[k] after kick k
+std::vector<double> shifted_wave(const std::vector<double>& time, double period, const KickPlan& plan,
+                                 const std::vector<double>& shifts)
+{
+    std::vector<double> wave;
+    for (double t : time) {
+        double moved = 0;
+        for (int k = 0; k < plan.count; ++k)
+            if (t > plan.first + k * plan.spacing + plan.centre)
+                moved += shifts[k];
+        wave.push_back(std::sin(2 * pi * (t - moved) / period));
+    }
+    return wave;
+}
+
+void test_noise(const std::string& cases)
+{
+    near("white density over a band", integrate([](double) { return 2.0; }, 1e3, 1e6), 2 * (1e6 - 1e3), 1e-3);
+    Spectrum slope{{1, 100}, {1, 1e-4}};
+    near("log-log interpolation", spectrum_at(slope, 10), 1e-2, 1e-12);
+    near("held beyond the last point", spectrum_at(slope, 1e3), 1e-4, 1e-15);
+    near("reference at 1 kHz (dBc/Hz)", reference_phase_dbc(1e3), -130, 0.05);
+    near("reference floor (dBc/Hz)", reference_phase_dbc(10e6), -150, 0.01);
+
+    // a tone of 1 ps amplitude inside the band has 0.5 ps^2, outside it none
+    std::vector<double> tone(8192);
+    double rate = 125e6, bin = 256 * rate / tone.size();
+    for (std::size_t k = 0; k < tone.size(); ++k)
+        tone[k] = 2e-12 + 1e-16 * k + 1e-12 * std::sin(2 * pi * bin * k / rate);
+    near("tone power in band (ps^2)", band_power(tone, rate, 1e6, 62.5e6) * 1e24, 0.5, 0.01);
+    check("tone power out of band", band_power(tone, rate, 5e6, 62.5e6) * 1e24 < 1e-3);
+    refused("a record with a gap is refused", [&] {
+        std::vector<double> broken = tone;
+        broken[100] = std::nan("");
+        band_power(broken, rate, 1e6, 62.5e6);
+    });
+
+    // kicks that move the crossings later read as positive shifts, earlier as negative
+    const double period = 133e-12;
+    KickPlan plan{1e-9, 5 * period + period / 4, 4, 10e-15, 3e-12};
+    std::vector<double> time;
+    for (double t = 0; t < plan.first + 6 * plan.spacing; t += 0.5e-12)
+        time.push_back(t);
+    std::vector<double> shifts{200e-15, -100e-15, 50e-15, 0};
+    std::vector<double> still = shifted_wave(time, period, plan, {0, 0, 0, 0});
+    std::vector<double> kicked = shifted_wave(time, period, plan, shifts);
+    std::vector<double> rail(time.size(), 0.6);
+    std::vector<IsfPoint> points = isf_points(time, kicked, time, still, rail, rail, plan);
+    // each kick found by its phase in the cycle
+    auto shift_of = [&](int k) {
+        double phase = std::fmod((plan.first + k * plan.spacing + plan.centre) / period, 1.0);
+        for (const IsfPoint& point : points)
+            if (std::fabs(point.phase - phase) < 0.02)
+                return point.shift_per_charge * plan.charge;
+        return std::nan("");
+    };
+    near("later crossings, shift of kick 0 (fs)", shift_of(0) * 1e15, 200, 0.5);
+    near("earlier crossings, shift of kick 1 (fs)", shift_of(1) * 1e15, -100, 0.5);
+    near("shift of kick 2 (fs)", shift_of(2) * 1e15, 50, 0.5);
+    std::vector<IsfPoint> swapped = isf_points(time, still, time, kicked, rail, rail, plan);
+    double sum = 0;
+    for (const IsfPoint& point : swapped)
+        sum += point.shift_per_charge * plan.charge;
+    near("swapped runs reverse the sign (fs)", sum * 1e15, -150, 1.0);
+    refused("a run that ends before the last kick is refused", [&] {
+        std::vector<double> short_time(time.begin(), time.begin() + time.size() / 2);
+        std::vector<double> short_wave(still.begin(), still.begin() + time.size() / 2);
+        isf_points(short_time, short_wave, short_time, short_wave, rail, rail, plan);
+    });
+
+    // constant sensitivity h on white current W gives h^2 W / (2 pi f)^2, in either order of points
+    std::vector<IsfPoint> flat{{0.1, 20, 0, 0}, {0.6, 20, 0, 0}};
+    Spectrum quiet{{1e3, 1e9}, {1e-22, 1e-22}};
+    Spectrum timing = oscillator_timing(flat, {4e-22, 4e-22}, {quiet, quiet});
+    near("oscillator timing density at 1 kHz", timing.psd[0], 400 * 4e-22 / (4 * pi * pi * 1e6), 1e-30);
+    std::vector<IsfPoint> unequal{{0.1, 30, 0, 0}, {0.6, 10, 0, 0}};
+    std::vector<IsfPoint> reversed{{0.1, 10, 0, 0}, {0.6, 30, 0, 0}};
+    Spectrum louder{{1e3, 1e9}, {9e-22, 1e-22}};
+    double one = oscillator_timing(unequal, {4e-22, 1e-22}, {louder, quiet}).psd[0];
+    double other = oscillator_timing(reversed, {1e-22, 4e-22}, {quiet, louder}).psd[0];
+    double white = (0.5 * 900 * 4e-22 + 0.5 * 100 * 1e-22);
+    double flicker = 0.5 * 30 * std::sqrt(8e-22);
+    near("unequal points, one order", one, (white + flicker * flicker) / (4 * pi * pi * 1e6), 1e-32);
+    near("unequal points, other order", other, one, 1e-32);
+
+    // the on state's white part scales with the share, its flicker excess with the share squared
+    Spectrum on{{1e3, 1e9}, {5e-22, 1e-22}};
+    Spectrum mean = switched_current(on, 0.02);
+    near("switched white", mean.psd[1], 0.02 * 1e-22, 1e-30);
+    near("switched flicker", mean.psd[0], 0.02 * 1e-22 + 0.0004 * 4e-22, 1e-30);
+    refused("a share of one is refused", [&] { switched_current(on, 1.0); });
+
+    // white charge noise S over a window T is S T / 2
+    Spectrum current{{1e3, 1e12}, {1e-23, 1e-23}};
+    near("edge jitter of white noise (fs)", edge_jitter(current, 100e-6, 50e-12) * 1e15,
+         std::sqrt(1e-23 * 50e-12 / 2) / 100e-6 * 1e15, 0.5);
+    refused("an edge without current is refused", [&] { edge_jitter(current, 0, 50e-12); });
+
+    // the estimate on the slow corner's inputs, and the same with the oscillator 200 times noisier
+    LoopParams params = load_params(cases + "/slow.params");
+    LinearLoop loop = linear_loop(params, 27, 10, 30.015625, 0.6253);
+    NoiseInputs inputs = read_noise_inputs(cases + "/noise_slow.params");
+    std::vector<double> record(8192, 0.0);
+    auto total = [&](const NoiseInputs& in) {
+        double sum = 0;
+        for (const JitterSource& source : jitter_sources(loop, in, 4.7e-12, record))
+            sum += source.rms * source.rms;
+        return std::sqrt(sum);
+    };
+    double nominal = total(inputs);
+    check("slow corner inputs stay under 1.5 ps", nominal < 1.5e-12 && nominal > 0.1e-12);
+    NoiseInputs noisy = inputs;
+    for (double& value : noisy.oscillator.psd)
+        value *= 4e4;
+    check("an oscillator 200 times noisier fails 1.5 ps", total(noisy) > 1.5e-12);
+    NoiseInputs doubled = inputs;
+    doubled.dtc_edge *= 2;
+    double dtc = jitter_sources(loop, inputs, 4.7e-12, record)[3].rms;
+    near("twice the DTC edge noise doubles its share", jitter_sources(loop, doubled, 4.7e-12, record)[3].rms, 2 * dtc,
+         1e-6 * dtc);
+    refused("a garbled noise file is refused", [&] { read_noise_inputs(cases + "/noise_garbled.params"); });
+    refused("a noise file without the supply window is refused", [&] { read_noise_inputs(cases + "/noise_missing.params"); });
+    refused("a garbled spectrum is refused", [&] { read_noise_spectrum(cases + "/../noise/garbled_spectrum.dat"); });
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 2) {
@@ -748,6 +874,7 @@ int main(int argc, char** argv)
         test_band_rule(cases);
         test_sweep(cases);
         test_event_model(cases);
+        test_noise(cases);
     } catch (const std::exception& error) {
         check("no exception", false, error.what());
     }

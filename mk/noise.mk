@@ -1,0 +1,35 @@
+noise_sources := model/noise.cpp model/noise.hpp model/loop_linear.cpp model/loop_linear.hpp model/loop_params.cpp \
+  model/table.hpp
+
+model: $(BIN)/dpc_noise
+
+$(BIN)/dpc_noise: model/noise_main.cpp $(noise_sources)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/noise_main.cpp model/noise.cpp model/loop_linear.cpp model/loop_params.cpp
+
+# output phase noise of the jitter estimate, from a model bench run at the slow corner; matplotlib
+# comes from PyPI into a venv of its own, and CI does not run this
+PHASE_NOISE ?= build/signoff/datapathclock.sim.model/spec/model/slow/phase_noise.txt
+PHASE_NOISE_TITLE ?= model estimate at the slow corner on schematic netlists, channel 30.015625
+plot_venv := build/plot-venv
+
+.PHONY: plots
+
+$(plot_venv)/bin/python:
+	python3 -m venv $(plot_venv)
+	$(plot_venv)/bin/pip install --quiet matplotlib
+
+plots: $(plot_venv)/bin/python
+	$(plot_venv)/bin/python doc/phase_noise.py $(PHASE_NOISE) doc/phase_noise.png --title "$(PHASE_NOISE_TITLE)"
+
+.PHONY: test-noise
+
+# a garbled spectrum and an unknown option must both fail
+test-noise: $(BIN)/dpc_noise
+	@status=0; $(BIN)/dpc_noise filter tests/cases/noise/garbled_spectrum.dat --params build/noise_garbled.params \
+	  > /dev/null 2>&1 || status=$$?; \
+	  test $$status -eq 1 || { echo "dpc_noise read a garbled spectrum" >&2; exit 1; }
+	@status=0; $(BIN)/dpc_noise pump tests/cases/noise/garbled_spectrum.dat --overlap 150 > /dev/null 2>&1 || status=$$?; \
+	  test $$status -eq 2 || { echo "dpc_noise took an unknown option" >&2; exit 1; }
+
+test: test-noise

@@ -1,0 +1,120 @@
+#pragma once
+
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop_linear.hpp"
+
+namespace dpc {
+
+struct NoiseError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// one-sided power spectral density, frequencies rising
+struct Spectrum {
+    std::vector<double> hz;
+    std::vector<double> psd;
+};
+
+// log-log between the points, held flat beyond the ends
+double spectrum_at(const Spectrum& spectrum, double f);
+
+// an ngspice noise spectrum (frequency, V/rtHz) as a power density, scaled by 1/ohms^2 for a current
+Spectrum read_noise_spectrum(const std::string& path, double ohms = 1.0);
+
+// integral of a density over [low, high] on a log grid
+double integrate(const std::function<double(double)>& density, double low, double high, int points = 4000);
+
+std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& value, double level);
+
+// one kick of the ISF run: phase in the cycle (0 to 1 from a rising zero crossing of the tank),
+// the shift of the later crossings per unit charge (s/C), and the tank nodes at that moment
+struct IsfPoint {
+    double phase;
+    double shift_per_charge;
+    double vp;
+    double vn;
+};
+
+struct KickPlan {
+    double first;
+    double spacing;
+    int count;
+    double charge;
+    double centre;  // from the start of a kick to its middle
+};
+
+std::vector<IsfPoint> isf_points(const std::vector<double>& kick_time, const std::vector<double>& kick_tank,
+                                 const std::vector<double>& still_time, const std::vector<double>& still_tank,
+                                 const std::vector<double>& still_p, const std::vector<double>& still_n,
+                                 const KickPlan& plan);
+
+// share of the cycle each point stands for, from the midpoints to its neighbours round the cycle
+std::vector<double> phase_weights(const std::vector<IsfPoint>& points);
+
+// timing-error density of the free-running oscillator from the ISF and each point's differential
+// short-circuit noise current: the white level at the oscillation frequency, and the flicker part,
+// the excess over each low-frequency run's own highest point, upconverted by the mean of the ISF
+Spectrum oscillator_timing(const std::vector<IsfPoint>& points, const std::vector<double>& white,
+                           const std::vector<Spectrum>& flicker);
+
+// pump current density over a reference period: white part times the on share, the flicker
+// excess over the highest point times its square
+Spectrum switched_current(const Spectrum& on, double share);
+
+// rms timing error of an edge whose node slews at current over window seconds, from the noise
+// current of the node held at mid-rail, 10 kHz up
+double edge_jitter(const Spectrum& current_noise, double current, double window);
+
+// power of a record sampled at rate in [low, high], Hann window, linear drift removed
+double band_power(const std::vector<double>& record, double rate, double low, double high);
+
+// inputs of the estimate, as the model bench writes them
+struct NoiseInputs {
+    Spectrum oscillator;      // s^2/Hz, free running
+    Spectrum pump;            // A^2/Hz into the filter
+    Spectrum filter;          // V^2/Hz at vctrl
+    double dtc_edge = 0;      // s rms an edge
+    double pfd_edge = 0;
+    double supply_sensitivity = 0;  // s/V
+    double supply_window = 0;       // s
+};
+
+NoiseInputs read_noise_inputs(const std::string& path);
+
+struct JitterSource {
+    std::string name;
+    double rms;  // s
+};
+
+// stated assumptions of the estimate
+constexpr double supply_noise = 10e-9;  // V/rtHz, white on the DTC supply
+constexpr double reference_floor_dbc = -150;
+constexpr double reference_1khz_dbc = -130;
+constexpr double jitter_low_hz = 10e3;
+
+double reference_phase_dbc(double f);
+
+// output timing density (s^2/Hz) of each source through the loop at its lock point
+struct NoiseDensity {
+    std::string name;
+    std::function<double(double)> density;
+};
+
+std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseInputs& inputs, double dtc_step);
+
+// single-sideband phase noise at the output in dBc/Hz, one column a source and their sum
+void write_phase_noise(const std::string& path, const std::vector<NoiseDensity>& densities, double f_out,
+                       double low, double high);
+
+// every source through the loop at its lock point, 10 kHz to half the reference; the fractional
+// record is the output timing error at each reference edge of the model's run
+std::vector<JitterSource> jitter_sources(const LinearLoop& loop, const NoiseInputs& inputs, double dtc_step,
+                                         const std::vector<double>& fractional_record);
+
+double filter_impedance_magnitude(const Filter& filter, double f);
+
+}

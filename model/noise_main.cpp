@@ -1,0 +1,315 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "noise.hpp"
+#include "table.hpp"
+
+using namespace dpc;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+const char* usage =
+    "usage:\n"
+    "  dpc_noise isf KICK.dat STILL.dat --kick-fc Q --first S --spacing S --kicks K --points FILE\n"
+    "  dpc_noise oscillator POINTS --white LIST --flicker LIST --hold-ohms R --ratio N --f-ref-mhz F --params FILE\n"
+    "  dpc_noise pump SPECTRUM --hold-ohms R --overlap-ps T --period S --params FILE\n"
+    "  dpc_noise filter SPECTRUM --params FILE\n"
+    "  dpc_noise edges WAVE --vdd V --name NAME --hold-ohms R [--sides K] --stage INPUT:NODE:SPECTRUM:AMPS... --params FILE\n"
+    "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE\n";
+
+// positional files first, then "--name value" pairs; --stage may repeat
+struct Options {
+    std::vector<std::string> files;
+    std::multimap<std::string, std::string> values;
+
+    Options(const std::vector<std::string>& args, std::size_t files_wanted, const std::vector<std::string>& known)
+    {
+        std::size_t i = 1;
+        for (; i < args.size() && args[i].rfind("--", 0) != 0; ++i)
+            files.push_back(args[i]);
+        if (files.size() != files_wanted)
+            throw UsageError(args[0] + " takes " + std::to_string(files_wanted) + " files");
+        for (; i < args.size(); i += 2) {
+            if (std::find(known.begin(), known.end(), args[i]) == known.end())
+                throw UsageError("unknown option '" + args[i] + "'");
+            if (i + 1 >= args.size())
+                throw UsageError("option " + args[i] + " needs a value");
+            if (args[i] != "--stage" && values.count(args[i]))
+                throw UsageError("option " + args[i] + " given twice");
+            values.emplace(args[i], args[i + 1]);
+        }
+    }
+
+    const std::string& text(const std::string& name) const
+    {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw UsageError("missing option " + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const { return parse(text(name), name); }
+
+    static double parse(const std::string& text, const std::string& name)
+    {
+        const char* end = nullptr;
+        double value;
+        if (!table_text::parse_number(text.c_str(), &end, &value) || *end != '\0')
+            throw UsageError(name + ": '" + text + "' is not a number");
+        return value;
+    }
+};
+
+void figure(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void write_params(const Options& options, const std::string& text)
+{
+    std::ofstream file(options.text("--params"));
+    file << text;
+    file.close();
+    if (!file)
+        throw NoiseError("cannot write " + options.text("--params"));
+}
+
+std::string spectrum_rows(const std::string& key, const Spectrum& spectrum)
+{
+    std::ostringstream text;
+    text.precision(6);
+    for (std::size_t i = 0; i < spectrum.hz.size(); ++i)
+        text << key << " " << spectrum.hz[i] << " " << spectrum.psd[i] << "\n";
+    return text.str();
+}
+
+// "phase file" lines, in the order of the points
+std::vector<std::string> list_files(const std::string& list, std::size_t count)
+{
+    std::ifstream file(list);
+    if (!file)
+        throw NoiseError("cannot read " + list);
+    std::vector<std::string> files;
+    std::string phase, name;
+    while (file >> phase >> name)
+        files.push_back(name);
+    if (!file.eof() || files.size() != count)
+        throw NoiseError(list + ": " + std::to_string(files.size()) + " runs for " + std::to_string(count) + " points");
+    std::string folder = list.find('/') == std::string::npos ? "" : list.substr(0, list.rfind('/') + 1);
+    for (std::string& one : files)
+        one = folder + one;
+    return files;
+}
+
+std::vector<IsfPoint> read_points(const std::string& path)
+{
+    Columns<NoiseError> table = read_columns<NoiseError>(path);
+    std::vector<IsfPoint> points;
+    const std::vector<double>& phase = table.column("phase");
+    for (std::size_t i = 0; i < phase.size(); ++i)
+        points.push_back({phase[i], table.column("shift_s_per_c")[i], table.column("vp")[i], table.column("vn")[i]});
+    return points;
+}
+
+void isf(const std::vector<std::string>& args)
+{
+    Options options(args, 2, {"--kick-fc", "--first", "--spacing", "--kicks", "--points"});
+    Columns<NoiseError> kick = read_columns<NoiseError>(options.files[0]);
+    Columns<NoiseError> still = read_columns<NoiseError>(options.files[1]);
+    KickPlan plan;
+    plan.charge = options.number("--kick-fc") * 1e-15;
+    plan.first = options.number("--first");
+    plan.spacing = options.number("--spacing");
+    plan.count = static_cast<int>(options.number("--kicks"));
+    plan.centre = 3e-12;
+    std::vector<IsfPoint> points =
+        isf_points(kick.column("time"), kick.column("tank"), still.column("time"), still.column("tank"),
+                   still.column("v(outp)"), still.column("v(outn)"), plan);
+
+    std::vector<double> weights = phase_weights(points);
+    double mean = 0, square = 0;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        mean += weights[i] * points[i].shift_per_charge;
+        square += weights[i] * points[i].shift_per_charge * points[i].shift_per_charge;
+    }
+    // s/C and fs/fC are the same number
+    figure("isf_rms_fs_per_fc", std::sqrt(square));
+    figure("isf_mean_fs_per_fc", mean);
+
+    std::ofstream file(options.text("--points"));
+    file << "phase vp vn shift_s_per_c\n";
+    file.precision(9);
+    for (const IsfPoint& point : points)
+        file << point.phase << " " << point.vp << " " << point.vn << " " << point.shift_per_charge << "\n";
+    file.close();
+    if (!file)
+        throw NoiseError("cannot write " + options.text("--points"));
+}
+
+void oscillator(const std::vector<std::string>& args)
+{
+    Options options(args, 1, {"--white", "--flicker", "--hold-ohms", "--ratio", "--f-ref-mhz", "--params"});
+    std::vector<IsfPoint> points = read_points(options.files[0]);
+    double ohms = options.number("--hold-ohms");
+
+    // the held pair reads twice the differential current across its two resistors
+    std::vector<double> white;
+    std::vector<Spectrum> flicker;
+    for (const std::string& file : list_files(options.text("--white"), points.size())) {
+        Spectrum one = read_noise_spectrum(file, 2 * ohms);
+        white.push_back(one.psd.front());
+    }
+    for (const std::string& file : list_files(options.text("--flicker"), points.size()))
+        flicker.push_back(read_noise_spectrum(file, 2 * ohms));
+    Spectrum timing = oscillator_timing(points, white, flicker);
+
+    double f_out = options.number("--ratio") * options.number("--f-ref-mhz") * 1e6;
+    double at_1mhz = spectrum_at(timing, 1e6);
+    figure("osc_phase_noise_1mhz_dbc", 10 * std::log10(4 * pi * pi * f_out * f_out * at_1mhz / 2));
+    write_params(options, spectrum_rows("osc_timing_psd", timing));
+}
+
+void pump(const std::vector<std::string>& args)
+{
+    Options options(args, 1, {"--hold-ohms", "--overlap-ps", "--period", "--params"});
+    Spectrum on = read_noise_spectrum(options.files[0], options.number("--hold-ohms"));
+    double share = options.number("--overlap-ps") * 1e-12 / options.number("--period");
+    Spectrum mean = switched_current(on, share);
+    figure("pump_noise_on_pa_rthz", std::sqrt(on.psd.back()) * 1e12);
+    figure("pump_noise_share", share);
+    write_params(options, spectrum_rows("pump_current_psd", mean));
+}
+
+void filter(const std::vector<std::string>& args)
+{
+    Options options(args, 1, {"--params"});
+    Spectrum voltage = read_noise_spectrum(options.files[0]);
+    figure("filter_noise_1mhz_nv_rthz", std::sqrt(spectrum_at(voltage, 1e6)) * 1e9);
+    write_params(options, spectrum_rows("filter_voltage_psd", voltage));
+}
+
+// first crossing of level by value after t, either way
+double crossing_after(const std::vector<double>& time, const std::vector<double>& value, double level, double t)
+{
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (time[i] <= t)
+            continue;
+        if ((value[i - 1] - level) * (value[i] - level) <= 0 && value[i] != value[i - 1])
+            return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]);
+    }
+    throw NoiseError("no crossing after " + std::to_string(t) + " s");
+}
+
+// v(xdtc.ramp) as xdtc_ramp, for a figure's name
+std::string label(const std::string& vector)
+{
+    std::string result;
+    for (char c : vector) {
+        if (c == '.')
+            result += '_';
+        else if (c != '(' && c != ')')
+            result += c;
+    }
+    return result.rfind("v", 0) == 0 ? result.substr(1) : result;
+}
+
+void edges(const std::vector<std::string>& args)
+{
+    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--stage", "--params"});
+    Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
+    double vdd = options.number("--vdd");
+    double ohms = options.number("--hold-ohms");
+    double sides = options.values.count("--sides") ? options.number("--sides") : 1;
+    std::string name = options.text("--name");
+    const std::vector<double>& time = wave.column("time");
+
+    double total = 0;
+    auto range = options.values.equal_range("--stage");
+    if (range.first == range.second)
+        throw UsageError("edges needs a --stage");
+    for (auto it = range.first; it != range.second; ++it) {
+        std::vector<std::string> parts;
+        std::stringstream stage(it->second);
+        std::string part;
+        while (std::getline(stage, part, ':'))
+            parts.push_back(part);
+        if (parts.size() != 4)
+            throw UsageError("--stage takes INPUT:NODE:SPECTRUM:AMPS, not '" + it->second + "'");
+        std::vector<double> inputs = rising_crossings(time, wave.column(parts[0]), vdd / 2);
+        if (inputs.empty())
+            throw NoiseError(wave.path + ": " + parts[0] + " never rises");
+        double window = crossing_after(time, wave.column(parts[1]), vdd / 2, inputs.back()) - inputs.back();
+        double jitter = edge_jitter(read_noise_spectrum(parts[2], ohms), Options::parse(parts[3], "--stage"), window);
+        std::string node = label(parts[1]);
+        figure(name + "_" + node + "_window_ps", window * 1e12);
+        figure(name + "_" + node + "_jitter_fs", jitter * 1e15);
+        total += jitter * jitter;
+    }
+    total = std::sqrt(total * sides);
+    figure(name + "_edge_jitter_fs", total * 1e15);
+    char text[80];
+    std::snprintf(text, sizeof text, "%s_edge_jitter_s %.6g\n", name.c_str(), total);
+    write_params(options, text);
+}
+
+void supply(const std::vector<std::string>& args)
+{
+    Options options(args, 2, {"--vdd", "--step-mv", "--params"});
+    double vdd = options.number("--vdd");
+    std::vector<double> delays;
+    for (const std::string& path : options.files) {
+        Columns<NoiseError> wave = read_columns<NoiseError>(path);
+        std::vector<double> inputs = rising_crossings(wave.column("time"), wave.column("v(fb)"), vdd / 2);
+        if (inputs.empty())
+            throw NoiseError(path + ": fb never rises");
+        delays.push_back(crossing_after(wave.column("time"), wave.column("v(fb_dtc)"), vdd / 2, inputs.back()) -
+                         inputs.back());
+    }
+    double step = options.number("--step-mv") * 1e-3;
+    if (!(step > 0))
+        throw UsageError("--step-mv must be positive");
+    double sensitivity = (delays[0] - delays[1]) / step;
+    double window = (delays[0] + delays[1]) / 2;
+    figure("dtc_supply_ps_per_mv", sensitivity * 1e12 * 1e-3);
+    figure("dtc_supply_window_ps", window * 1e12);
+    char text[120];
+    std::snprintf(text, sizeof text, "dtc_supply_s_per_v %.6g\ndtc_supply_window_s %.6g\n", sensitivity, window);
+    write_params(options, text);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty())
+            throw UsageError("missing subcommand");
+        const std::map<std::string, void (*)(const std::vector<std::string>&)> commands = {
+            {"isf", isf}, {"oscillator", oscillator}, {"pump", pump}, {"filter", filter}, {"edges", edges},
+            {"supply", supply}};
+        auto command = commands.find(args[0]);
+        if (command == commands.end())
+            throw UsageError("unknown subcommand '" + args[0] + "'");
+        command->second(args);
+    } catch (const UsageError& error) {
+        std::cerr << "dpc_noise: " << error.what() << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "dpc_noise: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
