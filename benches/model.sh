@@ -2,6 +2,7 @@
 # block fits at the corner, then the loop model on them
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
+source "$root/benches/loop/noise.sh"
 
 # loop_tran sets CI's wall time, so these fits yield to its runs
 bench_nice=10
@@ -9,7 +10,15 @@ bench_nice=10
 corner_fits
 cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt pump_step.txt sampler.txt delay.txt trim.txt >&3
 
-"$model" figures --params "$params" > model.txt || { cat model.txt >&3; fail "the loop model failed, see bench.log"; }
+# the jitter row is held at slow alone, so the noise runs are made there only
+noise_option=()
+if [ "$SIGNOFF_CORNER" = slow ]; then
+  noise_estimate
+  cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt >&3
+  noise_option=(--noise noise.params --phase-noise phase_noise.txt)
+fi
+
+"$model" figures --params "$params" "${noise_option[@]}" > model.txt || { cat model.txt >&3; fail "the loop model failed, see bench.log"; }
 cat model.txt >&3
 
 # logic function cases on this corner's fits

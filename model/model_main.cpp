@@ -15,6 +15,7 @@
 #include "loop_model.hpp"
 #include "loop_params.hpp"
 #include "loop_spur.hpp"
+#include "noise.hpp"
 #include "Vdpc_logic_params___024root.h"
 
 using namespace dpc;
@@ -32,7 +33,7 @@ const char* usage =
     "                 [--trajectory CSV]\n"
     "  dpc_model linear --params FILE [--ratio N] [--band B] [--icp C]\n"
     "  dpc_model coldstart --params FILE [--int I] [--frac F] [--band B] [--step-ps PS --cycles K [--trajectory CSV]]\n"
-    "  dpc_model figures --params FILE\n"
+    "  dpc_model figures --params FILE [--noise FILE [--phase-noise FILE]]\n"
     "the lock point is the band nearest the preset unless --band is given, and that band's lock\n"
     "vctrl unless --vctrl is given; --icp defaults to the pump table's code for the band; a cold\n"
     "start with --band holds the oscillator and pump in that band from the moment the loop closes\n";
@@ -344,6 +345,10 @@ double wake_settle(LoopModel& model, double standby_time, double limit)
 struct SpurRecord {
     double spur;
     int trim_changes;
+    std::vector<double> errors;
+    int band;
+    int icp;
+    double vctrl;
 };
 
 // spur at the channel's own offset from the integer, from the output phase at every ref edge
@@ -369,7 +374,28 @@ SpurRecord fractional_spur(const LoopParams& params, const Channel& channel, lon
     if (errors.size() + 8 < static_cast<std::size_t>(cycles))
         throw ParamError("spur record lost edges: " + std::to_string(errors.size()) + " of " + std::to_string(cycles));
     double amplitude = tone_amplitude(errors, offset);
-    return {spur_dbc(amplitude, channel.ratio() / params.t_ref()), changes};
+    return {spur_dbc(amplitude, channel.ratio() / params.t_ref()), changes, errors, model.outputs().band,
+            model.outputs().icp, locked.vctrl};
+}
+
+// estimate from simulated sensitivities and device noise on the spur channel's own lock point
+void print_jitter(const LoopParams& params, const SpurRecord& run, const NoiseInputs& inputs, const std::string& spectrum)
+{
+    LinearLoop loop = linear_loop(params, run.band, run.icp, spur_channel.ratio(), run.vctrl);
+    double step = (params.dtc_delay.back() - params.dtc_delay.front()) / (dtc_codes - 1);
+    std::vector<JitterSource> sources = jitter_sources(loop, inputs, step, run.errors);
+    double total = 0;
+    for (const JitterSource& source : sources) {
+        figure("jitter_" + source.name + "_fs", source.rms * 1e15);
+        total += source.rms * source.rms;
+    }
+    std::printf("estimate: jitter_ps is a model estimate from .noise, the ISF and stated assumptions, not a noise "
+                "simulation\n");
+    figure("jitter_band", run.band);
+    if (!spectrum.empty())
+        write_phase_noise(spectrum, output_densities(loop, inputs, step), spur_channel.ratio() / params.t_ref(), 1e3,
+                          100e6);
+    figure("jitter_ps", std::sqrt(total) * 1e12);
 }
 
 void run_coldstart(const std::vector<std::string>& args)
@@ -430,7 +456,9 @@ void print_case(const std::string& name, const SweepCase& one)
 // sweep, so each row judges the worst case
 void run_figures(const std::vector<std::string>& args)
 {
-    Options options(args, {"--params"});
+    Options options(args, {"--params", "--noise", "--phase-noise"});
+    if (options.has("--phase-noise") && !options.has("--noise"))
+        throw UsageError("--phase-noise needs --noise");
     LoopParams params = load_params(options.text("--params"));
 
     // every case runs even after one fails, so the bench log shows them all
@@ -486,6 +514,9 @@ void run_figures(const std::vector<std::string>& args)
         SpurRecord spur = fractional_spur(params, spur_channel, 65536);
         figure("frac_spur_dbc", spur.spur);
         figure("trim_changes", spur.trim_changes);
+        if (options.has("--noise"))
+            print_jitter(params, spur, read_noise_inputs(options.text("--noise")),
+                         options.has("--phase-noise") ? options.text("--phase-noise") : "");
     });
     attempt([&] { figure("frac_spur_near_dbc", fractional_spur(params, near_integer_channel, 8192).spur); });
 
