@@ -1,0 +1,13 @@
+# Edge noise read at the switching threshold
+
+The jitter estimate needs the device noise of the DTC and PFD edges as timing. The first cut biased a copy of each block with its input source at the point where one internal node sat at mid-rail (a bisection of the input), ran `.noise` on that node from 1 kHz to 100 GHz and divided the rms voltage by the node's slope in a transient. At the slow corner (schematic, DTC at code 127) it read 1.31 mV at the ramp, 20.6 mV at the first sharpener stage, 0.32 V at the second and 5.11 V at the output.
+
+## Cause
+
+At a static threshold bias both devices of the driving stage are in saturation, so the node sees the full output resistance of the stage and its noise spectrum is flicker with a pole near 10 MHz. A switching edge never sits there: the input has already reached its rail and one device carries the slewing current alone. Each later stage also amplifies the noise of the stages before it by its small-signal gain, which is what the 5.11 V at the output shows. The ramp alone would have given about 0.75 ps an edge.
+
+## Fix
+
+Each stage is now held at mid-rail through a 1 Ohm noiseless bench resistor while its input stands at the value after the edge. A copy of the cell is taken from the run's own netlist with the node as an extra port, so the extracted cell serves once it is merged. The hold then carries the slewing current, and `.noise` of that current gives the charge noise over the edge's window (from the input's crossing to the node's), integrated from 10 kHz. The timing error is that charge over the slewing current. The DTC ramp at code 127 reads 298 fs an edge at slow over a 539 ps window at 0.45 mA, and the PFD input stages 133 and 203 fs on each input.
+
+The later DTC sharpener stages and the PFD flip-flops are steeper and are left out. The flicker part is counted in full over every edge, which errs high.
