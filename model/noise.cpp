@@ -247,6 +247,20 @@ double edge_jitter(const Spectrum& current_noise, double current, double window)
     return std::sqrt(charge) / std::fabs(current);
 }
 
+double node_capacitance(double frequency, double imaginary_admittance)
+{
+    if (!(frequency > 0) || !std::isfinite(imaginary_admittance) || imaginary_admittance == 0)
+        throw NoiseError("no capacitance from an admittance of " + std::to_string(imaginary_admittance) + " S");
+    return std::fabs(imaginary_admittance) / (2 * pi * frequency);
+}
+
+double slew_window(double capacitance, double swing, double current)
+{
+    if (!(capacitance > 0) || !(swing > 0) || !(std::fabs(current) > 0))
+        throw NoiseError("a slew needs a capacitance, a swing and a current");
+    return capacitance * swing / std::fabs(current);
+}
+
 double band_power(const std::vector<double>& record, double rate, double low, double high)
 {
     std::size_t n = 1;
@@ -354,9 +368,10 @@ NoiseInputs read_noise_inputs(const std::string& path)
     inputs.filter = table_spectrum(rows, "filter_voltage_psd", path);
     inputs.dtc_edge = single(rows, "dtc_edge_jitter_s", path);
     inputs.pfd_edge = single(rows, "pfd_edge_jitter_s", path);
+    inputs.retimer_edge = single(rows, "retimer_edge_jitter_s", path);
     inputs.supply_sensitivity = single(rows, "dtc_supply_s_per_v", path);
     inputs.supply_window = single(rows, "dtc_supply_window_s", path);
-    if (inputs.dtc_edge < 0 || inputs.pfd_edge < 0 || !(inputs.supply_window > 0))
+    if (inputs.dtc_edge < 0 || inputs.pfd_edge < 0 || inputs.retimer_edge < 0 || !(inputs.supply_window > 0))
         throw NoiseError(path + ": edge jitter must not be negative and the supply window must be positive");
     return inputs;
 }
@@ -412,6 +427,7 @@ std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseIn
         {"filter", [inputs, tuning, high_pass](double f) { return spectrum_at(inputs.filter, f) * tuning(f) * high_pass(f); }},
         {"dtc", per_edge(inputs.dtc_edge)},
         {"pfd", per_edge(inputs.pfd_edge)},
+        {"retimer", per_edge(inputs.retimer_edge)},
         {"quantisation", [dtc_step, f_ref, high, low_pass](double f) {
              double shaping = 2 * std::sin(pi * f / f_ref);
              return dtc_step * dtc_step / 12 / high * shaping * shaping * low_pass(f);

@@ -69,6 +69,11 @@ Spectrum switched_current(const Spectrum& on, double share);
 // current of the node held at mid-rail, 10 kHz up
 double edge_jitter(const Spectrum& current_noise, double current, double window);
 
+// capacitance of a node from the imaginary part of its admittance, and the time its current takes
+// to slew it through a swing
+double node_capacitance(double frequency, double imaginary_admittance);
+double slew_window(double capacitance, double swing, double current);
+
 // power of a record sampled at rate in [low, high], Hann window, linear drift removed
 double band_power(const std::vector<double>& record, double rate, double low, double high);
 
@@ -79,6 +84,7 @@ struct NoiseInputs {
     Spectrum filter;          // V^2/Hz at vctrl
     double dtc_edge = 0;      // s rms an edge
     double pfd_edge = 0;
+    double retimer_edge = 0;
     double supply_sensitivity = 0;  // s/V
     double supply_window = 0;       // s
 };

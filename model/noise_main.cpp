@@ -26,7 +26,8 @@ const char* usage =
     "  dpc_noise oscillator POINTS --white LIST --flicker LIST --hold-ohms R --ratio N --f-ref-mhz F --params FILE\n"
     "  dpc_noise pump SPECTRUM --hold-ohms R --overlap-ps T --period S --params FILE\n"
     "  dpc_noise filter SPECTRUM --params FILE\n"
-    "  dpc_noise edges WAVE --vdd V --name NAME --hold-ohms R [--sides K] --stage INPUT:NODE:SPECTRUM:AMPS... --params FILE\n"
+    "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R [--sides K] [--stage INPUT:NODE:SPECTRUM:AMPS]...\n"
+    "                  [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
     "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE\n";
 
 // positional files first, then "--name value" pairs; --stage may repeat
@@ -34,19 +35,20 @@ struct Options {
     std::vector<std::string> files;
     std::multimap<std::string, std::string> values;
 
-    Options(const std::vector<std::string>& args, std::size_t files_wanted, const std::vector<std::string>& known)
+    Options(const std::vector<std::string>& args, std::size_t files_wanted, const std::vector<std::string>& known,
+            bool files_optional = false)
     {
         std::size_t i = 1;
         for (; i < args.size() && args[i].rfind("--", 0) != 0; ++i)
             files.push_back(args[i]);
-        if (files.size() != files_wanted)
+        if (files.size() != files_wanted && !(files_optional && files.empty()))
             throw UsageError(args[0] + " takes " + std::to_string(files_wanted) + " files");
         for (; i < args.size(); i += 2) {
             if (std::find(known.begin(), known.end(), args[i]) == known.end())
                 throw UsageError("unknown option '" + args[i] + "'");
             if (i + 1 >= args.size())
                 throw UsageError("option " + args[i] + " needs a value");
-            if (args[i] != "--stage" && values.count(args[i]))
+            if (args[i] != "--stage" && args[i] != "--held" && values.count(args[i]))
                 throw UsageError("option " + args[i] + " given twice");
             values.emplace(args[i], args[i + 1]);
         }
@@ -225,37 +227,61 @@ std::string label(const std::string& vector)
     return result.rfind("v", 0) == 0 ? result.substr(1) : result;
 }
 
+// the four fields of a --stage or --held value
+std::vector<std::string> fields(const std::string& value, const std::string& option)
+{
+    std::vector<std::string> parts;
+    std::stringstream stream(value);
+    std::string part;
+    while (std::getline(stream, part, ':'))
+        parts.push_back(part);
+    if (parts.size() != 4)
+        throw UsageError(option + " takes four fields separated by colons, not '" + value + "'");
+    return parts;
+}
+
+// a --stage reads its window from the wave, from the input's last rise to the node's crossing; a
+// --held stage has no wave and slews its own capacitance to mid-rail
 void edges(const std::vector<std::string>& args)
 {
-    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--stage", "--params"});
-    Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
+    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--stage", "--held", "--params"}, true);
     double vdd = options.number("--vdd");
     double ohms = options.number("--hold-ohms");
     double sides = options.values.count("--sides") ? options.number("--sides") : 1;
     std::string name = options.text("--name");
-    const std::vector<double>& time = wave.column("time");
+    if (!options.values.count("--stage") && !options.values.count("--held"))
+        throw UsageError("edges needs a --stage or a --held");
+    if (options.values.count("--stage") && options.files.empty())
+        throw UsageError("a --stage needs the wave file");
 
     double total = 0;
-    auto range = options.values.equal_range("--stage");
-    if (range.first == range.second)
-        throw UsageError("edges needs a --stage");
-    for (auto it = range.first; it != range.second; ++it) {
-        std::vector<std::string> parts;
-        std::stringstream stage(it->second);
-        std::string part;
-        while (std::getline(stage, part, ':'))
-            parts.push_back(part);
-        if (parts.size() != 4)
-            throw UsageError("--stage takes INPUT:NODE:SPECTRUM:AMPS, not '" + it->second + "'");
+    auto add = [&](const std::string& node, const std::string& spectrum, const std::string& amps, double window) {
+        double jitter = edge_jitter(read_noise_spectrum(spectrum, ohms), Options::parse(amps, "current"), window);
+        figure(name + "_" + node + "_window_ps", window * 1e12);
+        figure(name + "_" + node + "_jitter_fs", jitter * 1e15);
+        total += jitter * jitter;
+    };
+    auto stages = options.values.equal_range("--stage");
+    for (auto it = stages.first; it != stages.second; ++it) {
+        std::vector<std::string> parts = fields(it->second, "--stage");
+        Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
+        const std::vector<double>& time = wave.column("time");
         std::vector<double> inputs = rising_crossings(time, wave.column(parts[0]), vdd / 2);
         if (inputs.empty())
             throw NoiseError(wave.path + ": " + parts[0] + " never rises");
         double window = crossing_after(time, wave.column(parts[1]), vdd / 2, inputs.back()) - inputs.back();
-        double jitter = edge_jitter(read_noise_spectrum(parts[2], ohms), Options::parse(parts[3], "--stage"), window);
-        std::string node = label(parts[1]);
-        figure(name + "_" + node + "_window_ps", window * 1e12);
-        figure(name + "_" + node + "_jitter_fs", jitter * 1e15);
-        total += jitter * jitter;
+        add(label(parts[1]), parts[2], parts[3], window);
+    }
+    auto held = options.values.equal_range("--held");
+    for (auto it = held.first; it != held.second; ++it) {
+        std::vector<std::string> parts = fields(it->second, "--held");
+        Columns<NoiseError> admittance = read_columns<NoiseError>(parts[3]);
+        // The first row (100 MHz) is taken. The next stage's Miller gain at the held bias falls
+        // with frequency, so this is the larger capacitance and errs high.
+        double capacitance = node_capacitance(admittance.column("frequency")[0], admittance.column("admittance")[0]);
+        double current = Options::parse(parts[2], "current");
+        figure(name + "_" + parts[0] + "_capacitance_ff", capacitance * 1e15);
+        add(parts[0], parts[1], parts[2], slew_window(capacitance, vdd / 2, current));
     }
     total = std::sqrt(total * sides);
     figure(name + "_edge_jitter_fs", total * 1e15);

@@ -828,6 +828,9 @@ void test_noise(const std::string& cases)
     near("edge jitter of white noise (fs)", edge_jitter(current, 100e-6, 50e-12) * 1e15,
          std::sqrt(1e-23 * 50e-12 / 2) / 100e-6 * 1e15, 0.5);
     refused("an edge without current is refused", [&] { edge_jitter(current, 0, 50e-12); });
+    near("capacitance from admittance (fF)", node_capacitance(100e6, -2 * pi * 100e6 * 50e-15) * 1e15, 50, 1e-9);
+    near("slew window (ps)", slew_window(50e-15, 0.6, -300e-6) * 1e12, 100, 1e-9);
+    refused("a node without capacitance is refused", [&] { node_capacitance(100e6, 0); });
 
     // the estimate on the slow corner's inputs, and the same with the oscillator 200 times noisier
     LoopParams params = load_params(cases + "/slow.params");
@@ -846,11 +849,19 @@ void test_noise(const std::string& cases)
     for (double& value : noisy.oscillator.psd)
         value *= 4e4;
     check("an oscillator 200 times noisier fails 1.5 ps", total(noisy) > 1.5e-12);
+    auto share = [&](const NoiseInputs& in, const std::string& name) {
+        for (const JitterSource& source : jitter_sources(loop, in, 4.7e-12, record))
+            if (source.name == name)
+                return source.rms;
+        return std::nan("");
+    };
     NoiseInputs doubled = inputs;
     doubled.dtc_edge *= 2;
-    double dtc = jitter_sources(loop, inputs, 4.7e-12, record)[3].rms;
-    near("twice the DTC edge noise doubles its share", jitter_sources(loop, doubled, 4.7e-12, record)[3].rms, 2 * dtc,
-         1e-6 * dtc);
+    doubled.supply_sensitivity *= 2;
+    double dtc = share(inputs, "dtc"), supply = share(inputs, "supply");
+    near("twice the DTC edge noise doubles its share", share(doubled, "dtc"), 2 * dtc, 1e-6 * dtc);
+    near("twice the supply sensitivity doubles its share", share(doubled, "supply"), 2 * supply, 1e-6 * supply);
+    near("the other sources stay", share(doubled, "pfd"), share(inputs, "pfd"), 1e-9 * share(inputs, "pfd"));
     refused("a garbled noise file is refused", [&] { read_noise_inputs(cases + "/noise_garbled.params"); });
     refused("a noise file without the supply window is refused", [&] { read_noise_inputs(cases + "/noise_missing.params"); });
     refused("a garbled spectrum is refused", [&] { read_noise_spectrum(cases + "/../noise/garbled_spectrum.dat"); });

@@ -267,6 +267,48 @@ wrdata noise_pfd_edge.dat v(ref) v(xpfd.refb) v(xpfd.refi)
 DECK
 }
 
+# the node's capacitance from the hold's admittance at 100 MHz, written as $1_ac.dat
+held_capacitance() {
+  cat <<CONTROL
+ac dec 1 100meg 1g
+let admittance = imag(i(vhold_$1))
+wrdata $1_ac.dat admittance
+destroy all
+CONTROL
+}
+
+# MMD retimer's fb driver, which has no input of its own that a bench can reach: fbb held with
+# cv_b and resetb standing high, and fb held with fbb standing low, each window from the node's
+# capacitance and current. The CML latches and the converter before it are not in the estimate.
+retimer_noise_deck() {
+  cat > noise_retimer.sp <<DECK
+MMD retimer device noise
+$(deck_head)
+$(probe_cell mmd_retime cv_b fbb resetb)
+vsup vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vbias bias 0 dc {vdd/2}
+vhigh high 0 {vdd}
+vlow low 0 0
+xheld_fbb vdd 0 vdd 0 bias 0 0 0 0 reset_b fb_b high fbb_b high mmd_retime_probe
+$(held_node retimer_fbb fbb_b)
+xdtc_b dtc_b fb_b vddb 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
+cw_fb_b fb_b 0 10f $ estimated wire load
+xheld_fb vdd 0 vdd 0 bias 0 0 0 0 reset_f fb_f cvb_f low high mmd_retime_probe
+$(held_node retimer_fb fb_f)
+xdtc_f dtc_f fb_f vddb 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
+cw_fb_f fb_f 0 10f $ estimated wire load
+.control
+$(write_waves)
+$(held_noise retimer_fbb fbb_b)
+$(held_capacitance retimer_fbb)
+$(held_noise retimer_fb fb_f)
+$(held_capacitance retimer_fb)
+.endc
+.end
+DECK
+}
+
 # every noise run at the lock point of the channel, ending in noise.params for dpc_model figures
 noise_estimate() {
   local period
@@ -283,7 +325,8 @@ noise_estimate() {
   filter_noise_deck
   dtc_noise_deck
   pfd_noise_deck
-  simulate_all isf_kick.sp isf_still.sp noise_pump.sp noise_filter.sp noise_dtc.sp noise_pfd.sp
+  retimer_noise_deck
+  simulate_all isf_kick.sp isf_still.sp noise_pump.sp noise_filter.sp noise_dtc.sp noise_pfd.sp noise_retimer.sp
 
   period=$(noise_period_fs)
   "$noise" isf isf_kick.dat isf_still.dat --kick-fc "$kick_fc" --first "${kick_first_ps}e-12" \
@@ -311,6 +354,10 @@ noise_estimate() {
     --stage "v(ref):v(xpfd.refb):pfd_refb.dat:$(log_value current_pfd_refb noise_pfd.log)" \
     --stage "v(ref):v(xpfd.refi):pfd_refi.dat:$(log_value current_pfd_refi noise_pfd.log)" --params noise_pfd.params \
     > noise_pfd.txt || fail "no PFD edge noise, see $SIGNOFF_DIR/noise_pfd.txt"
+  "$noise" edges --vdd "$SIGNOFF_VDD" --name retimer --hold-ohms "$hold_ohms" \
+    --held "fbb:retimer_fbb.dat:$(log_value current_retimer_fbb noise_retimer.log):retimer_fbb_ac.dat" \
+    --held "fb:retimer_fb.dat:$(log_value current_retimer_fb noise_retimer.log):retimer_fb_ac.dat" \
+    --params noise_retimer.params > noise_retimer.txt || fail "no retimer edge noise, see $SIGNOFF_DIR/noise_retimer.txt"
   cat noise_osc.params noise_pump.params noise_filter.params noise_dtc.params noise_supply.params noise_pfd.params \
-    > noise.params
+    noise_retimer.params > noise.params
 }
