@@ -10,4 +10,6 @@ At a static threshold bias both devices of the driving stage are in saturation, 
 
 Each stage is now held at mid-rail through a 1 Ohm noiseless bench resistor while its input stands at the value after the edge. A copy of the cell is taken from the run's own netlist with the node as an extra port, so the extracted cell serves once it is merged. The hold then carries the slewing current, and `.noise` of that current gives the charge noise over the edge's window (from the input's crossing to the node's), integrated from 10 kHz. The timing error is that charge over the slewing current. The DTC ramp at code 127 reads 298 fs an edge at slow over a 539 ps window at 0.45 mA, and the PFD input stages 133 and 203 fs on each input.
 
-The later DTC sharpener stages and the PFD flip-flops are steeper and are left out. The flicker part is counted in full over every edge, which errs high.
+No bench source reaches the input of the MMD retimer's fb driver, so its copy takes the driving node as a port too and holds it at its rail. The window of those two stages is the held current slewing the node's capacitance to mid-rail, the capacitance read from the hold's admittance at 100 MHz (50 fF on fbb and on fb, 103 and 102 fs).
+
+The later DTC sharpener stages, the PFD flip-flops and the retimer's CML latches and converter are left out. The flicker part is counted in full over every edge, which errs high.
