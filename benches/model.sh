@@ -14,12 +14,18 @@ cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt pump_step.txt 
 noise_option=()
 if [ "$SIGNOFF_CORNER" = slow ]; then
   noise_estimate
-  cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt >&3
+  cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt noise_retimer.txt >&3
   noise_option=(--noise noise.params --phase-noise phase_noise.txt)
 fi
 
 "$model" figures --params "$params" "${noise_option[@]}" > model.txt || { cat model.txt >&3; fail "the loop model failed, see bench.log"; }
 cat model.txt >&3
+
+# the noise runs were made at the band that dpc_model lock gave; the estimate holds only if the
+# cold start through the logic locked the channel there too
+if [ "$SIGNOFF_CORNER" = slow ] && [ "$(log_value jitter_band model.txt)" != "$noise_band" ]; then
+  fail "the noise channel locked in band $(log_value jitter_band model.txt), the noise runs used band $noise_band"
+fi
 
 # logic function cases on this corner's fits
 logic_bench="$root/build/bin/logic_bench"
