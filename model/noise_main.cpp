@@ -28,7 +28,7 @@ const char* usage =
     "  dpc_noise filter SPECTRUM --params FILE\n"
     "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R [--sides K] [--stage INPUT:NODE:SPECTRUM:AMPS]...\n"
     "                  [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
-    "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE\n";
+    "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE (HIGH at V + MV/2, LOW at V - MV/2)\n";
 
 // positional files first, then "--name value" pairs; --stage may repeat
 struct Options {
@@ -294,18 +294,22 @@ void supply(const std::vector<std::string>& args)
 {
     Options options(args, 2, {"--vdd", "--step-mv", "--params"});
     double vdd = options.number("--vdd");
-    std::vector<double> delays;
-    for (const std::string& path : options.files) {
-        Columns<NoiseError> wave = read_columns<NoiseError>(path);
-        std::vector<double> inputs = rising_crossings(wave.column("time"), wave.column("v(fb)"), vdd / 2);
-        if (inputs.empty())
-            throw NoiseError(path + ": fb never rises");
-        delays.push_back(crossing_after(wave.column("time"), wave.column("v(fb_dtc)"), vdd / 2, inputs.back()) -
-                         inputs.back());
-    }
     double step = options.number("--step-mv") * 1e-3;
     if (!(step > 0))
         throw UsageError("--step-mv must be positive");
+
+    // each run's edges at half its own supply
+    std::vector<double> delays;
+    for (std::size_t run = 0; run < 2; ++run) {
+        const std::string& path = options.files[run];
+        double level = (vdd + (run == 0 ? step : -step) / 2) / 2;
+        Columns<NoiseError> wave = read_columns<NoiseError>(path);
+        std::vector<double> inputs = rising_crossings(wave.column("time"), wave.column("v(fb)"), level);
+        if (inputs.empty())
+            throw NoiseError(path + ": fb never rises");
+        delays.push_back(crossing_after(wave.column("time"), wave.column("v(fb_dtc)"), level, inputs.back()) -
+                         inputs.back());
+    }
     double sensitivity = (delays[0] - delays[1]) / step;
     double window = (delays[0] + delays[1]) / 2;
     figure("dtc_supply_ps_per_mv", sensitivity * 1e12 * 1e-3);

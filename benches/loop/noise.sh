@@ -196,8 +196,9 @@ CONTROL
 }
 
 # DTC at code 127, its longest and slowest ramp: the ramp held for its noise, and a copy driven by
-# a kit buffer for the edge times, again with its supply 10 mV above and below. The first input
-# edge loads the code register, so the edges are read on the second.
+# a kit buffer for the edge times, again with the supply 10 mV above and below. The driver and
+# the loads share the DTC's supply, as the retimer and PFD share vdd in the IP, so the figure is
+# the dtc bench's. The first input edge loads the code register, so edges are read on the second.
 dtc_noise_deck() {
   cat > noise_dtc.sp <<DECK
 DTC device noise and supply sensitivity at code 127
@@ -211,11 +212,11 @@ xheld vdd 0 vdd$(rail_bits 127 7) held_out ramp_h dtc_probe
 cw_held held_out 0 10f $ estimated wire load
 $(held_node dtc_ramp ramp_h)
 vsrc src 0 pulse(0 {vdd} 0.3n 60p 60p 0.94n 2n)
-xdrive fb src vddb 0 sg13g2_buf_1
+xdrive fb src vdtc 0 sg13g2_buf_1
 xdtc vdtc 0 fb$(rail_bits 127 7 | sed 's/vdd/vdtc/g') fb_dtc dtc
 cw_fb_dtc fb_dtc 0 10f $ estimated wire load
-xpfd_load pfd_b fb_dtc vddb 0 sg13g2_inv_1 $ PFD input stage
-xbbpd_load bbpd_b fb_dtc vddb 0 sg13g2_inv_1 $ sampler input stage
+xpfd_load pfd_b fb_dtc vdtc 0 sg13g2_inv_1 $ PFD input stage
+xbbpd_load bbpd_b fb_dtc vdtc 0 sg13g2_inv_1 $ sampler input stage
 .control
 $(write_waves)
 $(held_noise dtc_ramp ramp_h)
