@@ -73,15 +73,4 @@ xm60 dn dnn vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58
 xm61 dnb dnt vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ mirror of up side
 xm62 dnb dnt vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror of up side
 
-* wiring
-cw1 refi vss 1f $ estimated wire load
-cw2 fbi vss 1f $ estimated wire load
-cw3 rst vss 2f $ estimated wire load
-cw4 upq vss 1f $ estimated wire load
-cw5 dnq vss 1f $ estimated wire load
-cw6 up vss 2f $ estimated wire load
-cw7 upb vss 2f $ estimated wire load
-cw8 dn vss 2f $ estimated wire load
-cw9 dnb vss 2f $ estimated wire load
-
 .ends pfd
