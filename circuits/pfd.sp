@@ -14,7 +14,7 @@ xm8 fbi fbb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58
 xm9 upa refi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ precharge of x, not speed critical
 xm10 upx rst upa vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ precharge of x
 xm11 upx rst vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ clears x early on the slow reset ramp
-xm12 upy upx vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.06p ad=2.66p ps=29.16u pd=14.76u $ wide, raises upy early in the reset so the gate part of the overlap stays small at slow
+xm12 upy upx vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=2.66p ad=4.76p ps=14.76u pd=29.36u $ wide, raises upy early in the reset so the gate part of the overlap stays small at slow
 xm13 upy refi upc vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ stack of two, weak so that xm12 wins early in the reset
 xm14 upc upx vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ stack of two
 
@@ -22,7 +22,7 @@ xm14 upc upx vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd
 xm15 dna fbi vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror of up side
 xm16 dnx rst dna vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ mirror of up side
 xm17 dnx rst vss vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ mirror of up side
-xm18 dny dnx vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=4.06p ad=2.66p ps=29.16u pd=14.76u $ mirror of up side
+xm18 dny dnx vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2 as=2.66p ad=4.76p ps=14.76u pd=29.36u $ mirror of up side
 xm19 dny fbi dnc vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ mirror of up side
 xm20 dnc dnx vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ mirror of up side
 
@@ -43,7 +43,7 @@ xm27 rsr dny vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16
 xm28 rsp upy rsr vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pull-ups, order swapped
 xm29 rsp upy vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ release only, not in the overlap
 xm30 rsp dny vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ release only
-xr_rst rsp rst vss rhigh w=0.5u l=1.65u $ long, so the rc is most of the overlap and the gates are the smaller part
+xr_rst rsp rst vss rhigh w=0.5u l=1.5u $ long, so the rc is most of the overlap and the gates are the smaller part
 
 * up outputs
 xm39 upn upq vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ matched to the pass gate beside it

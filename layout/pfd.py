@@ -2,24 +2,22 @@ import sys
 
 import kit
 
-CHANNEL = 5.7
+CHANNEL = 3.9
 NMOS_RAIL = -5.0
 PMOS_RAIL = -9.0
 RAIL_WIDTH = 1.2
 EDGE = 29.6
-TRACK_PITCH = 0.55
+TRACK_PITCH = 0.42
 
 # Every M2 column is vertical and every M3 track horizontal, so two nets can only meet
 # where a via is drawn. Tracks are counted from the nmos side of the channel.
 TRACKS = {
     "vdd_tie": 0, "b": 0,
-    "x": 1, "in": 1,
-    "rst": 2, "q": 2, "o": 2,
+    "x": 1, "n": 1,
+    "rst": 2, "q": 2,
     "y": 3, "t": 3,
-    "n": 4,
-    "i": 5, "vss_tie": 5, "ob": 5,
-    "upy_cross": 6,
-    "dny_cross": 7,
+    "upy_cross": 4, "i": 4,
+    "dny_cross": 5, "vss_tie": 5,
 }
 CROSSING = ("rst", "upy_cross", "dny_cross")
 
@@ -32,7 +30,9 @@ SIDES = {
          "c": "upc", "q": "upq", "n": "upn", "t": "upt", "o": "up", "ob": "upb", "r": "rsq"},
 }
 
-# row, origin x, w, fingers, gate, strips from the axis outward
+# row, origin x, w, fingers, gate, strips from the axis outward. A track strip leaves on the
+# far side and comes back on M2, a link joins the next device on the far side, and an across
+# strip is drawn over the channel by its pair.
 HALF = [
     # nor
     ("n", 1.5, 1.0, 1, "y", [("bar", "rsp"), ("rail", "vss")]),
@@ -47,7 +47,8 @@ HALF = [
     ("n", 9.4, 1.5, 1, "x", [("link", "c"), ("rail", "vss")]),
 ]
 
-# origin x, nmos w, pmos w, input, output
+# origin x, nmos w, pmos w, input, output. The drains meet across the channel on M1 and the
+# gate contact sits over the source strip.
 INVERTERS = [
     (10.8, 0.5, 1.0, "in", "b"),
     (12.8, 1.0, 2.0, "b", "i"),
@@ -60,10 +61,14 @@ INVERTERS = [
 ]
 
 PASS_GATE = 19.4
-VSS_TIE = 18.5
-VDD_TIE = 21.1
+VSS_TIE = 18.4
+VDD_TIE = 20.6
+
+# ports that are pads on M3 over their own device, with the track height they sit at
+PORT_PADS = {"in": "x", "o": "q", "ob": "vss_tie"}
 CROSS_COLUMN = 1.905
-RESET_BAR = -2.64
+RESET_LENGTH = 1.5
+RESET_BAR = -0.99 - RESET_LENGTH
 
 
 def track_y(key):
@@ -73,7 +78,7 @@ def track_y(key):
 def track_key(key, net):
     if key == "other":
         return net + "_cross"
-    return key if key in TRACKS else net
+    return key if key in TRACKS or key in PORT_PADS else net
 
 
 def local_y(row, y):
@@ -99,26 +104,24 @@ class Block:
         self.box("Metal2", x - 0.13, x + 0.13, y1, y2, sign)
 
     def to_track(self, net, key, x, y_from, sign):
-        y = track_y(key)
+        y = track_y(PORT_PADS.get(key, key))
         self.column(x, min(y_from, y) - 0.15, max(y_from, y) + 0.15, sign)
         self.via("Via2", x, y, sign)
-        side = 0 if key in CROSSING else sign
-        self.track_points.setdefault((net, key, side), []).append(sign * x)
+        if key not in PORT_PADS:
+            side = 0 if key in CROSSING else sign
+            self.track_points.setdefault((net, key, side), []).append(sign * x)
 
-    def draw_tracks(self, ports):
+    def pad(self, net, x, y, sign):
+        x = sign * x
+        kit.pin(self.top, "Metal3", net, x - 0.4, y - 0.1, x + 0.4, y + 0.1)
+
+    def draw_tracks(self):
         for (net, key, side), points in self.track_points.items():
             y = track_y(key)
-            left, right = min(points) - 0.15, max(points) + 0.15
-            if net in ports and side > 0:
-                right = EDGE
-                kit.pin(self.top, "Metal3", net, EDGE - 0.6, y - 0.15, EDGE, y + 0.15)
-            elif net in ports:
-                left = -EDGE
-                kit.pin(self.top, "Metal3", net, -EDGE, y - 0.15, -EDGE + 0.6, y + 0.15)
-            kit.rect(self.top, "Metal3", left, y - 0.15, right, y + 0.15)
+            kit.rect(self.top, "Metal3", min(points) - 0.15, y - 0.1, max(points) + 0.15, y + 0.1)
 
 
-def draw_device(block, sign, names, row, x, w, fingers, gate, strips, links):
+def draw_device(block, sign, names, row, x, w, fingers, gate, strips, links, contact=None):
     kind = "nmos" if row == "n" else "pmos"
     cell = kit.device(block.layout, kind, w=f"{w:g}u", l="0.13u", ng=str(fingers))
     w = w / fingers
@@ -134,9 +137,9 @@ def draw_device(block, sign, names, row, x, w, fingers, gate, strips, links):
     def net(key):
         return names.get(key, key)
 
-    # gate contact
+    # gate contact, between the fingers unless placed elsewhere
     gates = [x + 0.34 + 0.51 * k for k in range(fingers)]
-    centre = (gates[0] + gates[-1] + 0.13) / 2
+    centre = (gates[0] + gates[-1] + 0.13) / 2 if contact is None else x + contact
     for g in gates:
         box("GatPoly", g, g + 0.13, 0.0, 0.25)
     box("GatPoly", min(gates[0], centre - 0.15), max(gates[-1] + 0.13, centre + 0.15), 0.2, 0.5)
@@ -173,16 +176,42 @@ def draw_device(block, sign, names, row, x, w, fingers, gate, strips, links):
             box("Metal1", left, right, -w, RESET_BAR - 0.13)
 
 
+def draw_across(block, sign, names, x, key):
+    """a strip of both rows carried over the channel on M1, with a via stack at its track"""
+    net = names.get(key, key)
+    block.box("Metal1", x - 0.08, x + 0.08, 0.0, CHANNEL, sign)
+    level = PORT_PADS.get(key, key)
+    y = track_y(level)
+    block.box("Metal1", x - 0.105, x + 0.105, y - 0.15, y + 0.15, sign)
+    block.via("Via1", x, y, sign)
+    block.column(x, y - 0.28, y + 0.28, sign)
+    block.via("Via2", x, y, sign)
+    if key in PORT_PADS:
+        block.pad(net, x, y, sign)
+    else:
+        block.track_points.setdefault((net, key, sign), []).append(sign * x)
+
+
 def draw_half(block, sign):
     names = SIDES[sign]
     links = {}
     for row, x, w, fingers, gate, strips in HALF:
         draw_device(block, sign, names, row, x, w, fingers, gate, strips, links)
     for x, wn, wp, source, drain in INVERTERS:
-        draw_device(block, sign, names, "n", x, wn, 1, source, [("rail", "vss"), ("track", drain)], links)
-        draw_device(block, sign, names, "p", x, wp, 1, source, [("rail", "vdd"), ("track", drain)], links)
-    draw_device(block, sign, names, "n", PASS_GATE, 1.5, 1, "pass", [("track", "q"), ("track", "t")], links)
-    draw_device(block, sign, names, "p", PASS_GATE, 3.0, 1, "pass", [("track", "q"), ("track", "t")], links)
+        for row, w, rail in (("n", wn, "vss"), ("p", wp, "vdd")):
+            strips = [("rail", rail), ("across", drain)]
+            draw_device(block, sign, names, row, x, w, 1, source, strips, links, contact=0.15)
+        draw_across(block, sign, names, x + 0.66, drain)
+
+    # The pass gate has both strips in the channel, so its gate contacts sit beside the device.
+    # The nmos gate rises to vdd_tie on the lowest track and the pmos gate drops to vss_tie on
+    # the highest, so the two columns never meet.
+    strips = [("across", "q"), ("across", "t")]
+    for row, w in (("n", 1.5), ("p", 3.0)):
+        draw_device(block, sign, names, row, PASS_GATE, w, 1, "pass", strips, links, contact=-0.35)
+    draw_across(block, sign, names, PASS_GATE + 0.15, "q")
+    draw_across(block, sign, names, PASS_GATE + 0.66, "t")
+    block.pad(names["in"], INVERTERS[0][0] + 0.15, track_y(PORT_PADS["in"]), sign)
 
     # far-side links
     for (row, key), ends in links.items():
@@ -206,8 +235,8 @@ def draw_half(block, sign):
 
 
 def draw_reset(block):
-    resistor = kit.device(block.layout, "rhigh", w="0.5u", l="1.65u")
-    kit.place(block.top, resistor, -0.25, -2.36)
+    resistor = kit.device(block.layout, "rhigh", w="0.5u", l=f"{RESET_LENGTH:g}u")
+    kit.place(block.top, resistor, -0.25, -0.71 - RESET_LENGTH)
 
     # rst up from the top head, rsp bar through the bottom head
     block.via("Via1", 0.0, -0.43, 1)
@@ -239,7 +268,7 @@ def main(path):
     draw_reset(block)
     for sign in (1, -1):
         draw_half(block, sign)
-    block.draw_tracks({"ref", "fb", "up", "upb", "dn", "dnb"})
+    block.draw_tracks()
     draw_rails(block)
     layout.write(path)
 
