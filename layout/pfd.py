@@ -6,7 +6,7 @@ CHANNEL = 3.9
 NMOS_RAIL = -5.0
 PMOS_RAIL = -9.0
 RAIL_WIDTH = 1.2
-EDGE = 29.6
+EDGE = 27.0
 TRACK_PITCH = 0.42
 
 # Every M2 column is vertical and every M3 track horizontal, so two nets can only meet
@@ -47,25 +47,26 @@ HALF = [
     ("n", 9.4, 1.5, 1, "x", [("link", "c"), ("rail", "vss")]),
 ]
 
-# origin x, nmos w, pmos w, input, output. The drains meet across the channel on M1 and the
-# gate contact sits over the source strip.
+# origin x, nmos w, pmos w, input, output. The drains meet across the channel on M1, and the
+# gate contact sits beside the source strip, away from the drain.
 INVERTERS = [
     (10.8, 0.5, 1.0, "in", "b"),
-    (12.8, 1.0, 2.0, "b", "i"),
-    (14.8, 3.0, 6.0, "y", "q"),
-    (16.8, 1.5, 3.0, "q", "n"),
-    (21.7, 0.3, 0.6, "n", "t"),
-    (23.7, 0.3, 0.6, "t", "n"),
-    (25.7, 2.0, 4.0, "n", "o"),
-    (27.7, 2.0, 4.0, "t", "ob"),
+    (12.5, 1.0, 2.0, "b", "i"),
+    (14.2, 3.0, 6.0, "y", "q"),
+    (15.9, 1.5, 3.0, "q", "n"),
+    (19.9, 0.3, 0.6, "n", "t"),
+    (21.6, 0.3, 0.6, "t", "n"),
+    (23.3, 2.0, 4.0, "n", "o"),
+    (25.0, 2.0, 4.0, "t", "ob"),
 ]
+INVERTER_CONTACT = -0.25
 
-PASS_GATE = 19.4
-VSS_TIE = 18.4
-VDD_TIE = 20.6
+PASS_GATE = 17.9
+VSS_TIE = 17.05
+VDD_TIE = 19.07
 
 # ports that are pads on M3 over their own device, with the track height they sit at
-PORT_PADS = {"in": "x", "o": "q", "ob": "vss_tie"}
+PORT_PADS = {"in": "b", "o": "q", "ob": "vss_tie"}
 CROSS_COLUMN = 1.905
 RESET_LENGTH = 1.5
 RESET_BAR = -0.99 - RESET_LENGTH
@@ -200,7 +201,7 @@ def draw_half(block, sign):
     for x, wn, wp, source, drain in INVERTERS:
         for row, w, rail in (("n", wn, "vss"), ("p", wp, "vdd")):
             strips = [("rail", rail), ("across", drain)]
-            draw_device(block, sign, names, row, x, w, 1, source, strips, links, contact=0.15)
+            draw_device(block, sign, names, row, x, w, 1, source, strips, links, contact=INVERTER_CONTACT)
         draw_across(block, sign, names, x + 0.66, drain)
 
     # The pass gate has both strips in the channel, so its gate contacts sit beside the device.
@@ -211,7 +212,7 @@ def draw_half(block, sign):
         draw_device(block, sign, names, row, PASS_GATE, w, 1, "pass", strips, links, contact=-0.35)
     draw_across(block, sign, names, PASS_GATE + 0.15, "q")
     draw_across(block, sign, names, PASS_GATE + 0.66, "t")
-    block.pad(names["in"], INVERTERS[0][0] + 0.15, track_y(PORT_PADS["in"]), sign)
+    block.pad(names["in"], INVERTERS[0][0] + INVERTER_CONTACT, track_y(PORT_PADS["in"]), sign)
 
     # far-side links
     for (row, key), ends in links.items():
@@ -255,8 +256,8 @@ def draw_rails(block):
     # NWell, so the outer ties stay 1.3 um in from the well edge.
     ptap = kit.device(block.layout, "ptap1")
     ntap = kit.device(block.layout, "ntap1", w="1u", l="0.78u")
-    for k in range(16):
-        centre = -27.0 + 3.6 * k
+    for k in range(15):
+        centre = -25.2 + 3.6 * k
         kit.place(block.top, ptap, centre - 0.39, bottom + 0.21)
         kit.place(block.top, ntap, centre - 0.5, CHANNEL - PMOS_RAIL + 0.21)
 
