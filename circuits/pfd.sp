@@ -43,7 +43,7 @@ xm27 rsr dny vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16
 xm28 rsp upy rsr vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pull-ups, order swapped
 xm29 rsp upy vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ release only, not in the overlap
 xm30 rsp dny vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ release only
-xr_rst rsp rst vss rhigh w=0.5u l=1.5u $ long, so the rc is most of the overlap and the gates are the smaller part
+xr_rst rsp rst vss rhigh w=0.5u l=1.75u $ long, so the rc is most of the overlap and the gates are the smaller part
 
 * up outputs
 xm39 upn upq vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.58u pd=3.58u $ matched to the pass gate beside it

@@ -12,9 +12,9 @@ TRACK_PITCH = 0.42
 # Every M2 column is vertical and every M3 track horizontal, so two nets can only meet
 # where a via is drawn. Tracks are counted from the nmos side of the channel.
 TRACKS = {
-    "vdd_tie": 0, "b": 0,
+    "vdd_tie": 0, "b": 0, "rst": 0,
     "x": 1, "n": 1,
-    "rst": 2, "q": 2,
+    "q": 2,
     "y": 3, "t": 3,
     "upy_cross": 4, "i": 4,
     "dny_cross": 5, "vss_tie": 5,
@@ -68,7 +68,7 @@ VDD_TIE = 19.07
 # ports that are pads on M3 over their own device, with the track height they sit at
 PORT_PADS = {"in": "b", "o": "q", "ob": "vss_tie"}
 CROSS_COLUMN = 1.905
-RESET_LENGTH = 1.5
+RESET_LENGTH = 1.75
 RESET_BAR = -0.99 - RESET_LENGTH
 
 
