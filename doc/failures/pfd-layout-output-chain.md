@@ -24,4 +24,4 @@ The schematic with its estimated wire loads and the 1.65 um resistor gave 155.93
 
 ## Side effect
 
-The pending rows on the charge at 100 ps move on the extracted PFD (cp_charge, same runs). With fb 100 ps early the ratio is 0.79, 0.90 and 0.74 at typ, slow and fast, against 0.81, 1.00 and 0.72 on the schematic, and with fb 100 ps late it is 0.84, 0.85 and 0.78 against 0.84, 0.85 and 0.70. The drawn PFD shortens the leading pulse at 100 ps by about 8 ps more than the schematic does (pfd bench at typ), so the early case at typ now falls under 0.8.
+The pending rows on the charge at 100 ps move on the extracted PFD (cp_charge, same runs). With fb 100 ps early the ratio is 0.79, 0.90 and 0.74 at typ, slow and fast, against 0.81, 1.00 and 0.72 on the schematic, and with fb 100 ps late it is 0.84, 0.85 and 0.78 against 0.84, 0.85 and 0.70. At typ the pfd bench gives a width difference of 117.6 ps for a 100 ps error on the drawn PFD against 125.9 ps on the schematic, while the mean difference for a 1 ps error is 1.21 and 1.25 ps, so the early case at typ now falls under 0.8.
