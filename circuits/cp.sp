@@ -173,9 +173,4 @@ xw_tg3_off tg3 trim3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p p
 * the zero that keeps the phase margin with code 31 at fast. Resize both only together with the amplifier.
 xr_idle idle idle_c vss rppd w=4u l=3u $ 210 ohm, its zero restores the phase margin at fast
 xc_idle idle_c vss cap_cmim w=38u l=38u
-
-cw_out out vss 10f $ estimated wire load
-cw_idle idle vss 10f $ estimated wire load
-cw_sink sink vss 5f $ estimated wire load
-cw_source source vss 5f $ estimated wire load
 .ends cp
