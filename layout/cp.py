@@ -68,8 +68,10 @@ TRACK_PITCH = 0.5
 STUB = 0.22
 
 
-def build_strip(cell, y0, y1, nmos, pmos, exits=(), exit_side=1, gap=0.4):
-    """place and wire a strip from x = 0; returns track heights, exit points and extent"""
+def build_strip(cell, y0, y1, stages, exits=(), exit_side=1, gap=0.4):
+    """stages of (nmos, pmos) specs placed left to right from x = 0; returns tracks, exits and extent"""
+    nmos = [spec for stage_n, _ in stages for spec in stage_n]
+    pmos = [spec for _, stage_p in stages for spec in stage_p]
     height_n = max(d["w"] / d.get("ng", 1) for d in nmos)
     height_p = max(d["w"] / d.get("ng", 1) for d in pmos)
     base_n = snap(y0 + 0.45)
@@ -94,32 +96,35 @@ def build_strip(cell, y0, y1, nmos, pmos, exits=(), exit_side=1, gap=0.4):
         stubs.append((gate_x, y_gate, track(spec["gate"]), spec["gate"]))
         return stubs, snap(gate_x + gap)
 
-    def conflict(stub, others):
+    def conflict(pad, stub):
         # pmos stubs run on metal3, so only their metal2 pad at the track can meet an nmos stub
-        x, _, y, net = stub
-        for ox, oa, ob, onet in others:
-            if (onet != net or ox != x) and abs(ox - x) < 0.6 and min(oa, ob) - 0.6 < y < max(oa, ob) + 0.6:
-                return True
-        return False
+        x, _, y, net = pad
+        ox, oa, ob, onet = stub
+        return (onet != net or ox != x) and abs(ox - x) < 0.6 and min(oa, ob) - 0.6 < y < max(oa, ob) + 0.6
 
     def layout_pass(track, check):
         n_at, p_at, nstubs, pstubs = [], [], [], []
-        x = 0.0
-        for spec in nmos:
-            stubs, x_next = device_stubs(spec, x, True, track)
-            n_at.append(x)
-            nstubs += stubs
-            x = x_next
-        x = 0.0
-        for spec in pmos:
-            while True:
-                stubs, x_next = device_stubs(spec, x, False, track)
-                if not check or not any(conflict(s, nstubs) for s in stubs):
-                    break
-                x = snap(x + 0.05)
-            p_at.append(x)
-            pstubs += stubs
-            x = x_next
+        x_n = x_p = 0.0
+        for stage_n, stage_p in stages:
+            x_n = x_p = max(x_n, x_p)
+            for specs, is_n in ((stage_n, True), (stage_p, False)):
+                for spec in specs:
+                    x = x_n if is_n else x_p
+                    while True:
+                        stubs, x_next = device_stubs(spec, x, is_n, track)
+                        if is_n:
+                            clash = any(conflict(p, s) for s in stubs for p in pstubs)
+                        else:
+                            clash = any(conflict(s, n) for s in stubs for n in nstubs)
+                        if not check or not clash:
+                            break
+                        x = snap(x + 0.05)
+                    (n_at if is_n else p_at).append(x)
+                    (nstubs if is_n else pstubs).extend(stubs)
+                    if is_n:
+                        x_n = x_next
+                    else:
+                        x_p = x_next
         return n_at, p_at, nstubs + pstubs
 
     def exit_points(stubs):
@@ -128,35 +133,23 @@ def build_strip(cell, y0, y1, nmos, pmos, exits=(), exit_side=1, gap=0.4):
             return {net: snap(x_hi + 0.65 * i) for i, net in enumerate(exits)}
         return {net: snap(-0.8 - 0.65 * i) for i, net in enumerate(exits)}
 
-    def assign(stubs, exit_x):
-        spans = {}
-        for sx, _, _, net in stubs:
-            spans.setdefault(net, []).append(sx)
+    def spans(stubs, exit_x):
+        found = {}
+        for x, _, _, net in stubs:
+            found.setdefault(net, []).append(x)
         for net, x in exit_x.items():
-            spans.setdefault(net, []).append(x)
-        intervals = sorted((min(xs), max(xs), net) for net, xs in spans.items())
-        ends, tracks = [], {}
-        for lo, hi, net in intervals:
-            for index, end in enumerate(ends):
-                if end + 0.8 < lo:
-                    ends[index] = hi
-                    tracks[net] = index
-                    break
-            else:
-                tracks[net] = len(ends)
-                ends.append(hi)
-        return tracks, spans
+            found.setdefault(net, []).append(x)
+        return found
 
-    # one track a net, in order of first use, so the pmos shifts below cannot change them
+    # one track a net in order of first use, fixed before the pmos row shifts
     middle = (channel_lo + channel_hi) / 2
-    _, _, stubs = layout_pass(lambda net: middle, False)
-    tracks, _ = assign(stubs, exit_points(stubs))
-    order = sorted(tracks, key=lambda net: min(s[0] for s in stubs if s[3] == net) if any(s[3] == net for s in stubs) else 1e9)
-    tracks = {net: i for i, net in enumerate(order)}
-    track_y = {net: snap(channel_lo + 0.25 + TRACK_PITCH * i) for net, i in tracks.items()}
+    _, _, trial = layout_pass(lambda net: middle, False)
+    first = {net: min(xs) for net, xs in spans(trial, {}).items()}
+    order = sorted(first, key=lambda net: first[net]) + [net for net in exits if net not in first]
+    track_y = {net: snap(channel_lo + 0.25 + TRACK_PITCH * i) for i, net in enumerate(order)}
     n_at, p_at, stubs = layout_pass(lambda net: track_y[net], True)
     exit_x = exit_points(stubs)
-    top_track = channel_lo + 0.25 + TRACK_PITCH * max(tracks.values())
+    top_track = max(track_y.values())
     assert top_track <= channel_hi - 0.25, f"strip channel short by {top_track - channel_hi + 0.25:.2f} um"
 
     # devices, rail columns and gate bars
@@ -186,9 +179,9 @@ def build_strip(cell, y0, y1, nmos, pmos, exits=(), exit_side=1, gap=0.4):
         via(cell, sx, y_from, 1, level)
         via(cell, sx, y_to, 1, level)
         vwire(cell, METALS[level - 1], sx, y_from, y_to, STUB)
-    _, spans = assign(stubs, exit_x)
-    for net, xs in spans.items():
-        hwire(cell, "Metal1", min(xs), max(xs), track_y[net], 0.26)
+    reach = {net: (min(xs), max(xs)) for net, xs in spans(stubs, exit_x).items()}
+    for net, (x1, x2) in reach.items():
+        hwire(cell, "Metal1", x1, x2, track_y[net], 0.26)
 
     # pmos implant, the caller draws the well
     x_lo = min(n_at + p_at)
@@ -197,13 +190,12 @@ def build_strip(cell, y0, y1, nmos, pmos, exits=(), exit_side=1, gap=0.4):
     for net, x in exit_x.items():
         via(cell, x, track_y[net], 1, 3)
     extent = [x_lo - 0.3, x_hi] + [x - 0.3 for x in exit_x.values()] + [x + 0.3 for x in exit_x.values()]
-    spans = {net: (min(xs), max(xs)) for net, xs in spans.items()}
-    return dict(track_y=track_y, exit_x=exit_x, x_lo=min(extent), x_hi=max(extent), spans=spans)
+    return dict(track_y=track_y, exit_x=exit_x, x_lo=min(extent), x_hi=max(extent), spans=reach)
 
 
-def strip_cell(layout, name, y0, y1, nmos, pmos, exits=(), exit_side=1):
+def strip_cell(layout, name, y0, y1, stages, exits=(), exit_side=1):
     cell = layout.create_cell(name)
-    info = build_strip(cell, y0, y1, nmos, pmos, exits, exit_side)
+    info = build_strip(cell, y0, y1, stages, exits, exit_side)
     info["cell"] = cell
     return info
 
@@ -220,43 +212,34 @@ def device_spec(w, l, nets, gate, ng=1):
 
 # switch drive, one path
 
-def driver_specs(path, on_n, on_p, off_n, off_p):
-    """nor, nand and the two tapers of one path; on/off final stages as (w, ng)"""
+def driver_specs(path, on_n, on_p, off_n, off_p, out_net, mirror=False):
+    """nor, nand and the two tapers of one path as stages, the stage driving the out switch at the
+    exit end; final stages given as (w, ng)"""
     a, b = f"{path}_on", f"{path}_off"
     inb = f"{path}b"
-    nmos = [
-        device_spec(2, 0.13, ["vss", f"{a}_a"], inb),
-        device_spec(1, 0.13, [f"{a}_a", "vss"], "hiz"),
-        device_spec(4, 0.13, [f"{path}_y", f"{b}_a"], path),
-        device_spec(4, 0.13, ["vss", f"{path}_y"], "hizb"),
-        device_spec(3, 0.13, ["vss", f"{a}_b"], f"{a}_a"),
-        device_spec(on_n[0], 0.13, alternate("vss", a, on_n[1]), f"{a}_b", on_n[1]),
-        device_spec(3, 0.13, ["vss", f"{b}_b"], f"{b}_a"),
-        device_spec(off_n[0], 0.13, alternate("vss", b, off_n[1]), f"{b}_b", off_n[1]),
-    ]
-    pmos = [
-        device_spec(8, 0.13, ["vdd", f"{path}_x"], "hiz"),
-        device_spec(8, 0.13, [f"{path}_x", f"{a}_a"], inb),
-        device_spec(3, 0.13, ["vdd", f"{b}_a"], path),
-        device_spec(2, 0.13, ["vdd", f"{b}_a"], "hizb"),
-        device_spec(6, 0.13, alternate("vdd", f"{a}_b", 2), f"{a}_a", 2),
-        device_spec(on_p[0], 0.13, alternate("vdd", a, on_p[1]), f"{a}_b", on_p[1]),
-        device_spec(6, 0.13, alternate("vdd", f"{b}_b", 2), f"{b}_a", 2),
-        device_spec(off_p[0], 0.13, alternate("vdd", b, off_p[1]), f"{b}_b", off_p[1]),
-    ]
-    return nmos, pmos
+    nor = ([device_spec(2, 0.13, ["vss", f"{a}_a"], inb), device_spec(1, 0.13, [f"{a}_a", "vss"], "hiz")],
+           [device_spec(8, 0.13, ["vdd", f"{path}_x"], "hiz"), device_spec(8, 0.13, [f"{path}_x", f"{a}_a"], inb)])
+    nand = ([device_spec(4, 0.13, [f"{path}_y", f"{b}_a"], path), device_spec(4, 0.13, ["vss", f"{path}_y"], "hizb")],
+            [device_spec(4, 0.13, ["vdd", f"{b}_a"], path), device_spec(2, 0.13, ["vdd", f"{b}_a"], "hizb")])
+    stages = []
+    paths = [(b, nand, off_n, off_p), (a, nor, on_n, on_p)]
+    if paths[0][0] == out_net:
+        paths.reverse()
+    for net, first, last_n, last_p in paths:
+        stages.append(first)
+        stages.append(([device_spec(3, 0.13, ["vss", f"{net}_b"], f"{net}_a")],
+                       [device_spec(6, 0.13, alternate("vdd", f"{net}_b", 2), f"{net}_a", 2)]))
+        stages.append(([device_spec(last_n[0], 0.13, alternate("vss", net, last_n[1]), f"{net}_b", last_n[1])],
+                       [device_spec(last_p[0], 0.13, alternate("vdd", net, last_p[1]), f"{net}_b", last_p[1])]))
+    return stages[::-1] if mirror else stages
 
 
 def alternate(first, second, ng):
     return [first if i % 2 == 0 else second for i in range(ng + 1)]
 
 
-def register_specs(bits):
-    nmos, pmos = [], []
-    for bit in bits:
-        nmos.append(device_spec(0.5, 0.13, ["vss", f"{bit}b"], bit))
-        pmos.append(device_spec(1, 0.13, ["vdd", f"{bit}b"], bit))
-    return nmos, pmos
+def register_spec(bit):
+    return [device_spec(0.5, 0.13, ["vss", f"{bit}b"], bit)], [device_spec(1, 0.13, ["vdd", f"{bit}b"], bit)]
 
 
 def gate_switch_specs(bit, source, target, held_low):
@@ -408,76 +391,74 @@ def main(path):
         gate, mid = p_groups[group]
         dac_column(top, "pmos", x0, 7.5, 30, p_ch, vdd_rail + 0.5, source_bus + 0.6, p_track[gate], p_track.get(mid), True)
 
-    # drain switches, idle pair left and out pair right
-    n_y, p_y = 50.8, 58.4
-    strap_y = 57.6
-    idle_p = Mos(top, "pmos", 40, 0.13, 5, centre - 1.0 - 2.85, p_y)
-    idle_n = Mos(top, "nmos", 18, 0.13, 3, idle_p.x1 + 1.02, n_y)
-    out_p = Mos(top, "pmos", 40, 0.13, 5, centre + 1.0, p_y)
-    out_n = Mos(top, "nmos", 18, 0.13, 3, centre + 1.0, n_y)
-    pairs = (
-        (idle_p, ["idle", "source"] * 3, idle_n, ["idle", "sink"] * 2, "idle", -1),
-        (out_p, ["source", "out"] * 3, out_n, ["sink", "out"] * 2, "out", 1),
+    # drain switches
+    # The out switches sit in the middle and the idle switches outside them, with pmos above and
+    # nmos below, so each driver reaches its out switch directly and its idle switch across the zone.
+    n_y, p_y, strap_y = 50.8, 58.4, 57.6
+    out_n = Mos(top, "nmos", 18, 0.13, 3, centre - 0.6 - 1.83, n_y)
+    out_p = Mos(top, "pmos", 40, 0.13, 5, centre + 0.6, p_y)
+    idle_p = Mos(top, "pmos", 40, 0.13, 5, out_n.x1 - 0.6 - 2.85, p_y)
+    idle_n = Mos(top, "nmos", 18, 0.13, 3, out_p.x2 + 0.6, n_y)
+    n_gate_y, p_gate_y = snap(n_y + 6.0 + 0.315), snap(p_y - 0.315)
+    switches = (
+        (out_n, ["out", "sink"] * 2, -1, n_gate_y),
+        (idle_n, ["sink", "idle"] * 2, 1, n_gate_y),
+        (idle_p, ["idle", "source"] * 3, -1, p_gate_y),
+        (out_p, ["source", "out"] * 3, 1, p_gate_y),
     )
-    gate_contacts = {}
-    for pmos, p_nets, nmos, n_nets, net, side in pairs:
-        for x, column_net in zip(pmos.columns, p_nets):
-            if column_net == "source":
-                box(top, "Metal1", x - 0.08, pmos.y2 - 0.1, x + 0.08, source_bus - 0.6)
+    gate_x = {}
+    for mos, nets, side, gate_y in switches:
+        for x, net in zip(mos.columns, nets):
+            if net == "source":
+                box(top, "Metal1", x - 0.08, mos.y2 - 0.1, x + 0.08, source_bus - 0.6)
                 via(top, x, source_bus - 0.6, 1, 2)
-            else:
-                box(top, "Metal1", x - 0.08, strap_y - 0.15, x + 0.08, pmos.y1 + 0.1)
-        for x, column_net in zip(nmos.columns, n_nets):
-            if column_net == "sink":
-                box(top, "Metal1", x - 0.08, sink_bus + 0.6, x + 0.08, nmos.y1 + 0.1)
+            elif net == "sink":
+                box(top, "Metal1", x - 0.08, sink_bus + 0.6, x + 0.08, mos.y1 + 0.1)
                 via(top, x, sink_bus + 0.6, 1, 2)
             else:
-                box(top, "Metal1", x - 0.08, nmos.y2 - 0.1, x + 0.08, strap_y + 0.15)
-        ends = [x for x, n in zip(pmos.columns, p_nets) if n == net]
-        box(top, "Metal1", min(ends) - 0.08, strap_y - 0.15, max(ends) + 0.08, strap_y + 0.15)
-        gate_x = snap(pmos.columns[0] - 0.45) if side < 0 else snap(pmos.columns[-1] + 0.45)
-        n_gate_y, p_gate_y = snap(nmos.y2 + 0.315), snap(pmos.y1 - 0.315)
-        for mos, gate_y in ((nmos, n_gate_y), (pmos, p_gate_y)):
-            x1 = min(gate_x - 0.15, mos.gates[0][0])
-            x2 = max(gate_x + 0.15, mos.gates[-1][1])
-            box(top, "GatPoly", x1, gate_y - 0.165, x2, gate_y + 0.165)
-            contact(top, gate_x, gate_y)
-        gate_contacts[net] = (gate_x, n_gate_y, p_gate_y)
-    box(top, "NWell", idle_p.x1 - 1.5, strap_y, out_p.x2 + 1.5, band[1] + 1.24)
-    pin(top, "Metal1", "idle", idle_p.columns[0] - 0.08, strap_y - 0.15, idle_p.columns[0] + 0.08, strap_y + 0.15)
-    pin(top, "Metal1", "out", out_p.columns[-1] - 0.08, strap_y - 0.15, out_p.columns[-1] + 0.08, strap_y + 0.15)
+                box(top, "Metal1", x - 0.08, min(mos.y2, strap_y), x + 0.08, max(mos.y1, strap_y))
+                box(top, "Metal1", x - 0.15, strap_y - 0.15, x + 0.15, strap_y + 0.15)
+                if net == "idle":
+                    via(top, x, strap_y, 1, 2)
+        contact_x = snap(mos.columns[0] - 0.5) if side < 0 else snap(mos.columns[-1] + 0.5)
+        x1, x2 = min(contact_x - 0.15, mos.gates[0][0]), max(contact_x + 0.15, mos.gates[-1][1])
+        box(top, "GatPoly", x1, gate_y - 0.165, x2, gate_y + 0.165)
+        contact(top, contact_x, gate_y)
+        gate_x[mos] = contact_x
+
+    # out strap on metal1 between the middle pair, idle strap on metal2 over it
+    out_columns = [x for mos, nets, _, _ in switches for x, net in zip(mos.columns, nets) if net == "out"]
+    idle_columns = [x for mos, nets, _, _ in switches for x, net in zip(mos.columns, nets) if net == "idle"]
+    hwire(top, "Metal1", min(out_columns), max(out_columns), strap_y, 0.3)
+    hwire(top, "Metal2", min(idle_columns), max(idle_columns), strap_y, 0.3)
+    pin(top, "Metal1", "out", centre - 0.15, strap_y - 0.15, centre + 0.15, strap_y + 0.15)
+    pin(top, "Metal2", "idle", centre - 0.15, strap_y - 0.15, centre + 0.15, strap_y + 0.15)
 
     # switch drive, the two paths drawn by the same code
-    up = strip_cell(layout, "cp_drive_up", band[0], band[1],
-                    *driver_specs("up", (5, 1), (20, 4), (5, 1), (20, 4)),
-                    exits=["hiz", "hizb", "up_on", "up_off"])
-    dn = strip_cell(layout, "cp_drive_dn", band[0], band[1],
-                    *driver_specs("dn", (10, 2), (10, 2), (10, 2), (10, 2)),
+    up = strip_cell(layout, "cp_drive_up", band[0], band[1], driver_specs("up", (5, 1), (20, 4), (5, 1), (20, 4), "up_on"),
+                    exits=["hiz", "hizb", "up_off", "up_on"])
+    dn = strip_cell(layout, "cp_drive_dn", band[0], band[1], driver_specs("dn", (10, 2), (10, 2), (10, 2), (10, 2), "dn_off", mirror=True),
                     exits=["hiz", "hizb", "dn_on", "dn_off"], exit_side=-1)
-    idle_gate, out_gate = gate_contacts["idle"], gate_contacts["out"]
-    place_strip(top, up, snap(idle_gate[0] - 1.8 - up["exit_x"]["up_off"]))
-    place_strip(top, dn, snap(out_gate[0] + 1.8 - dn["exit_x"]["dn_off"]))
+    place_strip(top, up, snap(gate_x[idle_p] - 1.8 - up["exit_x"]["up_on"]))
+    place_strip(top, dn, snap(gate_x[idle_n] + 1.8 - dn["exit_x"]["dn_off"]))
 
     # register bits and dac gate switches
-    nmos, pmos = register_specs(["hiz"])
+    stages = [register_spec("hiz")]
     for i in range(4):
-        bit_n, bit_p = register_specs([f"trim{i}"])
+        bit_n, bit_p = register_spec(f"trim{i}")
         switch_n, switch_p = gate_switch_specs(f"trim{i}", "trim_ref", f"tg{i}", True)
-        nmos += bit_n + switch_n
-        pmos += bit_p + switch_p
-    trims = strip_cell(layout, "cp_trim_bits", band[0], band[1], nmos, pmos,
+        stages.append((bit_n + switch_n, bit_p + switch_p))
+    trims = strip_cell(layout, "cp_trim_bits", band[0], band[1], stages,
                        exits=["hiz", "hizb", "trim_ref", "tg0", "tg1", "tg2", "tg3"])
     place_strip(top, trims, snap(up["dx"] + up["x_lo"] - 2.0 - trims["x_hi"]))
-    nmos, pmos = [], []
-    exits = ["pbias", "nbias"]
+    stages, exits = [], ["pbias", "nbias"]
     for i in range(5):
-        bit_n, bit_p = register_specs([f"icp{i}"])
+        bit_n, bit_p = register_spec(f"icp{i}")
         p_n, p_p = gate_switch_specs(f"icp{i}", "pbias", f"pg{i}", False)
         n_n, n_p = gate_switch_specs(f"icp{i}", "nbias", f"ng{i}", True)
-        nmos += bit_n + p_n + n_n
-        pmos += bit_p + p_p + n_p
+        stages.append((bit_n + p_n + n_n, bit_p + p_p + n_p))
         exits += [f"pg{i}", f"ng{i}"]
-    codes = strip_cell(layout, "cp_code_bits", band[0], band[1], nmos, pmos, exits=exits)
+    codes = strip_cell(layout, "cp_code_bits", band[0], band[1], stages, exits=exits)
     place_strip(top, codes, snap(dn["dx"] + dn["x_hi"] + 2.0 - codes["x_lo"]))
     assert trims["dx"] + trims["x_lo"] > 0.5, "trim bits run past the array"
 
@@ -527,11 +508,11 @@ def main(path):
         box(top, "Metal1", x, 0.0, x + 0.78, band[0])
         tap(top, "ntap1", x, 72.6, 1.0, 44.5)
         box(top, "Metal1", x, band[1], x + 1.0, vdd_rail + 1.0)
-    gap_lo, gap_hi = snap(centre - 6.0), snap(centre + 6.0)
+    gap_lo, gap_hi = snap(centre - 7.5), snap(centre + 7.5)
     for x1, x2 in ((-0.9, gap_lo), (gap_hi, ref_x - 4.5)):
         tap(top, "ptap1", x1, band[0] - 0.8, x2 - x1, 0.78)
         tap(top, "ntap1", x1, band[1], x2 - x1, 1.0)
-        box(top, "Metal1", x1 - 1.2, band[0] - 0.8, x2, band[0])
+        box(top, "Metal1", x1 - (1.2 if x1 < 0 else 0), band[0] - 0.8, x2, band[0])
         box(top, "Metal1", x1, band[1], x2 + (1.0 if x1 > 0 else 0), band[1] + 1.0)
     box(top, "Metal1", -2.2, band[1], -0.9, band[1] + 1.0)
 
@@ -568,10 +549,10 @@ def main(path):
             vwire(top, "Metal3", x, track, y, 0.3)
             via(top, x, y, 3, 4)
         hwire(top, "Metal4", min(x for x, _ in points), max(x for x, _ in points), y, 0.3)
-    crossings = (("up_off", up, idle_gate[0], idle_gate[1], None),
-                 ("dn_off", dn, out_gate[0], out_gate[2], None),
-                 ("up_on", up, out_gate[0], out_gate[1], (49.5, out_gate[0] + 0.9)),
-                 ("dn_on", dn, idle_gate[0], idle_gate[2], (67.5, idle_gate[0] - 0.9)))
+    crossings = (("up_on", up, gate_x[out_n], n_gate_y, None),
+                 ("dn_off", dn, gate_x[out_p], p_gate_y, None),
+                 ("up_off", up, gate_x[idle_n], n_gate_y, (49.5, gate_x[idle_n] + 0.9)),
+                 ("dn_on", dn, gate_x[idle_p], p_gate_y, (67.5, gate_x[idle_p] - 0.9)))
     for net, strip, gate_x, gate_y, cross in crossings:
         x, track = strip["exits"][net]
         if cross is None:
@@ -599,8 +580,8 @@ def main(path):
     box(top, "TopVia1", tv_x - 0.21, tv_y - 0.21, tv_x + 0.21, tv_y + 0.21)
     box(top, "TopMetal1", cap_x + 37.5, tv_y - 0.9, tv_x + 1.0, tv_y + 0.9)
     via(top, tv_x, strap_y, 1, 4)
-    hwire(top, "Metal4", tv_x, idle_p.columns[2], strap_y, 0.3)
-    via(top, idle_p.columns[2], strap_y, 1, 4)
+    hwire(top, "Metal4", tv_x, idle_p.columns[0], strap_y, 0.3)
+    via(top, idle_p.columns[0], strap_y, 2, 4)
     plate_x = cap_x + 38.6 + 1.0
     box(top, "Metal5", cap_x + 38.0, cap_y + 0.4, plate_x + 0.4, cap_y + 1.4)
     via(top, plate_x, cap_y + 0.9, 1, 5)
