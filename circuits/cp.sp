@@ -71,58 +71,60 @@ xs_source_out_p source dn_off out vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad
 xs_source_idle_p source dn_on idle vdd sg13_lv_pmos w=40u l=0.13u ng=5 as=8.4p ad=8.4p ps=50.1u pd=50.1u $ same as the output side
 
 * source dac
-xp_base_b p_base pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=15 as=22.125p ad=22.125p ps=125.9u pd=125.9u $ 15 units of 20 uA for the 300 uA base, long L against mismatch
-xp_base_t source pbias p_base vdd sg13_lv_pmos w=450u l=0.5u ng=15 as=88.5p ad=88.5p ps=485.9u pd=485.9u $ self-cascode top at 4x W keeps the current within 3 % down to 0.25 V
-xp_bit0_b p_bit0 pg0 vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.175p ad=2.175p ps=15.58u pd=15.58u $ 1 unit
-xp_bit0_t source pg0 p_bit0 vdd sg13_lv_pmos w=30u l=0.5u ng=1 as=8.7p ad=8.7p ps=60.58u pd=60.58u $ self-cascode top
-xp_bit1_b p_bit1 pg1 vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=4.35p ad=2.85p ps=31.16u pd=15.76u $ 2 units
-xp_bit1_t source pg1 p_bit1 vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=17.4p ad=11.4p ps=121.16u pd=60.76u $ self-cascode top
-xp_bit2_b p_bit2 pg2 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 as=7.2p ad=5.7p ps=46.92u pd=31.52u $ 4 units
-xp_bit2_t source pg2 p_bit2 vdd sg13_lv_pmos w=120u l=0.5u ng=4 as=28.8p ad=22.8p ps=181.92u pd=121.52u $ self-cascode top
-xp_bit3_b p_bit3 pg3 vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=12.9p ad=11.4p ps=78.44u pd=63.04u $ 8 units
-xp_bit3_t source pg3 p_bit3 vdd sg13_lv_pmos w=240u l=0.5u ng=8 as=51.6p ad=45.6p ps=303.44u pd=243.04u $ self-cascode top
-xp_bit4_b p_bit4 pg4 vdd vdd sg13_lv_pmos w=120u l=1u ng=16 as=24.3p ad=22.8p ps=141.48u pd=126.08u $ 16 units
-xp_bit4_t source pg4 p_bit4 vdd sg13_lv_pmos w=480u l=0.5u ng=16 as=97.2p ad=91.2p ps=546.48u pd=486.08u $ self-cascode top
+* Junction areas are those of the drawn arrays, where every unit is a device of its own with
+* unshared diffusion.
+xp_base_b p_base pbias vdd vdd sg13_lv_pmos w=112.5u l=1u ng=15 as=38.25p ad=38.25p ps=235.2u pd=235.2u $ 15 units of 20 uA for the 300 uA base, long L against mismatch
+xp_base_t source pbias p_base vdd sg13_lv_pmos w=450u l=0.5u ng=15 as=153p ad=153p ps=910.2u pd=910.2u $ self-cascode top at 4x W keeps the current within 3 % down to 0.25 V
+xp_bit0_b p_bit0 pg0 vdd vdd sg13_lv_pmos w=7.5u l=1u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ 1 unit
+xp_bit0_t source pg0 p_bit0 vdd sg13_lv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ self-cascode top
+xp_bit1_b p_bit1 pg1 vdd vdd sg13_lv_pmos w=15u l=1u ng=2 as=5.1p ad=5.1p ps=31.36u pd=31.36u $ 2 units
+xp_bit1_t source pg1 p_bit1 vdd sg13_lv_pmos w=60u l=0.5u ng=2 as=20.4p ad=20.4p ps=121.36u pd=121.36u $ self-cascode top
+xp_bit2_b p_bit2 pg2 vdd vdd sg13_lv_pmos w=30u l=1u ng=4 as=10.2p ad=10.2p ps=62.72u pd=62.72u $ 4 units
+xp_bit2_t source pg2 p_bit2 vdd sg13_lv_pmos w=120u l=0.5u ng=4 as=40.8p ad=40.8p ps=242.72u pd=242.72u $ self-cascode top
+xp_bit3_b p_bit3 pg3 vdd vdd sg13_lv_pmos w=60u l=1u ng=8 as=20.4p ad=20.4p ps=125.44u pd=125.44u $ 8 units
+xp_bit3_t source pg3 p_bit3 vdd sg13_lv_pmos w=240u l=0.5u ng=8 as=81.6p ad=81.6p ps=485.44u pd=485.44u $ self-cascode top
+xp_bit4_b p_bit4 pg4 vdd vdd sg13_lv_pmos w=120u l=1u ng=16 as=40.8p ad=40.8p ps=250.88u pd=250.88u $ 16 units
+xp_bit4_t source pg4 p_bit4 vdd sg13_lv_pmos w=480u l=0.5u ng=16 as=163.2p ad=163.2p ps=970.88u pd=970.88u $ self-cascode top
 
 * sink dac
-xn_base_b n_base nbias vss vss sg13_lv_nmos w=40.95u l=1u ng=15 as=8.0535p ad=8.0535p ps=49.58u pd=49.58u $ 15 units at 0.91, trim code 8 adds the rest
-xn_base_t sink nbias n_base vss sg13_lv_nmos w=327.6u l=0.5u ng=15 as=64.428p ad=64.428p ps=355.34u pd=355.34u $ self-cascode top at 8x W
-xn_bit0_b n_bit0 ng0 vss vss sg13_lv_nmos w=2.73u l=1u ng=1 as=0.7917p ad=0.7917p ps=6.04u pd=6.04u $ 1 unit at 0.91
-xn_bit0_t sink ng0 n_bit0 vss sg13_lv_nmos w=21.84u l=0.5u ng=1 as=6.3336p ad=6.3336p ps=44.26u pd=44.26u $ self-cascode top
-xn_bit1_b n_bit1 ng1 vss vss sg13_lv_nmos w=5.46u l=1u ng=2 as=1.5834p ad=1.0374p ps=12.08u pd=6.22u $ 2 units at 0.91
-xn_bit1_t sink ng1 n_bit1 vss sg13_lv_nmos w=43.68u l=0.5u ng=2 as=12.6672p ad=8.2992p ps=88.52u pd=44.44u $ self-cascode top
-xn_bit2_b n_bit2 ng2 vss vss sg13_lv_nmos w=10.92u l=1u ng=4 as=2.6208p ad=2.0748p ps=18.3u pd=12.44u $ 4 units at 0.91
-xn_bit2_t sink ng2 n_bit2 vss sg13_lv_nmos w=87.36u l=0.5u ng=4 as=20.9664p ad=16.5984p ps=132.96u pd=88.88u $ self-cascode top
-xn_bit3_b n_bit3 ng3 vss vss sg13_lv_nmos w=21.84u l=1u ng=8 as=4.6956p ad=4.1496p ps=30.74u pd=24.88u $ 8 units at 0.91
-xn_bit3_t sink ng3 n_bit3 vss sg13_lv_nmos w=174.72u l=0.5u ng=8 as=37.5648p ad=33.1968p ps=221.84u pd=177.76u $ self-cascode top
-xn_bit4_b n_bit4 ng4 vss vss sg13_lv_nmos w=43.68u l=1u ng=16 as=8.8452p ad=8.2992p ps=55.62u pd=49.76u $ 16 units at 0.91
-xn_bit4_t sink ng4 n_bit4 vss sg13_lv_nmos w=349.44u l=0.5u ng=16 as=70.7616p ad=66.3936p ps=399.6u pd=355.52u $ self-cascode top
+xn_base_b n_base nbias vss vss sg13_lv_nmos w=40.95u l=1u ng=15 as=13.923p ad=13.923p ps=92.1u pd=92.1u $ 15 units at 0.91, trim code 8 adds the rest
+xn_base_t sink nbias n_base vss sg13_lv_nmos w=327.6u l=0.5u ng=15 as=111.384p ad=111.384p ps=665.4u pd=665.4u $ self-cascode top at 8x W
+xn_bit0_b n_bit0 ng0 vss vss sg13_lv_nmos w=2.73u l=1u ng=1 as=0.9282p ad=0.9282p ps=6.14u pd=6.14u $ 1 unit at 0.91
+xn_bit0_t sink ng0 n_bit0 vss sg13_lv_nmos w=21.84u l=0.5u ng=1 as=7.4256p ad=7.4256p ps=44.36u pd=44.36u $ self-cascode top
+xn_bit1_b n_bit1 ng1 vss vss sg13_lv_nmos w=5.46u l=1u ng=2 as=1.8564p ad=1.8564p ps=12.28u pd=12.28u $ 2 units at 0.91
+xn_bit1_t sink ng1 n_bit1 vss sg13_lv_nmos w=43.68u l=0.5u ng=2 as=14.8512p ad=14.8512p ps=88.72u pd=88.72u $ self-cascode top
+xn_bit2_b n_bit2 ng2 vss vss sg13_lv_nmos w=10.92u l=1u ng=4 as=3.7128p ad=3.7128p ps=24.56u pd=24.56u $ 4 units at 0.91
+xn_bit2_t sink ng2 n_bit2 vss sg13_lv_nmos w=87.36u l=0.5u ng=4 as=29.7024p ad=29.7024p ps=177.44u pd=177.44u $ self-cascode top
+xn_bit3_b n_bit3 ng3 vss vss sg13_lv_nmos w=21.84u l=1u ng=8 as=7.4256p ad=7.4256p ps=49.12u pd=49.12u $ 8 units at 0.91
+xn_bit3_t sink ng3 n_bit3 vss sg13_lv_nmos w=174.72u l=0.5u ng=8 as=59.4048p ad=59.4048p ps=354.88u pd=354.88u $ self-cascode top
+xn_bit4_b n_bit4 ng4 vss vss sg13_lv_nmos w=43.68u l=1u ng=16 as=14.8512p ad=14.8512p ps=98.24u pd=98.24u $ 16 units at 0.91
+xn_bit4_t sink ng4 n_bit4 vss sg13_lv_nmos w=349.44u l=0.5u ng=16 as=118.81p ad=118.81p ps=709.76u pd=709.76u $ self-cascode top
 
 * trim reference, a tenth of icp
-xp_rbase_b p_rbase pbias vdd vdd sg13_lv_pmos w=11.25u l=1u ng=1 as=3.2625p ad=3.2625p ps=23.08u pd=23.08u $ tenth of the base
-xp_rbase_t trim_ref pbias p_rbase vdd sg13_lv_pmos w=45u l=0.5u ng=1 as=13.05p ad=13.05p ps=90.58u pd=90.58u $ tenth of the base
-xp_rbit0_b p_rbit0 pg0 vdd vdd sg13_lv_pmos w=0.75u l=1u ng=1 as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ tenth of bit 0
-xp_rbit0_t trim_ref pg0 p_rbit0 vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ tenth of bit 0
-xp_rbit1_b p_rbit1 pg1 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ tenth of bit 1
-xp_rbit1_t trim_ref pg1 p_rbit1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ tenth of bit 1
-xp_rbit2_b p_rbit2 pg2 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ tenth of bit 2
-xp_rbit2_t trim_ref pg2 p_rbit2 vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u $ tenth of bit 2
-xp_rbit3_b p_rbit3 pg3 vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ tenth of bit 3
-xp_rbit3_t trim_ref pg3 p_rbit3 vdd sg13_lv_pmos w=24u l=0.5u ng=1 as=6.96p ad=6.96p ps=48.58u pd=48.58u $ tenth of bit 3
-xp_rbit4_b p_rbit4 pg4 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u $ tenth of bit 4
-xp_rbit4_t trim_ref pg4 p_rbit4 vdd sg13_lv_pmos w=48u l=0.5u ng=1 as=13.92p ad=13.92p ps=96.58u pd=96.58u $ tenth of bit 4
-xn_tref_b n_tref trim_ref vss vss sg13_lv_nmos w=15u l=1u ng=5 as=3.15p ad=3.15p ps=20.1u pd=20.1u $ five sink units as the diode
-xn_tref_t trim_ref trim_ref n_tref vss sg13_lv_nmos w=120u l=0.5u ng=5 as=25.2p ad=25.2p ps=146.1u pd=146.1u $ self-cascode top
+xp_rbase_b p_rbase pbias vdd vdd sg13_lv_pmos w=11.25u l=1u ng=1 as=3.825p ad=3.825p ps=23.18u pd=23.18u $ tenth of the base
+xp_rbase_t trim_ref pbias p_rbase vdd sg13_lv_pmos w=45u l=0.5u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ tenth of the base
+xp_rbit0_b p_rbit0 pg0 vdd vdd sg13_lv_pmos w=0.75u l=1u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ tenth of bit 0
+xp_rbit0_t trim_ref pg0 p_rbit0 vdd sg13_lv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tenth of bit 0
+xp_rbit1_b p_rbit1 pg1 vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ tenth of bit 1
+xp_rbit1_t trim_ref pg1 p_rbit1 vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tenth of bit 1
+xp_rbit2_b p_rbit2 pg2 vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tenth of bit 2
+xp_rbit2_t trim_ref pg2 p_rbit2 vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ tenth of bit 2
+xp_rbit3_b p_rbit3 pg3 vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tenth of bit 3
+xp_rbit3_t trim_ref pg3 p_rbit3 vdd sg13_lv_pmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ tenth of bit 3
+xp_rbit4_b p_rbit4 pg4 vdd vdd sg13_lv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ tenth of bit 4
+xp_rbit4_t trim_ref pg4 p_rbit4 vdd sg13_lv_pmos w=48u l=0.5u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ tenth of bit 4
+xn_tref_b n_tref trim_ref vss vss sg13_lv_nmos w=15u l=1u ng=5 as=5.1p ad=5.1p ps=33.4u pd=33.4u $ five sink units as the diode
+xn_tref_t trim_ref trim_ref n_tref vss sg13_lv_nmos w=120u l=0.5u ng=5 as=40.8p ad=40.8p ps=243.4u pd=243.4u $ self-cascode top
 
 * sink trim
-xn_trim0_b n_trim0 tg0 vss vss sg13_lv_nmos w=1.62u l=1u ng=1 as=0.4698p ad=0.4698p ps=3.82u pd=3.82u $ 1 %% of icp, 8 %% over half a unit for the replica error
-xn_trim0_t sink tg0 n_trim0 vss sg13_lv_nmos w=12.96u l=0.5u ng=1 as=3.7584p ad=3.7584p ps=26.5u pd=26.5u $ self-cascode top
-xn_trim1_b n_trim1 tg1 vss vss sg13_lv_nmos w=3.24u l=1u ng=1 as=0.9396p ad=0.9396p ps=7.06u pd=7.06u $ 2 % of icp
-xn_trim1_t sink tg1 n_trim1 vss sg13_lv_nmos w=25.92u l=0.5u ng=1 as=7.5168p ad=7.5168p ps=52.42u pd=52.42u $ self-cascode top
-xn_trim2_b n_trim2 tg2 vss vss sg13_lv_nmos w=6.48u l=1u ng=2 as=1.8792p ad=1.2312p ps=14.12u pd=7.24u $ 4 % of icp
-xn_trim2_t sink tg2 n_trim2 vss sg13_lv_nmos w=51.84u l=0.5u ng=2 as=15.0336p ad=9.8496p ps=104.84u pd=52.6u $ self-cascode top
-xn_trim3_b n_trim3 tg3 vss vss sg13_lv_nmos w=12.96u l=1u ng=4 as=3.1104p ad=2.4624p ps=21.36u pd=14.48u $ 8 % of icp
-xn_trim3_t sink tg3 n_trim3 vss sg13_lv_nmos w=103.68u l=0.5u ng=4 as=24.8832p ad=19.6992p ps=157.44u pd=105.2u $ self-cascode top
+xn_trim0_b n_trim0 tg0 vss vss sg13_lv_nmos w=1.62u l=1u ng=1 as=0.5508p ad=0.5508p ps=3.92u pd=3.92u $ 1 %% of icp, 8 %% over half a unit for the replica error
+xn_trim0_t sink tg0 n_trim0 vss sg13_lv_nmos w=12.96u l=0.5u ng=1 as=4.4064p ad=4.4064p ps=26.6u pd=26.6u $ self-cascode top
+xn_trim1_b n_trim1 tg1 vss vss sg13_lv_nmos w=3.24u l=1u ng=1 as=1.1016p ad=1.1016p ps=7.16u pd=7.16u $ 2 % of icp
+xn_trim1_t sink tg1 n_trim1 vss sg13_lv_nmos w=25.92u l=0.5u ng=1 as=8.8128p ad=8.8128p ps=52.52u pd=52.52u $ self-cascode top
+xn_trim2_b n_trim2 tg2 vss vss sg13_lv_nmos w=6.48u l=1u ng=2 as=2.2032p ad=2.2032p ps=14.32u pd=14.32u $ 4 % of icp
+xn_trim2_t sink tg2 n_trim2 vss sg13_lv_nmos w=51.84u l=0.5u ng=2 as=17.6256p ad=17.6256p ps=105.04u pd=105.04u $ self-cascode top
+xn_trim3_b n_trim3 tg3 vss vss sg13_lv_nmos w=12.96u l=1u ng=4 as=4.4064p ad=4.4064p ps=28.64u pd=28.64u $ 8 % of icp
+xn_trim3_t sink tg3 n_trim3 vss sg13_lv_nmos w=103.68u l=0.5u ng=4 as=35.2512p ad=35.2512p ps=210.08u pd=210.08u $ self-cascode top
 
 * dac gate switches
 xw_pg0_n pbias icp0 pg0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ no dc current, minimum size

@@ -62,7 +62,8 @@ def tap(cell, kind, x, y, w, l):
 
 # logic strips
 # An nmos row sits on the vss tap row and a pmos row hangs from the vdd tap row. Every other
-# terminal climbs on a metal2 stub to its own metal1 track between the rows.
+# terminal reaches its own metal1 track between the rows on a stub, metal2 from the nmos row and
+# metal3 from the pmos row.
 
 TRACK_PITCH = 0.5
 STUB = 0.22
@@ -541,7 +542,7 @@ def main(path):
             vwire(top, "Metal3", x, y, n_track[net], 0.3)
             via(top, x, n_track[net], 2, 3)
 
-    # hiz and hizb on metal4 under the switch zone, up_on and dn_on cross to the far pair
+    # hiz and hizb on metal4 under the switch zone, up_off and dn_on cross it to the idle switches
     trunks = dict(hiz=48.3, hizb=48.9)
     for net, y in trunks.items():
         points = [strip["exits"][net] for strip in (trims, up, dn)]
