@@ -15,3 +15,15 @@ Removing the extracted capacitors of the driver nodes from the netlist brought t
 - The nand pull-up (xg_up_nand1 and xg_dn_nand1) grows from 3 um to 4 um in both paths.
 
 With the same trim-8 case at slow and 0.3 V the charge was 19.6 fC as first drawn, 13.1 fC with the drivers placed by stage and 5.7 fC with the 4 um pull-up. A 5 um pull-up gave 1.8 fC at slow but -6.6 fC at fast and 0.45 V, so 4 um centres the three corners.
+
+## Runs on the design
+
+Each bench below ran through `signoff sim` on 22 December, before the change on the schematic with its estimated wire loads and after it on the extracted pump (amplifier, bias, PFD and filter from their schematics).
+
+| Bench, figure | Schematic, typ | slow | fast | Extracted, typ | slow | fast |
+| --- | --- | --- | --- | --- | --- | --- |
+| cp_charge, charge_ratio (row zero_charge, at most 1) | 0.40 | 0.55 | 0.54 | 0.39 | 0.68 | 0.65 |
+| cp_charge, charge at trim code 8 | -3.24 to +0.94 fC | +0.47 to +4.51 fC | -4.35 to +0.20 fC | -3.04 to -0.81 fC | +1.59 to +5.32 fC | -5.04 to -1.49 fC |
+| cp, idle_error_mv | 44.0 | 35.0 | 52.9 | 27.9 | 29.1 | 31.3 |
+| cp, bias_settle_us (row bias_settle, at most 0.5) | 0.206 | 0.252 | 0.177 | 0.216 | 0.270 | 0.183 |
+| amp, phase_margin_deg (row amp_phase_margin, at least 55) | 69.6 | 73.6 | 61.9 | 68.8 | 73.2 | 61.8 |
