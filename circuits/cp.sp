@@ -30,7 +30,7 @@ xg_up_nor1 up_x hiz vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=
 xg_up_nor2 up_on_a upb up_x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair, wide so the on edge settles within the overlap at slow
 xg_up_nor3 up_on_a upb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ ends the on pulse within a gate delay at slow
 xg_up_nor4 up_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
-xg_up_nand1 up_off_a up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drawn output holds about 11 fF, 3 um left the off edge 30 ps late at slow
+xg_up_nand1 up_off_a up vdd vdd sg13_lv_pmos w=4.25u l=0.13u ng=1 as=1.2325p ad=1.2325p ps=9.08u pd=9.08u $ drawn output holds about 11 fF; with the drawn PFD 4.25 um centres the zero-phase charge between slow and fast
 xg_up_nand2 up_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
 xg_up_nand3 up_off_a up up_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xg_up_nand4 up_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
@@ -47,7 +47,7 @@ xg_dn_nor1 dn_x hiz vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=
 xg_dn_nor2 dn_on_a dnb dn_x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ series pair, wide so the on edge settles within the overlap at slow
 xg_dn_nor3 dn_on_a dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ ends the on pulse within a gate delay at slow
 xg_dn_nor4 dn_on_a hiz vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ static input
-xg_dn_nand1 dn_off_a dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drawn output holds about 11 fF, 3 um left the off edge 30 ps late at slow
+xg_dn_nand1 dn_off_a dn vdd vdd sg13_lv_pmos w=4.25u l=0.13u ng=1 as=1.2325p ad=1.2325p ps=9.08u pd=9.08u $ drawn output holds about 11 fF; with the drawn PFD 4.25 um centres the zero-phase charge between slow and fast
 xg_dn_nand2 dn_off_a hizb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ static input
 xg_dn_nand3 dn_off_a dn dn_y vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair
 xg_dn_nand4 dn_y hizb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair

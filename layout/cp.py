@@ -221,7 +221,7 @@ def driver_specs(path, on_n, on_p, off_n, off_p, out_net, mirror=False):
     nor = ([device_spec(2, 0.13, ["vss", f"{a}_a"], inb), device_spec(1, 0.13, [f"{a}_a", "vss"], "hiz")],
            [device_spec(8, 0.13, ["vdd", f"{path}_x"], "hiz"), device_spec(8, 0.13, [f"{path}_x", f"{a}_a"], inb)])
     nand = ([device_spec(4, 0.13, [f"{path}_y", f"{b}_a"], path), device_spec(4, 0.13, ["vss", f"{path}_y"], "hizb")],
-            [device_spec(4, 0.13, ["vdd", f"{b}_a"], path), device_spec(2, 0.13, ["vdd", f"{b}_a"], "hizb")])
+            [device_spec(4.25, 0.13, ["vdd", f"{b}_a"], path), device_spec(2, 0.13, ["vdd", f"{b}_a"], "hizb")])
     stages = []
     paths = [(b, nand, off_n, off_p), (a, nor, on_n, on_p)]
     if paths[0][0] == out_net:

@@ -27,3 +27,7 @@ Each bench below ran through `signoff sim` on 22 December, before the change on 
 | cp, idle_error_mv | 44.0 | 35.0 | 52.9 | 27.9 | 29.1 | 31.3 |
 | cp, bias_settle_us (row bias_settle, at most 0.5) | 0.206 | 0.252 | 0.177 | 0.216 | 0.270 | 0.183 |
 | amp, phase_margin_deg (row amp_phase_margin, at least 55) | 69.6 | 73.6 | 61.9 | 68.8 | 73.2 | 61.8 |
+
+## With the drawn PFD
+
+With the drawn PFD and the drawn pump together, the model bench's pump fit at slow gave 6.9, 4.7 and 2.4 fC at trim code 8 at the low, middle and high point of the window, against half a trim reach of 6.7 fC, and four channels of the slow sweep ended in cal_fail when the trim ran out of codes. The PFD's extracted output chain widens the up pulse against the dn pulse at slow. A 4.5 um pull-up gave 4.3, 2.0 and 0.3 fC at slow and -2.1, -3.3 and -3.2 fC at fast, but on the slow fits the logic's trim on the 1/8 channel kept code 12 with 0.77 fC left, more than one step at that pump code (row logic_failures). At 4.25 um the slow fit gives 5.5, 3.3 and 1.3 fC, every logic case passes there and the trim on the 1/8 channel keeps code 13 with 0.41 fC left (model bench at slow, 22 December, drawn PFD, pump and amplifier).
