@@ -19,8 +19,8 @@ xm_tbp tail_bias parkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p 
 xm_tail tail tail_bias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 10 uA tail
 xm_in1 fold vref tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ pmos pair for the 0.2 V input, long L for offset
 xm_in2 gate vsense tail vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u $ pmos pair for the 0.2 V input, long L for offset
-xm_ld1 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long L, so the diode sits near the gate voltage
-xm_ld2 gate fold vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ long L for gain
+xm_ld1 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u $ long L, so the diode sits near the gate voltage; two fingers for the common centroid
+xm_ld2 gate fold vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.58p ad=0.58p ps=5.16u pd=5.16u $ long L for gain; two fingers for the common centroid
 xc_comp gate vss cap_cmim w=14u l=14u
 xm_gpd gate park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ clamp, no dc current
 
@@ -42,6 +42,4 @@ xm_nb2 nbias nbias nb_mid vss sg13_lv_nmos w=24u l=0.5u ng=1 as=6.96p ad=6.96p p
 xm_pbu pbias parkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ clamp, no dc current
 xm_nbd nbias park vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ clamp, no dc current
 
-cw_p pbias vss 20f $ estimated wire load
-cw_n nbias vss 20f $ estimated wire load
 .ends cp_bias

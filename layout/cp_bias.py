@@ -1,0 +1,484 @@
+import sys
+
+import klayout.db as db
+
+from kit import device, layer, new_layout, pin, rect
+
+GRID = 0.005
+VIA = 0.19
+EXTENSION = 0.29
+TRACK = 0.3
+TRACK_SPACE = 0.3
+WIDE = {"vdd": 0.8, "vss": 0.8}
+SPINE_WIDE = {"vdd": 1.2, "vss": 1.2}
+ROW_GAP = 0.5
+GATE_SIDE = 1.6
+PORTS = ("vdd", "vss", "park", "nbias", "pbias")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def unique(boxes):
+    seen = []
+    for box in boxes:
+        if box not in seen:
+            seen.append(box)
+    return sorted(seen, key=lambda box: (box.left, box.bottom))
+
+
+def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
+    columns = max(1, int((x2 - x1 - 0.1 + space) // (VIA + space)))
+    rows = max(1, int((y2 - y1 - 0.1 + space) // (VIA + space)))
+    x0 = (x1 + x2 - columns * VIA - (columns - 1) * space) / 2
+    y0 = (y1 + y2 - rows * VIA - (rows - 1) * space) / 2
+    for i in range(columns):
+        for j in range(rows):
+            x = snap(x0 + i * (VIA + space))
+            y = snap(y0 + j * (VIA + space))
+            rect(cell, cut, x, y, x + VIA, y + VIA)
+
+
+class Unit:
+    def __init__(self, kind, nets, gate=None, gap=None, **params):
+        self.kind = kind
+        self.nets = nets
+        self.gate = gate
+        self.params = params
+        self.gap = gap
+
+    def build(self, layout):
+        self.cell = device(layout, self.kind, **self.params)
+        metal = layer(layout, "Metal1")
+        poly = layer(layout, "GatPoly")
+        self.strips = unique([s.dbbox() for s in self.cell.each_shape(metal) if not s.is_text()])
+        if self.kind in ("ntap1", "ptap1"):
+            self.strips = self.strips[:1]
+        self.fingers = unique([s.dbbox() for s in self.cell.each_shape(poly) if not s.is_text()])
+        self.width = self.cell.dbbox().width()
+        self.left = self.cell.dbbox().left
+        assert len(self.strips) == len(self.nets), (self.kind, self.params, len(self.strips))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = new_layout()
+        self.top = self.layout.create_cell("cp_bias")
+        self.tracks = {}
+        self.spans = {}
+        self.landings = {}
+
+    def box(self, name, x1, y1, x2, y2):
+        rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+    def reach(self, key, x):
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
+
+    # tracks from the top down, one set a group, shared only where a group ends with the net that starts the next
+    # A net in both groups gets a track in each, and its spine joins them.
+    def channel(self, y, groups):
+        placed = []
+        previous = None
+        for group in groups:
+            assert len(set(group)) == len(group), group
+            tracks = {}
+            for net in group:
+                if previous and net == group[0] and previous[0] == net:
+                    tracks[net] = previous[1]
+                    continue
+                width = WIDE.get(net, TRACK)
+                tracks[net] = (y - width, y)
+                y -= width + TRACK_SPACE
+            placed.append(tracks)
+            previous = (group[-1], tracks[group[-1]])
+        return placed, y + TRACK_SPACE
+
+    # Drops of one net that land side by side from both sides of a channel are bridged over their track,
+    # which closes the metal1 notch and lets them share one via.
+    def bridge(self):
+        for (net, low), landed in self.landings.items():
+            high = low + WIDE.get(net, TRACK)
+            edges = sorted((x - width / 2, x + width / 2) for x, width in landed)
+            for (_, right), (left, _) in zip(edges, edges[1:]):
+                if 0 < left - right < 0.4:
+                    self.box("Metal1", right, low, left, high)
+
+    def track(self, tracks, net):
+        low, high = tracks[net]
+        self.tracks.setdefault(net, set()).add((low, high))
+        return low, high
+
+    # metal1 from a device terminal to its track, and the via onto it
+    def drop(self, x, y_from, tracks, net, width=EXTENSION):
+        low, high = self.track(tracks, net)
+        far = low if low < y_from else high
+        self.box("Metal1", x - width / 2, y_from, x + width / 2, far)
+        centre = (low + high) / 2
+        landed = self.landings.setdefault((net, low), [])
+        if all(abs(x - other) >= VIA + 0.22 for other, _ in landed):
+            self.box("Via1", x - VIA / 2, centre - VIA / 2, x + VIA / 2, centre + VIA / 2)
+        landed.append((x, width))
+        self.reach((net, low), x - width / 2)
+        self.reach((net, low), x + width / 2)
+
+    # flip puts the strips above y0 and the gates below
+    def row(self, units, x, y0, flip, terminals, gates):
+        sense = -1 if flip else 1
+        for unit in units:
+            unit.build(self.layout)
+        for unit in units:
+            x += unit.gap if unit.gap is not None else 0
+            origin = x - unit.left
+            trans = db.DCplxTrans(1.0, 0, flip, origin, y0)
+            self.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
+
+            for strip, net in zip(unit.strips, unit.nets):
+                centre = origin + strip.center().x
+                self.drop(centre, y0 + sense * strip.bottom, terminals, net)
+
+            if unit.gate:
+                self.gate(unit, origin, y0, sense, gates)
+            x += unit.width
+        return x
+
+    # poly bar over the finger ends, one contact a finger, metal1 riser to the gate track
+    def gate(self, unit, origin, y0, sense, gates):
+        fingers = unit.fingers
+        poly_top = max(finger.top for finger in fingers)
+        left = origin + fingers[0].left - 0.05
+        right = origin + fingers[-1].right + 0.05
+        centres = [origin + finger.center().x for finger in fingers]
+        if right - left < 0.3:
+            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
+        self.box("GatPoly", left, y0 + sense * poly_top, right, y0 + sense * (poly_top + 0.3))
+        for centre in centres:
+            self.box("Cont", centre - 0.08, y0 + sense * (poly_top + 0.07),
+                     centre + 0.08, y0 + sense * (poly_top + 0.23))
+        self.box("Metal1", centres[0] - 0.13, y0 + sense * (poly_top + 0.02),
+                 centres[-1] + 0.13, y0 + sense * (poly_top + 0.28))
+        riser = (centres[0] + centres[-1]) / 2
+        self.drop(riser, y0 + sense * (poly_top + 0.15), gates, unit.gate)
+
+
+def pmos(nets, gate, w, l, ng=1, gap=0.1):
+    return Unit("pmos", nets, gate, gap, w=w, l=l, ng=ng)
+
+
+def nmos(nets, gate, w, l, ng=1, gap=None):
+    return Unit("nmos", nets, gate, gap, w=w, l=l, ng=ng)
+
+
+def alternate(source, drain, ng):
+    return [source if i % 2 == 0 else drain for i in range(ng + 1)]
+
+
+def ntap(gap=1.0, height="1u"):
+    return Unit("ntap1", ["vdd"], None, gap, w="1u", l=height)
+
+
+def ptap(gap=1.0, height="1u"):
+    return Unit("ptap1", ["vss"], None, gap, w="1u", l=height)
+
+
+def main(path):
+    drawing = Drawing()
+    top = drawing.top
+    near = 0.5
+    apart = 1.0
+
+    # pump source replica, bottom devices at the pump's 7.5 um finger, and the tail mirror
+    (ch0,), y = drawing.channel(0.0, [["park", "parkb", "tail_bias", "pbias", "vdd"]])
+    y_p1 = y - GATE_SIDE - 7.5
+    (ch1_up, ch1_down), y = drawing.channel(y_p1 - ROW_GAP, [["tail", "tail_bias", "parkb", "pb_mid", "nm_mid", "vdd"],
+                                                             ["vdd", "pbias"]])
+    bottom = dict(w="7.5u", l="1u")
+    p1 = [
+        ntap(0.0, "7.5u"),
+        pmos(["vdd", "vdd"], "vdd", **bottom, gap=apart),
+        pmos(["vdd", "pb_mid"], "pbias", **bottom),  # xm_pb1
+        pmos(["vdd", "nm_mid"], "pbias", **bottom),  # xm_nm1
+        pmos(["pb_mid", "vdd"], "pbias", **bottom),  # xm_pb1
+        pmos(["vdd", "vdd"], "vdd", **bottom),
+        ntap(apart, "7.5u"),
+        pmos(["vdd", "tail_bias"], "tail_bias", "4u", "1u", gap=apart),  # xm_tb
+        pmos(["vdd", "tail"], "tail_bias", "4u", "1u"),  # xm_tail
+        pmos(["vdd", "tail_bias"], "parkb", "1u", "0.13u", gap=near),  # xm_tbp
+        pmos(["vdd", "parkb"], "park", "1u", "0.13u", gap=near),  # xpark_p
+        ntap(apart),
+    ]
+    well_right = drawing.row(p1, 0.0, y_p1, False, ch1_up, ch0)
+
+    # self-cascode tops at the pump's 30 um finger, straight under their bottom devices
+    y_p2 = y - ROW_GAP - GATE_SIDE - 30.0
+    (ch2_up, ch2_down), y = drawing.channel(y_p2 - ROW_GAP, [["pb_mid", "nm_mid", "nbias", "pbias", "vdd"],
+                                                             ["vdd", "vref", "vsense", "parkb"]])
+    cascode = dict(w="30u", l="0.5u")
+    p2 = [
+        ntap(0.0, "30u"),
+        pmos(["vdd", "vdd"], "vdd", **cascode, gap=apart),
+        pmos(["pb_mid", "pbias"], "pbias", **cascode),  # xm_pb2
+        pmos(["nm_mid", "nbias"], "pbias", **cascode),  # xm_nm2
+        pmos(["pbias", "pb_mid"], "pbias", **cascode),  # xm_pb2
+        pmos(["vdd", "vdd"], "vdd", **cascode),
+        ntap(apart, "30u"),
+    ]
+    well_right = max(well_right, drawing.row(p2, 0.0, y_p2, False, ch2_up, ch1_down))
+
+    # input pair, abba between dummies, and the pbias clamp
+    y_p3 = y - ROW_GAP - GATE_SIDE - 4.0
+    (ch3_up, ch3_down), y = drawing.channel(y_p3 - ROW_GAP, [["fold", "tail", "gate", "pbias", "vdd"],
+                                                             ["vss", "vsense", "pbias", "fold", "gate"]])
+    pair = dict(w="4u", l="2u")
+    p3 = [
+        ntap(0.0, "4u"),
+        pmos(["vdd", "vdd"], "vdd", **pair, gap=apart),
+        pmos(["fold", "tail"], "vref", **pair),  # xm_in1
+        pmos(["tail", "gate"], "vsense", **pair),  # xm_in2
+        pmos(["gate", "tail"], "vsense", **pair),  # xm_in2
+        pmos(["tail", "fold"], "vref", **pair),  # xm_in1
+        pmos(["vdd", "vdd"], "vdd", **pair),
+        ntap(apart, "4u"),
+        pmos(["vdd", "pbias"], "parkb", "4u", "0.13u", gap=apart),  # xm_pbu
+        ntap(apart),
+    ]
+    well_right = max(well_right, drawing.row(p3, 0.0, y_p3, False, ch3_up, ch2_down))
+    well_bottom = y_p3 - 0.31
+
+    # loads, abba between dummies, and the current-setting device
+    y_n1 = y - ROW_GAP
+    (ch4_up, ch4_down), y = drawing.channel(y_n1 - 5.0 - GATE_SIDE - ROW_GAP,
+                                            [["vss", "fold", "gate"], ["nbias", "nb_mid", "vss"]])
+    load = dict(w="1u", l="4u")
+    n1 = [
+        ptap(0.0),
+        nmos(["vss", "vss"], "vss", **load, gap=apart),
+        nmos(["vss", "fold"], "fold", **load, gap=near),  # xm_ld1
+        nmos(["gate", "vss"], "fold", **load, gap=near),  # xm_ld2
+        nmos(["vss", "gate"], "fold", **load, gap=near),  # xm_ld2
+        nmos(["fold", "vss"], "fold", **load, gap=near),  # xm_ld1
+        nmos(["vss", "vss"], "vss", **load, gap=near),
+        ptap(apart),
+        nmos(alternate("vsense", "pbias", 2), "gate", "10u", "0.5u", 2, apart),  # xm_force
+        ptap(apart),
+    ]
+    drawing.row(n1, 0.0, y_n1, True, ch3_down, ch4_up)
+
+    # pump sink replica, top device at the pump's 24 um finger
+    y_n2 = y - ROW_GAP
+    (ch5_up, ch5_down), y = drawing.channel(y_n2 - 24.0 - GATE_SIDE - ROW_GAP,
+                                            [["vss", "nbias"], ["nbias", "nb_mid", "vss", "parkb", "gate", "div_low", "tb_low"]])
+    cascode_n = dict(w="24u", l="0.5u")
+    n2 = [
+        ptap(0.0, "24u"),
+        nmos(["vss", "vss"], "vss", **cascode_n, gap=apart),
+        nmos(["nb_mid", "nbias"], "nbias", **cascode_n, gap=near),  # xm_nb2
+        nmos(["vss", "vss"], "vss", **cascode_n, gap=near),
+        ptap(apart, "24u"),
+    ]
+    drawing.row(n2, 0.0, y_n2, True, ch4_down, ch5_up)
+
+    # sink bottom device and the park switches
+    y_n3 = y - ROW_GAP
+    (ch6_up, ch6_down), y = drawing.channel(y_n3 - 4.0 - GATE_SIDE - ROW_GAP,
+                                            [["nbias", "vss", "park", "parkb"],
+                                             ["vss", "vdd", "div_low", "tail_bias", "tb_low", "vsense", "gate"]])
+    unit_n = dict(w="3u", l="1u")
+    n3 = [
+        ptap(0.0),
+        nmos(["vss", "vss"], "vss", **unit_n, gap=apart),
+        nmos(["vss", "nb_mid"], "nbias", **unit_n, gap=near),  # xm_nb1
+        nmos(["vss", "vss"], "vss", **unit_n, gap=near),
+        ptap(apart),
+        nmos(["vss", "nbias"], "park", "2u", "0.13u", gap=apart),  # xm_nbd
+        nmos(["vss", "gate"], "park", "1u", "0.13u", gap=near),  # xm_gpd
+        nmos(["vss", "parkb"], "park", "0.5u", "0.13u", gap=near),  # xpark_n
+        nmos(["vss", "div_low"], "parkb", "4u", "0.13u", gap=near),  # xm_div
+        nmos(["vss", "tb_low"], "parkb", "2u", "0.13u", gap=near),  # xm_tbs
+        ptap(apart),
+    ]
+    drawing.row(n3, 0.0, y_n3, True, ch5_down, ch6_up)
+
+    # resistors, then a vss track under the longest bodies
+    y_r = y - ROW_GAP
+    (ch7,), _ = drawing.channel(y_r - 40.0, [["vref", "vss"]])
+    x_cap = resistors(drawing, y_r, ch6_down, ch7)
+    capacitor(drawing, x_cap + 2.0, y_r, ch6_down)
+
+    # nwell over the pmos rows
+    drawing.box("NWell", -0.6, 0.0, well_right + 0.6, well_bottom)
+
+    spines(drawing)
+
+    drawing.bridge()
+
+    # tracks from their first to their last connection, at least long enough for the metal2 area rule
+    for (net, bottom), (x1, x2) in drawing.spans.items():
+        top_edge = bottom + WIDE.get(net, TRACK)
+        if x2 - x1 < 0.5:
+            x1, x2 = (x1 + x2) / 2 - 0.25, (x1 + x2) / 2 + 0.25
+        drawing.box("Metal2", x1 - 0.05, bottom, x2 + 0.05, top_edge)
+
+    drawing.layout.write(path)
+
+
+# metal3 spines, each near the middle of its own connections, ports carried to the top edge
+def spines(drawing):
+    top = drawing.top
+    right = max(high for low, high in drawing.spans.values())
+    fixed = {"vdd": right + 1.5, "vss": right + 3.3}
+    wanted = {}
+    for net, spans in drawing.tracks.items():
+        if net in fixed:
+            continue
+        xs = sorted(x for (key, _), reach in drawing.spans.items() if key == net for x in reach)
+        wanted[net] = snap(xs[len(xs) // 2])
+    drawn = []
+
+    def free(x, width, low, high):
+        for other_x, other_width, other_low, other_high in drawn:
+            if other_low < high + TRACK_SPACE and low - TRACK_SPACE < other_high:
+                if not (x >= other_x + other_width + TRACK_SPACE or other_x >= x + width + TRACK_SPACE):
+                    return False
+        return True
+
+    order = sorted(wanted, key=lambda net: (net not in PORTS, wanted[net]))
+    for net in list(fixed) + order:
+        width = SPINE_WIDE.get(net, TRACK)
+        spans = drawing.tracks[net]
+        low = min(s[0] for s in spans)
+        high = 0.0 if net in PORTS else max(s[1] for s in spans)
+        x = fixed.get(net, wanted.get(net))
+        step = 0
+        while not free(x, width, low, high):
+            step += 1
+            x = snap(wanted[net] + (step + 1) // 2 * 0.6 * (1 if step % 2 else -1))
+        drawn.append((x, width, low, high))
+        drawing.box("Metal3", x, low, x + width, high)
+        for bottom, top_edge in spans:
+            via_array(top, "Via2", x, bottom, x + width, top_edge)
+            drawing.reach((net, bottom), x)
+            drawing.reach((net, bottom), x + width)
+        if net in PORTS:
+            pin(top, "Metal3", net, x, -1.0, x + width, 0.0)
+
+
+# Split bodies are shortened by the extra contact resistance (about 70 ohm um a pair of ends) to keep the total.
+def segment(length, count):
+    return snap((length - (count - 1) * 0.269) / count)
+
+
+def resistors(drawing, y_top, tracks, bottom):
+    top = drawing.top
+    layout = drawing.layout
+    x = 0.0
+
+    def resistor(w, l):
+        cell = device(layout, "rppd", w=f"{w}u", l=f"{l}u", b="0", ps="0.18u")
+        origin_y = y_top - (l + 0.43)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, origin_y))))
+        return {"x": x, "w": w, "l": l, "top": y_top - 0.3, "bottom": origin_y - 0.43}
+
+    def dummy(w, l):
+        drawing.box("GatPoly", x, y_top - 0.43 - l, x + w, y_top - 0.43)
+
+    def up(res, net):
+        centre = res["x"] + res["w"] / 2
+        drawing.drop(centre, res["top"], tracks, net, min(EXTENSION, res["w"] - 0.04))
+
+    def down(res, net):
+        centre = res["x"] + res["w"] / 2
+        drawing.drop(centre, res["bottom"], bottom, net, min(EXTENSION, res["w"] - 0.04))
+
+    def link_bottom(first, second):
+        y1 = first["bottom"]
+        drawing.box("Metal1", first["x"] + 0.02, y1, second["x"] + second["w"] - 0.02, y1 + 0.3)
+
+    def link_top(first, second):
+        drawing.box("Metal1", first["x"] + 0.02, y_top, second["x"] + second["w"] - 0.02, y_top - 0.3)
+
+    # divider, six equal bodies between poly dummies, five of them in xr_top
+    # Equal bodies keep vref at vdd/6 whatever the contact resistance.
+    divider = 38.8
+    pitch = 1.0 + 1.0
+    dummy(1.0, divider)
+    x += pitch
+    cells = []
+    for _ in range(6):
+        cells.append(resistor(1.0, divider))
+        x += pitch
+    dummy(1.0, divider)
+    x += pitch + 0.4
+    t1, t2, t3, t4, t5, low = cells
+    up(t1, "vdd")
+    link_bottom(t1, t2)
+    link_top(t2, t3)
+    link_bottom(t3, t4)
+    link_top(t4, t5)
+    link_bottom(t5, low)
+    down(t5, "vref")
+    up(low, "div_low")
+
+    # tail bias resistor, four bodies
+    chain = []
+    length = segment(116.0, 4)
+    for _ in range(4):
+        chain.append(resistor(0.5, length))
+        x += 0.5 + 1.0
+    r1, r2, r3, r4 = chain
+    up(r1, "tail_bias")
+    link_bottom(r1, r2)
+    link_top(r2, r3)
+    link_bottom(r3, r4)
+    up(r4, "tb_low")
+    x += 0.4
+
+    # current-setting resistor
+    sense = resistor(2.0, 37.5)
+    up(sense, "vsense")
+    down(sense, "vss")
+    x += 2.0 + 1.0
+
+    # substrate ties beside the resistors
+    for tie_x in (-2.0, x):
+        cell = device(layout, "ptap1", w="1u", l="1u")
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, y_top - 1.0))))
+        drawing.drop(tie_x + 0.5, y_top - 0.03, tracks, "vss")
+    return x + 1.0
+
+
+# compensation cap, top plate on gate through topmetal1, bottom plate on vss
+def capacitor(drawing, x, y_top, tracks):
+    top = drawing.top
+    size = 14.0
+    cell = device(drawing.layout, "cmim", w=f"{size}u", l=f"{size}u")
+    y = snap(y_top - 0.6 - size)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    # top plate out to a metal5 island beside the cap
+    island = x + size + 1.6
+    drawing.box("TopMetal1", x + size - 1.0, y + size - 3.0, island + 0.9, y + size - 0.5)
+    drawing.box("Metal5", island - 0.4, y + size - 2.6, island + 0.9, y + size - 0.9)
+    drawing.box("TopVia1", island - 0.1, y + size - 1.96, island + 0.32, y + size - 1.54)
+    stack(drawing, island + 0.1, y + size - 1.75, 5, "gate", tracks)
+
+    # bottom plate through a metal5 tab on the left
+    tab = x - 1.2
+    drawing.box("Metal5", tab - 0.5, y + size - 2.6, x, y + size - 0.9)
+    stack(drawing, tab, y + size - 1.75, 5, "vss", tracks)
+
+
+# vias from a metal down to metal1, then a riser to the track above
+def stack(drawing, x, y, level, net, tracks):
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+    cuts = ["Via1", "Via2", "Via3", "Via4"]
+    for index in range(level - 1):
+        drawing.box(cuts[index], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+    for index in range(level):
+        drawing.box(metals[index], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    drawing.drop(x, y, tracks, net)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
