@@ -68,6 +68,7 @@ class Drawing:
         self.tracks = {}
         self.spans = {}
         self.landings = {}
+        self.blocked = []
 
     def box(self, name, x1, y1, x2, y2):
         rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -184,7 +185,6 @@ def ptap(gap=1.0, height="1u"):
 
 def main(path):
     drawing = Drawing()
-    top = drawing.top
     near = 0.5
     apart = 1.0
 
@@ -277,7 +277,8 @@ def main(path):
         nmos(["vss", "vss"], "vss", **cascode_n, gap=near),
         ptap(apart, "24u"),
     ]
-    drawing.row(n2, 0.0, y_n2, True, ch4_down, ch5_up)
+    n2_right = drawing.row(n2, 0.0, y_n2, True, ch4_down, ch5_up)
+    capacitor(drawing, n2_right + 2.0, y_n2 - 0.5, ch5_down, ch5_up)
 
     # sink bottom device and the park switches
     y_n3 = y - ROW_GAP
@@ -303,8 +304,7 @@ def main(path):
     # resistors, then a vss track under the longest bodies
     y_r = y - ROW_GAP
     (ch7,), _ = drawing.channel(y_r - 40.0, [["vref", "vss"]])
-    x_cap = resistors(drawing, y_r, ch6_down, ch7)
-    capacitor(drawing, x_cap + 2.0, y_r, ch6_down)
+    resistors(drawing, y_r, ch6_down, ch7)
 
     # nwell over the pmos rows
     drawing.box("NWell", -0.6, 0.0, well_right + 0.6, well_bottom)
@@ -334,7 +334,7 @@ def spines(drawing):
             continue
         xs = sorted(x for (key, _), reach in drawing.spans.items() if key == net for x in reach)
         wanted[net] = snap(xs[len(xs) // 2])
-    drawn = []
+    drawn = list(drawing.blocked)
 
     def free(x, width, low, high):
         for other_x, other_width, other_low, other_high in drawn:
@@ -445,11 +445,10 @@ def resistors(drawing, y_top, tracks, bottom):
         cell = device(layout, "ptap1", w="1u", l="1u")
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, y_top - 1.0))))
         drawing.drop(tie_x + 0.5, y_top - 0.03, tracks, "vss")
-    return x + 1.0
 
 
 # compensation cap, top plate on gate through topmetal1, bottom plate on vss
-def capacitor(drawing, x, y_top, tracks):
+def capacitor(drawing, x, y_top, gate_tracks, vss_tracks):
     top = drawing.top
     size = 14.0
     cell = device(drawing.layout, "cmim", w=f"{size}u", l=f"{size}u")
@@ -461,12 +460,12 @@ def capacitor(drawing, x, y_top, tracks):
     drawing.box("TopMetal1", x + size - 1.0, y + size - 3.0, island + 0.9, y + size - 0.5)
     drawing.box("Metal5", island - 0.4, y + size - 2.6, island + 0.9, y + size - 0.9)
     drawing.box("TopVia1", island - 0.1, y + size - 1.96, island + 0.32, y + size - 1.54)
-    stack(drawing, island + 0.1, y + size - 1.75, 5, "gate", tracks)
+    stack(drawing, island + 0.1, y + size - 1.75, 5, "gate", gate_tracks)
 
     # bottom plate through a metal5 tab on the left
     tab = x - 1.2
     drawing.box("Metal5", tab - 0.5, y + size - 2.6, x, y + size - 0.9)
-    stack(drawing, tab, y + size - 1.75, 5, "vss", tracks)
+    stack(drawing, tab, y + size - 1.75, 5, "vss", vss_tracks)
 
 
 # vias from a metal down to metal1, then a riser to the track above
@@ -477,6 +476,7 @@ def stack(drawing, x, y, level, net, tracks):
         drawing.box(cuts[index], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     for index in range(level):
         drawing.box(metals[index], x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    drawing.blocked.append((x - 0.25, 0.5, y - 0.25, y + 0.25))
     drawing.drop(x, y, tracks, net)
 
 
