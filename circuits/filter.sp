@@ -29,7 +29,5 @@ xc8 zero vss cap_cmim w=69u l=69u $ c1 plate
 * ripple pole
 xc9 vctrl vss cap_cmim w=44.7u l=44.7u $ c2 of 3.0 pF
 
-cw1 in vss 5f $ estimated wire load
-cw2 vctrl vss 10f $ estimated wire load
 
 .ends filter
