@@ -16,6 +16,8 @@ FINGER = 10.0
 
 C1_SIDE = 69.0
 C1_PITCH = 72.0
+C1_COLUMNS = 2
+C1_ROWS = 4
 C2_SIDE = 44.7
 STRAP = 3.0
 
@@ -284,32 +286,33 @@ def main(path):
     drawing.box("TopMetal1", x_v - 0.82, vctrl_y - 0.82, x_c2 + 2.0, vctrl_y + 0.82)
 
     # c1 array under everything
-    y_c1 = snap(min(y_block, y_c2, last["bottom"]) - 12.0 - C1_PITCH)
-    corners = [(C1_PITCH * column, y_c1 - C1_PITCH * row) for row in range(2) for column in range(4)]
+    y_c1 = snap(min(y_block, y_c2, last["bottom"]) - 6.0 - C1_PITCH)
+    corners = [(C1_PITCH * column, y_c1 - C1_PITCH * row) for row in range(C1_ROWS) for column in range(C1_COLUMNS)]
     for x, y in corners:
         place(top, device(drawing.layout, "cmim", w=f"{C1_SIDE}u", l=f"{C1_SIDE}u"), x, y)
 
     # c1 plates joined, top plates on zero and bottom plates on vss
-    array_right = 3 * C1_PITCH + C1_SIDE
+    array_right = (C1_COLUMNS - 1) * C1_PITCH + C1_SIDE
+    array_bottom = y_c1 - (C1_ROWS - 1) * C1_PITCH
     middle_y = y_c1 + C1_SIDE / 2
-    for row in range(2):
+    for row in range(C1_ROWS):
         y = middle_y - C1_PITCH * row
         drawing.box("TopMetal1", 0.0, y - STRAP / 2, array_right, y + STRAP / 2)
         drawing.box("Metal5", -0.6, y - STRAP / 2 + 8.0, array_right + 0.6, y + STRAP / 2 + 8.0)
-    for column in range(4):
+    for column in range(C1_COLUMNS):
         x = C1_PITCH * column + C1_SIDE / 2
-        drawing.box("TopMetal1", x - STRAP / 2, y_c1 - C1_PITCH, x + STRAP / 2, y_c1 + C1_SIDE / 2)
-        drawing.box("Metal5", x - STRAP / 2 + 8.0, y_c1 - C1_PITCH, x + STRAP / 2 + 8.0, y_c1 + C1_SIDE / 2)
+        drawing.box("TopMetal1", x - STRAP / 2, array_bottom, x + STRAP / 2, middle_y)
+        drawing.box("Metal5", x - STRAP / 2 + 8.0, array_bottom, x + STRAP / 2 + 8.0, middle_y + 8.0)
 
     # zero from the last piece down to the first row of plates
     zero_x = last["x"] + 1.0
     drawing.box("Metal1", last["x"] + 0.02, last["bottom"] - 1.2, last["x"] + 1.98, last["bottom"] + 0.15)
     stack(top, "Metal1", "TopMetal1", zero_x, last["bottom"] - 0.8)
-    drawing.box("TopMetal1", zero_x - 1.0, y_c1 + C1_SIDE - 1.0, zero_x + 1.0, last["bottom"] - 0.8)
+    drawing.box("TopMetal1", zero_x - 1.0, middle_y, zero_x + 1.0, last["bottom"] - 0.8)
 
     # c2 bottom plate down to the array
     plate_x = x_c2 + C2_SIDE / 2
-    drawing.box("Metal5", plate_x - STRAP / 2, y_c1 + C1_SIDE, plate_x + STRAP / 2, y_c2)
+    drawing.box("Metal5", plate_x - STRAP / 2, middle_y + 8.0, plate_x + STRAP / 2, y_c2)
 
     # vss from the nmos row down to the array
     vss_low, vss_high = lower["vss"]
@@ -318,7 +321,7 @@ def main(path):
     via_array(top, "Via2", vss_x - 0.5, vss_low, vss_x + 0.5, vss_high)
     drawing.box("Metal3", vss_x - 0.5, y_c1 + C1_SIDE + 1.5, vss_x + 0.5, vss_high)
     stack(top, "Metal3", "Metal5", vss_x, y_c1 + C1_SIDE + 2.0)
-    drawing.box("Metal5", vss_x - 0.5, y_c1 + C1_SIDE, vss_x + 0.5, y_c1 + C1_SIDE + 2.5)
+    drawing.box("Metal5", vss_x - 0.5, middle_y + 8.0, vss_x + 0.5, y_c1 + C1_SIDE + 2.5)
 
     # tracks from their first to their last connection, ports at the left
     ports = {"vdd": upper["vdd"][0], "in": upper["in"][0], "vss": lower["vss"][0]}
