@@ -29,5 +29,4 @@ xc8 zero vss cap_cmim w=69u l=69u $ c1 plate
 * ripple pole
 xc9 vctrl vss cap_cmim w=44.7u l=44.7u $ c2 of 3.0 pF
 
-
 .ends filter

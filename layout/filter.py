@@ -198,7 +198,7 @@ def switch(drawing):
     y_p = y - GATE_SIDE - FINGER
 
     # terminal tracks, pmos row above vctrl and nmos row below it
-    # vctrl is the one track both rows reach, which keeps it short and two tracks clear of isob.
+    # vctrl is the one track that both rows share, with three tracks between it and isob on either side.
     upper, _ = drawing.channel(y_p - ROW_GAP, ["vdd", "isob", "midn", "in", "midp", "vctrl"])
     lower, y = drawing.channel(upper["vctrl"][1], ["vctrl", "midp", "in", "midn", "isob", "vss"])
 
