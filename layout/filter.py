@@ -292,6 +292,7 @@ def main(path):
         place(top, device(drawing.layout, "cmim", w=f"{C1_SIDE}u", l=f"{C1_SIDE}u"), x, y)
 
     # c1 plates joined, top plates on zero and bottom plates on vss
+    # The vss straps run 8 um beside the zero straps, so that the two nets overlap only inside the plates.
     array_right = (C1_COLUMNS - 1) * C1_PITCH + C1_SIDE
     array_bottom = y_c1 - (C1_ROWS - 1) * C1_PITCH
     middle_y = y_c1 + C1_SIDE / 2
