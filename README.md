@@ -89,6 +89,20 @@ The main job (`make typ`) runs the loop model's cold start on the default channe
 
 CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list.
 
+## Layout
+
+The PFD, the pump, its error amplifier, its bias and the loop filter are drawn. Each has one short script in `layout/` that places the kit's own PCells (MOS, rppd, rhigh, cap_cmim and the well and substrate ties) and draws its wiring, and `make layout` runs them with `$PYTHON_EXE` into `build/layout/`. The drawn configuration `signoff/datapathclock_pump.toml` (kind analog) checks the five cells with the kit's DRC deck and LVS, and holds the amplifier's gain-bandwidth and the project's rows for the overlap pulse, the zero-phase charge, the 100 ps charge and the amplifier's gain and margin on their extracted netlists. The bias and the filter are drawn as well because the amplifier and charge benches instantiate them, and sign-off judges a drawn configuration's rows only when every cell of the bench has a layout. In `signoff/datapathclock.toml` the same five cells carry their layouts, so every bench that lists them, the loop benches and the model bench included, simulates their extracted netlists (capacitance only), and their estimated wire loads are gone from the schematics.
+
+| Block | Script | Area (um2) | Wiring (fF) | Matching |
+| --- | --- | --- | --- | --- |
+| PFD | `layout/pfd.py` | 1112 | 75 | up and dn halves mirrored about the reset NOR and its rhigh |
+| pump | `layout/cp.py` | 34,693 | 2723 | source and sink DACs in mirrored 61-column common-centroid rows with end dummies, sink trim and its reference interleaved with the sink units, up and dn drivers mirrored |
+| error amplifier | `layout/cp_amp.py` | 5153 | 300 | both input pairs and their loads ABBA between dummies, resistor pairs in common-centroid halves |
+| pump bias | `layout/cp_bias.py` | 7749 | 308 | input pair common-centroid, replica units at the pump's finger sizes, divider in equal bodies |
+| loop filter | `layout/filter.py` | 52,053 | 198 | C1 as eight plates in two columns, the zero resistor folded in equal bodies |
+
+Areas and wiring are the sign-off figures (`CELL.area_um2`, `CELL.wiring_fF`) of the drawn configuration. `layout/png.py` makes the pictures `doc/layout_pfd.png`, `doc/layout_cp.png`, `doc/layout_cp_amp.png`, `doc/layout_cp_bias.png` and `doc/layout_filter.png` from the built GDS.
+
 ## Loop model
 
 The model (`model/loop_model.cpp`) advances the loop from event to event: reference edges, the oscillator's phase reaching the next divider edge, the DTC delay of each feedback edge from the full 128-code table, the PFD's up and down pulses with their overlap, and the pump's charge with its mismatch, zero-phase charge and leakage. Between events the filter's state is updated exactly. The sampler decides with its fitted offset, and the Verilated `dpc_logic` is clocked on every reference and feedback edge, so cold start, calibration, standby, wake and reference loss run through the real logic.
@@ -136,6 +150,7 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | `rtl/` | SystemVerilog logic, top `dpc_logic` |
 | `model/` | C++ loop model, block fits and measurement code, with their tests |
 | `benches/` | ngspice decks, the loop and model bench scripts, the logic bench and their d_cosim wrappers |
+| `layout/` | one KLayout script a drawn block, the PCell loader they share and the picture script |
 | `mk/` | make rules of the model, fits, logic and loop benches, included by the Makefile |
 | `signoff/` | the sign-off configuration, the copies of the locked limits and the pending list |
 | `doc/` | design review table, crossings, throughput, failure notes |
