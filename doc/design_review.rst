@@ -264,8 +264,11 @@ are schematic, from the benches named.
        two-inverter buffer. The trim fit fails when its result clamps.
      - cp_charge bench (PFD, pump, amplifier, bias and filter on transistors, charge at trim
        0, 8 and 15 at three voltages), row zero_charge (charge at most half the trim reach):
-       largest ratio 0.55 at typ, 0.68 at slow and 0.69 at fast. The unused DAC bits were left on the common node, because taking
-       them off moved the charge by only 1.3 fC at slow.
+       largest ratio 0.55 at typ, 0.68 at slow and 0.69 at fast on the schematic. The unused DAC bits were left on the common node, because taking
+       them off moved the charge by only 1.3 fC at slow. On the drawn PFD and pump the row is
+       judged in the drawn configuration (figures in the README). refspur bench (PFD, pump,
+       amplifier, bias and filter on transistors, untrimmed, at the zero-charge offset found
+       in the run, 10 mismatch samples at slow), row ref_spur.
    * - FL-7
      - The PFD's overlap pulse was 181, 248 and 349 ps at fast, typ and slow.
      - Pump noise and charge errors
@@ -361,8 +364,13 @@ are schematic, from the benches named.
      - Overlap, zero-phase charge and amplifier margin would be judged on schematics only.
      - Layout
      - Those rows go into the drawn configuration with the layout of the PFD, pump and
-       amplifier.
-     - Not built yet; the drawn configuration comes with the layout.
+       amplifier. The bias and the filter are drawn too, because sign-off judges a drawn
+       configuration's row only when every cell of its bench has a layout.
+     - signoff/datapathclock_pump.toml: drc and lvs of the five drawn cells, rows amp_gbw,
+       amp_gain, amp_phase_margin, pfd_overlap, zero_charge and the two 100 ps rows on the
+       extracted netlists at typ, slow and fast. The same layouts are simulated by every
+       bench of the models configuration that lists them. Planted fault: a via left out on
+       the PFD's rst, caught by lvs.
 
 Findings of the loop benches
 ----------------------------
@@ -550,9 +558,9 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        saturate the pump. A wider NMOS path was tried and taken back, because it moved the
        filter's admittance out of the model's fit at slow. The drop at 100 ps at fast lies
        in the pump and its amplifier.
-     - Rows large_error_late and large_error_early, pending (0.70 and 0.72 at fast, met at typ
-       and slow, CI run of 22 December). Failure note on the isolation switch under large
-       phase errors.
+     - Rows large_error_late and large_error_early in the drawn configuration, pending
+       (figures in the README). Failure note on the isolation switch under large phase
+       errors.
    * - R3-6
      - The logic bench read committed parameter files and a written loop, so no circuit
        change moved it. On the slow fits the trim stopped at code 14 with the null near 11.3.
@@ -608,10 +616,13 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
      - The DTC moves -0.45 to -1.08 ps per mV of supply at typ, and every bench runs on ideal
        supplies.
      - Jitter budget
-     - The dtc and vco benches print the supply sensitivities for the jitter estimate.
+     - The dtc and vco benches print the supply sensitivities. The jitter estimate carries a
+       supply term: the DTC's sensitivity at code 127 with its driver and loads on the same
+       supply, times an assumed 10 nV/rtHz, through the loop.
      - dtc: -0.44 / -1.08, -0.69 / -1.60, -0.30 / -0.73 ps/mV at codes 0 / 127 at typ, slow
        and fast. vco: -730 to -784 MHz/V of supply pushing, almost all through the core
-       supply (failure note on supply pushing).
+       supply (failure note on supply pushing). Model bench at slow: jitter_supply_fs beside
+       jitter_ps (figures in the README).
    * - R3-14
      - A band-step rule in multiples of the mean step still let the lock point reach 0.124 to
        0.135 V.

@@ -2,80 +2,20 @@ import sys
 
 import klayout.db as db
 
-from kit import device, layer, new_layout, pin, rect
+from kit import device, pin
+from rows import (EXTENSION, GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, VIA, Rows, alternate, nmos, ntap, pmos, ptap,
+                  segment, snap, via_array)
 
-GRID = 0.005
-VIA = 0.19
-EXTENSION = 0.29
-TRACK = 0.3
-TRACK_SPACE = 0.3
 WIDE = {"vdd": 0.8, "vss": 0.8}
 SPINE_WIDE = {"vdd": 1.2, "vss": 1.2}
-ROW_GAP = 0.5
-GATE_SIDE = 1.6
 PORTS = ("vdd", "vss", "park", "nbias", "pbias")
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def unique(boxes):
-    seen = []
-    for box in boxes:
-        if box not in seen:
-            seen.append(box)
-    return sorted(seen, key=lambda box: (box.left, box.bottom))
-
-
-def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
-    columns = max(1, int((x2 - x1 - 0.1 + space) // (VIA + space)))
-    rows = max(1, int((y2 - y1 - 0.1 + space) // (VIA + space)))
-    x0 = (x1 + x2 - columns * VIA - (columns - 1) * space) / 2
-    y0 = (y1 + y2 - rows * VIA - (rows - 1) * space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x = snap(x0 + i * (VIA + space))
-            y = snap(y0 + j * (VIA + space))
-            rect(cell, cut, x, y, x + VIA, y + VIA)
-
-
-class Unit:
-    def __init__(self, kind, nets, gate=None, gap=None, **params):
-        self.kind = kind
-        self.nets = nets
-        self.gate = gate
-        self.params = params
-        self.gap = gap
-
-    def build(self, layout):
-        self.cell = device(layout, self.kind, **self.params)
-        metal = layer(layout, "Metal1")
-        poly = layer(layout, "GatPoly")
-        self.strips = unique([s.dbbox() for s in self.cell.each_shape(metal) if not s.is_text()])
-        if self.kind in ("ntap1", "ptap1"):
-            self.strips = self.strips[:1]
-        self.fingers = unique([s.dbbox() for s in self.cell.each_shape(poly) if not s.is_text()])
-        self.width = self.cell.dbbox().width()
-        self.left = self.cell.dbbox().left
-        assert len(self.strips) == len(self.nets), (self.kind, self.params, len(self.strips))
-
-
-class Drawing:
+class Drawing(Rows):
     def __init__(self):
-        self.layout = new_layout()
-        self.top = self.layout.create_cell("cp_bias")
-        self.tracks = {}
-        self.spans = {}
+        super().__init__("cp_bias")
         self.landings = {}
         self.blocked = []
-
-    def box(self, name, x1, y1, x2, y2):
-        rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-
-    def reach(self, key, x):
-        low, high = self.spans.get(key, (x, x))
-        self.spans[key] = (min(low, x), max(high, x))
 
     # tracks from the top down, one set a group, shared only where a group ends with the net that starts the next
     # A net in both groups gets a track in each, and its spine joins them.
@@ -106,81 +46,12 @@ class Drawing:
                 if 0 < left - right < 0.4:
                     self.box("Metal1", right, low, left, high)
 
-    def track(self, tracks, net):
-        low, high = tracks[net]
-        self.tracks.setdefault(net, set()).add((low, high))
-        return low, high
-
-    # metal1 from a device terminal to its track, and the via onto it
-    def drop(self, x, y_from, tracks, net, width=EXTENSION):
-        low, high = self.track(tracks, net)
-        far = low if low < y_from else high
-        self.box("Metal1", x - width / 2, y_from, x + width / 2, far)
-        centre = (low + high) / 2
+    # a via only where no earlier drop of the net landed on the same spot
+    def land(self, net, low, x, width, centre):
         landed = self.landings.setdefault((net, low), [])
         if all(abs(x - other) >= VIA + 0.22 for other, _ in landed):
-            self.box("Via1", x - VIA / 2, centre - VIA / 2, x + VIA / 2, centre + VIA / 2)
+            super().land(net, low, x, width, centre)
         landed.append((x, width))
-        self.reach((net, low), x - width / 2)
-        self.reach((net, low), x + width / 2)
-
-    # flip puts the strips above y0 and the gates below
-    def row(self, units, x, y0, flip, terminals, gates):
-        sense = -1 if flip else 1
-        for unit in units:
-            unit.build(self.layout)
-        for unit in units:
-            x += unit.gap if unit.gap is not None else 0
-            origin = x - unit.left
-            trans = db.DCplxTrans(1.0, 0, flip, origin, y0)
-            self.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-
-            for strip, net in zip(unit.strips, unit.nets):
-                centre = origin + strip.center().x
-                self.drop(centre, y0 + sense * strip.bottom, terminals, net)
-
-            if unit.gate:
-                self.gate(unit, origin, y0, sense, gates)
-            x += unit.width
-        return x
-
-    # poly bar over the finger ends, one contact a finger, metal1 riser to the gate track
-    def gate(self, unit, origin, y0, sense, gates):
-        fingers = unit.fingers
-        poly_top = max(finger.top for finger in fingers)
-        left = origin + fingers[0].left - 0.05
-        right = origin + fingers[-1].right + 0.05
-        centres = [origin + finger.center().x for finger in fingers]
-        if right - left < 0.3:
-            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
-        self.box("GatPoly", left, y0 + sense * poly_top, right, y0 + sense * (poly_top + 0.3))
-        for centre in centres:
-            self.box("Cont", centre - 0.08, y0 + sense * (poly_top + 0.07),
-                     centre + 0.08, y0 + sense * (poly_top + 0.23))
-        self.box("Metal1", centres[0] - 0.13, y0 + sense * (poly_top + 0.02),
-                 centres[-1] + 0.13, y0 + sense * (poly_top + 0.28))
-        riser = (centres[0] + centres[-1]) / 2
-        self.drop(riser, y0 + sense * (poly_top + 0.15), gates, unit.gate)
-
-
-def pmos(nets, gate, w, l, ng=1, gap=0.1):
-    return Unit("pmos", nets, gate, gap, w=w, l=l, ng=ng)
-
-
-def nmos(nets, gate, w, l, ng=1, gap=None):
-    return Unit("nmos", nets, gate, gap, w=w, l=l, ng=ng)
-
-
-def alternate(source, drain, ng):
-    return [source if i % 2 == 0 else drain for i in range(ng + 1)]
-
-
-def ntap(gap=1.0, height="1u"):
-    return Unit("ntap1", ["vdd"], None, gap, w="1u", l=height)
-
-
-def ptap(gap=1.0, height="1u"):
-    return Unit("ptap1", ["vss"], None, gap, w="1u", l=height)
 
 
 def main(path):
@@ -365,31 +236,22 @@ def spines(drawing):
 
 
 # Split bodies are shortened by the extra contact resistance (about 70 ohm um a pair of ends) to keep the total.
-def segment(length, count):
-    return snap((length - (count - 1) * 0.269) / count)
-
-
 def resistors(drawing, y_top, tracks, bottom):
     top = drawing.top
     layout = drawing.layout
     x = 0.0
 
     def resistor(w, l):
-        cell = device(layout, "rppd", w=f"{w}u", l=f"{l}u", b="0", ps="0.18u")
-        origin_y = y_top - (l + 0.43)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, origin_y))))
-        return {"x": x, "w": w, "l": l, "top": y_top - 0.3, "bottom": origin_y - 0.43}
+        return drawing.resistor(x, y_top, w, l)
 
     def dummy(w, l):
-        drawing.box("GatPoly", x, y_top - 0.43 - l, x + w, y_top - 0.43)
+        drawing.poly_dummy(x, y_top, w, l)
 
     def up(res, net):
-        centre = res["x"] + res["w"] / 2
-        drawing.drop(centre, res["top"], tracks, net, min(EXTENSION, res["w"] - 0.04))
+        drawing.resistor_drop(res, "top", tracks, net)
 
     def down(res, net):
-        centre = res["x"] + res["w"] / 2
-        drawing.drop(centre, res["bottom"], bottom, net, min(EXTENSION, res["w"] - 0.04))
+        drawing.resistor_drop(res, "bottom", bottom, net)
 
     def link_bottom(first, second):
         y1 = first["bottom"]

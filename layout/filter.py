@@ -1,17 +1,9 @@
 import sys
 
-import klayout.db as db
+from kit import device, pin, place
+from rows import GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, Rows, Unit, alternate, ntap, ptap, segment, snap, via_array
 
-from kit import device, layer, new_layout, pin, place, rect
-
-GRID = 0.005
-VIA = 0.19
-EXTENSION = 0.29
-TRACK = 0.3
-TRACK_SPACE = 0.3
 WIDE = {"vdd": 0.8, "vss": 0.8}
-ROW_GAP = 0.5
-GATE_SIDE = 1.6
 FINGER = 10.0
 
 C1_SIDE = 69.0
@@ -22,69 +14,16 @@ C2_SIDE = 44.7
 STRAP = 3.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def unique(boxes):
-    seen = []
-    for box in boxes:
-        if box not in seen:
-            seen.append(box)
-    return sorted(seen, key=lambda box: (box.left, box.bottom))
-
-
-def via_array(cell, cut, x1, y1, x2, y2, space=0.3):
-    columns = max(1, int((x2 - x1 - 0.1 + space) // (VIA + space)))
-    rows = max(1, int((y2 - y1 - 0.1 + space) // (VIA + space)))
-    x0 = (x1 + x2 - columns * VIA - (columns - 1) * space) / 2
-    y0 = (y1 + y2 - rows * VIA - (rows - 1) * space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x = snap(x0 + i * (VIA + space))
-            y = snap(y0 + j * (VIA + space))
-            rect(cell, cut, x, y, x + VIA, y + VIA)
-
-
 def stack(cell, bottom, top, x, y, columns=2, rows=2):
     place(cell, device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
                        vn_columns=columns, vn_rows=rows), snap(x), snap(y))
 
 
-class Unit:
-    def __init__(self, kind, nets, gate=None, gap=None, **params):
-        self.kind = kind
-        self.nets = nets
-        self.gate = gate
-        self.params = params
-        self.gap = gap
+class Drawing(Rows):
+    overhang = 0.1
 
-    def build(self, layout):
-        self.cell = device(layout, self.kind, **self.params)
-        metal = layer(layout, "Metal1")
-        poly = layer(layout, "GatPoly")
-        self.strips = unique([s.dbbox() for s in self.cell.each_shape(metal) if not s.is_text()])
-        if self.kind in ("ntap1", "ptap1"):
-            self.strips = self.strips[:1]
-        self.fingers = unique([s.dbbox() for s in self.cell.each_shape(poly) if not s.is_text()])
-        self.width = self.cell.dbbox().width()
-        self.left = self.cell.dbbox().left
-        assert len(self.strips) == len(self.nets), (self.kind, self.params, len(self.strips))
-
-
-class Drawing:
     def __init__(self):
-        self.layout = new_layout()
-        self.top = self.layout.create_cell("filter")
-        self.tracks = {}
-        self.spans = {}
-
-    def box(self, name, x1, y1, x2, y2):
-        rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-
-    def reach(self, key, x):
-        low, high = self.spans.get(key, (x, x))
-        self.spans[key] = (min(low, x), max(high, x))
+        super().__init__("filter")
 
     # tracks from the top down
     def channel(self, y, names):
@@ -95,59 +34,6 @@ class Drawing:
             placed[net] = (y - width, y)
             y -= width + TRACK_SPACE
         return placed, y + TRACK_SPACE
-
-    def track(self, tracks, net):
-        low, high = tracks[net]
-        self.tracks.setdefault(net, set()).add((low, high))
-        return low, high
-
-    # metal1 from a device terminal to its track, and the via onto it
-    def drop(self, x, y_from, tracks, net, width=EXTENSION):
-        low, high = self.track(tracks, net)
-        far = low if low < y_from else high
-        self.box("Metal1", x - width / 2, y_from, x + width / 2, far)
-        centre = (low + high) / 2
-        self.box("Via1", x - VIA / 2, centre - VIA / 2, x + VIA / 2, centre + VIA / 2)
-        self.reach((net, low), x - width / 2)
-        self.reach((net, low), x + width / 2)
-
-    # flip puts the strips above y0 and the gates below
-    def row(self, units, x, y0, flip, terminals, gates):
-        sense = -1 if flip else 1
-        for unit in units:
-            unit.build(self.layout)
-        for unit in units:
-            x += unit.gap if unit.gap is not None else 0
-            origin = x - unit.left
-            trans = db.DCplxTrans(1.0, 0, flip, origin, y0)
-            self.top.insert(db.DCellInstArray(unit.cell.cell_index(), trans))
-
-            for strip, net in zip(unit.strips, unit.nets):
-                centre = origin + strip.center().x
-                self.drop(centre, y0 + sense * strip.bottom, terminals, net)
-
-            if unit.gate:
-                self.gate(unit, origin, y0, sense, gates)
-            x += unit.width
-        return x
-
-    # poly bar over the finger ends, one contact a finger, metal1 riser to the gate track
-    def gate(self, unit, origin, y0, sense, gates):
-        fingers = unit.fingers
-        poly_top = max(finger.top for finger in fingers)
-        left = origin + fingers[0].left - 0.1
-        right = origin + fingers[-1].right + 0.1
-        centres = [origin + finger.center().x for finger in fingers]
-        if right - left < 0.3:
-            left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
-        self.box("GatPoly", left, y0 + sense * poly_top, right, y0 + sense * (poly_top + 0.3))
-        for centre in centres:
-            self.box("Cont", centre - 0.08, y0 + sense * (poly_top + 0.07),
-                     centre + 0.08, y0 + sense * (poly_top + 0.23))
-        self.box("Metal1", centres[0] - 0.13, y0 + sense * (poly_top + 0.02),
-                 centres[-1] + 0.13, y0 + sense * (poly_top + 0.28))
-        riser = (centres[0] + centres[-1]) / 2
-        self.drop(riser, y0 + sense * (poly_top + 0.15), gates, unit.gate)
 
     # metal3 from the first track of a net to its last, with vias onto each
     def spine(self, net, x):
@@ -178,18 +64,6 @@ def pmos(nets, gate, w, ng, gap=0.1):
 
 def nmos(nets, gate, w, ng, gap=0.5):
     return Unit("nmos", nets, gate, gap, w=w, l="0.13u", ng=ng)
-
-
-def alternate(source, drain, ng):
-    return [source if i % 2 == 0 else drain for i in range(ng + 1)]
-
-
-def ntap(gap=1.0):
-    return Unit("ntap1", ["vdd"], None, gap, w="1u", l="1u")
-
-
-def ptap(gap=1.0):
-    return Unit("ptap1", ["vss"], None, gap, w="1u", l="1u")
 
 
 def switch(drawing):
@@ -248,10 +122,6 @@ def resistor(drawing, x, top, length):
 
 
 # Each extra pair of ends adds about 70 ohm um, so the pieces are shortened by 0.269 um a joint.
-def segment(length, count):
-    return snap((length - (count - 1) * 0.269) / count)
-
-
 def main(path):
     drawing = Drawing()
     top = drawing.top

@@ -10,7 +10,7 @@ $(BIN)/dpc_noise: model/noise_main.cpp $(noise_sources)
 # output phase noise of the jitter estimate, from a model bench run at the slow corner; matplotlib
 # comes from PyPI into a venv of its own, and CI does not run this
 PHASE_NOISE ?= build/signoff/datapathclock.sim.model/spec/model/slow/phase_noise.txt
-PHASE_NOISE_TITLE ?= model estimate at the slow corner on schematic netlists, channel 30.015625
+PHASE_NOISE_TITLE ?= model estimate at the slow corner with the drawn PFD, pump, amplifier, bias and filter extracted, channel 30.015625
 plot_venv := build/plot-venv
 
 .PHONY: plots
