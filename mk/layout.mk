@@ -1,7 +1,7 @@
 # drawn blocks: one KLayout script each, GDS into build/layout
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_OUT := build/layout
-layout_cells := $(filter-out kit png,$(basename $(notdir $(wildcard layout/*.py))))
+layout_cells := $(filter-out kit rows png,$(basename $(notdir $(wildcard layout/*.py))))
 
 .PHONY: layout
 all: layout
