@@ -1,16 +1,16 @@
 import sys
 
-import klayout.db as db
-
-from kit import device, pin
-from rows import (EXTENSION, GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, Rows, alternate, nmos, ntap, pmos, ptap,
-                  segment, snap, via_array)
+from kit import pin
+from rows import (GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, ResistorRow, Rows, alternate, nmos, ntap, pmos, ptap,
+                  segment, via_array)
 
 WIDE = {"vdd": 0.8, "vss": 0.8, "out": 1.5}
 SPINE_WIDE = {"vdd": 1.2, "vss": 1.2}
 
 
 class Drawing(Rows):
+    wide = WIDE
+
     def __init__(self):
         super().__init__("cp_amp")
 
@@ -21,13 +21,7 @@ class Drawing(Rows):
             for net in group:
                 if not names or names[-1] != net:
                     names.append(net)
-        assert len(set(names)) == len(names), names
-        placed = {}
-        for net in names:
-            width = WIDE.get(net, TRACK)
-            placed[net] = (y - width, y)
-            y -= width + TRACK_SPACE
-        return placed, y + TRACK_SPACE
+        return super().channel(y, names)
 
 
 def main(path):
@@ -192,79 +186,54 @@ def main(path):
 
 # Split bodies are shortened by the extra contact resistance (about 70 ohm um a pair of ends) to keep the total.
 def resistors(drawing, y_top, tracks, bottom):
-    top = drawing.top
-    layout = drawing.layout
-    x = 0.0
-
-    def resistor(w, l):
-        return drawing.resistor(x, y_top, w, l)
-
-    def dummy(w, l):
-        drawing.poly_dummy(x, y_top, w, l)
-
-    def up(res, net):
-        drawing.resistor_drop(res, "top", tracks, net)
-
-    def link_bottom(first, second, depth=0.0):
-        y1 = first["bottom"]
-        if depth:
-            for res in (first, second):
-                drawing.box("Metal1", res["x"] + 0.02, y1, res["x"] + res["w"] - 0.02, y1 - depth)
-        drawing.box("Metal1", first["x"] + 0.02, y1 - depth, second["x"] + second["w"] - 0.02, y1 - depth + 0.3)
-
-    def link_top(first, second):
-        drawing.box("Metal1", first["x"] + 0.02, y_top, second["x"] + second["w"] - 0.02, y_top - 0.3)
+    row = ResistorRow(drawing, y_top, tracks, bottom)
 
     # matched pairs, abba between poly dummies
     for l_total, ends in ((38.8, ("pa1", "pa2", "pa_cm")), (58.2, ("na1", "na2", "na_cm"))):
         l = segment(l_total, 2)
         pitch = 1.0 + 1.0
-        dummy(1.0, l)
-        x += pitch
+        row.dummy(1.0, l)
+        row.x += pitch
         cells = []
         for _ in range(4):
-            cells.append(resistor(1.0, l))
-            x += pitch
-        dummy(1.0, l)
-        x += pitch + 0.4
+            cells.append(row.resistor(1.0, l))
+            row.x += pitch
+        row.dummy(1.0, l)
+        row.x += pitch + 0.4
         a1, b1, b2, a2 = cells
-        up(a1, ends[0])
-        up(b1, ends[1])
-        up(b2, ends[2])
-        up(a2, ends[2])
-        link_bottom(b1, b2)
-        link_bottom(a1, a2, 0.8)
+        row.up(a1, ends[0])
+        row.up(b1, ends[1])
+        row.up(b2, ends[2])
+        row.up(a2, ends[2])
+        row.link_bottom(b1, b2)
+        row.link_bottom(a1, a2, 0.8)
 
     # gm resistor
-    bias = resistor(1.0, 8.0)
-    up(bias, "rs")
+    bias = row.resistor(1.0, 8.0)
+    row.up(bias, "rs")
     drawing.drop(bias["x"] + 0.5, bias["bottom"], bottom, "vss")
-    x += 2.0 + 0.4
+    row.x += 2.0 + 0.4
 
     # switch divider, four bodies a side
     chain = []
     for l_total in (110.0, 90.0):
         l = segment(l_total, 4)
         for _ in range(4):
-            chain.append(resistor(0.5, l))
-            x += 0.5 + 1.0
+            chain.append(row.resistor(0.5, l))
+            row.x += 0.5 + 1.0
     s1, s2, s3, s4, t1, t2, t3, t4 = chain
-    up(s1, "sw_top")
-    link_bottom(s1, s2)
-    link_top(s2, s3)
-    link_bottom(s3, s4)
-    up(s4, "vsw")
-    up(t1, "vsw")
-    link_bottom(t1, t2)
-    link_top(t2, t3)
-    link_bottom(t3, t4)
-    up(t4, "vss")
+    row.up(s1, "sw_top")
+    row.link_bottom(s1, s2)
+    row.link_top(s2, s3)
+    row.link_bottom(s3, s4)
+    row.up(s4, "vsw")
+    row.up(t1, "vsw")
+    row.link_bottom(t1, t2)
+    row.link_top(t2, t3)
+    row.link_bottom(t3, t4)
+    row.up(t4, "vss")
 
-    # substrate ties beside the resistors
-    for tie_x in (-2.0, x + 0.5):
-        cell = device(layout, "ptap1", w="1u", l="1u")
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, y_top - 1.0))))
-        drawing.drop(tie_x + 0.5, y_top - 0.03, tracks, "vss")
+    row.ties((-2.0, row.x + 0.5))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from kit import device, pin
-from rows import (EXTENSION, GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, VIA, Rows, alternate, nmos, ntap, pmos, ptap,
+from rows import (GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, VIA, ResistorRow, Rows, alternate, nmos, ntap, pmos, ptap,
                   segment, snap, via_array)
 
 WIDE = {"vdd": 0.8, "vss": 0.8}
@@ -237,76 +237,51 @@ def spines(drawing):
 
 # Split bodies are shortened by the extra contact resistance (about 70 ohm um a pair of ends) to keep the total.
 def resistors(drawing, y_top, tracks, bottom):
-    top = drawing.top
-    layout = drawing.layout
-    x = 0.0
-
-    def resistor(w, l):
-        return drawing.resistor(x, y_top, w, l)
-
-    def dummy(w, l):
-        drawing.poly_dummy(x, y_top, w, l)
-
-    def up(res, net):
-        drawing.resistor_drop(res, "top", tracks, net)
-
-    def down(res, net):
-        drawing.resistor_drop(res, "bottom", bottom, net)
-
-    def link_bottom(first, second):
-        y1 = first["bottom"]
-        drawing.box("Metal1", first["x"] + 0.02, y1, second["x"] + second["w"] - 0.02, y1 + 0.3)
-
-    def link_top(first, second):
-        drawing.box("Metal1", first["x"] + 0.02, y_top, second["x"] + second["w"] - 0.02, y_top - 0.3)
+    row = ResistorRow(drawing, y_top, tracks, bottom)
 
     # divider, six equal bodies between poly dummies, five of them in xr_top
     # Equal bodies keep vref at vdd/6 whatever the contact resistance.
     divider = 38.8
     pitch = 1.0 + 1.0
-    dummy(1.0, divider)
-    x += pitch
+    row.dummy(1.0, divider)
+    row.x += pitch
     cells = []
     for _ in range(6):
-        cells.append(resistor(1.0, divider))
-        x += pitch
-    dummy(1.0, divider)
-    x += pitch + 0.4
+        cells.append(row.resistor(1.0, divider))
+        row.x += pitch
+    row.dummy(1.0, divider)
+    row.x += pitch + 0.4
     t1, t2, t3, t4, t5, low = cells
-    up(t1, "vdd")
-    link_bottom(t1, t2)
-    link_top(t2, t3)
-    link_bottom(t3, t4)
-    link_top(t4, t5)
-    link_bottom(t5, low)
-    down(t5, "vref")
-    up(low, "div_low")
+    row.up(t1, "vdd")
+    row.link_bottom(t1, t2)
+    row.link_top(t2, t3)
+    row.link_bottom(t3, t4)
+    row.link_top(t4, t5)
+    row.link_bottom(t5, low)
+    row.down(t5, "vref")
+    row.up(low, "div_low")
 
     # tail bias resistor, four bodies
     chain = []
     length = segment(116.0, 4)
     for _ in range(4):
-        chain.append(resistor(0.5, length))
-        x += 0.5 + 1.0
+        chain.append(row.resistor(0.5, length))
+        row.x += 0.5 + 1.0
     r1, r2, r3, r4 = chain
-    up(r1, "tail_bias")
-    link_bottom(r1, r2)
-    link_top(r2, r3)
-    link_bottom(r3, r4)
-    up(r4, "tb_low")
-    x += 0.4
+    row.up(r1, "tail_bias")
+    row.link_bottom(r1, r2)
+    row.link_top(r2, r3)
+    row.link_bottom(r3, r4)
+    row.up(r4, "tb_low")
+    row.x += 0.4
 
     # current-setting resistor
-    sense = resistor(2.0, 37.5)
-    up(sense, "vsense")
-    down(sense, "vss")
-    x += 2.0 + 1.0
+    sense = row.resistor(2.0, 37.5)
+    row.up(sense, "vsense")
+    row.down(sense, "vss")
+    row.x += 2.0 + 1.0
 
-    # substrate ties beside the resistors
-    for tie_x in (-2.0, x):
-        cell = device(layout, "ptap1", w="1u", l="1u")
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, y_top - 1.0))))
-        drawing.drop(tie_x + 0.5, y_top - 0.03, tracks, "vss")
+    row.ties((-2.0, row.x))
 
 
 # compensation cap, top plate on gate through topmetal1, bottom plate on vss

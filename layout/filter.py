@@ -1,7 +1,7 @@
 import sys
 
 from kit import device, pin, place
-from rows import GATE_SIDE, ROW_GAP, TRACK, TRACK_SPACE, Rows, Unit, alternate, ntap, ptap, segment, snap, via_array
+from rows import GATE_SIDE, ROW_GAP, TRACK, Rows, Unit, alternate, ntap, ptap, segment, snap, via_array
 
 WIDE = {"vdd": 0.8, "vss": 0.8}
 FINGER = 10.0
@@ -21,19 +21,10 @@ def stack(cell, bottom, top, x, y, columns=2, rows=2):
 
 class Drawing(Rows):
     overhang = 0.1
+    wide = WIDE
 
     def __init__(self):
         super().__init__("filter")
-
-    # tracks from the top down
-    def channel(self, y, names):
-        assert len(set(names)) == len(names), names
-        placed = {}
-        for net in names:
-            width = WIDE.get(net, TRACK)
-            placed[net] = (y - width, y)
-            y -= width + TRACK_SPACE
-        return placed, y + TRACK_SPACE
 
     # metal3 from the first track of a net to its last, with vias onto each
     def spine(self, net, x):

@@ -81,6 +81,8 @@ class Rows:
 
     # poly of a gate bar beyond the outer fingers
     overhang = 0.05
+    # track widths that differ from TRACK
+    wide = {}
 
     def __init__(self, name):
         self.layout = new_layout()
@@ -90,6 +92,16 @@ class Rows:
 
     def box(self, name, x1, y1, x2, y2):
         rect(self.top, name, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+
+    # metal2 tracks from y down, one a net
+    def channel(self, y, names):
+        assert len(set(names)) == len(names), names
+        placed = {}
+        for net in names:
+            width = self.wide.get(net, TRACK)
+            placed[net] = (y - width, y)
+            y -= width + TRACK_SPACE
+        return placed, y + TRACK_SPACE
 
     def reach(self, key, x):
         low, high = self.spans.get(key, (x, x))
@@ -163,6 +175,47 @@ class Rows:
                  centres[-1] + 0.13, y0 + sense * (poly_top + 0.28))
         riser = (centres[0] + centres[-1]) / 2
         self.drop(riser, y0 + sense * (poly_top + 0.15), gates, unit.gate)
+
+
+class ResistorRow:
+    """rppd bodies side by side from x = 0, hanging from y_top between a track channel above and one below"""
+
+    def __init__(self, drawing, y_top, tracks, bottom):
+        self.drawing = drawing
+        self.y_top = y_top
+        self.tracks = tracks
+        self.bottom = bottom
+        self.x = 0.0
+
+    def resistor(self, w, l):
+        return self.drawing.resistor(self.x, self.y_top, w, l)
+
+    def dummy(self, w, l):
+        self.drawing.poly_dummy(self.x, self.y_top, w, l)
+
+    def up(self, res, net):
+        self.drawing.resistor_drop(res, "top", self.tracks, net)
+
+    def down(self, res, net):
+        self.drawing.resistor_drop(res, "bottom", self.bottom, net)
+
+    # depth takes both ends down before the link, to pass under a link at the bottom ends between them
+    def link_bottom(self, first, second, depth=0.0):
+        y1 = first["bottom"]
+        if depth:
+            for res in (first, second):
+                self.drawing.box("Metal1", res["x"] + 0.02, y1, res["x"] + res["w"] - 0.02, y1 - depth)
+        self.drawing.box("Metal1", first["x"] + 0.02, y1 - depth, second["x"] + second["w"] - 0.02, y1 - depth + 0.3)
+
+    def link_top(self, first, second):
+        self.drawing.box("Metal1", first["x"] + 0.02, self.y_top, second["x"] + second["w"] - 0.02, self.y_top - 0.3)
+
+    # substrate ties beside the bodies, each dropped to the vss track above
+    def ties(self, xs):
+        for tie_x in xs:
+            cell = device(self.drawing.layout, "ptap1", w="1u", l="1u")
+            self.drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(tie_x, self.y_top - 1.0))))
+            self.drawing.drop(tie_x + 0.5, self.y_top - 0.03, self.tracks, "vss")
 
 
 # one straight piece of a resistor cut into count, each shortened for its extra contact heads

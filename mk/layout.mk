@@ -7,6 +7,6 @@ layout_cells := $(filter-out kit rows png,$(basename $(notdir $(wildcard layout/
 all: layout
 layout: $(layout_cells:%=$(LAYOUT_OUT)/%.gds)
 
-$(LAYOUT_OUT)/%.gds: layout/%.py layout/kit.py
+$(LAYOUT_OUT)/%.gds: layout/%.py layout/kit.py layout/rows.py
 	@mkdir -p $(LAYOUT_OUT)
 	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $(PYTHON_EXE) layout/$*.py $@

@@ -46,6 +46,14 @@ write_waves() {
   echo "set wr_vecnames"
 }
 
+# the pump's four switch inputs, each buffered from its source NET_src so the switches see real edges
+pump_drivers() {
+  local net
+  for net in up upb dn dnb; do
+    echo "x$net $net ${net}_src vdd 0 sg13g2_buf_4"
+  done
+}
+
 bit_level() {
   if (( $1 )); then echo "$SIGNOFF_VDD"; else echo 0; fi
 }
@@ -348,10 +356,7 @@ vup up_src 0 0
 vupb upb_src 0 {vdd}
 vdn dn_src 0 0
 vdnb dnb_src 0 {vdd}
-xup up up_src vdd 0 sg13g2_buf_4
-xupb upb upb_src vdd 0 sg13g2_buf_4
-xdn dn dn_src vdd 0 sg13g2_buf_4
-xdnb dnb dnb_src vdd 0 sg13g2_buf_4
+$(pump_drivers)
 .control
 $(write_waves)
 DECK

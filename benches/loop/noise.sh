@@ -130,10 +130,7 @@ vup up_src 0 {vdd}
 vupb upb_src 0 0
 vdn dn_src 0 {vdd}
 vdnb dnb_src 0 0
-xup up up_src vdd 0 sg13g2_buf_4
-xupb upb upb_src vdd 0 sg13g2_buf_4
-xdn dn dn_src vdd 0 sg13g2_buf_4
-xdnb dnb dnb_src vdd 0 sg13g2_buf_4
+$(pump_drivers)
 .control
 $(write_waves)
 noise v(cpout,hold) vhold dec 5 1k 1g
