@@ -1,11 +1,19 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 _klayout = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(_klayout, "python"),
                 os.path.join(_klayout, "python/pycell4klayout-api/source/python")]
+# the kit's PCell library writes each preprocessed device module to the temp folder under a fixed
+# name and removes it after loading, so two scripts loading it at once remove each other's files;
+# each script loads it through a temp folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 # gds layer and datatype
