@@ -558,9 +558,10 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        saturate the pump. A wider NMOS path was tried and taken back, because it moved the
        filter's admittance out of the model's fit at slow. The drop at 100 ps at fast lies
        in the pump and its amplifier.
-     - Rows large_error_late and large_error_early in the drawn configuration, pending
-       (figures in the README). Failure note on the isolation switch under large phase
-       errors.
+     - Rows large_error_late and large_error_early in the drawn configuration. On the
+       extracted netlists in the CI of 22 December the late row is met (0.815 to 0.916,
+       worst at fast) and the early row stays pending at 0.775 at fast (0.807 at typ).
+       Failure note on the isolation switch under large phase errors.
    * - R3-6
      - The logic bench read committed parameter files and a written loop, so no circuit
        change moved it. On the slow fits the trim stopped at code 14 with the null near 11.3.

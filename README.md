@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI runs of 22 December (`.ci/run` on clean clones of the commit that added the pending rows of the sweep and of the commit of the pending reasons of the 100 ps pump charge, 8 cores, which gave the same figure for every row), on schematic netlists with estimated wire loads, since no block is drawn yet. Figures from the loop model say so. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies), and the corner of the worst value.
+Every figure below comes from the CI run of 22 December (`.ci/run` on a clean clone of the commit that gave each layout script its own temp folder for the kit's PCell loader, 8 cores). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -29,11 +29,13 @@ Every figure below comes from the CI runs of 22 December (`.ci/run` on clean clo
 | oscillator start-up loop gain, outer bands | at least 3 at slow | 2.34 and 2.62 at slow | slow (pending) | vco |
 | oscillator core power, outer bands | at most 6 mW at typ | 5.60 to 5.97 at typ | typ | vco |
 | band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 0.998 to 1.007 | slow | model |
-| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.79 to 2.60 | typ, slow | model |
-| phase margin, same channels (model) | at least 55 deg | 58.4 to 59.9 | slow | model |
+| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.68 to 2.72 | fast | model |
+| phase margin, same channels (model) | at least 55 deg | 58.0 to 60.1 | slow | model |
 | lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.118 to 0.142 | slow (pending) | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -48.7 at slow | | model |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.60 to 2.26 | slow | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -49.1 at slow | | model |
+| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.293 at slow | | model |
+| reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -103.9 to -95.5 at slow | sample 2 | refspur |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.62 to 2.49 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
 | shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 47.36 to 48.34 | slow | gate |
@@ -42,20 +44,23 @@ Every figure below comes from the CI runs of 22 December (`.ci/run` on clean clo
 | output edges through park and wake | 0 | 0 | | gate |
 | supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
 | power of the IP in lock | at most 90 mW at typ | 28.1 | | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 8.56 to 9.94 | slow | loop_settle |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 8.21 to 9.66 | typ | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
-| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.940 to 1.149 | slow | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 4.36 to 5.47 | slow | loop_tran |
-| error amplifier gain-bandwidth, three voltages | at least 125 MHz | 198 to 944 | slow | amp |
-| error amplifier phase margin, pump code 31 | at least 55 deg | 61.9 to 95.6 | fast | amp |
-| error amplifier open-loop gain | at least 20 dB | 21.3 to 36.5 | slow | amp |
-| PFD overlap pulse | 120 to 180 ps | 128.9 to 170.0 | | pfd |
-| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.04 to 0.55 | slow | cp_charge |
-| charge at 100 ps against 100 times the slope at zero, late and early | at least 0.8 | 0.70 to 1.09 | fast (pending) | cp_charge |
-| vctrl leakage in standby at 125 C | at most 4 nA | 0.36 to 3.25 | fast | filter_leak |
-| loop filter zero | 0.2 to 0.4 MHz | 0.248 to 0.381 | fast | filter |
-| pump bias settling after park | at most 0.5 us | 0.177 to 0.252 | slow | cp |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.928 to 1.140 | slow | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 4.90 to 5.52 | slow | loop_tran |
+| error amplifier gain-bandwidth, three voltages | at least 125 MHz | 184 to 755 | slow | amp |
+| error amplifier phase margin, pump code 31 | at least 55 deg | 58.4 to 91.0 | fast | amp |
+| error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
+| PFD overlap pulse | 120 to 180 ps | 129.3 to 174.1 | slow | pfd |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.01 to 0.67 | slow | cp_charge |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.815 to 0.916 | fast | cp_charge |
+| the same with fb 100 ps early | at least 0.8 | 0.775 to 1.189 | fast (pending) | cp_charge |
+| DRC violations of the five drawn cells | 0 | 0 | | drc |
+| LVS of the five drawn cells | match | all five match | | lvs |
+| vctrl leakage in standby at 125 C | at most 4 nA | 0.45 to 3.22 | fast | filter_leak |
+| loop filter zero | 0.2 to 0.4 MHz | 0.248 to 0.380 | fast | filter |
+| pump bias settling after park | at most 0.5 us | 0.185 to 0.272 | slow | cp |
 | DTC range, code 0 to 127 | at least 300 ps | 323.9 to 596.7 | fast | dtc |
 | DTC edge error with the code changed inside | within 2 ps | -0.06 to 0.13 | | dtc |
 | MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | | mmd |
@@ -70,9 +75,9 @@ Every figure below comes from the CI runs of 22 December (`.ci/run` on clean clo
 | logic bench failures around the model | 0 | 0 | | logic |
 | unknown outputs after reset (Icarus) | 0 | 0 | | logic |
 
-Every row outside the pending list is met in that run, and sign-off ended SIGNOFF OPEN with every failed item on the list: jitter, the reference spur and the flow rows, which have no bench yet, and the /2 current, the 100 ps pump charge, the band step, the window gain and the start-up gain, each with its figure and reason. The five planted faults were caught. The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
+Every row outside the pending list is met in that run. Sign-off ended SIGNOFF OPEN on both configurations, with every failed item on the list: in `signoff/datapathclock.toml` the flow rows, which have no bench yet, and the /2 current, the band step, the window gain and the start-up gain, and in the drawn configuration `signoff/datapathclock_pump.toml` the 100 ps early charge, each with its figure and reason. The four planted faults of the first and the two of the drawn configuration were caught; the layout fault, a via left out on the PFD's rst, was caught by LVS. The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
-The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner) gives band 22, pump code 9, lock 334.1 us after enable at 0.65 V, bandwidth 1.97 MHz and 60.7 deg of phase margin.
+The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the drawn PFD, pump, amplifier, bias and filter) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.647 V, bandwidth 1.94 MHz and 60.9 deg of phase margin.
 
 ## Sign-off
 
@@ -128,7 +133,26 @@ The model bench estimates the integrated jitter at the slow corner from simulate
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
+In the CI run of 22 December the model bench at slow gives `jitter_ps` = 0.293 ps against the limit of 1.5 ps, in band 27, with the PFD, pump, amplifier, bias and filter from their extracted netlists. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.293 ps:
+
+| Source | Jitter (fs) |
+| --- | --- |
+| residual fractional error after LMS | 214 |
+| reference (assumed) | 100 |
+| oscillator | 78 |
+| PFD | 77 |
+| pump, amplifier and bias | 75 |
+| DTC supply (assumed 10 nV/rtHz) | 68 |
+| DTC | 66 |
+| DTC quantisation | 35 |
+| filter | 34 |
+| retimer | 32 |
+
 The estimate leaves out the DTC sharpener stages, the PFD flip-flops, the retimer's CML latches and converter, the oscillator's common-mode ISF and supply pushing, and the /2 and gate devices (pending row `jitter_edge_coverage`). `make plots` draws `doc/phase_noise.png` from a run's `phase_noise.txt` with matplotlib, which it installs into `build/plot-venv`; CI does not draw it.
+
+## Reference spur
+
+The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 28, code 12 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the CI run of 22 December the ten samples gave zero-charge offsets of -12.4 to 16.9 ps, ripple of 0.032 to 0.085 mV and spurs of -103.9 to -95.5 dBc, the worst at sample 2, against the limit of -42 dBc.
 
 ## Loop benches
 

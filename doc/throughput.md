@@ -1,6 +1,6 @@
 # Simulator throughput
 
-The cost of CI is counted in units of the speed reference, the CPU seconds of its reference deck on the same machine, because machines differ twofold in ngspice speed. The reference takes 23.16 s on the project's 8-core machine and about 20 s on the machine of the CI run of 21 December. CPU is the user plus system time of the ngspice runs. Every command bench logs it for each deck in `run_seconds.txt` in its run folder (wall, user and system seconds), and the loop benches print it for their main deck as `loop_tran_cpu_s` and `loop_settle_cpu_s`. Time points per CPU second are printed beside it. The transient time that ngspice reports is wall time and is not used.
+The cost of CI is counted in units of the speed reference, the CPU seconds of its reference deck on the same machine, because machines differ twofold in ngspice speed. The reference takes 23.16 s on the project's 8-core machine, about 20 s on the machine of the CI run of 21 December, and 18.23 s on the 8-core machine of the CI run of 22 December with the drawn blocks, measured there right after that run. CPU is the user plus system time of the ngspice runs. Every command bench logs it for each deck in `run_seconds.txt` in its run folder (wall, user and system seconds), and the loop benches print it for their main deck as `loop_tran_cpu_s` and `loop_settle_cpu_s`. Time points per CPU second are printed beside it. The transient time that ngspice reports is wall time and is not used.
 
 ## Cost of CI
 
@@ -10,6 +10,7 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | last whole CI on the project's machine before the sweep, 8 cores | 23.16 s | not logged | 213 units (4939 s) |
 | CI of 22 December on the project's machine, 8 cores | 23.16 s | 705 units (16,318 s) | 149 units (3456 s) |
 | second CI of 22 December on the project's machine, the same design, 8 cores | 23.16 s | 761 units (17,624 s) | 150 units (3467 s) |
+| CI of 22 December with the drawn blocks, 8 cores | 18.23 s | 1435 units (26,163 s) | 286 units (5220 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 
 The CI of 21 December spent its CPU as follows, converted from the minutes in the corner review (Figures behind the review of every corner, "CI cost").
@@ -59,5 +60,7 @@ From `signoff sim` runs of this design on the project's machine, at typ unless n
 Together these save about 60 units of the 620. Other parts of the same design added CPU: cp_charge probes 1, 30 and 100 ps of either sign at four points of the lock span (about 39 runs a corner), the gate bench runs at two frequencies with a standby case (about 5.5 CPU minutes a corner at typ), the model bench sweeps 145 channels and reruns the logic's function cases (about 2 CPU minutes a corner), and the band fits gained a second chain run at band 32.
 
 The CI of 22 December (`.ci/run` on a clean clone, 8 cores, the CPU from GNU time's user and system seconds of the whole run) took 3456 s of wall time, of which the spec check took 2351 s and the five planted faults 969 s, and 16,318 s of CPU. That is 149 units of wall time and 705 units of CPU, against aims of 70 and 420, so both aims are still missed (pending row `ci_cost`). A second run of the same design, after a refactor of the model's spline and bisection, took 3467 s of wall time (spec check 2407 s, faults 894 s) and 17,624 s of CPU, 150 and 761 units, with the same figure for every row. The wall time fell from 213 units on the same machine, because the settling run stops on its own rule, the model fault reruns one corner and the parts of each bench run side by side.
+
+The CI of 22 December with the drawn blocks (`.ci/run` on a clean clone of the commit that gave each layout script its own temp folder, CPU from GNU time as above) took 5220 s of wall time and 26,163 s of CPU. Of the wall time, the spec check of `signoff/datapathclock.toml` took 3311 s and its four planted faults 575 s, and the drawn configuration took 1138 s for its spec check (the charge bench's 39 runs a corner on the extracted pump), 23 s for DRC, LVS and extraction and 16 s for its two faults. The reference spur bench's ten mismatch samples at slow and the drawn configuration's spec check are new since the runs above. A run of the same design on an earlier commit, before the layout scripts shared their row-drawing module, had taken 5513 s of wall time and 25,812 s of CPU on the machine with the 23.16 s reference (238 and 1115 units). The CPU seconds were about the same on both machines while the reference ran 21 % faster on the second, so the same work counts for more units there.
 
 The three chain runs at the lock band were also taken out of both loop benches and put back (failure note on presetting the loop benches from the band table). The band table's lock point was 1340 ppm off the whole deck at typ and its gain about three quarters of the deck's, so the retune would have left the loop about 450 ppm off the channel. The runs can go once the band table's gain matches the deck's. The DTC table at codes other than 0, 64 and 127, the sampler run and the start run of `loop_tran` are read by no figure of that bench, but the loop model loads a whole parameter set for its step, so they stay until the model can load the step's parameters alone. The open-loop preset stays a deck of its own, because its retune sets vctrl through the next run's initial condition, and no source may drive the filter node inside the IP.
