@@ -16,6 +16,7 @@ standby bench: top level parked as in standby, reference running, supply current
 .include ../circuits/filter.sp
 .include ../circuits/gate.sp
 .include ../circuits/refdiv4.sp
+.include ../circuits/preset.sp
 .include ../circuits/datapathclock.sp
 
 .param period=8n edge=40p
@@ -44,7 +45,7 @@ vlogic vdd_logic 0 {vdd}
 
 xip vdd 0 ref clk_out
 + band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 trim0 trim1 trim2 trim3
-+ p0 p1 c0 c1 c2 c3 c4 c5 c6 park hiz iso restart gate_en gate_rst por refdiv_rst
++ p0 p1 c0 c1 c2 c3 c4 c5 c6 park hiz iso restart gate_en gate_rst por refdiv_rst preset
 + fb bbpd_q tog datapathclock
 
 * reference
@@ -58,6 +59,7 @@ xdriver_hiz high_source hiz vdd_logic 0 driver
 xdriver_iso high_source iso vdd_logic 0 driver
 xdriver_restart high_source restart vdd_logic 0 driver
 xdriver_gate_en 0 gate_en vdd_logic 0 driver
+xdriver_preset 0 preset vdd_logic 0 driver
 xdriver_gate_rst 0 gate_rst vdd_logic 0 driver
 xdriver_por 0 por vdd_logic 0 driver
 xdriver_refdiv_rst 0 refdiv_rst vdd_logic 0 driver

@@ -673,3 +673,11 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
      - Project row band_gain: 1.0072, 1.0074 and 0.9978 at typ, slow and fast (model bench).
        Project row step_correction in loop_tran, the transistor step's correction after ten
        cycles against the model's.
+   * - R3-20
+     - The sequencer's preset output had no circuit on the analog top level, so the band
+       search would have run its trials at whatever vctrl the filter held, from ground to vdd.
+     - Band search, cold start on silicon
+     - Preset cell: an rppd divider through a transmission gate onto the pump side of the
+       isolation switch, enabled by preset while park is low, 60 uA only then.
+     - Project row preset_error: within 10 mV of mid-window 8 us after preset rises, from
+       either rail, at every corner (preset bench).

@@ -123,10 +123,10 @@ NET
 }
 
 # the IP as $1 of cell $2, with the band, pump and trim codes of the run on the rails, the
-# output gate open and the filter connected; the logic drives p0, p1, c0..c6, restart and hiz
+# output gate open, the filter connected and the preset off; the logic drives p0, p1, c0..c6, restart and hiz
 ip_instance() {
   echo "$1 vdd 0 ref clk_out$(rail_bits "$band" 6)$(rail_bits "$icp" 5)$(rail_bits "$trim" 4)" \
-       "p0 p1 c0 c1 c2 c3 c4 c5 c6 0 hiz 0 restart vdd 0 0 0 fb bbpd_q tog $2"
+       "p0 p1 c0 c1 c2 c3 c4 c5 c6 0 hiz 0 restart vdd 0 0 0 0 fb bbpd_q tog $2"
 }
 
 # what the IP's outputs drive: the fabric's 200 fF, and logic inputs
