@@ -19,8 +19,13 @@ $(plot_venv)/bin/python:
 	python3 -m venv $(plot_venv)
 	$(plot_venv)/bin/pip install --quiet matplotlib
 
+# tuning curves and lock transient of the datasheet, from the spec folder of a whole sign-off run
+PLOT_SPEC ?= build/signoff/datapathclock/spec
+PLOT_RUN ?= CI of 22 December, schematic with the drawn PFD, pump, amplifier, bias and filter extracted
+
 plots: $(plot_venv)/bin/python
 	$(plot_venv)/bin/python doc/phase_noise.py $(PHASE_NOISE) doc/phase_noise.png --title "$(PHASE_NOISE_TITLE)"
+	$(plot_venv)/bin/python doc/datasheet_plots.py $(PLOT_SPEC) doc --label "$(PLOT_RUN)"
 
 .PHONY: test-noise
 
