@@ -1,0 +1,337 @@
+# datapathclock datasheet
+
+datapathclock is a fractional-N charge-pump PLL that makes the 3.66 to 3.84 GHz fabric clock of a network-switch chip from a 125 MHz reference. It is built on IHP SG13G2 and runs from 1.2 V (5 % either way) between -40 and 125 °C. An LC oscillator runs at twice the output frequency and a CML divider halves it. The feedback divider is a four-cell multi-modulus divider (MMD) that divides by 29, 30 or 31 under a first-order accumulator, and a 7-bit DTC delays each feedback edge by the accumulator residue. The pump is drain-switched, and an error amplifier holds its idle node at the control voltage. A glitch-free gate passes the clock to the fabric, and the logic calibrates the loop before it opens the gate.
+
+## Features
+
+- Output from 3.66 to 3.84 GHz in steps of 125 MHz / 65536 (1.9 kHz), set by one channel word.
+- 64-band oscillator with a binary band search at start-up and a pump current table indexed by band.
+- DTC cancellation of the fractional residue, with LMS calibration of the DTC gain from a bang-bang sampler and a one-shot trim of the pump's sink current.
+- Drain-switched pump with a rail-to-rail error amplifier, biased through rppd so that the pump current tracks the filter resistor.
+- Standby that parks the oscillator, the CML stages and the pump and holds every calibrated code. Wake skips the band search and the trim.
+- Reference-loss watchdog that tri-states the pump and closes the gate, and relocks from the held codes when the reference returns.
+- Output gate that opens and closes without runt pulses, through standby and reference loss as well.
+
+## Block diagram
+
+```
+ref ─┬──────────────► PFD ─up/dn─► pump + amp ─► filter (R, C1, C2) ─► vctrl ─► VCO 7.5 GHz ─► CML /2 ─┬─► gate ─► clk_out
+     ├─► refdiv4 ─► watchdog      ▲                                                                   │
+     └─► BBPD (samples fb_dtc)    fb_dtc ◄── DTC ◄── fb ◄── MMD 29..31 (CML cell, 3 TSPC cells, retimer) ◄┘
+logic on ref: sequencer, band search, pump table
+logic on fb: modulator, LMS, sink trim, watchdog
+```
+
+The analog top level is `circuits/datapathclock.sp` and holds the blocks as instances. The logic top level is `dpc_logic` in `rtl/`.
+
+## Ports
+
+The IP is the analog top level and `dpc_logic` connected as in the second table. The integrator sees the ports of the first table.
+
+| Port | Direction | Width | Block | Description |
+| --- | --- | --- | --- | --- |
+| vdd, vss | supply | 1 | analog | 1.2 V supply and ground of every analog block |
+| ref | input | 1 | analog and logic (`ref_clk`) | 125 MHz CMOS reference, 50 % duty |
+| clk_out | output | 1 | analog | fabric clock, low while the gate is closed, driving 200 fF in the gate bench |
+| por | input | 1 | logic and gate | power-on reset, active high, clears the logic and holds clk_out low |
+| enable | input | 1 | logic | register, see below |
+| standby | input | 1 | logic | register, see below |
+| chan_int | input | 5 | logic | register, see below |
+| chan_frac | input | 16 | logic | register, see below |
+| locked | output | 1 | logic | status, see below |
+| cal_fail | output | 1 | logic | status, see below |
+| ref_lost | output | 1 | logic | status, see below |
+| ready | output | 1 | logic | status, see below |
+
+| Logic signal | Analog port | Description |
+| --- | --- | --- |
+| band[5:0] | band0 to band5 | oscillator band code |
+| icp[4:0] | icp0 to icp4 | pump current code from the band table |
+| trim[3:0] | trim0 to trim3 | sink trim code |
+| ratio_sel[1:0] | p1, p0 | MMD modulus minus 28 |
+| dtc_code[6:0] | c0 to c6 | DTC delay code |
+| park | park | parks the oscillator, /2, MMD, gate, amplifier and pump bias |
+| cp_hiz | hiz | pump in tri-state |
+| iso | iso | filter isolated from the pump |
+| mmd_restart | restart | holds the MMD, released on a reference edge |
+| gate_en | gate_en | opens the output gate |
+| gate_rst | gate_rst | closes a running gate through its gating latch |
+| refdiv_rst | refdiv_rst | holds refdiv4 low |
+| preset | none | vctrl held at mid-window during the band search |
+| fb | fb | retimed MMD output, clock of the fb domain |
+| bbpd_q | bbpd_q | retimed sampler decision |
+| tog | tog | refdiv4 output, one edge every four reference periods |
+
+Note that `preset` has no input on the analog top level yet. The loop model holds vctrl at mid-window while it is high, but the transistor netlist has no circuit that does so.
+
+## Registers
+
+The host registers are synchronised into the reference domain by two flip-flops. The channel word is captured only when `enable` rises in the idle state, so a new channel is loaded by taking `enable` low and high again.
+
+| Register | Width | Description |
+| --- | --- | --- |
+| enable | 1 | starts a cold start when raised, and parks the IP and clears the status when lowered |
+| standby | 1 | closes the gate and parks the IP with its codes held while high, and wakes it when lowered |
+| chan_int | 5 | integer part of the ratio N, 29 or 30 |
+| chan_frac | 16 | fractional part of N in units of 1/65536 |
+
+The output frequency is 125 MHz times N, where N = chan_int + chan_frac / 65536. N must lie between 29.28 and 30.72. A word with chan_int of 29 requires chan_frac of at least 18351, and a word with chan_int of 30 requires chan_frac of at most 47185. Any other word sets cal_fail at once.
+
+| Status | Asserted | Cleared |
+| --- | --- | --- |
+| locked | at the end of the lock wait of a cold start or wake | when the gate has closed for standby or disable, or at once when ref_lost rises |
+| ready | when the gate has opened | when the gate starts to close, or at once when ref_lost rises |
+| ref_lost | when the watchdog finds the reference missing | when the returned reference has taken the sequencer into the wake or bias state |
+| cal_fail | when calibration fails or fb stops, with the gate closed and the IP parked | when enable is lowered |
+
+## Operation
+
+### Power-up and cold start
+
+While `por` is high the logic is held in idle, the oscillator, pump and CML stages are parked and clk_out is held low. When `enable` rises the sequencer checks the channel word and steps through the states below. The durations are set by parameters of `dpc_sequencer`, `dpc_band_search` and `dpc_lms` and are given in reference periods (8 ns).
+
+| State | Duration | Action |
+| --- | --- | --- |
+| bias | 1000 periods (8 us) | bias settles with the pump in tri-state and vctrl preset |
+| band search | 27135 periods (217 us) | six binary trials from band 32, the first five counted over 2048 periods and the last over 8192, then the other code of the final pair over 8192, and the nearer band of the pair is kept |
+| pump table load | 6 periods | pump code read from the band table, MMD restarted on a reference edge |
+| lock wait | 2000 periods (16 us) | loop closed |
+| coarse LMS | 4096 fb cycles (33 us) | DTC gain converged roughly with the trim at code 8 |
+| sink trim | 1152 fb cycles a code | trim walks until the mean sampler sign reverses and keeps the nearer of the two codes |
+| LMS | 4096 fb cycles (33 us) | DTC gain converged, then held |
+| frequency check | 1097 periods (8.8 us) | fb counted over 1024 periods with the loop closed, which must give 1024 within one count |
+| release | 8 periods | gate opened, ready asserted |
+
+When the fraction lies within 1/64 of an integer, the search runs on the word 1/128 further from that integer, and the trim and LMS run on the word 1/64 further from it. The loop relocks for 512 periods when it moves to that word and again when it returns to the target. This is needed because the loop tracks a slow residue ramp and hides it from the sampler.
+
+A cold start of the default channel (N = 30.125) at the typical corner reaches ready 334.1 us after enable, in band 22 at pump code 11 and trim code 7, with vctrl at 0.647 V (model, `make typ` on the stored typical fit). At N = 29.28, 30.00 and 30.72 on the stored typical, slow and fast fits, a cold start reaches ready after 343 to 361 us (model).
+
+### Normal running
+
+In normal running the modulator updates the MMD modulus and the DTC code right after each fb edge, and LMS and the trim are frozen. The bandwidth and phase margin hold at every channel with the band's pump code (see Performance). Lowering `enable` closes the gate within eight reference periods and returns the IP to idle with everything parked.
+
+### Standby and wake
+
+Raising `standby` closes the gate and waits eight periods for its synchroniser. A standby raised during calibration takes effect after the frequency check. The oscillator, /2, MMD first cell, gate, amplifier and pump bias are then parked, the pump is put in tri-state and the filter is isolated. The band, pump, trim and DTC gain codes and the accumulator are held. The filter's standby leakage (see Performance) moves vctrl by a few millivolts at most over 100 us.
+
+Lowering `standby` wakes the IP along the path below. The band search and the trim are skipped.
+
+| State | Duration | Action |
+| --- | --- | --- |
+| wake | 64 periods (0.51 us) | park released, bias and oscillator start |
+| align | 2 periods | MMD restarted on a reference edge |
+| relock | 512 periods (4.1 us) | filter and pump reconnected, fb counted over the last 64 periods, which must give 63 to 65 |
+| release | 8 periods | gate opened, ready asserted |
+
+The loop settles to 10 ps well inside the relock wait (see Performance).
+
+### Reference loss and relock
+
+`refdiv4` divides the reference by eight, so its output toggles every four reference periods. The watchdog in the fb domain counts fb cycles between toggle edges. After six cycles with no edge, which is at most eight missing reference periods, it tri-states the pump, closes the gate and raises ref_lost. Ten cycles are allowed for the first edge after park or an MMD restart, because the toggle phase is unknown there. The oscillator keeps running on the held vctrl.
+
+When the reference returns, a loss during normal running, standby close or wake relocks along the wake path with the held codes. A loss during calibration restarts the cold start from the bias state.
+
+### Calibration failure
+
+cal_fail is raised, the gate is kept closed and the IP is parked in any of these cases:
+
+- a channel word outside the range above,
+- a band search that ends at band 0 or 63 more than 24 counts of the 8192-period window from target, or whose counter saturates,
+- a sink trim that reaches the end of its range without a reversal,
+- a frequency check or a relock count outside its window,
+- fb with no edge for more than 64 reference periods in any state from the band search on. The fb-domain watchdog cannot see its own clock stop, so this is checked from the reference side. If the gate is open, it is closed within eight periods before the IP is parked.
+
+cal_fail stays high until `enable` is lowered.
+
+## Performance
+
+Every figure in this section and under Power, and every drawn area, comes from the CI run of 22 December on commit cbd309e (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+
+| From | Netlists |
+| --- | --- |
+| schematic | schematic netlists with estimated wire loads |
+| extracted | extracted layout (capacitance only) of the PFD, pump, amplifier, bias and filter |
+| mixed | top level or loop with the PFD, pump, amplifier, bias and filter extracted and the other blocks schematic |
+| model | loop model on parameters fitted at the corner in the same run from mixed netlists |
+| layout | GDS of the five drawn cells, checked with the PDK's DRC deck and LVS |
+| RTL | SystemVerilog of the logic in Icarus |
+
+The corners are these:
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+| --- | --- | --- | --- | --- |
+| typ | tt | 1.2 V | 27 °C | typical |
+| slow | ss | 1.14 V | 125 °C | wcs |
+| fast | ff | 1.26 V | -40 °C | bcs |
+
+Where a row holds several cases (channels, bands, control voltages, frequencies, mismatch samples), each corner gives the worst case or the range. Limits are the specification's, and a limit at one corner applies at that corner alone.
+
+### Specification rows
+
+| Figure | Limit | typ | slow | fast | Bench | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.906 | 6.911 | 6.875 | vco_bands | schematic |
+| highest oscillator frequency, 64 bands | at least 7.68 GHz | 7.962 | 8.073 | 7.808 | vco_bands | schematic |
+| smallest overlap of adjacent bands | at least 20 % | 56.96 | 48.67 | 63.16 | vco_bands | schematic |
+| closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.46 | 1.91 to 2.72 | 1.68 to 2.33 | model | model |
+| phase margin, same channels | at least 55 deg | 60.1 | 58.0 | 59.5 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.293 | | model | model estimate |
+| integrated jitter, stretch | at most 1.2 ps at slow | | 0.293 | | model | model estimate |
+| reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.5 (sample 2) | | refspur | mixed |
+| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -49.1 | | model | model |
+| fractional spur, stretch | at most -45 dBc at slow | | -49.1 | | model | model |
+| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.05 | 2.49 | 1.73 | model | model |
+| shortest output high or low phase, enable swept over 20 phases, reference loss, supply ramp and park | at least 40 % | 47.84 | 47.36 | 48.32 | gate | schematic |
+| supply power of the IP in lock, logic aside | at most 90 mW at typ | 28.1 | | | loop_tran | mixed |
+
+Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate leaves out the DTC sharpener stages, the PFD flip-flops, the retimer's CML latches and converter, the oscillator's common-mode ISF and supply pushing, and the /2 and gate devices.
+
+### Lock on transistors and the model
+
+The settling run uses behavioural oscillator and dividers fitted at the corner, with every other block on transistors, and starts 200 ps from lock. The step run has every analog block on transistors, starts in lock with a 100 ps phase step and runs 12 reference cycles.
+
+| Figure | Limit | typ | slow | fast | Bench | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.66 | 8.79 | 8.21 | loop_settle | mixed |
+| output cycle count error, ten reference cycles and every fb interval | 0 | 0 | 0 | 0 | loop_tran | mixed |
+| sign of the correction after a 100 ps step | +1 | +1 | +1 | +1 | loop_tran | mixed |
+| correction after ten cycles against the model's | 0.85 to 1.15 | 0.941 | 1.140 | 0.928 | loop_tran | mixed |
+| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 5.13 | 5.52 | 4.90 | loop_tran | mixed |
+| band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.007 | 1.007 | 0.998 | model | model |
+| lock-point reach of every band a channel uses | at most 0.11 V | 0.133 (unmet) | 0.142 (unmet) | 0.118 (unmet) | model | model |
+| sink trim code changes over 65536 cycles after ready | 0 | 0 | 0 | 0 | model | model |
+| failed logic function cases on the corner's own fits | 0 | 0 | 0 | 0 | model | model |
+| failed checks of the logic bench on its written test loop | 0 | 0 | | | logic | model |
+| unknown outputs after reset (Icarus) | 0 | 0 | | | logic | RTL |
+
+The settling run stops as soon as its rule holds, so its figure lies just under 10 ps by construction.
+
+### Blocks
+
+| Figure | Limit | typ | slow | fast | Bench | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| flattest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -95.0 | -93.8 | -94.0 | vco | schematic |
+| steepest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.0 | -112.2 | -115.1 | vco | schematic |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.606 | 0.485 (unmet) | 0.588 | vco | schematic |
+| oscillator start-up loop gain, outer bands | at least 3 at slow | | 2.34 (unmet) | | vco | schematic |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.97 | | | vco | schematic |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.542 | 0.381 | 0.647 | div2 | schematic |
+| /2 toggles at 7.68 and 8.06 GHz and the MMD divides from it | yes | yes | yes | yes | div2 | schematic |
+| /2 supply current | at most 3.33 mA at typ | 4.34 (unmet) | | | div2 | schematic |
+| MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | 0 | 0 | mmd | schematic |
+| MMD division within 24 ns of park release, clock growing over 2 ns | 0 | 0 | 0 | 0 | mmd | schematic |
+| fb high time | at least 3 ns | 3.89 | 4.45 | 3.93 | mmd | schematic |
+| fb edges while parked | 0 | 0 | 0 | 0 | mmd | schematic |
+| DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc | schematic |
+| DTC edge error with the code changed inside | within 2 ps | -0.06 | 0.13 | -0.05 | dtc | schematic |
+| BBPD threshold against the PFD balance point | within 5 ps | -0.13 | 0.60 | -0.13 | bbpd | schematic |
+| BBPD decision after the reference rising edge | at least 4 ns | 4.25 | 4.34 | 4.18 | bbpd | schematic |
+| PFD overlap pulse | 120 to 180 ps | 158.3 | 174.1 | 129.3 | pfd | extracted |
+| amplifier gain-bandwidth, least of three voltages | at least 125 MHz | 326 | 184 | 531 | amp | extracted |
+| amplifier phase margin at pump code 31 | at least 55 deg | 63.2 | 67.9 | 58.4 | amp | extracted |
+| amplifier open-loop gain | at least 20 dB | 29.1 | 21.4 | 32.7 | amp | extracted |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.27 | 0.67 | 0.51 | cp_charge | extracted |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.848 | 0.849 | 0.815 | cp_charge | extracted |
+| the same with fb 100 ps early | at least 0.8 | 0.807 | 1.133 | 0.775 (unmet) | cp_charge | extracted |
+| pump bias within 1 % after park release | at most 0.5 us | 0.225 | 0.272 | 0.185 | cp | extracted |
+| loop filter zero | 0.2 to 0.4 MHz | 0.306 | 0.248 | 0.380 | filter | extracted |
+| vctrl leakage in standby at 125 °C | at most 4 nA | 2.37 | 1.94 | 3.22 | filter_leak | extracted |
+| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 52.0 to 52.1 | 49.1 to 51.3 | 51.5 to 51.6 | gate | schematic |
+| first pulse after opening against the steady phase | at most 3 points | 0.90 | 1.80 | 0.29 | gate | schematic |
+| output edges through park and wake | 0 | 0 | 0 | 0 | gate | schematic |
+| refdiv4 half period in reference periods | 3.9 to 4.1 | 3.9995 to 4.0005 | 3.9994 to 4.0006 | 3.9999 to 4.0001 | refdiv4 | schematic |
+| supply current of the parked IP, logic aside | at most 0.2 mA at typ | 0.059 | | | standby | mixed |
+| DRC violations of the five drawn cells | 0 | 0 | | | drc | layout |
+| LVS of the five drawn cells | match | match | | | lvs | layout |
+| detailed-route and antenna violations, setup and hold slack of the logic | 0 violations, slack at least 0 with 5 % derate | not measured | | | flow | |
+
+### Unmet figures
+
+The rows marked unmet above fail in that run and stand as open items of the sign-off. Their figures are the best reached so far.
+
+| Figure | Reason |
+| --- | --- |
+| least gain over the window (slow, band 38) | The smaller tank swing at slow narrows the varactor transition, so the gain at the upper window end falls under half its mid-window value. |
+| start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.97 of the 6 mW. The bank switches were widened as far as the top band allows. |
+| /2 current (typ) | The extra current over the 4 mW share gives the swing that the MMD needs at slow under the gate's load. |
+| lock-point reach (every corner) | The binary carries of the band bank step 12 to 13 MHz at the output against 7 to 9 MHz elsewhere, so the bands beside a carry reach past 0.11 V. The carry steps must come down to about 9 MHz. |
+| charge with fb 100 ps early (fast) | The charge per ps falls with pulse length because the idle node moves about 0.12 V while the amplifier takes up the steered current, and the drawn PFD shortens the up pulse against the dn pulse by about 8 ps at 100 ps. A wider isolation switch gave the same ratio. |
+| OpenROAD flow rows | The flow for the logic is not built yet. |
+
+### Jitter by source
+
+Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz at the slow corner (model estimate, band 27, N = 30.015625). The root of the sum of the squares is the integrated jitter above.
+
+| Source | Jitter (fs rms) |
+| --- | --- |
+| residual fractional error after LMS | 214 |
+| reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 100 |
+| oscillator | 78 |
+| PFD | 77 |
+| pump, amplifier and bias | 75 |
+| DTC supply, assumed 10 nV/rtHz | 68 |
+| DTC | 66 |
+| DTC quantisation | 35 |
+| filter | 34 |
+| MMD retimer | 32 |
+
+## Power
+
+Each figure is the supply current or power that the block's own bench measures, with the block loaded by its next stage. The power of the whole analog IP in lock (loop_tran at N = 30.125 in band 22) and its current when parked (standby) are given with their limits under Performance. The logic runs in the benches as a cosimulation, so no bench gives its power.
+
+| Block | Bench figure | Condition | typ | slow | fast | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| oscillator core | p_core_mw (vco) | mid-window, outer bands | 5.60 to 5.97 mW | 4.28 to 4.54 mW | 7.62 to 7.98 mW | schematic |
+| /2 | i_div2_ma (div2) | 7.68 GHz | 4.34 mA | 3.22 mA | 5.51 mA | schematic |
+| MMD and retimer | i_mmd_ma (mmd) | 4.03 GHz input | 4.82 mA | 3.62 mA | 6.03 mA | schematic |
+| output gate, converter and driver | i_gate_ma (gate) | 7.32 and 7.68 GHz, 200 fF | 6.07 to 6.63 mA | 4.87 to 4.94 mA | 7.14 to 7.80 mA | schematic |
+| DTC | power_uw (dtc) | code sweep | 89.7 uW | 77.8 uW | 105.8 uW | schematic |
+| pump, amplifier and bias | i_supply_ma (cp) | code 14, trim 8, 150 ps overlap pulses, mid-window | 1.48 mA | 1.19 mA | 1.84 mA | extracted |
+| PFD, BBPD, refdiv4 | none | | no figure | | | |
+| logic | | 125 MHz | from the OpenROAD flow | | | |
+
+## Area
+
+The PFD, pump, amplifier, bias and filter are drawn, and their area is the sign-off figure of the drawn configuration (`CELL.area_um2`). The other blocks are not drawn. For them the table gives device area, the sum of W times L of every MOS, rppd, rhigh and cap_cmim device in the netlist, counted through the hierarchy by `dpc_device_area` (`make device-area`). Device area is not drawn area. The drawn blocks show how far apart the two are, from 1.3 times for the capacitor-bound filter to 54 times for the PFD.
+
+| Block | Drawn area (um2) | Device area (um2) |
+| --- | --- | --- |
+| PFD | 1112 | 20.7 |
+| pump | 34,693 | 3466 |
+| error amplifier | 5153 | 407 |
+| pump bias | 7749 | 707 |
+| loop filter | 52,053 | 40,261 |
+| oscillator, coil not counted | not drawn | 2321 |
+| /2 | not drawn | 326 |
+| MMD and retimer | not drawn | 462 |
+| DTC | not drawn | 67.6 |
+| BBPD | not drawn | 8.0 |
+| output gate | not drawn | 1101 |
+| refdiv4 | not drawn | 8.3 |
+| logic | from the OpenROAD flow | |
+
+The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4293 um2 of devices. The coil is a pi network standing in for a drawn inductor, and its netlist states no area, so it is not counted.
+
+## Plots
+
+`make plots` draws the pictures below from a sign-off run into `doc/` with matplotlib, which it installs into `build/plot-venv`. CI does not draw them. `PLOT_SPEC` names the spec folder of a run of `signoff/datapathclock.toml` (by default `build/signoff/datapathclock/spec`), `PHASE_NOISE` the slow corner's `phase_noise.txt` of the model bench, and `PLOT_RUN` the label that the pictures carry. The pictures here are from the CI run of 22 December.
+
+![Oscillator frequency against vctrl for all 64 bands at typ, slow and fast](tuning.png)
+
+The tuning curves are the model bench's band fit of the schematic oscillator with its /2, MMD and gate loads at five control voltages, and the dots are the vco_bands bench at both ends of the window. The dashed lines are 7.32 and 7.68 GHz.
+
+![vctrl and phase error of the loop_settle run at typ, slow and fast](lock.png)
+
+The lock transient is the loop_settle run (mixed, with behavioural oscillator and dividers), from 200 ps off lock until its rule holds. The dashed lines are the 10 ps limit.
+
+![Output phase noise by source at the slow corner](phase_noise.png)
+
+The phase noise is the model estimate at the slow corner behind the jitter figures.
+
+The drawn cells are shown in `layout_pfd.png`, `layout_cp.png`, `layout_cp_amp.png`, `layout_cp_bias.png` and `layout_filter.png`, made by `layout/png.py` from the built GDS.
+
+![PFD layout](layout_pfd.png)
+![Pump layout](layout_cp.png)
+![Error amplifier layout](layout_cp_amp.png)
+![Pump bias layout](layout_cp_bias.png)
+![Loop filter layout](layout_filter.png)
