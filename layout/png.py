@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 # makes the committed doc/layout_NAME.png from build/layout/NAME.gds
 
-WIDTH = 800
+SIDE = 800
 
 source, target = sys.argv[1], sys.argv[2]
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -33,8 +33,11 @@ while not layers.at_end():
         view.set_layer_properties(layers, node)
     layers.next()
 
+# the longer side gets SIDE pixels, so that tall cells stay small files
 box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
-height = max(1, round(WIDTH * box.height() / box.width()))
-view.save_image_with_options(target, WIDTH, height, 0, 0, 0, box, False)
+scale = SIDE / max(box.width(), box.height())
+width = max(1, round(scale * box.width()))
+height = max(1, round(scale * box.height()))
+view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
 if not os.path.isfile(target):
     sys.exit(f"png.py: {target} not written")
