@@ -164,7 +164,7 @@ The corners are these:
 | slow | ss | 1.14 V | 125 °C | wcs |
 | fast | ff | 1.26 V | -40 °C | bcs |
 
-Where a row holds several cases (channels, bands, control voltages, frequencies, mismatch samples), each corner gives the worst case or the range. Limits are the specification's, and a limit at one corner applies at that corner alone.
+Where a row holds several cases (channels, bands, control voltages, frequencies, mismatch samples), each corner gives the worst case or the range. Limits are those of the sign-off configuration, and a limit stated at one corner applies at that corner alone.
 
 ### Specification rows
 
@@ -247,7 +247,7 @@ The settling run stops as soon as its rule holds, so its figure lies just under 
 
 ### Unmet figures
 
-The rows marked unmet above fail in that run and stand as open items of the sign-off. Their figures are the best reached so far.
+The rows marked unmet above fail in that run and stand as open items of the sign-off, with the best figures reached so far. The other open items follow them. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
@@ -256,7 +256,11 @@ The rows marked unmet above fail in that run and stand as open items of the sign
 | /2 current (typ) | The extra current over the 4 mW share gives the swing that the MMD needs at slow under the gate's load. |
 | lock-point reach (every corner) | The binary carries of the band bank step 12 to 13 MHz at the output against 7 to 9 MHz elsewhere, so the bands beside a carry reach past 0.11 V. The carry steps must come down to about 9 MHz. |
 | charge with fb 100 ps early (fast) | The charge per ps falls with pulse length because the idle node moves about 0.12 V while the amplifier takes up the steered current, and the drawn PFD shortens the up pulse against the dn pulse by about 8 ps at 100 ps. A wider isolation switch gave the same ratio. |
-| OpenROAD flow rows | The flow for the logic is not built yet. |
+| OpenROAD flow rows | The flow for the logic is not built yet, and no output constraint yet makes the DTC code settle before the earliest fall of the delayed fb, setup included. |
+| oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -89.3 MHz/V at ss_cold (band 61) and -89.6 MHz/V at ff_hot (band 21), and the steepest is -118.2 MHz/V at ff_hot (band 0). The window gain ratio is met at both crossings. |
+| MMD at ss_cold | The mmd bench's first operating point does not converge at ss_cold, so it gives no figures there. The div2 bench divides by 29, 30 and 31 at ss_cold through the same first cell, and the mmd bench's start from park divides correctly there. |
+| loop at the crossings | loop_tran, loop_settle and the model bench have not been run at the crossings. |
+| band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |
 
 ### Jitter by source
 
