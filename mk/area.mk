@@ -12,7 +12,7 @@ device-area: $(BIN)/dpc_device_area
 	  --cell refdiv4 --cell pfd --cell cp --cell cp_amp --cell cp_bias --cell filter --cell datapathclock \
 	  $(filter-out circuits/behavioural/%,$(wildcard circuits/*.sp))
 
-# two leaves of 111 um2 each under a top of 323 um2; a garbled length and m on an own cell must fail
+# a top of 323 um2 over two leaves of 111 um2, and a garbled length, m on a cell of the project and a missing file must fail
 test-area: $(BIN)/dpc_device_area
 	$(BIN)/dpc_device_area --cell top --cell leaf tests/cases/area/known.sp > build/device_area_known.txt
 	printf 'top 323.0\nleaf 111.0\n' | diff - build/device_area_known.txt
