@@ -26,6 +26,7 @@ done
 
 # each corner in a session of its own, then the figures of the final layout
 export FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_SDC=$sdc FLOW_WORK=$work
+export FLOW_POWER_FILE=$root/flow/logic_power.txt
 for corner in slow fast typ; do
   FLOW_CORNER=$corner openroad -no_init -no_splash -exit "$root/flow/timing.tcl" > "$work/timing_$corner.log" 2>&1 ||
     { tail -20 "$work/timing_$corner.log" >&2; echo "flow: timing at $corner failed" >&2; exit 1; }

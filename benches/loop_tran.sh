@@ -100,8 +100,12 @@ for name in correction_sign correction_ratio model_error_pct phase_step_ps phase
   figure "$name" "$(log_value "$name" step.txt)"
 done
 
+# the logic is not in the deck, so the flow's estimate of its power at 125 MHz is added
 measure_into power.txt power waves.dat --current "i(vsup)" --vdd "$SIGNOFF_VDD" \
-  --from "$(log_value power_from_ns schedule.txt)n" --to "$(log_value power_to_ns schedule.txt)n"
-figure power_mw "$(log_value power_mw power.txt)"
+  --from "$(log_value power_from_ns schedule.txt)n" --to "$(log_value power_to_ns schedule.txt)n" \
+  --logic-mw "$(log_value logic_power_mw "$root/flow/logic_power.txt")"
+for name in power_mw power_analog_mw power_logic_mw; do
+  figure "$name" "$(log_value "$name" power.txt)"
+done
 
 throughput loop_tran loop.log

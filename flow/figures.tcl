@@ -24,6 +24,12 @@ foreach corner {slow fast} {
 }
 set power [read_figure $work/timing_typ.log logic_power_mw]
 
+# loop_tran adds the committed estimate to the power of the transistor deck
+set committed [read_figure $::env(FLOW_POWER_FILE) logic_power_mw]
+if { abs($committed - $power) > 0.05 * $power } {
+  error "the committed logic power of $committed mW differs from this run's $power mW; run make flow-power"
+}
+
 # detailed-route violations, one entry each in the router's report
 set drc_file $reports/5_route_drc.rpt
 if { ![file exists $drc_file] } {

@@ -22,10 +22,11 @@ check_setup -verbose >> $report
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
 
-# power at 125 MHz on both clocks, default activity
+# Power at 125 MHz is taken with every net toggling on half the clock edges, above the activity
+# of lock. OpenSTA's propagated activity grows through the adders past one toggle a cycle.
 if { $corner eq "typ" } {
   create_clock -name fb -period 8.0 -waveform {0 4.0} [get_ports fb]
-  set_power_activity -input -activity 0.1 -duty 0.5
+  set_power_activity -global -activity 0.5 -duty 0.5
   report_power > $reports/power_typ.rpt
   puts "logic_power_mw = [format %.3f [expr {1e3 * [lindex [sta::design_power [sta::cmd_scene]] 3]}]]"
 }

@@ -32,7 +32,7 @@ const char* usage =
     "  dpc_measure count FILE --clock COL --ref COL --fb COL --level V --log FILE --from T [--cycles N]\n"
     "  dpc_measure step FILE --ref COL --fb COL --level V --from T --model FILE --step-ps S\n"
     "                  [--cycles N] [--trajectory OUT]\n"
-    "  dpc_measure power FILE --current COL --vdd V --from T0 --to T1\n"
+    "  dpc_measure power FILE --current COL --vdd V --from T0 --to T1 [--logic-mw P]\n"
     "  dpc_measure freq FILE --clock COL --level V --from T0 --to T1\n"
     "  dpc_measure osc-model NAME --point VCTRL:HZ --point VCTRL:HZ [...] [--divide K]\n"
     "  dpc_measure retune --measured-hz F --target-hz F --kvco HZ_PER_V --vctrl V [--limit-ppm E]\n"
@@ -258,10 +258,13 @@ void measure_count(const std::vector<std::string>& args, std::ostringstream& fig
 
 void measure_power(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 2, {"--current", "--vdd", "--from", "--to"}, {});
+    Options options = parse_options(args, 2, {"--current", "--vdd", "--from", "--to", "--logic-mw"}, {});
     double vdd = number_option("--vdd", options.get("--vdd"));
     double from = number_option("--from", options.get("--from"));
     double to = number_option("--to", options.get("--to"));
+    double logic_mw = options.has("--logic-mw") ? number_option("--logic-mw", options.get("--logic-mw")) : 0;
+    if (logic_mw < 0)
+        throw UsageError("--logic-mw must not be negative");
 
     Waveform wave = read_waveform(args[1]);
     const std::vector<double>& time = column(wave, "time");
@@ -269,8 +272,12 @@ void measure_power(const std::vector<std::string>& args, std::ostringstream& fig
     check_window(time, from, to);
 
     // the source current is negative while the supply delivers power
-    double power = -vdd * mean_over(time, current, from, to);
-    figure(figures, "power_mw", power * 1e3);
+    double analog_mw = -vdd * mean_over(time, current, from, to) * 1e3;
+    if (options.has("--logic-mw")) {
+        figure(figures, "power_analog_mw", analog_mw);
+        figure(figures, "power_logic_mw", logic_mw);
+    }
+    figure(figures, "power_mw", analog_mw + logic_mw);
 }
 
 void measure_step(const std::vector<std::string>& args, std::ostringstream& figures)

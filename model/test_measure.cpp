@@ -394,6 +394,16 @@ void test_power(const std::string& directory)
     check_figure("power ramp whole record", measure(args("i(vramp)", "0", "1e-6")), "power_mw", 12, 1e-9);
     check_figure("power ramp between samples", measure(args("i(vramp)", "203n", "497n")), "power_mw", 8.4, 1e-9);
 
+    auto with_logic = [&args](const std::string& current, const std::string& logic_mw) {
+        std::vector<std::string> full = args(current, "0.1e-6", "0.9e-6");
+        full.insert(full.end(), {"--logic-mw", logic_mw});
+        return full;
+    };
+    check_figure("power with logic", measure(with_logic("i(vvdd)", "3")), "power_mw", 15, 1e-9);
+    check_figure("power with logic, analog part", measure(with_logic("i(vvdd)", "3")), "power_analog_mw", 12, 1e-9);
+    check_figure("power with more logic", measure(with_logic("i(vramp)", "12")), "power_mw", 24, 1e-9);
+    check_failure("power with negative logic", measure(with_logic("i(vvdd)", "-3")), "must not be negative");
+    check_failure("power with garbled logic", measure(with_logic("i(vvdd)", "3mW")), "--logic-mw");
     check_failure("power window past record", measure(args("i(vvdd)", "0", "2e-6")), "outside the record");
     check_failure("power window reversed", measure(args("i(vvdd)", "0.5e-6", "0.2e-6")), "is empty");
 }

@@ -15,14 +15,18 @@ module dpc_modulator (
   logic        carry;
   logic [7:0]  requant_error;
 
-  // next residue and carry
+  // The residue and carry of the next edge are formed an edge ahead, so the gain product starts
+  // from a register and fits in the shortest fb period at the slow corner. A new word therefore
+  // reaches the residue one edge later, and the residue and carry stay consistent.
+  logic [15:0] ahead;
+  logic        ahead_carry;
   logic [16:0] sum;
-  assign sum = {1'b0, residue} + {1'b0, frac};
+  assign sum = {1'b0, ahead} + {1'b0, frac};
 
   // gain times residue, 8 fractional bits of a DTC step
   // gain is in 1/16 steps per output period, so the product is shifted by 16 + 4 - 8
   logic [27:0] product;
-  assign product = gain * sum[15:0];
+  assign product = gain * ahead;
 
   logic [19:0] scaled;
   assign scaled = 20'(product >> 12) + 20'(requant_error);
@@ -50,13 +54,17 @@ module dpc_modulator (
 
   always_ff @(posedge fb or posedge rst) begin
     if (rst) begin
+      ahead         <= '0;
+      ahead_carry   <= 1'b0;
       residue       <= '0;
       carry         <= 1'b0;
       requant_error <= '0;
       dtc_code      <= '0;
     end else begin
-      residue       <= sum[15:0];
-      carry         <= sum[16];
+      ahead         <= sum[15:0];
+      ahead_carry   <= sum[16];
+      residue       <= ahead;
+      carry         <= ahead_carry;
       requant_error <= (scaled[19:8] > 12'd127) ? 8'd0 : scaled[7:0];
       dtc_code      <= code_dithered > 8'd127 ? 7'd127 : code_dithered[6:0];
     end

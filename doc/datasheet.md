@@ -57,12 +57,12 @@ The IP is the analog top level and `dpc_logic` connected as in the second table.
 | gate_en | gate_en | opens the output gate |
 | gate_rst | gate_rst | closes a running gate through its gating latch |
 | refdiv_rst | refdiv_rst | holds refdiv4 low |
-| preset | none | vctrl held at mid-window during the band search |
+| preset | preset | drives the pump output to mid-window through bias, the band search and alignment |
 | fb | fb | retimed MMD output, clock of the fb domain |
 | bbpd_q | bbpd_q | retimed sampler decision |
 | tog | tog | refdiv4 output, one edge every four reference periods |
 
-Note that `preset` has no input on the analog top level yet. The loop model holds vctrl at mid-window while it is high, but the transistor netlist has no circuit that does so.
+The preset cell drives the pump side of the isolation switch from a mid-rail rppd divider while `preset` is high and `park` is low. It brings vctrl from either rail to within 3.4 mV of mid-window in the 8 us of bias (preset bench on the schematic, every corner, 22 December), draws 60 uA only while enabled, and leaks only into the pump side in standby.
 
 ## Registers
 

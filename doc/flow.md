@@ -20,7 +20,7 @@ The final layout (`6_final.odb`) and the flow's own RCX parasitics (`6_final.spe
 
 `flow/figures.tcl` takes the worst slack of the slow and fast sessions, counts the detailed-route violations in the router's report, runs the antenna check on the final layout and sums the standard-cell area without fill. A missing report or figure stops the bench with an error.
 
-Power is the flow's `report_power` at typ on the final layout, with both clocks at 125 MHz. The activity is OpenSTA's default, set explicitly: every input toggles 0.1 times a clock period at 50 % duty, and the activity is propagated through the logic from there.
+Power is the flow's `report_power` at typ on the final layout, with both clocks at 125 MHz and every other net toggling on half the clock edges at 50 % duty. That activity lies above the logic's in lock, where the sequencer, the band search and most counters stand still. OpenSTA's propagated activity was not used, because it grows through the modulator's and LMS's adders past one toggle a clock period and gave 65.1 mW on the same layout. `make flow-power` copies the estimate into `flow/logic_power.txt`, which loop_tran adds to the power of the transistor deck, and the bench fails when the committed figure is more than 5 % away from its own.
 
 ## Constraints
 
