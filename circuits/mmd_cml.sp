@@ -31,7 +31,7 @@ xcbias bias vss cap_cmim w=10u l=10u $ about 150 fF, dominant pole and small eno
 xmra6 bias park vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ bias cut in park
 
 * clock buffer
-* the divide-by-2 swings only 0.4 V a side at slow, too little to switch tail-less latches
+* the divide-by-2 swings only about 0.3 V at slow, too little to switch tail-less latches
 xrbp vdd buffer_p vss rppd w=1u l=3.6u $ 1 kOhm
 xrbn vdd buffer_n vss rppd w=1u l=3.6u
 xmb1 buffer_n ckp buffer_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u $ steers fully at 0.3 V differential
