@@ -35,6 +35,6 @@ The reference resistor is 16 um long (about 130 uA at typ) and the four loads ar
 | first_pulse_difference_pct (gate) | 0.66 | 1.44 | 0.29 |
 | park_edges (gate) | 0 | 0 | 0 |
 
-The figures come from `signoff sim` of the div2, mmd and gate benches at each corner on the schematic, 22 December. The row div2_current is judged at typ only.
+The figures come from `signoff sim` of the div2, mmd and gate benches at each corner on the schematic, 22 December. The row div2_current is judged at typ only. The standby bench at typ gives 0.059 mA as before, because park cuts the reference at its top.
 
 The gate keeps less margin at slow than before. Its shortest phase at 7.68 GHz falls from 47.4 % to 41.5 % against the 40 % limit, and every case at that frequency (enable rising and falling, reset, ramp, standby) lies between 41.5 % and 42.7 %, because the steady duty moves to 53.4 %. At 7.32 GHz the shortest phase is 45.8 %. The vco_bands, model and loop benches and the crossings were not run on this change.
