@@ -51,25 +51,24 @@ The paths between the clocks pass through the two-flop synchronisers or are quas
 
 ## Results
 
-The figures below come from `signoff sim signoff/datapathclock.toml flow --corner typ` on 22 December, on the routed layout with the flow's RCX parasitics. The run took 12.0 minutes of wall time and 18.4 minutes of CPU time on two cores, most of it in detailed routing.
+The figures below come from `signoff sim signoff/datapathclock.toml flow --corner typ` on 22 December, on the routed layout with the flow's RCX parasitics, after the modulator was changed to form its next residue an edge ahead. The run took about 12 minutes of wall time on two cores, most of it in detailed routing.
 
 | Figure | slow | fast | Bench figure |
 | --- | --- | --- | --- |
-| Worst setup slack | -1.523 ns | 2.291 ns | `setup_slack_ns = -1.5233` |
-| Worst hold slack | 0.176 ns | 0.054 ns | `hold_slack_ns = 0.0542` |
-| `dtc_code` setup slack | 1.91 ns | 2.52 ns | |
-| `ratio_sel` setup slack | 2.56 ns | 3.39 ns | |
+| Worst setup slack | 0.408 ns | 2.316 ns | `setup_slack_ns = 0.4076` |
+| Worst hold slack | 0.235 ns | 0.100 ns | `hold_slack_ns = 0.1004` |
+| `dtc_code` setup slack | 1.83 ns | 2.48 ns | |
+| `ratio_sel` setup slack | 2.49 ns | 3.36 ns | |
 | Detailed-route violations | | | `route_violations = 0` |
 | Antenna violations | | | `antenna_violations = 0` |
 
-The setup miss at slow lies in the modulator alone (30 endpoints, the `dtc_code` and `requant_error` registers), whose sum, gain product, error feedback and dither take about 8.6 ns between two fb edges. It is described in the failure note on modulator setup at the slow corner. Every other path group meets its constraint at both corners.
+The worst setup path at slow runs from the modulator's residue register through the gain product, the error feedback and the dither to `dtc_code`. Before the change it also held the 16-bit sum and the word multiplexer and missed by 1.52 ns, as the failure note on modulator setup at the slow corner describes.
 
 | Layout | Value |
 | --- | --- |
-| Standard cells without fill | 5739 (421 flip-flops) |
-| Cell area | 75436 um2 |
-| Die | 456 um by 456 um |
-| Power at typ, 125 MHz | 65.1 mW (combinational 57.5, sequential 4.7, clock 2.9) |
+| Standard cells without fill | 4632 (439 flip-flops) |
+| Cell area | 66278 um2 |
+| Power at typ, 125 MHz | 10.0 mW |
 
 ## Layout
 
