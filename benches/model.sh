@@ -14,7 +14,8 @@ cat bands_fit.txt chain.txt start.txt dtc.txt pump.txt filter.txt pump_step.txt 
 noise_option=()
 if [ "$SIGNOFF_CORNER" = slow ]; then
   noise_estimate
-  cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt noise_retimer.txt >&3
+  cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt noise_retimer.txt \
+    noise_pushing.txt >&3
   noise_option=(--noise noise.params --phase-noise phase_noise.txt)
 fi
 

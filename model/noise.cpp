@@ -130,6 +130,56 @@ std::vector<double> rising_crossings(const std::vector<double>& time, const std:
     return result;
 }
 
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    if (time.size() != value.size())
+        throw NoiseError("a wave's columns differ in length");
+    return interpolate(time, value, t);
+}
+
+namespace {
+
+bool crosses(const std::vector<double>& value, double level, std::size_t i)
+{
+    return (value[i - 1] - level) * (value[i] - level) <= 0 && value[i] != value[i - 1];
+}
+
+double crossing(const std::vector<double>& time, const std::vector<double>& value, double level, std::size_t i)
+{
+    return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]);
+}
+
+}
+
+double crossing_after(const std::vector<double>& time, const std::vector<double>& value, double level, double t)
+{
+    if (time.size() != value.size())
+        throw NoiseError("a wave's columns differ in length");
+    for (std::size_t i = 1; i < time.size(); ++i)
+        if (time[i] > t && crosses(value, level, i))
+            return crossing(time, value, level, i);
+    throw NoiseError("no crossing after " + std::to_string(t) + " s");
+}
+
+StageCrossing stage_crossing(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& node, double level, double anchor)
+{
+    if (time.size() != input.size())
+        throw NoiseError("a wave's columns differ in length");
+    StageCrossing result{std::nan(""), crossing_after(time, node, level, anchor)};
+    for (std::size_t i = 1; i < time.size() && time[i - 1] <= result.node; ++i) {
+        if (!crosses(input, level, i))
+            continue;
+        double at = crossing(time, input, level, i);
+        if (at >= anchor && at <= result.node)
+            result.input = at;
+    }
+    if (std::isnan(result.input))
+        throw NoiseError("the input does not cross between " + std::to_string(anchor) + " s and the node's crossing at " +
+                         std::to_string(result.node) + " s");
+    return result;
+}
+
 std::vector<IsfPoint> isf_points(const std::vector<double>& kick_time, const std::vector<double>& kick_tank,
                                  const std::vector<double>& still_time, const std::vector<double>& still_tank,
                                  const std::vector<double>& still_p, const std::vector<double>& still_n,
@@ -261,6 +311,35 @@ double slew_window(double capacitance, double swing, double current)
     return capacitance * swing / std::fabs(current);
 }
 
+double mean_period(const std::vector<double>& time, const std::vector<double>& tank, double from)
+{
+    if (time.size() != tank.size())
+        throw NoiseError("a wave's columns differ in length");
+    std::vector<double> all = rising_crossings(time, tank, 0.0), after;
+    for (double t : all)
+        if (t >= from)
+            after.push_back(t);
+    std::size_t n = after.size();
+    if (n < 10)
+        throw NoiseError("fewer than ten cycles after " + std::to_string(from) + " s");
+    double middle = (n - 1) / 2.0, mean = 0, slope = 0, spread = 0;
+    for (double t : after)
+        mean += t / n;
+    for (std::size_t k = 0; k < n; ++k) {
+        slope += (k - middle) * (after[k] - mean);
+        spread += (k - middle) * (k - middle);
+    }
+    return slope / spread;
+}
+
+double fractional_pushing(double period_high, double period_low, double step)
+{
+    if (!(period_high > 0) || !(period_low > 0) || !(step > 0))
+        throw NoiseError("pushing needs two positive periods and a positive step");
+    double high = 1 / period_high, low = 1 / period_low;
+    return (high - low) / ((high + low) / 2) / step;
+}
+
 double band_power(const std::vector<double>& record, double rate, double low, double high)
 {
     std::size_t n = 1;
@@ -371,6 +450,7 @@ NoiseInputs read_noise_inputs(const std::string& path)
     inputs.retimer_edge = single(rows, "retimer_edge_jitter_s", path);
     inputs.supply_sensitivity = single(rows, "dtc_supply_s_per_v", path);
     inputs.supply_window = single(rows, "dtc_supply_window_s", path);
+    inputs.pushing = single(rows, "osc_pushing_per_v", path);
     if (inputs.dtc_edge < 0 || inputs.pfd_edge < 0 || inputs.retimer_edge < 0 || !(inputs.supply_window > 0))
         throw NoiseError(path + ": edge jitter must not be negative and the supply window must be positive");
     return inputs;
@@ -417,9 +497,14 @@ std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseIn
     };
 
     double supply_edge = inputs.supply_sensitivity * supply_noise / std::sqrt(2 * inputs.supply_window);
+    double pushing = inputs.pushing;
     Filter filter = loop.filter;
     return {
         {"oscillator", [inputs, high_pass](double f) { return spectrum_at(inputs.oscillator, f) * high_pass(f); }},
+        {"oscillator_supply", [pushing, high_pass](double f) {
+             double timing = pushing * supply_noise / (2 * pi * f);
+             return timing * timing * high_pass(f);
+         }},
         {"pump", [inputs, filter, tuning, high_pass](double f) {
              double z = filter_impedance_magnitude(filter, f);
              return spectrum_at(inputs.pump, f) * z * z * tuning(f) * high_pass(f);

@@ -30,6 +30,21 @@ double integrate(const std::function<double(double)>& density, double low, doubl
 
 std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& value, double level);
 
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double t);
+
+// first crossing of level after t, either way
+double crossing_after(const std::vector<double>& time, const std::vector<double>& value, double level, double t);
+
+// a stage of an edge in a transient: the node's first crossing of level after anchor, and the last
+// crossing of its input, either way, between anchor and that moment
+struct StageCrossing {
+    double input;
+    double node;
+};
+
+StageCrossing stage_crossing(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& node, double level, double anchor);
+
 // one kick of the ISF run: phase in the cycle (0 to 1 from a rising zero crossing of the tank),
 // the shift of the later crossings per unit charge (s/C), and the tank nodes at that moment
 struct IsfPoint {
@@ -74,6 +89,13 @@ double edge_jitter(const Spectrum& current_noise, double current, double window)
 double node_capacitance(double frequency, double imaginary_admittance);
 double slew_window(double capacitance, double swing, double current);
 
+// mean period of the rising zero crossings after from, by least squares over their count
+double mean_period(const std::vector<double>& time, const std::vector<double>& tank, double from);
+
+// oscillator frequency change per volt as a share of its frequency, from the periods at the
+// supply step / 2 above and below its value
+double fractional_pushing(double period_high, double period_low, double step);
+
 // power of a record sampled at rate in [low, high], Hann window, linear drift removed
 double band_power(const std::vector<double>& record, double rate, double low, double high);
 
@@ -87,6 +109,7 @@ struct NoiseInputs {
     double retimer_edge = 0;
     double supply_sensitivity = 0;  // s/V
     double supply_window = 0;       // s
+    double pushing = 0;             // 1/V, oscillator frequency change as a share of it
 };
 
 NoiseInputs read_noise_inputs(const std::string& path);
@@ -97,7 +120,7 @@ struct JitterSource {
 };
 
 // stated assumptions of the estimate
-constexpr double supply_noise = 10e-9;  // V/rtHz, white on the DTC supply
+constexpr double supply_noise = 10e-9;  // V/rtHz, white on the DTC and oscillator supplies
 constexpr double reference_floor_dbc = -150;
 constexpr double reference_1khz_dbc = -130;
 constexpr double jitter_low_hz = 10e3;

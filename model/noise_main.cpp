@@ -26,9 +26,11 @@ const char* usage =
     "  dpc_noise oscillator POINTS --white LIST --flicker LIST --hold-ohms R --ratio N --f-ref-mhz F --params FILE\n"
     "  dpc_noise pump SPECTRUM --hold-ohms R --overlap-ps T --period S --params FILE\n"
     "  dpc_noise filter SPECTRUM --params FILE\n"
-    "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R [--sides K] [--stage INPUT:NODE:SPECTRUM:AMPS]...\n"
-    "                  [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
-    "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE (HIGH at V + MV/2, LOW at V - MV/2)\n";
+    "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R [--sides K] [--after VECTOR]\n"
+    "                  [--stage INPUT:NODE:SPECTRUM:AMPS]... [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
+    "  dpc_noise levels WAVE --vdd V --after VECTOR --stage INPUT:NODE...\n"
+    "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE (HIGH at V + MV/2, LOW at V - MV/2)\n"
+    "  dpc_noise pushing HIGH LOW --step-mv MV --from S --params FILE\n";
 
 // positional files first, then "--name value" pairs; --stage may repeat
 struct Options {
@@ -202,16 +204,13 @@ void filter(const std::vector<std::string>& args)
     write_params(options, spectrum_rows("filter_voltage_psd", voltage));
 }
 
-// first crossing of level by value after t, either way
-double crossing_after(const std::vector<double>& time, const std::vector<double>& value, double level, double t)
+// last rise of a vector at mid-rail, where the edge under study starts
+double anchor_time(const Columns<NoiseError>& wave, const std::string& vector, double vdd)
 {
-    for (std::size_t i = 1; i < time.size(); ++i) {
-        if (time[i] <= t)
-            continue;
-        if ((value[i - 1] - level) * (value[i] - level) <= 0 && value[i] != value[i - 1])
-            return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]);
-    }
-    throw NoiseError("no crossing after " + std::to_string(t) + " s");
+    std::vector<double> rises = rising_crossings(wave.column("time"), wave.column(vector), vdd / 2);
+    if (rises.empty())
+        throw NoiseError(wave.path + ": " + vector + " never rises");
+    return rises.back();
 }
 
 // v(xdtc.ramp) as xdtc_ramp, for a figure's name
@@ -227,24 +226,26 @@ std::string label(const std::string& vector)
     return result.rfind("v", 0) == 0 ? result.substr(1) : result;
 }
 
-// the four fields of a --stage or --held value
-std::vector<std::string> fields(const std::string& value, const std::string& option)
+// the fields of a --stage or --held value
+std::vector<std::string> fields(const std::string& value, const std::string& option, std::size_t count = 4)
 {
     std::vector<std::string> parts;
     std::stringstream stream(value);
     std::string part;
     while (std::getline(stream, part, ':'))
         parts.push_back(part);
-    if (parts.size() != 4)
-        throw UsageError(option + " takes four fields separated by colons, not '" + value + "'");
+    if (parts.size() != count)
+        throw UsageError(option + " takes " + std::to_string(count) + " fields separated by colons, not '" + value + "'");
     return parts;
 }
 
-// a --stage reads its window from the wave, from the input's last rise to the node's crossing; a
-// --held stage has no wave and slews its own capacitance to mid-rail
+// A --stage reads its window from the wave, from its input's crossing to the node's first crossing
+// after the last rise of --after, or of the input itself. A --held stage has no wave and slews its
+// own capacitance to mid-rail.
 void edges(const std::vector<std::string>& args)
 {
-    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--stage", "--held", "--params"}, true);
+    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--after", "--stage", "--held", "--params"},
+                    true);
     double vdd = options.number("--vdd");
     double ohms = options.number("--hold-ohms");
     double sides = options.values.count("--sides") ? options.number("--sides") : 1;
@@ -265,12 +266,10 @@ void edges(const std::vector<std::string>& args)
     for (auto it = stages.first; it != stages.second; ++it) {
         std::vector<std::string> parts = fields(it->second, "--stage");
         Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
-        const std::vector<double>& time = wave.column("time");
-        std::vector<double> inputs = rising_crossings(time, wave.column(parts[0]), vdd / 2);
-        if (inputs.empty())
-            throw NoiseError(wave.path + ": " + parts[0] + " never rises");
-        double window = crossing_after(time, wave.column(parts[1]), vdd / 2, inputs.back()) - inputs.back();
-        add(label(parts[1]), parts[2], parts[3], window);
+        double anchor = anchor_time(wave, options.values.count("--after") ? options.text("--after") : parts[0], vdd);
+        StageCrossing crossing =
+            stage_crossing(wave.column("time"), wave.column(parts[0]), wave.column(parts[1]), vdd / 2, anchor);
+        add(label(parts[1]), parts[2], parts[3], crossing.node - crossing.input);
     }
     auto held = options.values.equal_range("--held");
     for (auto it = held.first; it != held.second; ++it) {
@@ -288,6 +287,25 @@ void edges(const std::vector<std::string>& args)
     char text[80];
     std::snprintf(text, sizeof text, "%s_edge_jitter_s %.6g\n", name.c_str(), total);
     write_params(options, text);
+}
+
+// each stage's input when its node crosses mid-rail, the level at which a bench holds that input
+void levels(const std::vector<std::string>& args)
+{
+    Options options(args, 1, {"--vdd", "--after", "--stage"});
+    double vdd = options.number("--vdd");
+    Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
+    double anchor = anchor_time(wave, options.text("--after"), vdd);
+    auto stages = options.values.equal_range("--stage");
+    if (stages.first == stages.second)
+        throw UsageError("levels needs a --stage");
+    for (auto it = stages.first; it != stages.second; ++it) {
+        std::vector<std::string> parts = fields(it->second, "--stage", 2);
+        const std::vector<double>& time = wave.column("time");
+        const std::vector<double>& input = wave.column(parts[0]);
+        double node = crossing_after(time, wave.column(parts[1]), vdd / 2, anchor);
+        figure("level_" + label(parts[1]) + "_" + label(parts[0]), value_at(time, input, node));
+    }
 }
 
 void supply(const std::vector<std::string>& args)
@@ -321,6 +339,24 @@ void supply(const std::vector<std::string>& args)
 
 }
 
+void pushing(const std::vector<std::string>& args)
+{
+    Options options(args, 2, {"--step-mv", "--from", "--params"});
+    double from = options.number("--from");
+    std::vector<double> periods;
+    for (const std::string& path : options.files) {
+        Columns<NoiseError> wave = read_columns<NoiseError>(path);
+        periods.push_back(mean_period(wave.column("time"), wave.column("tank"), from));
+    }
+    double share = fractional_pushing(periods[0], periods[1], options.number("--step-mv") * 1e-3);
+    double frequency = 2 / (periods[0] + periods[1]);
+    figure("osc_frequency_ghz", frequency * 1e-9);
+    figure("osc_pushing_mhz_per_v", share * frequency * 1e-6);
+    char text[80];
+    std::snprintf(text, sizeof text, "osc_pushing_per_v %.6g\n", share);
+    write_params(options, text);
+}
+
 int main(int argc, char** argv)
 {
     std::vector<std::string> args(argv + 1, argv + argc);
@@ -329,7 +365,7 @@ int main(int argc, char** argv)
             throw UsageError("missing subcommand");
         const std::map<std::string, void (*)(const std::vector<std::string>&)> commands = {
             {"isf", isf}, {"oscillator", oscillator}, {"pump", pump}, {"filter", filter}, {"edges", edges},
-            {"supply", supply}};
+            {"supply", supply}, {"levels", levels}, {"pushing", pushing}};
         auto command = commands.find(args[0]);
         if (command == commands.end())
             throw UsageError("unknown subcommand '" + args[0] + "'");

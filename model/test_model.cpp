@@ -832,6 +832,53 @@ void test_noise(const std::string& cases)
     near("slew window (ps)", slew_window(50e-15, 0.6, -300e-6) * 1e12, 100, 1e-9);
     refused("a node without capacitance is refused", [&] { node_capacitance(100e6, 0); });
 
+    // a 7.5 GHz sine and the same 1% slower give -1% over a 10 mV step, -1 per volt; either order
+    std::vector<double> sine_time, fast_sine, slow_sine;
+    for (int k = 0; k < 20000; ++k) {
+        double t = k * 0.5e-12;
+        sine_time.push_back(t);
+        fast_sine.push_back(std::sin(2 * pi * 7.5e9 * t + 0.3));
+        slow_sine.push_back(std::sin(2 * pi * 7.5e9 * 0.99 * t + 0.3));
+    }
+    double fast_period = mean_period(sine_time, fast_sine, 1e-9), slow_period = mean_period(sine_time, slow_sine, 1e-9);
+    near("mean period of a 7.5 GHz sine (fs)", fast_period * 1e15, 1e6 / 7.5, 0.05);
+    near("pushing, lower supply slower (1/V)", fractional_pushing(fast_period, slow_period, 0.01), 1 / 0.995, 2e-3);
+    near("pushing, the other order (1/V)", fractional_pushing(slow_period, fast_period, 0.01), -1.0 / 0.995, 2e-3);
+    refused("a zero period is refused", [&] { fractional_pushing(0, slow_period, 0.01); });
+    refused("a run of fewer than ten cycles is refused", [&] { mean_period(sine_time, fast_sine, 9.9e-9); });
+
+    // stage windows on straight edges: an earlier input and node edge come before the anchor at
+    // 210 ps, then the input falls through 0.5 at 300 ps and the node rises through it at 420 ps
+    auto piece = [](double t, std::vector<std::pair<double, double>> corners) {
+        for (std::size_t i = 1; i < corners.size(); ++i)
+            if (t < corners[i].first)
+                return corners[i - 1].second + (t - corners[i - 1].first) / (corners[i].first - corners[i - 1].first) *
+                                                   (corners[i].second - corners[i - 1].second);
+        return corners.back().second;
+    };
+    std::vector<double> wave_time, falling, rising, anchor_wave;
+    for (int k = 0; k <= 600; ++k) {
+        double t = k * 1e-12;
+        wave_time.push_back(t);
+        falling.push_back(piece(t, {{0, 0}, {100e-12, 0}, {120e-12, 1}, {250e-12, 1}, {350e-12, 0}, {1, 0}}));
+        rising.push_back(piece(t, {{0, 1}, {130e-12, 1}, {150e-12, 0}, {370e-12, 0}, {470e-12, 1}, {1, 1}}));
+        anchor_wave.push_back(piece(t, {{0, 0}, {200e-12, 0}, {220e-12, 1}, {1, 1}}));
+    }
+    double anchor = rising_crossings(wave_time, anchor_wave, 0.5).back();
+    StageCrossing stage = stage_crossing(wave_time, falling, rising, 0.5, anchor);
+    near("stage input crossing (ps)", stage.input * 1e12, 300, 1e-6);
+    near("stage window (ps)", (stage.node - stage.input) * 1e12, 120, 1e-6);
+    near("input level at the node's crossing", value_at(wave_time, falling, stage.node), 0.0, 1e-9);
+    near("input level 140 ps before it", value_at(wave_time, falling, stage.node - 140e-12), 0.7, 1e-9);
+    StageCrossing own = stage_crossing(wave_time, anchor_wave, rising, 0.5, anchor);
+    near("an input that is its own anchor starts the window", own.input * 1e12, 210, 1e-6);
+    refused("an input that crosses only before the anchor is refused",
+            [&] { stage_crossing(wave_time, falling, rising, 0.5, 330e-12); });
+    refused("a node that never crosses is refused",
+            [&] { stage_crossing(wave_time, falling, std::vector<double>(wave_time.size(), 0.2), 0.5, anchor); });
+    refused("columns of unequal length are refused",
+            [&] { stage_crossing(wave_time, falling, std::vector<double>(10, 0.2), 0.5, anchor); });
+
     // the estimate on the slow corner's inputs, and the same with the oscillator 200 times noisier
     LoopParams params = load_params(cases + "/slow.params");
     LinearLoop loop = linear_loop(params, 27, 10, 30.015625, 0.6253);
@@ -862,6 +909,18 @@ void test_noise(const std::string& cases)
     near("twice the DTC edge noise doubles its share", share(doubled, "dtc"), 2 * dtc, 1e-6 * dtc);
     near("twice the supply sensitivity doubles its share", share(doubled, "supply"), 2 * supply, 1e-6 * supply);
     near("the other sources stay", share(doubled, "pfd"), share(inputs, "pfd"), 1e-9 * share(inputs, "pfd"));
+    NoiseInputs pushed = inputs;
+    pushed.pushing = -0.1;
+    for (const NoiseDensity& source : output_densities(loop, pushed, 4.7e-12)) {
+        if (source.name != "oscillator_supply")
+            continue;
+        std::complex<double> gain = open_loop(loop, 1e6);
+        double expected = std::pow(0.1 * supply_noise / (2 * pi * 1e6), 2) * std::norm(1.0 / (1.0 + gain));
+        near("pushing density at 1 MHz (s^2/Hz)", source.density(1e6), expected, 1e-6 * expected);
+    }
+    double once = share(pushed, "oscillator_supply");
+    pushed.pushing *= 2;
+    near("twice the pushing doubles its share", share(pushed, "oscillator_supply"), 2 * once, 1e-6 * once);
     refused("a garbled noise file is refused", [&] { read_noise_inputs(cases + "/noise_garbled.params"); });
     refused("a noise file without the supply window is refused", [&] { read_noise_inputs(cases + "/noise_missing.params"); });
     refused("a garbled spectrum is refused", [&] { read_noise_spectrum(cases + "/../noise/garbled_spectrum.dat"); });

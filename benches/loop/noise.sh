@@ -62,6 +62,34 @@ DECK
   isf_spacing_s="${spacing}e-15"
 }
 
+# oscillator and its /2 loads at the lock point with the IP's supply 10 mV above and below, read
+# from 3 ns on, after the start-up kick has settled as in the ISF runs
+pushing_deck() {
+  cat > noise_pushing.sp <<DECK
+oscillator supply pushing at the lock point
+$(deck_head)
+vsup vdd 0 {vdd}
+vctl vctrl 0 $noise_vctrl
+xvco vdd 0 vctrl$(rail_bits "$noise_band" 6) 0 outp outn vco
+$(oscillator_loads)
+ikick outn outp pulse(0 5m 20p 5p 5p 15p)
+$(divider_start)
+.control
+$(write_waves)
+alter vsup dc = $(supply_offset 10)
+tran 0.5p 8n 0 0.67p
+let tank = v(outp) - v(outn)
+wrdata noise_pushing_high.dat tank
+destroy all
+alter vsup dc = $(supply_offset -10)
+tran 0.5p 8n 0 0.67p
+let tank = v(outp) - v(outn)
+wrdata noise_pushing_low.dat tank
+.endc
+.end
+DECK
+}
+
 kick_ma() {
   printf '%d.%d' $((kick_fc / 5)) $(( (kick_fc % 5) * 2 ))
 }
@@ -218,7 +246,7 @@ xbbpd_load bbpd_b fb_dtc vdtc 0 sg13g2_inv_1 $ sampler input stage
 $(write_waves)
 $(held_noise dtc_ramp ramp_h)
 tran 1p 3.5n 0 1p
-wrdata noise_dtc_edge.dat v(fb) v(xdtc.ramp) v(fb_dtc)
+wrdata noise_dtc_edge.dat v(fb) v(xdtc.ramp) v(xdtc.sharp1) v(xdtc.sharp2) v(fb_dtc)
 destroy all
 alter vdtc dc = $(supply_offset 10)
 tran 1p 3.5n 0 1p
@@ -227,6 +255,40 @@ destroy all
 alter vdtc dc = $(supply_offset -10)
 tran 1p 3.5n 0 1p
 wrdata noise_dtc_low.dat v(fb) v(fb_dtc)
+.endc
+.end
+DECK
+}
+
+# A stage whose node is held at mid-rail while its input is held at the level it had when the node
+# crossed in the edge run, read from the log $2 of dpc_noise levels. Arguments: name, levels log,
+# node, input.
+held_stage() {
+  echo "vlevel_$1 level_$1 0 dc $(log_value "level_$3_$4" "$2")"
+  held_node "$1" "hold_node_$1"
+}
+
+# DTC sharpener stages at code 127. The ramp is still 0.48 V from its rail at slow when sharp1
+# switches, so each input is held where the edge run had it, not at its rail.
+dtc_stage_deck() {
+  local bits
+  bits=$(rail_bits 127 7)
+  cat > noise_dtc_stages.sp <<DECK
+DTC sharpener device noise at code 127
+$(deck_head)
+$(probe_cell dtc ramp sharp1 sharp2)
+vsup vdd 0 {vdd}
+$(held_stage dtc_sharp1 noise_dtc_levels.txt xdtc_sharp1 xdtc_ramp)
+xsharp1 vdd 0 vdd$bits out_1 level_dtc_sharp1 hold_node_dtc_sharp1 sharp2_1 dtc_probe
+$(held_stage dtc_sharp2 noise_dtc_levels.txt xdtc_sharp2 xdtc_sharp1)
+xsharp2 vdd 0 vdd$bits out_2 ramp_2 level_dtc_sharp2 hold_node_dtc_sharp2 dtc_probe
+$(held_stage dtc_out noise_dtc_levels.txt fb_dtc xdtc_sharp2)
+xout vdd 0 vdd$bits hold_node_dtc_out ramp_3 sharp1_3 level_dtc_out dtc_probe
+.control
+$(write_waves)
+$(held_noise dtc_sharp1 hold_node_dtc_sharp1)
+$(held_noise dtc_sharp2 hold_node_dtc_sharp2)
+$(held_noise dtc_out hold_node_dtc_out)
 .endc
 .end
 DECK
@@ -259,7 +321,35 @@ $(write_waves)
 $(held_noise pfd_refb refb_b)
 $(held_noise pfd_refi refi_i)
 tran 1p 2.5n 0 1p
-wrdata noise_pfd_edge.dat v(ref) v(xpfd.refb) v(xpfd.refi)
+wrdata noise_pfd_edge.dat v(ref) v(xpfd.refb) v(xpfd.refi) v(xpfd.upx) v(xpfd.upy) v(xpfd.upq) v(xpfd.upn) v(up)
+.endc
+.end
+DECK
+}
+
+# PFD flip-flop stages on the ref side up to up, each input held where the edge run had it. The
+# fb side repeats them, and upb follows upq through the pass gate and upt, one stage more.
+pfd_stage_deck() {
+  cat > noise_pfd_stages.sp <<DECK
+PFD flip-flop device noise
+$(deck_head)
+$(probe_cell pfd refi upx upy upq upn)
+vsup vdd 0 {vdd}
+$(held_stage pfd_upy noise_pfd_levels.txt xpfd_upy xpfd_refi)
+vlevel_pfd_upx level_pfd_upx 0 dc $(log_value level_xpfd_upy_xpfd_upx noise_pfd_levels.txt)
+xupy vdd 0 vdd 0 up_1 upb_1 dn_1 dnb_1 level_pfd_upy level_pfd_upx hold_node_pfd_upy upq_1 upn_1 pfd_probe
+$(held_stage pfd_upq noise_pfd_levels.txt xpfd_upq xpfd_upy)
+xupq vdd 0 vdd 0 up_2 upb_2 dn_2 dnb_2 refi_2 upx_2 level_pfd_upq hold_node_pfd_upq upn_2 pfd_probe
+$(held_stage pfd_upn noise_pfd_levels.txt xpfd_upn xpfd_upq)
+xupn vdd 0 vdd 0 up_3 upb_3 dn_3 dnb_3 refi_3 upx_3 upy_3 level_pfd_upn hold_node_pfd_upn pfd_probe
+$(held_stage pfd_up noise_pfd_levels.txt up xpfd_upn)
+xup vdd 0 vdd 0 hold_node_pfd_up upb_4 dn_4 dnb_4 refi_4 upx_4 upy_4 upq_4 level_pfd_up pfd_probe
+.control
+$(write_waves)
+$(held_noise pfd_upy hold_node_pfd_upy)
+$(held_noise pfd_upq hold_node_pfd_upq)
+$(held_noise pfd_upn hold_node_pfd_upn)
+$(held_noise pfd_up hold_node_pfd_up)
 .endc
 .end
 DECK
@@ -275,29 +365,42 @@ destroy all
 CONTROL
 }
 
-# MMD retimer's fb driver, which has no input of its own that a bench can reach: fbb held with
-# cv_b and resetb standing high, and fb held with fbb standing low, each window from the node's
-# capacitance and current. The CML latches and the converter before it are not in the estimate.
+# MMD retimer's converter and fb driver, which have no input of their own that a bench can reach:
+# cv_out held with the slave latch standing after the edge, cv_b held with cv_out standing low in
+# the same state, fbb held with cv_b and resetb standing high, and fb held with fbb standing low,
+# each window from the node's capacitance and current. The master is driven to rails through two
+# ports because an operating point finds the latch at its balanced point, even from a nodeset. The
+# converter's tail takes its bias from a first MMD cell, as in the divider. The CML latches are not
+# in the estimate.
 retimer_noise_deck() {
   cat > noise_retimer.sp <<DECK
 MMD retimer device noise
 $(deck_head)
-$(probe_cell mmd_retime cv_b fbb resetb)
+$(probe_cell mmd_retime cv_b fbb resetb cv_out master_p master_n)
 vsup vdd 0 {vdd}
 vbench vddb 0 {vdd}
-vbias bias 0 dc {vdd/2}
+vclock clock 0 dc {vdd-0.2}
+xbias vdd 0 clock clock 0 0 0 cell_out cell_p cell_n bias mmd_cml
 vhigh high 0 {vdd}
 vlow low 0 0
-xheld_fbb vdd 0 vdd 0 bias 0 0 0 0 reset_b fb_b high fbb_b high mmd_retime_probe
+xheld_cvout vdd 0 vdd 0 bias 0 0 0 0 reset_o fb_o cvb_o fbb_o high cvout_o low high mmd_retime_probe
+$(held_node retimer_cvout cvout_o)
+xheld_cvb vdd 0 vdd 0 bias 0 0 0 0 reset_c fb_c cvb_c fbb_c high cvout_c low high mmd_retime_probe
+$(held_node retimer_cvb cvb_c)
+xheld_fbb vdd 0 vdd 0 bias 0 0 0 0 reset_b fb_b high fbb_b high cvout_b masterp_b mastern_b mmd_retime_probe
 $(held_node retimer_fbb fbb_b)
 xdtc_b dtc_b fb_b vddb 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
 cw_fb_b fb_b 0 10f $ estimated wire load
-xheld_fb vdd 0 vdd 0 bias 0 0 0 0 reset_f fb_f cvb_f low high mmd_retime_probe
+xheld_fb vdd 0 vdd 0 bias 0 0 0 0 reset_f fb_f cvb_f low high cvout_f masterp_f mastern_f mmd_retime_probe
 $(held_node retimer_fb fb_f)
 xdtc_f dtc_f fb_f vddb 0 sg13g2_inv_2 $ DTC ramp driver, 2 um and 4 um
 cw_fb_f fb_f 0 10f $ estimated wire load
 .control
 $(write_waves)
+$(held_noise retimer_cvout cvout_o)
+$(held_capacitance retimer_cvout)
+$(held_noise retimer_cvb cvb_c)
+$(held_capacitance retimer_cvb)
 $(held_noise retimer_fbb fbb_b)
 $(held_capacitance retimer_fbb)
 $(held_noise retimer_fb fb_f)
@@ -324,7 +427,9 @@ noise_estimate() {
   dtc_noise_deck
   pfd_noise_deck
   retimer_noise_deck
-  simulate_all isf_kick.sp isf_still.sp noise_pump.sp noise_filter.sp noise_dtc.sp noise_pfd.sp noise_retimer.sp
+  pushing_deck
+  simulate_all isf_kick.sp isf_still.sp noise_pump.sp noise_filter.sp noise_dtc.sp noise_pfd.sp noise_retimer.sp \
+    noise_pushing.sp
 
   period=$(noise_period_fs)
   "$noise" isf isf_kick.dat isf_still.dat --kick-fc "$kick_fc" --first "${kick_first_ps}e-12" \
@@ -334,7 +439,15 @@ noise_estimate() {
   : > noise_flicker.txt
   osc_noise_deck noise_white white "$(( 1000000000000000 / period ))"
   osc_noise_deck noise_flicker flicker
-  simulate_all noise_white.sp noise_flicker.sp
+  "$noise" levels noise_dtc_edge.dat --vdd "$SIGNOFF_VDD" --after "v(fb)" --stage "v(xdtc.ramp):v(xdtc.sharp1)" \
+    --stage "v(xdtc.sharp1):v(xdtc.sharp2)" --stage "v(xdtc.sharp2):v(fb_dtc)" > noise_dtc_levels.txt \
+    || fail "no DTC stage levels, see $SIGNOFF_DIR/noise_dtc_levels.txt"
+  "$noise" levels noise_pfd_edge.dat --vdd "$SIGNOFF_VDD" --after "v(ref)" --stage "v(xpfd.refi):v(xpfd.upy)" \
+    --stage "v(xpfd.upx):v(xpfd.upy)" --stage "v(xpfd.upy):v(xpfd.upq)" --stage "v(xpfd.upq):v(xpfd.upn)" \
+    --stage "v(xpfd.upn):v(up)" > noise_pfd_levels.txt || fail "no PFD stage levels, see $SIGNOFF_DIR/noise_pfd_levels.txt"
+  dtc_stage_deck
+  pfd_stage_deck
+  simulate_all noise_white.sp noise_flicker.sp noise_dtc_stages.sp noise_pfd_stages.sp
 
   "$noise" oscillator isf_points.txt --white noise_white.txt --flicker noise_flicker.txt --hold-ohms "$hold_ohms" \
     --ratio "$noise_ratio" --f-ref-mhz 125 --params noise_osc.params > noise_osc.txt \
@@ -343,19 +456,30 @@ noise_estimate() {
     --period 8e-9 --params noise_pump.params > noise_pump.txt || fail "no pump noise, see $SIGNOFF_DIR/noise_pump.txt"
   "$noise" filter noise_filter.dat --params noise_filter.params > noise_filter.txt \
     || fail "no filter noise, see $SIGNOFF_DIR/noise_filter.txt"
-  "$noise" edges noise_dtc_edge.dat --vdd "$SIGNOFF_VDD" --name dtc --hold-ohms "$hold_ohms" \
-    --stage "v(fb):v(xdtc.ramp):dtc_ramp.dat:$(log_value current_dtc_ramp noise_dtc.log)" --params noise_dtc.params \
-    > noise_dtc.txt || fail "no DTC edge noise, see $SIGNOFF_DIR/noise_dtc.txt"
+  "$noise" edges noise_dtc_edge.dat --vdd "$SIGNOFF_VDD" --name dtc --hold-ohms "$hold_ohms" --after "v(fb)" \
+    --stage "v(fb):v(xdtc.ramp):dtc_ramp.dat:$(log_value current_dtc_ramp noise_dtc.log)" \
+    --stage "v(xdtc.ramp):v(xdtc.sharp1):dtc_sharp1.dat:$(log_value current_dtc_sharp1 noise_dtc_stages.log)" \
+    --stage "v(xdtc.sharp1):v(xdtc.sharp2):dtc_sharp2.dat:$(log_value current_dtc_sharp2 noise_dtc_stages.log)" \
+    --stage "v(xdtc.sharp2):v(fb_dtc):dtc_out.dat:$(log_value current_dtc_out noise_dtc_stages.log)" \
+    --params noise_dtc.params > noise_dtc.txt || fail "no DTC edge noise, see $SIGNOFF_DIR/noise_dtc.txt"
   "$noise" supply noise_dtc_high.dat noise_dtc_low.dat --vdd "$SIGNOFF_VDD" --step-mv 20 --params noise_supply.params \
     > noise_supply.txt || fail "no DTC supply sensitivity, see $SIGNOFF_DIR/noise_supply.txt"
   "$noise" edges noise_pfd_edge.dat --vdd "$SIGNOFF_VDD" --name pfd --hold-ohms "$hold_ohms" --sides 2 \
     --stage "v(ref):v(xpfd.refb):pfd_refb.dat:$(log_value current_pfd_refb noise_pfd.log)" \
-    --stage "v(ref):v(xpfd.refi):pfd_refi.dat:$(log_value current_pfd_refi noise_pfd.log)" --params noise_pfd.params \
+    --stage "v(ref):v(xpfd.refi):pfd_refi.dat:$(log_value current_pfd_refi noise_pfd.log)" --after "v(ref)" \
+    --stage "v(xpfd.refi):v(xpfd.upy):pfd_upy.dat:$(log_value current_pfd_upy noise_pfd_stages.log)" \
+    --stage "v(xpfd.upy):v(xpfd.upq):pfd_upq.dat:$(log_value current_pfd_upq noise_pfd_stages.log)" \
+    --stage "v(xpfd.upq):v(xpfd.upn):pfd_upn.dat:$(log_value current_pfd_upn noise_pfd_stages.log)" \
+    --stage "v(xpfd.upn):v(up):pfd_up.dat:$(log_value current_pfd_up noise_pfd_stages.log)" --params noise_pfd.params \
     > noise_pfd.txt || fail "no PFD edge noise, see $SIGNOFF_DIR/noise_pfd.txt"
   "$noise" edges --vdd "$SIGNOFF_VDD" --name retimer --hold-ohms "$hold_ohms" \
+    --held "cv_out:retimer_cvout.dat:$(log_value current_retimer_cvout noise_retimer.log):retimer_cvout_ac.dat" \
+    --held "cv_b:retimer_cvb.dat:$(log_value current_retimer_cvb noise_retimer.log):retimer_cvb_ac.dat" \
     --held "fbb:retimer_fbb.dat:$(log_value current_retimer_fbb noise_retimer.log):retimer_fbb_ac.dat" \
     --held "fb:retimer_fb.dat:$(log_value current_retimer_fb noise_retimer.log):retimer_fb_ac.dat" \
     --params noise_retimer.params > noise_retimer.txt || fail "no retimer edge noise, see $SIGNOFF_DIR/noise_retimer.txt"
+  "$noise" pushing noise_pushing_high.dat noise_pushing_low.dat --step-mv 20 --from 3e-9 \
+    --params noise_pushing.params > noise_pushing.txt || fail "no oscillator pushing, see $SIGNOFF_DIR/noise_pushing.txt"
   cat noise_osc.params noise_pump.params noise_filter.params noise_dtc.params noise_supply.params noise_pfd.params \
-    noise_retimer.params > noise.params
+    noise_retimer.params noise_pushing.params > noise.params
 }

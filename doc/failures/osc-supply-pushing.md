@@ -22,4 +22,4 @@ Separate runs that move one supply at a time (typ in band 36 and slow in band 38
 | /2 supply | -2 | -5 |
 | band lines | -9 | -22 |
 
-The varactors are not the path, because their gates are AC-coupled and their wells move the frequency by only 15 MHz/V. The supply sets the common mode and swing of the tail-less core, and the pairs' junction and gate capacitances follow them. A clean, separately decoupled supply for the core is the usual cure and has not been designed. The jitter estimate must carry this term together with the DTC's supply sensitivity.
+The varactors are not the path, because their gates are AC-coupled and their wells move the frequency by only 15 MHz/V. The supply sets the common mode and swing of the tail-less core, and the pairs' junction and gate capacitances follow them. A clean, separately decoupled supply for the core is the usual cure and has not been designed. The jitter estimate carries this term next to the DTC's supply sensitivity. The model bench measures the pushing at the noise channel's lock point from two short runs of the oscillator and its /2 load with the supply 10 mV above and below (-772 MHz/V at slow in band 27). With an assumed white 10 nV/rtHz on the supply it gives 205 fs at the output at slow (model estimate, model bench of 22 December). The two supply terms are added as if they were independent, although one supply drives both.
