@@ -171,8 +171,12 @@ xw_tg3_p trim_ref trim3b tg3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29
 xw_tg3_off tg3 trim3b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ holds the bit off
 
 * idle node
-* 2.1 pF compensates the error amplifier and absorbs the switching charge. The series resistor adds
+* 3.8 pF compensates the error amplifier and absorbs the switching charge. The series resistor adds
 * the zero that keeps the phase margin with code 31 at fast. Resize both only together with the amplifier.
+* The 1 pF straight on idle holds the node while the amplifier takes up a long single pulse. Without
+* it the resistor let idle jump by about 0.1 V, and the charge the drain node shared on the next
+* hand-over cut the 100 ps charge at fast under 0.8 of the slope.
 xr_idle idle idle_c vss rppd w=4u l=3u $ 210 ohm, its zero restores the phase margin at fast
-xc_idle idle_c vss cap_cmim w=38u l=38u
+xc_idle idle_c vss cap_cmim w=38u l=66u $ grown with the direct cap to keep the margin at fast
+xc_idle_direct idle vss cap_cmim w=38u l=17.5u $ 1 pF, its pole with xr_idle sits above the unity crossing
 .ends cp

@@ -574,7 +574,7 @@ def main(path):
     rp_x, rp_y = -10.0, snap(strap_y - 3.28)
     place(top, device(layout, "rppd", w="4u", l="3u"), rp_x, rp_y)
     cap_x, cap_y = -52.0, snap(strap_y - 19.0)
-    place(top, device(layout, "cmim", w="38u", l="38u"), cap_x, cap_y)
+    place(top, device(layout, "cmim", w="38u", l="66u"), cap_x, cap_y)
     tv_x, tv_y = rp_x + 2.0, snap(rp_y - 0.28)
     via(top, tv_x, tv_y, 1, 5)
     box(top, "Metal5", tv_x - 0.4, tv_y - 0.4, tv_x + 0.4, tv_y + 0.4)
@@ -587,6 +587,19 @@ def main(path):
     box(top, "Metal5", cap_x + 38.0, cap_y + 0.4, plate_x + 0.4, cap_y + 1.4)
     via(top, plate_x, cap_y + 0.9, 1, 5)
     hwire(top, "Metal1", plate_x, -1.5, cap_y + 0.9, 0.4)
+
+    # direct idle cap under the series one, its top plate reaching the idle strap on topmetal1
+    direct_y = cap_y - 20.6
+    place(top, device(layout, "cmim", w="38u", l="17.5u"), cap_x, direct_y)
+    box(top, "Metal5", cap_x + 38.0, direct_y + 0.4, plate_x + 0.4, direct_y + 1.4)
+    via(top, plate_x, direct_y + 0.9, 1, 5)
+    hwire(top, "Metal1", plate_x, -1.5, direct_y + 0.9, 0.4)
+    riser_x, branch_y = -4.0, snap(direct_y + 8.75)
+    hwire(top, "TopMetal1", cap_x + 37.5, riser_x, branch_y, 1.8)
+    vwire(top, "TopMetal1", riser_x, branch_y, strap_y, 1.8)
+    box(top, "TopVia1", riser_x - 0.21, strap_y - 0.21, riser_x + 0.21, strap_y + 0.21)
+    box(top, "Metal5", riser_x - 0.4, strap_y - 0.4, riser_x + 0.4, strap_y + 0.4)
+    via(top, riser_x, strap_y, 4, 5)
 
     # ports
     pin(top, "Metal1", "vdd", 0.0, vdd_rail, 1.0, vdd_rail + 1.0)

@@ -28,4 +28,4 @@ A wider NMOS path (384 um on the pump side, 128 um on the vctrl side) was tried.
 
 ## Open
 
-The 100 ps ratio still falls under 0.8 at typ (0.79 for fb early at 0.48 V), at fast (0.68 to 0.92) and at ff_hot (0.79 for fb early at 0.45 V), with either switch. At fast and 0.51 V the former switch gave 0.74 late and 0.72 early, and the wider one 0.75 and 0.72. At fast and mid-window the charge per ps is 1.43 fC/ps through zero, about 1.2 fC/ps over the first 30 ps and about 0.86 fC/ps from 30 to 100 ps, so the compression lies in the pump, not in the switch. In a copy of the bench at fast and mid-window (schematic), the idle node moved 0.12 V away from vctrl during the 100 ps pulse of either sign, against 0.045 V at 1 ps, while the pump output node stayed within 0.065 V of vctrl. This points to the error amplifier, which does not take up about 1 mA of steered current within 100 ps, so the DAC drain node shares charge with the output when the current is steered back. The rows on the 100 ps ratio stay pending until the pump or its amplifier is changed.
+The 100 ps ratio still falls under 0.8 at typ (0.79 for fb early at 0.48 V), at fast (0.68 to 0.92) and at ff_hot (0.79 for fb early at 0.45 V), with either switch. At fast and 0.51 V the former switch gave 0.74 late and 0.72 early, and the wider one 0.75 and 0.72. At fast and mid-window the charge per ps is 1.43 fC/ps through zero, about 1.2 fC/ps over the first 30 ps and about 0.86 fC/ps from 30 to 100 ps, so the compression lies in the pump, not in the switch. In a copy of the bench at fast and mid-window (schematic), the idle node moved 0.12 V away from vctrl during the 100 ps pulse of either sign, against 0.045 V at 1 ps, while the pump output node stayed within 0.065 V of vctrl. This points to the error amplifier, which does not take up about 1 mA of steered current within 100 ps, so the DAC drain node shares charge with the output when the current is steered back. A capacitor straight on the idle node later brought both 100 ps ratios over 0.8 at typ, slow and fast, as given in the failure note on the pump charge at 100 ps of phase error held back by the idle node.
