@@ -276,7 +276,14 @@ Result cold_start(const dpc::LoopParams& params, Channel channel)
 {
     Run run(params, channel);
     bool ready = run.cold_start();
-    double target = channel.ratio() * params.f_ref;
+
+    // near an integer the search runs on the word 512 further from it, so the band is judged there
+    double search_ratio = channel.ratio();
+    if (channel.fraction <= 1024)
+        search_ratio += 512 / 65536.0;
+    else if (channel.fraction >= 64512)
+        search_ratio -= 512 / 65536.0;
+    double target = search_ratio * params.f_ref;
     int band = run.out().band;
     double offset = run.model().vctrl() - params.preset();
     std::string detail = format("band %.0f (nearest %.0f), lock point %.3f V from mid-window, %.1f us",

@@ -26,11 +26,11 @@ With the bank's switches widened for start-up, kvco_window fell to 0.484 at the 
 | 1 um (25 mV) | vco testbench | 0.507 (band 38) | -92.9 (band 30) to -116.4 (band 6), steep row missed | no |
 | 2 um and 3 um | exploration | 0.538 and 0.591 | -91.5 and -88.7 at the flat end (band 30) | no |
 | wide-swing group alone on a second divider of 3 um or 4 um | exploration | 0.577 and 0.616 | -90.4 and -88.7 at the flat end (band 30) | no |
-| 1 um (25 mV), with the binary bank of the note on the bank carry steps | vco testbench | 0.503 (band 38) | -93.3 (band 30) to -115.3 (band 5) | held with the bank |
+| 1 um (25 mV), with the binary bank of the note on the bank carry steps | vco testbench | 0.503 (band 38) | -93.3 (band 30) to -115.3 (band 5) | yes, with the bank |
 
 A higher bias moves the whole curve toward the upper window end. At the fast corner the lower half of the near-mid span then flattens, so the flat row is lost before the slow corner's window ratio gains much. Biasing the wide-swing group alone behaves the same way, because that group carries most of the gain near mid-window. The 25 mV bias lifts the slow corner above 0.5 by a small margin, and it holds the gain rows only together with the binary bank, whose outer band at fast (band 5) is slightly less steep near mid-window than band 6 was. Both kvco_window at slow (0.503 against 0.5) and kvco_near_mid_steep at fast (-115.3 against -116 MHz/V) are met with little margin.
 
-The bias is taken only together with the binary bank, and both wait on a logic case at fast that the new band table exposes (failure note on the bank carry steps). The vco testbench with both changes gives these figures. Each is the least or the range over the two bands, and the core power is the greater of the two.
+The bias is taken together with the binary bank (failure note on the bank carry steps). The vco testbench with both changes gives these figures. Each is the least or the range over the two bands, and the core power is the greater of the two.
 
 | Corner | Bands | kvco_window | Gain within 0.12 V of mid-window (MHz/V) | Start-up loop gain | Core power (mW) |
 | --- | --- | --- | --- | --- | --- |
