@@ -13,7 +13,7 @@ The binding requirements are in the specification's list of binding rows, and th
 
 ## Status
 
-Every analog block is hand-written SPICE on the kit's devices, and the IP's top level (`circuits/datapathclock.sp`) holds instances only. The PFD, the pump, its error amplifier, its bias and the loop filter are drawn, pass DRC and LVS, and are simulated from their extracted netlists in every bench. The logic is complete (sequencer, band search, pump table, LMS with the one-shot sink trim, watchdog, synchronisers and modulator under `dpc_logic`), and an event-driven loop model in C++ runs it through Verilator. The model's parameters are fitted from block simulations at each corner in the same run. The /2, the error amplifier and the output gate cut their bias in standby. The OpenROAD flow and the datasheet are not built yet, and each stands in `signoff/pending` with every figure not yet met.
+Every analog block is hand-written SPICE on the kit's devices, and the IP's top level (`circuits/datapathclock.sp`) holds instances only. The PFD, the pump, its error amplifier, its bias and the loop filter are drawn, pass DRC and LVS, and are simulated from their extracted netlists in every bench. The logic is complete (sequencer, band search, pump table, LMS with the one-shot sink trim, watchdog, synchronisers and modulator under `dpc_logic`), and an event-driven loop model in C++ runs it through Verilator. The model's parameters are fitted from block simulations at each corner in the same run. The /2, the error amplifier and the output gate cut their bias in standby, and a preset cell holds vctrl at mid-window through bias and the band search. The logic goes through the kit's stock OpenROAD flow (`flow/`, bench `flow`), routed with no violation and with positive setup and hold slack at the slow and fast corners under a 5 % derate (`doc/flow.md`). `doc/datasheet.md` is the reference manual of the IP.
 
 ## Results
 
@@ -192,7 +192,8 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | `model/` | C++ loop model, block fits and measurement code, with their tests |
 | `benches/` | ngspice decks, the loop and model bench scripts, the logic bench and their d_cosim wrappers |
 | `layout/` | one KLayout script a drawn block, the PCell loader they share and the picture script |
+| `flow/` | configuration, constraints and timing scripts of the logic's OpenROAD flow, and the committed logic power that loop_tran adds |
 | `mk/` | make rules of the model, fits, logic and loop benches, included by the Makefile |
 | `signoff/` | the sign-off configuration, the copies of the locked limits and the pending list |
-| `doc/` | design review table, crossings, throughput, failure notes |
+| `doc/` | datasheet, flow note, design review table, crossings, throughput, failure notes and the plots with their script |
 | `tests/` | test inputs written here (`cases/`) and planted faults (`faults/`) |

@@ -292,7 +292,7 @@ Each figure is the supply current or power that the block's own bench measures, 
 | DTC | power_uw (dtc) | code sweep | 89.7 uW | 77.8 uW | 105.8 uW | schematic |
 | pump, amplifier and bias | i_supply_ma (cp) | code 14, trim 8, 150 ps overlap pulses, mid-window | 1.48 mA | 1.19 mA | 1.84 mA | extracted |
 | PFD, BBPD, refdiv4 | none | | no figure | | | |
-| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 10.0 mW | | | routed layout |
+| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 9.85 mW | | | routed layout |
 
 ## Area
 
@@ -312,7 +312,7 @@ The PFD, pump, amplifier, bias and filter are drawn, and their area is the sign-
 | BBPD | not drawn | 8.0 |
 | output gate | not drawn | 1101 |
 | refdiv4 | not drawn | 8.3 |
-| logic | 66,278 (cell area, 4632 cells) | |
+| logic | 64,446 (cell area, 4455 cells) | |
 
 The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4293 um2 of devices. The coil is a pi network standing in for a drawn inductor, and its netlist states no area, so it is not counted.
 
