@@ -49,9 +49,9 @@ Where a row takes the worst of several cases (bands, control voltages, channels,
 | i_standby_ma (standby) | standby_current | at most 0.2 mA, typ only | 0.060 | 0.521 |
 | zero_mhz (filter) | filter_zero | 0.2 to 0.4 MHz | 0.380 | 0.248 |
 | overlap_ps (pfd) | pfd_overlap | 120 to 180 ps | 183.1 (missed) | 130.9 |
-| charge_ratio, largest (cp_charge) | zero_charge | at most 1 | 0.529 | not run |
-| charge_ratio_100ps_late, lowest (cp_charge) | large_error_late | at least 0.8 | 0.836 | not run |
-| charge_ratio_100ps_early, lowest (cp_charge) | large_error_early | at least 0.8 | 0.895 | not run |
+| charge_ratio, largest (cp_charge) | zero_charge | at most 1 | 0.529 | 0.505 |
+| charge_ratio_100ps_late, lowest (cp_charge) | large_error_late | at least 0.8 | 0.836 | 0.881 |
+| charge_ratio_100ps_early, lowest (cp_charge) | large_error_early | at least 0.8 | 0.895 | 0.907 |
 | bandwidth_mhz (model) | bandwidth | 1.5 to 3 MHz | 1.62 to 2.24 | 1.47 to 2.59 (missed) |
 | phase_margin_deg (model) | phase_margin | at least 55 deg | 58.9 | 58.7 |
 | frac_spur_dbc (model) | frac_spur | at most -40 dBc, slow only | -52.0 | -52.7 |
@@ -60,7 +60,7 @@ Where a row takes the worst of several cases (bands, control voltages, channels,
 | logic_failures (model) | logic_failures | 0 | 3 (missed) | 3 (missed) |
 | band_step_v (model) | band_step | at most 0.11 V | 0.117 (missed) | 0.176 (missed) |
 | band_gain_ratio (model) | band_gain | 0.95 to 1.05 | 1.008 | 1.005 |
-| phase_error_ps (loop_settle) | lock_settle | at most 10 ps | 9.12 | not run |
+| phase_error_ps (loop_settle) | lock_settle | at most 10 ps | 9.12 | 10.33 (missed) |
 | count_error (loop_tran) | lock_count | 0 cycles | 0 | 0 |
 | correction_sign (loop_tran) | lock_sign | 1 | 1 | 1 |
 | correction_ratio (loop_tran) | step_correction | 0.85 to 1.15 | 1.175 (missed) | 0.741 (missed) |
@@ -83,10 +83,11 @@ The standby_leak row holds the filter_leak bench at 125 C, so at ss_cold it runs
 | Band table | band_step 0.117 V at ss_cold and 0.176 V at ff_hot | As at the locked corners (0.133 V at typ, 0.142 V at slow), the bank's binary carry steps 12 to 13 MHz at the output. At ff_hot the least gain over the lock span is lower, so the same step needs a longer reach. |
 | Loop bandwidth | 1.47 MHz at ff_hot, at ratio 29.317 held in band 19 at 0.67 V with pump code 11 | This is a band-boundary channel locked in the neighbouring band, away from mid-window. At ff_hot the oscillator gain there is lower than the band-code pump table assumes. The other boundary and free channels lie between 1.62 and 2.59 MHz. |
 | Loop against model | step_correction 1.175 at ss_cold and 0.741 at ff_hot (limit 0.85 to 1.15) | After a 100 ps phase step the whole transistor deck corrects 40.9 ps in ten reference cycles at ss_cold against the model's 34.8 ps, and 30.5 ps at ff_hot against 41.1 ps. The deck's loop gain is thus higher than the model's fits give at ss_cold and lower at ff_hot. The ratio is 1.14 at slow and 0.94 at typ in the CI run. The trajectories still agree within 6.4 % and 10.7 % of the step (model_agreement). The cause in the fits was not traced. |
+| Loop settling | lock_settle 10.33 ps at ff_hot (limit 10 ps) | The settled phase error of loop_settle at ff_hot (band 8, trim code 7) is 0.33 ps over the limit. It is 9.12 ps at ss_cold and 9.66 ps at typ in the CI run. The cause was not traced. |
 
 ## Not run
 
-The cp_charge bench (about 24 minutes a corner) and the loop_settle bench were not run at ff_hot (loop_settle was started there and stopped to free its core for the mmd reruns), and the vco_bands and refspur benches were not run at either crossing. The last cp_charge figures at ff_hot are those of 21 December on the schematic, before the pump and filter were drawn (charge ratio 0.49, 100 ps late 0.802, 100 ps early 0.788). The logic bench has no process corner. The oscillator, divide-by-2 and pump are being changed at the same time, so their benches and the loop benches will need a further run at the crossings when those changes land.
+The vco_bands and refspur benches were not run at either crossing, and the logic bench has no process corner. The oscillator, divide-by-2 and pump are being changed at the same time, so their benches and the loop benches will need a further run at the crossings when those changes land.
 
 ## First runs
 
