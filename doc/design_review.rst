@@ -44,8 +44,8 @@ Architecture review
      - Runt at slow
      - Both synchroniser stages and the gating latch are CML latches on the /2 output, and
        gating comes ahead of the CML-to-CMOS converter.
-     - gate bench (enable swept across the clock phase) at typ, slow and fast in CI. The
-       slow-cold and fast-hot-low-supply crossings have not run yet.
+     - gate bench (enable swept across the clock phase) at typ, slow and fast in CI. At the
+       ss_cold and ff_hot crossings min_phase is 46.9 and 47.4 % (signoff sim, 22 December).
    * - DR-4
      - Without a reset the gate stages may start high while the oscillator starts, so the
        first narrow edges pass.
@@ -235,7 +235,8 @@ are schematic, from the benches named.
        stacked under the clock pair. Every CML tail mirrors a replica-set bias that holds the
        swing at 0.42 of vdd at every corner. The gated stage runs on the /2 clock, so one CML
        stage precedes the converter.
-     - gate bench, row runt. At ss_cold and ff_hot it misses (33.9 % and 39.3 %, doc/crossings.md), because
+     - gate bench, row runt, met at ss_cold and ff_hot (46.9 and 47.4 %, signoff sim of 22
+       December). Earlier it missed there (33.9 % and 39.3 %), because
        the mirror converter and the inverter chain move the output duty; five attempts are in
        the failure note on the gate's duty at the crossings. When the /2 was strengthened for
        the MMD (FL-16), its lower common mode left the steal device conducting and runt fell
@@ -277,7 +278,8 @@ are schematic, from the benches named.
        the gate part of the loop is 62 ps at slow and 44 ps at fast, and a 1.65 um resistor
        makes up the rest. The state inverters settle within the pulse (LB-4).
      - pfd bench, row pfd_overlap (120 to 180 ps): 155.9, 170.0 and 128.9 ps at typ, slow and
-       fast, and 176.8 and 130.0 ps at the ss_cold and ff_hot crossings.
+       fast on the schematic, and 183.1 ps (missed) and 130.9 ps at the ss_cold and ff_hot
+       crossings on the extracted PFD (signoff sim, 22 December).
    * - FL-8
      - The amplifier had 42 to 46 deg of phase margin at fast and was sized for 920 uA while
        code 31 gives 1084 uA there.
