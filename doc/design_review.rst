@@ -683,3 +683,13 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        isolation switch, enabled by preset while park is low, 60 uA only then.
      - Project row preset_error: within 10 mV of mid-window 8 us after preset rises, from
        either rail, at every corner (preset bench).
+   * - R3-21
+     - The modulator formed the next residue, the gain product, the error feedback and the
+       dither between two fb edges, about 8.6 ns at slow with the 5 % derate against the
+       shortest fb period of 7.552 ns.
+     - Logic timing, DTC code at slow
+     - The residue and carry of the next edge are formed an edge ahead, so the product starts
+       from a register. A new word reaches the residue one edge later, consistently with the
+       carry.
+     - Rows flow_setup and flow_hold (flow bench), and the logic bench and model bench on the
+       changed logic.
