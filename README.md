@@ -17,67 +17,70 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of 22 December (`.ci/run` on a clean clone of the commit that gave each layout script its own temp folder for the kit's PCell loader, 8 cores). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the last CI run of 22 December (`.ci/run` on a clean clone of commit d8bca83, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
-| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.875 to 6.911 | slow | vco_bands |
-| highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.808 to 8.073 | fast | vco_bands |
-| smallest overlap of adjacent bands | at least 20 % | 48.7 to 63.2 | slow | vco_bands |
-| oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -115.1 to -93.8 | | vco |
-| least gain over the window against mid-window, outer bands | at least 0.5 | 0.485 to 0.639 | slow (pending) | vco |
+| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.876 to 6.911 | slow | vco_bands |
+| highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.810 to 8.076 | fast | vco_bands |
+| smallest overlap of adjacent bands | at least 20 % | 61.2 to 72.5 | slow | vco_bands |
+| oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.6 to -92.9 | fast | vco |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.505 to 0.637 | slow | vco |
 | oscillator start-up loop gain, outer bands | at least 3 at slow | 2.34 and 2.62 at slow | slow (pending) | vco |
-| oscillator core power, outer bands | at most 6 mW at typ | 5.60 to 5.97 at typ | typ | vco |
-| band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 0.998 to 1.007 | slow | model |
-| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.68 to 2.72 | fast | model |
-| phase margin, same channels (model) | at least 55 deg | 58.0 to 60.1 | slow | model |
-| lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.118 to 0.142 | slow (pending) | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -49.1 at slow | | model |
-| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.293 at slow | | model |
-| reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -103.9 to -95.5 at slow | sample 2 | refspur |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.62 to 2.49 | slow | model |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.60 to 5.96 at typ | typ | vco |
+| band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 0.998 to 1.008 | typ | model |
+| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.74 to 2.71 | fast | model |
+| phase margin, same channels (model) | at least 55 deg | 58.1 to 60.2 | slow | model |
+| lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.086 to 0.106 | slow | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -47.6 at slow | | model |
+| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.533 at slow | | model |
+| reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -100.1 to -95.7 at slow | sample 8 | refspur |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.57 to 2.28 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
-| shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 47.36 to 48.34 | slow | gate |
-| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 49.13 to 52.12 | | gate |
-| first pulse after opening against the steady phase | at most 3 points | 0.24 to 1.80 | slow | gate |
+| shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 41.46 to 48.42 | slow | gate |
+| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 51.46 to 53.43 | slow | gate |
+| first pulse after opening against the steady phase | at most 3 points | 0.22 to 1.44 | slow | gate |
 | output edges through park and wake | 0 | 0 | | gate |
 | supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
-| power of the IP in lock | at most 90 mW at typ | 28.1 | | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 8.21 to 9.66 | typ | loop_settle |
+| power of the IP in lock, transistor deck plus the flow's logic estimate | at most 90 mW at typ | 36.3 (26.4 and 9.8) | | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 8.33 to 9.84 | fast | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
-| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.928 to 1.140 | slow | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 4.90 to 5.52 | slow | loop_tran |
-| error amplifier gain-bandwidth, three voltages | at least 125 MHz | 184 to 755 | slow | amp |
-| error amplifier phase margin, pump code 31 | at least 55 deg | 58.4 to 91.0 | fast | amp |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.775 (missed) to 0.974 | typ | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 4.54 to 10.14 | typ | loop_tran |
+| error amplifier gain-bandwidth, three voltages | at least 125 MHz | 134 to 624 | slow | amp |
+| error amplifier phase margin, pump code 31 | at least 55 deg | 59.2 to 98.4 | fast | amp |
 | error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
 | PFD overlap pulse | 120 to 180 ps | 129.3 to 174.1 | slow | pfd |
-| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.01 to 0.67 | slow | cp_charge |
-| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.815 to 0.916 | fast | cp_charge |
-| the same with fb 100 ps early | at least 0.8 | 0.775 to 1.189 | fast (pending) | cp_charge |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.02 to 0.72 | slow | cp_charge |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.830 to 0.993 | fast | cp_charge |
+| the same with fb 100 ps early | at least 0.8 | 0.843 to 1.197 | fast | cp_charge |
 | DRC violations of the five drawn cells | 0 | 0 | | drc |
 | LVS of the five drawn cells | match | all five match | | lvs |
 | vctrl leakage in standby at 125 C | at most 4 nA | 0.45 to 3.22 | fast | filter_leak |
 | loop filter zero | 0.2 to 0.4 MHz | 0.248 to 0.380 | fast | filter |
-| pump bias settling after park | at most 0.5 us | 0.185 to 0.272 | slow | cp |
+| pump bias settling after park | at most 0.5 us | 0.171 to 0.274 | slow | cp |
 | DTC range, code 0 to 127 | at least 300 ps | 323.9 to 596.7 | fast | dtc |
 | DTC edge error with the code changed inside | within 2 ps | -0.06 to 0.13 | | dtc |
 | MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | | mmd |
 | MMD division after park with a clock growing over 2 ns | 0 | 0 | | mmd |
-| fb high time | at least 3 ns | 3.89 to 4.45 | typ | mmd |
+| fb high time | at least 3 ns | 3.90 to 4.45 | typ | mmd |
 | fb edges while parked | 0 | 0 | | mmd |
-| /2 swing into the MMD and gate | at least 0.25 V | 0.381 to 0.647 | slow | div2 |
-| /2 current | at most 3.33 mA at typ | 4.34 at typ | typ (pending) | div2 |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.313 to 0.569 | slow | div2 |
+| /2 current | at most 3.33 mA at typ | 3.14 at typ | typ | div2 |
 | BBPD threshold against the PFD balance point | within 5 ps | -0.13 to 0.60 | slow | bbpd |
 | BBPD decision after the reference rising edge | at least 4 ns | 4.18 to 4.34 | fast | bbpd |
 | refdiv4 half period in reference periods | 3.9 to 4.1 | 3.9994 to 4.0006 | | refdiv4 |
 | logic bench failures around the model | 0 | 0 | | logic |
 | unknown outputs after reset (Icarus) | 0 | 0 | | logic |
+| vctrl against mid-window when the search starts, from either rail | within 10 mV | -3.39 to -1.38 | slow | preset |
+| detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
+| worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.166 and 0.072 | slow, fast | flow |
 
-Every row outside the pending list is met in that run. Sign-off ended SIGNOFF OPEN on both configurations, with every failed item on the list: in `signoff/datapathclock.toml` the flow rows, which have no bench yet, and the /2 current, the band step, the window gain and the start-up gain, and in the drawn configuration `signoff/datapathclock_pump.toml` the 100 ps early charge, each with its figure and reason. The four planted faults of the first and the two of the drawn configuration were caught; the layout fault, a via left out on the PFD's rst, was caught by LVS. The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, with one row missed that had been met before: step_correction at typ (0.775, with 0.974 at slow and 0.855 at fast). Its only other failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the four planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
-The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the drawn PFD, pump, amplifier, bias and filter) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.647 V, bandwidth 1.94 MHz and 60.9 deg of phase margin.
+The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner with the binary oscillator bank, on the drawn PFD, pump, amplifier, bias and filter before the pump's idle capacitors were added) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.642 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
 ## Sign-off
 
@@ -120,39 +123,41 @@ The pump table (`rtl/dpc_pump_table.sv`) is generated by `model/pump_table_gen.c
 
 ## Jitter estimate
 
-The model bench estimates the integrated jitter at the slow corner from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so `jitter_ps` is a model estimate, and the bench says so. The estimate is made on the model's spur channel (30 + 1024/65536) at its lock point. Each source passes through the linear loop's own transfer at that point and is integrated from 10 kHz to 62.5 MHz. Reference-side sources pass through L/(1+L), the oscillator through 1/(1+L), and vctrl noise through the oscillator gain and 1/(1+L). The runs are made at slow alone (`benches/loop/noise.sh`, arithmetic in `dpc_noise` and `model/noise.cpp`) and take about two CPU minutes.
+The model bench estimates the integrated jitter at the slow corner from simulated sensitivities and device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so `jitter_ps` is a model estimate, and the bench says so. The estimate is made on the model's spur channel (30 + 1024/65536) at its lock point. Each source passes through the linear loop's own transfer at that point and is integrated from 10 kHz to 62.5 MHz. Reference-side sources pass through L/(1+L), the oscillator through 1/(1+L), and vctrl noise through the oscillator gain and 1/(1+L). The runs are made at slow alone (`benches/loop/noise.sh`, arithmetic in `dpc_noise` and `model/noise.cpp`) and take about two and a half CPU minutes.
 
 | Source | Run |
 | --- | --- |
 | oscillator | ISF from 24 charge kicks of 10 fC against a still run, with the real /2 load at the lock point; `.noise` of the differential short-circuit current at each kick's bias point, white at the oscillation frequency and flicker as the excess at low frequency |
 | pump, amplifier and bias | `.noise` of the extracted pump's output current with both switches on at the lock point, the white part times the overlap's share of the period and flicker times its square |
 | filter | `.noise` at vctrl with the pump side open |
-| DTC, PFD, retimer | charge noise of each edge's node held at mid-rail with its input past the edge, over the edge's window, divided by the slewing current |
+| DTC, PFD, retimer | charge noise of each stage's node held at mid-rail, its input held at the level it had when the node crossed in an edge run (the DTC ramp and sharpener stages, the PFD input and flip-flop stages up to `up`, the retimer's converter and fb driver), over the stage's window, divided by the slewing current |
+| oscillator supply | fractional pushing from two runs of the oscillator and its /2 at the lock point with the supply 10 mV above and below, times an assumed 10 nV/rtHz |
 | DTC quantisation | LSB squared over 12, shaped by the first-order requantisation |
 | DTC supply | sensitivity at code 127 times an assumed 10 nV/rtHz, averaged over the DTC's delay |
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
-In the CI run of 22 December the model bench at slow gives `jitter_ps` = 0.293 ps against the limit of 1.5 ps, in band 27, with the PFD, pump, amplifier, bias and filter from their extracted netlists. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.293 ps:
+In the last CI run of 22 December (commit d8bca83) the model bench at slow gives `jitter_ps` = 0.533 ps against the limit of 1.5 ps, in band 27, with the PFD, pump, amplifier, bias and filter from their extracted netlists. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.533 ps:
 
 | Source | Jitter (fs) |
 | --- | --- |
-| residual fractional error after LMS | 214 |
-| reference (assumed) | 100 |
+| retimer | 332 |
+| residual fractional error after LMS | 254 |
+| oscillator supply (assumed 10 nV/rtHz) | 207 |
+| DTC | 150 |
+| PFD | 126 |
+| reference (assumed) | 99 |
 | oscillator | 78 |
-| PFD | 77 |
 | pump, amplifier and bias | 75 |
 | DTC supply (assumed 10 nV/rtHz) | 68 |
-| DTC | 66 |
-| DTC quantisation | 35 |
-| filter | 34 |
-| retimer | 32 |
+| DTC quantisation | 34 |
+| filter | 33 |
 
-The estimate leaves out the DTC sharpener stages, the PFD flip-flops, the retimer's CML latches and converter, the oscillator's common-mode ISF and supply pushing, and the /2 and gate devices (pending row `jitter_edge_coverage`). `make plots` draws `doc/phase_noise.png` from a run's `phase_noise.txt` with matplotlib, which it installs into `build/plot-venv`; CI does not draw it.
+The estimate leaves out the retimer's CML latches, the /2 and gate devices and the oscillator's common-mode ISF (pending row `jitter_edge_coverage`). `make plots` draws `doc/phase_noise.png` from a run's `phase_noise.txt` with matplotlib, which it installs into `build/plot-venv`; CI does not draw it.
 
 ## Reference spur
 
-The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 28, code 12 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the CI run of 22 December the ten samples gave zero-charge offsets of -12.4 to 16.9 ps, ripple of 0.032 to 0.085 mV and spurs of -103.9 to -95.5 dBc, the worst at sample 2, against the limit of -42 dBc.
+The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 28, code 12 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the last CI run of 22 December (commit d8bca83) the ten samples gave zero-charge offsets of -3.6 to 16.6 ps, ripple of 0.049 to 0.082 mV and spurs of -100.1 to -95.7 dBc, the worst at sample 8, against the limit of -42 dBc.
 
 ## Loop benches
 
