@@ -73,6 +73,44 @@ The bbpd bench also prints `resolution_ok`, which is 0 at both crossings, as in 
 
 The standby_leak row holds the filter_leak bench at 125 C, so at ss_cold it runs at 125 C with ss transistors and bcs passives.
 
+## Rerun on the final blocks
+
+After those runs the oscillator took the binary bank and the 25 mV varactor bias, the divide-by-2 its lower current, the pump its idle capacitors, and the preset cell was added. The benches of those blocks and of their loads, and the model bench, were run again at both crossings on commit 8ba31f6 (`signoff sim`, 23 December, the same crossing configurations). loop_tran and loop_settle were not rerun, so their crossing figures above are of the former design.
+
+| Figure (bench) | Row | Limit | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| kvco_near_mid_flat_mhz_per_v (vco) | kvco_near_mid_flat | -116 to -92.8 MHz/V | -88.2 (missed) | -90.9 (missed) |
+| kvco_near_mid_steep_mhz_per_v (vco) | kvco_near_mid_steep | -116 to -92.8 MHz/V | -112.2 | -118.2 (missed) |
+| kvco_window_ratio (vco) | kvco_window | at least 0.5 | 0.640 | 0.532 |
+| startup_loop_gain (vco) | osc_startup_gain, slow only | at least 3 | 1.85 | 3.85 |
+| p_core_mw (vco) | osc_power, typ only | at most 6 mW | 4.32 | 6.17 |
+| div2_ok, out_swing_v (div2) | div2_real_load, div2_swing | 1, at least 0.25 V | 1, 0.363 | 1, 0.397 |
+| i_div2_ma (div2) | div2_current, typ only | at most 3.33 mA | 2.66 | 2.88 |
+| ratio_error, fb_high_ns, park_edges, start_ratio_error (mmd) | mmd rows | 0, at least 3 ns, 0, 0 | not run (see above) | 0, 3.77, 0, 0 |
+| min_phase_pct (gate) | runt | at least 40 % | 45.2 | 47.0 |
+| duty_pct (gate) | gate_duty | 45 to 55 % | 47.5 to 49.8 | 52.4 to 52.7 |
+| first_pulse_difference_pct (gate) | gate_first_pulse | at most 3 points | 2.14 | 0.79 |
+| park_edges (gate) | gate_park | 0 | 0 | 0 |
+| preset_error_mv (preset) | preset_error | within 10 mV | -5.56 to -1.24 | -0.72 to -0.31 |
+| bias_settle_us (cp) | bias_settle | at most 0.5 us | 0.226 | 0.243 |
+| gbw_mhz, least (amp, extracted) | amp_gbw | at least 125 MHz | 201 | 210 |
+| phase_margin_deg, least (amp, extracted) | amp_phase_margin | at least 55 deg | 65.8 | 69.7 |
+| gain_db, least (amp, extracted) | amp_gain | at least 20 dB | 27.9 | 23.6 |
+| charge_ratio, largest (cp_charge, extracted) | zero_charge | at most 1 | 0.386 | 0.519 |
+| charge_ratio_100ps_late, lowest (cp_charge, extracted) | large_error_late | at least 0.8 | 0.880 | 0.913 |
+| charge_ratio_100ps_early, lowest (cp_charge, extracted) | large_error_early | at least 0.8 | 0.911 | 0.941 |
+| i_standby_ma (standby) | standby_current, typ only | at most 0.2 mA | 0.060 | 0.521 |
+| bandwidth_mhz (model) | bandwidth | 1.5 to 3 MHz | 1.64 to 2.21 | 1.60 to 2.55 |
+| phase_margin_deg (model) | phase_margin | at least 55 deg | 59.0 | 58.8 |
+| frac_spur_dbc (model) | frac_spur | at most -40 dBc | -51.4 | -52.7 |
+| wake_settle_us (model) | wake | at most 5 us | 1.74 to 1.86 | 2.30 to 2.35 |
+| trim_changes (model) | trim_frozen | 0 | 0 | 0 |
+| logic_failures (model) | logic_failures | 0 | 3 (missed) | 3 (missed) |
+| band_step_v (model) | band_step | at most 0.11 V | 0.089 | 0.115 (missed) |
+| band_gain_ratio (model) | band_gain | 0.95 to 1.05 | 1.010 | 1.003 |
+
+The binary bank brings the bandwidth at ff_hot back inside its row and band_step at ss_cold under 0.11 V. The gain near mid-window still misses at both crossings in the outer bands, for the reason given below. The standby current at ff_hot is leakage at 125 C and its row holds typ only. The three logic cases that miss at both crossings are the trim_frozen cases described below.
+
 ## Misses
 
 | Block | Miss | Cause |
