@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the CI run of 22 December on commit cbd309e (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the CI run of 22 December on commit d8bca83 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |
@@ -155,6 +155,7 @@ Every figure in this section and under Power, and every drawn area, comes from t
 | model | loop model on parameters fitted at the corner in the same run from mixed netlists |
 | layout | GDS of the five drawn cells, checked with the PDK's DRC deck and LVS |
 | RTL | SystemVerilog of the logic in Icarus |
+| routed layout | logic placed and routed by the OpenROAD flow, timed at the slow and fast corners |
 
 The corners are these:
 
@@ -170,21 +171,23 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.906 | 6.911 | 6.875 | vco_bands | schematic |
-| highest oscillator frequency, 64 bands | at least 7.68 GHz | 7.962 | 8.073 | 7.808 | vco_bands | schematic |
-| smallest overlap of adjacent bands | at least 20 % | 56.96 | 48.67 | 63.16 | vco_bands | schematic |
-| closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.46 | 1.91 to 2.72 | 1.68 to 2.33 | model | model |
-| phase margin, same channels | at least 55 deg | 60.1 | 58.0 | 59.5 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.293 | | model | model estimate |
-| integrated jitter, stretch | at most 1.2 ps at slow | | 0.293 | | model | model estimate |
-| reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.5 (sample 2) | | refspur | mixed |
-| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -49.1 | | model | model |
-| fractional spur, stretch | at most -45 dBc at slow | | -49.1 | | model | model |
-| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.05 | 2.49 | 1.73 | model | model |
-| shortest output high or low phase, enable swept over 20 phases, reference loss, supply ramp and park | at least 40 % | 47.84 | 47.36 | 48.32 | gate | schematic |
-| supply power of the IP in lock, logic aside | at most 90 mW at typ | 28.1 | | | loop_tran | mixed |
+| lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.907 | 6.911 | 6.876 | vco_bands | schematic |
+| highest oscillator frequency, 64 bands | at least 7.68 GHz | 7.963 | 8.076 | 7.810 | vco_bands | schematic |
+| smallest overlap of adjacent bands | at least 20 % | 67.78 | 61.19 | 72.53 | vco_bands | schematic |
+| closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.40 | 1.97 to 2.71 | 1.74 to 2.28 | model | model |
+| phase margin, same channels | at least 55 deg | 60.2 | 58.1 | 59.7 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.533 | | model | model estimate |
+| integrated jitter, stretch | at most 1.2 ps at slow | | 0.533 | | model | model estimate |
+| reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.7 (sample 8) | | refspur | mixed |
+| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -47.6 | | model | model |
+| fractional spur, stretch | at most -45 dBc at slow | | -47.6 | | model | model |
+| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.04 | 2.28 | 1.74 | model | model |
+| shortest output high or low phase, enable swept over 20 phases, reference loss, supply ramp and park | at least 40 % | 47.58 | 41.46 | 48.39 | gate | schematic |
+| supply power of the IP in lock, logic included | at most 90 mW at typ | 36.3 | | | loop_tran | mixed |
+| analog part of that power, transistor deck | none | 26.4 | | | loop_tran | mixed |
+| logic part of that power, flow estimate | none | 9.85 | | | flow | routed layout |
 
-Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate leaves out the DTC sharpener stages, the PFD flip-flops, the retimer's CML latches and converter, the oscillator's common-mode ISF and supply pushing, and the /2 and gate devices.
+Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate leaves out the retimer's CML latches, the oscillator's common-mode ISF, and the /2 and gate devices.
 
 ### Lock on transistors and the model
 
@@ -192,13 +195,13 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.66 | 8.79 | 8.21 | loop_settle | mixed |
+| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 8.33 | 9.52 | 9.84 | loop_settle | mixed |
 | output cycle count error, ten reference cycles and every fb interval | 0 | 0 | 0 | 0 | loop_tran | mixed |
 | sign of the correction after a 100 ps step | +1 | +1 | +1 | +1 | loop_tran | mixed |
-| correction after ten cycles against the model's | 0.85 to 1.15 | 0.941 | 1.140 | 0.928 | loop_tran | mixed |
-| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 5.13 | 5.52 | 4.90 | loop_tran | mixed |
-| band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.007 | 1.007 | 0.998 | model | model |
-| lock-point reach of every band a channel uses | at most 0.11 V | 0.133 (unmet) | 0.142 (unmet) | 0.118 (unmet) | model | model |
+| correction after ten cycles against the model's | 0.85 to 1.15 | 0.775 (missed) | 0.974 | 0.855 | loop_tran | mixed |
+| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 10.14 | 4.54 | 5.84 | loop_tran | mixed |
+| band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.008 | 1.008 | 0.998 | model | model |
+| lock-point reach of every band a channel uses | at most 0.11 V | 0.098 | 0.106 | 0.086 | model | model |
 | sink trim code changes over 65536 cycles after ready | 0 | 0 | 0 | 0 | model | model |
 | failed logic function cases on the corner's own fits | 0 | 0 | 0 | 0 | model | model |
 | failed checks of the logic bench on its written test loop | 0 | 0 | | | logic | model |
@@ -210,53 +213,53 @@ The settling run stops as soon as its rule holds, so its figure lies just under 
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| flattest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -95.0 | -93.8 | -94.0 | vco | schematic |
-| steepest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.0 | -112.2 | -115.1 | vco | schematic |
-| least gain over the window against mid-window, outer bands | at least 0.5 | 0.606 | 0.485 (unmet) | 0.588 | vco | schematic |
-| oscillator start-up loop gain, outer bands | at least 3 at slow | | 2.34 (unmet) | | vco | schematic |
-| oscillator core power, outer bands | at most 6 mW at typ | 5.97 | | | vco | schematic |
-| /2 swing into the MMD and gate | at least 0.25 V | 0.542 | 0.381 | 0.647 | div2 | schematic |
+| flattest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -95.0 | -95.3 | -92.9 | vco | schematic |
+| steepest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.2 | -112.7 | -114.5 | vco | schematic |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.626 | 0.505 | 0.592 | vco | schematic |
+| oscillator start-up loop gain, outer bands | at least 3 at slow | | 2.34 (missed) | | vco | schematic |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.96 | | | vco | schematic |
+| /2 swing into the MMD and gate | at least 0.25 V | 0.461 | 0.313 | 0.569 | div2 | schematic |
 | /2 toggles at 7.68 and 8.06 GHz and the MMD divides from it | yes | yes | yes | yes | div2 | schematic |
-| /2 supply current | at most 3.33 mA at typ | 4.34 (unmet) | | | div2 | schematic |
+| /2 supply current | at most 3.33 mA at typ | 3.14 | | | div2 | schematic |
 | MMD count error at 29, 30 and 31, 4.03 GHz | 0 | 0 | 0 | 0 | mmd | schematic |
 | MMD division within 24 ns of park release, clock growing over 2 ns | 0 | 0 | 0 | 0 | mmd | schematic |
-| fb high time | at least 3 ns | 3.89 | 4.45 | 3.93 | mmd | schematic |
+| fb high time | at least 3 ns | 3.90 | 4.45 | 3.95 | mmd | schematic |
 | fb edges while parked | 0 | 0 | 0 | 0 | mmd | schematic |
 | DTC range, code 0 to 127 | at least 300 ps | 427.7 | 596.7 | 323.9 | dtc | schematic |
 | DTC edge error with the code changed inside | within 2 ps | -0.06 | 0.13 | -0.05 | dtc | schematic |
 | BBPD threshold against the PFD balance point | within 5 ps | -0.13 | 0.60 | -0.13 | bbpd | schematic |
 | BBPD decision after the reference rising edge | at least 4 ns | 4.25 | 4.34 | 4.18 | bbpd | schematic |
 | PFD overlap pulse | 120 to 180 ps | 158.3 | 174.1 | 129.3 | pfd | extracted |
-| amplifier gain-bandwidth, least of three voltages | at least 125 MHz | 326 | 184 | 531 | amp | extracted |
-| amplifier phase margin at pump code 31 | at least 55 deg | 63.2 | 67.9 | 58.4 | amp | extracted |
+| amplifier gain-bandwidth, least of three voltages | at least 125 MHz | 254 | 134 | 418 | amp | extracted |
+| amplifier phase margin at pump code 31 | at least 55 deg | 66.0 | 74.7 | 59.2 | amp | extracted |
 | amplifier open-loop gain | at least 20 dB | 29.1 | 21.4 | 32.7 | amp | extracted |
-| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.27 | 0.67 | 0.51 | cp_charge | extracted |
-| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.848 | 0.849 | 0.815 | cp_charge | extracted |
-| the same with fb 100 ps early | at least 0.8 | 0.807 | 1.133 | 0.775 (unmet) | cp_charge | extracted |
-| pump bias within 1 % after park release | at most 0.5 us | 0.225 | 0.272 | 0.185 | cp | extracted |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.23 | 0.72 | 0.52 | cp_charge | extracted |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.860 | 0.845 | 0.830 | cp_charge | extracted |
+| the same with fb 100 ps early | at least 0.8 | 0.882 | 1.107 | 0.843 | cp_charge | extracted |
+| pump bias within 1 % after park release | at most 0.5 us | 0.215 | 0.274 | 0.171 | cp | extracted |
 | loop filter zero | 0.2 to 0.4 MHz | 0.306 | 0.248 | 0.380 | filter | extracted |
 | vctrl leakage in standby at 125 °C | at most 4 nA | 2.37 | 1.94 | 3.22 | filter_leak | extracted |
-| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 52.0 to 52.1 | 49.1 to 51.3 | 51.5 to 51.6 | gate | schematic |
-| first pulse after opening against the steady phase | at most 3 points | 0.90 | 1.80 | 0.29 | gate | schematic |
+| vctrl against mid-window when the band search starts, 8 us of bias from either rail | within 10 mV | -2.78 | -3.39 | -1.56 | preset | schematic |
+| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 52.0 to 52.2 | 53.0 to 53.4 | 51.5 | gate | schematic |
+| first pulse after opening against the steady phase | at most 3 points | 0.66 | 1.44 | 0.29 | gate | schematic |
 | output edges through park and wake | 0 | 0 | 0 | 0 | gate | schematic |
 | refdiv4 half period in reference periods | 3.9 to 4.1 | 3.9995 to 4.0005 | 3.9994 to 4.0006 | 3.9999 to 4.0001 | refdiv4 | schematic |
 | supply current of the parked IP, logic aside | at most 0.2 mA at typ | 0.059 | | | standby | mixed |
 | DRC violations of the five drawn cells | 0 | 0 | | | drc | layout |
 | LVS of the five drawn cells | match | match | | | lvs | layout |
-| detailed-route and antenna violations, setup and hold slack of the logic | 0 violations, slack at least 0 with 5 % derate | not measured | | | flow | |
+| detailed-route violations of the logic | 0 | 0 | | | flow | routed layout |
+| antenna violations of the routed logic | 0 | 0 | | | flow | routed layout |
+| worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.166 | | | flow | routed layout |
+| worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.072 | | | flow | routed layout |
 
 ### Unmet figures
 
-The rows marked unmet above fail in that run and stand as open items of the sign-off, with the best figures reached so far. The other open items follow them. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
+The rows marked missed above fail in that run and stand as open items of the sign-off. The other open items follow them. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
-| least gain over the window (slow, band 38) | The smaller tank swing at slow narrows the varactor transition, so the gain at the upper window end falls under half its mid-window value. |
-| start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.97 of the 6 mW. The bank switches were widened as far as the top band allows. |
-| /2 current (typ) | The extra current over the 4 mW share gives the swing that the MMD needs at slow under the gate's load. |
-| lock-point reach (every corner) | The binary carries of the band bank step 12 to 13 MHz at the output against 7 to 9 MHz elsewhere, so the bands beside a carry reach past 0.11 V. The carry steps must come down to about 9 MHz. |
-| charge with fb 100 ps early (fast) | The charge per ps falls with pulse length because the idle node moves about 0.12 V while the amplifier takes up the steered current, and the drawn PFD shortens the up pulse against the dn pulse by about 8 ps at 100 ps. A wider isolation switch gave the same ratio. |
-| OpenROAD flow rows | The flow for the logic is not built yet, and no output constraint yet makes the DTC code settle before the earliest fall of the delayed fb, setup included. |
+| correction after ten cycles against the model's (typ) | After the 100 ps step the whole transistor deck corrects 29.4 ps in ten reference cycles against the model's 37.9 ps, a ratio of 0.775. The row was met in the CI run on commit cbd309e (0.941 at typ). Its cause is under investigation. |
+| start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -89.3 MHz/V at ss_cold (band 61) and -89.6 MHz/V at ff_hot (band 21), and the steepest is -118.2 MHz/V at ff_hot (band 0). The window gain ratio is met at both crossings. |
 | MMD at ss_cold | The mmd bench's first operating point does not converge at ss_cold, so it gives no figures there. The div2 bench divides by 29, 30 and 31 at ss_cold through the same first cell, and the mmd bench's start from park divides correctly there. |
 | loop at the crossings | loop_tran, loop_settle and the model bench have not been run at the crossings. |
@@ -268,27 +271,28 @@ Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz 
 
 | Source | Jitter (fs rms) |
 | --- | --- |
-| residual fractional error after LMS | 214 |
-| reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 100 |
+| MMD retimer, converter included | 332 |
+| residual fractional error after LMS | 254 |
+| oscillator supply pushing, assumed 10 nV/rtHz | 207 |
+| DTC, sharpener stages included | 150 |
+| PFD, flip-flops included | 126 |
+| reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 99 |
 | oscillator | 78 |
-| PFD | 77 |
 | pump, amplifier and bias | 75 |
 | DTC supply, assumed 10 nV/rtHz | 68 |
-| DTC | 66 |
-| DTC quantisation | 35 |
-| filter | 34 |
-| MMD retimer | 32 |
+| DTC quantisation | 34 |
+| filter | 33 |
 
 ## Power
 
-Each figure is the supply current or power that the block's own bench measures, with the block loaded by its next stage. The power of the whole analog IP in lock (loop_tran at N = 30.125 in band 22) and its current when parked (standby) are given with their limits under Performance. The logic runs in the benches as a cosimulation, so its power is the OpenROAD flow's estimate on the routed layout at typ (flow bench, 22 December), which loop_tran adds to the transistor deck's.
+Each figure is the supply current or power that the block's own bench measures, with the block loaded by its next stage. The power of the whole IP in lock (loop_tran at N = 30.125 in band 22) and its current when parked (standby) are given with their limits under Performance. The logic runs in the benches as a cosimulation, so its power is the OpenROAD flow's estimate on the routed layout at typ (flow bench of the same run), which loop_tran adds to the transistor deck's.
 
 | Block | Bench figure | Condition | typ | slow | fast | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| oscillator core | p_core_mw (vco) | mid-window, outer bands | 5.60 to 5.97 mW | 4.28 to 4.54 mW | 7.62 to 7.98 mW | schematic |
-| /2 | i_div2_ma (div2) | 7.68 GHz | 4.34 mA | 3.22 mA | 5.51 mA | schematic |
-| MMD and retimer | i_mmd_ma (mmd) | 4.03 GHz input | 4.82 mA | 3.62 mA | 6.03 mA | schematic |
-| output gate, converter and driver | i_gate_ma (gate) | 7.32 and 7.68 GHz, 200 fF | 6.07 to 6.63 mA | 4.87 to 4.94 mA | 7.14 to 7.80 mA | schematic |
+| oscillator core | p_core_mw (vco) | mid-window, outer bands | 5.60 to 5.96 mW | 4.29 to 4.54 mW | 7.55 to 7.96 mW | schematic |
+| /2 | i_div2_ma (div2) | 7.68 GHz | 3.14 mA | 2.37 mA | 3.95 mA | schematic |
+| MMD and retimer | i_mmd_ma (mmd) | 4.03 GHz input | 4.67 mA | 3.48 mA | 5.90 mA | schematic |
+| output gate, converter and driver | i_gate_ma (gate) | 7.32 and 7.68 GHz, 200 fF | 6.02 to 6.59 mA | 4.81 to 4.86 mA | 7.10 to 7.76 mA | schematic |
 | DTC | power_uw (dtc) | code sweep | 89.7 uW | 77.8 uW | 105.8 uW | schematic |
 | pump, amplifier and bias | i_supply_ma (cp) | code 14, trim 8, 150 ps overlap pulses, mid-window | 1.48 mA | 1.19 mA | 1.84 mA | extracted |
 | PFD, BBPD, refdiv4 | none | | no figure | | | |
@@ -318,7 +322,7 @@ The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4293 
 
 ## Plots
 
-`make plots` draws the pictures below from a sign-off run into `doc/` with matplotlib, which it installs into `build/plot-venv`. CI does not draw them. `PLOT_SPEC` names the spec folder of a run of `signoff/datapathclock.toml` (by default `build/signoff/datapathclock/spec`), `PHASE_NOISE` the slow corner's `phase_noise.txt` of the model bench, and `PLOT_RUN` the label that the pictures carry. The pictures here are from the CI run of 22 December.
+`make plots` draws the pictures below from a sign-off run into `doc/` with matplotlib, which it installs into `build/plot-venv`. CI does not draw them. `PLOT_SPEC` names the spec folder of a run of `signoff/datapathclock.toml` (by default `build/signoff/datapathclock/spec`), `PHASE_NOISE` the slow corner's `phase_noise.txt` of the model bench, and `PLOT_RUN` the label that the pictures carry. The pictures here are from the earlier CI run of 22 December on commit cbd309e and have not been redrawn from the run above.
 
 ![Oscillator frequency against vctrl for all 64 bands at typ, slow and fast](tuning.png)
 
@@ -330,7 +334,7 @@ The lock transient is the loop_settle run (mixed, with behavioural oscillator an
 
 ![Output phase noise by source at the slow corner](phase_noise.png)
 
-The phase noise is the model estimate at the slow corner behind the jitter figures.
+The phase noise is that run's model estimate at the slow corner, made before the oscillator's supply pushing and the DTC sharpener, PFD flip-flop and retimer converter stages were added to the estimate.
 
 The drawn cells are shown in `layout_pfd.png`, `layout_cp.png`, `layout_cp_amp.png`, `layout_cp_bias.png` and `layout_filter.png`, made by `layout/png.py` from the built GDS.
 
