@@ -260,9 +260,10 @@ The rows marked missed above fail in that run and stand as open items of the sig
 | --- | --- |
 | correction after ten cycles against the model's (typ) | After the 100 ps step the whole transistor deck corrects 29.4 ps in ten reference cycles against the model's 37.9 ps, a ratio of 0.775. The row was met in the CI run on commit cbd309e (0.941 at typ). Its cause is under investigation. |
 | start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
-| oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -89.3 MHz/V at ss_cold (band 61) and -89.6 MHz/V at ff_hot (band 21), and the steepest is -118.2 MHz/V at ff_hot (band 0). The window gain ratio is met at both crossings. |
+| oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.9 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench on the binary bank, 23 December). The window gain ratio is met at both crossings. |
 | MMD at ss_cold | The mmd bench's first operating point does not converge at ss_cold, so it gives no figures there. The div2 bench divides by 29, 30 and 31 at ss_cold through the same first cell, and the mmd bench's start from park divides correctly there. |
-| loop at the crossings | loop_tran, loop_settle and the model bench have not been run at the crossings. |
+| loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases, the sink trim ending a sampler threshold from balance) and band_step at ff_hot (0.115 V). loop_tran and loop_settle ran at the crossings only on the design before the binary bank and the pump's idle capacitors, and missed step_correction at both and lock_settle at ff_hot. |
+| PFD overlap at ss_cold | 183.1 ps on the extracted PFD against 120 to 180 ps, its slowest reset path. |
 | band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |
 
 ### Jitter by source
@@ -322,7 +323,7 @@ The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4293 
 
 ## Plots
 
-`make plots` draws the pictures below from a sign-off run into `doc/` with matplotlib, which it installs into `build/plot-venv`. CI does not draw them. `PLOT_SPEC` names the spec folder of a run of `signoff/datapathclock.toml` (by default `build/signoff/datapathclock/spec`), `PHASE_NOISE` the slow corner's `phase_noise.txt` of the model bench, and `PLOT_RUN` the label that the pictures carry. The pictures here are from the earlier CI run of 22 December on commit cbd309e and have not been redrawn from the run above.
+`make plots` draws the pictures below from a sign-off run into `doc/` with matplotlib, which it installs into `build/plot-venv`. CI does not draw them. `PLOT_SPEC` names the spec folder of a run of `signoff/datapathclock.toml` (by default `build/signoff/datapathclock/spec`), `PHASE_NOISE` the slow corner's `phase_noise.txt` of the model bench, and `PLOT_RUN` the label that the pictures carry. The pictures here are drawn from the run above.
 
 ![Oscillator frequency against vctrl for all 64 bands at typ, slow and fast](tuning.png)
 
@@ -334,12 +335,13 @@ The lock transient is the loop_settle run (mixed, with behavioural oscillator an
 
 ![Output phase noise by source at the slow corner](phase_noise.png)
 
-The phase noise is that run's model estimate at the slow corner, made before the oscillator's supply pushing and the DTC sharpener, PFD flip-flop and retimer converter stages were added to the estimate.
+The phase noise is that run's model estimate at the slow corner.
 
-The drawn cells are shown in `layout_pfd.png`, `layout_cp.png`, `layout_cp_amp.png`, `layout_cp_bias.png` and `layout_filter.png`, made by `layout/png.py` from the built GDS.
+The drawn cells are shown in `layout_pfd.png`, `layout_cp.png`, `layout_cp_amp.png`, `layout_cp_bias.png` and `layout_filter.png`, made by `layout/png.py` from the built GDS, and the routed logic in `layout_logic.png` (`make flow-png`).
 
 ![PFD layout](layout_pfd.png)
 ![Pump layout](layout_cp.png)
 ![Error amplifier layout](layout_cp_amp.png)
 ![Pump bias layout](layout_cp_bias.png)
 ![Loop filter layout](layout_filter.png)
+![Routed logic](layout_logic.png)
