@@ -688,8 +688,8 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        dither between two fb edges, about 8.6 ns at slow with the 5 % derate against the
        shortest fb period of 7.552 ns.
      - Logic timing, DTC code at slow
-     - The residue and carry of the next edge are formed an edge ahead, so the product starts
-       from a register. A new word reaches the residue one edge later, consistently with the
-       carry.
+     - A copy of the next residue is formed an edge ahead, so the product starts from a
+       register. The residue and carry are formed as before, and only the code of the first
+       edge after reset and after a word change comes from the word before.
      - Rows flow_setup and flow_hold (flow bench), and the logic bench and model bench on the
        changed logic.

@@ -15,13 +15,17 @@ module dpc_modulator (
   logic        carry;
   logic [7:0]  requant_error;
 
-  // The residue and carry of the next edge are formed an edge ahead, so the gain product starts
-  // from a register and fits in the shortest fb period at the slow corner. A new word therefore
-  // reaches the residue one edge later, and the residue and carry stay consistent.
-  logic [15:0] ahead;
-  logic        ahead_carry;
+  // next residue and carry
   logic [16:0] sum;
-  assign sum = {1'b0, ahead} + {1'b0, frac};
+  assign sum = {1'b0, residue} + {1'b0, frac};
+
+  // The residue of the next edge is also formed an edge ahead, so the gain product starts from
+  // a register and fits in the shortest fb period at the slow corner. The code therefore lags a
+  // new word by one edge, on the first edge after reset and after a swap, while the residue and
+  // carry follow the word at once.
+  logic [15:0] ahead;
+  logic [15:0] ahead_next;
+  assign ahead_next = sum[15:0] + frac;
 
   // gain times residue, 8 fractional bits of a DTC step
   // gain is in 1/16 steps per output period, so the product is shifted by 16 + 4 - 8
@@ -55,16 +59,14 @@ module dpc_modulator (
   always_ff @(posedge fb or posedge rst) begin
     if (rst) begin
       ahead         <= '0;
-      ahead_carry   <= 1'b0;
       residue       <= '0;
       carry         <= 1'b0;
       requant_error <= '0;
       dtc_code      <= '0;
     end else begin
-      ahead         <= sum[15:0];
-      ahead_carry   <= sum[16];
-      residue       <= ahead;
-      carry         <= ahead_carry;
+      ahead         <= ahead_next;
+      residue       <= sum[15:0];
+      carry         <= sum[16];
       requant_error <= (scaled[19:8] > 12'd127) ? 8'd0 : scaled[7:0];
       dtc_code      <= code_dithered > 8'd127 ? 7'd127 : code_dithered[6:0];
     end

@@ -78,7 +78,7 @@ Every figure below comes from the last CI run of 22 December (`.ci/run` on a cle
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
 | worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.166 and 0.072 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, with one row missed that had been met before: step_correction at typ (0.775, with 0.974 at slow and 0.855 at fast). Its only other failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the four planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, with one row missed that had been met before: step_correction at typ (0.775, with 0.974 at slow and 0.855 at fast). Its cause was the first pipelined modulator, whose residue sequence started one step late. A copy with that modulator taken back gives 0.925 at typ, and the modulator now keeps the original residue sequence and pipelines only the gain product (failure note on the step correction after the modulator was pipelined); that version has not been through a whole CI run. Its only other failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the four planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner with the binary oscillator bank, on the drawn PFD, pump, amplifier, bias and filter before the pump's idle capacitors were added) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.642 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 

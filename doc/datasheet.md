@@ -258,7 +258,7 @@ The rows marked missed above fail in that run and stand as open items of the sig
 
 | Figure | Reason |
 | --- | --- |
-| correction after ten cycles against the model's (typ) | After the 100 ps step the whole transistor deck corrects 29.4 ps in ten reference cycles against the model's 37.9 ps, a ratio of 0.775. The row was met in the CI run on commit cbd309e (0.941 at typ). Its cause is under investigation. |
+| correction after ten cycles against the model's (typ) | After the 100 ps step the whole transistor deck corrects 29.4 ps in ten reference cycles against the model's 37.9 ps, a ratio of 0.775. The row was met in the CI run on commit cbd309e (0.941 at typ). The cause is the first pipelined modulator, whose residue sequence started one step late. With that modulator taken back, loop_tran at typ gives 0.925 (`signoff sim`, 23 December), and the modulator now keeps its residue sequence (failure note on the step correction after the modulator was pipelined). |
 | start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.9 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench on the binary bank, 23 December). The window gain ratio is met at both crossings. |
 | MMD at ss_cold | The mmd bench's first operating point does not converge at ss_cold, so it gives no figures there. The div2 bench divides by 29, 30 and 31 at ss_cold through the same first cell, and the mmd bench's start from park divides correctly there. |

@@ -11,7 +11,10 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | CI of 22 December on the project's machine, 8 cores | 23.16 s | 705 units (16,318 s) | 149 units (3456 s) |
 | second CI of 22 December on the project's machine, the same design, 8 cores | 23.16 s | 761 units (17,624 s) | 150 units (3467 s) |
 | CI of 22 December with the drawn blocks, 8 cores | 18.23 s | 1435 units (26,163 s) | 286 units (5220 s) |
+| last CI of 22 December, commit d8bca83, both configurations at once, 8 cores | 24.34 s, measured with three loop_tran runs beside it | 1120 units (27,254 s) | 196 units (4767 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
+
+The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 
 The CI of 21 December spent its CPU as follows, converted from the minutes in the corner review (Figures behind the review of every corner, "CI cost").
 

@@ -11,4 +11,4 @@ The repair steps after clock tree synthesis and global routing upsize and rebuff
 | 30 % utilization, placement density 0.55 | `signoff sim ... flow`, 22 December | -1.27 ns (routed, RCX), routing 2.5 minutes longer |
 | 35 % utilization, density 0.6, synchroniser exceptions limited to the crossing synchronisers | `signoff sim ... flow`, 22 December | -1.52 ns (routed, RCX) |
 
-The path could only be met in the RTL. The modulator now keeps the residue and carry of the next edge in registers of their own, formed an edge ahead, so the gain product starts from a register and the 16-bit sum and the word multiplexer leave the path. A new word reaches the residue one edge later, and the residue and carry stay consistent with each other, so the DTC still cancels the residue that the MMD's ratio leaves. The logic bench passed with no failures on the changed logic (`benches/logic.sh`, 22 December), and the flow bench then gave a worst setup slack of 0.408 ns at slow and 2.316 ns at fast (`signoff sim ... flow`, 22 December), and 0.166 ns and 2.266 ns after the pump table was regenerated for the binary oscillator bank.
+The path could only be met in the RTL. The modulator now also forms a copy of the next residue (the present sum plus the word) an edge ahead, and the gain product starts from that register, so the 16-bit sum and the word multiplexer leave the path. Its residue and carry are formed as before. A first version that took the residue itself from the register ahead met timing as well (0.166 ns at slow, 2.266 ns at fast) but moved the step correction of loop_tran (failure note on the step correction after the modulator was pipelined).
