@@ -51,24 +51,24 @@ The paths between the clocks pass through the two-flop synchronisers or are quas
 
 ## Results
 
-The figures below come from `signoff sim signoff/datapathclock.toml flow --corner typ` on 22 December, on the routed layout with the flow's RCX parasitics, after the modulator was changed to form its next residue an edge ahead and the pump table was regenerated for the binary oscillator bank. The run took about 12 minutes of wall time on two cores, most of it in detailed routing.
+The figures below come from `signoff sim signoff/datapathclock.toml flow --corner typ` on 22 December, on the routed layout with the flow's RCX parasitics, after the modulator was changed to form its next residue an edge ahead and the pump table was regenerated for the binary oscillator bank, on the modulator that keeps its residue sequence and pipelines only the gain product (23 December). The run took about 12 minutes of wall time on two cores, most of it in detailed routing.
 
 | Figure | slow | fast | Bench figure |
 | --- | --- | --- | --- |
-| Worst setup slack | 0.166 ns | 2.266 ns | `setup_slack_ns = 0.1663` |
-| Worst hold slack | 0.177 ns | 0.072 ns | `hold_slack_ns = 0.0721` |
-| `dtc_code` setup slack | 1.83 ns | 2.49 ns | |
-| `ratio_sel` setup slack | 2.73 ns | 3.45 ns | |
+| Worst setup slack | 0.504 ns | 2.311 ns | `setup_slack_ns = 0.5043` |
+| Worst hold slack | 0.177 ns | 0.072 ns | `hold_slack_ns = 0.0716` |
+| `dtc_code` setup slack | not read on this run | | |
+| `ratio_sel` setup slack | not read on this run | | |
 | Detailed-route violations | | | `route_violations = 0` |
 | Antenna violations | | | `antenna_violations = 0` |
 
-The worst setup path at slow runs from the modulator's residue register through the gain product, the error feedback and the dither to `dtc_code`. Before the change it also held the 16-bit sum and the word multiplexer and missed by 1.52 ns, as the failure note on modulator setup at the slow corner describes. A run of the same logic with the former pump table gave 0.408 ns at slow, so placement alone moves this slack by a few tenths of a nanosecond.
+The worst setup path at slow runs from the modulator's residue register through the gain product, the error feedback and the dither to `dtc_code`. Before the change it also held the 16-bit sum and the word multiplexer and missed by 1.52 ns, as the failure note on modulator setup at the slow corner describes. Runs of the first pipelined modulator gave 0.408 and 0.166 ns at slow, so placement alone moves this slack by a few tenths of a nanosecond.
 
 | Layout | Value |
 | --- | --- |
-| Standard cells without fill | 4455 (437 flip-flops) |
-| Cell area | 64446 um2 |
-| Power at typ, 125 MHz | 9.85 mW |
+| Standard cells without fill | 4633 |
+| Cell area | 66220 um2 |
+| Power at typ, 125 MHz | 9.82 mW |
 
 ## Layout
 
