@@ -9,6 +9,11 @@ cycles=12
 phase_step_ps=100
 restart_ns=3
 first_ref_ns=14
+# after the kick the tank's frequency settles for some 15 ns (0.78 MHz lower at 18 ns than at
+# 2 to 6 ns, fast corner, band 16), so the open-loop run lasts to 25 ns and its frequency is
+# taken from 14 ns, where the closed-loop run begins to correct
+settled_ns=14
+preset_stop_ns=25
 preset_limit_ppm=50
 
 # fits at the corner; the preset comes from the chain at the deck's own step and with the
@@ -59,11 +64,11 @@ wrdata waves.dat v(ref) v(fb) v(xdpc.fb_dtc) v(xdpc.vctrl) v(clk_out) tank i(vsu
 DECK
 }
 
-# open-loop run with the pump in tri-state up to the first feedback edge, which comes about
+# open-loop run with the pump in tri-state past the first feedback edge, which comes about
 # 12 ns after restart; the step is placed on the reference edge paired with it
-whole_deck never "$vctrl_0" "${first_ref_ns}n" 21n > preset.sp
+whole_deck never "$vctrl_0" "${first_ref_ns}n" "${preset_stop_ns}n" > preset.sp
 simulate preset.sp
-measure_into preset_freq.txt freq waves.dat --clock tank --level 0 --from "${restart_ns}n" --to 20.5n
+measure_into preset_freq.txt freq waves.dat --clock tank --level 0 --from "${settled_ns}n" --to "$((preset_stop_ns - 1)).5n"
 measure_into preset_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD"
 
 # the deck's frequency against the fit; vctrl is retuned only beyond the limit

@@ -26,6 +26,35 @@ double table_charge(const LinearLoop& loop, double error)
     return loop.step_charge[i] + slope * (error - x[i]);
 }
 
+// the band curve about the lock point, straight beyond its ends
+double curve_offset(const LinearLoop& loop, double dv)
+{
+    const std::vector<double>& x = loop.curve_dv;
+    std::size_t i = std::upper_bound(x.begin(), x.end(), dv) - x.begin();
+    i = std::clamp<std::size_t>(i, 1, x.size() - 1) - 1;
+    double slope = (loop.curve_df[i + 1] - loop.curve_df[i]) / (x[i + 1] - x[i]);
+    return loop.curve_df[i] + slope * (dv - x[i]);
+}
+
+// integral of the output frequency offset over dt: kvco times the vctrl integral on a straight
+// line, else the curve by the trapezoid rule over sub-steps of at most 5 ps
+double advance_frequency(const LinearLoop& loop, FilterState& state, double current, double dt)
+{
+    if (loop.curve_dv.empty()) {
+        FilterAdvance advance = advance_filter(loop.filter, state, current, dt);
+        state = advance.end;
+        return loop.kvco * advance.vctrl_integral;
+    }
+    int steps = std::max(1, static_cast<int>(std::ceil(dt / 5e-12)));
+    double h = dt / steps, integral = 0;
+    for (int n = 0; n < steps; ++n) {
+        FilterState end = advance_filter(loop.filter, state, current, h).end;
+        integral += (curve_offset(loop, state.vctrl) + curve_offset(loop, end.vctrl)) / 2 * h;
+        state = end;
+    }
+    return integral;
+}
+
 }
 
 FilterAdvance advance_filter(const Filter& filter, const FilterState& start, double current, double dt)
@@ -84,15 +113,13 @@ std::vector<double> step_response(const LinearLoop& loop, double step, int cycle
             for (const Segment& pulse : pulses)
                 if (middle > pulse.start && middle < pulse.end)
                     flowing += pulse.current;
-            FilterAdvance advance = advance_filter(loop.filter, state, flowing, times[i + 1] - times[i]);
-            integral += advance.vctrl_integral;
-            state = advance.end;
+            integral += advance_frequency(loop, state, flowing, times[i + 1] - times[i]);
         }
         pulses.erase(std::remove_if(pulses.begin(), pulses.end(), [&](const Segment& p) { return p.end <= to; }),
                      pulses.end());
 
         // a faster oscillator brings the feedback edge earlier
-        errors.push_back(error - loop.kvco * integral / f_out);
+        errors.push_back(error - integral / f_out);
     }
     return errors;
 }
@@ -455,6 +482,11 @@ LinearLoop linear_loop(const LoopParams& params, int band, int icp, double ratio
     }
     loop.overlap = params.pfd_overlap;
     loop.kvco = params.gain(band, vctrl);
+    double lock_hz = params.frequency(band, vctrl);
+    for (double dv = -0.2; dv <= 0.2 + 1e-9; dv += 0.005) {
+        loop.curve_dv.push_back(dv);
+        loop.curve_df.push_back(params.frequency(band, vctrl + dv) - lock_hz);
+    }
     loop.ratio = ratio;
     loop.t_ref = params.t_ref();
     loop.delay = params.loop_delay;

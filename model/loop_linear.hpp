@@ -30,6 +30,8 @@ FilterAdvance advance_filter(const Filter& filter, const FilterState& start, dou
 // linearised loop at a lock point; kvco is signed, in Hz/V at the /2 output. A step takes its
 // pump charge from the cycle charge table where there is one, error in s against charge in C
 // less the charge at zero error. The offset charge lands in every cycle over the overlap.
+// A step takes the oscillator's frequency from its band curve where there is one: a 100 ps step
+// moves vctrl by some 50 mV, over which the gain of a band changes by up to a tenth.
 struct LinearLoop {
     double charge_gain = 0;
     std::vector<double> step_error;
@@ -37,6 +39,8 @@ struct LinearLoop {
     double offset_charge = 0;
     double overlap = 0;
     double kvco = 0;
+    std::vector<double> curve_dv;  // vctrl less the lock point, V, rising
+    std::vector<double> curve_df;  // output frequency less the lock frequency, Hz
     double ratio = 0;
     double t_ref = 0;
     double delay = 0;

@@ -179,6 +179,47 @@ void test_step()
     near("dead pump holds the step (ps)", step_response(dead, 100e-12, 12)[10] * 1e12, 100, 1e-9);
 }
 
+// band curve in the step predictor
+
+LinearLoop with_line(const LinearLoop& loop, double low_slope, double high_slope)
+{
+    LinearLoop curved = loop;
+    for (int i = -40; i <= 40; ++i) {
+        double dv = i * 0.005;
+        curved.curve_dv.push_back(dv);
+        curved.curve_df.push_back(dv * (dv < 0 ? low_slope : high_slope));
+    }
+    return curved;
+}
+
+void test_step_curve()
+{
+    LinearLoop plan = nominal_loop();
+    plan.ratio = 30.125;
+    double straight = step_response(plan, 100e-12, 12)[10];
+
+    LinearLoop line = with_line(plan, plan.kvco, plan.kvco);
+    near("a straight curve gives the kvco predictor (ps)", step_response(line, 100e-12, 12)[10] * 1e12,
+         straight * 1e12, 0.01);
+
+    LinearLoop doubled = plan;
+    doubled.kvco *= 2;
+    near("a curve of twice the slope gives twice kvco (ps)",
+         step_response(with_line(plan, 2 * plan.kvco, 2 * plan.kvco), 100e-12, 12)[10] * 1e12,
+         step_response(doubled, 100e-12, 12)[10] * 1e12, 0.01);
+
+    // gain halved below the lock point: a positive step drives vctrl down and is corrected less,
+    // a negative step drives it up and is corrected as on the line
+    LinearLoop bent = with_line(plan, plan.kvco / 2, plan.kvco);
+    check("a curve halved below lock corrects a positive step less",
+          step_response(bent, 100e-12, 12)[10] > straight + 5e-12);
+    near("a curve halved below lock leaves a negative step as the line (ps)",
+         step_response(bent, -100e-12, 12)[10] * 1e12, -straight * 1e12, 0.01);
+    LinearLoop raised = with_line(plan, plan.kvco, plan.kvco / 2);
+    check("a curve halved above lock corrects a negative step less",
+          step_response(raised, -100e-12, 12)[10] < -straight - 5e-12);
+}
+
 // cycle charge table
 
 // 580 uA over the error with the ends compressed, C against s
@@ -937,6 +978,7 @@ int main(int argc, char** argv)
         test_filter();
         test_loop_figures();
         test_step();
+        test_step_curve();
         test_spur();
         test_params(cases);
         test_step_table(cases);
