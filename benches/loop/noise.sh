@@ -21,6 +21,17 @@ noise_period_fs() {
   echo $(( 4000000000 * 65536 / noise_word / 1000 ))
 }
 
+# oscillator and its /2 loads at the lock point, with the start-up kick
+kicked_oscillator() {
+  cat <<NET
+vsup vdd 0 {vdd}
+vctl vctrl 0 $noise_vctrl
+xvco vdd 0 vctrl$(rail_bits "$noise_band" 6) 0 outp outn vco
+$(oscillator_loads)
+ikick outn outp pulse(0 5m 20p 5p 5p 15p)
+NET
+}
+
 # oscillator and its /2 loads at the lock point, started as the band fits start, then small
 # charge kicks from kick_first_ps on. The still run carries the same source into a dummy node,
 # so that both runs keep the same breakpoints and nearly the same steps.
@@ -33,11 +44,7 @@ isf_deck() {
     cat <<DECK
 oscillator kicks for the ISF, $name
 $(deck_head)
-vsup vdd 0 {vdd}
-vctl vctrl 0 $noise_vctrl
-xvco vdd 0 vctrl$(rail_bits "$noise_band" 6) 0 outp outn vco
-$(oscillator_loads)
-ikick outn outp pulse(0 5m 20p 5p 5p 15p)
+$(kicked_oscillator)
 rdummy dummy 0 1
 DECK
     # 1 ps edges and 4 ps flat give kick_fc fC at kick_fc/5 mA
@@ -68,11 +75,7 @@ pushing_deck() {
   cat > noise_pushing.sp <<DECK
 oscillator supply pushing at the lock point
 $(deck_head)
-vsup vdd 0 {vdd}
-vctl vctrl 0 $noise_vctrl
-xvco vdd 0 vctrl$(rail_bits "$noise_band" 6) 0 outp outn vco
-$(oscillator_loads)
-ikick outn outp pulse(0 5m 20p 5p 5p 15p)
+$(kicked_oscillator)
 $(divider_start)
 .control
 $(write_waves)
