@@ -40,6 +40,7 @@ $(control_sources "$restart_ns" "$1")
 * start-up kick of the tank, the dividers from a defined state
 ikick xdpc.outn xdpc.outp pulse(0 50u 0.1n 10p 10p 20p)
 $(divider_start xdpc.)
+$(mmd_start xdpc.)
 
 * modulator, reset while the MMD restarts. The bridges take 10 ps in place of their 1 ns default,
 * so the codes change as early after fb as the logic will set them

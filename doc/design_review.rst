@@ -682,7 +682,8 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
      - Preset cell: an rppd divider through a transmission gate onto the pump side of the
        isolation switch, enabled by preset while park is low, 60 uA only then.
      - Project row preset_error: within 10 mV of mid-window 8 us after preset rises, from
-       either rail, at every corner (preset bench).
+       either rail, at every corner (preset bench); planted fault preset-switch-gates-swapped, with
+       which the bench reads 599.7 mV at typ.
    * - R3-21
      - The modulator formed the next residue, the gain product, the error feedback and the
        dither between two fb edges, about 8.6 ns at slow with the 5 % derate against the

@@ -97,6 +97,16 @@ divider_start() {
   echo ".ic v(${prefix}ip)=0.8 v(${prefix}in)=1.1 v(${prefix}qp)=1.1 v(${prefix}qn)=0.8"
 }
 
+# the MMD's CML latches from a defined state too: with the clock balanced at the operating point
+# each pair sits at its metastable middle, and at slow and ss_cold the whole deck's operating
+# point then failed every stepping method for some start voltages of vctrl
+mmd_start() {
+  local cell=${1:-}xmmd.x1. retime=${1:-}xmmd.x5.
+  echo ".ic v(${cell}om_p)=1.1 v(${cell}om_n)=0.8 v(${cell}o_p)=1.1 v(${cell}o_n)=0.8" \
+    "v(${cell}pm_p)=1.1 v(${cell}pm_n)=0.8 v(${cell}prev_p)=1.1 v(${cell}prev_n)=0.8"
+  echo ".ic v(${retime}master_p)=1.1 v(${retime}master_n)=0.8 v(${retime}slave_p)=1.1 v(${retime}slave_n)=0.8"
+}
+
 # register bits tied to the rails, LSB first, as instance ports
 rail_bits() {
   local value=$1 width=$2 i ports=""
