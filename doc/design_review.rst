@@ -694,3 +694,20 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        edge after reset and after a word change comes from the word before.
      - Rows flow_setup and flow_hold (flow bench), and the logic bench and model bench on the
        changed logic.
+   * - R3-22
+     - The step predictor held the oscillator's gain at its lock-point slope, while a 100 ps
+       step moves vctrl by some 50 mV, over which the band-16 gain at fast falls from 89.6 to
+       78.8 MHz/V. The whole deck's open-loop run also read its frequency while the tank was
+       still settling after the kick, and started the loop about 33 ppm off at fast.
+     - Row step_correction at fast (0.838)
+     - The predictor integrates the band curve about the lock point. The open-loop run reads
+       its frequency from 14 to 24.5 ns. Failure note on the step correction at fast.
+     - Row step_correction at every corner; predictor tests with straight, doubled and bent
+       curves for steps of both signs.
+   * - R3-23
+     - With the clock balanced at the operating point, the MMD's CML latches sit at their
+       metastable middle, and the whole deck's operating point failed every stepping method at
+       slow and at ss_cold for some start voltages of vctrl.
+     - loop_tran at slow, crossing ss_cold
+     - The whole deck starts those latches from a defined state, as it does the /2.
+     - loop_tran at every corner and both crossings.

@@ -18,3 +18,11 @@ Read from the run folders of the CI run on d8bca83 (fast, 0.855):
 - The open-loop run of loop_tran lasts to 25 ns and measures the deck's frequency from 14 ns, once the tank has settled.
 
 The predictor alone, rerun on the fits of the d8bca83 run folders, moves step_correction from 0.855 to 0.896 at fast, from 0.974 to 1.011 at slow and from 0.775 to 0.790 at typ. That typ figure comes from the modulator before its fix.
+
+## Operating point of the whole deck
+
+The first run of loop_tran at slow on these changes stopped in ngspice's transient operating point for over 50 minutes, after gmin and source stepping had failed, and at ss_cold the open-loop run failed the same way. The deck differed from the open-loop run that converged only in the start voltage of vctrl (0.4536 V against 0.4401 V). With the clock balanced at the operating point, the CML latches of the MMD's first cell and retimer sit at their metastable middle. The whole deck now starts them from a defined state, as it starts the /2, and its operating point converges by dynamic gmin stepping in 9 to 14 s at slow, typ, fast and ss_cold.
+
+## Result
+
+loop_tran on the final benches (`signoff sim`, 23 December, commit 07b504e): step_correction 0.883 at typ, 1.051 at slow and 0.942 at fast, model_agreement 9.90 %, 5.42 % and 2.67 %. The step at edge 0 is now 133.7 to 135.4 ps rather than about 100 ps, because the modulator's fixed residue sequence puts a different fractional residue on that edge. The model starts from the deck's own edge-0 error, so the ratio holds either way.
