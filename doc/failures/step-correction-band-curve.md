@@ -25,4 +25,4 @@ The first run of loop_tran at slow on these changes stopped in ngspice's transie
 
 ## Result
 
-loop_tran on the final benches (`signoff sim`, 23 December, commit 07b504e): step_correction 0.883 at typ, 1.051 at slow and 0.942 at fast, model_agreement 9.90 %, 5.42 % and 2.67 %. The step at edge 0 is now 133.7 to 135.4 ps rather than about 100 ps, because the modulator's fixed residue sequence puts a different fractional residue on that edge. The model starts from the deck's own edge-0 error, so the ratio holds either way.
+loop_tran on the final benches (`signoff sim`, 23 December, commit 07b504e): step_correction 0.883 at typ, 1.051 at slow and 0.942 at fast, model_agreement 9.90 %, 5.42 % and 2.67 %. The step at edge 0 is now 133.7 to 135.4 ps rather than about 100 ps. The 34 ps difference is one eighth of the output period, the residue step of this channel, so the likely cause is the restored residue sequence of the modulator, which puts another residue on that edge; this was not traced further. The model starts from the deck's own edge-0 error, so the ratio holds either way.
