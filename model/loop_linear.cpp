@@ -17,23 +17,23 @@ struct Segment {
 };
 
 // piecewise linear, straight beyond the ends
-double table_charge(const LinearLoop& loop, double error)
+double piecewise(const std::vector<double>& x, const std::vector<double>& y, double at)
 {
-    const std::vector<double>& x = loop.step_error;
-    std::size_t i = std::upper_bound(x.begin(), x.end(), error) - x.begin();
+    std::size_t i = std::upper_bound(x.begin(), x.end(), at) - x.begin();
     i = std::clamp<std::size_t>(i, 1, x.size() - 1) - 1;
-    double slope = (loop.step_charge[i + 1] - loop.step_charge[i]) / (x[i + 1] - x[i]);
-    return loop.step_charge[i] + slope * (error - x[i]);
+    double slope = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+    return y[i] + slope * (at - x[i]);
 }
 
-// the band curve about the lock point, straight beyond its ends
+double table_charge(const LinearLoop& loop, double error)
+{
+    return piecewise(loop.step_error, loop.step_charge, error);
+}
+
+// the band curve about the lock point
 double curve_offset(const LinearLoop& loop, double dv)
 {
-    const std::vector<double>& x = loop.curve_dv;
-    std::size_t i = std::upper_bound(x.begin(), x.end(), dv) - x.begin();
-    i = std::clamp<std::size_t>(i, 1, x.size() - 1) - 1;
-    double slope = (loop.curve_df[i + 1] - loop.curve_df[i]) / (x[i + 1] - x[i]);
-    return loop.curve_df[i] + slope * (dv - x[i]);
+    return piecewise(loop.curve_dv, loop.curve_df, dv);
 }
 
 // integral of the output frequency offset over dt: kvco times the vctrl integral on a straight
