@@ -75,7 +75,7 @@ The standby_leak row holds the filter_leak bench at 125 C, so at ss_cold it runs
 
 ## Rerun on the final blocks
 
-After those runs the oscillator took the binary bank and the 25 mV varactor bias, the divide-by-2 its lower current, the pump its idle capacitors, and the preset cell was added. The benches of those blocks and of their loads, and the model bench, were run again at both crossings on commit 8ba31f6 (`signoff sim`, 23 December, the same crossing configurations). loop_tran and loop_settle were not rerun, so their crossing figures above are of the former design.
+After those runs the oscillator took the binary bank and the 25 mV varactor bias, the divide-by-2 its lower current, the pump its idle capacitors, and the preset cell was added. The benches of those blocks and of their loads, and the model bench, were run again at both crossings on commit 8ba31f6 (`signoff sim`, 23 December, the same crossing configurations). loop_tran and loop_settle were not rerun with them, so their crossing figures in the first table are of the former design; their runs on the final design follow in the next section.
 
 | Figure (bench) | Row | Limit | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -109,6 +109,19 @@ After those runs the oscillator took the binary bank and the 25 mV varactor bias
 | band_step_v (model) | band_step | at most 0.11 V | 0.089 | 0.115 (missed) |
 | band_gain_ratio (model) | band_gain | 0.95 to 1.05 | 1.010 | 1.003 |
 
+## Loop benches on the final design
+
+loop_settle ran at both crossings on commit 0d074cb and loop_tran on commit 07b504e (`signoff sim`, 23 December, the same crossing configurations). Between those commits only loop_tran's bench changed (its start of the MMD's latches), and the circuits are those of the final design. The first loop_tran run at ss_cold, on 0d074cb, failed in the open-loop run's operating point (design review R3-23).
+
+| Figure (bench) | Row | Limit | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| phase_error_ps (loop_settle) | lock_settle | at most 10 ps | 9.11 | 11.19 (missed) |
+| count_error (loop_tran) | lock_count | 0 cycles | 0 | 0 |
+| correction_sign (loop_tran) | lock_sign | 1 | 1 | 1 |
+| correction_ratio (loop_tran) | step_correction | 0.85 to 1.15 | 1.027 | 0.844 (missed) |
+| model_error_pct (loop_tran) | model_agreement | at most 20 % | 2.97 | 8.99 |
+| power_mw (loop_tran) | power | at most 90 mW, typ only | 31.7 | 33.8 |
+
 The binary bank brings the bandwidth at ff_hot back inside its row and band_step at ss_cold under 0.11 V. The gain near mid-window still misses at both crossings in the outer bands, for the reason given below. The standby current at ff_hot is leakage at 125 C and its row holds typ only. The three logic cases that miss at both crossings are the trim_frozen cases described below.
 
 ## Misses
@@ -120,12 +133,12 @@ The binary bank brings the bandwidth at ff_hot back inside its row and band_step
 | Logic on the corner's fits | logic_failures 3 at both crossings, the cases trim_frozen, trim_frozen_quarter and trim_frozen_half | The sink trim settles where the sampler decides balance, which lies a threshold away from the PFD's balance point (2.9 ps at ss_cold and -1.8 ps at ff_hot in the model bench's sampler fit). At a pump gain of 0.62 and 0.57 fC/ps this leaves 1.3 to 1.75 fC at ss_cold and -1.0 to -1.6 fC at ff_hot at zero phase error. The cases require the trim to end within one step of balance, which is 0.95 and 0.71 fC there. |
 | Band table | band_step 0.117 V at ss_cold and 0.176 V at ff_hot | As at the locked corners (0.133 V at typ, 0.142 V at slow), the bank's binary carry steps 12 to 13 MHz at the output. At ff_hot the least gain over the lock span is lower, so the same step needs a longer reach. |
 | Loop bandwidth | 1.47 MHz at ff_hot, at ratio 29.317 held in band 19 at 0.67 V with pump code 11 | This is a band-boundary channel locked in the neighbouring band, away from mid-window. At ff_hot the oscillator gain there is lower than the band-code pump table assumes. The other boundary and free channels lie between 1.62 and 2.59 MHz. |
-| Loop against model | step_correction 1.175 at ss_cold and 0.741 at ff_hot (limit 0.85 to 1.15) | After a 100 ps phase step the whole transistor deck corrects 40.9 ps in ten reference cycles at ss_cold against the model's 34.8 ps, and 30.5 ps at ff_hot against 41.1 ps. The deck's loop gain is thus higher than the model's fits give at ss_cold and lower at ff_hot. The ratio is 1.14 at slow and 0.94 at typ in the CI run. The trajectories still agree within 6.4 % and 10.7 % of the step (model_agreement). The cause in the fits was not traced. |
-| Loop settling | lock_settle 10.33 ps at ff_hot (limit 10 ps) | The settled phase error of loop_settle at ff_hot (band 8, trim code 7) is 0.33 ps over the limit. It is 9.12 ps at ss_cold and 9.66 ps at typ in the CI run. The cause was not traced. |
+| Loop against model | step_correction 0.844 at ff_hot on the final design (limit 0.85 to 1.15) | After the step (132.0 ps at edge 0) the whole transistor deck corrects 47.4 ps in ten reference cycles against the model's 56.2 ps, with the model's band curve in the predictor. As at fast before the predictor took the band curve, the deck's correction starts about one reference period behind the model's (1.7 ps the wrong way at edge 1 against 1.6 ps of correction), and the fractional residue moves single edges by a few picoseconds. The trajectories agree within 9.0 % of the step (model_agreement). The cause of the late start at ff_hot was not traced. At ss_cold the ratio is 1.027. |
+| Loop settling | lock_settle 11.19 ps at ff_hot on the final design (limit 10 ps) | The settled phase error of loop_settle at ff_hot (band 8, trim code 7, 176 reference cycles run) is 1.19 ps over the limit, against 10.33 ps on the former design. It is 9.11 ps at ss_cold. The cause was not traced. |
 
 ## Not run
 
-The vco_bands and refspur benches were not run at either crossing, and the logic bench has no process corner. The oscillator, divide-by-2 and pump are being changed at the same time, so their benches and the loop benches will need a further run at the crossings when those changes land.
+The vco_bands and refspur benches were not run at either crossing, and the logic bench has no process corner.
 
 ## First runs
 
