@@ -21,7 +21,7 @@ $(plot_venv)/bin/python:
 
 # tuning curves and lock transient of the datasheet, from the spec folder of a whole sign-off run
 PLOT_SPEC ?= build/signoff/datapathclock/spec
-PLOT_RUN ?= CI of 22 December, schematic with the drawn PFD, pump, amplifier, bias and filter extracted
+PLOT_RUN ?= CI of 23 December, schematic with the drawn PFD, pump, amplifier, bias and filter extracted
 
 plots: $(plot_venv)/bin/python
 	$(plot_venv)/bin/python doc/phase_noise.py $(PHASE_NOISE) doc/phase_noise.png --title "$(PHASE_NOISE_TITLE)"

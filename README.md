@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the last CI run of 22 December (`.ci/run` on a clean clone of commit d8bca83, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the CI run of 23 December (`.ci/run` on a clean clone of commit da9112f, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -32,10 +32,10 @@ Every figure below comes from the last CI run of 22 December (`.ci/run` on a cle
 | closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.74 to 2.71 | fast | model |
 | phase margin, same channels (model) | at least 55 deg | 58.1 to 60.2 | slow | model |
 | lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.086 to 0.106 | slow | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -47.6 at slow | | model |
-| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.533 at slow | | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -48.4 at slow | | model |
+| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.523 at slow | | model |
 | reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -100.1 to -95.7 at slow | sample 8 | refspur |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.57 to 2.28 | slow | model |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.59 to 2.32 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
 | shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 41.46 to 48.42 | slow | gate |
@@ -44,11 +44,11 @@ Every figure below comes from the last CI run of 22 December (`.ci/run` on a cle
 | output edges through park and wake | 0 | 0 | | gate |
 | supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
 | power of the IP in lock, transistor deck plus the flow's logic estimate | at most 90 mW at typ | 36.3 (26.4 and 9.8) | | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 8.33 to 9.84 | fast | loop_settle |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 9.19 to 9.99 | typ | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
-| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.775 (missed) to 0.974 | typ | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 4.54 to 10.14 | typ | loop_tran |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.883 to 1.051 | typ | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 2.67 to 9.90 | typ | loop_tran |
 | error amplifier gain-bandwidth, three voltages | at least 125 MHz | 134 to 624 | slow | amp |
 | error amplifier phase margin, pump code 31 | at least 55 deg | 59.2 to 98.4 | fast | amp |
 | error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
@@ -76,9 +76,9 @@ Every figure below comes from the last CI run of 22 December (`.ci/run` on a cle
 | unknown outputs after reset (Icarus) | 0 | 0 | | logic |
 | vctrl against mid-window when the search starts, from either rail | within 10 mV | -3.39 to -1.38 | slow | preset |
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
-| worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.166 and 0.072 | slow, fast | flow |
+| worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.504 and 0.072 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, with one row missed that had been met before: step_correction at typ (0.775, with 0.974 at slow and 0.855 at fast). Its cause was the first pipelined modulator, whose residue sequence started one step late. A copy with that modulator taken back gives 0.925 at typ, and the modulator now keeps the original residue sequence and pipelines only the gain product (failure note on the step correction after the modulator was pipelined); that version has not been through a whole CI run. Its only other failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the four planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the five planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). step_correction, missed at fast (0.838) in the CI run of commit 602eefe, is met at every corner since the step predictor takes the oscillator's frequency from the band curve and the whole deck's open-loop run reads its frequency once the tank has settled (failure note on the step correction at fast). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner with the binary oscillator bank, on the drawn PFD, pump, amplifier, bias and filter before the pump's idle capacitors were added) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.642 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
@@ -137,12 +137,12 @@ The model bench estimates the integrated jitter at the slow corner from simulate
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
-In the last CI run of 22 December (commit d8bca83) the model bench at slow gives `jitter_ps` = 0.533 ps against the limit of 1.5 ps, in band 27, with the PFD, pump, amplifier, bias and filter from their extracted netlists. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.533 ps:
+In the CI run of 23 December (commit da9112f) the model bench at slow gives `jitter_ps` = 0.523 ps against the limit of 1.5 ps, in band 27, with the PFD, pump, amplifier, bias and filter from their extracted netlists. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.523 ps:
 
 | Source | Jitter (fs) |
 | --- | --- |
 | retimer | 332 |
-| residual fractional error after LMS | 254 |
+| residual fractional error after LMS | 231 |
 | oscillator supply (assumed 10 nV/rtHz) | 207 |
 | DTC | 150 |
 | PFD | 126 |
@@ -166,7 +166,7 @@ Both loop benches instantiate the top level. `loop_tran` first runs the same blo
 | Bench | Run | Figures |
 | --- | --- | --- |
 | `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock. From cycle 30 on, every 5 reference cycles the run stops, writes its waveform, and `dpc_measure` checks the row's own rule on it (the largest error over the last 20 cycles within 10 ps); the run resumes until that holds or 175 cycles have passed. | `phase_error_ps`, the largest error over the last 20 reference cycles |
-| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `correction_ratio` (the deck's correction after ten cycles against the model's), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
+| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, from 14 ns on, once the tank has settled after its kick, and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `correction_ratio` (the deck's correction after ten cycles against the model's), `model_error_pct`, `power_mw`, `fit_deck_ppm` |
 
 The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 reference cycles after the step rather than 25. The throughput note (`doc/throughput.md`) gives the time points, CPU minutes and CI wall time.
 

@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the CI run of 22 December on commit d8bca83 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the CI run of 23 December on commit da9112f (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |
@@ -176,16 +176,16 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | smallest overlap of adjacent bands | at least 20 % | 67.78 | 61.19 | 72.53 | vco_bands | schematic |
 | closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.40 | 1.97 to 2.71 | 1.74 to 2.28 | model | model |
 | phase margin, same channels | at least 55 deg | 60.2 | 58.1 | 59.7 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.533 | | model | model estimate |
-| integrated jitter, stretch | at most 1.2 ps at slow | | 0.533 | | model | model estimate |
+| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.523 | | model | model estimate |
+| integrated jitter, stretch | at most 1.2 ps at slow | | 0.523 | | model | model estimate |
 | reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.7 (sample 8) | | refspur | mixed |
-| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -47.6 | | model | model |
-| fractional spur, stretch | at most -45 dBc at slow | | -47.6 | | model | model |
-| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.04 | 2.28 | 1.74 | model | model |
+| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.4 | | model | model |
+| fractional spur, stretch | at most -45 dBc at slow | | -48.4 | | model | model |
+| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.03 | 2.32 | 1.74 | model | model |
 | shortest output high or low phase, enable swept over 20 phases, reference loss, supply ramp and park | at least 40 % | 47.58 | 41.46 | 48.39 | gate | schematic |
 | supply power of the IP in lock, logic included | at most 90 mW at typ | 36.3 | | | loop_tran | mixed |
 | analog part of that power, transistor deck | none | 26.4 | | | loop_tran | mixed |
-| logic part of that power, flow estimate | none | 9.85 | | | flow | routed layout |
+| logic part of that power, flow estimate | none | 9.82 | | | flow | routed layout |
 
 Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate leaves out the retimer's CML latches, the oscillator's common-mode ISF, and the /2 and gate devices.
 
@@ -195,11 +195,11 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 8.33 | 9.52 | 9.84 | loop_settle | mixed |
+| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.99 | 9.19 | 9.93 | loop_settle | mixed |
 | output cycle count error, ten reference cycles and every fb interval | 0 | 0 | 0 | 0 | loop_tran | mixed |
 | sign of the correction after a 100 ps step | +1 | +1 | +1 | +1 | loop_tran | mixed |
-| correction after ten cycles against the model's | 0.85 to 1.15 | 0.775 (missed) | 0.974 | 0.855 | loop_tran | mixed |
-| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 10.14 | 4.54 | 5.84 | loop_tran | mixed |
+| correction after ten cycles against the model's | 0.85 to 1.15 | 0.883 | 1.051 | 0.942 | loop_tran | mixed |
+| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 9.90 | 5.42 | 2.67 | loop_tran | mixed |
 | band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.008 | 1.008 | 0.998 | model | model |
 | lock-point reach of every band a channel uses | at most 0.11 V | 0.098 | 0.106 | 0.086 | model | model |
 | sink trim code changes over 65536 cycles after ready | 0 | 0 | 0 | 0 | model | model |
@@ -249,16 +249,15 @@ The settling run stops as soon as its rule holds, so its figure lies just under 
 | LVS of the five drawn cells | match | match | | | lvs | layout |
 | detailed-route violations of the logic | 0 | 0 | | | flow | routed layout |
 | antenna violations of the routed logic | 0 | 0 | | | flow | routed layout |
-| worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.166 | | | flow | routed layout |
+| worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.504 | | | flow | routed layout |
 | worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.072 | | | flow | routed layout |
 
 ### Unmet figures
 
-The rows marked missed above fail in that run and stand as open items of the sign-off. The other open items follow them. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
+Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
-| correction after ten cycles against the model's (typ) | After the 100 ps step the whole transistor deck corrects 29.4 ps in ten reference cycles against the model's 37.9 ps, a ratio of 0.775. The row was met in the CI run on commit cbd309e (0.941 at typ). The cause is the first pipelined modulator, whose residue sequence started one step late. With that modulator taken back, loop_tran at typ gives 0.925 (`signoff sim`, 23 December), and the modulator now keeps its residue sequence (failure note on the step correction after the modulator was pipelined). |
 | start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.9 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench on the binary bank, 23 December). The window gain ratio is met at both crossings. |
 | MMD at ss_cold | The mmd bench's first operating point does not converge at ss_cold, so it gives no figures there. The div2 bench divides by 29, 30 and 31 at ss_cold through the same first cell, and the mmd bench's start from park divides correctly there. |
@@ -273,7 +272,7 @@ Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz 
 | Source | Jitter (fs rms) |
 | --- | --- |
 | MMD retimer, converter included | 332 |
-| residual fractional error after LMS | 254 |
+| residual fractional error after LMS | 231 |
 | oscillator supply pushing, assumed 10 nV/rtHz | 207 |
 | DTC, sharpener stages included | 150 |
 | PFD, flip-flops included | 126 |
@@ -297,7 +296,7 @@ Each figure is the supply current or power that the block's own bench measures, 
 | DTC | power_uw (dtc) | code sweep | 89.7 uW | 77.8 uW | 105.8 uW | schematic |
 | pump, amplifier and bias | i_supply_ma (cp) | code 14, trim 8, 150 ps overlap pulses, mid-window | 1.48 mA | 1.19 mA | 1.84 mA | extracted |
 | PFD, BBPD, refdiv4 | none | | no figure | | | |
-| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 9.85 mW | | | routed layout |
+| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 9.82 mW | | | routed layout |
 
 ## Area
 

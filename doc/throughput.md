@@ -12,7 +12,9 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | second CI of 22 December on the project's machine, the same design, 8 cores | 23.16 s | 761 units (17,624 s) | 150 units (3467 s) |
 | CI of 22 December with the drawn blocks, 8 cores | 18.23 s | 1435 units (26,163 s) | 286 units (5220 s) |
 | last CI of 22 December, commit d8bca83, both configurations at once, 8 cores | 24.34 s, measured with three loop_tran runs beside it | 1120 units (27,254 s) | 196 units (4767 s) |
+| CI of 23 December, commit da9112f, both configurations at once, 8 cores | 18.27 s, measured on the idle machine after the run | 1684 units (30,758 s) | 313 units (5715 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
+| aim with everything of the specification in | | at most 560 units | at most 90 units |
 
 The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 
@@ -67,3 +69,10 @@ The CI of 22 December (`.ci/run` on a clean clone, 8 cores, the CPU from GNU tim
 The CI of 22 December with the drawn blocks (`.ci/run` on a clean clone of the commit that gave each layout script its own temp folder, CPU from GNU time as above) took 5220 s of wall time and 26,163 s of CPU. Of the wall time, the spec check of `signoff/datapathclock.toml` took 3311 s and its four planted faults 575 s, and the drawn configuration took 1138 s for its spec check (the charge bench's 39 runs a corner on the extracted pump), 23 s for DRC, LVS and extraction and 16 s for its two faults. The reference spur bench's ten mismatch samples at slow and the drawn configuration's spec check are new since the runs above. A run of the same design on an earlier commit, before the layout scripts shared their row-drawing module, had taken 5513 s of wall time and 25,812 s of CPU on the machine with the 23.16 s reference (238 and 1115 units). The CPU seconds were about the same on both machines while the reference ran 21 % faster on the second, so the same work counts for more units there.
 
 The three chain runs at the lock band were also taken out of both loop benches and put back (failure note on presetting the loop benches from the band table). The band table's lock point was 1340 ppm off the whole deck at typ and its gain about three quarters of the deck's, so the retune would have left the loop about 450 ppm off the channel. The runs can go once the band table's gain matches the deck's. The DTC table at codes other than 0, 64 and 127, the sampler run and the start run of `loop_tran` are read by no figure of that bench, but the loop model loads a whole parameter set for its step, so they stay until the model can load the step's parameters alone. The open-loop preset stays a deck of its own, because its retune sets vctrl through the next run's initial condition, and no source may drive the filter node inside the IP.
+
+## CI of 23 December
+
+`.ci/run` on a clean clone of commit da9112f (8 cores, HOME unset, CPU from GNU time's user and system seconds) took 5715 s of wall time and 30,758 s of CPU, 313 and 1684 units at the 18.27 s that the speed reference took on the idle machine right after it (median of three runs of 22.42, 18.27 and 18.12 s). For its first 20 minutes two crossing runs of loop_tran shared the machine at the lowest priority, which adds to the wall time. Its CPU grew from the run of commit d8bca83 by the open-loop run of loop_tran, now 25 ns in place of 21 ns, and by the fifth planted fault of the main configuration (the preset's swapped switch gates); the planted faults took 995 s of wall time.
+
+By the runs' own `run_seconds.txt`, the three benches that hold the loop on transistors and the model took 17,322 s of CPU: loop_tran 8987 s, loop_settle 5216 s and the model bench 3119 s over the three corners, 948 units. Their main decks alone, the whole deck of loop_tran (4419 s), its open-loop run (1059 s) and the settling run of loop_settle (3672 s), are 9150 s, 501 units, one ngspice thread each by rule. With the model bench that is 672 units, over the 560-unit aim before any other bench runs, and 30,758 s on 8 cores can't end in under 3845 s, 210 units, against the 90-unit wall aim. The aims are out of reach while the lock rows hold the whole transistor deck and the settling run at every corner. The cuts tried are recorded above (the settling run's stop rule, the model fault at one corner, the filter bench for the filter fault, the mmd bench's unread part, both configurations at once), and a 4 ps step for the whole deck, tried for CI time on 22 December, failed loop_tran at slow and was taken back to 2.7 ps.
+
