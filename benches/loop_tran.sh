@@ -14,6 +14,7 @@ first_ref_ns=14
 # taken from 14 ns, where the closed-loop run begins to correct
 settled_ns=14
 preset_stop_ns=25
+freq_stop_ns=24.5
 preset_limit_ppm=50
 
 # fits at the corner; the preset comes from the chain at the deck's own step and with the
@@ -69,7 +70,7 @@ DECK
 # 12 ns after restart; the step is placed on the reference edge paired with it
 whole_deck never "$vctrl_0" "${first_ref_ns}n" "${preset_stop_ns}n" > preset.sp
 simulate preset.sp
-measure_into preset_freq.txt freq waves.dat --clock tank --level 0 --from "${settled_ns}n" --to "$((preset_stop_ns - 1)).5n"
+measure_into preset_freq.txt freq waves.dat --clock tank --level 0 --from "${settled_ns}n" --to "${freq_stop_ns}n"
 measure_into preset_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD"
 
 # the deck's frequency against the fit; vctrl is retuned only beyond the limit

@@ -483,7 +483,8 @@ LinearLoop linear_loop(const LoopParams& params, int band, int icp, double ratio
     loop.overlap = params.pfd_overlap;
     loop.kvco = params.gain(band, vctrl);
     double lock_hz = params.frequency(band, vctrl);
-    for (double dv = -0.2; dv <= 0.2 + 1e-9; dv += 0.005) {
+    for (int step = -40; step <= 40; ++step) {
+        double dv = step * 0.005;
         loop.curve_dv.push_back(dv);
         loop.curve_df.push_back(params.frequency(band, vctrl + dv) - lock_hz);
     }
