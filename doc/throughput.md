@@ -76,3 +76,5 @@ The three chain runs at the lock band were also taken out of both loop benches a
 
 By the runs' own `run_seconds.txt`, the three benches that hold the loop on transistors and the model took 17,322 s of CPU: loop_tran 8987 s, loop_settle 5216 s and the model bench 3119 s over the three corners, 948 units. Their main decks alone, the whole deck of loop_tran (4419 s), its open-loop run (1059 s) and the settling run of loop_settle (3672 s), are 9150 s, 501 units, one ngspice thread each by rule. With the model bench that is 672 units, over the 560-unit aim before any other bench runs, and 30,758 s on 8 cores can't end in under 3845 s, 210 units, against the 90-unit wall aim. The aims are out of reach while the lock rows hold the whole transistor deck and the settling run at every corner. The cuts tried are recorded above (the settling run's stop rule, the model fault at one corner, the filter bench for the filter fault, the mmd bench's unread part, both configurations at once), and a 4 ps step for the whole deck, tried for CI time on 22 December, failed loop_tran at slow and was taken back to 2.7 ps.
 
+
+The CI that ran on commit bd551f9 on another machine of the same kind failed after 5504 s. Its main configuration gave the figures of the run above, but in the drawn configuration the charge bench at typ, and one more corner, had not finished within the 30 minutes that a bench run is allowed by default. On this machine the same bench took 23.6 minutes at typ (39 transient runs of 36.5 ns on the extracted netlists, with both configurations sharing 8 cores). Its time-out is now 60 minutes. The runs were not split into two benches, because both halves would still run at once beside the main configuration and save no CPU.
