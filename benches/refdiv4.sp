@@ -57,11 +57,14 @@ meas tran cleared find v(tog) at=122n > /dev/null
 meas tran fourth1 when v(ref)=$&half rise=4 td=$&release1 > /dev/null
 meas tran fifth1 when v(ref)=$&half rise=5 td=$&release1 > /dev/null
 meas tran release2 when v(rst)=$&half fall=2 > /dev/null
-meas tran restartrise when v(tog)=$&half rise=1 td=$&release2 > /dev/null
 meas tran fourth2 when v(ref)=$&half rise=4 td=$&release2 > /dev/null
 meas tran fifth2 when v(ref)=$&half rise=5 td=$&release2 > /dev/null
-let restart1 = (firstrise gt fourth1) & (firstrise lt fifth1)
-let restart2 = (restartrise gt fourth2) & (restartrise lt fifth2)
+meas tran early1 max v(tog) from=$&release1 to=$&fourth1 > /dev/null
+meas tran early2 max v(tog) from=$&release2 to=$&fourth2 > /dev/null
+meas tran risen1 find v(tog) at=$&fifth1 > /dev/null
+meas tran risen2 find v(tog) at=$&fifth2 > /dev/null
+let restart1 = (early1 lt half) & (risen1 gt half)
+let restart2 = (early2 lt half) & (risen2 gt half)
 let resetok = (before lt half) & (tighigh gt half) & (cleared lt half) & restart1 & restart2
 echo "reset_ok = $&resetok"
 .endc
