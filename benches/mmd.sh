@@ -14,19 +14,22 @@ write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own, one part switched on
 part_deck() {
-  local part=$1 main=0 start=0
+  local part=$1 main=0 start=0 latches
   case "$part" in
     main) main=1 ;;
     start) start=1 ;;
   esac
-  sed -e '/^\.include \.\.\/circuits\/\(div2\|mmd_cml\|mmd_tspc\|mmd_retime\)\.sp$/d' \
+  latches=$(mmd_start)
+  sed -e "s|^\.nodeset v(xmmd\.x1\..*\$|${latches//$'\n'/\\n}|" \
+      -e '/^\.include \.\.\/circuits\/\(div2\|mmd_cml\|mmd_tspc\|mmd_retime\)\.sp$/d' \
       -e "s|^\.include \.\./circuits/mmd\.sp\$|.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.include $root/circuits/mmd.sp|" \
       -e "s|^set run_main = 1\$|set run_main = $main|" \
       -e "s|^set run_start = 1\$|set run_start = $start|" \
       "$root/benches/mmd.sp" > "mmd_$part.sp"
   grep -q "^set run_$part = 1\$" "mmd_$part.sp" && [ "$(grep -c '= 1$' <(grep '^set run_' "mmd_$part.sp"))" = 1 ] \
     && grep -q "^\.include $SIGNOFF_HEADER\$" "mmd_$part.sp" && ! grep -q '^\.include \.\./' "mmd_$part.sp" \
-    || { echo "mmd: the deck's part switches or include lines were not found" >&2; exit 2; }
+    && grep -q '^\.ic v(xmmd\.x5\.' "mmd_$part.sp" && ! grep -q '^\.nodeset' "mmd_$part.sp" \
+    || { echo "mmd: the deck's part switches, include lines or latch start were not found" >&2; exit 2; }
 }
 
 run_parts mmd main start

@@ -11,6 +11,7 @@ mmd testbench: ratios 29, 30 and 31 at 4.03 GHz, park with the clock running, hi
 .param grow=1p parked=0 park_release=0.2n
 .options method=trap
 * the first cell's latches are bistable, and without a nodeset the operating point at the typical corner does not converge
+* benches/mmd.sh puts an .ic on every MMD latch (mmd_start) in place of this nodeset, which ss_cold needs
 .nodeset v(xmmd.x1.om_p)=1.1 v(xmmd.x1.om_n)=0.7 v(xmmd.x1.o_p)=1.1 v(xmmd.x1.o_n)=0.7
 
 * logic driver, a small standard-cell buffer

@@ -29,4 +29,25 @@ run_parts() {
     echo "$name: ngspice reported an error, see $SIGNOFF_DIR" >&2
     exit 2
   fi
+  for part in "$@"; do
+    missing_nodes "${name}_$part.log" \
+      || { echo "$name: an initial condition names a node that does not exist, see $SIGNOFF_DIR/${name}_$part.log" >&2; exit 2; }
+  done
+}
+
+# ngspice only warns about an .ic or .nodeset on a node that does not exist and runs on without
+# it, so a misnamed internal node would pass unseen. Fails if log $1 holds that warning.
+missing_nodes() {
+  ! grep -i "on non-existent node" "$1" >&2
+}
+
+# the MMD's CML latches from a defined state: with the clock balanced at the operating point
+# each pair sits at its metastable middle. The loop decks' operating point then failed every
+# stepping method at slow and ss_cold, and the mmd bench's at ss_cold. $1 is the path down to
+# the MMD instance, which must be named xmmd.
+mmd_start() {
+  local cell=${1:-}xmmd.x1. retime=${1:-}xmmd.x5.
+  echo ".ic v(${cell}om_p)=1.1 v(${cell}om_n)=0.8 v(${cell}o_p)=1.1 v(${cell}o_n)=0.8" \
+    "v(${cell}pm_p)=1.1 v(${cell}pm_n)=0.8 v(${cell}prev_p)=1.1 v(${cell}prev_n)=0.8"
+  echo ".ic v(${retime}master_p)=1.1 v(${retime}master_n)=0.8 v(${retime}slave_p)=1.1 v(${retime}slave_n)=0.8"
 }

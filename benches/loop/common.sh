@@ -44,6 +44,7 @@ simulate() {
   if grep -E -i "^error|error:|unable to open|failed to load|mismatched xspice|timestep too small|can not be reused" "$log" > /dev/null; then
     fail "ngspice reported an error on $deck, see $SIGNOFF_DIR/$log"
   fi
+  missing_nodes "$log" || fail "an initial condition of $deck names a node that does not exist, see $SIGNOFF_DIR/$log"
   # the settling run ends on its own stop condition, any other interruption is a failure
   if grep -q "simulation interrupted" "$log" && ! grep -q "condition met: stop" "$log"; then
     fail "ngspice stopped early on $deck, see $SIGNOFF_DIR/$log"
@@ -95,16 +96,6 @@ build_logic() {
 divider_start() {
   local prefix=${1:-}
   echo ".ic v(${prefix}ip)=0.8 v(${prefix}in)=1.1 v(${prefix}qp)=1.1 v(${prefix}qn)=0.8"
-}
-
-# the MMD's CML latches from a defined state too: with the clock balanced at the operating point
-# each pair sits at its metastable middle, and at slow and ss_cold the whole deck's operating
-# point then failed every stepping method for some start voltages of vctrl
-mmd_start() {
-  local cell=${1:-}xmmd.x1. retime=${1:-}xmmd.x5.
-  echo ".ic v(${cell}om_p)=1.1 v(${cell}om_n)=0.8 v(${cell}o_p)=1.1 v(${cell}o_n)=0.8" \
-    "v(${cell}pm_p)=1.1 v(${cell}pm_n)=0.8 v(${cell}prev_p)=1.1 v(${cell}prev_n)=0.8"
-  echo ".ic v(${retime}master_p)=1.1 v(${retime}master_n)=0.8 v(${retime}slave_p)=1.1 v(${retime}slave_n)=0.8"
 }
 
 # register bits tied to the rails, LSB first, as instance ports
