@@ -11,7 +11,7 @@ Slow transistors are paired with the fast passives and fast transistors with the
 
 ## Design state
 
-The runs of 22 December are on the design of commit 4323dfa, whose circuits are those of the CI run of 22 December (commit cbd309e). The PFD, pump, error amplifier, pump bias and loop filter ran on their extracted layouts, and every other block on its schematic with estimated wire loads. The pfd, cp_charge and amp benches ran in the configuration of the drawn blocks (datapathclock_pump), and all other benches in the project's own. The mmd bench as committed still prints no figures at ss_cold, because the operating point of its first part does not converge there. Its ss_cold column comes from the same deck with a 1 Tohm shunt at every node (rshunt=1e12), which converges at ss_cold, typ and slow with the CI figures at typ and slow, but not at fast (see the failure note on the MMD bench operating point at the cold crossing). Its ff_hot column comes from the same variant, and the committed deck also converges at ff_hot.
+The runs of 22 December are on the design of commit 4323dfa, whose circuits are those of the CI run of 22 December (commit cbd309e). The PFD, pump, error amplifier, pump bias and loop filter ran on their extracted layouts, and every other block on its schematic with estimated wire loads. The pfd, cp_charge and amp benches ran in the configuration of the drawn blocks (datapathclock_pump), and all other benches in the project's own. In these runs the operating point of the mmd bench's first part did not converge at ss_cold. Its ss_cold and ff_hot columns come from the same deck with a 1 Tohm shunt at every node (rshunt=1e12), which fails at fast (see the failure note on the MMD bench operating point at the cold crossing). The bench now starts the MMD's latches from a defined state and converges at every corner, and its later figures are in the rerun below.
 
 ## Results
 
@@ -86,7 +86,7 @@ After those runs the oscillator took the binary bank and the 25 mV varactor bias
 | p_core_mw (vco) | osc_power, typ only | at most 6 mW | 4.32 | 6.17 |
 | div2_ok, out_swing_v (div2) | div2_real_load, div2_swing | 1, at least 0.25 V | 1, 0.363 | 1, 0.397 |
 | i_div2_ma (div2) | div2_current, typ only | at most 3.33 mA | 2.66 | 2.88 |
-| ratio_error, fb_high_ns, park_edges, start_ratio_error (mmd) | mmd rows | 0, at least 3 ns, 0, 0 | not run (see above) | 0, 3.77, 0, 0 |
+| ratio_error, fb_high_ns, park_edges, start_ratio_error (mmd) | mmd rows | 0, at least 3 ns, 0, 0 | 0, 4.54, 0, 0 | 0, 3.77, 0, 0 |
 | min_phase_pct (gate) | runt | at least 40 % | 45.2 | 47.0 |
 | duty_pct (gate) | gate_duty | 45 to 55 % | 47.5 to 49.8 | 52.4 to 52.7 |
 | first_pulse_difference_pct (gate) | gate_first_pulse | at most 3 points | 2.14 | 0.79 |
@@ -108,6 +108,8 @@ After those runs the oscillator took the binary bank and the 25 mV varactor bias
 | logic_failures (model) | logic_failures | 0 | 3 (missed) | 3 (missed) |
 | band_step_v (model) | band_step | at most 0.11 V | 0.089 | 0.115 (missed) |
 | band_gain_ratio (model) | band_gain | 0.95 to 1.05 | 1.010 | 1.003 |
+
+The mmd figures at ss_cold come from the bench with its latch start, run on commit 9de1d92 (`signoff sim`, 23 December, the same crossing configuration, schematic), whose divider and MMD circuits are those of 8ba31f6. The same bench at ff_hot gave 3.77 ns again and met every mmd row.
 
 ## Loop benches on the final design
 

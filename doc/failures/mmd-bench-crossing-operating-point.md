@@ -14,8 +14,30 @@ The failure lies in the testbench's operating point rather than in the divider. 
 | 1 Tohm from every node to ground (rshunt=1e12) | The operating point converges at ss_cold by dynamic gmin stepping, and the bench meets every row there (table below). At typ and slow it gives the figures of the CI run. At fast the operating point then fails in the same way as before at ss_cold. |
 | 10 Tohm from every node to ground (rshunt=1e13) | The operating point converges at fast and fails at ss_cold. |
 | 100 Gohm from every node to ground (rshunt=1e11) | Fails at fast. |
+| Initial conditions on every MMD latch in place of the nodeset on the first cell (first cell om, o, pm and prev, retiming master and slave, 1.1 V and 0.8 V), the same as the loop decks use | Converges at all five corners and meets every row (table below). The figures at typ, slow and fast equal those of the CI run. Kept. |
 
-No deck change was kept, because none converges at every corner. The operating point with the divider running is open at ss_cold and is listed in the pending list.
+## Fix
+
+The bench now starts every latch of the MMD from a defined state with `.ic`, as the loop decks do after design review row R3-23. With the clock balanced at the operating point each CML pair otherwise sits at its metastable middle, and the nodeset on the first cell's divider latch alone did not hold at ss_cold. The initial conditions are written by one shell function shared by the mmd bench and the loop decks, and they take the place of the deck's nodeset when the bench writes its two decks.
+
+The operating point of the first part converges by dynamic gmin stepping at typ, slow and ff_hot. At fast and ss_cold both gmin methods fail and source stepping completes. The figures at typ, slow and fast equal those of the CI run to every printed digit, so the transient that is measured is unchanged.
+
+ngspice only warns about an `.ic` or `.nodeset` on a node that does not exist and runs on without it. The initial conditions name internal nodes by hand, so every command bench now fails when a deck's log holds that warning.
+
+## Runs with the latch start
+
+| Figure | Limit | typ | slow | fast | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| ratio_error (cycles) | 0 | 0 | 0 | 0 | 0 | 0 |
+| fb_high_ns | at least 3 | 3.895 | 4.445 | 3.951 | 4.539 | 3.771 |
+| fb_low_ns | no row | 3.301 | 2.750 | 3.245 | 2.657 | 3.424 |
+| t_clk_fb_ps | no row | 143.9 | 96.8 | 246.2 | 234.5 | 208.0 |
+| i_mmd_ma | no row | 4.666 | 3.484 | 5.897 | 4.260 | 3.992 |
+| park_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| i_park_ua | no row | 0.619 | 0.994 | 0.471 | 0.475 | 3.317 |
+| start_ratio_error (cycles) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+These are `signoff sim mmd` runs of 23 December on commit 9de1d92, on the schematic, with the crossing configurations at ss_cold and ff_hot. The CI run of 23 December on commit da9112f, whose circuits are the same, gave identical figures at typ, slow and fast.
 
 ## Runs with rshunt=1e12
 
