@@ -709,5 +709,7 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        metastable middle, and the whole deck's operating point failed every stepping method at
        slow and at ss_cold for some start voltages of vctrl.
      - loop_tran at slow, crossing ss_cold
-     - The whole deck starts those latches from a defined state, as it does the /2.
-     - loop_tran at every corner and both crossings.
+     - The whole deck starts those latches from a defined state, as it does the /2, and the
+       mmd bench takes the same start.
+     - loop_tran at every corner and both crossings. The mmd bench meets its rows at every
+       corner and both crossings.
