@@ -15,7 +15,7 @@ noise_option=()
 if [ "$SIGNOFF_CORNER" = slow ]; then
   noise_estimate
   cat isf.txt noise_osc.txt noise_pump.txt noise_filter.txt noise_dtc.txt noise_supply.txt noise_pfd.txt noise_retimer.txt \
-    noise_pushing.txt >&3
+    noise_pushing.txt noise_divider.txt noise_divider_fb.txt noise_gate.txt noise_mmd_clock.txt noise_common_osc.txt >&3
   noise_option=(--noise noise.params --phase-noise phase_noise.txt)
 fi
 

@@ -29,12 +29,20 @@ plots: $(plot_venv)/bin/python
 
 .PHONY: test-noise
 
-# a garbled spectrum and an unknown option must both fail
+# a garbled spectrum, an unknown option and a pair stage on a single node must all fail
 test-noise: $(BIN)/dpc_noise
 	@status=0; $(BIN)/dpc_noise filter tests/cases/noise/garbled_spectrum.dat --params build/noise_garbled.params \
 	  > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 1 || { echo "dpc_noise read a garbled spectrum" >&2; exit 1; }
 	@status=0; $(BIN)/dpc_noise pump tests/cases/noise/garbled_spectrum.dat --overlap 150 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 2 || { echo "dpc_noise took an unknown option" >&2; exit 1; }
+	@status=0; $(BIN)/dpc_noise edges tests/cases/noise/pair_wave.dat --vdd 1.2 --name pair --hold-ohms 1 --rate 125e6 \
+	  --before "v(a)-v(b)" --stage "v(a)-v(b):v(a)-v(b):tests/cases/noise/garbled_spectrum.dat" \
+	  --params build/noise_garbled.params > /dev/null 2>&1 || status=$$?; \
+	  test $$status -eq 1 || { echo "dpc_noise read a garbled pair spectrum" >&2; exit 1; }
+	@status=0; $(BIN)/dpc_noise edges tests/cases/noise/pair_wave.dat --vdd 1.2 --name pair --hold-ohms 1 --rate 125e6 \
+	  --before "v(a)-v(b)" --stage "v(a)-v(b):v(a):tests/cases/noise/garbled_spectrum.dat" \
+	  --params build/noise_garbled.params > /dev/null 2>&1 || status=$$?; \
+	  test $$status -eq 2 || { echo "dpc_noise took a pair stage on a single node" >&2; exit 1; }
 
 test: test-noise

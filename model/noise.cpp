@@ -271,6 +271,14 @@ Spectrum oscillator_timing(const std::vector<IsfPoint>& points, const std::vecto
     return timing;
 }
 
+Spectrum common_timing(const std::vector<IsfPoint>& points, double sensitivity, const std::vector<Spectrum>& flicker)
+{
+    std::vector<IsfPoint> mean = points;
+    for (IsfPoint& point : mean)
+        point.shift_per_charge = sensitivity;
+    return oscillator_timing(mean, std::vector<double>(points.size(), 0.0), flicker);
+}
+
 Spectrum switched_current(const Spectrum& on, double share)
 {
     check_spectrum(on, "pump noise");
@@ -295,6 +303,135 @@ double edge_jitter(const Spectrum& current_noise, double current, double window)
         },
         jitter_low_hz, std::max(current_noise.hz.back(), 100 / window), 20000);
     return std::sqrt(charge) / std::fabs(current);
+}
+
+namespace {
+
+// log grid from low to high, ten points a decade and both ends
+std::vector<double> decade_grid(double low, double high)
+{
+    std::vector<double> grid;
+    int steps = std::max(1, static_cast<int>(std::ceil(10 * std::log10(high / low))));
+    for (int i = 0; i <= steps; ++i)
+        grid.push_back(low * std::pow(high / low, static_cast<double>(i) / steps));
+    return grid;
+}
+
+}
+
+Spectrum charge_timing(const Spectrum& current_noise, double current, double window)
+{
+    check_spectrum(current_noise, "edge noise");
+    if (!(std::fabs(current) > 0) || !(window > 0))
+        throw NoiseError("an edge needs a slewing current and a window");
+
+    // fine enough to follow the window's nulls up to a hundred times its rate
+    double high = std::max(current_noise.hz.back(), 100 / window);
+    Spectrum timing;
+    int points = 20000;
+    for (int i = 0; i < points; ++i) {
+        double f = 1e3 * std::pow(high / 1e3, static_cast<double>(i) / (points - 1));
+        double gate = std::sin(pi * f * window) / (pi * f);
+        timing.hz.push_back(f);
+        timing.psd.push_back(spectrum_at(current_noise, f) * gate * gate / (current * current));
+    }
+    return timing;
+}
+
+Spectrum pair_timing(const Spectrum& voltage_noise, double slew_rate)
+{
+    check_spectrum(voltage_noise, "pair noise");
+    if (!(std::fabs(slew_rate) > 0) || !std::isfinite(slew_rate))
+        throw NoiseError("a pair needs a slew rate at its crossing");
+    Spectrum timing = voltage_noise;
+    for (double& value : timing.psd)
+        value /= slew_rate * slew_rate;
+    return timing;
+}
+
+Spectrum sampled_timing(const Spectrum& timing, double rate)
+{
+    check_spectrum(timing, "stage timing");
+    double nyquist = rate / 2;
+    if (!(nyquist > 1e4))
+        throw NoiseError("an edge rate of " + std::to_string(rate) + " Hz is too low");
+    double folded = 0;
+    if (timing.hz.back() > nyquist) {
+        std::size_t first = std::upper_bound(timing.hz.begin(), timing.hz.end(), nyquist) - timing.hz.begin();
+        double previous_f = nyquist, previous = spectrum_at(timing, nyquist);
+        for (std::size_t i = first; i < timing.hz.size(); ++i) {
+            folded += (timing.psd[i] + previous) / 2 * (timing.hz[i] - previous_f);
+            previous_f = timing.hz[i];
+            previous = timing.psd[i];
+        }
+    }
+    Spectrum result;
+    for (double f : decade_grid(1e3, nyquist)) {
+        result.hz.push_back(f);
+        result.psd.push_back(spectrum_at(timing, f) + folded / nyquist);
+    }
+    return result;
+}
+
+double timing_rms(const Spectrum& timing)
+{
+    check_spectrum(timing, "stage timing");
+    double sum = 0;
+    for (std::size_t i = 1; i < timing.hz.size(); ++i) {
+        double low = std::max(timing.hz[i - 1], jitter_low_hz);
+        if (timing.hz[i] <= low)
+            continue;
+        sum += (spectrum_at(timing, low) + timing.psd[i]) / 2 * (timing.hz[i] - low);
+    }
+    return std::sqrt(sum);
+}
+
+Spectrum add_spectra(const Spectrum& a, const Spectrum& b)
+{
+    check_spectrum(a, "first density");
+    check_spectrum(b, "second density");
+    Spectrum sum = a;
+    for (std::size_t i = 0; i < sum.hz.size(); ++i)
+        sum.psd[i] += spectrum_at(b, sum.hz[i]);
+    return sum;
+}
+
+std::vector<double> chain_crossings(const std::vector<double>& time, const std::vector<std::vector<double>>& nodes,
+                                    const std::vector<double>& levels, double end)
+{
+    if (nodes.empty() || nodes.size() != levels.size())
+        throw NoiseError("a chain needs a level for each of its nodes");
+    std::vector<double> result(nodes.size());
+    double before = end;
+    for (std::size_t k = nodes.size(); k-- > 0;) {
+        const std::vector<double>& value = nodes[k];
+        if (value.size() != time.size())
+            throw NoiseError("a wave's columns differ in length");
+        double found = std::nan("");
+        for (std::size_t i = 1; i < time.size() && time[i - 1] <= before; ++i) {
+            if (!crosses(value, levels[k], i))
+                continue;
+            double at = crossing(time, value, levels[k], i);
+            if (at <= before)
+                found = at;
+        }
+        if (std::isnan(found))
+            throw NoiseError("stage " + std::to_string(k) + " of the chain does not cross before " +
+                             std::to_string(before) + " s");
+        result[k] = found;
+        before = found;
+    }
+    return result;
+}
+
+double slope_at(const std::vector<double>& time, const std::vector<double>& value, double t)
+{
+    if (time.size() != value.size())
+        throw NoiseError("a wave's columns differ in length");
+    std::size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+    if (i == 0 || i >= time.size())
+        throw NoiseError("time " + std::to_string(t) + " outside the run");
+    return (value[i] - value[i - 1]) / (time[i] - time[i - 1]);
 }
 
 double node_capacitance(double frequency, double imaginary_admittance)
@@ -443,16 +580,18 @@ NoiseInputs read_noise_inputs(const std::string& path)
     }
     NoiseInputs inputs;
     inputs.oscillator = table_spectrum(rows, "osc_timing_psd", path);
+    inputs.oscillator_common = table_spectrum(rows, "osc_common_timing_psd", path);
     inputs.pump = table_spectrum(rows, "pump_current_psd", path);
     inputs.filter = table_spectrum(rows, "filter_voltage_psd", path);
-    inputs.dtc_edge = single(rows, "dtc_edge_jitter_s", path);
-    inputs.pfd_edge = single(rows, "pfd_edge_jitter_s", path);
-    inputs.retimer_edge = single(rows, "retimer_edge_jitter_s", path);
+    for (const std::string& name : reference_edge_sources)
+        inputs.reference_edges[name] = table_spectrum(rows, name + "_edge_psd", path);
+    for (const std::string& name : output_edge_sources)
+        inputs.output_edges[name] = table_spectrum(rows, name + "_output_psd", path);
     inputs.supply_sensitivity = single(rows, "dtc_supply_s_per_v", path);
     inputs.supply_window = single(rows, "dtc_supply_window_s", path);
     inputs.pushing = single(rows, "osc_pushing_per_v", path);
-    if (inputs.dtc_edge < 0 || inputs.pfd_edge < 0 || inputs.retimer_edge < 0 || !(inputs.supply_window > 0))
-        throw NoiseError(path + ": edge jitter must not be negative and the supply window must be positive");
+    if (!(inputs.supply_window > 0))
+        throw NoiseError(path + ": the supply window must be positive");
     return inputs;
 }
 
@@ -499,8 +638,10 @@ std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseIn
     double supply_edge = inputs.supply_sensitivity * supply_noise / std::sqrt(2 * inputs.supply_window);
     double pushing = inputs.pushing;
     Filter filter = loop.filter;
-    return {
+    std::vector<NoiseDensity> densities = {
         {"oscillator", [inputs, high_pass](double f) { return spectrum_at(inputs.oscillator, f) * high_pass(f); }},
+        {"oscillator_common",
+         [inputs, high_pass](double f) { return spectrum_at(inputs.oscillator_common, f) * high_pass(f); }},
         {"oscillator_supply", [pushing, high_pass](double f) {
              double timing = pushing * supply_noise / (2 * pi * f);
              return timing * timing * high_pass(f);
@@ -510,9 +651,7 @@ std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseIn
              return spectrum_at(inputs.pump, f) * z * z * tuning(f) * high_pass(f);
          }},
         {"filter", [inputs, tuning, high_pass](double f) { return spectrum_at(inputs.filter, f) * tuning(f) * high_pass(f); }},
-        {"dtc", per_edge(inputs.dtc_edge)},
-        {"pfd", per_edge(inputs.pfd_edge)},
-        {"retimer", per_edge(inputs.retimer_edge)},
+
         {"quantisation", [dtc_step, f_ref, high, low_pass](double f) {
              double shaping = 2 * std::sin(pi * f / f_ref);
              return dtc_step * dtc_step / 12 / high * shaping * shaping * low_pass(f);
@@ -523,6 +662,26 @@ std::vector<NoiseDensity> output_densities(const LinearLoop& loop, const NoiseIn
              return phase / (4 * pi * pi * f_ref * f_ref) * low_pass(f);
          }},
     };
+
+    // a stage can feed both the output and the retimer, and is one source
+    std::map<std::string, std::pair<const Spectrum*, const Spectrum*>> edges;
+    for (const auto& [name, density] : inputs.reference_edges)
+        edges[name].first = &density;
+    for (const auto& [name, density] : inputs.output_edges)
+        edges[name].second = &density;
+    for (const auto& [name, both] : edges) {
+        Spectrum reference = both.first ? *both.first : Spectrum{};
+        Spectrum output = both.second ? *both.second : Spectrum{};
+        densities.push_back({name, [reference, output, low_pass](double f) {
+                                 double sum = 0;
+                                 if (!reference.hz.empty())
+                                     sum += spectrum_at(reference, f) * low_pass(f);
+                                 if (!output.hz.empty())
+                                     sum += spectrum_at(output, f);
+                                 return sum;
+                             }});
+    }
+    return densities;
 }
 
 std::vector<JitterSource> jitter_sources(const LinearLoop& loop, const NoiseInputs& inputs, double dtc_step,

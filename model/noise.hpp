@@ -1,6 +1,7 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -76,6 +77,11 @@ std::vector<double> phase_weights(const std::vector<IsfPoint>& points);
 Spectrum oscillator_timing(const std::vector<IsfPoint>& points, const std::vector<double>& white,
                            const std::vector<Spectrum>& flicker);
 
+// timing-error density of the free-running oscillator from common-mode current into both tank
+// nodes: the cycle's mean sensitivity (s/C a node) times the flicker excess of each point's
+// current into one node, as in oscillator_timing. The white part is left out.
+Spectrum common_timing(const std::vector<IsfPoint>& points, double sensitivity, const std::vector<Spectrum>& flicker);
+
 // pump current density over a reference period: white part times the on share, the flicker
 // excess over the highest point times its square
 Spectrum switched_current(const Spectrum& on, double share);
@@ -83,6 +89,33 @@ Spectrum switched_current(const Spectrum& on, double share);
 // rms timing error of an edge whose node slews at current over window seconds, from the noise
 // current of the node held at mid-rail, 10 kHz up
 double edge_jitter(const Spectrum& current_noise, double current, double window);
+
+// output timing density (s^2/Hz) of one stage whose noise current slews its node at current over
+// window seconds, before its edges are sampled
+Spectrum charge_timing(const Spectrum& current_noise, double current, double window);
+
+// the same of a CML pair from its differential output noise voltage held balanced, over the
+// differential slew rate at its crossing (V/s)
+Spectrum pair_timing(const Spectrum& voltage_noise, double slew_rate);
+
+// density of a stage's edge timing sampled at rate edges a second, from 1 kHz to rate / 2: the stage's
+// own density below rate / 2, where it is coherent from edge to edge, and everything above folded
+// evenly over that band
+Spectrum sampled_timing(const Spectrum& timing, double rate);
+
+// rms of a stage's timing density from 10 kHz to its last point
+double timing_rms(const Spectrum& timing);
+
+// sum of densities on the first one's frequencies
+Spectrum add_spectra(const Spectrum& a, const Spectrum& b);
+
+// the edge crossings of a chain of stages, from the last stage back: each node's last crossing at
+// or before the next node's, the last node's at or before end
+std::vector<double> chain_crossings(const std::vector<double>& time, const std::vector<std::vector<double>>& nodes,
+                                    const std::vector<double>& levels, double end);
+
+// slope of a wave at time t, from its two neighbouring points
+double slope_at(const std::vector<double>& time, const std::vector<double>& value, double t);
 
 // capacitance of a node from the imaginary part of its admittance, and the time its current takes
 // to slew it through a swing
@@ -102,15 +135,21 @@ double band_power(const std::vector<double>& record, double rate, double low, do
 // inputs of the estimate, as the model bench writes them
 struct NoiseInputs {
     Spectrum oscillator;      // s^2/Hz, free running
+    Spectrum oscillator_common;
     Spectrum pump;            // A^2/Hz into the filter
     Spectrum filter;          // V^2/Hz at vctrl
-    double dtc_edge = 0;      // s rms an edge
-    double pfd_edge = 0;
-    double retimer_edge = 0;
+    // edge timing densities (s^2/Hz) by source: sampled at the reference rate and passed through
+    // the loop, or sampled at the output rate and added at the output
+    std::map<std::string, Spectrum> reference_edges;
+    std::map<std::string, Spectrum> output_edges;
     double supply_sensitivity = 0;  // s/V
     double supply_window = 0;       // s
     double pushing = 0;             // 1/V, oscillator frequency change as a share of it
 };
+
+// sources whose edge densities a noise file must hold
+const std::vector<std::string> reference_edge_sources = {"dtc", "pfd", "retimer", "mmd_clock", "divider"};
+const std::vector<std::string> output_edge_sources = {"divider", "gate"};
 
 NoiseInputs read_noise_inputs(const std::string& path);
 

@@ -24,11 +24,15 @@ const char* usage =
     "usage:\n"
     "  dpc_noise isf KICK.dat STILL.dat --kick-fc Q --first S --spacing S --kicks K --points FILE\n"
     "  dpc_noise oscillator POINTS --white LIST --flicker LIST --hold-ohms R --ratio N --f-ref-mhz F --params FILE\n"
+    "  dpc_noise common POINTS HIGH LOW --flicker LIST --hold-ohms R --step-ua UA --from S --params FILE\n"
+    "                  (HIGH and LOW with UA/2 into each tank node and out of it)\n"
     "  dpc_noise pump SPECTRUM --hold-ohms R --overlap-ps T --period S --params FILE\n"
     "  dpc_noise filter SPECTRUM --params FILE\n"
-    "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R [--sides K] [--after VECTOR]\n"
-    "                  [--stage INPUT:NODE:SPECTRUM:AMPS]... [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
-    "  dpc_noise levels WAVE --vdd V --after VECTOR --stage INPUT:NODE...\n"
+    "  dpc_noise edges [WAVE] --vdd V --name NAME --hold-ohms R --rate HZ [--path reference|output] [--sides K]\n"
+    "                  [--after VECTOR | --before VECTOR]\n"
+    "                  [--stage INPUT:NODE:SPECTRUM[:AMPS]]... [--held NODE:SPECTRUM:AMPS:ADMITTANCE]... --params FILE\n"
+    "  dpc_noise levels WAVE --vdd V (--after VECTOR | --before VECTOR) --stage INPUT:NODE[:VECTOR...]...\n"
+    "  (a vector v(a)-v(b) is a pair, which crosses at zero; a stage without AMPS is a pair held balanced)\n"
     "  dpc_noise supply HIGH LOW --vdd V --step-mv MV --params FILE (HIGH at V + MV/2, LOW at V - MV/2)\n"
     "  dpc_noise pushing HIGH LOW --step-mv MV --from S --params FILE\n";
 
@@ -185,6 +189,33 @@ void oscillator(const std::vector<std::string>& args)
     write_params(options, spectrum_rows("osc_timing_psd", timing));
 }
 
+// A DC current into both tank nodes moves the frequency by the cycle's mean common-mode
+// sensitivity: a fractional rise of df/f shortens the cycle, so the shift per charge is -df/f
+// per coulomb a second.
+void common(const std::vector<std::string>& args)
+{
+    Options options(args, 3, {"--flicker", "--hold-ohms", "--step-ua", "--from", "--params"});
+    std::vector<IsfPoint> points = read_points(options.files[0]);
+    double step = options.number("--step-ua") * 1e-6;
+    if (!(step > 0))
+        throw UsageError("--step-ua must be positive");
+    std::vector<double> periods;
+    for (std::size_t run = 1; run <= 2; ++run) {
+        Columns<NoiseError> wave = read_columns<NoiseError>(options.files[run]);
+        periods.push_back(mean_period(wave.column("time"), wave.column("tank"), options.number("--from")));
+    }
+    double sensitivity = -fractional_pushing(periods[0], periods[1], step);
+
+    // the summing gains give the current into one node across one hold resistor
+    std::vector<Spectrum> flicker;
+    for (const std::string& file : list_files(options.text("--flicker"), points.size()))
+        flicker.push_back(read_noise_spectrum(file, options.number("--hold-ohms")));
+    Spectrum timing = common_timing(points, sensitivity, flicker);
+    figure("osc_common_ppm_per_ua", -sensitivity * 1e6 * 1e-6);
+    figure("osc_common_noise_10khz_pa_rthz", std::sqrt(spectrum_at(flicker.front(), 1e4)) * 1e12);
+    write_params(options, spectrum_rows("osc_common_timing_psd", timing));
+}
+
 void pump(const std::vector<std::string>& args)
 {
     Options options(args, 1, {"--hold-ohms", "--overlap-ps", "--period", "--params"});
@@ -204,15 +235,6 @@ void filter(const std::vector<std::string>& args)
     write_params(options, spectrum_rows("filter_voltage_psd", voltage));
 }
 
-// last rise of a vector at mid-rail, where the edge under study starts
-double anchor_time(const Columns<NoiseError>& wave, const std::string& vector, double vdd)
-{
-    std::vector<double> rises = rising_crossings(wave.column("time"), wave.column(vector), vdd / 2);
-    if (rises.empty())
-        throw NoiseError(wave.path + ": " + vector + " never rises");
-    return rises.back();
-}
-
 // v(xdtc.ramp) as xdtc_ramp, for a figure's name
 std::string label(const std::string& vector)
 {
@@ -227,84 +249,196 @@ std::string label(const std::string& vector)
 }
 
 // the fields of a --stage or --held value
-std::vector<std::string> fields(const std::string& value, const std::string& option, std::size_t count = 4)
+std::vector<std::string> fields(const std::string& value, const std::string& option, std::size_t least,
+                                std::size_t most)
 {
     std::vector<std::string> parts;
     std::stringstream stream(value);
     std::string part;
     while (std::getline(stream, part, ':'))
         parts.push_back(part);
-    if (parts.size() != count)
-        throw UsageError(option + " takes " + std::to_string(count) + " fields separated by colons, not '" + value + "'");
+    if (parts.size() < least || parts.size() > most)
+        throw UsageError(option + " takes " + std::to_string(least) + (most > least ? " to " + std::to_string(most) : "") +
+                         " fields separated by colons, not '" + value + "'");
     return parts;
 }
 
-// A --stage reads its window from the wave, from its input's crossing to the node's first crossing
-// after the last rise of --after, or of the input itself. A --held stage has no wave and slews its
-// own capacitance to mid-rail.
+// a wave vector: one node, which crosses at mid-rail, or a pair v(a)-v(b), which crosses at zero
+struct Vector {
+    std::vector<double> value;
+    double level;
+    bool pair;
+    std::string first;
+    std::string second;
+};
+
+Vector vector_of(const Columns<NoiseError>& wave, const std::string& name, double vdd)
+{
+    std::size_t minus = name.find(")-");
+    if (minus == std::string::npos)
+        return {wave.column(name), vdd / 2, false, name, ""};
+    Vector result{wave.column(name.substr(0, minus + 1)), 0.0, true, name.substr(0, minus + 1), name.substr(minus + 2)};
+    const std::vector<double>& other = wave.column(result.second);
+    for (std::size_t i = 0; i < result.value.size(); ++i)
+        result.value[i] -= other[i];
+    return result;
+}
+
+// last rise of a vector through its level, where the edge under study starts
+double anchor_time(const Columns<NoiseError>& wave, const std::string& name, double vdd)
+{
+    Vector vector = vector_of(wave, name, vdd);
+    std::vector<double> rises = rising_crossings(wave.column("time"), vector.value, vector.level);
+    if (rises.empty())
+        throw NoiseError(wave.path + ": " + name + " never rises");
+    return rises.back();
+}
+
+// crossing of each stage's node: the first after the anchor (--after), or walking back along the
+// chain from the last rise of --before
+std::vector<double> node_crossings(const Options& options, const Columns<NoiseError>& wave,
+                                   const std::vector<Vector>& nodes, double vdd)
+{
+    const std::vector<double>& time = wave.column("time");
+    if (options.values.count("--after") == options.values.count("--before"))
+        throw UsageError("give one of --after and --before");
+    std::vector<double> result;
+    if (options.values.count("--after")) {
+        double anchor = anchor_time(wave, options.text("--after"), vdd);
+        for (const Vector& node : nodes)
+            result.push_back(crossing_after(time, node.value, node.level, anchor));
+        return result;
+    }
+    std::vector<std::vector<double>> values;
+    std::vector<double> levels;
+    for (const Vector& node : nodes) {
+        values.push_back(node.value);
+        levels.push_back(node.level);
+    }
+    // a little past the rise, so that a last node that is the --before vector itself finds it
+    return chain_crossings(time, values, levels, anchor_time(wave, options.text("--before"), vdd) + 1e-15);
+}
+
+// A --stage with a slewing current reads its window from the wave, from its input's crossing to
+// the node's. A pair stage divides its held noise voltage by the pair's slew rate at its crossing.
+// A --held stage has no wave and slews its own capacitance to mid-rail. Each stage's density is
+// sampled at --rate and the sum written for the model.
 void edges(const std::vector<std::string>& args)
 {
-    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--sides", "--after", "--stage", "--held", "--params"},
+    Options options(args, 1, {"--vdd", "--name", "--hold-ohms", "--rate", "--path", "--sides", "--after", "--before",
+                              "--stage", "--held", "--params"},
                     true);
     double vdd = options.number("--vdd");
     double ohms = options.number("--hold-ohms");
+    double rate = options.number("--rate");
     double sides = options.values.count("--sides") ? options.number("--sides") : 1;
     std::string name = options.text("--name");
+    std::string path = options.values.count("--path") ? options.text("--path") : "reference";
+    if (path != "reference" && path != "output")
+        throw UsageError("--path is reference or output, not '" + path + "'");
     if (!options.values.count("--stage") && !options.values.count("--held"))
         throw UsageError("edges needs a --stage or a --held");
     if (options.values.count("--stage") && options.files.empty())
         throw UsageError("a --stage needs the wave file");
 
-    double total = 0;
-    auto add = [&](const std::string& node, const std::string& spectrum, const std::string& amps, double window) {
-        double jitter = edge_jitter(read_noise_spectrum(spectrum, ohms), Options::parse(amps, "current"), window);
-        figure(name + "_" + node + "_window_ps", window * 1e12);
-        figure(name + "_" + node + "_jitter_fs", jitter * 1e15);
-        total += jitter * jitter;
+    Spectrum total;
+    double edge = 0;
+    auto add = [&](const std::string& node, const Spectrum& timing) {
+        double rms = timing_rms(timing);
+        figure(name + "_" + node + "_jitter_fs", rms * 1e15);
+        edge += rms * rms;
+        Spectrum sampled = sampled_timing(timing, rate);
+        for (double& value : sampled.psd)
+            value *= sides;
+        total = total.hz.empty() ? sampled : add_spectra(total, sampled);
     };
+
     auto stages = options.values.equal_range("--stage");
-    for (auto it = stages.first; it != stages.second; ++it) {
-        std::vector<std::string> parts = fields(it->second, "--stage");
+    if (stages.first != stages.second) {
         Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
-        double anchor = anchor_time(wave, options.values.count("--after") ? options.text("--after") : parts[0], vdd);
-        StageCrossing crossing =
-            stage_crossing(wave.column("time"), wave.column(parts[0]), wave.column(parts[1]), vdd / 2, anchor);
-        add(label(parts[1]), parts[2], parts[3], crossing.node - crossing.input);
+        const std::vector<double>& time = wave.column("time");
+        std::vector<std::vector<std::string>> parts;
+        std::vector<Vector> inputs, nodes;
+        for (auto it = stages.first; it != stages.second; ++it) {
+            parts.push_back(fields(it->second, "--stage", 3, 4));
+            inputs.push_back(vector_of(wave, parts.back()[0], vdd));
+            nodes.push_back(vector_of(wave, parts.back()[1], vdd));
+            if (parts.back().size() == 3 && !nodes.back().pair)
+                throw UsageError("a stage without a current must be a pair, not '" + parts.back()[1] + "'");
+        }
+        std::vector<double> at = node_crossings(options, wave, nodes, vdd);
+        for (std::size_t k = 0; k < parts.size(); ++k) {
+            std::string node = label(nodes[k].first);
+            if (parts[k].size() == 3) {
+                double slew = slope_at(time, nodes[k].value, at[k]);
+                figure(name + "_" + node + "_slew_v_per_ns", slew * 1e-9);
+                add(node, pair_timing(read_noise_spectrum(parts[k][2]), slew));
+                continue;
+            }
+            double input = options.values.count("--after")
+                               ? stage_crossing(time, inputs[k].value, nodes[k].value, nodes[k].level,
+                                                anchor_time(wave, options.text("--after"), vdd)).input
+                               : chain_crossings(time, {inputs[k].value}, {inputs[k].level}, at[k])[0];
+            figure(name + "_" + node + "_window_ps", (at[k] - input) * 1e12);
+            add(node, charge_timing(read_noise_spectrum(parts[k][2], ohms), Options::parse(parts[k][3], "current"),
+                                    at[k] - input));
+        }
     }
+
     auto held = options.values.equal_range("--held");
     for (auto it = held.first; it != held.second; ++it) {
-        std::vector<std::string> parts = fields(it->second, "--held");
+        std::vector<std::string> parts = fields(it->second, "--held", 4, 4);
         Columns<NoiseError> admittance = read_columns<NoiseError>(parts[3]);
         // The first row (100 MHz) is taken. The next stage's Miller gain at the held bias falls
         // with frequency, so this is the larger capacitance and errs high.
         double capacitance = node_capacitance(admittance.column("frequency")[0], admittance.column("admittance")[0]);
         double current = Options::parse(parts[2], "current");
+        double window = slew_window(capacitance, vdd / 2, current);
         figure(name + "_" + parts[0] + "_capacitance_ff", capacitance * 1e15);
-        add(parts[0], parts[1], parts[2], slew_window(capacitance, vdd / 2, current));
+        figure(name + "_" + parts[0] + "_window_ps", window * 1e12);
+        add(parts[0], charge_timing(read_noise_spectrum(parts[1], ohms), current, window));
     }
-    total = std::sqrt(total * sides);
-    figure(name + "_edge_jitter_fs", total * 1e15);
+
+    edge = std::sqrt(edge * sides);
+    figure(name + "_edge_jitter_fs", edge * 1e15);
+    figure(name + "_sampled_jitter_fs", std::sqrt(integrate([&](double f) { return spectrum_at(total, f); },
+                                                            jitter_low_hz, total.hz.back())) * 1e15);
     char text[80];
-    std::snprintf(text, sizeof text, "%s_edge_jitter_s %.6g\n", name.c_str(), total);
-    write_params(options, text);
+    std::snprintf(text, sizeof text, "%s_edge_jitter_s %.6g\n", name.c_str(), edge);
+    write_params(options, text + spectrum_rows(name + (path == "output" ? "_output_psd" : "_edge_psd"), total));
 }
 
-// each stage's input when its node crosses mid-rail, the level at which a bench holds that input
+// each stage's input when its node crosses, the level at which a bench holds that input, with any
+// further vectors of the stage at that moment; a pair's node gives its common level
 void levels(const std::vector<std::string>& args)
 {
-    Options options(args, 1, {"--vdd", "--after", "--stage"});
+    Options options(args, 1, {"--vdd", "--after", "--before", "--stage"});
     double vdd = options.number("--vdd");
     Columns<NoiseError> wave = read_columns<NoiseError>(options.files[0]);
-    double anchor = anchor_time(wave, options.text("--after"), vdd);
+    const std::vector<double>& time = wave.column("time");
     auto stages = options.values.equal_range("--stage");
     if (stages.first == stages.second)
         throw UsageError("levels needs a --stage");
+    std::vector<std::vector<std::string>> parts;
+    std::vector<Vector> nodes;
     for (auto it = stages.first; it != stages.second; ++it) {
-        std::vector<std::string> parts = fields(it->second, "--stage", 2);
-        const std::vector<double>& time = wave.column("time");
-        const std::vector<double>& input = wave.column(parts[0]);
-        double node = crossing_after(time, wave.column(parts[1]), vdd / 2, anchor);
-        figure("level_" + label(parts[1]) + "_" + label(parts[0]), value_at(time, input, node));
+        parts.push_back(fields(it->second, "--stage", 2, 8));
+        nodes.push_back(vector_of(wave, parts.back()[1], vdd));
+    }
+    std::vector<double> at = node_crossings(options, wave, nodes, vdd);
+    for (std::size_t k = 0; k < parts.size(); ++k) {
+        std::string node = label(nodes[k].first);
+        if (nodes[k].pair)
+            figure("common_" + node, (value_at(time, wave.column(nodes[k].first), at[k]) +
+                                      value_at(time, wave.column(nodes[k].second), at[k])) / 2);
+        for (std::size_t j = 0; j < parts[k].size(); ++j) {
+            if (j == 1)
+                continue;
+            Vector input = vector_of(wave, parts[k][j], vdd);
+            for (const std::string& one : {input.first, input.second})
+                if (!one.empty())
+                    figure("level_" + node + "_" + label(one), value_at(time, wave.column(one), at[k]));
+        }
     }
 }
 
@@ -364,7 +498,7 @@ int main(int argc, char** argv)
         if (args.empty())
             throw UsageError("missing subcommand");
         const std::map<std::string, void (*)(const std::vector<std::string>&)> commands = {
-            {"isf", isf}, {"oscillator", oscillator}, {"pump", pump}, {"filter", filter}, {"edges", edges},
+            {"isf", isf}, {"oscillator", oscillator}, {"common", common}, {"pump", pump}, {"filter", filter}, {"edges", edges},
             {"supply", supply}, {"levels", levels}, {"pushing", pushing}};
         auto command = commands.find(args[0]);
         if (command == commands.end())

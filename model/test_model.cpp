@@ -857,6 +857,12 @@ void test_noise(const std::string& cases)
     near("unequal points, one order", one, (white + flicker * flicker) / (4 * pi * pi * 1e6), 1e-32);
     near("unequal points, other order", other, one, 1e-32);
 
+    // common-mode flicker through the cycle's mean sensitivity, the white part left out, in either order
+    double common_one = common_timing(unequal, 20, {louder, quiet}).psd[0];
+    near("common-mode timing density at 1 kHz", common_one,
+         std::pow(0.5 * 20 * std::sqrt(8e-22), 2) / (4 * pi * pi * 1e6), 1e-34);
+    near("common-mode, the other order", common_timing(reversed, 20, {quiet, louder}).psd[0], common_one, 1e-34);
+
     // the on state's white part scales with the share, its flicker excess with the share squared
     Spectrum on{{1e3, 1e9}, {5e-22, 1e-22}};
     Spectrum mean = switched_current(on, 0.02);
@@ -872,6 +878,41 @@ void test_noise(const std::string& cases)
     near("capacitance from admittance (fF)", node_capacitance(100e6, -2 * pi * 100e6 * 50e-15) * 1e15, 50, 1e-9);
     near("slew window (ps)", slew_window(50e-15, 0.6, -300e-6) * 1e12, 100, 1e-9);
     refused("a node without capacitance is refused", [&] { node_capacitance(100e6, 0); });
+
+    // the stage timing of the same edge as a density, and a pair's voltage over its slew rate
+    near("charge timing against the edge jitter (fs)", timing_rms(charge_timing(current, 100e-6, 50e-12)) * 1e15,
+         edge_jitter(current, 100e-6, 50e-12) * 1e15, 0.5);
+    Spectrum voltage{{1e3, 1e9}, {4e-16, 4e-16}};
+    near("pair timing of 20 nV/rtHz over 1 GHz at 10 V/ns (fs)", timing_rms(pair_timing(voltage, -1e10)) * 1e15,
+         std::sqrt(4e-16 * (1e9 - 1e4)) / 1e10 * 1e15, 0.05);
+    refused("a pair without a slew rate is refused", [&] { pair_timing(voltage, 0); });
+
+    // a flat 1e-36 s^2/Hz to 10 GHz sampled at 125 MHz keeps its own level and gains the rest folded
+    Spectrum flat_timing{{1e3, 1e10}, {1e-36, 1e-36}};
+    Spectrum sampled = sampled_timing(flat_timing, 125e6);
+    near("sampled density at 1 MHz (s^2/Hz)", spectrum_at(sampled, 1e6), 1e-36 * (1 + (1e10 - 62.5e6) / 62.5e6),
+         1e-3 * 1.6e-34);
+    near("sampled band ends at half the rate (Hz)", sampled.hz.back(), 62.5e6, 1);
+    refused("a rate below 20 kHz is refused", [&] { sampled_timing(flat_timing, 1e4); });
+    Spectrum louder_timing{{1e3, 1e10}, {3e-36, 1e-36}};
+    near("sum of unequal densities, one order", spectrum_at(add_spectra(sampled, sampled_timing(louder_timing, 125e6)), 1e3),
+         spectrum_at(add_spectra(sampled_timing(louder_timing, 125e6), sampled), 1e3), 1e-40);
+
+    // a chain walked back from 900 ps: the second node crosses at 420 and 820 ps, the first at 300 and 700 ps
+    std::vector<double> chain_time, first_node, second_node;
+    for (int k = 0; k <= 1000; ++k) {
+        double t = k * 1e-12;
+        chain_time.push_back(t);
+        first_node.push_back(std::sin(2 * pi * (t - 300e-12) / 800e-12));
+        second_node.push_back(-std::sin(2 * pi * (t - 420e-12) / 800e-12));
+    }
+    std::vector<double> chain = chain_crossings(chain_time, {first_node, second_node}, {0, 0}, 900e-12);
+    near("chain, second node (ps)", chain[1] * 1e12, 820, 1e-3);
+    near("chain, first node before it (ps)", chain[0] * 1e12, 700, 1e-3);
+    near("slope of the first node falling at 700 ps (1/ns)", slope_at(chain_time, first_node, 700.5e-12) * 1e-9,
+         -2 * pi / 0.8, 1e-3);
+    refused("a chain node that never crosses is refused",
+            [&] { chain_crossings(chain_time, {std::vector<double>(chain_time.size(), 0.3), second_node}, {0, 0}, 900e-12); });
 
     // a 7.5 GHz sine and the same 1% slower give -1% over a 10 mV step, -1 per volt; either order
     std::vector<double> sine_time, fast_sine, slow_sine;
@@ -944,12 +985,17 @@ void test_noise(const std::string& cases)
         return std::nan("");
     };
     NoiseInputs doubled = inputs;
-    doubled.dtc_edge *= 2;
+    for (double& value : doubled.reference_edges["dtc"].psd)
+        value *= 4;
     doubled.supply_sensitivity *= 2;
     double dtc = share(inputs, "dtc"), supply = share(inputs, "supply");
     near("twice the DTC edge noise doubles its share", share(doubled, "dtc"), 2 * dtc, 1e-6 * dtc);
     near("twice the supply sensitivity doubles its share", share(doubled, "supply"), 2 * supply, 1e-6 * supply);
     near("the other sources stay", share(doubled, "pfd"), share(inputs, "pfd"), 1e-9 * share(inputs, "pfd"));
+    NoiseInputs gated = inputs;
+    gated.output_edges["gate"] = Spectrum{{1e3, 1.9e9}, {1e-36, 1e-36}};
+    near("an output edge density is added unfiltered (fs)", share(gated, "gate") * 1e15,
+         std::sqrt(1e-36 * (62.5e6 - 1e4)) * 1e15, 0.01);
     NoiseInputs pushed = inputs;
     pushed.pushing = -0.1;
     for (const NoiseDensity& source : output_densities(loop, pushed, 4.7e-12)) {

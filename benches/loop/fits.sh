@@ -155,7 +155,7 @@ $(write_waves)
 run
 let tank = v(outp) - v(outn)
 let clock = v(ip) - v(in)
-wrdata $name.dat tank clock v(fb)
+wrdata $name.dat tank clock v(fb)${chain_probes:-}
 .endc
 .end
 DECK

@@ -12,4 +12,4 @@ Each stage is now held at mid-rail through a 1 Ohm noiseless bench resistor whil
 
 No bench source reaches the input of the MMD retimer's fb driver, so its copy takes the driving node as a port too and holds it at its rail. The window of those two stages is the held current slewing the node's capacitance to mid-rail, the capacitance read from the hold's admittance at 100 MHz (50 fF on fbb and on fb, 103 and 102 fs).
 
-The later DTC sharpener stages, the PFD flip-flop stages and the retimer's converter were added later in the same way, each with its input held at the level it had when the node crossed (see "Edge stages held at their input's real level"). The retimer's CML latches are left out. The flicker part is counted in full over every edge, which errs high.
+The later DTC sharpener stages, the PFD flip-flop stages and the retimer's converter were added later in the same way, each with its input held at the level it had when the node crossed (see "Edge stages held at their input's real level"). The CML latches of the retimer, the /2 and the output gate came later as pairs held balanced (see "CML stages held balanced at their crossing"), and the flicker part of every edge is now counted in band (see "Edge flicker counted in band").
