@@ -97,12 +97,16 @@ done
 # the step against the fitted loop started from the same error, at the deck's own control
 # voltage, because a deck that runs off the fit locks elsewhere on the band's curve. The pump's
 # first action is on the first edge after its release, which is edge 0 of both trajectories.
+# The predictor has no DTC, so the deck's edges are judged with the DTC's own miss on each code's
+# residue taken out, measured on fb and fb_dtc of the same run.
 measure_into loop_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD" --from "${release_ns}n"
 "$model" step --params "$params" --step-ps "$(log_value phase_first_ps loop_phase.txt)" --cycles "$((cycles - 1))" \
   --ratio "$ratio" --band "$band" --vctrl "$vctrl_1" --icp "$icp" --trim "$trim" > model_step.txt || fail "the loop model failed, see $SIGNOFF_DIR/model_step.txt"
 measure_into step.txt step waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD" \
-  --from "${release_ns}n" --model model_step.txt --step-ps "$phase_step_ps" --trajectory loop_trajectory.csv
-for name in correction_sign correction_ratio model_error_pct phase_step_ps phase_after_ps model_after_ps; do
+  --from "${release_ns}n" --model model_step.txt --step-ps "$phase_step_ps" --trajectory loop_trajectory.csv \
+  --dtc-in "v(fb)" --log modulator.log --mmd-hz "$f_out"
+for name in correction_sign correction_ratio model_error_pct phase_step_ps phase_after_ps model_after_ps \
+    dtc_residue_span_ps; do
   figure "$name" "$(log_value "$name" step.txt)"
 done
 

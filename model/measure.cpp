@@ -31,7 +31,7 @@ const char* usage =
     "                   [--trajectory OUT]\n"
     "  dpc_measure count FILE --clock COL --ref COL --fb COL --level V --log FILE --from T [--cycles N]\n"
     "  dpc_measure step FILE --ref COL --fb COL --level V --from T --model FILE --step-ps S\n"
-    "                  [--cycles N] [--trajectory OUT]\n"
+    "                  [--cycles N] [--trajectory OUT] [--dtc-in COL --log FILE --mmd-hz F]\n"
     "  dpc_measure power FILE --current COL --vdd V --from T0 --to T1 [--logic-mw P]\n"
     "  dpc_measure freq FILE --clock COL --level V --from T0 --to T1\n"
     "  dpc_measure osc-model NAME --point VCTRL:HZ --point VCTRL:HZ [...] [--divide K]\n"
@@ -283,7 +283,10 @@ void measure_power(const std::vector<std::string>& args, std::ostringstream& fig
 void measure_step(const std::vector<std::string>& args, std::ostringstream& figures)
 {
     Options options = parse_options(args, 2, {"--ref", "--fb", "--level", "--supply", "--from", "--model", "--step-ps",
-                                              "--cycles", "--trajectory"}, {});
+                                              "--cycles", "--trajectory", "--dtc-in", "--log", "--mmd-hz"}, {});
+    bool residue_removed = options.has("--dtc-in");
+    if (residue_removed != options.has("--log") || residue_removed != options.has("--mmd-hz"))
+        throw UsageError("give --dtc-in, --log and --mmd-hz together");
     double level = crossing_level(options);
     double from = number_option("--from", options.get("--from"));
     double step = number_option("--step-ps", options.get("--step-ps"));
@@ -313,6 +316,21 @@ void measure_step(const std::vector<std::string>& args, std::ostringstream& figu
     std::vector<double> measured;
     for (const PairedEdge& edge : after)
         measured.push_back(edge.error * 1e12);
+
+    // the DTC's miss on each code's residue is the same with or without the step, so it is
+    // taken out relative to the first edge, from which the model starts
+    double residue_span = 0.0;
+    if (residue_removed) {
+        double mmd_hz = number_option("--mmd-hz", options.get("--mmd-hz"));
+        if (!(mmd_hz > 0))
+            throw UsageError("--mmd-hz must be positive");
+        std::vector<double> dtc_in = rising_crossings(time, column(wave, options.get("--dtc-in")), level);
+        std::vector<double> miss = dtc_residue_error(dtc_in, after, read_ratio_log(options.get("--log")), 1 / mmd_hz);
+        for (std::size_t k = 0; k < measured.size(); ++k) {
+            measured[k] -= (miss[k] - miss.front()) * 1e12;
+            residue_span = std::max(residue_span, std::fabs(miss[k] - miss.front()) * 1e12);
+        }
+    }
     StepResult result = judge_step(measured, model, step, cycles);
 
     figures << "correction_sign = " << (result.sign > 0 ? "+1" : "-1") << "\n";
@@ -324,6 +342,8 @@ void measure_step(const std::vector<std::string>& args, std::ostringstream& figu
     figure(figures, "model_correction_ps", result.predicted_correction_ps);
     figure(figures, "correction_ratio", result.correction_ratio);
     figure(figures, "model_edges", static_cast<long>(result.edges));
+    if (residue_removed)
+        figure(figures, "dtc_residue_span_ps", residue_span);
 }
 
 void measure_freq(const std::vector<std::string>& args, std::ostringstream& figures)
@@ -674,6 +694,15 @@ std::size_t nearest(const std::vector<double>& edges, double t)
     return static_cast<std::size_t>(later - edges.begin());
 }
 
+std::size_t nearest_entry(const std::vector<RatioEntry>& log, double t)
+{
+    std::size_t best = 0;
+    for (std::size_t i = 1; i < log.size(); ++i)
+        if (std::fabs(log[i].time - t) < std::fabs(log[best].time - t))
+            best = i;
+    return best;
+}
+
 long edges_in(const std::vector<double>& edges, double from, double to)
 {
     return static_cast<long>(std::upper_bound(edges.begin(), edges.end(), to) -
@@ -746,6 +775,31 @@ CountResult count_cycles(const std::vector<double>& clock, const std::vector<dou
     result.drift_cycles = static_cast<double>(result.ref_cycles) + phase_end - phase_start - commanded;
     result.ref_error = std::labs(result.ref_cycles - result.ref_expected);
     return result;
+}
+
+// DTC error against the residue it cancels
+
+std::vector<double> dtc_residue_error(const std::vector<double>& dtc_in, const std::vector<PairedEdge>& edges,
+                                      const std::vector<RatioEntry>& log, double mmd_period)
+{
+    // a log entry follows its fb edge by the logic's input delay, and the code it holds
+    // delays the next fb edge
+    const double match = 2e-9;
+    std::vector<double> errors;
+    for (const PairedEdge& edge : edges) {
+        double t_out = edge.t_ref + edge.error;
+        auto later = std::upper_bound(dtc_in.begin(), dtc_in.end(), t_out);
+        if (later == dtc_in.begin() || t_out - *(later - 1) > match)
+            throw MeasureError("the DTC output edge at " + format_number(t_out) + " s has no input edge before it");
+        std::size_t j = static_cast<std::size_t>(later - dtc_in.begin()) - 1;
+        if (j == 0)
+            throw MeasureError("the DTC input edge at " + format_number(dtc_in[j]) + " s has no edge before it");
+        std::size_t i = nearest_entry(log, dtc_in[j - 1]);
+        if (std::fabs(log[i].time - dtc_in[j - 1]) > match)
+            throw MeasureError("the DTC input edge at " + format_number(dtc_in[j - 1]) + " s has no log entry");
+        errors.push_back(t_out - dtc_in[j] - log[i].residue * mmd_period);
+    }
+    return errors;
 }
 
 // phase step against the model

@@ -69,6 +69,10 @@ CountResult count_cycles(const std::vector<double>& clock, const std::vector<dou
                          const std::vector<double>& fb, const std::vector<RatioEntry>& log,
                          double from, std::size_t cycles);
 
+// per paired edge, the DTC delay less the residue of the code it carries, in seconds
+std::vector<double> dtc_residue_error(const std::vector<double>& dtc_in, const std::vector<PairedEdge>& edges,
+                                      const std::vector<RatioEntry>& log, double mmd_period);
+
 std::vector<double> read_trajectory(const std::string& path);
 StepResult judge_step(const std::vector<double>& measured_ps, const std::vector<double>& model_ps,
                       double nominal_step_ps, std::size_t cycles);

@@ -429,6 +429,34 @@ std::string step_file(const std::string& path, const std::vector<double>& errors
     return path;
 }
 
+// the step of step_file with a DTC in front of fb_dtc that misses the residue of each code by
+// a repeating pattern; the DTC input, its log and the pattern are written beside it
+const std::vector<double> dtc_pattern_ps = {0.0, 2.5, -1.2, 1.6, 1.2, 0.6, 3.1, -1.0};
+
+std::string dtc_step_file(const std::string& stem, const std::vector<double>& errors_ps)
+{
+    const double mmd_period = 1 / 3.765625e9;
+    const double delay = 230e-12;
+    auto residue = [](std::size_t k) { return static_cast<long>((8192 * k) % 65536); };
+    std::vector<double> ref;
+    std::vector<double> fb;
+    std::vector<double> fb_in;
+    std::ofstream log(stem + ".log");
+    for (std::size_t k = 0; k < errors_ps.size() + 2; ++k) {
+        ref.push_back(first_edge + k * ref_period);
+        double error = k < 2 ? 0.0 : errors_ps[k - 2] * 1e-12;
+        double missed = dtc_pattern_ps[static_cast<std::size_t>(residue(k) / 8192)] * 1e-12;
+        fb.push_back(ref.back() + error + missed);
+        fb_in.push_back(fb.back() - delay - residue(k) / 65536.0 * mmd_period - missed);
+        log << std::lround((fb_in.back() + 11e-12) * 1e12) << " 30 0 " << residue(k + 1) << "\n";
+    }
+    std::vector<double> time = grid(ref.back() + 2e-9, 2e-12);
+    write_wave(stem + ".txt", {"time", "v(ref)", "v(fb)", "v(fb_dtc)"},
+               {time, pulses(time, ref, ref_period / 2, 40e-12, 1.2), pulses(time, fb_in, ref_period / 2, 40e-12, 1.2),
+                pulses(time, fb, ref_period / 2, 40e-12, 1.2)});
+    return stem;
+}
+
 std::string model_file(const std::string& path, const std::vector<double>& errors_ps)
 {
     std::ofstream file(path);
@@ -509,6 +537,24 @@ void test_step(const std::string& directory)
                  "correction_ratio", -1, 0.01);
     check_figure("step negative, reversed", measure(step_args(step_file(directory + "/step_negative_reversed.txt", scaled(reversed, -1)),
                                                                negative_model, "-100")), "correction_sign", -1, 0);
+
+    // the DTC's residue errors move single edges; taken out, a loop that follows the model reads 1.
+    // The model starts from the deck's first edge, which carries the pattern's -1.2 ps.
+    std::string dtc = dtc_step_file(directory + "/step_dtc", model_trajectory);
+    std::vector<double> shifted = model_trajectory;
+    for (double& value : shifted)
+        value += dtc_pattern_ps[2];
+    std::vector<std::string> args = step_args(dtc + ".txt", model_file(directory + "/model_dtc.csv", shifted));
+    result = measure(args);
+    check("step with DTC errors, raw", std::fabs(figure(result, "correction_ratio") - 1) > 0.02, describe(result));
+    std::vector<std::string> removed = {"--dtc-in", "v(fb)", "--log", dtc + ".log", "--mmd-hz", "3.765625g"};
+    args.insert(args.end(), removed.begin(), removed.end());
+    result = measure(args);
+    check_figure("step with DTC errors removed", result, "correction_ratio", 1, 0.005);
+    check_figure("step with DTC errors removed", result, "model_error_pct", 0, 0.05);
+    check_figure("step with DTC errors removed", result, "dtc_residue_span_ps", 4.3, 0.05);
+    args.resize(args.size() - 2);
+    check_failure("step DTC input without its period", measure(args), "together");
 
     // model agreement picks the worst edge, whichever side is larger
     std::vector<double> above = model_trajectory;
