@@ -24,6 +24,8 @@ At zero threshold the trim ends 0.33 fC (ss_cold) and 0.14 fC (ff_hot) from bala
 
 The nearest code to the threshold's charge is at most half a step away, so a trim that senses balance through the sampler meets the case at every channel only when the threshold times the gain is within half a step. That is 0.72 ps at ss_cold and 0.62 ps at ff_hot. The case cannot be met at all once the threshold times the gain exceeds one and a half steps, which is 2.2 ps at ss_cold and 1.85 ps at ff_hot. The bbpd_offset row allows 5 ps, which is 3.2 fC (3.4 steps) at ss_cold and 2.9 fC (4.1 steps) at ff_hot. No trim that takes its decision from this sampler can therefore hold the case over the range that the sampler's own row allows, and the fitted thresholds of both crossings lie beyond the limit where it can be met at all at ss_cold and close to it at ff_hot. A finer trim step does not help, because the charge left follows the threshold and not the step.
 
+At the fitted thresholds even a trim that ends exactly on the code nearest the sampler's balance misses every case. From the charges that the cases leave at neighbouring codes, that code leaves 1.50, 1.46 and 2.17 fC at ss_cold and 0.85, 0.82 and 1.00 fC at ff_hot (channels 1/8, 1/4 and 1/2), each more than a step.
+
 ## Design changes that could meet the case
 
 - Exchange the sampler's two inputs between paired windows with a matched pair of selectors in front of the sampler, invert the decision of the second window in the logic, and move the trim on the sum. The threshold then cancels, and what is left is the skew between the two selector paths, which layout can hold well under a picosecond.
