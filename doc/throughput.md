@@ -78,3 +78,5 @@ By the runs' own `run_seconds.txt`, the three benches that hold the loop on tran
 
 
 The CI that ran on commit bd551f9 on another machine of the same kind failed after 5504 s. Its main configuration gave the figures of the run above, but in the drawn configuration the charge bench at typ, and one more corner, had not finished within the 30 minutes that a bench run is allowed by default. On this machine the same bench took 23.6 minutes at typ (39 transient runs of 36.5 ns on the extracted netlists, with both configurations sharing 8 cores). Its time-out is now 60 minutes. The runs were not split into two benches, because both halves would still run at once beside the main configuration and save no CPU.
+
+The settling run may now last up to 200 reference cycles (1.6 us) in place of 175, so that at ff_hot it ends on its own rule (181 cycles). At typ, slow and fast it stops on its rule at 171, 161 and 136 cycles, as before, so the CI time does not change.
