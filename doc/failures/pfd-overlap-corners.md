@@ -33,3 +33,49 @@ The nor loads the state nodes directly, so the edge that arrives second is slowe
 ## Open
 
 Nothing is open on the overlap. At ss_cold the pump's zero-phase charge ratio at vdd - 0.3 V is 1.30 with attempt 5, which the note on the PFD and pump charge gain at slow records.
+
+## Extracted layout
+
+On the extracted PFD the overlap grew against the schematic, because the drawn output chain is faster, and the resistor went to 1.75 um when rst moved to the lowest track (see the note on the PFD balance point). That gave 158.3, 174.1 and 129.3 ps at typ, slow and fast (CI of 23 December) but 183.1 ps at ss_cold. The resistor stays at 1.75 um in the schematic and the layout, for the reason under Open.
+
+Every length below was drawn, passed DRC, LVS and extraction, and ran through the pfd bench at all five corners (`signoff sim`, 23 December, extracted PFD, the crossings in their own configurations). The charge column is the largest `charge_ratio` of the cp_charge bench at slow on the same extracted netlist, which is always the point at vdd - 0.45 V.
+
+| Resistor | typ | slow | fast | ss_cold | ff_hot | charge_ratio at slow | Result |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.75 um | 158.26 | 174.15 | 129.28 | 183.08 | 130.87 | 0.724 | ss_cold 3.1 ps over the limit |
+| 1.70 um | 155.34 | 171.06 | 126.84 | 179.95 | 128.35 | not run | Overlap met, 0.05 ps under the limit at ss_cold |
+| 1.69 um | 154.75 | 170.44 | 126.36 | 179.32 | 127.85 | 0.873 | Met. cp_charge at ss_cold met (largest 0.319) |
+| 1.68 um | 154.17 | 169.82 | 125.87 | 178.70 | 127.35 | 0.901 | Met, candidate |
+| 1.65 um | 152.42 | 167.96 | 124.39 | 176.81 | 125.83 | not run | Overlap met |
+| 1.645 um | 152.13 | 167.65 | 124.13 | 176.49 | 125.58 | not run | Overlap met |
+| 1.64 um | 151.84 | 167.34 | 123.89 | 176.18 | 125.32 | 1.029 | zero_charge missed at slow |
+
+At 1.75 um the pfd bench repeated the figures of the CI run and of the crossing run of 22 December exactly.
+
+## Result
+
+The pump and loop benches below ran on the extracted PFD with the 1.68 um resistor (`signoff sim`, 23 December). The 1.75 um column holds the CI run of 23 December at typ, slow and fast, and the crossing runs on the final blocks at ss_cold and ff_hot.
+
+| Row (bench) | Corner | 1.75 um | 1.68 um |
+| --- | --- | --- | --- |
+| zero_charge, largest (cp_charge) | typ, slow, fast | 0.229, 0.724, 0.522 | 0.198, 0.901, 0.537 |
+| zero_charge, largest (cp_charge) | ss_cold, ff_hot | 0.386, 0.519 | 0.307, 0.516 |
+| large_error_late, lowest (cp_charge) | typ, slow, fast | 0.860, 0.845, 0.830 | 0.855, 0.845, 0.831 |
+| large_error_late, lowest (cp_charge) | ss_cold, ff_hot | 0.880, 0.913 | 0.879, 0.903 |
+| large_error_early, lowest (cp_charge) | typ, slow, fast | 0.882, 1.107, 0.843 | 0.879, 1.214, 0.838 |
+| large_error_early, lowest (cp_charge) | ss_cold, ff_hot | 0.911, 0.941 | 0.931, 0.947 |
+| lock_settle (loop_settle) | typ, slow, fast | 9.99, 9.19, 9.93 ps | 9.16, 9.91, 9.96 ps |
+
+loop_settle ran in the project's own configuration, with the drawn blocks extracted and the other blocks on their schematics. At slow the 1.75 um figure was repeated with the same bench (9.19 ps). With 1.68 um the sink trim there ends on code 13 instead of 12, because the zero-phase charge is larger, and the settled phase error rises to 9.91 ps, 0.09 ps under its limit.
+
+## Analysis
+
+Each 0.1 um of resistor adds 6.3 ps at ss_cold, 6.2 ps at slow, 5.8 ps at typ, 5.0 ps at ff_hot and 4.9 ps at fast. A margin of 4 ps at both ends of the window needs ss_cold to fall 7.1 ps while fast falls at most 5.3 ps, a ratio of 1.34, and the resistor only gives 1.28. The best that length alone can reach is about 3.9 ps at both ends, near 1.64 um. The rest of the spread is mostly in the gates of the loop, which are slower with ss transistors at -40 C and 1.14 V than at 125 C. ss_cold therefore stays about 8.9 ps above slow at every length, while the resistor terms at the two corners are within 2 % of each other.
+
+The pump's zero-phase charge at slow rises as the overlap at slow falls, as with the schematic PFD. Its largest `charge_ratio` is 0.72 at 174.1 ps, 0.87 at 170.4 ps, 0.90 at 169.8 ps and 1.03 at 167.3 ps. With the overlap at ss_cold under 180 ps and the charge at slow under 1, the resistor can only lie between about 1.65 and 1.70 um. At 1.68 um both rows hold, but the overlap at ss_cold is only 1.3 ps under its limit and the charge at slow is 0.10 under its own.
+
+A larger margin needs the overlap at ss_cold to fall against slow. Part of the reset resistance in rppd would do that, because rppd changes by about 3 % from -40 C to 125 C where rhigh falls by about 30 %. An estimate from the temperature coefficients of the models puts about 60 % of the resistance in rppd (about 10 squares) to hold slow near 173 ps with ss_cold and fast as at 1.64 um. That resistor does not fit between the nor gates and the nmos rail of the present layout, so this was not tried.
+
+## Open
+
+The 1.68 um resistor is not yet taken, because loop_tran, the model bench and refspur have not run on it, and the whole CI has not. With it the overlap at ss_cold would hold with 1.3 ps of margin and the zero-phase charge at slow with 0.10, which leaves no room for a later change to the reset loop or its wiring.
