@@ -80,6 +80,8 @@ Every figure below comes from the CI run of 23 December (`.ci/run` on a clean cl
 
 That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the five planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). step_correction, missed at fast (0.838) in the CI run of commit 602eefe, is met at every corner since the step predictor takes the oscillator's frequency from the band curve and the whole deck's open-loop run reads its frequency once the tank has settled (failure note on the step correction at fast). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
+Later commits have not yet run through a whole CI. They add four planted faults to the main configuration, each seen to fail its row in a `signoff sim` run of its bench on a patched copy (23 December): the reference divider's third stage clocked from the first (tog_half_period_refs 2.0 at typ, row refdiv4_toggle), its third stage without reset (reset_ok 0 at typ, slow and fast, row refdiv4_reset), the oscillator's park header left on (4.98 mA in standby at typ, row standby_current) and the gate's last pmos drawn 10 um narrow (duty 61.7 to 65.7 % at slow, row gate_duty). A candidate fault for gate_park, the gate's settle capacitor left out, was not caught by the gate bench at typ (0 park edges) and is not in the configuration. The same commits give the charge bench of the drawn configuration a 60-minute time-out, start the mmd bench's latches from a defined state, measure loop_tran's step without the DTC's miss on each code, let the settling run last 1.6 us, and widen the jitter estimate (0.819 ps at slow in a `signoff sim` run, below).
+
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner with the binary oscillator bank, on the drawn PFD, pump, amplifier, bias and filter before the pump's idle capacitors were added) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.642 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
 ## Sign-off

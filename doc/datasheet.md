@@ -176,8 +176,8 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | smallest overlap of adjacent bands | at least 20 % | 67.78 | 61.19 | 72.53 | vco_bands | schematic |
 | closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.40 | 1.97 to 2.71 | 1.74 to 2.28 | model | model |
 | phase margin, same channels | at least 55 deg | 60.2 | 58.1 | 59.7 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.523 | | model | model estimate |
-| integrated jitter, stretch | at most 1.2 ps at slow | | 0.523 | | model | model estimate |
+| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.819 | | model | model estimate |
+| integrated jitter, stretch | at most 1.2 ps at slow | | 0.819 | | model | model estimate |
 | reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.7 (sample 8) | | refspur | mixed |
 | fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.4 | | model | model |
 | fractional spur, stretch | at most -45 dBc at slow | | -48.4 | | model | model |
@@ -187,7 +187,7 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | analog part of that power, transistor deck | none | 26.4 | | | loop_tran | mixed |
 | logic part of that power, flow estimate | none | 9.82 | | | flow | routed layout |
 
-Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The estimate leaves out the retimer's CML latches, the oscillator's common-mode ISF, and the /2 and gate devices.
+Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figure comes from a `signoff sim` run of the model bench at slow on 23 December (commit ba46889), after the estimate took in the /2, the output gate, the MMD clock buffer and the retimer's CML latches and counted every edge's flicker in band. It is made at slow alone, and it leaves out the white part of the oscillator's common-mode noise and the gate's opposite converter and restore inverter.
 
 ### Lock on transistors and the model
 
@@ -208,6 +208,8 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 | unknown outputs after reset (Icarus) | 0 | 0 | | | logic | RTL |
 
 The settling run stops as soon as its rule holds, so its figure lies just under 10 ps by construction.
+
+The step figures above are those of the CI run, measured on the deck's edges as they came. loop_tran now takes the DTC's miss on each code's residue out of the deck's edges before it compares them with the model, which has no DTC. Measured that way on the same waveforms, the correction is 0.925, 1.067 and 0.956 and the trajectory difference 3.71, 3.91 and 2.06 % at typ, slow and fast (the typ figures also from a `signoff sim` rerun of 23 December). No whole CI has run with it yet.
 
 ### Blocks
 
@@ -266,21 +268,25 @@ Every row above is met in that run except the oscillator's start-up gain, which 
 
 ### Jitter by source
 
-Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz at the slow corner (model estimate, band 27, N = 30.015625). The root of the sum of the squares is the integrated jitter above.
+Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz at the slow corner (model estimate, band 27, N = 30.015625, model bench at slow on commit ba46889). The root of the sum of the squares is the integrated jitter above.
 
 | Source | Jitter (fs rms) |
 | --- | --- |
-| MMD retimer, converter included | 332 |
+| MMD retimer, converter, fb driver and CML latches | 680 |
 | residual fractional error after LMS | 231 |
+| DTC, sharpener stages included | 209 |
 | oscillator supply pushing, assumed 10 nV/rtHz | 207 |
-| DTC, sharpener stages included | 150 |
-| PFD, flip-flops included | 126 |
+| PFD, flip-flops included | 187 |
 | reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 99 |
 | oscillator | 78 |
 | pump, amplifier and bias | 75 |
 | DTC supply, assumed 10 nV/rtHz | 68 |
+| output gate | 57 |
+| oscillator common mode, flicker | 42 |
 | DTC quantisation | 34 |
 | filter | 33 |
+| MMD clock buffer | 26 |
+| /2 | 21 |
 
 ## Power
 
