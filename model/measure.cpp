@@ -694,13 +694,19 @@ std::size_t nearest(const std::vector<double>& edges, double t)
     return static_cast<std::size_t>(later - edges.begin());
 }
 
-std::size_t nearest_entry(const std::vector<RatioEntry>& log, double t)
+// a log entry follows its fb edge by the logic's input delay; -1 where an edge has none
+std::vector<long> log_entry_of_edge(const std::vector<double>& fb, const std::vector<RatioEntry>& log)
 {
-    std::size_t best = 0;
-    for (std::size_t i = 1; i < log.size(); ++i)
-        if (std::fabs(log[i].time - t) < std::fabs(log[best].time - t))
-            best = i;
-    return best;
+    const double match = 2e-9;
+    std::vector<long> entry(fb.size(), -1);
+    if (fb.empty())
+        return entry;
+    for (std::size_t i = 0; i < log.size(); ++i) {
+        std::size_t j = nearest(fb, log[i].time);
+        if (std::fabs(fb[j] - log[i].time) < match)
+            entry[j] = static_cast<long>(i);
+    }
+    return entry;
 }
 
 long edges_in(const std::vector<double>& edges, double from, double to)
@@ -727,14 +733,7 @@ CountResult count_cycles(const std::vector<double>& clock, const std::vector<dou
     if (clock.size() < 2 || fb.size() < 2)
         throw MeasureError("fewer than 2 output clock or fb rising edges");
 
-    // a log entry follows its fb edge by the logic's input delay
-    const double match = 2e-9;
-    std::vector<long> entry(fb.size(), -1);
-    for (std::size_t i = 0; i < log.size(); ++i) {
-        std::size_t j = nearest(fb, log[i].time);
-        if (std::fabs(fb[j] - log[i].time) < match)
-            entry[j] = static_cast<long>(i);
-    }
+    std::vector<long> entry = log_entry_of_edge(fb, log);
 
     auto first = std::lower_bound(ref.begin(), ref.end(), from);
     if (first == ref.end() || static_cast<std::size_t>(ref.end() - first) <= cycles)
@@ -782,9 +781,9 @@ CountResult count_cycles(const std::vector<double>& clock, const std::vector<dou
 std::vector<double> dtc_residue_error(const std::vector<double>& dtc_in, const std::vector<PairedEdge>& edges,
                                       const std::vector<RatioEntry>& log, double mmd_period)
 {
-    // a log entry follows its fb edge by the logic's input delay, and the code it holds
-    // delays the next fb edge
+    // the code that an edge's log entry holds delays the next fb edge
     const double match = 2e-9;
+    std::vector<long> entry = log_entry_of_edge(dtc_in, log);
     std::vector<double> errors;
     for (const PairedEdge& edge : edges) {
         double t_out = edge.t_ref + edge.error;
@@ -794,10 +793,9 @@ std::vector<double> dtc_residue_error(const std::vector<double>& dtc_in, const s
         std::size_t j = static_cast<std::size_t>(later - dtc_in.begin()) - 1;
         if (j == 0)
             throw MeasureError("the DTC input edge at " + format_number(dtc_in[j]) + " s has no edge before it");
-        std::size_t i = nearest_entry(log, dtc_in[j - 1]);
-        if (std::fabs(log[i].time - dtc_in[j - 1]) > match)
+        if (entry[j - 1] < 0)
             throw MeasureError("the DTC input edge at " + format_number(dtc_in[j - 1]) + " s has no log entry");
-        errors.push_back(t_out - dtc_in[j] - log[i].residue * mmd_period);
+        errors.push_back(t_out - dtc_in[j] - log[static_cast<std::size_t>(entry[j - 1])].residue * mmd_period);
     }
     return errors;
 }
