@@ -38,7 +38,7 @@ Every figure below comes from the CI run of 23 December (`.ci/run` on a clean cl
 | settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.59 to 2.32 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
-| shortest output phase through gating, loss, reset, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 41.46 to 48.42 | slow | gate |
+| shortest output phase through gating, loss, gate_rst, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 41.46 to 48.42 | slow | gate |
 | output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 51.46 to 53.43 | slow | gate |
 | first pulse after opening against the steady phase | at most 3 points | 0.22 to 1.44 | slow | gate |
 | output edges through park and wake | 0 | 0 | | gate |

@@ -33,7 +33,7 @@ The IP is the analog top level and `dpc_logic` connected as in the second table.
 | vdd, vss | supply | 1 | analog | 1.2 V supply and ground of every analog block |
 | ref | input | 1 | analog and logic (`ref_clk`) | 125 MHz CMOS reference, 50 % duty |
 | clk_out | output | 1 | analog | fabric clock, low while the gate is closed, driving 200 fF in the gate bench |
-| por | input | 1 | logic and gate | power-on reset, active high, clears the logic and holds clk_out low |
+| por | input | 1 | logic and gate | power-on reset, active high, clears the logic and holds clk_out low at once, so a por raised while the clock runs cuts the pulse in progress. Use enable or standby to stop the clock without a runt. |
 | enable | input | 1 | logic | register, see below |
 | standby | input | 1 | logic | register, see below |
 | chan_int | input | 5 | logic | register, see below |
