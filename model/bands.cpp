@@ -38,7 +38,7 @@ int parse_band(const std::string& text, const std::string& where)
 
 }
 
-BandTable read_band_table(std::istream& in, const std::string& name)
+BandTable read_band_table(std::istream& in, const std::string& name, bool whole_bank)
 {
     BandTable table;
     bool have_window = false;
@@ -83,11 +83,13 @@ BandTable read_band_table(std::istream& in, const std::string& name)
 
     if (!have_window)
         throw BandError(name + ": no window line");
-    if (table.bands.size() < 2)
+    if (table.bands.empty())
+        throw BandError(name + ": no band");
+    if (whole_bank && table.bands.size() < 2)
         throw BandError(name + ": fewer than two bands");
     int expected = 0;
     for (const auto& [band, points] : table.bands) {
-        if (band != expected)
+        if (whole_bank && band != expected)
             throw BandError(name + ": band " + std::to_string(expected) + " missing");
         frequency_at(points, table.window_low);
         frequency_at(points, table.window_high);
@@ -96,12 +98,12 @@ BandTable read_band_table(std::istream& in, const std::string& name)
     return table;
 }
 
-BandTable read_band_table(const std::string& path)
+BandTable read_band_table(const std::string& path, bool whole_bank)
 {
     std::ifstream in(path);
     if (!in)
         throw BandError("cannot read " + path);
-    return read_band_table(in, path);
+    return read_band_table(in, path, whole_bank);
 }
 
 double frequency_at(const std::vector<BandPoint>& points, double vctrl)
@@ -125,16 +127,23 @@ std::vector<BandRange> band_ranges(const BandTable& table)
     return ranges;
 }
 
+BandRange band_ends(const BandTable& table)
+{
+    BandRange ends{std::numeric_limits<double>::infinity(), -std::numeric_limits<double>::infinity()};
+    for (const BandRange& range : band_ranges(table)) {
+        ends.low_ghz = std::min(ends.low_ghz, range.low_ghz);
+        ends.high_ghz = std::max(ends.high_ghz, range.high_ghz);
+    }
+    return ends;
+}
+
 BandFigures band_figures(const BandTable& table)
 {
     std::vector<BandRange> ranges = band_ranges(table);
     BandFigures figures{};
-    figures.f_low_ghz = std::numeric_limits<double>::infinity();
-    figures.f_high_ghz = -std::numeric_limits<double>::infinity();
-    for (const BandRange& range : ranges) {
-        figures.f_low_ghz = std::min(figures.f_low_ghz, range.low_ghz);
-        figures.f_high_ghz = std::max(figures.f_high_ghz, range.high_ghz);
-    }
+    BandRange ends = band_ends(table);
+    figures.f_low_ghz = ends.low_ghz;
+    figures.f_high_ghz = ends.high_ghz;
 
     // share of the wider span of the pair, the smaller of the two shares
     figures.overlap_pct = std::numeric_limits<double>::infinity();
@@ -163,11 +172,23 @@ BandFigures band_figures(const BandTable& table)
 
 int run_bands(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
 {
-    if (args.size() != 1) {
-        err << "usage: dpc_bands FILE\n";
+    bool ends_only = !args.empty() && args[0] == "--ends";
+    if (args.size() != (ends_only ? 2u : 1u)) {
+        err << "usage: dpc_bands [--ends] FILE\n";
         return 2;
     }
     try {
+        // lowest and highest frequency of the bands given, for a run of the outer bands alone
+        if (ends_only) {
+            BandRange ends = band_ends(read_band_table(args[1], false));
+            std::ostringstream text;
+            text << std::fixed << std::setprecision(4)
+                 << "f_low_ghz = " << ends.low_ghz << "\n"
+                 << "f_high_ghz = " << ends.high_ghz << "\n";
+            out << text.str();
+            return 0;
+        }
+
         BandFigures figures = band_figures(read_band_table(args[0]));
         std::ostringstream text;
         text << std::fixed << std::setprecision(4)

@@ -36,11 +36,13 @@ struct BandFigures {
     double band_step_mhz;
 };
 
-BandTable read_band_table(std::istream& in, const std::string& name);
-BandTable read_band_table(const std::string& path);
+// whole_bank: every band from 0 up, at least two; otherwise any bands, at least one
+BandTable read_band_table(std::istream& in, const std::string& name, bool whole_bank = true);
+BandTable read_band_table(const std::string& path, bool whole_bank = true);
 double frequency_at(const std::vector<BandPoint>& points, double vctrl);
 std::vector<BandRange> band_ranges(const BandTable& table);
 BandFigures band_figures(const BandTable& table);
+BandRange band_ends(const BandTable& table);
 
 int run_bands(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
 

@@ -28,11 +28,15 @@ struct Result {
     std::string err;
 };
 
-Result run_case(const std::string& file)
+Result run_case(const std::string& file, bool ends = false)
 {
     std::ostringstream out;
     std::ostringstream err;
-    int status = dpc::run_bands({cases + "/" + file}, out, err);
+    std::vector<std::string> args;
+    if (ends)
+        args.push_back("--ends");
+    args.push_back(cases + "/" + file);
+    int status = dpc::run_bands(args, out, err);
     return {status, out.str(), err.str()};
 }
 
@@ -47,21 +51,22 @@ double figure(const Result& result, const std::string& name)
     return std::nan("");
 }
 
-void expect(const std::string& file, const std::string& name, double want, double tolerance)
+void expect(const std::string& file, const std::string& name, double want, double tolerance,
+            bool ends = false)
 {
-    Result result = run_case(file);
+    Result result = run_case(file, ends);
     double got = figure(result, name);
     std::ostringstream detail;
     detail << "want " << want << ", got " << got << " (status " << result.status << ", "
            << result.err << ")";
-    check(file + " " + name, result.status == 0 && std::fabs(got - want) <= tolerance,
+    check(file + (ends ? " --ends " : " ") + name, result.status == 0 && std::fabs(got - want) <= tolerance,
           detail.str());
 }
 
-void expect_failure(const std::string& file)
+void expect_failure(const std::string& file, bool ends = false)
 {
-    Result result = run_case(file);
-    check(file + " fails", result.status != 0 && result.out.empty(),
+    Result result = run_case(file, ends);
+    check(file + (ends ? " --ends" : "") + " fails", result.status != 0 && result.out.empty(),
           "status " + std::to_string(result.status) + ", stdout [" + result.out + "]");
 }
 
@@ -108,6 +113,22 @@ int main(int argc, char** argv)
     expect_failure("no_window.txt");
     expect_failure("missing_band.txt");
     expect_failure("missing_point.txt");
+
+    // outer bands alone
+    expect("ends_top.txt", "f_low_ghz", 7.24899, 1e-4, true);
+    expect("ends_top.txt", "f_high_ghz", 7.29103, 1e-4, true);
+    expect("ends_rising.txt", "f_high_ghz", 7.64, 1e-4, true);
+    expect("ends_rising.txt", "f_low_ghz", 7.50, 1e-4, true);
+    expect("ends_apart.txt", "f_high_ghz", 7.70, 1e-4, true);
+    expect("ends_apart.txt", "f_low_ghz", 7.25, 1e-4, true);
+    expect("good.txt", "f_high_ghz", 8.00, 1e-4, true);
+    expect_failure("ends_top.txt");
+    expect_failure("window_only.txt", true);
+    expect_failure("empty.txt", true);
+    expect_failure("garbled.txt", true);
+    expect_failure("nan.txt", true);
+    expect_failure("missing_point.txt", true);
+    expect_failure("no_window.txt", true);
 
     std::istringstream repeated("window 0.3 0.9\n0 0.3 8\n0 0.3 7.9\n0 0.9 7.9\n1 0.3 7.9\n1 0.9 7.8\n");
     bool thrown = false;
