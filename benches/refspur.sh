@@ -16,7 +16,7 @@ read -r _ mid_v _ < <("$fit" window --vdd "$SIGNOFF_VDD" --points 3) || fail "no
 # The band is the one that serves channel 30.0, the middle of the range, at this corner, with its
 # lock point and pump code, as the loop model finds them on the corner's stored fit, from which
 # the pump table was generated. A band search here would cost more than the rest of the bench.
-# At slow this is band 28 at pump code 12, locking at 0.475 V.
+# At slow this is band 31 at pump code 11, locking at 0.538 V.
 corner_params="$root/tests/cases/model/$SIGNOFF_CORNER.params"
 [ -f "$corner_params" ] || fail "no stored fit for the $SIGNOFF_CORNER corner"
 "$model" lock --params "$corner_params" --ratio 30 > lock_point.txt || fail "no band reaches channel 30.0"

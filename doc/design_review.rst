@@ -713,3 +713,8 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
        mmd bench takes the same start.
      - loop_tran at every corner and both crossings. The mmd bench meets its rows at every
        corner and both crossings.
+   * - R3-24
+     - Band 0 reached 7.638 GHz with ff transistors and wcs passives at 1.26 V.
+     - Row osc_high
+     - Fixed capacitor 9.88 um, bank 2 % larger, varactor bias about 28 mV.
+     - Rows osc_high_crossing and osc_low_crossing.

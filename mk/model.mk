@@ -82,10 +82,10 @@ test-model: $(BIN)/test_model $(BIN)/dpc_model
 	@status=0; $(BIN)/dpc_model step --params tests/cases/model/typ.params --step-ps 100 --cycles 2 \
 	  --vctrl 0.4 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 2 || { echo "dpc_model step took --vctrl without --band" >&2; exit 1; }
-	$(BIN)/dpc_model coldstart --params tests/cases/model/typ.params --band 23 > build/coldstart_band.txt
-	grep -qx "band = 23" build/coldstart_band.txt
+	$(BIN)/dpc_model coldstart --params tests/cases/model/typ.params --band 25 > build/coldstart_band.txt
+	grep -qx "band = 25" build/coldstart_band.txt
 	code=$$(sed -n 's/^icp_code = //p' build/coldstart_band.txt); \
-	  grep -Eq "6'd23: icp = 5'd$$code *;" rtl/dpc_pump_table.sv || { echo "a forced band left the pump table" >&2; exit 1; }
+	  grep -Eq "6'd25: icp = 5'd$$code *;" rtl/dpc_pump_table.sv || { echo "a forced band left the pump table" >&2; exit 1; }
 	@status=0; $(BIN)/dpc_model coldstart --params tests/cases/model/typ.params --band 63 > /dev/null 2>&1 || status=$$?; \
 	  test $$status -eq 1 || { echo "a band that cannot reach the channel locked" >&2; exit 1; }
 

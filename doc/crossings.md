@@ -7,7 +7,7 @@ The block benches, the model bench and the loop benches were run outside CI at t
 | ss_cold | ss | 1.14 V | -40 C | bcs |
 | ff_hot | ff | 1.14 V | 125 C | wcs |
 
-Slow transistors are paired with the fast passives and fast transistors with the slow ones, so these two corners also cover passives against transistors.
+Slow transistors are paired with the fast passives and fast transistors with the slow ones. At 1.14 V these two corners do not reach the oscillator's worst case of passives against transistors, which lies at 1.26 V with fast transistors (see the oscillator's outer bands below).
 
 ## Design state
 
@@ -128,6 +128,41 @@ After the trace the settling run lasts at most 200 cycles and the step's edges a
 
 The binary bank brings the bandwidth at ff_hot back inside its row and band_step at ss_cold under 0.11 V. The gain near mid-window still misses at both crossings in the outer bands, for the reason given below. The standby current at ff_hot is leakage at 125 C and its row holds typ only. The three logic cases that miss at both crossings are the trim_frozen cases described below.
 
+## Oscillator's outer bands
+
+The vco_cross bench runs the vco_bands deck in band 0 with ff transistors and wcs passives at 1.26 V, and in band 63 with ss transistors and bcs passives at 1.14 and 1.26 V, each at -40 and 125 C. It is part of CI, and its two rows hold the ends of the oscillator's range there. On the oscillator of the runs above, band 0 reached 7.638 GHz at -40 C and 7.655 GHz at 125 C, against 7.68 GHz. The fixed capacitor is now 9.88 um, every bank capacitor is 2 % larger in area and the varactor bias is about 28 mV (failure note on the top band with fast transistors and slow passives). The figures below are from `signoff sim` on the schematic, 24 December.
+
+| Case | Band | Before (GHz) | Now (GHz) | Limit |
+| --- | --- | --- | --- | --- |
+| ff, wcs, 1.26 V, -40 C | 0 | 7.638 | 7.714 | at least 7.68 GHz |
+| ff, wcs, 1.26 V, 125 C | 0 | 7.655 | 7.732 | at least 7.68 GHz |
+| ss, bcs, 1.14 V, -40 C | 63 | 7.267 | 7.299 | at most 7.32 GHz |
+| ss, bcs, 1.14 V, 125 C | 63 | 7.249 | 7.281 | at most 7.32 GHz |
+| ss, bcs, 1.26 V, -40 C | 63 | 7.156 | 7.186 | at most 7.32 GHz |
+| ss, bcs, 1.26 V, 125 C | 63 | 7.160 | 7.191 | at most 7.32 GHz |
+
+On the new oscillator the vco_bands, vco and model benches were run again at both crossings (`signoff sim`, the crossing configurations, 24 December).
+
+| Figure (bench) | Row | Limit | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| f_low_ghz (vco_bands) | osc_low | at most 7.32 GHz | 7.299 | 6.685 |
+| f_high_ghz (vco_bands) | osc_high | at least 7.68 GHz | 8.382 | 7.806 |
+| overlap_pct (vco_bands) | osc_overlap | at least 20 % | 68.7 | 59.5 |
+| kvco_near_mid_flat_mhz_per_v (vco) | kvco_near_mid_flat | -116 to -92.8 MHz/V | -88.2 (missed, band 63) | -90.0 (missed, band 24) |
+| kvco_near_mid_steep_mhz_per_v (vco) | kvco_near_mid_steep | -116 to -92.8 MHz/V | -111.8 | -118.2 (missed, band 4) |
+| kvco_window_ratio (vco) | kvco_window | at least 0.5 | 0.640 | 0.530 |
+| startup_loop_gain (vco) | osc_startup_gain, slow only | at least 3 | 1.85 | 3.83 |
+| p_core_mw (vco) | osc_power, typ only | at most 6 mW | 4.31 | 6.17 |
+| bandwidth_mhz (model) | bandwidth | 1.5 to 3 MHz | 1.63 to 2.16 | 1.53 to 2.53 |
+| phase_margin_deg (model) | phase_margin | at least 55 deg | 59.0 | 58.9 |
+| frac_spur_dbc (model) | frac_spur, slow only | at most -40 dBc | -52.2 | -53.7 |
+| wake_settle_us (model) | wake | at most 5 us | 1.73 to 1.82 | 2.10 to 2.34 |
+| logic_failures (model) | logic_failures | 0 | 3 (missed) | 3 (missed) |
+| band_step_v (model) | band_step | at most 0.11 V | 0.091 | 0.117 (missed, band 21) |
+| band_gain_ratio (model) | band_gain | 0.95 to 1.05 | 1.009 | 1.002 |
+
+The loop benches were not run at the crossings on the new oscillator.
+
 ## Misses
 
 | Block | Miss | Cause |
@@ -142,7 +177,7 @@ The binary bank brings the bandwidth at ff_hot back inside its row and band_step
 
 ## Not run
 
-The vco_bands and refspur benches were not run at either crossing, and the logic bench has no process corner.
+The refspur bench was not run at either crossing, vco_bands ran there only on the present oscillator, and the logic bench has no process corner.
 
 ## First runs
 
