@@ -51,3 +51,19 @@ mmd_start() {
     "v(${cell}pm_p)=1.1 v(${cell}pm_n)=0.8 v(${cell}prev_p)=1.1 v(${cell}prev_n)=0.8"
   echo ".ic v(${retime}master_p)=1.1 v(${retime}master_n)=0.8 v(${retime}slave_p)=1.1 v(${retime}slave_n)=0.8"
 }
+
+# the deck benches/vco_bands.sp as $1, on header $2 and the configured cells, for bands $3 to
+# $4 - 1 into table $5
+vco_bands_deck() {
+  local deck=$1 header=$2 first=$3 last=$4 table=$5
+  sed -e '/^\.lib /d' -e '/^\.include /d' \
+      -e "s|^\.options method=trap\$|.include $header\n.include $SIGNOFF_NETLIST\n&|" \
+      -e "s|^set first_band = 0\$|set first_band = $first|" \
+      -e "s|^set last_band = 64\$|set last_band = $last|" \
+      -e "s|^set table = vco_bands.txt\$|set table = $table|" \
+      "$root/benches/vco_bands.sp" > "$deck"
+  grep -q "^set first_band = $first\$" "$deck" \
+    && grep -q "^set table = $table\$" "$deck" \
+    && grep -q "^\.include $header\$" "$deck" \
+    || { echo "the deck's band range, table or model lines were not found in $deck" >&2; exit 2; }
+}

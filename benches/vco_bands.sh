@@ -16,16 +16,7 @@ write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own
 part_deck() {
-  local part=$1
-  sed -e '/^\.lib /d' -e '/^\.include /d' \
-      -e "s|^\.options method=trap\$|.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n&|" \
-      -e "s|^set first_band = 0\$|set first_band = $((16 * part))|" \
-      -e "s|^set last_band = 64\$|set last_band = $((16 * part + 16))|" \
-      -e "s|^set table = vco_bands.txt\$|set table = vco_bands_$part.txt|" \
-      "$root/benches/vco_bands.sp" > "vco_bands_$part.sp"
-  grep -q "^set first_band = $((16 * part))\$" "vco_bands_$part.sp" \
-    && grep -q "^\.include $SIGNOFF_HEADER\$" "vco_bands_$part.sp" \
-    || { echo "vco_bands: the deck's band range or model lines were not found" >&2; exit 2; }
+  vco_bands_deck "vco_bands_$1.sp" "$SIGNOFF_HEADER" $((16 * $1)) $((16 * $1 + 16)) "vco_bands_$1.txt"
 }
 
 run_parts vco_bands 0 1 2 3

@@ -51,15 +51,7 @@ part_deck() {
   local part=$1 band
   read -r _ _ _ _ band <<< "${crossing[$part]}"
   part_header "$part"
-  sed -e '/^\.lib /d' -e '/^\.include /d' \
-      -e "s|^\.options method=trap\$|.include $SIGNOFF_DIR/header_$part.spice\n.include $SIGNOFF_NETLIST\n&|" \
-      -e "s|^set first_band = 0\$|set first_band = $band|" \
-      -e "s|^set last_band = 64\$|set last_band = $((band + 1))|" \
-      -e "s|^set table = vco_bands.txt\$|set table = vco_cross_$part.txt|" \
-      "$root/benches/vco_bands.sp" > "vco_cross_$part.sp"
-  grep -q "^set first_band = $band\$" "vco_cross_$part.sp" \
-    && grep -q "^set table = vco_cross_$part.txt\$" "vco_cross_$part.sp" \
-    || { echo "vco_cross: the deck's band range or table lines were not found" >&2; exit 2; }
+  vco_bands_deck "vco_cross_$part.sp" "$SIGNOFF_DIR/header_$part.spice" "$band" $((band + 1)) "vco_cross_$part.txt"
 }
 
 run_parts vco_cross "${parts[@]}"
