@@ -23,6 +23,8 @@ Every figure below comes from the CI run of 23 December (`.ci/run` on a clean cl
 | --- | --- | --- | --- | --- |
 | lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.876 to 6.911 | slow | vco_bands |
 | highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.810 to 8.076 | fast | vco_bands |
+| highest oscillator frequency, band 0, ff transistors and wcs passives at 1.26 V, -40 and 125 C | at least 7.68 GHz | 7.714 to 7.732 | -40 C | vco_cross |
+| lowest oscillator frequency, band 63, ss transistors and bcs passives at 1.14 and 1.26 V, -40 and 125 C | at most 7.32 GHz | 7.186 to 7.299 | 1.14 V, -40 C | vco_cross |
 | smallest overlap of adjacent bands | at least 20 % | 61.2 to 72.5 | slow | vco_bands |
 | oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.6 to -92.9 | fast | vco |
 | least gain over the window against mid-window, outer bands | at least 0.5 | 0.505 to 0.637 | slow | vco |
@@ -82,7 +84,7 @@ That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pu
 
 Later commits have not yet run through a whole CI. They add four planted faults to the main configuration, each seen to fail its row in a `signoff sim` run of its bench on a patched copy (23 December): the reference divider's third stage clocked from the first (tog_half_period_refs 2.0 at typ, row refdiv4_toggle), its third stage without reset (reset_ok 0 at typ, slow and fast, row refdiv4_reset), the oscillator's park header left on (4.98 mA in standby at typ, row standby_current) and the gate's last pmos drawn 10 um narrow (duty 61.7 to 65.7 % at slow, row gate_duty). A candidate fault for gate_park, the gate's settle capacitor left out, was not caught by the gate bench at typ (0 park edges) and is not in the configuration. The same commits give the charge bench of the drawn configuration a 60-minute time-out, start the mmd bench's latches from a defined state, measure loop_tran's step without the DTC's miss on each code, let the settling run last 1.6 us, and widen the jitter estimate (0.819 ps at slow in a `signoff sim` run, below).
 
-The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner with the binary oscillator bank, on the drawn PFD, pump, amplifier, bias and filter before the pump's idle capacitors were added) gives band 22, pump code 11, trim code 7, lock 334.1 us after enable at 0.642 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
+The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
 ## Sign-off
 
@@ -165,7 +167,7 @@ The rise from the 0.523 ps of the CI run on commit da9112f comes in part from th
 
 ## Reference spur
 
-The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 28, code 12 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the last CI run of 22 December (commit d8bca83) the ten samples gave zero-charge offsets of -3.6 to 16.6 ps, ripple of 0.049 to 0.082 mV and spurs of -100.1 to -95.7 dBc, the worst at sample 8, against the limit of -42 dBc.
+The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 31, code 11 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the last CI run of 22 December (commit d8bca83) the ten samples gave zero-charge offsets of -3.6 to 16.6 ps, ripple of 0.049 to 0.082 mV and spurs of -100.1 to -95.7 dBc, the worst at sample 8, against the limit of -42 dBc.
 
 ## Loop benches
 
@@ -187,7 +189,7 @@ The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 ref
 | refdiv4 has three flip-flops | a toggle every four reference periods is a divide-by-8, which two flip-flops cannot make, and the watchdog's six-cycle threshold assumes edges four periods apart |
 | `loop_tran` runs 12 reference cycles after the step, not 25 | 25 cycles would take close to an hour a corner (see the throughput note) |
 | a coarse LMS pass runs before the one-shot trim, then LMS again | with the DTC gain at its reset value the residue sawtooth leaves a mean phase offset far beyond the trim's reach, so the trim walks to its end and calibration fails at slow |
-| the band search's final pair is counted over 8192 periods with a 15-bit counter whose saturation ends in cal_fail, and the nearer band is kept | with a 1024-period count the lock point could land 0.18 V from mid-window, and a shorter final count left the farther band at some channels; cold start takes 334 to 361 us |
+| the band search's final pair is counted over 8192 periods with a 15-bit counter whose saturation ends in cal_fail, and the nearer band is kept | with a 1024-period count the lock point could land 0.18 V from mid-window, and a shorter final count left the farther band at some channels; cold start takes 334 to 388 us |
 | an exact tie of the band search's final pair keeps k + 1 | k + 1 locks below mid-window, where the oscillator gain is higher and the same frequency offset costs less vctrl |
 | while the sink trim runs, a pseudo-random offset of 0 to 7 codes is added to the DTC code | the DTC's residual nonlinearity skews the locked error on channels with a short residue pattern, so the sign's mean found the median, up to 2.3 trim steps from the null at slow and fast |
 | the filter keeps its isolation switch | isolating it with the pump's drain switches alone leaked 7 to 46 nA at 125 C against 4 nA; the switch is judged at the lock point inside the charge bench |

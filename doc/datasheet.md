@@ -104,7 +104,7 @@ While `por` is high the logic is held in idle, the oscillator, pump and CML stag
 
 When the fraction lies within 1/64 of an integer, the search runs on the word 1/128 further from that integer, and the trim and LMS run on the word 1/64 further from it. The loop relocks for 512 periods when it moves to that word and again when it returns to the target. This is needed because the loop tracks a slow residue ramp and hides it from the sampler.
 
-A cold start of the default channel (N = 30.125) at the typical corner reaches ready 334.1 us after enable, in band 22 at pump code 11 and trim code 7, with vctrl at 0.647 V (model, `make typ` on the stored typical fit). At N = 29.28, 30.00 and 30.72 on the stored typical, slow and fast fits, a cold start reaches ready after 343 to 361 us (model).
+A cold start of the default channel (N = 30.125) at the typical corner reaches ready 334.1 us after enable, in band 26 at pump code 11 and trim code 8, with vctrl at 0.537 V (model, `make typ` on the stored typical fit). At N = 29.28, 30.00 and 30.72 on the stored typical, slow and fast fits, a cold start reaches ready after 334 to 388 us (model).
 
 ### Normal running
 
@@ -173,6 +173,8 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | --- | --- | --- | --- | --- | --- | --- |
 | lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.907 | 6.911 | 6.876 | vco_bands | schematic |
 | highest oscillator frequency, 64 bands | at least 7.68 GHz | 7.963 | 8.076 | 7.810 | vco_bands | schematic |
+| highest oscillator frequency in band 0, ff transistors and wcs passives at 1.26 V, -40 and 125 °C | at least 7.68 GHz | 7.714 to 7.732 | | | vco_cross | schematic |
+| lowest oscillator frequency in band 63, ss transistors and bcs passives at 1.14 and 1.26 V, -40 and 125 °C | at most 7.32 GHz | 7.186 to 7.299 | | | vco_cross | schematic |
 | smallest overlap of adjacent bands | at least 20 % | 67.78 | 61.19 | 72.53 | vco_bands | schematic |
 | closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.40 | 1.97 to 2.71 | 1.74 to 2.28 | model | model |
 | phase margin, same channels | at least 55 deg | 60.2 | 58.1 | 59.7 | model | model |
@@ -260,10 +262,11 @@ Every row above is met in that run except the oscillator's start-up gain, which 
 
 | Figure | Reason |
 | --- | --- |
-| start-up loop gain (slow, band 38) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
-| oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.9 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench on the binary bank, 23 December). The window gain ratio is met at both crossings. |
-| loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases). The sink trim senses balance through the bang-bang sampler and ends about its threshold times the pump gain from balance, more than one trim step at the thresholds fitted there. band_step misses at ff_hot (0.115 V). The loop benches meet their rows at both crossings: lock_settle 9.11 ps at ss_cold and 8.93 ps at ff_hot, step_correction 1.059 at ss_cold and 0.886 at ff_hot with the DTC's miss on each code taken out of the deck's edges (`signoff sim`, 23 December, schematic; the ss_cold step figure measured again on the kept waveforms). |
+| start-up loop gain (slow, band 41) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
+| oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.0 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench, 24 December). The window gain ratio is met at both crossings. |
+| loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases). The sink trim senses balance through the bang-bang sampler and ends about its threshold times the pump gain from balance, more than one trim step at the thresholds fitted there. band_step misses at ff_hot (0.117 V, model bench of 24 December). The loop benches meet their rows at both crossings: lock_settle 9.11 ps at ss_cold and 8.93 ps at ff_hot, step_correction 1.059 at ss_cold and 0.886 at ff_hot with the DTC's miss on each code taken out of the deck's edges (`signoff sim`, 23 December, schematic; the ss_cold step figure measured again on the kept waveforms). |
 | PFD overlap at ss_cold | 183.1 ps on the extracted PFD against 120 to 180 ps, its slowest reset path. |
+| reading of the oscillator gain | The vco bench reads each local gain from two 8-cycle frequency readings at a 2 ps step, which scatter by up to about 5 MHz/V where the gain changes quickly. At a 0.5 ps step the same deck gives -91.8 MHz/V for the flattest gain near mid-window at typ and 0.498 for the window ratio at slow, so kvco_near_mid_flat and kvco_window hold only within that scatter. |
 | band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |
 
 ### Jitter by source
@@ -310,12 +313,12 @@ The PFD, pump, amplifier, bias and filter are drawn, and their area is the sign-
 | Block | Drawn area (um2) | Device area (um2) |
 | --- | --- | --- |
 | PFD | 1112 | 20.7 |
-| pump | 34,693 | 3466 |
+| pump | 34,693 | 5195 |
 | error amplifier | 5153 | 407 |
 | pump bias | 7749 | 707 |
 | loop filter | 52,053 | 40,261 |
-| oscillator, coil not counted | not drawn | 2321 |
-| /2 | not drawn | 326 |
+| oscillator, coil not counted | not drawn | 2329 |
+| /2 | not drawn | 344 |
 | MMD and retimer | not drawn | 462 |
 | DTC | not drawn | 67.6 |
 | BBPD | not drawn | 8.0 |
@@ -323,7 +326,7 @@ The PFD, pump, amplifier, bias and filter are drawn, and their area is the sign-
 | refdiv4 | not drawn | 8.3 |
 | logic | 66,220 (cell area, 4633 cells, flow bench of 23 December on the final modulator) | |
 
-The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4293 um2 of devices. The coil is a pi network standing in for a drawn inductor, and its netlist states no area, so it is not counted.
+The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4319 um2 of devices. The coil is a pi network standing in for a drawn inductor, and its netlist states no area, so it is not counted.
 
 ## Plots
 
