@@ -17,27 +17,27 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of 23 December (`.ci/run` on a clean clone of commit da9112f, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the CI run of 24 December (`.ci/run` on a clean clone of commit 015bc65, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
-| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.876 to 6.911 | slow | vco_bands |
-| highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.810 to 8.076 | fast | vco_bands |
+| lowest oscillator frequency over 64 bands | at most 7.32 GHz | 6.904 to 6.946 | slow | vco_bands |
+| highest oscillator frequency over 64 bands | at least 7.68 GHz | 7.876 to 8.165 | fast | vco_bands |
 | highest oscillator frequency, band 0, ff transistors and wcs passives at 1.26 V, -40 and 125 C | at least 7.68 GHz | 7.714 to 7.732 | -40 C | vco_cross |
 | lowest oscillator frequency, band 63, ss transistors and bcs passives at 1.14 and 1.26 V, -40 and 125 C | at most 7.32 GHz | 7.186 to 7.299 | 1.14 V, -40 C | vco_cross |
-| smallest overlap of adjacent bands | at least 20 % | 61.2 to 72.5 | slow | vco_bands |
-| oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.6 to -92.9 | fast | vco |
-| least gain over the window against mid-window, outer bands | at least 0.5 | 0.505 to 0.637 | slow | vco |
-| oscillator start-up loop gain, outer bands | at least 3 at slow | 2.34 and 2.62 at slow | slow (pending) | vco |
-| oscillator core power, outer bands | at most 6 mW at typ | 5.60 to 5.96 at typ | typ | vco |
-| band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 0.998 to 1.008 | typ | model |
-| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.74 to 2.71 | fast | model |
-| phase margin, same channels (model) | at least 55 deg | 58.1 to 60.2 | slow | model |
-| lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.086 to 0.106 | slow | model |
-| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -48.4 at slow | | model |
-| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.523 at slow | | model |
-| reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -100.1 to -95.7 at slow | sample 8 | refspur |
-| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.59 to 2.32 | slow | model |
+| smallest overlap of adjacent bands | at least 20 % | 60.4 to 70.9 | slow | vco_bands |
+| oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -115.8 to -93.5 | fast | vco |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.509 to 0.648 | slow | vco |
+| oscillator start-up loop gain, outer bands | at least 3 at slow | 2.32 and 2.59 at slow | slow (pending) | vco |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.64 to 5.97 at typ | typ | vco |
+| band table's gain in band 32 against two chain runs (model) | 0.95 to 1.05 | 1.004 to 1.008 | slow | model |
+| closed-loop bandwidth, 145 channels and every band-boundary channel in both bands (model) | 1.5 to 3 MHz | 1.70 to 2.66 | fast | model |
+| phase margin, same channels (model) | at least 55 deg | 58.3 to 60.4 | slow | model |
+| lock-point reach of every band a channel uses (model) | at most 0.11 V | 0.092 to 0.110 | slow | model |
+| fractional spur at 1/64 off integer after LMS (model) | at most -40 dBc at slow | -48.2 at slow | | model |
+| integrated jitter, 10 kHz to 62.5 MHz, channel 30.015625 (model estimate from `.noise` and the ISF) | at most 1.5 ps at slow | 0.828 at slow | | model |
+| reference spur, PFD and pump untrimmed, ten mismatch samples | at most -42 dBc at slow | -100.2 to -95.1 at slow | sample 7 | refspur |
+| settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.59 to 2.28 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
 | shortest output phase through gating, loss, gate_rst, supply ramp and park, 7.32 and 7.68 GHz | at least 40 % | 41.46 to 48.42 | slow | gate |
@@ -45,12 +45,12 @@ Every figure below comes from the CI run of 23 December (`.ci/run` on a clean cl
 | first pulse after opening against the steady phase | at most 3 points | 0.22 to 1.44 | slow | gate |
 | output edges through park and wake | 0 | 0 | | gate |
 | supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
-| power of the IP in lock, transistor deck plus the flow's logic estimate | at most 90 mW at typ | 36.3 (26.4 and 9.8) | | loop_tran |
-| settled phase error over the last 20 reference cycles | at most 10 ps | 9.19 to 9.99 | typ | loop_settle |
+| power of the IP in lock, transistor deck plus the flow's logic estimate | at most 90 mW at typ | 35.9 (26.5 and 9.3) | | loop_tran |
+| settled phase error over the last 20 reference cycles | at most 10 ps | 7.44 to 9.35 | slow | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
-| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.883 to 1.051 | typ | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 2.67 to 9.90 | typ | loop_tran |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.850 to 1.041 | fast | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 1.57 to 8.15 | fast | loop_tran |
 | error amplifier gain-bandwidth, three voltages | at least 125 MHz | 134 to 624 | slow | amp |
 | error amplifier phase margin, pump code 31 | at least 55 deg | 59.2 to 98.4 | fast | amp |
 | error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
@@ -78,11 +78,9 @@ Every figure below comes from the CI run of 23 December (`.ci/run` on a clean cl
 | unknown outputs after reset (Icarus) | 0 | 0 | | logic |
 | vctrl against mid-window when the search starts, from either rail | within 10 mV | -3.39 to -1.38 | slow | preset |
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
-| worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.504 and 0.072 | slow, fast | flow |
+| worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 and 0.070 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the five planted faults of the first configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). step_correction, missed at fast (0.838) in the CI run of commit 602eefe, is met at every corner since the step predictor takes the oscillator's frequency from the band curve and the whole deck's open-loop run reads its frequency once the tank has settled (failure note on the step correction at fast). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
-
-Later commits have not yet run through a whole CI. They add four planted faults to the main configuration, each seen to fail its row in a `signoff sim` run of its bench on a patched copy (23 December): the reference divider's third stage clocked from the first (tog_half_period_refs 2.0 at typ, row refdiv4_toggle), its third stage without reset (reset_ok 0 at typ, slow and fast, row refdiv4_reset), the oscillator's park header left on (4.98 mA in standby at typ, row standby_current) and the gate's last pmos drawn 10 um narrow (duty 61.7 to 65.7 % at slow, row gate_duty). A candidate fault for gate_park, the gate's settle capacitor left out, was not caught by the gate bench at typ (0 park edges) and is not in the configuration. The same commits give the charge bench of the drawn configuration a 60-minute time-out, start the mmd bench's latches from a defined state, measure loop_tran's step without the DTC's miss on each code, let the settling run last 1.6 us, and widen the jitter estimate (0.819 ps at slow in a `signoff sim` run, below).
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, for one reason: the flow bench refused the committed logic power (9.817 mW) against its own 9.347 mW, because the regenerated pump table changes the logic, so the four flow rows gave no value. The committed figure is now that run's (commit cb0b0b8). No whole CI has run on that commit. Apart from the flow rows and the start-up gain, which stands pending as out of reach, every row is met, and the ten planted faults of the main configuration and the two of the drawn one were caught (the layout fault, a via left out on the PFD's rst, by LVS). The flow figures below are from that run's flow logs (slack 0.327 ns setup at slow and 0.070 ns hold at fast). The power row adds the committed logic power, so with 9.347 mW it comes to 35.9 mW. step_correction meets its row at fast with almost no margin (0.850), and band_step at slow with 0.2 % (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
@@ -143,31 +141,31 @@ The model bench estimates the integrated jitter at the slow corner from simulate
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
-A `signoff sim` run of the model bench at slow on 23 December (commit ba46889, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.819 ps against the limit of 1.5 ps, in band 27. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.819 ps:
+The model bench at slow in the CI run of 24 December (commit 015bc65, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.828 ps against the limit of 1.5 ps, in band 31. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.828 ps:
 
 | Source | Jitter (fs) |
 | --- | --- |
-| retimer, converter, fb driver and CML latches | 680 |
-| residual fractional error after LMS | 231 |
-| DTC | 209 |
-| oscillator supply (assumed 10 nV/rtHz) | 207 |
-| PFD | 187 |
-| reference (assumed) | 99 |
-| oscillator | 78 |
-| pump, amplifier and bias | 75 |
-| DTC supply (assumed 10 nV/rtHz) | 68 |
-| output gate | 57 |
-| oscillator common mode, flicker | 42 |
-| DTC quantisation | 34 |
+| retimer, converter, fb driver and CML latches | 686 |
+| residual fractional error after LMS | 238 |
+| DTC | 212 |
+| oscillator supply (assumed 10 nV/rtHz) | 209 |
+| PFD | 190 |
+| reference (assumed) | 102 |
+| oscillator | 77 |
+| DTC supply (assumed 10 nV/rtHz) | 70 |
+| pump, amplifier and bias | 69 |
+| output gate | 58 |
+| oscillator common mode, flicker | 41 |
+| DTC quantisation | 36 |
 | filter | 33 |
-| MMD clock buffer | 26 |
+| MMD clock buffer | 27 |
 | /2 | 21 |
 
 The rise from the 0.523 ps of the CI run on commit da9112f comes in part from the flicker of the edge stages, which was spread over the whole band before and now counts in full below half the reference rate (failure note on edge flicker counted in band), and in part from the retimer's latches, whose slave follows its master at only 1.30 V/ns at slow. The estimate is made at slow alone, and it leaves out the white part of the oscillator's common-mode noise and the gate's opposite converter and restore inverter (pending row `jitter_edge_coverage`). `make plots` draws `doc/phase_noise.png` from a run's `phase_noise.txt` with matplotlib, which it installs into `build/plot-venv`; CI does not draw it.
 
 ## Reference spur
 
-The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 31, code 11 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the last CI run of 22 December (commit d8bca83) the ten samples gave zero-charge offsets of -3.6 to 16.6 ps, ripple of 0.049 to 0.082 mV and spurs of -100.1 to -95.7 dBc, the worst at sample 8, against the limit of -42 dBc.
+The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fixed mismatch samples that sign-off draws. It takes the band and pump code that the loop model finds for channel 30.0 on the corner's stored fit (band 31, code 11 at slow), measures the oscillator gain there from the oscillator, coil and /2 with their loads 50 mV either side of the lock point, and runs the extracted PFD, pump, amplifier and bias untrimmed (trim code 8) into the slow corner's filter. It first finds the fb offset at which the pump's net charge per cycle is zero, then runs with vctrl free at that offset and takes the ripple at 125 MHz over the last eight whole cycles; `dpc_fit spur` turns it into the spur through the measured gain. In the CI run of 24 December (commit 015bc65) the ten samples gave zero-charge offsets of -3.4 to 16.5 ps, ripple of 0.047 to 0.083 mV and spurs of -100.2 to -95.1 dBc, the worst at sample 7, against the limit of -42 dBc.
 
 ## Loop benches
 

@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the CI run of 23 December on commit da9112f (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the CI run of 24 December on commit 015bc65 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |
@@ -171,25 +171,25 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.907 | 6.911 | 6.876 | vco_bands | schematic |
-| highest oscillator frequency, 64 bands | at least 7.68 GHz | 7.963 | 8.076 | 7.810 | vco_bands | schematic |
+| lowest oscillator frequency, 64 bands | at most 7.32 GHz | 6.937 | 6.946 | 6.904 | vco_bands | schematic |
+| highest oscillator frequency, 64 bands | at least 7.68 GHz | 8.041 | 8.165 | 7.876 | vco_bands | schematic |
 | highest oscillator frequency in band 0, ff transistors and wcs passives at 1.26 V, -40 and 125 °C | at least 7.68 GHz | 7.714 to 7.732 | | | vco_cross | schematic |
 | lowest oscillator frequency in band 63, ss transistors and bcs passives at 1.14 and 1.26 V, -40 and 125 °C | at most 7.32 GHz | 7.186 to 7.299 | | | vco_cross | schematic |
-| smallest overlap of adjacent bands | at least 20 % | 67.78 | 61.19 | 72.53 | vco_bands | schematic |
-| closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.75 to 2.40 | 1.97 to 2.71 | 1.74 to 2.28 | model | model |
-| phase margin, same channels | at least 55 deg | 60.2 | 58.1 | 59.7 | model | model |
-| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.819 | | model | model estimate |
-| integrated jitter, stretch | at most 1.2 ps at slow | | 0.819 | | model | model estimate |
-| reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.7 (sample 8) | | refspur | mixed |
-| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.4 | | model | model |
-| fractional spur, stretch | at most -45 dBc at slow | | -48.4 | | model | model |
-| time to 10 ps phase error after 100 us of standby | at most 5 us | 2.03 | 2.32 | 1.74 | model | model |
+| smallest overlap of adjacent bands | at least 20 % | 66.61 | 60.39 | 70.85 | vco_bands | schematic |
+| closed-loop bandwidth, every channel and band-boundary channel | 1.5 to 3 MHz | 1.78 to 2.31 | 1.96 to 2.66 | 1.70 to 2.26 | model | model |
+| phase margin, same channels | at least 55 deg | 60.4 | 58.3 | 59.5 | model | model |
+| integrated jitter, 10 kHz to 62.5 MHz, N = 30.015625 | at most 1.5 ps at slow | | 0.828 | | model | model estimate |
+| integrated jitter, stretch | at most 1.2 ps at slow | | 0.828 | | model | model estimate |
+| reference spur, untrimmed, ten mismatch samples | at most -42 dBc at slow | | -95.1 (sample 7) | | refspur | mixed |
+| fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.2 | | model | model |
+| fractional spur, stretch | at most -45 dBc at slow | | -48.2 | | model | model |
+| time to 10 ps phase error after 100 us of standby | at most 5 us | 1.90 | 2.28 | 1.74 | model | model |
 | shortest output high or low phase, enable swept over 20 phases, reference loss, supply ramp and park | at least 40 % | 47.58 | 41.46 | 48.39 | gate | schematic |
-| supply power of the IP in lock, logic included | at most 90 mW at typ | 36.3 | | | loop_tran | mixed |
-| analog part of that power, transistor deck | none | 26.4 | | | loop_tran | mixed |
-| logic part of that power, flow estimate | none | 9.82 | | | flow | routed layout |
+| supply power of the IP in lock, logic included | at most 90 mW at typ | 35.9 | | | loop_tran | mixed |
+| analog part of that power, transistor deck | none | 26.5 | | | loop_tran | mixed |
+| logic part of that power, flow estimate | none | 9.35 | | | flow | routed layout |
 
-Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figure comes from a `signoff sim` run of the model bench at slow on 23 December (commit ba46889), after the estimate took in the /2, the output gate, the MMD clock buffer and the retimer's CML latches and counted every edge's flicker in band. It is made at slow alone, and it leaves out the white part of the oscillator's common-mode noise and the gate's opposite converter and restore inverter.
+Both stretch rows are met. The jitter and the phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. It is made at slow alone, and it leaves out the white part of the oscillator's common-mode noise and the gate's opposite converter and restore inverter.
 
 ### Lock on transistors and the model
 
@@ -197,13 +197,13 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.99 | 9.19 | 9.93 | loop_settle | mixed |
+| largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.32 | 9.35 | 7.44 | loop_settle | mixed |
 | output cycle count error, ten reference cycles and every fb interval | 0 | 0 | 0 | 0 | loop_tran | mixed |
 | sign of the correction after a 100 ps step | +1 | +1 | +1 | +1 | loop_tran | mixed |
-| correction after ten cycles against the model's | 0.85 to 1.15 | 0.883 | 1.051 | 0.942 | loop_tran | mixed |
-| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 9.90 | 5.42 | 2.67 | loop_tran | mixed |
-| band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.008 | 1.008 | 0.998 | model | model |
-| lock-point reach of every band a channel uses | at most 0.11 V | 0.098 | 0.106 | 0.086 | model | model |
+| correction after ten cycles against the model's | 0.85 to 1.15 | 1.034 | 1.041 | 0.850 | loop_tran | mixed |
+| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 1.57 | 2.76 | 8.15 | loop_tran | mixed |
+| band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.008 | 1.008 | 1.004 | model | model |
+| lock-point reach of every band a channel uses | at most 0.11 V | 0.102 | 0.110 | 0.092 | model | model |
 | sink trim code changes over 65536 cycles after ready | 0 | 0 | 0 | 0 | model | model |
 | failed logic function cases on the corner's own fits | 0 | 0 | 0 | 0 | model | model |
 | failed checks of the logic bench on its written test loop | 0 | 0 | | | logic | model |
@@ -211,17 +211,17 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 
 The settling run stops as soon as its rule holds, so its figure lies just under 10 ps by construction.
 
-The step figures above are those of the CI run, measured on the deck's edges as they came. loop_tran now takes the DTC's miss on each code's residue out of the deck's edges before it compares them with the model, which has no DTC. Measured that way on the same waveforms, the correction is 0.925, 1.067 and 0.956 and the trajectory difference 3.71, 3.91 and 2.06 % at typ, slow and fast (the typ figures also from a `signoff sim` rerun of 23 December). No whole CI has run with it yet.
+The step run takes the DTC's miss on each code's residue, measured on fb and fb_dtc, out of the deck's edges before it compares them with the model, which has no DTC. At fast the correction meets its row with almost no margin (0.850 against 0.85).
 
 ### Blocks
 
 | Figure | Limit | typ | slow | fast | Bench | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| flattest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -95.0 | -95.3 | -92.9 | vco | schematic |
-| steepest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -114.2 | -112.7 | -114.5 | vco | schematic |
-| least gain over the window against mid-window, outer bands | at least 0.5 | 0.626 | 0.505 | 0.592 | vco | schematic |
-| oscillator start-up loop gain, outer bands | at least 3 at slow | | 2.34 (missed) | | vco | schematic |
-| oscillator core power, outer bands | at most 6 mW at typ | 5.96 | | | vco | schematic |
+| flattest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -94.2 | -95.6 | -93.5 | vco | schematic |
+| steepest oscillator gain within 0.12 V of mid-window, outer bands | -116 to -92.8 MHz/V | -113.0 | -112.4 | -115.8 | vco | schematic |
+| least gain over the window against mid-window, outer bands | at least 0.5 | 0.637 | 0.509 | 0.606 | vco | schematic |
+| oscillator start-up loop gain, outer bands | at least 3 at slow | | 2.32 (missed) | | vco | schematic |
+| oscillator core power, outer bands | at most 6 mW at typ | 5.97 | | | vco | schematic |
 | /2 swing into the MMD and gate | at least 0.25 V | 0.461 | 0.313 | 0.569 | div2 | schematic |
 | /2 toggles at 7.68 and 8.06 GHz and the MMD divides from it | yes | yes | yes | yes | div2 | schematic |
 | /2 supply current | at most 3.33 mA at typ | 3.14 | | | div2 | schematic |
@@ -253,12 +253,12 @@ The step figures above are those of the CI run, measured on the deck's edges as 
 | LVS of the five drawn cells | match | match | | | lvs | layout |
 | detailed-route violations of the logic | 0 | 0 | | | flow | routed layout |
 | antenna violations of the routed logic | 0 | 0 | | | flow | routed layout |
-| worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.504 | | | flow | routed layout |
-| worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.072 | | | flow | routed layout |
+| worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 | | | flow | routed layout |
+| worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.070 | | | flow | routed layout |
 
 ### Unmet figures
 
-Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
+Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items, and the four flow rows, which gave no value because the flow bench refused the logic power committed for the former pump table (9.817 mW against its own 9.347 mW). Their figures here are read from that run's flow logs, and the power rows add the 9.35 mW that is now committed. No whole CI has run since. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
@@ -271,40 +271,40 @@ Every row above is met in that run except the oscillator's start-up gain, which 
 
 ### Jitter by source
 
-Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz at the slow corner (model estimate, band 27, N = 30.015625, model bench at slow on commit ba46889). The root of the sum of the squares is the integrated jitter above.
+Each source of the jitter estimate was integrated alone over 10 kHz to 62.5 MHz at the slow corner (model estimate, band 31, N = 30.015625, model bench of the same run). The root of the sum of the squares is the integrated jitter above.
 
 | Source | Jitter (fs rms) |
 | --- | --- |
-| MMD retimer, converter, fb driver and CML latches | 680 |
-| residual fractional error after LMS | 231 |
-| DTC, sharpener stages included | 209 |
-| oscillator supply pushing, assumed 10 nV/rtHz | 207 |
-| PFD, flip-flops included | 187 |
-| reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 99 |
-| oscillator | 78 |
-| pump, amplifier and bias | 75 |
-| DTC supply, assumed 10 nV/rtHz | 68 |
-| output gate | 57 |
-| oscillator common mode, flicker | 42 |
-| DTC quantisation | 34 |
+| MMD retimer, converter, fb driver and CML latches | 686 |
+| residual fractional error after LMS | 238 |
+| DTC, sharpener stages included | 212 |
+| oscillator supply pushing, assumed 10 nV/rtHz | 209 |
+| PFD, flip-flops included | 190 |
+| reference, assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz | 102 |
+| oscillator | 77 |
+| DTC supply, assumed 10 nV/rtHz | 70 |
+| pump, amplifier and bias | 69 |
+| output gate | 58 |
+| oscillator common mode, flicker | 41 |
+| DTC quantisation | 36 |
 | filter | 33 |
-| MMD clock buffer | 26 |
+| MMD clock buffer | 27 |
 | /2 | 21 |
 
 ## Power
 
-Each figure is the supply current or power that the block's own bench measures, with the block loaded by its next stage. The power of the whole IP in lock (loop_tran at N = 30.125 in band 22) and its current when parked (standby) are given with their limits under Performance. The logic runs in the benches as a cosimulation, so its power is the OpenROAD flow's estimate on the routed layout at typ (flow bench of the same run), which loop_tran adds to the transistor deck's.
+Each figure is the supply current or power that the block's own bench measures, with the block loaded by its next stage. The power of the whole IP in lock (loop_tran at N = 30.125 in band 26) and its current when parked (standby) are given with their limits under Performance. The logic runs in the benches as a cosimulation, so its power is the OpenROAD flow's estimate on the routed layout at typ (flow bench of the same run), which loop_tran adds to the transistor deck's.
 
 | Block | Bench figure | Condition | typ | slow | fast | From |
 | --- | --- | --- | --- | --- | --- | --- |
-| oscillator core | p_core_mw (vco) | mid-window, outer bands | 5.60 to 5.96 mW | 4.29 to 4.54 mW | 7.55 to 7.96 mW | schematic |
+| oscillator core | p_core_mw (vco) | mid-window, outer bands | 5.64 to 5.97 mW | 4.30 to 4.57 mW | 7.57 to 8.08 mW | schematic |
 | /2 | i_div2_ma (div2) | 7.68 GHz | 3.14 mA | 2.37 mA | 3.95 mA | schematic |
 | MMD and retimer | i_mmd_ma (mmd) | 4.03 GHz input | 4.67 mA | 3.48 mA | 5.90 mA | schematic |
 | output gate, converter and driver | i_gate_ma (gate) | 7.32 and 7.68 GHz, 200 fF | 6.02 to 6.59 mA | 4.81 to 4.86 mA | 7.10 to 7.76 mA | schematic |
 | DTC | power_uw (dtc) | code sweep | 89.7 uW | 77.8 uW | 105.8 uW | schematic |
 | pump, amplifier and bias | i_supply_ma (cp) | code 14, trim 8, 150 ps overlap pulses, mid-window | 1.48 mA | 1.19 mA | 1.84 mA | extracted |
 | PFD, BBPD, refdiv4 | none | | no figure | | | |
-| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 9.82 mW | | | routed layout |
+| logic | logic_power_mw (flow) | both clocks at 125 MHz, every net toggling on half the clock edges | 9.35 mW | | | routed layout |
 
 ## Area
 
