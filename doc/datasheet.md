@@ -324,7 +324,7 @@ The PFD, pump, amplifier, bias and filter are drawn, and their area is the sign-
 | BBPD | not drawn | 8.0 |
 | output gate | not drawn | 1101 |
 | refdiv4 | not drawn | 8.3 |
-| logic | 66,220 (cell area, 4633 cells, flow bench of 23 December on the final modulator) | |
+| logic | 63,428 (cell area, 4442 cells, flow bench of 24 December on the regenerated pump table) | |
 
 The five drawn cells cover 100,760 um2 and the seven blocks not drawn hold 4319 um2 of devices. The coil is a pi network standing in for a drawn inductor, and its netlist states no area, so it is not counted.
 

@@ -13,6 +13,7 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | CI of 22 December with the drawn blocks, 8 cores | 18.23 s | 1435 units (26,163 s) | 286 units (5220 s) |
 | last CI of 22 December, commit d8bca83, both configurations at once, 8 cores | 24.34 s, measured with three loop_tran runs beside it | 1120 units (27,254 s) | 196 units (4767 s) |
 | CI of 23 December, commit da9112f, both configurations at once, 8 cores | 18.27 s, measured on the idle machine after the run | 1684 units (30,758 s) | 313 units (5715 s) |
+| CI of 24 December, commit 015bc65, both configurations at once, 8 cores | 21.86 s, measured on the idle machine after the run | 1679 units (36,695 s) | 288 units (6288 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
 
