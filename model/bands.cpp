@@ -127,21 +127,30 @@ std::vector<BandRange> band_ranges(const BandTable& table)
     return ranges;
 }
 
-BandRange band_ends(const BandTable& table)
+namespace {
+
+BandRange ends_of(const std::vector<BandRange>& ranges)
 {
     BandRange ends{std::numeric_limits<double>::infinity(), -std::numeric_limits<double>::infinity()};
-    for (const BandRange& range : band_ranges(table)) {
+    for (const BandRange& range : ranges) {
         ends.low_ghz = std::min(ends.low_ghz, range.low_ghz);
         ends.high_ghz = std::max(ends.high_ghz, range.high_ghz);
     }
     return ends;
 }
 
+}
+
+BandRange band_ends(const BandTable& table)
+{
+    return ends_of(band_ranges(table));
+}
+
 BandFigures band_figures(const BandTable& table)
 {
     std::vector<BandRange> ranges = band_ranges(table);
     BandFigures figures{};
-    BandRange ends = band_ends(table);
+    BandRange ends = ends_of(ranges);
     figures.f_low_ghz = ends.low_ghz;
     figures.f_high_ghz = ends.high_ghz;
 
