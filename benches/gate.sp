@@ -1,13 +1,21 @@
-gate bench: div2 into the output gate at both ends of the output range, enable and reset swept across the clock phase, supply ramp under por, park and wake
+gate bench: the oscillator, coil and /2 into the output gate and the MMD as in the top level, at both ends of the output range, enable and reset swept across the clock phase, supply ramp under por, park and wake
 
+.include ../circuits/vco.sp
+.include ../circuits/coil.sp
 .include ../circuits/div2.sp
+.include ../circuits/mmd_cml.sp
+.include ../circuits/mmd_tspc.sp
+.include ../circuits/mmd_retime.sp
+.include ../circuits/mmd.sp
 .include ../circuits/gate.sp
 
-.param frequency=7.32g period={2/frequency} edge=40p
+.param period=273p edge=40p
 .param sweep=1 supply_scale=1 ramp=10p por_release=1n
-.param en_start=2n en_step={6.05*period} steady_start={en_start+20*en_step+8*period}
-.param rst_start={steady_start+24*period} rst_step={7.1*period}
+.param en_start=8n en_step={6.05*period} steady_start={en_start+20*en_step+8*period}
+.param rst_start={steady_start+24*period} rst_step={7.0833*period}
 .param standby=0 close_time=10n park_start=14n park_end=24n open_time=84n
+* the shunt gives the TSPC cells of the MMD an operating point
+.options rshunt=1e10
 
 * logic driver, a small standard-cell buffer
 .subckt driver in out vdd vss
@@ -17,24 +25,48 @@ xm3 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 .ends
 
-* supplies
+* supplies, one for the whole IP as in the top level, with a meter on each block
 vsupply vdd 0 pwl(0 {supply_scale*vdd} {ramp} {vdd})
 vgate vdd_gate vdd 0
 vdivider vdd_divider vdd 0
+voscillator vdd_oscillator vdd 0
+vmmd vdd_mmd vdd 0
 
-* oscillator, tank-like drive through half the tank resistance
-* in the standby run the amplitude dies within 1 ns of park and grows back over 2 ns after it, as the oscillator's does
-venvelope envelope 0 pwl(0 1 {park_start} 1 {park_start+1n} {1-standby} {park_end} {1-standby} {park_end+2n} 1)
-bclock_p clock_source_p 0 v = 0.56 + 0.58*v(envelope)*sin(2*pi*{frequency}*time)
-bclock_n clock_source_n 0 v = 0.56 - 0.58*v(envelope)*sin(2*pi*{frequency}*time)
-rclockp clock_source_p clock_p 120
-rclockn clock_source_n clock_n 120
-xdivider vdd_divider 0 clock_p clock_n 0 ckp ckn qp qn div2
-* mmd first cell on the q outputs
-cqp qp 0 20f
-cqn qn 0 20f
+* control voltage and band code, set from the control block
+vctl vctrl 0 {vdd/2}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vband3 band3 0 0
+vband4 band4 0 0
+vband5 band5 0 0
+
+* oscillator, coil and /2 wired as in the top level
+xoscillator vdd_oscillator 0 vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
+xcoil outp outn 0 coil
+xdivider vdd_divider 0 outp outn park ckp ckn qp qn div2
+* start-up kicks, since the simulator has no noise to start the tank
+ikick outn outp pulse(0 5m 20p 5p 5p 15p)
+ikick_wake outn outp pulse(0 0 0 5p 5p 15p)
+
+* the MMD on the same /2 phase as the gate, dividing by 30
+xmmd vdd_mmd 0 ckp ckn p0 p1 vdd vdd restart park fb mmd
+xfb_load1 fb_load fb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xfb_load2 fb_load fb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+cfb_wire fb 0 10f $ estimated wire load
+* the /2 and the MMD's CML latches start from a defined state, because with the clock balanced at the operating point each pair sits at its metastable middle
+.ic v(ckp)=0.8 v(ckn)=1.1 v(qp)=1.1 v(qn)=0.8
+.ic v(xmmd.x1.om_p)=1.1 v(xmmd.x1.om_n)=0.8 v(xmmd.x1.o_p)=1.1 v(xmmd.x1.o_n)=0.8 v(xmmd.x1.pm_p)=1.1 v(xmmd.x1.pm_n)=0.8 v(xmmd.x1.prev_p)=1.1 v(xmmd.x1.prev_n)=0.8
+.ic v(xmmd.x5.master_p)=1.1 v(xmmd.x5.master_n)=0.8 v(xmmd.x5.slave_p)=1.1 v(xmmd.x5.slave_n)=0.8
+vp0 p0_drive 0 0
+vp1 p1_drive 0 {vdd}
+vrestart restart_drive 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0)
+xdriver_p0 p0_drive p0 vdd 0 driver
+xdriver_p1 p1_drive p1 vdd 0 driver
+xdriver_restart restart_drive restart vdd 0 driver
 
 * enable: 20 pulses, each 1/20 of a period later in the clock, then held high
+* the first comes 8 ns after the kick, when the tank has grown and settled, as it has long before the logic opens the gate
 * the falling edges stand for the watchdog closing the gate on reference loss, which is asynchronous to the output clock
 * in the standby run the enable is high from 3 ns, falls before park as the sequencer's close does, and rises again well after wake
 ven_hold en_hold 0 {vdd*(1-sweep)*(1-standby)}
@@ -43,8 +75,8 @@ ven_steady en_steady en_pulses pwl(0 0 {steady_start} 0 {steady_start+edge} {vdd
 ven_standby en_drive en_steady pwl(0 0 3n 0 {3n+edge} {vdd*standby} {close_time} {vdd*standby} {close_time+edge} 0 {open_time} 0 {open_time+edge} {vdd*standby})
 xdriver_en en_drive en vdd 0 driver
 
-* reset: 10 pulses of two periods, each 1/10 of a period later
-vrst rst_drive 0 pulse(0 {vdd*sweep} {rst_start} {edge} {edge} {2*period} {rst_step} 10)
+* reset: 12 pulses of two periods, each 1/12 of a period later
+vrst rst_drive 0 pulse(0 {vdd*sweep} {rst_start} {edge} {edge} {2*period} {rst_step} 12)
 xdriver_rst rst_drive rst vdd 0 driver
 
 vpor por_drive 0 pwl(0 {vdd} {por_release} {vdd} {por_release+edge} 0)
@@ -60,30 +92,125 @@ cload out 0 200f
 .control
 set cases = ( en_rising en_falling rst )
 set standby_run = 0
+let mid = @vctl[dc]
+let supply = 2 * mid
 
-foreach frequency 7.32g 7.68g
-  alterparam frequency = $frequency
+* band and control voltage for each end of the output range, as the loop finds them
+* each target is searched MSB first as the logic does, and the outer band of the pair around it is kept
+* (k + 1 for 7.32 GHz, k for 7.68 GHz), then the control voltage is set by a secant step in that band
+let targets = vector(2)
+let targets[0] = 7.32
+let targets[1] = 7.68
+let bands = vector(2)
+let controls = vector(2)
+let which = 0
+while which lt 2
+  let code = 0
+  let weight = 32
+  while weight ge 1
+    let trial = code + weight
+    let rest = trial
+    let bit = 0
+    while bit lt 6
+      let level = (rest - 2 * floor(rest / 2)) * supply
+      alter vband$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    alter vctl dc = $&mid
+    tran 2p 2.8n 0 2p
+    let vdiff = v(outp) - v(outn)
+    meas tran tfirst when vdiff=0 rise=1 td=1.5n
+    meas tran tlast when vdiff=0 rise=9 td=1.5n
+    let fnow = 8 / (tlast - tfirst) / 1e9
+    set fnow_text = "$&fnow"
+    destroy all
+    if $fnow_text gt targets[$&which]
+      let code = trial
+    end
+    let weight = floor(weight / 2)
+  end
+  if which eq 0 and code lt 63
+    let code = code + 1
+  end
+  let bands[$&which] = code
+  let rest = code
+  let bit = 0
+  while bit lt 6
+    let level = (rest - 2 * floor(rest / 2)) * supply
+    alter vband$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  let secant = vector(2)
+  let side = 0
+  while side lt 2
+    let vc = mid + 0.1 * side
+    alter vctl dc = $&vc
+    tran 2p 2.8n 0 2p
+    let vdiff = v(outp) - v(outn)
+    meas tran tfirst when vdiff=0 rise=1 td=1.5n
+    meas tran tlast when vdiff=0 rise=9 td=1.5n
+    let fnow = 8 / (tlast - tfirst) / 1e9
+    set fnow_text = "$&fnow"
+    destroy all
+    let secant[$&side] = $fnow_text
+    let side = side + 1
+  end
+  let vc = mid + 0.1 * (targets[$&which] - secant[0]) / (secant[1] - secant[0])
+  if vc lt 0.3
+    let vc = 0.3
+  end
+  if vc gt supply - 0.3
+    let vc = supply - 0.3
+  end
+  let controls[$&which] = vc
+  let which = which + 1
+end
+
+let which = 0
+while which lt 2
+  let target = targets[$&which]
+  let target_period = 2 / (target * 1e9)
+  set period_text = "$&target_period"
+  let band = bands[$&which]
+  let control = controls[$&which]
+  echo "oscillator at $&target GHz in band $&band at vctrl $&control V"
+  alterparam period = $period_text
   alterparam sweep = 1
   alterparam standby = 0
   alterparam supply_scale = 1
   alterparam ramp = 10p
   alterparam por_release = 1n
   reset
+  let rest = band
+  let bit = 0
+  while bit lt 6
+    let level = (rest - 2 * floor(rest / 2)) * supply
+    alter vband$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  alter vctl dc = $&control
+  alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 1 ]
+  alter @ikick_wake[pulse] = [ 0 0 0 5p 5p 15p 1 ]
 
   * sweep run
-  tran 2p 66n 0 2.6p
+  tran 2p 72n 0 2.6p
   meas tran supply find v(vdd) at=30n > /dev/null
   let threshold = 0.5*supply
   meas tran clock_first when v(ckp)=v(ckn) rise=1 td=20n > /dev/null
   meas tran clock_last when v(ckp)=v(ckn) rise=11 td=20n > /dev/null
   let period = (clock_last - clock_first)/10
-  let en_start = 2e-9
-  let en_step = 6.05*period
-  let steady_start = en_start + 20*en_step + 8*period
-  let rst_start = steady_start + 24*period
+  let clock_ghz = 1e-9/period
+  echo "clk_out at $&clock_ghz GHz"
+  * the enable and reset times follow the stimulus period
+  let en_start = 8e-9
+  let en_step = 6.05*target_period
+  let steady_start = en_start + 20*en_step + 8*target_period
+  let rst_start = steady_start + 24*target_period
   meas tran supply_current avg i(vgate) from=$&clock_first to=$&clock_last > /dev/null
   let gate_current = -supply_current*1e3
-  echo "frequency $frequency"
   echo "i_gate_ma = $&gate_current"
 
   * crossing times
@@ -91,6 +218,20 @@ foreach frequency 7.32g 7.68g
   let high = v(out) gt threshold
   let points = length(high)
   let crossings = floor(mean(abs(high[1,points-1] - high[0,points-2]))*(points-1) + 0.5)
+  * partial pulses
+  * a pulse that goes only part of the way crosses a quarter or three quarters of the supply a different number of times than half of it
+  * the count ends at the last point near ground, so an edge cut by the end of the run is not counted
+  let complete = (v(out) lt 0.1*supply)*time
+  let complete_end = vecmax(complete)
+  let counted = time lt complete_end
+  let above_half = (v(out) gt threshold)*counted
+  let above_low = (v(out) gt 0.25*supply)*counted
+  let above_high = (v(out) gt 0.75*supply)*counted
+  let half_crossings = floor(mean(abs(above_half[1,points-1] - above_half[0,points-2]))*(points-1) + 0.5)
+  let low_crossings = floor(mean(abs(above_low[1,points-1] - above_low[0,points-2]))*(points-1) + 0.5)
+  let high_crossings = floor(mean(abs(above_high[1,points-1] - above_high[0,points-2]))*(points-1) + 0.5)
+  let partial = (abs(low_crossings - half_crossings) + abs(high_crossings - half_crossings))/2
+  set partial_total = "$&partial"
   * a measure that fails keeps its old value, so every edge must come later than the one before
   let edges = vector(crossings + 1)
   let ordered = 1
@@ -122,7 +263,7 @@ foreach frequency 7.32g 7.68g
   let needed = vector(3)
   let needed[0] = 20
   let needed[1] = 20
-  let needed[2] = 10
+  let needed[2] = 12
   let shortest = vector(3) + 1e3
   let count = vector(3)
   let steady_sum = 0
@@ -227,6 +368,17 @@ foreach frequency 7.32g 7.68g
   alterparam ramp = 200n
   alterparam por_release = 202n
   reset
+  let rest = band
+  let bit = 0
+  while bit lt 6
+    let level = (rest - 2 * floor(rest / 2)) * supply
+    alter vband$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
+  end
+  alter vctl dc = $&control
+  * a kick every 10 ns, so the tank starts once the supply can hold it
+  alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 10n ]
   tran 10p 206n 0 10p
   meas tran supply find v(vdd) at=205n > /dev/null
   let threshold = 0.5*supply
@@ -268,11 +420,24 @@ foreach frequency 7.32g 7.68g
     alterparam ramp = 10p
     alterparam por_release = 1n
     reset
+    let rest = band
+    let bit = 0
+    while bit lt 6
+      let level = (rest - 2 * floor(rest / 2)) * supply
+      alter vband$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    alter vctl dc = $&control
+    * the tank restarts from a kick just after wake
+    alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 1 ]
+    alter @ikick_wake[pulse] = [ 0 5m 24.1n 5p 5p 15p 1 ]
     tran 2p 90n 0 2.6p
     meas tran supply find v(vdd) at=5n > /dev/null
     let threshold = 0.5*supply
-    meas tran clock_first when v(ckp)=v(ckn) rise=1 td=4n > /dev/null
-    meas tran clock_last when v(ckp)=v(ckn) rise=11 td=4n > /dev/null
+    * the period after the enable rises again, when the varactors have settled from wake
+    meas tran clock_first when v(ckp)=v(ckn) rise=1 td=85n > /dev/null
+    meas tran clock_last when v(ckp)=v(ckn) rise=11 td=85n > /dev/null
     let period = (clock_last - clock_first)/10
     meas tran park_current avg i(vgate) from=21n to=23.9n > /dev/null
     let i_gate_park_ua = -park_current*1e6
@@ -287,6 +452,17 @@ foreach frequency 7.32g 7.68g
     echo "park_edges = $&park_edges"
 
     let crossings = floor(mean(abs(high[1,points-1] - high[0,points-2]))*(points-1) + 0.5)
+    let complete = (v(out) lt 0.1*supply)*time
+    let complete_end = vecmax(complete)
+    let counted = time lt complete_end
+    let above_half = (v(out) gt threshold)*counted
+    let above_low = (v(out) gt 0.25*supply)*counted
+    let above_high = (v(out) gt 0.75*supply)*counted
+    let half_crossings = floor(mean(abs(above_half[1,points-1] - above_half[0,points-2]))*(points-1) + 0.5)
+    let low_crossings = floor(mean(abs(above_low[1,points-1] - above_low[0,points-2]))*(points-1) + 0.5)
+    let high_crossings = floor(mean(abs(above_high[1,points-1] - above_high[0,points-2]))*(points-1) + 0.5)
+    let partial = $partial_total + (abs(low_crossings - half_crossings) + abs(high_crossings - half_crossings))/2
+    set partial_total = "$&partial"
     let shortest = 1e3
     let k = 1
     let last = 0
@@ -314,7 +490,9 @@ foreach frequency 7.32g 7.68g
   end
 
   echo "min_phase_pct = $phase_worst"
+  echo "partial_pulses = $partial_total"
   set standby_run = 1
+  let which = which + 1
 end
 .endc
 .end
