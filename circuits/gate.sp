@@ -120,13 +120,18 @@ xm_gating_clear_por gating_p por vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p
 
 * gating decision to cmos
 * gating_n sits at vdd when the gate is closed or unbiased, so the request reads closed in park and while the bias comes back
-xm_request_n request gating_n vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so the 0.4 V open level leaves it nearly off
-xm_request_p request gating_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ strong against the weak nmos
+* the first inverter drives only the second, and two inverters at fanout 3 drive the pass latch inputs, so the request moves in tens of ps rather than the 250 ps that one small inverter took at slow
+xm_decision_n decision gating_n vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ long, so the 0.4 V open level leaves it nearly off
+xm_decision_p decision gating_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ strong against the weak nmos
+xm_request_b_n request_b decision vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ minimum, a light load on decision
+xm_request_b_p request_b decision vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 as=0.725p ad=0.725p ps=5.58u pd=5.58u $ 2.5 times the nmos
+xm_request_n request request_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ fanout 3, drives the 12 um of latch input gates
+xm_request_p request request_b vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=1 as=2.175p ad=2.175p ps=15.58u pd=15.58u $ 2.5 times the nmos
 
 * clock stage into the converter, never gated
-xr_drive_p vdd drive_p vss rppd w=1u l=2.53u $ 660 ohm for eight units
-xr_drive_n vdd drive_n vss rppd w=1u l=2.53u $ matches drive_p
-xm_drive_clock_p drive_n ckp drive_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ steered fully by 0.3 V of divider swing
+xr_drive_p vdd drive_p vss rppd w=1u l=3.4u $ about 890 ohm for eight units, so the 0.31 V that the /2 gives at slow under the MMD and the gate still swings each side about 0.4 V
+xr_drive_n vdd drive_n vss rppd w=1u l=3.4u $ matches drive_p
+xm_drive_clock_p drive_n ckp drive_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ no wider, because each um loads the /2 beside the MMD
 xm_drive_clock_n drive_p ckn drive_tail vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ matches clock_p
 xm_drive_tail drive_tail bias vss vss sg13_lv_nmos w=32u l=0.26u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u $ eight units
 
@@ -176,7 +181,7 @@ xm_pass_p pass pass_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps
 
 xm_buffer3_gating buffer3 pass select vss sg13_lv_nmos w=36u l=0.13u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ series pair with xm_select, sized with buffer3_p so that buffer3 nearly reaches the rails at slow
 xm_select select buffer2 vss vss sg13_lv_nmos w=36u l=0.13u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u $ the clock sits at the bottom, so buffer2 sees the same load whether the gate is open or closed
-xm_buffer3_p buffer3 buffer2 vdd vdd sg13_lv_pmos w=49u l=0.13u ng=4 as=12.985p ad=9.31p ps=75.62u pd=50.52u $ balances the series pair at slow, where 1 um moves the duty by about a point
+xm_buffer3_p buffer3 buffer2 vdd vdd sg13_lv_pmos w=50u l=0.13u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u $ balances the series pair at slow, where 1 um moves the duty by about a point
 xm_buffer3_hold buffer3 pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ only holds buffer3 high while the gate is closed
 xm_driver_n out buffer3 vss vss sg13_lv_nmos w=30u l=0.13u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u $ 200 fF within half a period at slow
 xm_driver_p out buffer3 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=6 as=18p ad=14.25p ps=102.88u pd=77.28u $ as buffer1

@@ -718,3 +718,9 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
      - Row osc_high
      - Fixed capacitor 9.88 um, bank 2 % larger, varactor bias about 28 mV.
      - Rows osc_high_crossing and osc_low_crossing.
+   * - R3-25
+     - Driven by the tank beside the MMD, the gate gave 1.9 % runts and partial pulses at
+       slow, 7.68 GHz.
+     - Row runt
+     - Drive loads 890 Ohm, request buffered, buffer3 pmos 50 um.
+     - Rows runt, gate_partial: typ, slow, fast.

@@ -163,6 +163,20 @@ On the new oscillator the vco_bands, vco and model benches were run again at bot
 
 The loop benches were not run at the crossings on the new oscillator.
 
+## Output gate on the top level's drive
+
+The gate bench now drives the /2 from the oscillator and loads ip and in with the MMD as the top level does (failure note on the gate under the top level's drive). The gate rows in the tables above come from its former form, a sine source with the MMD's load on the q outputs, and from the former gate. The bench was run at both crossings on the mended gate (`signoff sim` of 24 December, the same crossing configurations, on the circuit of the commit after 39a0986):
+
+| Figure (bench) | Row | Limit | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| min_phase_pct (gate) | runt | at least 40 % | 0.58 (missed) | 46.45 |
+| duty_pct (gate) | gate_duty | 45 to 55 % | 47.6 to 49.8 | 52.8 to 53.1 |
+| first_pulse_difference_pct (gate) | gate_first_pulse | at most 3 points | 1.30 | 0.97 |
+| partial_pulses (gate) | gate_partial | 0 | 33 (missed) | 1 (missed) |
+| park_edges (gate) | gate_park | 0 | 0 | 0 |
+
+Both misses are at 7.68 GHz; at 7.32 GHz every row holds at both crossings. They stand as the pending item crossings_gate.
+
 ## Misses
 
 | Block | Miss | Cause |
