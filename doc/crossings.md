@@ -165,7 +165,7 @@ The loop benches were not run at the crossings on the new oscillator.
 
 ## Output gate on the top level's drive
 
-The gate bench now drives the /2 from the oscillator and loads ip and in with the MMD as the top level does (failure note on the gate under the top level's drive). The gate rows in the tables above come from its former form, a sine source with the MMD's load on the q outputs, and from the former gate. The bench was run at both crossings on the mended gate (`signoff sim` of 24 December, the same crossing configurations, on the circuit of the commit after 39a0986):
+The gate bench now drives the /2 from the oscillator and loads ip and in with the MMD as the top level does (failure note on the gate under the top level's drive). The gate rows in the tables above come from its former form, a sine source with the MMD's load on the q outputs, and from the former gate. The bench was run at both crossings on the mended gate (`signoff sim` of 24 December, the same crossing configurations, on the circuit of commit 6d44815):
 
 | Figure (bench) | Row | Limit | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
