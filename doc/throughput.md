@@ -14,8 +14,11 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | last CI of 22 December, commit d8bca83, both configurations at once, 8 cores | 24.34 s, measured with three loop_tran runs beside it | 1120 units (27,254 s) | 196 units (4767 s) |
 | CI of 23 December, commit da9112f, both configurations at once, 8 cores | 18.27 s, measured on the idle machine after the run | 1684 units (30,758 s) | 313 units (5715 s) |
 | CI of 24 December, commit 015bc65, both configurations at once, 8 cores | 21.86 s, measured on the idle machine after the run | 1679 units (36,695 s) | 288 units (6288 s) |
+| second CI of 24 December, commit 6d44815, both configurations at once, 8 cores | 22.04 s, measured on the idle machine after the run | 1852 units (40,819 s) | 384 units (8457 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
+
+The second CI of 24 December ran the gate bench with the oscillator, coil and MMD in its deck. It takes about 22 minutes a corner at slow where it took about 9, and each of its three planted faults reruns it at three corners. All three faults stopped at signoff's 60-minute time-out. CPU and wall time are the user plus system and real time that `time` printed for `.ci/run`.
 
 The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 
