@@ -1,4 +1,4 @@
-gate bench: the oscillator, coil and /2 into the output gate and the MMD as in the top level, at both ends of the output range, enable and reset swept across the clock phase, supply ramp under por, park and wake
+gate bench: the oscillator, coil and /2 into the output gate and the MMD as in the top level, at both ends of the output range, enable and reset swept across the clock phase
 
 .include ../circuits/vco.sp
 .include ../circuits/coil.sp
@@ -10,10 +10,8 @@ gate bench: the oscillator, coil and /2 into the output gate and the MMD as in t
 .include ../circuits/gate.sp
 
 .param period=273p edge=40p
-.param sweep=1 supply_scale=1 ramp=10p por_release=1n
 .param en_start=8n en_step={6.05*period} steady_start={en_start+20*en_step+8*period}
 .param rst_start={steady_start+24*period} rst_step={7.0833*period}
-.param standby=0 close_time=10n park_start=14n park_end=24n open_time=84n
 * the shunt gives the TSPC cells of the MMD an operating point
 .options rshunt=1e10
 
@@ -26,28 +24,28 @@ xm4 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd
 .ends
 
 * supplies, one for the whole IP as in the top level, with a meter on each block
-vsupply vdd 0 pwl(0 {supply_scale*vdd} {ramp} {vdd})
+vsupply vdd 0 {vdd}
 vgate vdd_gate vdd 0
 vdivider vdd_divider vdd 0
 voscillator vdd_oscillator vdd 0
 vmmd vdd_mmd vdd 0
 
-* control voltage and band code, set from the control block
-vctl vctrl 0 {vdd/2}
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vband3 band3 0 0
-vband4 band4 0 0
-vband5 band5 0 0
+* control voltage and band code, set from the control block by alterparam
+.param band=0 control={vdd/2}
+vctl vctrl 0 {control}
+vband0 band0 0 {vdd*(band - 2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vband2 band2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
+vband3 band3 0 {vdd*(floor(band/8) - 2*floor(band/16))}
+vband4 band4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
+vband5 band5 0 {vdd*(floor(band/32) - 2*floor(band/64))}
 
 * oscillator, coil and /2 wired as in the top level
 xoscillator vdd_oscillator 0 vctrl band0 band1 band2 band3 band4 band5 park outp outn vco
 xcoil outp outn 0 coil
 xdivider vdd_divider 0 outp outn park ckp ckn qp qn div2
-* start-up kicks, since the simulator has no noise to start the tank
+* start-up kick, since the simulator has no noise to start the tank
 ikick outn outp pulse(0 5m 20p 5p 5p 15p)
-ikick_wake outn outp pulse(0 0 0 5p 5p 15p)
 
 * the MMD on the same /2 phase as the gate, dividing by 30
 xmmd vdd_mmd 0 ckp ckn p0 p1 vdd vdd restart park fb mmd
@@ -68,21 +66,18 @@ xdriver_restart restart_drive restart vdd 0 driver
 * enable: 20 pulses, each 1/20 of a period later in the clock, then held high
 * the first comes 8 ns after the kick, when the tank has grown and settled, as it has long before the logic opens the gate
 * the falling edges stand for the watchdog closing the gate on reference loss, which is asynchronous to the output clock
-* in the standby run the enable is high from 3 ns, falls before park as the sequencer's close does, and rises again well after wake
-ven_hold en_hold 0 {vdd*(1-sweep)*(1-standby)}
-ven_pulses en_pulses en_hold pulse(0 {vdd*sweep} {en_start} {edge} {edge} {3*period} {en_step} 20)
-ven_steady en_steady en_pulses pwl(0 0 {steady_start} 0 {steady_start+edge} {vdd*sweep})
-ven_standby en_drive en_steady pwl(0 0 3n 0 {3n+edge} {vdd*standby} {close_time} {vdd*standby} {close_time+edge} 0 {open_time} 0 {open_time+edge} {vdd*standby})
+ven_pulses en_pulses 0 pulse(0 {vdd} {en_start} {edge} {edge} {3*period} {en_step} 20)
+ven_steady en_drive en_pulses pwl(0 0 {steady_start} 0 {steady_start+edge} {vdd})
 xdriver_en en_drive en vdd 0 driver
 
 * reset: 12 pulses of two periods, each 1/12 of a period later
-vrst rst_drive 0 pulse(0 {vdd*sweep} {rst_start} {edge} {edge} {2*period} {rst_step} 12)
+vrst rst_drive 0 pulse(0 {vdd} {rst_start} {edge} {edge} {2*period} {rst_step} 12)
 xdriver_rst rst_drive rst vdd 0 driver
 
-vpor por_drive 0 pwl(0 {vdd} {por_release} {vdd} {por_release+edge} 0)
+vpor por_drive 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0)
 xdriver_por por_drive por vdd 0 driver
 
-vpark park_drive 0 pwl(0 0 {park_start} 0 {park_start+edge} {vdd*standby} {park_end} {vdd*standby} {park_end+edge} 0)
+vpark park_drive 0 0
 xdriver_park park_drive park vdd 0 driver
 
 xdut vdd_gate 0 ckp ckn en rst por park out gate
@@ -91,13 +86,12 @@ cload out 0 200f
 .options method=trap
 .control
 set cases = ( en_rising en_falling rst )
-set standby_run = 0
-let mid = @vctl[dc]
-let supply = 2 * mid
 
 * band and control voltage for each end of the output range, as the loop finds them
 * each target is searched MSB first as the logic does, and the outer band of the pair around it is kept
 * (k + 1 for 7.32 GHz, k for 7.68 GHz), then the control voltage is set by a secant step in that band
+* each trial reads 8 periods of the tank from 1.5 ns after the kick
+let mid = @vctl[dc]
 let targets = vector(2)
 let targets[0] = 7.32
 let targets[1] = 7.68
@@ -109,15 +103,9 @@ while which lt 2
   let weight = 32
   while weight ge 1
     let trial = code + weight
-    let rest = trial
-    let bit = 0
-    while bit lt 6
-      let level = (rest - 2 * floor(rest / 2)) * supply
-      alter vband$&bit dc = $&level
-      let rest = floor(rest / 2)
-      let bit = bit + 1
-    end
-    alter vctl dc = $&mid
+    alterparam band = $&trial
+    alterparam control = $&mid
+    reset
     tran 2p 2.8n 0 2p
     let vdiff = v(outp) - v(outn)
     meas tran tfirst when vdiff=0 rise=1 td=1.5n
@@ -134,19 +122,13 @@ while which lt 2
     let code = code + 1
   end
   let bands[$&which] = code
-  let rest = code
-  let bit = 0
-  while bit lt 6
-    let level = (rest - 2 * floor(rest / 2)) * supply
-    alter vband$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
+  alterparam band = $&code
   let secant = vector(2)
   let side = 0
   while side lt 2
     let vc = mid + 0.1 * side
-    alter vctl dc = $&vc
+    alterparam control = $&vc
+    reset
     tran 2p 2.8n 0 2p
     let vdiff = v(outp) - v(outn)
     meas tran tfirst when vdiff=0 rise=1 td=1.5n
@@ -161,8 +143,8 @@ while which lt 2
   if vc lt 0.3
     let vc = 0.3
   end
-  if vc gt supply - 0.3
-    let vc = supply - 0.3
+  if vc gt 2 * mid - 0.3
+    let vc = 2 * mid - 0.3
   end
   let controls[$&which] = vc
   let which = which + 1
@@ -177,23 +159,9 @@ while which lt 2
   let control = controls[$&which]
   echo "oscillator at $&target GHz in band $&band at vctrl $&control V"
   alterparam period = $period_text
-  alterparam sweep = 1
-  alterparam standby = 0
-  alterparam supply_scale = 1
-  alterparam ramp = 10p
-  alterparam por_release = 1n
+  alterparam band = $&band
+  alterparam control = $&control
   reset
-  let rest = band
-  let bit = 0
-  while bit lt 6
-    let level = (rest - 2 * floor(rest / 2)) * supply
-    alter vband$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  alter vctl dc = $&control
-  alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 1 ]
-  alter @ikick_wake[pulse] = [ 0 0 0 5p 5p 15p 1 ]
 
   * sweep run
   tran 2p 72n 0 2.6p
@@ -359,139 +327,8 @@ while which lt 2
   end
   echo "duty_pct = $&duty"
   echo "first_pulse_difference_pct = $&first_difference"
-  set sweep_worst = "$&worst"
-
-  * ramp run
-  * a coarser step is enough here because por holds the output until the supply has settled
-  alterparam sweep = 0
-  alterparam supply_scale = 0
-  alterparam ramp = 200n
-  alterparam por_release = 202n
-  reset
-  let rest = band
-  let bit = 0
-  while bit lt 6
-    let level = (rest - 2 * floor(rest / 2)) * supply
-    alter vband$&bit dc = $&level
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  alter vctl dc = $&control
-  * a kick every 10 ns, so the tank starts once the supply can hold it
-  alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 10n ]
-  tran 10p 206n 0 10p
-  meas tran supply find v(vdd) at=205n > /dev/null
-  let threshold = 0.5*supply
-  meas tran clock_first when v(ckp)=v(ckn) rise=1 td=203n > /dev/null
-  meas tran clock_last when v(ckp)=v(ckn) rise=9 td=203n > /dev/null
-  let period = (clock_last - clock_first)/8
-  let high = v(out) gt threshold
-  let points = length(high)
-  let crossings = floor(mean(abs(high[1,points-1] - high[0,points-2]))*(points-1) + 0.5)
-  let shortest = 1e3
-  let k = 1
-  let last = 0
-  while k <= crossings
-    meas tran now when v(out)=$&threshold cross=$&k > /dev/null
-    if k > 1
-      let phase = (now - last)/period*100
-      if phase < shortest
-        let shortest = phase
-      end
-    end
-    let last = now
-    let k = k + 1
-  end
-  if crossings < 5
-    let shortest = 0
-  end
-  echo "case ramp $&shortest"
-  set ramp_worst = "$&shortest"
-
-  * standby run, at the upper frequency only
-  * park while the gate is closed, then wake with the clock growing back and open again 60 ns later
-  set phase_worst = "$ramp_worst"
-  if $sweep_worst < $phase_worst
-    set phase_worst = "$sweep_worst"
-  end
-  if $standby_run = 1
-    alterparam standby = 1
-    alterparam supply_scale = 1
-    alterparam ramp = 10p
-    alterparam por_release = 1n
-    reset
-    let rest = band
-    let bit = 0
-    while bit lt 6
-      let level = (rest - 2 * floor(rest / 2)) * supply
-      alter vband$&bit dc = $&level
-      let rest = floor(rest / 2)
-      let bit = bit + 1
-    end
-    alter vctl dc = $&control
-    * the tank restarts from a kick just after wake
-    alter @ikick[pulse] = [ 0 5m 20p 5p 5p 15p 1 ]
-    alter @ikick_wake[pulse] = [ 0 5m 24.1n 5p 5p 15p 1 ]
-    tran 2p 90n 0 2.6p
-    meas tran supply find v(vdd) at=5n > /dev/null
-    let threshold = 0.5*supply
-    * the period after the enable rises again, when the varactors have settled from wake
-    meas tran clock_first when v(ckp)=v(ckn) rise=1 td=85n > /dev/null
-    meas tran clock_last when v(ckp)=v(ckn) rise=11 td=85n > /dev/null
-    let period = (clock_last - clock_first)/10
-    meas tran park_current avg i(vgate) from=21n to=23.9n > /dev/null
-    let i_gate_park_ua = -park_current*1e6
-    echo "i_gate_park_ua = $&i_gate_park_ua"
-
-    * output edges from 3 ns after the close until the enable rises again, counted without a measure so that none can fail
-    let high = v(out) gt threshold
-    let points = length(high)
-    let quiet = (time gt 13e-9)*(time lt 84e-9)
-    let change = abs(high[1,points-1] - high[0,points-2])*quiet[1,points-1]
-    let park_edges = floor(mean(change)*(points-1) + 0.5)
-    echo "park_edges = $&park_edges"
-
-    let crossings = floor(mean(abs(high[1,points-1] - high[0,points-2]))*(points-1) + 0.5)
-    let complete = (v(out) lt 0.1*supply)*time
-    let complete_end = vecmax(complete)
-    let counted = time lt complete_end
-    let above_half = (v(out) gt threshold)*counted
-    let above_low = (v(out) gt 0.25*supply)*counted
-    let above_high = (v(out) gt 0.75*supply)*counted
-    let half_crossings = floor(mean(abs(above_half[1,points-1] - above_half[0,points-2]))*(points-1) + 0.5)
-    let low_crossings = floor(mean(abs(above_low[1,points-1] - above_low[0,points-2]))*(points-1) + 0.5)
-    let high_crossings = floor(mean(abs(above_high[1,points-1] - above_high[0,points-2]))*(points-1) + 0.5)
-    let partial = $partial_total + (abs(low_crossings - half_crossings) + abs(high_crossings - half_crossings))/2
-    set partial_total = "$&partial"
-    let shortest = 1e3
-    let k = 1
-    let last = 0
-    while k <= crossings
-      meas tran now when v(out)=$&threshold cross=$&k > /dev/null
-      if k > 1
-        let phase = (now - last)/period*100
-        if phase < shortest
-          let shortest = phase
-        end
-      end
-      let last = now
-      let k = k + 1
-    end
-    * the gate must pass the clock again once the enable rises
-    let reopened = time gt 84e-9
-    let late_crossings = floor(mean(abs(high[1,points-1] - high[0,points-2])*reopened[1,points-1])*(points-1) + 0.5)
-    if late_crossings < 20
-      let shortest = 0
-    end
-    echo "case standby $&shortest"
-    if shortest < $phase_worst
-      set phase_worst = "$&shortest"
-    end
-  end
-
-  echo "min_phase_pct = $phase_worst"
+  echo "min_phase_pct = $&worst"
   echo "partial_pulses = $partial_total"
-  set standby_run = 1
   let which = which + 1
 end
 .endc

@@ -52,7 +52,7 @@ Architecture review
      - Breaks the no-runt rule
      - Asynchronous power-up clear (por) of the whole gate with the output held low, and the
        oscillator parked until bias has settled.
-     - gate bench, supply ramp from 0 with por.
+     - gate_wake bench, supply ramp from 0 with por.
    * - DR-5
      - An out-of-bank channel within a few counts of the end band passes, the loop rails and
        the gate opens on an unlocked clock.
