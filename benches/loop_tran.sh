@@ -15,7 +15,9 @@ first_ref_ns=14
 settled_ns=14
 preset_stop_ns=25
 freq_stop_ns=24.5
-preset_limit_ppm=50
+# a deck 50 ppm off its channel drifts 0.4 ps a reference cycle, about 8 % of the correction
+# that the step ratio reads, so the preset aims closer
+preset_limit_ppm=10
 
 # fits at the corner; the preset comes from the chain at the deck's own step and with the
 # oscillator's real loads
@@ -78,9 +80,26 @@ measure_into retune.txt retune --measured-hz "$(log_value freq_hz preset_freq.tx
   --kvco "$kvco" --vctrl "$vctrl_0" --limit-ppm "$preset_limit_ppm"
 figure fit_deck_ppm "$(log_value freq_error_ppm retune.txt)"
 vctrl_1=$(log_value vctrl_v retune.txt)
-measure_into schedule.txt schedule --first-ref "${first_ref_ns}n" --step-edge "$(log_value phase_first_ref_s preset_phase.txt)" \
-  --offset-ps "$(log_value phase_first_ps preset_phase.txt)" --step-ps "$phase_step_ps" --cycles "$cycles" \
-  --drift-ppm "$(log_value drift_ppm retune.txt)" --since "${restart_ns}n"
+last_phase=preset_phase.txt
+last_retune=retune.txt
+
+# the chain's gain differs from the whole deck's by up to some 12 % (fast), so a retuned deck runs
+# open-loop once more, and vctrl is set again on the secant through both runs
+if [ "$(log_value retuned retune.txt)" = 1 ]; then
+  whole_deck never "$vctrl_1" "${first_ref_ns}n" "${preset_stop_ns}n" > recheck.sp
+  simulate recheck.sp
+  measure_into recheck_freq.txt freq waves.dat --clock tank --level 0 --from "${settled_ns}n" --to "${freq_stop_ns}n"
+  measure_into recheck_phase.txt phase waves.dat --ref "v(ref)" --fb "v(xdpc.fb_dtc)" --supply "$SIGNOFF_VDD"
+  measure_into recheck_retune.txt retune --measured-hz "$(log_value freq_hz recheck_freq.txt)" --target-hz "$f_osc" \
+    --before-hz "$(log_value freq_hz preset_freq.txt)" --before-vctrl "$vctrl_0" --vctrl "$vctrl_1" \
+    --limit-ppm "$preset_limit_ppm"
+  vctrl_1=$(log_value vctrl_v recheck_retune.txt)
+  last_phase=recheck_phase.txt
+  last_retune=recheck_retune.txt
+fi
+measure_into schedule.txt schedule --first-ref "${first_ref_ns}n" --step-edge "$(log_value phase_first_ref_s "$last_phase")" \
+  --offset-ps "$(log_value phase_first_ps "$last_phase")" --step-ps "$phase_step_ps" --cycles "$cycles" \
+  --drift-ppm "$(log_value drift_ppm "$last_retune")" --since "${restart_ns}n"
 
 # closed loop from the phase step, the pump leaving tri-state half a period after the first edge
 ref_start_ns=$(log_value ref_start_ns schedule.txt)

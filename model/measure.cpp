@@ -35,7 +35,8 @@ const char* usage =
     "  dpc_measure power FILE --current COL --vdd V --from T0 --to T1 [--logic-mw P]\n"
     "  dpc_measure freq FILE --clock COL --level V --from T0 --to T1\n"
     "  dpc_measure osc-model NAME --point VCTRL:HZ --point VCTRL:HZ [...] [--divide K]\n"
-    "  dpc_measure retune --measured-hz F --target-hz F --kvco HZ_PER_V --vctrl V [--limit-ppm E]\n"
+    "  dpc_measure retune --measured-hz F --target-hz F (--kvco HZ_PER_V | --before-hz F --before-vctrl V) --vctrl V\n"
+    "                     [--limit-ppm E]\n"
     "  dpc_measure schedule --first-ref T [--step-edge T] --offset-ps O --step-ps S --cycles N\n"
     "                      [--period T] [--drift-ppm E --since T]\n"
     "  dpc_measure rusage LOG --seconds RUN_SECONDS --deck NAME\n"
@@ -412,21 +413,40 @@ void measure_osc_model(const std::vector<std::string>& args, std::ostringstream&
     figures << " ] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13\n";
 }
 
-// vctrl correction, applied only beyond --limit-ppm
+// vctrl correction, applied only beyond --limit-ppm. The gain is either given, or the secant
+// through an earlier run of the same deck at --before-vctrl
 void measure_retune(const std::vector<std::string>& args, std::ostringstream& figures)
 {
-    Options options = parse_options(args, 1, {"--measured-hz", "--target-hz", "--kvco", "--vctrl", "--limit-ppm"}, {});
+    Options options = parse_options(args, 1, {"--measured-hz", "--target-hz", "--kvco", "--vctrl", "--limit-ppm",
+                                              "--before-hz", "--before-vctrl"}, {});
     double measured = number_option("--measured-hz", options.get("--measured-hz"));
     double target = number_option("--target-hz", options.get("--target-hz"));
-    double kvco = number_option("--kvco", options.get("--kvco"));
     double vctrl = number_option("--vctrl", options.get("--vctrl"));
     double limit = options.has("--limit-ppm") ? number_option("--limit-ppm", options.get("--limit-ppm")) : 0.0;
     if (target <= 0 || measured <= 0)
         throw UsageError("frequencies must be positive");
-    if (kvco == 0)
-        throw UsageError("--kvco must not be 0");
     if (limit < 0)
         throw UsageError("--limit-ppm must not be negative");
+    if (options.has("--before-hz") != options.has("--before-vctrl"))
+        throw UsageError("--before-hz and --before-vctrl go together");
+    if (options.has("--kvco") == options.has("--before-hz"))
+        throw UsageError("give either --kvco or --before-hz with --before-vctrl");
+
+    double kvco;
+    if (options.has("--kvco")) {
+        kvco = number_option("--kvco", options.get("--kvco"));
+    } else {
+        double before = number_option("--before-hz", options.get("--before-hz"));
+        double before_vctrl = number_option("--before-vctrl", options.get("--before-vctrl"));
+        if (before <= 0)
+            throw UsageError("frequencies must be positive");
+        if (before_vctrl == vctrl)
+            throw UsageError("--before-vctrl equals --vctrl, so the two runs give no gain");
+        kvco = (measured - before) / (vctrl - before_vctrl);
+        figure(figures, "kvco_hz_per_v", kvco);
+    }
+    if (kvco == 0)
+        throw UsageError("--kvco must not be 0");
 
     double error_ppm = (measured - target) / target * 1e6;
     bool retuned = std::fabs(error_ppm) > limit;

@@ -627,6 +627,26 @@ void test_arithmetic()
     check_failure("retune zero gain", measure({"retune", "--measured-hz", "3.766e9", "--target-hz", "3.765625e9", "--kvco", "0",
                                                "--vctrl", "0.6"}), "must not be 0");
 
+    // secant through two runs: 7.531e9 at 0.50 V and 7.5306e9 at 0.54 V give -10 MHz/V
+    result = measure({"retune", "--measured-hz", "7.5306e9", "--target-hz", "7.53125e9", "--vctrl", "0.54",
+                      "--before-hz", "7.531e9", "--before-vctrl", "0.50"});
+    check_figure("retune secant", result, "kvco_hz_per_v", -1e7, 1e-3);
+    check_figure("retune secant", result, "vctrl_v", 0.475, 1e-9);
+    check_figure("retune secant", result, "drift_ppm", -86.307, 0.01);
+    result = measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9", "--vctrl", "0.50",
+                      "--before-hz", "7.5306e9", "--before-vctrl", "0.54"});
+    check_figure("retune secant, runs swapped", result, "kvco_hz_per_v", -1e7, 1e-3);
+    check_figure("retune secant, runs swapped", result, "vctrl_v", 0.475, 1e-9);
+    check_failure("retune secant at one vctrl", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
+                                                        "--vctrl", "0.5", "--before-hz", "7.5306e9", "--before-vctrl", "0.5"}),
+                  "give no gain");
+    check_failure("retune secant and gain both", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
+                                                         "--vctrl", "0.5", "--kvco", "-1e8", "--before-hz", "7.5306e9",
+                                                         "--before-vctrl", "0.54"}), "either --kvco");
+    check_failure("retune secant garbled", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
+                                                   "--vctrl", "0.5", "--before-hz", "7.53x6e9", "--before-vctrl", "0.54"}),
+                  "not a number");
+
     result = measure({"schedule", "--first-ref", "6n", "--offset-ps", "300", "--step-ps", "100", "--cycles", "12"});
     check_figure("schedule", result, "ref_start_ns", 6.2, 1e-9);
     check_figure("schedule", result, "release_ns", 10.2, 1e-9);

@@ -175,7 +175,7 @@ Both loop benches instantiate the top level. `loop_tran` first runs the same blo
 | Bench | Run | Figures |
 | --- | --- | --- |
 | `loop_settle` | The oscillator, /2, MMD and gate are behavioural stand-ins fitted at the corner (a phase integrator and a d_state counter), defined inside a wrapper of the top level so that they shadow the transistor cells there. Every other loop block is transistors, with the modulator in d_cosim. The loop starts 200 ps from lock. From cycle 30 on, every 5 reference cycles the run stops, writes its waveform, and `dpc_measure` checks the row's own rule on it (the largest error over the last 20 cycles within 10 ps); the run resumes until that holds or 200 cycles (1.6 us) have passed. | `phase_error_ps`, the largest error over the last 20 reference cycles |
-| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, from 14 ns on, after most of the tank's settling from its kick (at ff_hot it still drifts by tens of ppm over the next 30 ns), and vctrl is retuned only when they differ by more than 50 ppm. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `correction_ratio` (the deck's correction after ten cycles against the model's, with the DTC's miss on each code's residue, measured on fb and fb_dtc, taken out of the deck's edges relative to edge 0), `dtc_residue_span_ps`, `model_error_pct`, `power_mw`, `fit_deck_ppm` |
+| `loop_tran` | Every block on transistors and the modulator in d_cosim. A short open-loop run of the same deck with the pump in tri-state measures the deck's frequency against the fit, from 14 ns on, after most of the tank's settling from its kick (at ff_hot it still drifts by tens of ppm over the next 30 ns), and vctrl is retuned when they differ by more than 10 ppm. The chain's gain can differ from the whole deck's by some 12 %, so a retuned deck runs open-loop once more and vctrl is set again on the secant through both runs. The loop then starts in lock with a 100 ps phase step. | `count_error` (output cycles between reference edges k and k + 10 against the commanded sum within one cycle, and every fb interval against its commanded ratio exactly), `correction_sign` (+1 only when the error ten cycles after the step has fallen by at least half of what the model predicts from the deck's own lock point), `correction_ratio` (the deck's correction after ten cycles against the model's, with the DTC's miss on each code's residue, measured on fb and fb_dtc, taken out of the deck's edges relative to edge 0), `dtc_residue_span_ps`, `model_error_pct`, `power_mw`, `fit_deck_ppm` |
 
 The whole deck runs at about 23 time points a second, so `loop_tran` runs 12 reference cycles after the step rather than 25. The throughput note (`doc/throughput.md`) gives the time points, CPU minutes and CI wall time.
 

@@ -86,6 +86,6 @@ With the pass inverter at 6/15 um one reopening after gate_rst in band 18 gave a
 
 At slow the least phase at 7.68 GHz is the standby run's (41.94 %); the sweep's is 42.66 % on an opening. The crossings remain open (pending item crossings_gate): there the request's arrival in the pass latch's window moves by about half a period, and no fixed phase of the gating latch suits ss_cold and ff_hot together. A decision retimed in the output chain's own clock would, and is not built.
 
-## Side effect not yet resolved
+## Side effect
 
-In the CI run of 24 December on commit 6d44815, every gate row held at typ, slow and fast, but loop_tran at fast missed step_correction: 0.824 against at least 0.85. The run on commit 015bc65 gave 0.850. The output gate is the only circuit that changed between the two runs, and in the whole deck it loads the /2 beside the MMD. Its effect on the step run has not been analysed.
+In the CI run of 24 December on commit 6d44815, every gate row held at typ, slow and fast, but loop_tran at fast missed step_correction (0.824 against at least 0.85, 0.850 on commit 015bc65). The deck had started 48 to 68 ppm below its channel after a retune on the chain runs' gain; the fix is in the failure note on the step correction at fast after a retune. The gate's own share in the change was not traced.
