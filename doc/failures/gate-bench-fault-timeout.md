@@ -25,4 +25,4 @@ In 10 ns runs of the sweep deck at slow, the whole MMD took about 60 % of the ti
 
 The supply ramp and the park and wake run moved to a bench of their own, `gate_wake`, on the same deck. The gate bench keeps the band search and the two sweeps, which give every row that the three gate faults break (gate_first_pulse, gate_duty, gate_partial). The wake bench gives the park edges and two project rows, gate_wake_runt (the runt row's 40 % on the ramp and standby cases) and gate_wake_partial. Both decks now set the band and the control voltage as parameters, in place of six band sources written from a loop five times.
 
-On the same commit's circuits (`signoff sim`, 24 December, typ, slow and fast, seven runs on eight cores) the two benches give the former deck's figures within 0.011 points of phase, with the same bands, and take about 12.5 and 10 minutes a corner. Each of the three gate faults, planted in a copy and run through the gate bench alone at one corner, fails its row there: the converter fault gate_first_pulse at slow (100), the pmos fault gate_duty at typ (55.9 %) and the keeper fault gate_partial at slow (16 pulses).
+On the same commit's circuits (`signoff sim`, 24 December, typ, slow and fast, seven runs on eight cores) the sweeps give the former deck's figures within 0.011 points of phase, with the same bands. The ramp runs, which now follow the search where they followed a sweep, differ by up to 0.24 points (7.68 GHz: 47.19 % against 47.08 % at typ, 48.01 % against 47.77 % at fast), and the standby run gives 41.94 % at slow as before. The benches take about 12.5 and 10 minutes a corner. Each of the three gate faults, planted in a copy and run through the gate bench alone at one corner, fails its row there: the converter fault gate_first_pulse at slow (100), the pmos fault gate_duty at typ (55.9 %) and the keeper fault gate_partial at slow (16 pulses).
