@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of 24 December on commit 6d44815 (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the third CI run of 24 December, on commit 0058a42 (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -40,18 +40,20 @@ Every figure below comes from the CI run of 24 December on commit 6d44815 (`.ci/
 | settling to 10 ps after 100 us of standby (model) | at most 5 us | 1.64 to 2.28 | slow | model |
 | trim code changes after calibration (model) | 0 | 0 | | model |
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
-| shortest output phase through gating, loss, gate_rst, supply ramp and park, 7.32 and 7.68 GHz, the /2 driven by the oscillator beside the MMD | at least 40 % | 41.94 to 47.95 | slow | gate |
+| shortest output phase through gating, reference loss and gate_rst, 7.32 and 7.68 GHz, the /2 driven by the oscillator beside the MMD | at least 40 % | 42.66 to 48.22 | slow | gate |
+| shortest output phase through a supply ramp under por (7.32 and 7.68 GHz) and park and wake (7.68 GHz), on the same deck | at least 40 % | 41.94 to 48.01 | slow | gate_wake |
 | output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 51.77 to 52.49 | typ | gate |
-| first pulse after opening against the steady phase | at most 3 points | 0.23 to 2.33 | slow | gate |
-| output pulses that do not go from rail to rail | 0 | 0 | | gate |
-| output edges through park and wake | 0 | 0 | | gate |
+| first pulse after opening against the steady phase | at most 3 points | 0.23 to 2.34 | slow | gate |
+| output pulses that do not go from rail to rail, enable and reset sweeps | 0 | 0 | | gate |
+| the same through park and wake | 0 | 0 | | gate_wake |
+| output edges through park and wake | 0 | 0 | | gate_wake |
 | supply current of the parked IP | at most 0.2 mA at typ | 0.059 | | standby |
 | power of the IP in lock, transistor deck plus the flow's logic estimate | at most 90 mW at typ | 35.7 (26.3 and 9.3) | | loop_tran |
 | settled phase error over the last 20 reference cycles | at most 10 ps | 8.25 to 9.40 | slow | loop_settle |
 | output cycle count error (ten reference cycles and every fb interval) | 0 | 0 | | loop_tran |
 | correction sign after a 100 ps step, against the model | +1 | +1 | | loop_tran |
-| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.824 to 1.042, missed at fast | fast | loop_tran |
-| difference of model and transistor step trajectories | at most 20 % | 1.49 to 9.61 | fast | loop_tran |
+| correction after ten cycles, transistors against the model | 0.85 to 1.15 | 0.925 to 1.060 | fast | loop_tran |
+| difference of model and transistor step trajectories | at most 20 % | 1.53 to 3.85 | fast | loop_tran |
 | error amplifier gain-bandwidth, three voltages | at least 125 MHz | 134 to 624 | slow | amp |
 | error amplifier phase margin, pump code 31 | at least 55 deg | 59.2 to 98.4 | fast | amp |
 | error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
@@ -81,7 +83,7 @@ Every figure below comes from the CI run of 24 December on commit 6d44815 (`.ci/
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
 | worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 and 0.070 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF FAIL on `signoff/datapathclock.toml`, on one row that it missed: step_correction at fast gave 0.824 against at least 0.85 (0.850 in the run on commit 015bc65, before the output gate took its present drive loads, request buffer and buffer3 pmos). That row is not met, and it is not in the pending list, because it was met before. Apart from it and the start-up gain, which stands pending as out of reach, every row is met. The flow rows gave their values again (0 and 0 violations, slack 0.327 ns and 0.070 ns), and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction.
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 9013 s of wall time, more than the 7200 s that the project's CI allows (throughput note).
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
@@ -142,7 +144,7 @@ The model bench estimates the integrated jitter at the slow corner from simulate
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
-The model bench at slow in the CI run of 24 December (commit 6d44815, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.828 ps against the limit of 1.5 ps, in band 31. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.828 ps:
+The model bench at slow in the third CI run of 24 December (commit 0058a42, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.828 ps against the limit of 1.5 ps, in band 31. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.828 ps:
 
 | Source | Jitter (fs) |
 | --- | --- |

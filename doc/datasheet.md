@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the CI run of 24 December on commit 6d44815 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the third CI run of 24 December, on commit 0058a42 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |
@@ -184,7 +184,8 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.2 | | model | model |
 | fractional spur, stretch | at most -45 dBc at slow | | -48.2 | | model | model |
 | time to 10 ps phase error after 100 us of standby | at most 5 us | 1.91 | 2.28 | 1.73 | model | model |
-| shortest output high or low phase, enable swept over 20 phases and gate_rst over 12, reference loss, supply ramp and park, the /2 driven by the oscillator beside the MMD | at least 40 % | 47.08 | 41.94 | 47.77 | gate | schematic |
+| shortest output high or low phase, enable swept over 20 phases and gate_rst over 12, reference loss, the /2 driven by the oscillator beside the MMD | at least 40 % | 47.51 | 42.66 | 48.13 | gate | schematic |
+| shortest output high or low phase, supply ramp under por and park and wake, same deck | at least 40 % | 47.19 | 41.94 | 47.96 | gate_wake | schematic |
 | supply power of the IP in lock, logic included | at most 90 mW at typ | 35.7 | | | loop_tran | mixed |
 | analog part of that power, transistor deck | none | 26.3 | | | loop_tran | mixed |
 | logic part of that power, flow estimate | none | 9.35 | | | flow | routed layout |
@@ -200,8 +201,8 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 | largest phase error over the last 20 reference cycles of settling | at most 10 ps | 9.27 | 9.40 | 8.25 | loop_settle | mixed |
 | output cycle count error, ten reference cycles and every fb interval | 0 | 0 | 0 | 0 | loop_tran | mixed |
 | sign of the correction after a 100 ps step | +1 | +1 | +1 | +1 | loop_tran | mixed |
-| correction after ten cycles against the model's | 0.85 to 1.15 | 1.032 | 1.042 | 0.824 (missed) | loop_tran | mixed |
-| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 1.49 | 2.76 | 9.61 | loop_tran | mixed |
+| correction after ten cycles against the model's | 0.85 to 1.15 | 1.033 | 1.060 | 0.925 | loop_tran | mixed |
+| largest difference of model and transistor step trajectories, share of the step | at most 20 % | 1.53 | 3.76 | 3.85 | loop_tran | mixed |
 | band table's gain in band 32 against two oscillator chain runs | 0.95 to 1.05 | 1.008 | 1.008 | 1.004 | model | model |
 | lock-point reach of every band a channel uses | at most 0.11 V | 0.102 | 0.110 | 0.092 | model | model |
 | sink trim code changes over 65536 cycles after ready | 0 | 0 | 0 | 0 | model | model |
@@ -211,7 +212,7 @@ The settling run uses behavioural oscillator and dividers fitted at the corner, 
 
 The settling run stops as soon as its rule holds, so its figure lies just under 10 ps by construction.
 
-The step run takes the DTC's miss on each code's residue, measured on fb and fb_dtc, out of the deck's edges before it compares them with the model, which has no DTC. At fast the correction misses its row (0.824 against 0.85; 0.850 in the CI run on commit 015bc65, before the output gate took its present drive loads, request buffer and buffer3 pmos).
+The step run takes the DTC's miss on each code's residue, measured on fb and fb_dtc, out of the deck's edges before it compares them with the model, which has no DTC. The open-loop run that places the loop is repeated once the deck has been retuned, and vctrl is set on the secant through both runs, so the loop starts within 10 ppm of its channel (failure note on the step correction at fast after a retune).
 
 ### Blocks
 
@@ -245,9 +246,10 @@ The step run takes the DTC's miss on each code's residue, measured on fb and fb_
 | vctrl leakage in standby at 125 °C | at most 4 nA | 2.37 | 1.94 | 3.22 | filter_leak | extracted |
 | vctrl against mid-window when the band search starts, 8 us of bias from either rail | within 10 mV | -2.78 | -3.39 | -1.56 | preset | schematic |
 | output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 52.3 to 52.5 | 52.0 to 52.5 | 51.8 to 51.9 | gate | schematic |
-| first pulse after opening against the steady phase | at most 3 points | 1.00 | 2.33 | 0.30 | gate | schematic |
-| output pulses that do not go from rail to rail, sweeps at 7.32 and 7.68 GHz, park and wake | 0 | 0 | 0 | 0 | gate | schematic |
-| output edges through park and wake | 0 | 0 | 0 | 0 | gate | schematic |
+| first pulse after opening against the steady phase | at most 3 points | 1.00 | 2.34 | 0.30 | gate | schematic |
+| output pulses that do not go from rail to rail, sweeps at 7.32 and 7.68 GHz | 0 | 0 | 0 | 0 | gate | schematic |
+| the same through park and wake at 7.68 GHz | 0 | 0 | 0 | 0 | gate_wake | schematic |
+| output edges through park and wake | 0 | 0 | 0 | 0 | gate_wake | schematic |
 | refdiv4 half period in reference periods | 3.9 to 4.1 | 3.9995 to 4.0005 | 3.9994 to 4.0006 | 3.9999 to 4.0001 | refdiv4 | schematic |
 | supply current of the parked IP, logic aside | at most 0.2 mA at typ | 0.059 | | | standby | mixed |
 | DRC violations of the five drawn cells | 0 | 0 | | | drc | layout |
@@ -259,7 +261,7 @@ The step run takes the DTC's miss on each code's residue, measured on fb and fb_
 
 ### Unmet figures
 
-Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items, and step_correction at fast (0.824 against 0.85), which that run missed and which no whole CI has met again since. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
+Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
@@ -267,7 +269,6 @@ Every row above is met in that run except the oscillator's start-up gain, which 
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.0 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench, 24 December). The window gain ratio is met at both crossings. |
 | loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases). The sink trim senses balance through the bang-bang sampler and ends about its threshold times the pump gain from balance, more than one trim step at the thresholds fitted there. band_step misses at ff_hot (0.117 V, model bench of 24 December). The loop benches meet their rows at both crossings: lock_settle 9.11 ps at ss_cold and 8.93 ps at ff_hot, step_correction 1.059 at ss_cold and 0.886 at ff_hot with the DTC's miss on each code taken out of the deck's edges (`signoff sim`, 23 December, schematic; the ss_cold step figure measured again on the kept waveforms). |
 | output gate at the crossings, 7.68 GHz | At ss_cold a gate_rst pulse leaves a high or low phase of 0.58 % of a period and the sweeps and standby run give 33 pulses that do not reach the rails; at ff_hot one such pulse. The gating decision reaches the pass latch at a point of its transparent window that moves by about half a period over process and temperature (gate bench, `signoff sim` of 24 December). At 7.32 GHz both crossings meet every gate row. |
-| step correction at fast | 0.824 against at least 0.85 in loop_tran at fast (correction 43.5 ps against the model's 52.8 ps after a 136 ps step, band 19, pump code 13). The run before the gate change gave 0.850 with the same loop; the only circuit change between them is the output gate, which sits on the /2 beside the MMD in the whole deck. The cause is not yet analysed. |
 | PFD overlap at ss_cold | 183.1 ps on the extracted PFD against 120 to 180 ps, its slowest reset path. |
 | reading of the oscillator gain | The vco bench reads each local gain from two 8-cycle frequency readings at a 2 ps step, which scatter by up to about 5 MHz/V where the gain changes quickly. At a 0.5 ps step the same deck gives -91.8 MHz/V for the flattest gain near mid-window at typ and 0.498 for the window ratio at slow, so kvco_near_mid_flat and kvco_window hold only within that scatter. |
 | band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |

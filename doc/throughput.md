@@ -15,10 +15,24 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | CI of 23 December, commit da9112f, both configurations at once, 8 cores | 18.27 s, measured on the idle machine after the run | 1684 units (30,758 s) | 313 units (5715 s) |
 | CI of 24 December, commit 015bc65, both configurations at once, 8 cores | 21.86 s, measured on the idle machine after the run | 1679 units (36,695 s) | 288 units (6288 s) |
 | second CI of 24 December, commit 6d44815, both configurations at once, 8 cores | 22.04 s, measured on the idle machine after the run | 1852 units (40,819 s) | 384 units (8457 s) |
+| third CI of 24 December, commit 0058a42, both configurations at once, 8 cores | 23.05 s, median of three runs after it (28.68, 23.05 and 22.94 s) | 2184 units (50,352 s) | 391 units (9013 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
 
 The second CI of 24 December ran the gate bench with the oscillator, coil and MMD in its deck. It takes about 22 minutes a corner at slow where it took about 9, and each of its three planted faults reruns it at three corners. All three faults stopped at signoff's 60-minute time-out. CPU and wall time are the user plus system and real time that `time` printed for `.ci/run`.
+
+The third CI of 24 December split the gate bench in two (failure note on the gate bench too long for its planted faults) and runs loop_tran's open-loop run a second time after a retune (failure note on the step correction at fast after a retune). Every fault was caught, the gate faults in 37 to 38 minutes each, and the whole run still took 9013 s, past the 7200 s that the project's CI allows. For its first 40 minutes two loop_tran runs outside CI, at typ and slow with their fits side by side, shared the machine. Every bench ran longer than in the run on 6d44815: the model bench 50 to 57 minutes a corner (36 to 42 before), loop_tran at typ 56 (37) and loop_settle 38 to 42 (29 to 32), which started about when those two runs ended. The spec check took 6486 s and the faults 2318 s. Its critical path, read from the run folders:
+
+| Part | Start after the spec check began | Minutes |
+| --- | --- | --- |
+| model bench, three corners | 0 | 50 to 57 |
+| gate bench, three corners | 12 | 20 to 22 |
+| loop_tran at slow | 44 | 48 |
+| loop_tran at fast, the last bench to end (fits, open-loop run 486 s, second open-loop run 523 s, whole deck) | 51 | 57 |
+| gate_wake, three corners | 69 | 17 to 18 |
+| faults: the three gate faults, each rerunning the gate bench at slow and typ together, then at fast | 108 | 37 to 38 |
+
+signoff starts the benches in the order of the rows that read them, the locked rows first, so the loop benches at slow and fast start only once the model bench, the reference spur samples, the gate bench and the typical lock rows hold the machine's slots.
 
 The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 
