@@ -442,6 +442,8 @@ void measure_retune(const std::vector<std::string>& args, std::ostringstream& fi
             throw UsageError("frequencies must be positive");
         if (before_vctrl == vctrl)
             throw UsageError("--before-vctrl equals --vctrl, so the two runs give no gain");
+        if (measured == before)
+            throw UsageError("--before-hz equals --measured-hz, so the two runs give no gain");
         kvco = (measured - before) / (vctrl - before_vctrl);
         figure(figures, "kvco_hz_per_v", kvco);
     }

@@ -640,6 +640,9 @@ void test_arithmetic()
     check_failure("retune secant at one vctrl", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
                                                         "--vctrl", "0.5", "--before-hz", "7.5306e9", "--before-vctrl", "0.5"}),
                   "give no gain");
+    check_failure("retune secant at one frequency", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
+                                                            "--vctrl", "0.5", "--before-hz", "7.531e9", "--before-vctrl", "0.54"}),
+                  "give no gain");
     check_failure("retune secant and gain both", measure({"retune", "--measured-hz", "7.531e9", "--target-hz", "7.53125e9",
                                                          "--vctrl", "0.5", "--kvco", "-1e8", "--before-hz", "7.5306e9",
                                                          "--before-vctrl", "0.54"}), "either --kvco");
