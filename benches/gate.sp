@@ -86,6 +86,10 @@ cload out 0 200f
 .options method=trap
 .control
 set cases = ( en_rising en_falling rst )
+* ends of the output range that this run takes, 0 for 7.32 GHz and 1 for 7.68 GHz at the
+* oscillator; benches/gate.sh runs each end as a deck of its own, side by side
+let first_end = 0
+let last_end = 2
 
 * band and control voltage for each end of the output range, as the loop finds them
 * each target is searched MSB first as the logic does, and the outer band of the pair around it is kept
@@ -97,8 +101,8 @@ let targets[0] = 7.32
 let targets[1] = 7.68
 let bands = vector(2)
 let controls = vector(2)
-let which = 0
-while which lt 2
+let which = first_end
+while which lt last_end
   let code = 0
   let weight = 32
   while weight ge 1
@@ -150,8 +154,8 @@ while which lt 2
   let which = which + 1
 end
 
-let which = 0
-while which lt 2
+let which = first_end
+while which lt last_end
   let target = targets[$&which]
   let target_period = 2 / (target * 1e9)
   set period_text = "$&target_period"

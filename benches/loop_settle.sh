@@ -4,8 +4,9 @@
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
 
-# loop_tran sets CI's wall time, so this bench yields to its runs
-bench_nice=5
+# loop_tran sets CI's wall time, so the settling run yields to its runs as the model bench does;
+# the fits and chain runs are shared with loop_tran and run at nice 0
+bench_nice=10
 
 phase_step_ps=200
 restart_ns=2

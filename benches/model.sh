@@ -4,7 +4,8 @@ source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
 source "$root/benches/loop/noise.sh"
 
-# loop_tran sets CI's wall time, so these fits yield to its runs
+# loop_tran sets CI's wall time, so the noise runs and the logic bench yield to its runs; the
+# fits are shared with the loop benches and run at nice 0
 bench_nice=10
 
 corner_fits

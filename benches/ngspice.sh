@@ -12,14 +12,15 @@ INIT
 }
 
 # the parts of bench $1 side by side, each deck NAME_PART.sp written by the caller's part_deck.
-# They run at nice 10, off CI's longest path. Any failure or ngspice error ends the bench.
+# Any failure or ngspice error ends the bench. They run at the bench's own priority: with CI's
+# two slots a core a bench at nice 10 beside the loop runs can take longer than its time-out.
 # run_seconds.txt takes each part's wall, user and system seconds.
 run_parts() {
   local name=$1 part pid status=0 pids=() TIMEFORMAT='%R %U %S'
   shift
   for part in "$@"; do
     part_deck "$part"
-    { time nice -n 10 ngspice -b "${name}_$part.sp" > "${name}_$part.log" 2>&1; } 2> "${name}_$part.seconds" &
+    { time ngspice -b "${name}_$part.sp" > "${name}_$part.log" 2>&1; } 2> "${name}_$part.seconds" &
     pids+=($!)
   done
   for pid in "${pids[@]}"; do wait "$pid" || status=1; done

@@ -26,6 +26,80 @@ simulate_all() {
   (( status == 0 )) || fail "a block simulation failed, see $SIGNOFF_DIR/bench.log"
 }
 
+# The fits and the chain runs at the lock band are the same decks in the model, loop_tran and
+# loop_settle benches at a corner. Each such deck runs once: its waveforms and log are kept in
+# build/shared-runs under a key of the deck's text and of every file that it includes, and a
+# bench that finds them there copies them. A lock on the key makes a second bench wait for the
+# first one's run. Shared decks run at nice 0, since loop_tran may be the bench that waits.
+shared_runs="$root/build/shared-runs"
+
+# key of deck $1: its text and the included files' contents, with the run folder's and the
+# project's paths and the comment lines taken out
+deck_key() {
+  local deck=$1 file name
+  {
+    sed -e "s|$SIGNOFF_DIR|@run@|g" -e "s|$root|@root@|g" "$deck"
+    while read -r file; do
+      [ -f "$file" ] || { echo "missing $file" >&2; return 1; }
+      name=${file//$SIGNOFF_DIR/@run@}
+      echo "@file ${name//$root/@root@}"
+      grep -v '^\*' "$file" || true
+    done < <(sed -n -E 's/^\.(include|lib)[[:space:]]+([^[:space:]]+).*/\2/p' "$deck")
+    grep -v '^\*' .spiceinit
+  } | sha256sum | cut -c1-32
+}
+
+# run deck $1, or copy its waveforms and log from an earlier run of the same key
+simulate_shared() {
+  local deck=$1 log=${1%.sp}.log key store lock file kept outputs=() bench_nice=0
+  if grep -q d_cosim "$deck"; then
+    simulate "$deck"
+    return
+  fi
+  key=$(deck_key "$deck") || fail "no key for $deck, see $SIGNOFF_DIR/bench.log"
+  mapfile -t outputs < <(sed -n -E 's/^[[:space:]]*wrdata[[:space:]]+([^[:space:]]+).*/\1/p' "$deck")
+  store="$shared_runs/$key"
+  mkdir -p "$shared_runs"
+  exec {lock}> "$store.lock"
+  flock "$lock"
+  kept=1
+  for file in done log "${outputs[@]}"; do [ -f "$store/$file" ] || kept=0; done
+  if (( kept )); then
+    for file in "${outputs[@]}"; do cp "$store/$file" "$file"; done
+    cp "$store/log" "$log"
+    echo "$deck $key" >> shared_copies.txt
+  else
+    simulate "$deck"
+    rm -rf "$store" "$store.part"
+    mkdir "$store.part"
+    for file in "${outputs[@]}"; do cp "$file" "$store.part/" || fail "$deck wrote no $file"; done
+    cp "$log" "$store.part/log"
+    echo "$SIGNOFF_DIR/$deck" > "$store.part/done"
+    mv "$store.part" "$store"
+  fi
+  flock -u "$lock"
+  exec {lock}>&-
+}
+
+# simulate_all with the shared runs
+simulate_all_shared() {
+  local deck pid finished status=0 running=() kept
+  for deck in "$@"; do
+    if (( ${#running[@]} == 4 )); then
+      wait -n -p finished "${running[@]}" || status=1
+      kept=()
+      for pid in "${running[@]}"; do [ "$pid" = "$finished" ] || kept+=("$pid"); done
+      running=("${kept[@]}")
+    fi
+    simulate_shared "$deck" &
+    running+=($!)
+  done
+  for pid in "${running[@]}"; do
+    wait "$pid" || status=1
+  done
+  (( status == 0 )) || fail "a block simulation failed, see $SIGNOFF_DIR/bench.log"
+}
+
 # ngspice lands a step on every corner of a PWL, so these ticks give the edges steps of a few ps
 # while a long step limit keeps the rest of the run cheap. A step limit alone either costs the
 # whole run or moves the DTC delays by up to 10 ps. Arguments in ps: first edge, period, edges,
@@ -528,7 +602,7 @@ corner_fits() {
     filter_deck
     decks+=(charge.sp step_low.sp step_mid.sp step_high.sp sampler.sp pump_dc.sp start.sp filter.sp)
   fi
-  simulate_all "${decks[@]}"
+  simulate_all_shared "${decks[@]}"
 
   "$fit" chain chain.dat --vdd "$SIGNOFF_VDD" --restart 2.5e-9 --params chain.params > chain.txt \
     || fail "oscillator and divider fit failed, see bench.log"
@@ -596,7 +670,7 @@ lock_preset() {
   : > lock_charge.txt
   charge_deck lock_charge.sp lock_charge.txt "pump charge at the lock point" "$lock_vctrl:0:49n" \
     "$lock_vctrl:8:33n" "$lock_vctrl:15:33n"
-  simulate_all chain_0.sp chain_1.sp chain_2.sp lock_charge.sp
+  simulate_all_shared chain_0.sp chain_1.sp chain_2.sp lock_charge.sp
   chain_fits
   lock_trim
   "$fit" preset --target-hz "$f_osc" $(chain_points "$1") > preset.txt \

@@ -100,7 +100,7 @@ make setup test
 
 The main job (`make typ`) runs the loop model's cold start on the default channel (N = 30.125) at the typical corner from the fitted parameters in `tests/cases/model/typ.params` and prints the band, the pump code, the lock time, the bandwidth and the phase margin, in well under a minute. `make lock` runs the two transistor loop benches at the typical corner, which takes about an hour.
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints the pending list.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` with two slots a core (`-j`), both configurations at once, and prints the pending list.
 
 ## Layout
 
@@ -172,7 +172,7 @@ The `refspur` bench (`benches/refspur.sh`) runs at the slow corner at the ten fi
 
 ## Loop benches
 
-Both loop benches instantiate the top level. `loop_tran` first runs the same block fits as the model bench, and `loop_settle` only those of the oscillator, /2 and DTC (codes 0 and 127 alone, for the DTC's range), which place the loop. The lock band is the one nearest the preset, and its pump code is the one the pump table gives that band, read from the Verilated `dpc_pump_table`, so the transistor loop runs at the code the logic would choose. Three chain runs of the oscillator with its real loads at the lock band and the whole deck's 2.7 ps step then give the vctrl preset. The sink trim comes from a run of the PFD, pump, amplifier and bias at that pump code with vctrl held at the lock point, from the charge at zero phase error at trim codes 0, 8 and 15, as the logic's one-shot trim finds it there. The chain runs start as the whole deck does, from the operating point with park low, because a release of park steps the tank common mode and moves the frequency by about 1000 ppm for tens of nanoseconds while the varactor gates follow.
+Both loop benches instantiate the top level. `loop_tran` first runs the same block fits as the model bench, and `loop_settle` only those of the oscillator, /2 and DTC (codes 0 and 127 alone, for the DTC's range), which place the loop. A fit or chain deck that two of these benches run alike at a corner is simulated once, and the other bench copies its waveforms and log, found by a key of the deck's text and the contents of the files that it includes (`simulate_all_shared`). The lock band is the one nearest the preset, and its pump code is the one the pump table gives that band, read from the Verilated `dpc_pump_table`, so the transistor loop runs at the code the logic would choose. Three chain runs of the oscillator with its real loads at the lock band and the whole deck's 2.7 ps step then give the vctrl preset. The sink trim comes from a run of the PFD, pump, amplifier and bias at that pump code with vctrl held at the lock point, from the charge at zero phase error at trim codes 0, 8 and 15, as the logic's one-shot trim finds it there. The chain runs start as the whole deck does, from the operating point with park low, because a release of park steps the tank common mode and moves the frequency by about 1000 ppm for tens of nanoseconds while the varactor gates follow.
 
 | Bench | Run | Figures |
 | --- | --- | --- |
