@@ -1,16 +1,7 @@
 #!/usr/bin/env bash
 # the gate bench's two ends of the output range (7.32 and 7.68 GHz at the oscillator), each the
 # deck benches/gate.sp run on one end, side by side; each figure is printed once for each end
-set -euo pipefail
-
-root=$(pwd)
-: "${SIGNOFF_DIR:?run under signoff}"
-: "${SIGNOFF_HEADER:?run under signoff}"
-: "${SIGNOFF_NETLIST:?run under signoff}"
-
-cd "$SIGNOFF_DIR"
-source "$root/benches/ngspice.sh"
-write_spiceinit
+source benches/parts.sh
 
 # the corner's models and the configured cells in place of the deck's own, one end switched on
 part_deck() {

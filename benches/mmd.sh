@@ -1,16 +1,7 @@
 #!/usr/bin/env bash
 # the mmd bench's two parts (ratios and park at 4.03 GHz, start from park), each run as a deck
 # of its own, side by side
-set -euo pipefail
-
-root=$(pwd)
-: "${SIGNOFF_DIR:?run under signoff}"
-: "${SIGNOFF_HEADER:?run under signoff}"
-: "${SIGNOFF_NETLIST:?run under signoff}"
-
-cd "$SIGNOFF_DIR"
-source "$root/benches/ngspice.sh"
-write_spiceinit
+source benches/parts.sh
 
 # the corner's models and the configured cells in place of the deck's own, one part switched on
 part_deck() {

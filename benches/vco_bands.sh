@@ -1,18 +1,9 @@
 #!/usr/bin/env bash
 # every band at both ends of the control window: the deck benches/vco_bands.sp run on sixteen
 # bands at a time, the four parts side by side, then the band table's figures
-set -euo pipefail
-
-root=$(pwd)
-: "${SIGNOFF_DIR:?run under signoff}"
-: "${SIGNOFF_HEADER:?run under signoff}"
-: "${SIGNOFF_NETLIST:?run under signoff}"
+source benches/parts.sh
 bands="$root/build/bin/dpc_bands"
 [ -x "$bands" ] || { echo "missing $bands, run make bands" >&2; exit 2; }
-
-cd "$SIGNOFF_DIR"
-source "$root/benches/ngspice.sh"
-write_spiceinit
 
 # the corner's models and the configured cells in place of the deck's own
 part_deck() {

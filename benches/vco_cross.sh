@@ -2,18 +2,9 @@
 # outer bands where transistors and passives cross: band 0 with fast transistors and slow
 # passives at 1.26 V, band 63 with slow transistors and fast passives at both supply ends,
 # each at both temperature ends, in the deck benches/vco_bands.sp
-set -euo pipefail
-
-root=$(pwd)
-: "${SIGNOFF_DIR:?run under signoff}"
-: "${SIGNOFF_HEADER:?run under signoff}"
-: "${SIGNOFF_NETLIST:?run under signoff}"
+source benches/parts.sh
 bands="$root/build/bin/dpc_bands"
 [ -x "$bands" ] || { echo "missing $bands, run make bands" >&2; exit 2; }
-
-cd "$SIGNOFF_DIR"
-source "$root/benches/ngspice.sh"
-write_spiceinit
 
 # part: transistors, passives, supply, temperature, band
 declare -A crossing=(

@@ -6,10 +6,11 @@ fit="$root/build/bin/dpc_fit"
 # longest step of the whole transistor deck; fits that preset it run at the same step
 deck_step=2.7p
 
-# at most four ngspice runs at a time; jobs are waited for by pid, since process substitutions
-# count as jobs for a bare wait -n
-simulate_all() {
-  local deck pid finished status=0 running=() kept
+# decks $2... through function $1, at most four ngspice runs at a time; jobs are waited for by
+# pid, since process substitutions count as jobs for a bare wait -n
+four_at_a_time() {
+  local runner=$1 deck pid finished status=0 running=() kept
+  shift
   for deck in "$@"; do
     if (( ${#running[@]} == 4 )); then
       wait -n -p finished "${running[@]}" || status=1
@@ -17,7 +18,7 @@ simulate_all() {
       for pid in "${running[@]}"; do [ "$pid" = "$finished" ] || kept+=("$pid"); done
       running=("${kept[@]}")
     fi
-    simulate "$deck" &
+    "$runner" "$deck" &
     running+=($!)
   done
   for pid in "${running[@]}"; do
@@ -25,6 +26,8 @@ simulate_all() {
   done
   (( status == 0 )) || fail "a block simulation failed, see $SIGNOFF_DIR/bench.log"
 }
+
+simulate_all() { four_at_a_time simulate "$@"; }
 
 # The fits and the chain runs at the lock band are the same decks in the model, loop_tran and
 # loop_settle benches at a corner. Each such deck runs once: its waveforms and log are kept in
@@ -81,24 +84,7 @@ simulate_shared() {
   exec {lock}>&-
 }
 
-# simulate_all with the shared runs
-simulate_all_shared() {
-  local deck pid finished status=0 running=() kept
-  for deck in "$@"; do
-    if (( ${#running[@]} == 4 )); then
-      wait -n -p finished "${running[@]}" || status=1
-      kept=()
-      for pid in "${running[@]}"; do [ "$pid" = "$finished" ] || kept+=("$pid"); done
-      running=("${kept[@]}")
-    fi
-    simulate_shared "$deck" &
-    running+=($!)
-  done
-  for pid in "${running[@]}"; do
-    wait "$pid" || status=1
-  done
-  (( status == 0 )) || fail "a block simulation failed, see $SIGNOFF_DIR/bench.log"
-}
+simulate_all_shared() { four_at_a_time simulate_shared "$@"; }
 
 # ngspice lands a step on every corner of a PWL, so these ticks give the edges steps of a few ps
 # while a long step limit keeps the rest of the run cheap. A step limit alone either costs the
