@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the third CI run of 24 December, on commit 0058a42 (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -83,7 +83,7 @@ Every figure below comes from the third CI run of 24 December, on commit 0058a42
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
 | worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 and 0.070 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 9013 s of wall time, more than the 7200 s that the project's CI allows (throughput note).
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 5897 s of wall time, within the 7200 s that the project's CI allows (throughput note).
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
@@ -144,7 +144,7 @@ The model bench estimates the integrated jitter at the slow corner from simulate
 | reference | assumed -150 dBc/Hz floor and -130 dBc/Hz at 1 kHz at 125 MHz, falling 20 dB a decade |
 | residual fractional error after LMS | power of the model run's output timing error between 10 kHz and 62.5 MHz |
 
-The model bench at slow in the third CI run of 24 December (commit 0058a42, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.828 ps against the limit of 1.5 ps, in band 31. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.828 ps:
+The model bench at slow in the last CI run of 24 December (commit 4ab425a, the PFD, pump, amplifier, bias and filter from their extracted netlists) gives `jitter_ps` = 0.828 ps against the limit of 1.5 ps, in band 31. By source, each integrated alone over the same band (model estimate, fs rms); the root of the sum of their squares is the 0.828 ps:
 
 | Source | Jitter (fs) |
 | --- | --- |

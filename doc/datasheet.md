@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the third CI run of 24 December, on commit 0058a42 (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |

@@ -16,6 +16,7 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | CI of 24 December, commit 015bc65, both configurations at once, 8 cores | 21.86 s, measured on the idle machine after the run | 1679 units (36,695 s) | 288 units (6288 s) |
 | second CI of 24 December, commit 6d44815, both configurations at once, 8 cores | 22.04 s, measured on the idle machine after the run | 1852 units (40,819 s) | 384 units (8457 s) |
 | third CI of 24 December, commit 0058a42, both configurations at once, 8 cores | 23.05 s, median of three runs after it (28.68, 23.05 and 22.94 s) | 2184 units (50,352 s) | 391 units (9013 s) |
+| last CI of 24 December, commit 4ab425a, two slots a core, shared fit runs, gate ends side by side, 8 cores | 21.54 s, median of three runs after it (21.54, 21.65 and 21.04 s) | 1959 units (42,188 s) | 274 units (5897 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
 
@@ -33,6 +34,29 @@ The third CI of 24 December split the gate bench in two (failure note on the gat
 | faults: the three gate faults, each rerunning the gate bench at slow and typ together, then at fast | 108 | 37 to 38 |
 
 signoff starts the benches in the order of the rows that read them, the locked rows first, so the loop benches at slow and fast start only once the model bench, the reference spur samples, the gate bench and the typical lock rows hold the machine's slots.
+
+The last CI of 24 December, on commit 4ab425a, took 5897 s of wall time and 42,188 s of CPU, within the project's 7200 s. The design is that of the run on 0058a42, and the rows compared (the README's table, step correction, model agreement and the gate, lock, jitter, spur, bandwidth, margin, band step and wake rows) give the same figures to the printed digit (failure note on CI past its time limit). The spec check took 4330 s and the faults 1349 s. Its changes and their effect, read from the run folders:
+
+| Change | Effect in this run |
+| --- | --- |
+| `.ci/run` gives signoff two slots a core (`-j 16`) | loop_tran at slow and fast started 17 minutes in, against 44 and 51 |
+| the fit and chain decks that the model, loop_tran and loop_settle benches run alike run once and are copied (54 copies over the three corners) | command-bench ngspice CPU 20,920 s; loop_tran at fast 2571 s, against 4513 s |
+| the gate bench runs its two ends side by side | 21 to 22 minutes a corner in the spec check beside everything else; each gate fault 22 minutes over its three corners, against 38 |
+| the drawn configuration at nice 5, the settling run at nice 10 | the drawn configuration ended SIGNOFF PASS after 63 minutes (spec check 3767 s) |
+
+Critical path, in minutes from the start of the spec check:
+
+| Part | Start | Minutes |
+| --- | --- | --- |
+| reference spur samples, ten at once at slow | 0.3 | 11 to 15 |
+| model bench, three corners | 0.3 | 32 to 43 |
+| gate bench, three corners | 2.8 | 21 to 22 |
+| loop_tran at slow and fast (fits copied, open-loop runs 643 and 406 s, whole deck 1772 s at fast) | 17.2 | 46 and 55 |
+| loop_settle, three corners | 14.7 to 17.1 | 53 to 57 |
+| gate_wake, three corners | 24.3 | 19 to 20 |
+| faults: the three gate faults, each three gate runs one after another, and the standby fault at typ (19.5 minutes) | 72 | 22 |
+
+The spec check ended when loop_tran at fast did, 72 minutes in. The ten reference spur samples, which the row order puts before the gate and loop benches, held ten of the sixteen slots for their first 11 to 15 minutes.
 
 The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 

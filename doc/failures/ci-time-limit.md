@@ -17,3 +17,7 @@ Read from the time stamps and `run_seconds.txt` files of that run's folders:
 - The gate bench is a command bench, `benches/gate.sh`, that runs the deck `benches/gate.sp` once for each end of the output range, side by side. At slow each end takes 324 s of CPU, and the bench 5.4 minutes, against about 12.5 before. Its figures are those of the CI run to the printed digit (runt 42.6604 and 44.4351 %, duty 51.9883 and 52.4843 %, first pulse 1.31505 and 2.33516, no partial pulse; `signoff sim` at slow, 24 December).
 - A fit or chain deck that another bench at the same corner runs alike is run once (`simulate_all_shared` in `benches/loop/fits.sh`). Its waveforms and log are kept under a key of the deck's text and the contents of every file that it includes, and a bench that finds them copies them. The model bench takes the loop benches' cells, so that its decks are the same. The shared decks run at nice 0, so that loop_tran never waits on a run that yields to it.
 - CI gives signoff two slots a core, so that nearly every bench run starts at once, and the nice levels share the cores: the settling run and the model bench's noise runs at 10, the drawn configuration at 5, everything else at 0. The parts that `run_parts` runs side by side (vco_bands, mmd, vco_cross, gate) no longer run at nice 10, since at nice 10 among that many runs the mmd bench could pass its 30-minute time-out. The time-outs of the benches that then run longer in wall time were raised: model 120 minutes, refspur 20, gate_wake 60, and the drawn configuration's charge bench 120.
+
+## Result
+
+`.ci/run` on a clean clone of commit 4ab425a (24 December, 8 cores, HOME unset, the machine otherwise idle) ended green after 5897 s of wall time and 42,188 s of CPU, against 9013 s and 50,352 s. The spec check took 4330 s and the faults 1349 s; loop_tran at slow and fast started 17 minutes in and the last one ended 72 minutes in; each gate fault took 22 minutes. The rows compared give the figures of the run on 0058a42 to the printed digit. The reference spur samples took 11 to 15 minutes each with ten at once, within their new 20-minute time-out.
