@@ -42,7 +42,7 @@ Every figure below comes from the last CI run of 24 December, on commit 4ab425a 
 | logic function cases on the run's own fits (model) | 0 | 0 | | model |
 | shortest output phase through gating, reference loss and gate_rst, 7.32 and 7.68 GHz, the /2 driven by the oscillator beside the MMD | at least 40 % | 42.66 to 48.22 | slow | gate |
 | shortest output phase through a supply ramp under por (7.32 and 7.68 GHz) and park and wake (7.68 GHz), on the same deck | at least 40 % | 41.94 to 48.01 | slow | gate_wake |
-| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 51.77 to 52.49 | typ | gate |
+| output duty with the enable high, 7.32 and 7.68 GHz | 45 to 55 % | 51.77 to 52.48 | typ | gate |
 | first pulse after opening against the steady phase | at most 3 points | 0.23 to 2.34 | slow | gate |
 | output pulses that do not go from rail to rail, enable and reset sweeps | 0 | 0 | | gate |
 | the same through park and wake | 0 | 0 | | gate_wake |
