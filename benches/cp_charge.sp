@@ -53,31 +53,33 @@ set vhi = "$&tmp"
 let tmp = $vsup - 0.45
 set vupper = "$&tmp"
 
-* three cycles after two to settle
-set window = "from=12.5n to=36.5n"
+* one cycle after one to settle: three cycles after two gave zero-phase and 100 ps ratios within
+* 0.004 of these at every voltage and corner, and 30 ps ratios within 0.007, on the extracted
+* netlists (signoff sim of 25 December, throughput note), in three times the time
+set window = "from=4.5n to=12.5n"
 
 * charge at trim codes 0, 8 and 15 across the window, with points between the ends and the
 * middle, where the drain switches once handed the current over
 foreach vo 0.3 0.45 $vmid $vupper $vhi
   alter vhold dc = $vo
   alter vtrim3 dc = 0
-  tran 5p 36.5n 0 10p
+  tran 5p 12.5n 0 10p
   meas tran q integ i(vhold) $window > /dev/null
   set q0 = "$&q"
   alter vtrim3 dc = $vsup
-  tran 5p 36.5n 0 10p
+  tran 5p 12.5n 0 10p
   meas tran q integ i(vhold) $window > /dev/null
   set q8 = "$&q"
   alter vtrim0 dc = $vsup
   alter vtrim1 dc = $vsup
   alter vtrim2 dc = $vsup
-  tran 5p 36.5n 0 10p
+  tran 5p 12.5n 0 10p
   meas tran q integ i(vhold) $window > /dev/null
   alter vtrim0 dc = 0
   alter vtrim1 dc = 0
   alter vtrim2 dc = 0
-  let charge = $q8*1e15/3
-  let reach = (q - $q0)*1e15/3
+  let charge = $q8*1e15
+  let reach = (q - $q0)*1e15
   let ratio = abs(charge)/abs(reach/2)
   let step = reach/15
   echo "charge_fc = $&charge"
@@ -102,16 +104,16 @@ foreach vo $vspanlow $vmid $vspanhigh $vspantop
     let tmp = 1n + $error * 1p
     set delay = "$&tmp"
     alter @vfbsrc[pulse] = [ 0 $vsup $delay 60p 60p 3.94n 8n ]
-    tran 5p 36.5n 0 10p
+    tran 5p 12.5n 0 10p
     meas tran q integ i(vhold) $window > /dev/null
-    let tmp = q*1e15/3
+    let tmp = q*1e15
     set qlate$error = "$&tmp"
     let tmp = 1n - $error * 1p
     set delay = "$&tmp"
     alter @vfbsrc[pulse] = [ 0 $vsup $delay 60p 60p 3.94n 8n ]
-    tran 5p 36.5n 0 10p
+    tran 5p 12.5n 0 10p
     meas tran q integ i(vhold) $window > /dev/null
-    let tmp = q*1e15/3
+    let tmp = q*1e15
     set qearly$error = "$&tmp"
   end
 

@@ -91,6 +91,11 @@ cload out 0 200f
 * each target is searched MSB first as the logic does, and the outer band of the pair around it is kept
 * (k + 1 for 7.32 GHz, k for 7.68 GHz), then the control voltage is set by a secant step in that band
 * each trial reads 8 periods of the tank from 1.5 ns after the kick
+* a code of 0 or more in searched is the code that the same search ended on in benches/gate_search.sp,
+* the oscillator, coil and /2 alone, which benches/gate_wake.sh runs first; -1 searches here
+let searched = vector(2)
+let searched[0] = -1
+let searched[1] = -1
 let mid = @vctl[dc]
 let targets = vector(2)
 let targets[0] = 7.32
@@ -99,8 +104,13 @@ let bands = vector(2)
 let controls = vector(2)
 let which = 0
 while which lt 2
-  let code = 0
+  let code = searched[$&which]
   let weight = 32
+  if code ge 0
+    let weight = 0
+  else
+    let code = 0
+  end
   while weight ge 1
     let trial = code + weight
     alterparam band = $&trial

@@ -4,9 +4,9 @@
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
 
-# loop_tran sets CI's wall time, so the settling run yields to its runs as the model bench does;
-# the fits and chain runs are shared with loop_tran and run at nice 0
-bench_nice=10
+# the settling run is CI's longest run after loop_tran's, and at nice 10 it ended last, 11 minutes
+# after the last of them, so it runs at nice 0 as they do; the fits and chain runs are shared with loop_tran
+bench_nice=0
 
 phase_step_ps=200
 restart_ns=2

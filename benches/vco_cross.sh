@@ -17,31 +17,11 @@ declare -A crossing=(
 )
 parts=(high_cold high_hot low_1v14_cold low_1v14_hot low_1v26_cold low_1v26_hot)
 
-# the corner's header with the crossing's model sections, temperature and supply
-part_header() {
-  local part=$1 process passive vdd temp
-  read -r process passive vdd temp _ <<< "${crossing[$part]}"
-  sed -e "s|\(cornerMOSlv\.lib\) mos_[a-z]*\$|\1 mos_$process|" \
-      -e "s|\(cornerMOShv\.lib\) mos_[a-z]*\$|\1 mos_$process|" \
-      -e "s|\(cornerDIO\.lib\) dio_[a-z]*\$|\1 dio_$process|" \
-      -e "s|\(cornerRES\.lib\) res_[a-z]*\$|\1 res_$passive|" \
-      -e "s|\(cornerCAP\.lib\) cap_[a-z]*\$|\1 cap_$passive|" \
-      -e "s|\(cornerHBT\.lib\) hbt_[a-z]*\$|\1 hbt_$passive|" \
-      -e "s|^\.temp .*\$|.temp $temp|" \
-      -e "s|^\.param vdd=.*\$|.param vdd=$vdd|" \
-      "$SIGNOFF_HEADER" > "header_$part.spice"
-  grep -q "cornerMOSlv\.lib mos_$process\$" "header_$part.spice" \
-    && grep -q "cornerRES\.lib res_$passive\$" "header_$part.spice" \
-    && grep -q "cornerCAP\.lib cap_$passive\$" "header_$part.spice" \
-    && grep -q "^\.temp $temp\$" "header_$part.spice" \
-    && grep -q "^\.param vdd=$vdd\$" "header_$part.spice" \
-    || { echo "vco_cross: the corner header's model, temperature or supply lines were not found" >&2; exit 2; }
-}
-
+# the crossing's header, then the band's deck
 part_deck() {
-  local part=$1 band
-  read -r _ _ _ _ band <<< "${crossing[$part]}"
-  part_header "$part"
+  local part=$1 process passive vdd temp band
+  read -r process passive vdd temp band <<< "${crossing[$part]}"
+  crossing_header "header_$part.spice" "$process" "$passive" "$vdd" "$temp"
   vco_bands_deck "vco_cross_$part.sp" "$SIGNOFF_DIR/header_$part.spice" "$band" $((band + 1)) "vco_cross_$part.txt"
 }
 

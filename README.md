@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores, HOME unset), except the three cp_charge rows, which come from the CI run of 25 December on commit 7640e6a, whose cp_charge bench reads one reference cycle after one to settle. The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -58,9 +58,9 @@ Every figure below comes from the last CI run of 24 December, on commit 4ab425a 
 | error amplifier phase margin, pump code 31 | at least 55 deg | 59.2 to 98.4 | fast | amp |
 | error amplifier open-loop gain | at least 20 dB | 21.4 to 36.5 | slow | amp |
 | PFD overlap pulse | 120 to 180 ps | 129.3 to 174.1 | slow | pfd |
-| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.02 to 0.72 | slow | cp_charge |
-| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.830 to 0.993 | fast | cp_charge |
-| the same with fb 100 ps early | at least 0.8 | 0.843 to 1.197 | fast | cp_charge |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.02 to 0.73 | slow | cp_charge |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.829 to 0.993 | fast | cp_charge |
+| the same with fb 100 ps early | at least 0.8 | 0.842 to 1.198 | fast | cp_charge |
 | DRC violations of the five drawn cells | 0 | 0 | | drc |
 | LVS of the five drawn cells | match | all five match | | lvs |
 | vctrl leakage in standby at 125 C | at most 4 nA | 0.45 to 3.22 | fast | filter_leak |
@@ -83,7 +83,9 @@ Every figure below comes from the last CI run of 24 December, on commit 4ab425a 
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
 | worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 and 0.070 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 5897 s of wall time, within the 7200 s that the project's CI allows (throughput note).
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 5897 s of wall time, within the 7200 s that the project's CI allows (throughput note). The CI run of 25 December on commit c822988 added the gate_cross bench and gave the same figures for the rows of this table compared (the shortest phase 42.66 %, duty 52.485 %, first pulse 2.3352, jitter 0.828 ps, band_step 0.10983 V, slack 0.327 and 0.070 ns, start-up gain 2.3151), with SIGNOFF OPEN and SIGNOFF PASS again; it took 9850 s on a machine whose speed reference had risen to 27.77 s, past the 7200 s limit (failure note on CI past its time limit). The CI run of 25 December on commit 7640e6a, which runs the gate decks' band search on the oscillator, coil and /2 alone, reads cp_charge on one cycle after one to settle and no longer plants the gate fault gate-last-pmos-narrow, gave the same figures for those rows, SIGNOFF OPEN and SIGNOFF PASS again with ten of ten and two of two faults caught, and the drawn configuration's three charge rows at 0.7270, 0.8289 and 0.8420 (0.7244, 0.8300 and 0.8430 on three cycles); it took 7727 s, still past 7200 s on this machine (speed reference 26.51 s).
+
+The gate_cross bench runs the gate bench's deck at three crossings that no locked corner takes, both ends of the output range each: slow transistors at 1.14 V and -40 C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 C with wcs passives. On the present gate (`signoff sim` of 25 December, schematic) it gives a shortest output phase of 0.43 to 45.87 % and 0 to 32 pulses that do not reach the rails, so its rows gate_cross_runt and gate_cross_partial stand pending: they are missed at both slow, -40 C cases and, for the shortest phase, at 27 C (failure note on the request's arrival at the pass latch). Its duty (47.57 to 52.11 %) and first-pulse (0.77 to 2.47 points) rows are met. The gate bench run once outside CI over the supply and temperature ranges with typical passives misses the runt row with slow transistors at 1.14 V at every temperature, -40, 27 and 125 C (crossing record, pending item crossings_gate).
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 
@@ -100,7 +102,7 @@ make setup test
 
 The main job (`make typ`) runs the loop model's cold start on the default channel (N = 30.125) at the typical corner from the fitted parameters in `tests/cases/model/typ.params` and prints the band, the pump code, the lock time, the bandwidth and the phase margin, in well under a minute. `make lock` runs the two transistor loop benches at the typical corner, which takes about an hour.
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` with two slots a core (`-j`), both configurations at once, and prints the pending list.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` with five slots to two cores (`-j`), both configurations at once, and prints the pending list.
 
 ## Layout
 

@@ -175,7 +175,46 @@ The gate bench now drives the /2 from the oscillator and loads ip and in with th
 | partial_pulses (gate) | gate_partial | 0 | 33 (missed) | 1 (missed) |
 | park_edges (gate) | gate_park | 0 | 0 | 0 |
 
-Both misses are at 7.68 GHz; at 7.32 GHz every row holds at both crossings. They stand as the pending item crossings_gate.
+Both misses are at 7.68 GHz; at 7.32 GHz every row holds at both crossings.
+
+## Output gate at three crossings in CI
+
+The gate_cross bench runs the gate bench's deck at three crossings that no locked corner takes, each at both ends of the output range, with its own model sections, temperature and supply: slow transistors at 1.14 V and -40 C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 C with wcs passives. Its rows gate_cross_runt, gate_cross_partial, gate_cross_duty and gate_cross_first_pulse hold the limits of runt, gate_partial, gate_duty and gate_first_pulse there. On the present gate (`signoff sim` of 25 December, schematic), the worse end of each:
+
+| Crossing | min_phase_pct | partial_pulses | duty_pct | first_pulse_difference_pct |
+| --- | --- | --- | --- | --- |
+| ss, 1.14 V, -40 C, wcs | 17.84 (missed, 7.32 GHz) | 31 (missed, 7.32 GHz) | 49.26 to 50.43 | 1.54 |
+| ss, 1.14 V, -40 C, bcs | 0.43 (missed, 7.68 GHz) | 32 (missed, 7.68 GHz) | 47.57 to 49.80 | 1.30 |
+| ss, 1.14 V, 27 C, wcs | 38.84 (missed, 7.32 GHz) | 0 | 51.72 to 52.11 | 2.47 |
+
+The same run also took fast transistors at 1.14 V and 125 C with wcs passives, which met every gate row (46.86 %, no partial pulse, duty 52.83 to 53.12 %, first pulse 0.97); that crossing is not in CI. The runt and partial rows stand pending (failure note on the request's arrival at the pass latch, which records the attempts). The supply ramp and park and wake of the gate_wake bench are not run at the crossings (pending item crossings_gate).
+
+## Output gate over the supply and temperature ranges
+
+The gate bench, both ends of the output range, was run once outside CI at slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 C, all with typical passives (`signoff sim` of 25 December, schematic, on the present gate):
+
+| Transistors | Supply | Temperature | shortest phase, 7.32 / 7.68 GHz | partial pulses, 7.32 / 7.68 GHz | duty | first pulse |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss | 1.14 V | -40 C | 48.67 / 25.97 (missed) | 31 (missed) / 0 | 48.26 to 50.09 | 1.42 |
+| ss | 1.14 V | 27 C | 29.28 (missed) / 42.33 | 0 / 0 | 50.52 to 51.07 | 1.71 |
+| ss | 1.14 V | 125 C | 37.18 (missed) / 44.60 | 0 / 0 | 50.25 to 51.19 | 2.32 |
+| ss | 1.26 V | -40 C | 47.24 / 46.98 | 0 / 0 | 52.76 to 52.90 | 0.71 |
+| ss | 1.26 V | 27 C | 47.07 / 46.82 | 0 / 0 | 52.93 to 53.13 | 1.03 |
+| ss | 1.26 V | 125 C | 46.26 / 45.96 | 0 / 0 | 53.74 to 54.03 | 1.37 |
+| tt | 1.14 V | -40 C | 47.94 / 47.50 | 0 / 0 | 52.05 to 52.05 | 0.85 |
+| tt | 1.14 V | 27 C | 47.68 / 47.34 | 0 / 0 | 52.31 to 52.45 | 1.07 |
+| tt | 1.14 V | 125 C | 46.68 / 41.97 | 0 / 0 | 53.32 to 53.54 | 1.40 |
+| tt | 1.26 V | -40 C | 47.90 / 47.77 | 0 / 0 | 52.09 to 52.22 | 0.56 |
+| tt | 1.26 V | 27 C | 47.78 / 47.63 | 0 / 0 | 52.21 to 52.35 | 0.71 |
+| tt | 1.26 V | 125 C | 47.13 / 46.88 | 0 / 0 | 52.87 to 53.12 | 0.98 |
+| ff | 1.14 V | -40 C | 48.00 / 47.85 | 0 / 0 | 52.00 to 52.15 | 0.68 |
+| ff | 1.14 V | 27 C | 47.85 / 47.66 | 0 / 0 | 52.14 to 52.32 | 0.80 |
+| ff | 1.14 V | 125 C | 47.11 / 46.85 | 0 / 0 | 52.89 to 53.14 | 1.00 |
+| ff | 1.26 V | -40 C | 48.31 / 48.20 | 0 / 0 | 51.67 to 51.77 | 0.31 |
+| ff | 1.26 V | 27 C | 48.21 / 48.10 | 0 / 0 | 51.77 to 51.88 | 0.39 |
+| ff | 1.26 V | 125 C | 47.71 / 47.55 | 0 / 0 | 52.28 to 52.45 | 0.54 |
+
+With typical passives, slow transistors at 1.14 V miss the runt row at every temperature, and at -40 C leave 31 partial pulses at 7.32 GHz as well. The locked slow corner, the same transistors, supply and 125 C with wcs passives, meets it (42.66 % in the CI run of 24 December). Every other case meets every gate row; the least margin is 41.97 % with typical transistors at 1.14 V and 125 C at 7.68 GHz. The three missed cases are not rows of CI, because each crossing costs the gate_cross bench about 22 minutes of CPU and CI has to end within 7200 s (failure note on CI past its time limit); they stand in `signoff/pending` under crossings_gate.
 
 ## Misses
 

@@ -10,7 +10,7 @@ datapathclock is a fractional-N charge-pump PLL that makes the 3.66 to 3.84 GHz 
 - Drain-switched pump with a rail-to-rail error amplifier, biased through rppd so that the pump current tracks the filter resistor.
 - Standby that parks the oscillator, the CML stages and the pump and holds every calibrated code. Wake skips the band search and the trim.
 - Reference-loss watchdog that tri-states the pump and closes the gate, and relocks from the held codes when the reference returns.
-- Output gate that opens and closes without runt pulses, through standby and reference loss as well, at the typical, slow and fast corners (at the crossings see Unmet figures).
+- Output gate that opens and closes without runt pulses, through standby and reference loss as well, at the typical, slow and fast corners (with slow transistors at 1.14 V it does not: at -40 °C with wcs or bcs passives, at 27 °C with wcs passives, and at -40, 27 and 125 °C with typical passives; see Unmet figures).
 
 ## Block diagram
 
@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The three cp_charge rows come from the CI run of 25 December on commit 7640e6a, whose cp_charge bench reads one reference cycle after one to settle. Of that run's other figures, only those that the README names (shortest phase, duty, first pulse, jitter, band step, slack, start-up gain) were compared with this section, and they are the same. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |
@@ -184,7 +184,7 @@ Where a row holds several cases (channels, bands, control voltages, frequencies,
 | fractional spur at 1/64 off integer after LMS | at most -40 dBc at slow | | -48.2 | | model | model |
 | fractional spur, stretch | at most -45 dBc at slow | | -48.2 | | model | model |
 | time to 10 ps phase error after 100 us of standby | at most 5 us | 1.91 | 2.28 | 1.73 | model | model |
-| shortest output high or low phase, enable swept over 20 phases and gate_rst over 12, reference loss, the /2 driven by the oscillator beside the MMD | at least 40 % | 47.51 | 42.66 | 48.13 | gate | schematic |
+| shortest output high or low phase, enable swept over 20 phases and gate_rst over 12, reference loss, the /2 driven by the oscillator beside the MMD; missed with slow transistors at 1.14 V at -40 °C with wcs or bcs passives, at 27 °C with wcs passives and at every temperature with typical passives (Unmet figures) | at least 40 % | 47.51 | 42.66 | 48.13 | gate | schematic |
 | shortest output high or low phase, supply ramp under por and park and wake, same deck | at least 40 % | 47.19 | 41.94 | 47.96 | gate_wake | schematic |
 | supply power of the IP in lock, logic included | at most 90 mW at typ | 35.7 | | | loop_tran | mixed |
 | analog part of that power, transistor deck | none | 26.3 | | | loop_tran | mixed |
@@ -238,9 +238,9 @@ The step run takes the DTC's miss on each code's residue, measured on fb and fb_
 | amplifier gain-bandwidth, least of three voltages | at least 125 MHz | 254 | 134 | 418 | amp | extracted |
 | amplifier phase margin at pump code 31 | at least 55 deg | 66.0 | 74.7 | 59.2 | amp | extracted |
 | amplifier open-loop gain | at least 20 dB | 29.1 | 21.4 | 32.7 | amp | extracted |
-| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.23 | 0.72 | 0.52 | cp_charge | extracted |
-| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.860 | 0.845 | 0.830 | cp_charge | extracted |
-| the same with fb 100 ps early | at least 0.8 | 0.882 | 1.107 | 0.843 | cp_charge | extracted |
+| zero-phase charge over half the trim reach, five voltages | at most 1 | 0.23 | 0.73 | 0.52 | cp_charge | extracted |
+| charge with fb 100 ps late against 100 times the slope at zero | at least 0.8 | 0.860 | 0.845 | 0.829 | cp_charge | extracted |
+| the same with fb 100 ps early | at least 0.8 | 0.882 | 1.108 | 0.842 | cp_charge | extracted |
 | pump bias within 1 % after park release | at most 0.5 us | 0.215 | 0.274 | 0.171 | cp | extracted |
 | loop filter zero | 0.2 to 0.4 MHz | 0.306 | 0.248 | 0.380 | filter | extracted |
 | vctrl leakage in standby at 125 °C | at most 4 nA | 2.37 | 1.94 | 3.22 | filter_leak | extracted |
@@ -259,16 +259,27 @@ The step run takes the DTC's miss on each code's residue, measured on fb and fb_
 | worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 | | | flow | routed layout |
 | worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.070 | | | flow | routed layout |
 
+The gate_cross bench, run on the present gate after that CI run (`signoff sim` of 25 December, schematic), holds the gate rows at three crossings: slow transistors at 1.14 V and -40 °C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 °C with wcs passives.
+
+| Figure | Limit | Least to greatest over the three crossings and both ends | Bench | Source |
+| --- | --- | --- | --- | --- |
+| shortest output high or low phase, enable and gate_rst swept | at least 40 % | 0.43 to 45.87 (missed at both -40 °C cases and at 27 °C) | gate_cross | schematic |
+| output pulses that do not go from rail to rail | 0 | 0 to 32 (missed at both -40 °C cases) | gate_cross | schematic |
+| output duty with the enable high | 45 to 55 % | 47.57 to 52.11 | gate_cross | schematic |
+| first pulse after opening against the steady phase | at most 3 points | 0.77 to 2.47 | gate_cross | schematic |
+
+The gate bench run once outside CI at slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 °C, with typical passives (`signoff sim` of 25 December, schematic), misses the shortest-phase row with slow transistors at 1.14 V at every temperature (25.97 % at -40 °C, 29.28 % at 27 °C, 37.18 % at 125 °C) and leaves 31 partial pulses at -40 °C. Every other case meets every gate row, the shortest phase at 41.97 % or more and the duty within 51.67 to 54.03 % (crossing record).
+
 ### Unmet figures
 
-Every row above is met in that run except the oscillator's start-up gain, which stands open below with the other open items. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
+Every row of the CI run above is met except the oscillator's start-up gain, which stands open below with the other open items; the gate_cross rows missed above stand open as well. The crossing figures come from single runs of the block benches outside CI on schematic netlists, at ss_cold (ss, 1.14 V, -40 °C, bcs passives) and ff_hot (ff, 1.14 V, 125 °C, wcs passives).
 
 | Figure | Reason |
 | --- | --- |
 | start-up loop gain (slow, band 41) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.0 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench, 24 December). The window gain ratio is met at both crossings. |
 | loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases). The sink trim senses balance through the bang-bang sampler and ends about its threshold times the pump gain from balance, more than one trim step at the thresholds fitted there. band_step misses at ff_hot (0.117 V, model bench of 24 December). The loop benches meet their rows at both crossings: lock_settle 9.11 ps at ss_cold and 8.93 ps at ff_hot, step_correction 1.059 at ss_cold and 0.886 at ff_hot with the DTC's miss on each code taken out of the deck's edges (`signoff sim`, 23 December, schematic; the ss_cold step figure measured again on the kept waveforms). |
-| output gate at the crossings, 7.68 GHz | At ss_cold a gate_rst pulse leaves a high or low phase of 0.58 % of a period and the sweeps and standby run give 33 pulses that do not reach the rails; at ff_hot one such pulse. The gating decision reaches the pass latch at a point of its transparent window that moves by about half a period over process and temperature (gate bench, `signoff sim` of 24 December). At 7.32 GHz both crossings meet every gate row. |
+| output gate at the crossings | The gate_cross bench (`signoff sim` of 25 December, schematic) gives a shortest high or low phase of 0.43 % after a gate_rst pulse and 32 pulses that do not reach the rails at ss, 1.14 V, -40 °C with bcs passives and 7.68 GHz, 17.84 % and 31 such pulses with wcs passives at 7.32 GHz, and 38.84 % at ss, 1.14 V, 27 °C, wcs, 7.32 GHz. With typical passives the gate bench misses the shortest phase with slow transistors at 1.14 V at -40, 27 and 125 °C (25.97, 29.28 and 37.18 %); those three cases run outside CI only. The output duty and first pulse are met in every case. The gating decision reaches the pass latch at a point of its transparent window that moves by most of a period over process, temperature and the passives (failure note on the request's arrival at the pass latch). |
 | PFD overlap at ss_cold | 183.1 ps on the extracted PFD against 120 to 180 ps, its slowest reset path. |
 | reading of the oscillator gain | The vco bench reads each local gain from two 8-cycle frequency readings at a 2 ps step, which scatter by up to about 5 MHz/V where the gain changes quickly. At a 0.5 ps step the same deck gives -91.8 MHz/V for the flattest gain near mid-window at typ and 0.498 for the window ratio at slow, so kvco_near_mid_flat and kvco_window hold only within that scatter. |
 | band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |

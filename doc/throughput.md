@@ -17,6 +17,8 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | second CI of 24 December, commit 6d44815, both configurations at once, 8 cores | 22.04 s, measured on the idle machine after the run | 1852 units (40,819 s) | 384 units (8457 s) |
 | third CI of 24 December, commit 0058a42, both configurations at once, 8 cores | 23.05 s, median of three runs after it (28.68, 23.05 and 22.94 s) | 2184 units (50,352 s) | 391 units (9013 s) |
 | last CI of 24 December, commit 4ab425a, two slots a core, shared fit runs, gate ends side by side, 8 cores | 21.54 s, median of three runs after it (21.54, 21.65 and 21.04 s) | 1959 units (42,188 s) | 274 units (5897 s) |
+| CI of 25 December, commit c822988, with the gate_cross bench (six decks at nice 10), 8 cores | 27.77 s, median of three runs just before it (27.58, 29.91 and 27.77 s) | 2564 units (71,191 s) | 355 units (9850 s) |
+| CI of 25 December, commit 7640e6a, band search on the oscillator, coil and /2, cp_charge on one cycle, two gate faults, five slots to two cores, 8 cores | 26.51 s, median of three runs after it (26.51, 26.66 and 25.08 s; 26.59 to 26.73 s before it) | 1890 units (50,094 s) | 291 units (7727 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
 
@@ -57,6 +59,50 @@ Critical path, in minutes from the start of the spec check:
 | faults: the three gate faults, each three gate runs one after another, and the standby fault at typ (19.5 minutes) | 72 | 22 |
 
 The spec check ended when loop_tran at fast did, 72 minutes in. The ten reference spur samples, which the row order puts before the gate and loop benches, held ten of the sixteen slots for their first 11 to 15 minutes.
+
+The CI of 25 December, on commit c822988, is the first with the gate_cross bench: six decks of the gate bench's deck at three crossings, in one slot at nice 10, its rows first among the project's rows. It ended green, SIGNOFF OPEN on the main configuration with the three pending rows osc_startup_gain, gate_cross_runt and gate_cross_partial as its only misses and SIGNOFF PASS on the drawn one, after 9850 s of wall time and 71,191 s of CPU, past the project's 7200 s. The machine was slower than on 24 December: the speed reference took 27.58 to 29.91 s just before the run, against 21.54 s after the run on 4ab425a, so the same work took about 30 % longer, and in units the wall time rose from 274 to 355. The spec check took 124 minutes and the faults 2177 s, every fault caught. Read from the run folders, in minutes from the start of the spec check:
+
+| Part | Start | End |
+| --- | --- | --- |
+| reference spur samples, ten at once at slow | 0 | 17 to 20 |
+| model bench, three corners | 0 | 79 at slow |
+| gate bench, three corners | 4 | 35 |
+| loop_tran at typ, slow and fast | 16 and 29 | 102 to 112 |
+| loop_settle, three corners | 23 to 29 | 121 to 123 |
+| gate_cross, six decks at nice 10 | 33 | 104 |
+| gate_wake, three corners | 43 to 51 | 78 to 86 |
+
+Each gate_cross deck took about 630 s of CPU over 71 minutes of wall time: at nice 10 it got under a tenth of a core while the nice-0 runs held the machine, and its six decks then shared the cores with the three settling runs, also at nice 10, which ended last. The drawn configuration's charge runs took 112 minutes against their 120-minute time-out, which is now 180 minutes. A clean-clone run of commit 2d25adf before it was stopped after 26 minutes, when nine of the ten reference spur samples reached their former 20-minute time-out.
+
+### Cuts after the CI of 25 December
+
+The project's CI did not land the commits after c822988 within its 7200 s. The machine's CPU seconds also grow with its load: on 25 December one run of the gate deck's band search (eight trials of 1.4 ns, `ngspice` alone) took 81 s of CPU, eight copies at once 128 s each and sixteen at once 124 s each, and the speed reference took 25.3 s alone, 28.5 to 31.1 s with seven copies beside it and 31.1 to 33.7 s with fifteen. So the eight cores give about five idle cores' work when full, more runs at once do not cost more, and only less work shortens CI. These changes cut it, each checked by `signoff sim` of 25 December on the same design:
+
+| Change | Effect |
+| --- | --- |
+| The gate, gate_cross and gate_wake benches run the band search's six MSB-first trials on the oscillator, coil and /2 alone (`benches/gate_search.sp`), about 50 of the gate deck's 420 transistors, and only the secant's two trials and the gating runs on the whole deck | 21.5 to 34 s of CPU for both ends' searches against about 20 s a trial on the whole deck, so about 110 s less a gate deck and 200 s less a gate_wake corner. The search gives the band of the whole-deck search at typ, slow, fast and the three gate_cross crossings, both ends (12 of 12), and the gate bench at typ, gate_wake at typ and gate_cross give the figures of the CI run on c822988 to the printed digit, gate_cross's decks in 456 to 475 s of CPU against 626 to 638 s. |
+| cp_charge reads one reference cycle after one to settle, in place of three after two: 12.5 ns a run in place of 36.5 ns | on the extracted netlists at typ, slow and fast every zero-phase ratio at the five voltages and every 100 ps ratio came within 0.004 of the CI run's, and the 30 ps ratios within 0.007; the rows' worst figures are 0.7270, 0.8289 and 0.8420 against 0.7244, 0.8300 and 0.8430. The bench's runs are a third as long. |
+| The planted fault gate-last-pmos-narrow is no longer run | six gate decks fewer in the faults; the two other gate faults still rerun the gate bench at every corner |
+| loop_settle's settling run at nice 0, no longer 10 | at nice 10 it ended last in the CI run on c822988, 11 minutes after the last loop_tran run |
+| `.ci/run` gives signoff five slots to two cores (`-j 20` on 8 cores) | the gate bench and loop_tran at typ start with the first runs, and the other loop runs sooner |
+| gate_wake is a command bench, `benches/gate_wake.sh`, so that it can take the search's bands | its deck and figures are those of the deck bench |
+
+The CI of 25 December on commit 7640e6a, with these cuts, ended green after 7727 s of wall time and 50,094 s of CPU, against 9850 s and 71,191 s for the run on c822988 on a machine of nearly the same speed (speed reference 26.51 s against 27.77 s): 291 units of wall time against 355. It is still past the project's 7200 s on this machine; at the 21.54 s reference of 24 December the same 291 units would be about 6270 s. The main configuration ended SIGNOFF OPEN with the same three pending rows as its only misses and all ten planted faults caught, the drawn one SIGNOFF PASS. Every figure of the README's table is that of the run on c822988, except the three charge rows of the drawn configuration, which cp_charge now reads on one cycle: 0.7270, 0.8289 and 0.8420 at their worst against 0.7244, 0.8300 and 0.8430. The spec check took 6016 s, the faults 1461 s, the drawn configuration's spec check 4680 s (6817 s before), and the build and tests about 8.5 minutes. Read from the run folders, in minutes from the start of the spec check:
+
+| Part | Start | End |
+| --- | --- | --- |
+| gate bench, three corners, search and two decks each | 0 | 30 (decks 458 to 505 s of CPU, against 691 to 758 s) |
+| loop_tran at typ | 0.5 | 92 |
+| reference spur samples, ten at once at slow | 0.5 | 17 to 28 |
+| model bench, three corners | 0.5 | 59 to 73 |
+| loop_settle, three corners, settling run at nice 0 | 17 to 22 | 75 to 76 |
+| loop_tran at slow and fast | 22 | 91 and 100 |
+| gate_cross, six decks at nice 10 | 25 | 82 |
+| gate_wake, three corners | 27 to 29 | 64 to 66 |
+| faults: vco-header-always-on, the last to end (the standby bench with the oscillator running) | 100 | 124 |
+| faults: the two gate faults, two corners of each at once and then the third | 100 | 119 |
+
+loop_tran now sets the wall time: at typ it started with the first runs and still took 91 minutes, and from 83 minutes on the three whole-deck loop runs alone held the machine, so five or more cores stood idle for about 17 minutes before the faults could start. Its three decks at a corner (preset, recheck and the whole loop, 3022 s of CPU at fast) run one after another, and at fast they got about two thirds of a core on average over the bench's 78 minutes. The next cuts are in that chain, or in giving it the cores first; the faults' own tail is the standby fault, 24 minutes.
 
 The last CI run of 22 December runs the sign-off of both configurations at once, because the main configuration's longest loop runs leave cores idle. Its wall time fell from 5220 s to 4767 s although it added the flow bench (12 minutes of wall time on two cores), the preset bench and the new jitter stages. The speed reference could only be measured while three loop_tran runs used the machine, and 24.34 s is likely high. Against the 18.23 s measured after the previous run on an idle machine the same seconds are 1495 and 261 units.
 

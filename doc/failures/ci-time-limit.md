@@ -21,3 +21,24 @@ Read from the time stamps and `run_seconds.txt` files of that run's folders:
 ## Result
 
 `.ci/run` on a clean clone of commit 4ab425a (24 December, 8 cores, HOME unset, the machine otherwise idle) ended green after 5897 s of wall time and 42,188 s of CPU, against 9013 s and 50,352 s. The spec check took 4330 s and the faults 1349 s; loop_tran at slow and fast started 17 minutes in and the last one ended 72 minutes in; each gate fault took 22 minutes. The rows compared give the figures of the run on 0058a42 to the printed digit. The reference spur samples took 11 to 15 minutes each with ten at once, within their new 20-minute time-out.
+
+## Second failure: the gate_cross bench
+
+The project's CI on commit 4c654d7 (25 December) did not end within its 7200 s. That commit added the gate_cross bench: the gate bench's deck at four crossings, both ends each, eight decks side by side at nice 10 in one slot, each about 11 minutes of CPU (about 90 minutes of CPU in all). Its rows came last among the project's rows, so signoff gave it a slot only once every other bench had one. In a run of the same commit on the project's machine, which other simulations shared, gate_cross started 60 minutes into the spec check and had not ended 44 minutes later, when the loop runs were still going too; the planted faults come after the spec check.
+
+Fix: gate_cross runs three crossings, six decks. Fast transistors at 1.14 V and 125 C with wcs passives, which met every gate row in `signoff sim` of 25 December, is no longer in it. Its rows stand first among the project's rows, so that it starts with the first of them.
+
+A clean-clone run of that fix on the project's machine on 25 December, whose speed reference was then 27.6 to 29.9 s against 21.54 s on 24 December, was stopped after 26 minutes: nine of the ten reference spur samples had reached their 20-minute time-out with about 30 runs sharing the eight cores, which fails their row. Their time-out is now 45 minutes.
+
+The clean-clone run of commit c822988 on the project's machine (25 December, 8 cores, HOME unset, the machine otherwise idle, speed reference 27.58 to 29.91 s just before it) ended green after 9850 s of wall time and 71,191 s of CPU: still past 7200 s on that machine, 355 units against 274 for the run on 4ab425a. gate_cross ran from 33 to 104 minutes into the spec check; the settling runs, which share nice 10 with it, ended last at 123 minutes, and the faults took 2177 s. This failure is not mended: on a machine as fast as that of 24 December the same work would take about 7650 s by the units (355 units at 21.54 s), so CI needs less CPU, the gate bench's deck first (throughput note, pending item ci_cost).
+
+## Third failure: CPU past the machine
+
+The project's CI refused the commits after c822988, which took 9850 s on the project's machine. At 71,191 s of CPU on eight cores the spec check was bound by CPU, not by its order: every bench but the loop runs and gate_cross had ended 86 minutes in, gate_cross ended at 104, and only in the last 20 minutes did fewer than eight runs (five, then three) hold the cores. Eight or sixteen ngspice runs at once each take about 1.5 times the CPU of one run alone (throughput note), so more slots or other nice levels cannot make up the difference.
+
+Cause, read from that run's folders: the gate bench's deck ran 30 times (gate, gate_cross and three planted faults), 19,500 s of CPU, of which about 29 % was the band search's eight trials on the whole deck of 420 transistors; gate_wake ran the same search twice a corner; the drawn configuration's charge bench ran 39 runs of 36.5 ns a corner on the extracted pump, about 47 s of CPU each alone; and the settling runs at nice 10 ended 11 minutes after the last loop_tran run.
+
+Fix: the band search's MSB trials run on the oscillator, coil and /2 alone and give the same bands (`benches/gate_search.sp`); cp_charge reads one cycle after one to settle and gives the same ratios within 0.004; the planted fault gate-last-pmos-narrow is no longer run; the settling runs are at nice 0; CI gives signoff five slots to two cores (throughput note, "Cuts after the CI of 25 December").
+
+Result: `.ci/run` on a clean clone of commit 7640e6a (25 December, 8 cores, HOME unset, the machine otherwise idle, speed reference 26.59 to 26.73 s before it and 25.08 to 26.66 s after) ended green after 7727 s of wall time and 50,094 s of CPU, 291 units against 355. The spec check took 6016 s and the faults 1461 s; ten of ten faults were caught. **It is still past 7200 s on this machine**, by 527 s. Now loop_tran's three decks in a row at each corner set the spec check's end, 100 minutes in, with five or more cores idle for its last 17 minutes, and the standby fault sets the faults' end (throughput note). This failure is not mended yet.
+

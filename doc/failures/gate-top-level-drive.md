@@ -84,7 +84,7 @@ With the pass inverter at 6/15 um one reopening after gate_rst in band 18 gave a
 | | 7.68 GHz | 0 | 0 | 0 | 33 | 1 |
 | park_edges | 7.68 GHz | 0 | 0 | 0 | 0 | 0 |
 
-At slow the least phase at 7.68 GHz is the standby run's (41.94 %); the sweep's is 42.66 % on an opening. The crossings remain open (pending item crossings_gate): there the request's arrival in the pass latch's window moves by about half a period, and no fixed phase of the gating latch suits ss_cold and ff_hot together. A decision retimed in the output chain's own clock would, and is not built.
+At slow the least phase at 7.68 GHz is the standby run's (41.94 %); the sweep's is 42.66 % on an opening. The crossings remain open (pending rows gate_cross_runt and gate_cross_partial): there the request's arrival in the pass latch's window moves by about half a period, and no fixed phase of the gating latch suits ss_cold and ff_hot together. The attempts to retime it in the output chain's own clock, or to send it through copies of the chain's converters, are in the failure note on the request's arrival at the pass latch.
 
 ## Side effect
 
