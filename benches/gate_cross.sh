@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # the gate bench at crossings of the specification's ranges that no locked corner takes: slow
-# transistors at 1.14 V and -40 C with slow and with fast passives, and slow transistors at 1.14 V
-# and 27 C with slow passives; each crossing runs the deck benches/gate.sp once for each end of
-# the output range, all side by side
+# transistors at 1.14 V and -40 C with slow and with fast passives, slow transistors at 1.14 V and
+# 27 C with slow passives, and slow transistors at 1.14 V with typical passives at -40, 27 and
+# 125 C; each crossing runs the deck benches/gate.sp once for each end of the output range, all
+# side by side
 source benches/parts.sh
-# its six decks yield to the loop runs, which set CI's wall time
+# its twelve decks yield to the loop runs, which set CI's wall time
 renice -n 10 $$ > /dev/null
 
 # crossing: transistors, passives, supply, temperature
@@ -12,13 +13,16 @@ declare -A crossing=(
   [ss_cold_wcs]="ss wcs 1.14 -40"
   [ss_cold_bcs]="ss bcs 1.14 -40"
   [ss_room_wcs]="ss wcs 1.14 27"
+  [ss_cold_typ]="ss typ 1.14 -40"
+  [ss_room_typ]="ss typ 1.14 27"
+  [ss_hot_typ]="ss typ 1.14 125"
 )
-crossings=(ss_cold_wcs ss_cold_bcs ss_room_wcs)
+crossings=(ss_cold_wcs ss_cold_bcs ss_room_wcs ss_cold_typ ss_room_typ ss_hot_typ)
 parts=()
 for name in "${crossings[@]}"; do parts+=("${name}_0" "${name}_1"); done
 
 # the band search on the oscillator, coil and /2 alone, once for both ends of each crossing, the
-# three crossings side by side, each on its crossing's header
+# six crossings side by side, each on its crossing's header
 part_deck() {
   local name=$1 process passive vdd temp
   read -r process passive vdd temp <<< "${crossing[$name]}"

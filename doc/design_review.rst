@@ -724,3 +724,9 @@ Figures are schematic unless they say model, from ``signoff sim`` runs and the l
      - Row runt
      - Drive loads 890 Ohm, request buffered, buffer3 pmos 50 um.
      - Rows runt, gate_partial: typ, slow, fast.
+   * - R3-26
+     - Slow transistors at 1.14 V: the gating request reaches the pass latch inside its
+       transparent window, leaving runts and partial pulses.
+     - Row runt
+     - Not mended (failure note on the request's arrival at the pass latch).
+     - Rows gate_cross_runt, gate_cross_partial, pending.

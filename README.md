@@ -85,7 +85,7 @@ Every figure below comes from the last CI run of 24 December, on commit 4ab425a 
 
 That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed item, the start-up gain, stands pending as out of reach. Every other row is met, and the eleven planted faults of the main configuration and the two of the drawn one were caught. The flow rows gave 0 and 0 violations and slack of 0.327 ns and 0.070 ns, and the power row adds the committed logic power of 9.347 mW. band_step meets its row at slow with 0.2 % to spare (0.1098 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 5897 s of wall time, within the 7200 s that the project's CI allows (throughput note). The CI run of 25 December on commit c822988 added the gate_cross bench and gave the same figures for the rows of this table compared (the shortest phase 42.66 %, duty 52.485 %, first pulse 2.3352, jitter 0.828 ps, band_step 0.10983 V, slack 0.327 and 0.070 ns, start-up gain 2.3151), with SIGNOFF OPEN and SIGNOFF PASS again; it took 9850 s on a machine whose speed reference had risen to 27.77 s, past the 7200 s limit (failure note on CI past its time limit). The CI run of 25 December on commit 7640e6a, which runs the gate decks' band search on the oscillator, coil and /2 alone, reads cp_charge on one cycle after one to settle and no longer plants the gate fault gate-last-pmos-narrow, gave the same figures for those rows, SIGNOFF OPEN and SIGNOFF PASS again with ten of ten and two of two faults caught, and the drawn configuration's three charge rows at 0.7270, 0.8289 and 0.8420 (0.7244, 0.8300 and 0.8430 on three cycles); it took 7727 s, still past 7200 s on this machine (speed reference 26.51 s).
 
-The gate_cross bench runs the gate bench's deck at three crossings that no locked corner takes, both ends of the output range each: slow transistors at 1.14 V and -40 C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 C with wcs passives. On the present gate (`signoff sim` of 25 December, schematic) it gives a shortest output phase of 0.43 to 45.87 % and 0 to 32 pulses that do not reach the rails, so its rows gate_cross_runt and gate_cross_partial stand pending: they are missed at both slow, -40 C cases and, for the shortest phase, at 27 C (failure note on the request's arrival at the pass latch). Its duty (47.57 to 52.11 %) and first-pulse (0.77 to 2.47 points) rows are met. The gate bench run once outside CI over the supply and temperature ranges with typical passives misses the runt row with slow transistors at 1.14 V at every temperature, -40, 27 and 125 C (crossing record, pending item crossings_gate).
+The gate_cross bench runs the gate bench's deck at six crossings that no locked corner takes, both ends of the output range each, all with slow transistors at 1.14 V: -40 C with wcs, bcs and typical passives, 27 C with wcs and typical passives, and 125 C with typical passives. On the present gate (`signoff sim` of 25 December, schematic) it gives a shortest output phase of 0.43 to 48.67 % and 0 to 32 pulses that do not reach the rails, so its rows gate_cross_runt and gate_cross_partial stand pending: the shortest phase is missed at every one of the six crossings, and the partial pulses at the three at -40 C (failure note on the request's arrival at the pass latch). Its duty (47.57 to 52.11 %) and first-pulse (0.77 to 2.47 points) rows are met. The gate bench run once outside CI over the supply and temperature ranges with typical passives misses the runt row only with slow transistors at 1.14 V, the three crossings with typical passives above (crossing record).
 
 The main job (`make typ`, model at typ, N = 30.125, parameters fitted by the model bench at the typical corner on the present design, `signoff sim` of 24 December) gives band 26, pump code 11, trim code 8, lock 334.1 us after enable at 0.537 V, bandwidth 1.96 MHz and 60.9 deg of phase margin.
 

@@ -177,17 +177,20 @@ The gate bench now drives the /2 from the oscillator and loads ip and in with th
 
 Both misses are at 7.68 GHz; at 7.32 GHz every row holds at both crossings.
 
-## Output gate at three crossings in CI
+## Output gate at six crossings in CI
 
-The gate_cross bench runs the gate bench's deck at three crossings that no locked corner takes, each at both ends of the output range, with its own model sections, temperature and supply: slow transistors at 1.14 V and -40 C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 C with wcs passives. Its rows gate_cross_runt, gate_cross_partial, gate_cross_duty and gate_cross_first_pulse hold the limits of runt, gate_partial, gate_duty and gate_first_pulse there. On the present gate (`signoff sim` of 25 December, schematic), the worse end of each:
+The gate_cross bench runs the gate bench's deck at six crossings that no locked corner takes, each at both ends of the output range, with its own model sections, temperature and supply: slow transistors at 1.14 V with wcs passives at -40 and 27 C, with bcs passives at -40 C, and with typical passives at -40, 27 and 125 C. Its rows gate_cross_runt, gate_cross_partial, gate_cross_duty and gate_cross_first_pulse hold the limits of runt, gate_partial, gate_duty and gate_first_pulse there. On the present gate (`signoff sim` of 25 December, schematic, the bench's twelve decks in one run), 7.32 / 7.68 GHz:
 
 | Crossing | min_phase_pct | partial_pulses | duty_pct | first_pulse_difference_pct |
 | --- | --- | --- | --- | --- |
-| ss, 1.14 V, -40 C, wcs | 17.84 (missed, 7.32 GHz) | 31 (missed, 7.32 GHz) | 49.26 to 50.43 | 1.54 |
-| ss, 1.14 V, -40 C, bcs | 0.43 (missed, 7.68 GHz) | 32 (missed, 7.68 GHz) | 47.57 to 49.80 | 1.30 |
-| ss, 1.14 V, 27 C, wcs | 38.84 (missed, 7.32 GHz) | 0 | 51.72 to 52.11 | 2.47 |
+| ss, 1.14 V, -40 C, wcs | 17.84 (missed) / 36.56 (missed) | 31 (missed) / 0 | 50.43 / 49.26 | 1.54 / 1.19 |
+| ss, 1.14 V, -40 C, bcs | 2.61 (missed) / 0.43 (missed) | 1 (missed) / 32 (missed) | 49.80 / 47.57 | 1.30 / 0.77 |
+| ss, 1.14 V, 27 C, wcs | 38.84 (missed) / 45.87 | 0 / 0 | 51.72 / 52.11 | 1.95 / 2.47 |
+| ss, 1.14 V, -40 C, typical | 48.67 / 25.97 (missed) | 31 (missed) / 0 | 50.09 / 48.26 | 1.42 / 0.79 |
+| ss, 1.14 V, 27 C, typical | 29.28 (missed) / 42.33 | 0 / 0 | 51.07 / 50.52 | 1.71 / 1.68 |
+| ss, 1.14 V, 125 C, typical | 37.18 (missed) / 44.60 | 0 / 0 | 51.19 / 50.25 | 1.12 / 2.32 |
 
-The same run also took fast transistors at 1.14 V and 125 C with wcs passives, which met every gate row (46.86 %, no partial pulse, duty 52.83 to 53.12 %, first pulse 0.97); that crossing is not in CI. The runt and partial rows stand pending (failure note on the request's arrival at the pass latch, which records the attempts). The supply ramp and park and wake of the gate_wake bench are not run at the crossings (pending item crossings_gate).
+The three crossings with typical passives give the figures of the run over the ranges below to the printed digit. A run of 25 December before they were added also took fast transistors at 1.14 V and 125 C with wcs passives, which met every gate row (46.86 %, no partial pulse, duty 52.83 to 53.12 %, first pulse 0.97); that crossing is not in CI. The runt and partial rows stand pending (failure note on the request's arrival at the pass latch, which records the attempts). The supply ramp and park and wake of the gate_wake bench are not run at the crossings (pending item crossings_gate).
 
 ## Output gate over the supply and temperature ranges
 
@@ -214,7 +217,7 @@ The gate bench, both ends of the output range, was run once outside CI at slow, 
 | ff | 1.26 V | 27 C | 48.21 / 48.10 | 0 / 0 | 51.77 to 51.88 | 0.39 |
 | ff | 1.26 V | 125 C | 47.71 / 47.55 | 0 / 0 | 52.28 to 52.45 | 0.54 |
 
-With typical passives, slow transistors at 1.14 V miss the runt row at every temperature, and at -40 C leave 31 partial pulses at 7.32 GHz as well. The locked slow corner, the same transistors, supply and 125 C with wcs passives, meets it (42.66 % in the CI run of 24 December). Every other case meets every gate row; the least margin is 41.97 % with typical transistors at 1.14 V and 125 C at 7.68 GHz. The three missed cases are not rows of CI, because each crossing costs the gate_cross bench about 22 minutes of CPU and CI has to end within 7200 s (failure note on CI past its time limit); they stand in `signoff/pending` under crossings_gate.
+With typical passives, slow transistors at 1.14 V miss the runt row at every temperature, and at -40 C leave 31 partial pulses at 7.32 GHz as well. The locked slow corner, the same transistors, supply and 125 C with wcs passives, meets it (42.66 % in the CI run of 24 December). Every other case meets every gate row; the least margin is 41.97 % with typical transistors at 1.14 V and 125 C at 7.68 GHz. The three crossings with a missed case are rows of CI in the gate_cross bench above, both ends each.
 
 ## Misses
 

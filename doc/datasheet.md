@@ -259,16 +259,16 @@ The step run takes the DTC's miss on each code's residue, measured on fb and fb_
 | worst setup slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 | | | flow | routed layout |
 | worst hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.070 | | | flow | routed layout |
 
-The gate_cross bench, run on the present gate after that CI run (`signoff sim` of 25 December, schematic), holds the gate rows at three crossings: slow transistors at 1.14 V and -40 °C with wcs and with bcs passives, and slow transistors at 1.14 V and 27 °C with wcs passives.
+The gate_cross bench, run on the present gate after that CI run (`signoff sim` of 25 December, schematic), holds the gate rows at six crossings of slow transistors at 1.14 V: -40 °C with wcs, with bcs and with typical passives, 27 °C with wcs and with typical passives, and 125 °C with typical passives.
 
-| Figure | Limit | Least to greatest over the three crossings and both ends | Bench | Source |
+| Figure | Limit | Least to greatest over the six crossings and both ends | Bench | Source |
 | --- | --- | --- | --- | --- |
-| shortest output high or low phase, enable and gate_rst swept | at least 40 % | 0.43 to 45.87 (missed at both -40 °C cases and at 27 °C) | gate_cross | schematic |
-| output pulses that do not go from rail to rail | 0 | 0 to 32 (missed at both -40 °C cases) | gate_cross | schematic |
+| shortest output high or low phase, enable and gate_rst swept | at least 40 % | 0.43 to 48.67 (missed at every crossing: 0.43 at -40 °C with bcs passives, 17.84 with wcs and 25.97 with typical ones, 38.84 and 29.28 at 27 °C with wcs and typical passives, 37.18 at 125 °C) | gate_cross | schematic |
+| output pulses that do not go from rail to rail | 0 | 0 to 32 (missed at -40 °C with each of the three passive corners) | gate_cross | schematic |
 | output duty with the enable high | 45 to 55 % | 47.57 to 52.11 | gate_cross | schematic |
 | first pulse after opening against the steady phase | at most 3 points | 0.77 to 2.47 | gate_cross | schematic |
 
-The gate bench run once outside CI at slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 °C, with typical passives (`signoff sim` of 25 December, schematic), misses the shortest-phase row with slow transistors at 1.14 V at every temperature (25.97 % at -40 °C, 29.28 % at 27 °C, 37.18 % at 125 °C) and leaves 31 partial pulses at -40 °C. Every other case meets every gate row, the shortest phase at 41.97 % or more and the duty within 51.67 to 54.03 % (crossing record).
+The gate bench run once outside CI at slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 °C, with typical passives (`signoff sim` of 25 December, schematic), misses the shortest-phase row only with slow transistors at 1.14 V, the three crossings with typical passives above. Every other case meets every gate row, the shortest phase at 41.97 % or more and the duty within 51.67 to 54.03 % (crossing record).
 
 ### Unmet figures
 
@@ -279,7 +279,7 @@ Every row of the CI run above is met except the oscillator's start-up gain, whic
 | start-up loop gain (slow, band 41) | The coil's loss is about 4.4 of the 5.9 mS of tank loss at slow, so a loop gain of 3 needs about 30 % more transconductance, while typ already draws 5.96 of the 6 mW. The bank switches were widened as far as the top band allows. |
 | oscillator gain near mid-window at the crossings | In the outer bands that the channels use, the flattest gain is -88.2 MHz/V at ss_cold and -90.0 MHz/V at ff_hot, and the steepest is -118.2 MHz/V at ff_hot (vco bench, 24 December). The window gain ratio is met at both crossings. |
 | loop at the crossings | On the final design the model bench misses logic_failures at both crossings (three trim_frozen cases). The sink trim senses balance through the bang-bang sampler and ends about its threshold times the pump gain from balance, more than one trim step at the thresholds fitted there. band_step misses at ff_hot (0.117 V, model bench of 24 December). The loop benches meet their rows at both crossings: lock_settle 9.11 ps at ss_cold and 8.93 ps at ff_hot, step_correction 1.059 at ss_cold and 0.886 at ff_hot with the DTC's miss on each code taken out of the deck's edges (`signoff sim`, 23 December, schematic; the ss_cold step figure measured again on the kept waveforms). |
-| output gate at the crossings | The gate_cross bench (`signoff sim` of 25 December, schematic) gives a shortest high or low phase of 0.43 % after a gate_rst pulse and 32 pulses that do not reach the rails at ss, 1.14 V, -40 °C with bcs passives and 7.68 GHz, 17.84 % and 31 such pulses with wcs passives at 7.32 GHz, and 38.84 % at ss, 1.14 V, 27 °C, wcs, 7.32 GHz. With typical passives the gate bench misses the shortest phase with slow transistors at 1.14 V at -40, 27 and 125 °C (25.97, 29.28 and 37.18 %); those three cases run outside CI only. The output duty and first pulse are met in every case. The gating decision reaches the pass latch at a point of its transparent window that moves by most of a period over process, temperature and the passives (failure note on the request's arrival at the pass latch). |
+| output gate at the crossings | The gate_cross bench (`signoff sim` of 25 December, schematic) gives a shortest high or low phase of 0.43 % after a gate_rst pulse and 32 pulses that do not reach the rails at ss, 1.14 V, -40 °C with bcs passives and 7.68 GHz, 17.84 % and 31 such pulses with wcs passives at 7.32 GHz, and 38.84 % at ss, 1.14 V, 27 °C, wcs, 7.32 GHz. With typical passives it gives 25.97 % at -40 °C (7.68 GHz) with 31 partial pulses at 7.32 GHz, 29.28 % at 27 °C and 37.18 % at 125 °C (both 7.32 GHz). The output duty and first pulse are met in every case. The gating decision reaches the pass latch at a point of its transparent window that moves by most of a period over process, temperature and the passives (failure note on the request's arrival at the pass latch). |
 | PFD overlap at ss_cold | 183.1 ps on the extracted PFD against 120 to 180 ps, its slowest reset path. |
 | reading of the oscillator gain | The vco bench reads each local gain from two 8-cycle frequency readings at a 2 ps step, which scatter by up to about 5 MHz/V where the gain changes quickly. At a 0.5 ps step the same deck gives -91.8 MHz/V for the flattest gain near mid-window at typ and 0.498 for the window ratio at slow, so kvco_near_mid_flat and kvco_window hold only within that scatter. |
 | band choice near a tie | Each count of the final pair can be one fb edge out, so two bands whose distances to the target differ by less than two counts (0.92 MHz at the output) are ordered by the phase of the count window. The four such cases are listed misses of the logic bench. |

@@ -63,4 +63,4 @@ A request path that scales with the chain, as the two copies do, but leaves the 
 
 ## The miss with typical passives
 
-The gate bench run once over slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 C with typical passives (`signoff sim` of 25 December, on the present gate) misses the runt row with slow transistors at 1.14 V at every temperature: 25.97 % at -40 C, 29.28 % at 27 C and 37.18 % at 125 C, the last two at 7.32 GHz. The locked slow corner meets it only with its wcs passives. Slow transistors at 1.26 V and every typical and fast case meet every gate row, so the miss follows the slow transistors at the low supply, as the arrival of the request in the pass latch's window predicts.
+The gate bench run once over slow, typical and fast transistors, 1.14 and 1.26 V and -40, 27 and 125 C with typical passives (`signoff sim` of 25 December, on the present gate) misses the runt row with slow transistors at 1.14 V at every temperature: 25.97 % at -40 C, 29.28 % at 27 C and 37.18 % at 125 C, the last two at 7.32 GHz. The locked slow corner meets it only with its wcs passives. Slow transistors at 1.26 V and every typical and fast case meet every gate row, so the miss follows the slow transistors at the low supply, as the arrival of the request in the pass latch's window predicts. The gate_cross bench now runs those three crossings as well, both ends each, and gave the same figures to the printed digit (`signoff sim` of 25 December).
