@@ -2,6 +2,8 @@
 # the gate bench's two ends of the output range (7.32 and 7.68 GHz at the oscillator), each the
 # deck benches/gate.sp run on one end, side by side; each figure is printed once for each end
 source benches/parts.sh
+# its decks are off CI's longest path, the loop runs' chain of decks, and yield to it
+renice -n 5 $$ > /dev/null
 
 # the band search on the oscillator, coil and /2 alone, once for both ends
 gate_corner_search gate_search

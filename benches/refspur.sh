@@ -2,6 +2,8 @@
 # reference spur: oscillator gain and the untrimmed pump's ripple on vctrl, one corner and sample
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
+# the samples' own runs are off CI's longest path, the loop runs' chain of decks, and yield to it
+bench_nice=5
 
 period_s=8e-9
 probe_ps=12
