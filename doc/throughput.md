@@ -116,6 +116,23 @@ The CI of 21 December spent its CPU as follows, converted from the minutes in th
 | planted faults | about 60 units, of which 57 the model bench rerun at three corners |
 | every other bench | about 126 units |
 
+### CI of 26 December
+
+The CI of 26 December on commit a7c63b4 added three gate_cross crossings of slow transistors at 1.14 V with typical passives, six more decks. `.ci/run` on a clean clone (8 cores, HOME unset, the machine otherwise idle, speed reference 20.23 s before it and 22.23 s after) ended green after 7149 s of wall time and 47,010 s of CPU, 51 s under the project's 7200 s, with the pending rows osc_startup_gain, gate_cross_runt and gate_cross_partial as the main configuration's only misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5602 s and its faults 1332 s. Beside some thirty runs at nice 0, loop_tran's fits, preset and recheck got a quarter to a half of a core each (preset at typ 1230 s of wall time for 493 s of CPU), so the whole-loop decks began 55 to 60 minutes in and ended at 86 to 92.5 minutes, and for the last six to ten minutes they held the machine alone.
+
+Commit fb177b3 runs the gate bench's decks and the reference spur samples, which are off that path, at nice 5, with time-outs of 120 minutes. Its run (`.ci/run` on a clean clone, same machine, speed reference 22.23 s before it and 27.45 s after) ended green after 6605 s of wall time and 42,867 s of CPU, with every figure of the main configuration's table as in the run on a7c63b4, the same three misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5185 s and its faults 1202 s. In minutes from the start of the spec check:
+
+| Part | Start | End |
+| --- | --- | --- |
+| loop_tran, three corners: fits, preset (609 to 1047 s wall), recheck (758 to 1021 s), whole loop (1709 to 1908 s) | 0 | 75, 77 and 86 |
+| reference spur samples, ten at once at slow, nice 5 | 0 | 21 to 33 |
+| gate bench, three corners, nice 5, decks of 2421 to 2623 s wall and 353 to 390 s CPU | 0 | 44 to 46 |
+| gate_wake, three corners | 0 | 55 to 58 |
+| loop_settle, three corners | 0 | 60 |
+| gate_cross, twelve decks at nice 10, each about 2400 s wall and 336 to 353 s CPU | 26 | 71 |
+
+The spec check ended 7 minutes sooner than on a7c63b4, when loop_tran at fast did. The command benches' own runs took 29,199 s of CPU against 32,466 s: fewer runs at once cost less CPU each. The faults' end is set by the standby fault and the gate faults, as before.
+
 ## CPU of one bench corner
 
 From `signoff sim` runs of this design on the project's machine, at typ unless named, with the fits run one deck at a time. The figures are user plus system seconds from `run_seconds.txt`.

@@ -42,3 +42,6 @@ Fix: the band search's MSB trials run on the oscillator, coil and /2 alone and g
 
 Result: `.ci/run` on a clean clone of commit 7640e6a (25 December, 8 cores, HOME unset, the machine otherwise idle, speed reference 26.59 to 26.73 s before it and 25.08 to 26.66 s after) ended green after 7727 s of wall time and 50,094 s of CPU, 291 units against 355. The spec check took 6016 s and the faults 1461 s; ten of ten faults were caught. **It is still past 7200 s on this machine**, by 527 s. Now loop_tran's three decks in a row at each corner set the spec check's end, 100 minutes in, with five or more cores idle for its last 17 minutes, and the standby fault sets the faults' end (throughput note). This failure is not mended yet.
 
+## Under the limit on 26 December
+
+`.ci/run` on a clean clone of commit a7c63b4, which adds three gate_cross crossings with typical passives, ended green after 7149 s on 26 December (speed reference 20.23 s before it, 22.23 s after), 51 s under 7200 s. Its loop runs' preset and recheck decks waited behind some thirty runs at nice 0. Fix: the gate bench's decks and the reference spur samples run at nice 5 (commit fb177b3), which ended green after 6605 s, its spec check 7 minutes shorter (throughput note, "CI of 26 December"). The margin is still small: a machine a tenth slower than this one would go past 7200 s, so this failure is mended on this machine only at its present speed.
