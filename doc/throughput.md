@@ -118,9 +118,9 @@ The CI of 21 December spent its CPU as follows, converted from the minutes in th
 
 ### CI of 26 December
 
-The CI of 26 December on commit a7c63b4 added three gate_cross crossings of slow transistors at 1.14 V with typical passives, six more decks. `.ci/run` on a clean clone (8 cores, HOME unset, the machine otherwise idle, speed reference 20.23 s before it and 22.23 s after) ended green after 7149 s of wall time and 47,010 s of CPU, 51 s under the project's 7200 s, with the pending rows osc_startup_gain, gate_cross_runt and gate_cross_partial as the main configuration's only misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5602 s and its faults 1332 s. Beside some thirty runs at nice 0, loop_tran's fits, preset and recheck got a quarter to a half of a core each (preset at typ 1230 s of wall time for 493 s of CPU), so the whole-loop decks began 55 to 60 minutes in and ended at 86 to 92.5 minutes, and for the last six to ten minutes they held the machine alone.
+The CI of 26 December on commit a7c63b4 added three gate_cross crossings of slow transistors at 1.14 V with typical passives, six more decks. `.ci/run` on a clean clone (8 cores, HOME unset, the machine otherwise idle, speed reference 20.23 s before it and 22.23 s after) ended green after 7149 s of wall time and 47,010 s of CPU (322 and 2115 units at the 22.23 s reference measured after it), 51 s under the project's 7200 s, with the pending rows osc_startup_gain, gate_cross_runt and gate_cross_partial as the main configuration's only misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5602 s and its faults 1332 s. Beside some thirty runs at nice 0, loop_tran's fits, preset and recheck got a quarter to a half of a core each (preset at typ 1230 s of wall time for 493 s of CPU), so the whole-loop decks began 55 to 60 minutes in and ended at 86 to 92.5 minutes, and for the last six to ten minutes they held the machine alone.
 
-Commit fb177b3 runs the gate bench's decks and the reference spur samples, which are off that path, at nice 5, with time-outs of 120 minutes. Its run (`.ci/run` on a clean clone, same machine, speed reference 22.23 s before it and 27.45 s after) ended green after 6605 s of wall time and 42,867 s of CPU, with every figure of the main configuration's table as in the run on a7c63b4, the same three misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5185 s and its faults 1202 s. In minutes from the start of the spec check:
+Commit fb177b3 runs the gate bench's decks and the reference spur samples, which are off that path, at nice 5, with time-outs of 120 minutes. Its run (`.ci/run` on a clean clone, same machine, speed reference 22.23 s before it and 27.45 s after) ended green after 6605 s of wall time and 42,867 s of CPU (297 and 1928 units at the 22.23 s reference measured before it, 241 and 1562 at the 27.45 s measured after it), with every figure of the main configuration's table as in the run on a7c63b4, the same three misses, ten of ten faults caught and SIGNOFF PASS on the drawn configuration. Its spec check took 5185 s and its faults 1202 s. In minutes from the start of the spec check:
 
 | Part | Start | End |
 | --- | --- | --- |
