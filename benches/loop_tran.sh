@@ -4,6 +4,8 @@
 # lock after a 100 ps phase step
 source benches/loop/common.sh
 source "$root/benches/loop/fits.sh"
+# the longest path of CI: the fits, then the preset, the recheck and the whole deck in a row
+bench_nice=$path_nice
 
 cycles=12
 phase_step_ps=100

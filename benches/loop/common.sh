@@ -32,9 +32,18 @@ fail() { echo "$*" >&2; echo "$*" >&3; exit 2; }
 source "$root/benches/ngspice.sh"
 write_spiceinit
 
+# The shared fits and loop_tran's decks are CI's longest path. Where the shell may raise a
+# priority (as root, the way CI runs), they run at nice -5, above every other run; elsewhere at
+# 0, the same as the benches that signoff starts.
+if [ "$(nice -n -5 nice 2> /dev/null)" = "$(( $(nice) - 5 ))" ]; then
+  path_nice=-5
+else
+  path_nice=0
+fi
+
 # run one deck; any ngspice error, a co-simulation that did not start or a missing
 # waveform fails the bench. run_seconds.txt takes the deck's wall, user and system seconds.
-# bench_nice lowers the priority of a bench whose runs are off CI's longest path.
+# bench_nice sets the priority of a bench's runs against the benches that signoff starts.
 simulate() {
   local deck=$1 log=${1%.sp}.log times
   local TIMEFORMAT='%R %U %S'

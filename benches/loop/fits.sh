@@ -33,7 +33,7 @@ simulate_all() { four_at_a_time simulate "$@"; }
 # loop_settle benches at a corner. Each such deck runs once: its waveforms and log are kept in
 # build/shared-runs under a key of the deck's text and of every file that it includes, and a
 # bench that finds them there copies them. A lock on the key makes a second bench wait for the
-# first one's run. Shared decks run at nice 0, since loop_tran may be the bench that waits.
+# first one's run. Shared decks run at loop_tran's priority, since it may be the bench that waits.
 shared_runs="$root/build/shared-runs"
 
 # key of deck $1: its text and the included files' contents, with the run folder's and the
@@ -54,7 +54,7 @@ deck_key() {
 
 # run deck $1, or copy its waveforms and log from an earlier run of the same key
 simulate_shared() {
-  local deck=$1 log=${1%.sp}.log key store lock file kept outputs=() bench_nice=0
+  local deck=$1 log=${1%.sp}.log key store lock file kept outputs=() bench_nice=$path_nice
   if grep -q d_cosim "$deck"; then
     simulate "$deck"
     return
@@ -85,6 +85,14 @@ simulate_shared() {
 }
 
 simulate_all_shared() { four_at_a_time simulate_shared "$@"; }
+
+# nodes of the /2, the output gate and the MMD clock path that the chain fit runs write, so that
+# their edges give each stage's input levels and slew rate for the noise estimate; every bench
+# writes them, so that the chain deck at a corner is one shared run
+chain_probes=" v(ip) v(in) v(qp) v(qn) v(xdiv2.ckp) v(xdiv2.ckn) v(xgate.drive_p) v(xgate.drive_n) v(xgate.convert)"
+chain_probes+=" v(xgate.restore) v(xgate.buffer1) v(xgate.buffer2) v(xgate.buffer3) v(xgate.pass) v(clk_out)"
+chain_probes+=" v(xmmd.x1.buffer_p) v(xmmd.x1.buffer_n) v(xmmd.clock_p) v(xmmd.clock_n) v(xmmd.x5.master_p)"
+chain_probes+=" v(xmmd.x5.master_n) v(xmmd.x5.slave_p) v(xmmd.x5.slave_n) v(xmmd.x5.retimed) v(xmmd.x5.retimed_b)"
 
 # ngspice lands a step on every corner of a PWL, so these ticks give the edges steps of a few ps
 # while a long step limit keeps the rest of the run cheap. A step limit alone either costs the
@@ -215,7 +223,7 @@ $(write_waves)
 run
 let tank = v(outp) - v(outn)
 let clock = v(ip) - v(in)
-wrdata $name.dat tank clock v(fb)${chain_probes:-}
+wrdata $name.dat tank clock v(fb)$chain_probes
 .endc
 .end
 DECK

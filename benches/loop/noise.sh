@@ -16,13 +16,6 @@ kick_first_ps=3000
 # bench resistor that holds a node for .noise; noisy=0 keeps it out of the result
 hold_ohms=1
 
-# nodes of the /2, the output gate and the MMD clock path that the chain fit runs write, so that
-# their edges give each stage's input levels and slew rate
-chain_probes=" v(ip) v(in) v(qp) v(qn) v(xdiv2.ckp) v(xdiv2.ckn) v(xgate.drive_p) v(xgate.drive_n) v(xgate.convert)"
-chain_probes+=" v(xgate.restore) v(xgate.buffer1) v(xgate.buffer2) v(xgate.buffer3) v(xgate.pass) v(clk_out)"
-chain_probes+=" v(xmmd.x1.buffer_p) v(xmmd.x1.buffer_n) v(xmmd.clock_p) v(xmmd.clock_n) v(xmmd.x5.master_p)"
-chain_probes+=" v(xmmd.x5.master_n) v(xmmd.x5.slave_p) v(xmmd.x5.slave_n) v(xmmd.x5.retimed) v(xmmd.x5.retimed_b)"
-
 # oscillator period in fs at the channel; the oscillator runs at twice the output
 noise_period_fs() {
   echo $(( 4000000000 * 65536 / noise_word / 1000 ))

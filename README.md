@@ -102,7 +102,7 @@ make setup test
 
 The main job (`make typ`) runs the loop model's cold start on the default channel (N = 30.125) at the typical corner from the fitted parameters in `tests/cases/model/typ.params` and prints the band, the pump code, the lock time, the bandwidth and the phase margin, in well under a minute. `make lock` runs the two transistor loop benches at the typical corner, which takes about an hour.
 
-CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` with five slots to two cores (`-j`), both configurations at once, and prints the pending list.
+CI runs `.ci/run`, which installs what it uses, builds everything from source, runs the tests, runs `signoff run` on each configuration in `signoff/` with fifteen slots to four cores (`-j`), both configurations at once, and prints the pending list.
 
 ## Layout
 
