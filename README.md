@@ -17,7 +17,7 @@ Every analog block is hand-written SPICE on the kit's devices, and the IP's top 
 
 ## Results
 
-Every figure below comes from the CI run of 26 December on commit fb177b3 (`.ci/run` on a clean clone, 8 cores, HOME unset). The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
+Every figure below comes from the CI run of 26 December on commit 483dfa9 (`.ci/run` on a clean clone, 8 cores, HOME unset), whose two table.md files equal those of the run on fb177b3. The PFD, pump, error amplifier, bias and filter are simulated from their extracted netlists (capacitance only), every other block from its schematic netlist with estimated wire loads. Figures from the loop model say so, and the jitter is a model estimate from simulated sensitivities and device noise. Each cell gives the least and the greatest value over typ, slow and fast and over the cases the row holds (channels, bands, voltages, frequencies, mismatch samples), and the corner of the worst value.
 
 | Figure | Limit | Typ, slow and fast | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -83,7 +83,7 @@ Every figure below comes from the CI run of 26 December on commit fb177b3 (`.ci/
 | detailed-route and antenna violations of the logic (OpenROAD flow) | 0 | 0 and 0 | | flow |
 | worst setup and hold slack of the logic at slow and fast, 5 % derate | at least 0 ns | 0.327 and 0.070 | slow, fast | flow |
 
-That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed items are the start-up gain, out of reach, and the gate_cross rows gate_cross_runt and gate_cross_partial, all three pending. Every other row is met, and the ten planted faults of the main configuration and the two of the drawn one were caught. The power row adds the committed logic power of 9.347 mW to the transistor deck's 26.32 mW. band_step meets its row at slow with 0.2 % to spare (0.10983 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 6605 s of wall time and 42,867 s of CPU, under the 7200 s that the project's CI allows on this machine, with little to spare (throughput note).
+That run ended SIGNOFF PASS on the drawn configuration `signoff/datapathclock_pump.toml` and SIGNOFF OPEN on `signoff/datapathclock.toml`: its only failed items are the start-up gain, out of reach, and the gate_cross rows gate_cross_runt and gate_cross_partial, all three pending. Every other row is met, and the ten planted faults of the main configuration and the two of the drawn one were caught. The power row adds the committed logic power of 9.347 mW to the transistor deck's 26.32 mW. band_step meets its row at slow with 0.2 % to spare (0.10983 V). The settling run stops as soon as its own rule holds, so its figure lies just under 10 ps by construction. The run took 4658 s of wall time and 36,019 s of CPU, under the 7200 s that the project's CI allows; the machine was faster than for the run on fb177b3, 6605 s, which did not land on the CI machine, and at equal speed the same work would take about 5500 s (throughput note).
 
 The gate_cross bench runs the gate bench's deck at six crossings that no locked corner takes, both ends of the output range each, all with slow transistors at 1.14 V: -40 C with wcs, bcs and typical passives, 27 C with wcs and typical passives, and 125 C with typical passives. On the present gate (`signoff sim` of 25 December, schematic) it gives a shortest output phase of 0.43 to 48.67 % and 0 to 32 pulses that do not reach the rails, so its rows gate_cross_runt and gate_cross_partial stand pending: the shortest phase is missed at every one of the six crossings, and the partial pulses at the three at -40 C (failure note on the request's arrival at the pass latch). Its duty (47.57 to 52.11 %) and first-pulse (0.77 to 2.47 points) rows are met. The gate bench run once outside CI over the supply and temperature ranges with typical passives misses the runt row only with slow transistors at 1.14 V, the three crossings with typical passives above (crossing record).
 

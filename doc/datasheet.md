@@ -145,7 +145,7 @@ cal_fail stays high until `enable` is lowered.
 
 ## Performance
 
-Every figure in this section and under Power, and every drawn area, comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The three cp_charge rows come from the CI run of 25 December on commit 7640e6a, whose cp_charge bench reads one reference cycle after one to settle. Of that run's other figures, only those that the README names (shortest phase, duty, first pulse, jitter, band step, slack, start-up gain) were compared with this section, and they are the same. The CI run of 26 December on commit fb177b3 gave every figure of the README's table; this section's other figures were not compared with it. The column "From" says what was simulated:
+Every figure in this section and under Power, and every drawn area, comes from the last CI run of 24 December, on commit 4ab425a (`.ci/run` on a clean clone, 8 cores), which runs `signoff run` on `signoff/datapathclock.toml` and on the drawn configuration `signoff/datapathclock_pump.toml`. The three cp_charge rows come from the CI run of 25 December on commit 7640e6a, whose cp_charge bench reads one reference cycle after one to settle. Of that run's other figures, only those that the README names (shortest phase, duty, first pulse, jitter, band step, slack, start-up gain) were compared with this section, and they are the same. The CI runs of 26 December on commits fb177b3 and 483dfa9, whose table.md files are equal, gave every figure of the README's table; this section's other figures were not compared with them. The column "From" says what was simulated:
 
 | From | Netlists |
 | --- | --- |

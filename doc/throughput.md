@@ -19,6 +19,9 @@ The cost of CI is counted in units of the speed reference, the CPU seconds of it
 | last CI of 24 December, commit 4ab425a, two slots a core, shared fit runs, gate ends side by side, 8 cores | 21.54 s, median of three runs after it (21.54, 21.65 and 21.04 s) | 1959 units (42,188 s) | 274 units (5897 s) |
 | CI of 25 December, commit c822988, with the gate_cross bench (six decks at nice 10), 8 cores | 27.77 s, median of three runs just before it (27.58, 29.91 and 27.77 s) | 2564 units (71,191 s) | 355 units (9850 s) |
 | CI of 25 December, commit 7640e6a, band search on the oscillator, coil and /2, cp_charge on one cycle, two gate faults, five slots to two cores, 8 cores | 26.51 s, median of three runs after it (26.51, 26.66 and 25.08 s; 26.59 to 26.73 s before it) | 1890 units (50,094 s) | 291 units (7727 s) |
+| CI of 26 December, commit a7c63b4, six gate_cross crossings, 8 cores | 22.23 s, after it (20.23 s before it) | 2115 units (47,010 s) | 322 units (7149 s) |
+| CI of 26 December, commit fb177b3, the gate bench and reference spur samples at nice 5, 8 cores; did not land | 22.23 s before it (27.45 s after it) | 1928 units (42,867 s) | 297 units (6605 s) |
+| CI of 26 December, commit 483dfa9, fifteen slots to four cores, loop chain at nice -5, cheaper standby fault, 8 cores | 23.20 s before it (18.67 s, median of three, after it) | 1553 units (36,019 s) | 201 units (4658 s) |
 | aim before the layout | | at most 420 units | at most 70 units |
 | aim with everything of the specification in | | at most 560 units | at most 90 units |
 
@@ -132,6 +135,37 @@ Commit fb177b3 runs the gate bench's decks and the reference spur samples, which
 | gate_cross, twelve decks at nice 10, each about 2400 s wall and 336 to 353 s CPU | 26 | 71 |
 
 The spec check ended 7 minutes sooner than on a7c63b4, when loop_tran at fast did. The command benches' own runs took 29,199 s of CPU against 32,466 s: fewer runs at once cost less CPU each. The faults' end is set by the standby fault and the gate faults, as before.
+
+### Cuts after the refusal of fb177b3
+
+The project's CI did not land commit fb177b3 within its 7200 s (failure note on CI past its time limit, "Fourth failure"). Its run on the project's machine had left 595 s, less than the spread of the machine's own speed: the speed reference took 18.39 to 29.85 s on 26 December. Read from its folders, signoff's 20 slots, filled in the order of the rows, started loop_tran at slow and fast only 21 and 24 minutes in; loop_tran's open-loop runs got under half a core beside some thirty runs at nice 0; for the last 15 minutes of the spec check the three whole-loop decks held the machine nearly alone; and in the faults each fault got two slots, so the gate faults ran two corners and then the third, while the standby fault ran the standby bench for 20 minutes with the oscillator left running by its patch. These changes followed:
+
+| Change | Effect in the run on 483dfa9 |
+| --- | --- |
+| `.ci/run` gives signoff fifteen slots to four cores (`-j 30` on 8) | loop_tran started 0, 2 and 5 minutes in at typ, slow and fast, against 0, 21 and 24; each fault ran with `-j 3`, its corners side by side |
+| the shared fits and loop_tran's decks at nice -5 where the shell may raise a priority (root, as CI runs) | loop_tran's preset, recheck and whole deck ran at 0.83 to 0.95 of a core (fast: 524, 481 and 1667 s of wall time for 433, 408 and 1580 s of CPU); the three whole-loop decks ended 51 to 58 minutes in, against 75 to 86 |
+| the chain fit deck writes the noise probes in every bench, so that it is one shared run a corner | one chain run of about 100 s of CPU fewer at each corner |
+| the standby fault is the /2's park switch tied low, with the oscillator parked | 3 minutes, against 20 |
+| `make -j` builds | the build and the tests before signoff took about 2 minutes, against 3.6 |
+| 60-minute time-outs on the block benches, 120 on gate_wake and the flow, 60 on the logic bench and the drawn configuration's amplifier and PFD benches, doubled time-outs for that configuration's tools | no time-out; under the runs at nice -5 the flow took 38 minutes, the logic bench 8 and the drawn configuration's DRC 11 |
+
+The run on 619f77b, before the flow, the logic bench and the drawn configuration got their longer time-outs, failed: the flow had not ended within its former 45 minutes. Its spec check otherwise took 5300 s on a slower machine (speed reference 29.85 s just before it; the gate decks took 1.13 times and the gate_wake decks 1.26 times their CPU on fb177b3), ended by gate_cross at 88 minutes, with loop_tran's whole decks ending at 69 to 81 minutes; the logic bench took 12 of its 15 minutes. It was stopped in its faults.
+
+The run on 483dfa9 (`.ci/run` on a clean clone, 8 cores, HOME unset, the machine otherwise idle) ended green after 4658 s of wall time and 36,019 s of CPU, with the same three misses, ten of ten faults caught, SIGNOFF PASS on the drawn configuration and both table.md files equal to those of the run on fb177b3. The spec check took 3915 s and the faults 623 s. The machine was faster than for fb177b3: the gate bench's decks took 1895 s of CPU against 2213 s, gate_cross 3336 s against 4257 s and the three whole-loop decks 4248 s against 4973 s, so about a sixth of the fall in wall time is the machine's; at equal speed the run would take about 5500 s. The speed reference took 23.20 s just before the run and 18.39 to 18.85 s after it, so its units, 201 or 249 of wall time, depend on which is taken. In minutes from the start of the spec check:
+
+| Part | Start | End |
+| --- | --- | --- |
+| loop_tran, three corners: fits, preset, recheck, whole loop | 0, 2 and 5 | 53, 51 and 58 |
+| loop_settle, three corners | 0 to 2 | 60 to 62 |
+| model bench, three corners | 0 | 46 to 58 |
+| reference spur samples, ten at once at slow, nice 5 | 0 | 37 to 52 |
+| gate bench, three corners, nice 5 | 0 | 56 to 57 |
+| gate_wake, three corners | 14 | 54 to 55 |
+| gate_cross, twelve decks at nice 10, the last to end | 10 | 65 |
+| flow | 5 | 43 |
+| faults: the two gate faults and the DTC fault, each with three slots | 65 | 75 |
+
+The spec check is now bound by the machine's CPU rather than by loop_tran's chain: until its last three minutes at least 16 ngspice runs, 44 at the median, held the eight cores, and gate_cross, at the lowest priority, ran last. The most memory in use was 11.7 GB of 23. Less work is the only way to a shorter run; the cost of each part is in the section below.
 
 ## CPU of one bench corner
 

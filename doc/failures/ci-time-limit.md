@@ -45,3 +45,27 @@ Result: `.ci/run` on a clean clone of commit 7640e6a (25 December, 8 cores, HOME
 ## Under the limit on 26 December
 
 `.ci/run` on a clean clone of commit a7c63b4, which adds three gate_cross crossings with typical passives, ended green after 7149 s on 26 December (speed reference 20.23 s before it, 22.23 s after), 51 s under 7200 s. Its loop runs' preset and recheck decks waited behind some thirty runs at nice 0. Fix: the gate bench's decks and the reference spur samples run at nice 5 (commit fb177b3), which ended green after 6605 s, its spec check 7 minutes shorter (throughput note, "CI of 26 December"). The margin is still small: a machine a tenth slower than this one would go past 7200 s, so this failure is mended on this machine only at its present speed.
+
+## Fourth failure: refused on the CI machine
+
+The project's CI did not land commit fb177b3, which had ended green after 6605 s on the project's machine on 26 December: on the CI machine it did not end within 7200 s. On the project's machine the speed reference took 22.23 s before that run and 27.45 s after it, and 27.06 and 29.85 s some hours later, so its margin of 595 s was less than the machine's own spread of speed.
+
+Cause, read from that run's folders:
+
+- signoff fills its slots in the order of the rows, the locked rows first. The 20 slots of `-j 20` went to vco_bands, the model bench, the ten reference spur samples, the gate bench, loop_tran at typ and the amp, dtc, mmd and loop_settle benches before loop_tran at slow and fast, CI's longest path, which started 21 and 24 minutes in; the deck benches of the project's rows started 26 to 43 minutes in.
+- Beside some thirty runs at nice 0, loop_tran's open-loop runs got under half a core (at fast 1047 s of wall time for 472 s of CPU), and for the last 15 minutes of the spec check the machine held little but the three whole-loop decks.
+- In the faults, each of the ten faults got two slots (`-j 2`), so each gate fault ran two corners and then the third (17 minutes), and the standby fault, whose patch left the oscillator running, took 20 minutes alone: the standby bench's 168 ns with the tank oscillating.
+
+Fix (commit 619f77b):
+
+- `.ci/run` gives signoff fifteen slots to four cores (30 on 8), so that every bench starts within the first minutes and each fault gets three slots, and builds with `make -j`.
+- The shared fits and loop_tran's decks run at nice -5 where the shell may raise a priority (as root, the way CI runs), otherwise at 0.
+- The chain fit deck writes the noise probes in every bench, so that it is one shared run at a corner, not two.
+- The standby fault is the /2's park switch with its gate tied low: 0.288 mA at typ against the row's 0.2 mA, 2 minutes 43 seconds in `signoff sim`, where the oscillator's park header took about 12 minutes alone.
+- The block benches have 60-minute time-outs and gate_wake 120, since the runs at nice -5 hold most of the cores at the start.
+
+`signoff sim` of the model bench at typ on 619f77b gave all 108 of its figures as in the CI run on fb177b3. The CI run of 619f77b on a clean clone (speed reference 29.85 s just before it) failed: the flow bench, at nice 0 while the fits at -5 held most of the cores, had not ended within its 45 minutes, which voids its four rows. Otherwise the spec check took 5300 s; loop_tran's whole decks ended 69 to 81 minutes in and gate_cross, at nice 10, last at 88 minutes. The logic bench took 12 of its 15 minutes and the drawn configuration's DRC 17 minutes. The run was stopped in its faults.
+
+Second fix (commit 483dfa9): the logic bench has 60 minutes, the flow 120, the drawn configuration's amplifier and PFD benches 60, and that configuration's tools twice their time-outs (`patience = 2`).
+
+Result: `.ci/run` on a clean clone of commit 483dfa9 (26 December, 8 cores, HOME unset, the machine otherwise idle, speed reference 23.20 s just before it and 18.67 s, median of three, after it) ended green after 4658 s of wall time and 36,019 s of CPU, against 6605 s and 42,867 s on fb177b3. The main configuration ended SIGNOFF OPEN with the same three pending rows as its only misses and ten of ten faults caught, the drawn one SIGNOFF PASS, and both table.md files equal those of the run on fb177b3. The spec check took 3915 s, against 5185 s, and the faults 623 s, against 1202 s. The machine ran faster than for fb177b3: the same gate, gate_cross and whole-loop decks took 0.78 to 0.86 of their CPU there, so at equal speed the wall time would be about 5500 s, a sixth under fb177b3's. At the speed of the run on 619f77b, when the gate and gate_wake decks took 1.13 to 1.26 times their CPU on fb177b3, the spec check took 5300 s; with this run's build and faults scaled to that speed, about 1000 s, the same work would end after about 6300 s by that estimate, 900 s under the limit (throughput note, "Cuts after the refusal of fb177b3").
